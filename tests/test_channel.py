@@ -1,0 +1,157 @@
+"""Tests of tobra/channel.py: the channel's figures, known answers and failing inputs.
+
+Every test that needs S-parameters or a transient runs ngspice on a kit-free deck.
+"""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tobra import channel as ch
+
+CASES = Path(__file__).resolve().parent / "cases"
+ATTEN = CASES / "chan_atten_6db.spice"
+LPAD = CASES / "chan_lpad_50.spice"
+F_AC = np.arange(1, 201) * 50e6          # 50 MHz .. 10 GHz
+F_IFFT = np.arange(1, 2001) * 20e6       # 20 MHz .. 40 GHz: a 50 ns record
+
+
+# --- the channel ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def chan_net():
+    return ch.sparams_ngspice(F_AC)
+
+
+def test_s21_at_1ghz_is_4db(chan_net):
+    assert ch.loss_db_at(chan_net, 1e9) == pytest.approx(4.0, abs=0.2)
+
+
+def test_loss_grows_with_frequency(chan_net):
+    losses = [ch.loss_db_at(chan_net, f) for f in (0.5e9, 1e9, 2e9, 5e9, 10e9)]
+    assert all(b > a for a, b in zip(losses, losses[1:]))
+
+
+def test_netlist_matches_the_design(chan_net):
+    """The typed-in netlist against the ABCD cascade of the design: within 0.05 dB to 10 GHz."""
+    lad = ch.ladder_design()
+    for f in (1e9, 2e9, 5e9, 10e9):
+        s11, s21 = ch.ladder_sparams(lad, f)
+        assert ch.loss_db_at(chan_net, f) == pytest.approx(-20 * np.log10(abs(s21[0])), abs=0.05)
+        assert ch.loss_db_at(chan_net, f, 0, 0) == pytest.approx(-20 * np.log10(abs(s11[0])), abs=0.3)
+
+
+def test_reciprocal_and_passive(chan_net):
+    s = chan_net.s
+    assert np.allclose(s[:, 1, 0], s[:, 0, 1], atol=1e-6)
+    assert np.all(np.abs(s[:, 0, 0]) ** 2 + np.abs(s[:, 1, 0]) ** 2 <= 1 + 1e-9)
+
+
+def test_pulse_responses_agree():
+    """IFFT of S21 (with the DC point) against the ngspice transient of the same ladder."""
+    net = ch.sparams_ngspice(F_IFFT)
+    t1, v1 = ch.pulse_response_ifft(net.s[:, 1, 0], F_IFFT, ch.dc_gain_ngspice())
+    t2, v2 = ch.pulse_response_tran(t_stop_s=6e-9)
+    c = ch.compare_pulses(t1, v1, t2, v2)
+    a, b = c["a"], c["b"]
+    assert a["peak"] == pytest.approx(b["peak"], rel=0.02)
+    assert abs(a["t_centre"] - b["t_centre"]) < 3e-12
+    assert abs(a["t_rise50"] - b["t_rise50"]) < 3e-12
+    assert c["rms_diff"] < 0.01 * b["peak"]
+    # the line's own figures: main cursor of a 1 V EMF pulse, and a causal, decaying tail
+    assert 0.30 < b["peak"] < 0.40
+    assert np.max(np.abs(v1[t1 > 40e-9])) < 1e-3 * b["peak"]
+
+
+# --- known answers --------------------------------------------------------------------------
+
+def test_known_attenuator_sparams():
+    net = ch.sparams_ngspice(F_AC, ATTEN, "atten_6db")
+    s = net.s
+    assert np.allclose(s[:, 1, 0], 0.5, atol=1e-4)      # not 0.25 or 1.0, and not -0.5
+    assert np.allclose(s[:, 0, 1], 0.5, atol=1e-4)
+    assert np.allclose(s[:, 0, 0], 0.0, atol=1e-4)
+    assert ch.loss_db_at(net, 1e9) == pytest.approx(6.0206, abs=1e-3)
+    assert ch.dc_gain_ngspice(ATTEN, "atten_6db") == pytest.approx(0.5, abs=1e-6)
+
+
+def test_known_unequal_ports():
+    """S11 = +0.2 and S22 = -0.2 tell a swapped sign or swapped ports apart."""
+    s = ch.sparams_ngspice(F_AC[:10], LPAD, "lpad_50").s
+    assert np.allclose(s[:, 0, 0], 0.2, atol=1e-4)
+    assert np.allclose(s[:, 1, 1], -0.2, atol=1e-4)
+    assert np.allclose(s[:, 1, 0], 0.4, atol=1e-4)
+    assert np.allclose(s[:, 0, 1], 0.4, atol=1e-4)
+    assert ch.loss_db_at(ch.sparams_ngspice(F_AC[:10], LPAD, "lpad_50"), 0.2e9, 0, 0) == \
+        pytest.approx(-20 * np.log10(0.2), abs=1e-3)
+
+
+def test_known_attenuator_pulse_both_ways():
+    """1 V EMF into a 6 dB pad: 0.25 V at the load, centred at (width + edge) / 2."""
+    net = ch.sparams_ngspice(F_IFFT, ATTEN, "atten_6db")
+    t1, v1 = ch.pulse_response_ifft(net.s[:, 1, 0], F_IFFT, 0.5)
+    t2, v2 = ch.pulse_response_tran(ATTEN, "atten_6db", t_stop_s=2e-9)
+    for t, v in ((t1, v1), (t2, v2)):
+        p = ch.pulse_timing(t, v)
+        assert p["peak"] == pytest.approx(0.25, rel=0.01)
+        assert p["t_centre"] == pytest.approx(265e-12, abs=2e-12)
+        assert p["t_fall50"] - p["t_rise50"] == pytest.approx(500e-12, abs=3e-12)
+
+
+def test_pulse_timing_picks_the_larger_of_two_pulses_in_both_orders():
+    t = np.arange(0, 4e-9, 1e-12)
+
+    def tri(t0, h):
+        return h * np.clip(1 - np.abs(t - t0) / 100e-12, 0, None)
+
+    for first, second, want in ((0.3, 0.5, 3e-9), (0.5, 0.3, 1e-9)):
+        v = tri(1e-9, first) + tri(3e-9, second)
+        p = ch.pulse_timing(t, v)
+        assert p["peak"] == pytest.approx(max(first, second))
+        assert p["t_centre"] == pytest.approx(want, abs=1e-12)
+
+
+def test_trapezoid_spectrum_area():
+    assert ch.trapezoid_spectrum(np.array([0.0]), 500e-12, 30e-12)[0] == pytest.approx(500e-12)
+
+
+# --- missing or garbled input must fail -----------------------------------------------------
+
+def test_missing_output_raises(tmp_path):
+    with pytest.raises(ch.ChannelError):
+        ch.read_columns(tmp_path / "nothing.dat")
+
+
+def test_garbled_output_raises(tmp_path):
+    p = tmp_path / "ac.dat"
+    p.write_text("1e9 0.5 0.0\n2e9 garbage 0.1\n")
+    with pytest.raises(ch.ChannelError):
+        ch.read_columns(p)
+    p.write_text("1e9 0.5 0.0\n2e9 0.4\n")
+    with pytest.raises(ch.ChannelError):
+        ch.read_columns(p)
+    p.write_text("")
+    with pytest.raises(ch.ChannelError):
+        ch.read_columns(p)
+
+
+def test_missing_subckt_raises():
+    with pytest.raises(ch.ChannelError):
+        ch.sparams_ngspice(F_AC[:5], ATTEN, "no_such_subckt")
+
+
+def test_missing_netlist_raises(tmp_path):
+    with pytest.raises(ch.ChannelError):
+        ch.sparams_ngspice(F_AC[:5], tmp_path / "absent.spice", "atten_6db")
+
+
+def test_deck_without_output_raises(tmp_path):
+    deck = "* writes nothing\nR1 a 0 1\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(ch.ChannelError):
+        ch.run_ngspice(deck, tmp_path, ["out.dat"])
+
+
+def test_pulse_without_edges_raises():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ch.ChannelError):
+        ch.pulse_timing(t, np.zeros_like(t))
