@@ -44,3 +44,15 @@ check: test pending signoff
 
 clean:
 	rm -rf build
+
+# Rewrite the generated netlists and bench blocks from their generators (tools/gen/)
+.PHONY: gen
+gen:
+	python3 tools/gen/gen_deser4.py
+	python3 tools/gen/gen_deser_ld.py
+	python3 tools/gen/gen_prbs_pwl.py
+	python3 tools/gen/gen_grs_driver.py
+	python3 tools/gen/gen_grs_predrv.py
+	python3 tools/gen/gen_txdrv_bench.py
+	python3 tools/gen/gen_dly_line.py
+	python3 tools/gen/gen_clk_amp.py

@@ -1,4 +1,5 @@
 * deser_r1.sp -- bench "deser": review finding R1, one bit's deser_ld and two deser4 on one CKd
+* Generated in part by tools/gen/gen_prbs_pwl.py (python3 tools/gen/gen_prbs_pwl.py): the lines from "* CKd: PULSE" to "Ro o_v o_s 1k" and compose pe, compose po; edit the generator, not those lines.
 * The RX divider (clk_div, with its ck250 spine load) runs from a 1 GHz bench clock pair (PULSE,
 * 40 ps edges, 1 kohm into a bench buffer of two kit inverters, as clk_amp would drive it), reset
 * until 2.2 ns. One bit (deser_ld, even and odd deser4, outputs loaded by the RX gear's input: a

@@ -1,4 +1,5 @@
 * ser4.sp -- bench "ser": the TX 8:2 serialiser, two ser4 trees on the TX dividers
+* Generated in part by tools/gen/gen_prbs_pwl.py (python3 tools/gen/gen_prbs_pwl.py): the data sources VD0 .. RD7 and compose expd; edit the generator, not those lines.
 * Even tree takes D0 D2 D4 D6 with ck1g on its ck1g port, odd tree D1 D3 D5 D7 with ck1gb.
 * ck500 = div2(ck1g), ck250 = div2(ck500), both reset together while ck1g is low and released
 * at 3.2 ns; the first ck1g rise after that (~3.55 ns) makes the first ck500 and ck250 rises

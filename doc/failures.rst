@@ -61,6 +61,15 @@ IFFT and transient pulse peaks 13 ps apart
 Transmitter
 -----------
 
+Even and odd bits swapped on the line
+   The first lane run carried the PRBS with 26% of its bits wrong at the TX pad: each odd bit
+   left before its even partner. Cause: the lane loaded the TX dividers with an 80 fF spine to
+   nine lanes, so ck500 moved 0.42 ns after ck1g instead of one div2 delay (~0.17 ns), past
+   ser4's retiming windows, and the data changed only 1.1 ns after the ck250 edge. Fix: each data
+   bit has its own div2 pair beside its ser4 trees, and the bench's words change 2 ns from the
+   capturing edge, as the contract says.
+
+
 Diode-connected nfet_01v8_lvt as the lowered gate rail
    It drops 0.58-0.74 V at 0.2-3 mA, not 0.25 V. Fix: a pfet_01v8_lvt diode with a bleed and a MIM
    decoupling cap, and only the bottom-plate-to-line switches on that rail.
@@ -87,6 +96,89 @@ Charge level read at a fixed time
 
 ``>`` in an ngspice control block
    It redirects output instead of comparing, so a check silently wrote a file. Fix: ``gt``/``lt``.
+
+Serialiser and deserialiser
+---------------------------
+
+A single last latch in ser4's odd tree (found by analysis before simulation)
+   With ck1gb on its port the latch is open while ck500 switches the final mux, so od would settle
+   under 150 ps before ck1g falls at ss_hot. Fix: the final mux output is retimed by a flop on the
+   port's falling edge.
+
+ser4 order errors at ss_hot
+   18 order errors and -91 ps ev setup: the final mux output moved 0.46-0.56 ns after ck1g rose
+   but the even pre-latch closed at 0.59 ns. Fix: the final mux gates take ck500 directly and the
+   pre-latch clock runs two inverters later than the last latch: 180 ps setup at ss_hot.
+
+deser4 bit error at ss_hot
+   One bit error; inferred (not traced) as a hold race between two inverters of clock insertion
+   and data arriving ~110 ps after CKd. Fix: the transmission gates take ck directly plus one
+   inverter: no errors at the three corners.
+
+deser_ld ck250 delay sized wrong
+   Four L = 0.5 um inverters gave 0.64 ns (0.25 ns estimated), pushing the word change past 3.2 ns
+   at ss_hot after drift; L = 0.4 um gave a 170 ps slew and over 140 ps of setup on the sampling
+   flop. Fix: two L = 0.4 um and two L = 0.15 um inverters (~0.3 ns at tt, sharp edge).
+
+R1 bench drift missed the edge
+   The drift step ignored the sampling flop's setup, then overestimated it once the edge was
+   sharpened. Fix: train one inverter delay past the 50% point, and the bench fails if the drift
+   did not cross the ck250 edge.
+
+Six copies of the bit in one deser transient
+   3 ns in 6 minutes and 3.5 GB (subcircuit expansion). Fix: one copy, three runs with
+   alterparam and reset.
+
+A failed-sample sentinel of -1 and a stale meas
+   A settled low output at -40 uV read as a failed sample; a meas past the end of a run kept its
+   old value. Fix: sentinel -100; the sampling flop's check rejects results earlier than its
+   start.
+
+Receiver front end and slicer
+-----------------------------
+
+Slicer output shorted to an internal node
+   The integrating node was named q, like the output port. Fix: integrating nodes io and ir.
+
+Integrating nodes not fully reset
+   With 1 um reset pfets io and ir were still 0.16 V apart at the next edge (the trim units' drains
+   load them). Fix: 3 um reset devices.
+
+Threshold depended on the previous decision
+   12 mV or more at the slicer input: the NAND latch loaded the StrongARM outputs with a
+   capacitance that depended on the stored bit. Fix: equal inverters, then a NOR latch.
+
+Trim, first to fourth attempt
+   One trim tail split through switches joined io to ir (no gain, +100 mV offset); minimum pass
+   devices on the unit gates lost the top bit to gate kick (78 mV jump at 31 to 32); switches above
+   the units starved the current (the threshold moved the wrong way); one switch under 2-32 units
+   made the larger bits light. Fix: a current DAC, one unit source and one bottom switch per unit,
+   gates static.
+
+Large input pair
+   W = 4 tail and inputs shifted the threshold by 84 mV through kickback on the unequal vo and vr
+   impedances and needed 1.6 mA of trim. Fix: W = 1 tail, W = 1.5 inputs, at a cost in decision
+   time (still open: 475 ps at tt against a 200 ps budget at ss_hot, in signoff/pending).
+
+Trim range spread 34-65 mV over corners
+   A fixed pfet bias did not follow the input pair. Fix: the trim current from an nfet sensing vr
+   (46-63 mV).
+
+Bits 3 and 4 over-weighted
+   The two sides' switch gates were driven differently (bit inputs on one side, an internal
+   inverter on the other). Fix: equal internal inverters on both sides.
+
+rx_ls gain 3.4 at ff_cold
+   The regular-Vt start-up device could not pull its node low at a 0.65 V bias and kept
+   injecting current. Fix: an LVT device and a weaker L = 10 pull-up.
+
+rx_ls current density off by ~2x
+   The kit's threshold depends on total W and nf, so devices of equal finger width but different
+   totals differed by ~17%. Fix: identical unit devices scaled with m.
+
+Slicer bench search voided under signoff
+   A meas expected to fail voids the run, and early decisions before vr's kickback settled gave
+   false flips. Fix: crossings found from the waveform, the ramp starting after 4 ns.
 
 Clocking
 --------

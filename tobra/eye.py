@@ -254,3 +254,40 @@ def _open_centre(t, v, bi, t0c, ui, t_first, t_last, n_phase):
     lo = psi[a] - (step * margin[a] / (margin[a] - margin[a - 1]) if a > 0 else 0.0)
     hi = psi[b] + (step * margin[b] / (margin[b] - margin[b + 1]) if b < len(psi) - 1 else 0.0)
     return 0.5 * (lo + hi)
+
+
+def crossing_phase(t, v, edges, ui, threshold=0.0, step=2e-12) -> float:
+    """Phase (s) of the data's threshold crossings against a sampling clock's edges.
+
+    For each offset d on a grid of ``step`` over (-ui/2, ui/2]:
+      m(d) = min over the edges e_k of |v(e_k + d) - threshold|,
+    which falls to ~0 where the data's transitions pass the threshold and is largest in the
+    open eye. The returned d* = argmin m(d) is where the crossings sit after each edge (the eye's
+    centre is then at d* + ui/2, wrapped). Edges whose window e_k + (-ui/2, ui/2] leaves t are
+    not used.
+
+    Raises ValueError on bad input, fewer than 4 usable edges, or data that never comes near
+    the threshold (m never falls below a tenth of its largest value: no transitions).
+    """
+    t, v = check_wave(t, v)
+    ui, step = float(ui), float(step)
+    if not (ui > 0 and 0 < step < ui / 4):
+        raise ValueError("ui must be positive and step under ui/4")
+    e = np.asarray(edges, dtype=float)
+    if e.ndim != 1:
+        raise ValueError("edges must be 1-D")
+    e = e[(e - ui / 2 >= t[0]) & (e + ui / 2 <= t[-1])]
+    if len(e) < 4:
+        raise ValueError("fewer than 4 edges inside the waveform")
+    d = np.arange(-ui / 2 + step, ui / 2 + step / 2, step)
+    m = np.array([np.min(np.abs(np.interp(e + x, t, v) - threshold)) for x in d])
+    if m.min() > 0.1 * m.max():
+        raise ValueError("the data never crosses the threshold near these edges")
+    return float(d[int(np.argmin(m))])
+
+
+def centre_shift(crossing_s: float, ui: float) -> float:
+    """Delay (s) to add to the sampling clock to put its edge on the eye's centre: the crossing
+    phase plus half a UI, wrapped to (-ui/2, ui/2]."""
+    x = (crossing_s + ui / 2) % ui
+    return float(x - ui if x > ui / 2 else x)

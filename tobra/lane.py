@@ -120,18 +120,19 @@ def tx_words(prbs: np.ndarray, n_words: int) -> list[list[int]]:
 
 
 def data_sources(words: list[list[int]]) -> str:
-    """d0..d7 from PWL sources through 500 ohm, 40 ps edges.
+    """d0..d7 from PWL sources through 500 ohm, 40 ps edges: the RTL gear's outputs.
 
-    The TX ck250 rises at 2.5 ns + 4k ns (first ck1g rise after the TX reset, twice divided);
-    ser4 captures on that edge, so word k is held on d0..d7 from 0.5 + 4k ns to 4.5 + 4k ns: it
-    changes 2 ns away from each capture edge.
+    The TX ck250 rises one ck1g period after the TX reset is released plus two div2 delays
+    (2.5 ns + ~0.4 ns at tt, 4 ns apart); ser4 captures on that edge. Word k is held on d0..d7
+    from 0.9 + 4k ns to 4.9 + 4k ns, so it changes about 2 ns away from each capture edge at
+    every corner (ser4's contract, doc/interfaces.rst).
     """
     out = []
     for i in range(8):
         pts = []
         prev = None
         for k, w in enumerate(words):
-            t = 0.5e-9 + k * TWORD_S
+            t = 0.9e-9 + k * TWORD_S
             lvl = w[i]
             if prev is None:
                 pts.append((0.0, lvl))
@@ -266,7 +267,7 @@ def lane_netlist(trim_e: int, trim_o: int, code: int, words, t_rst_rx: float, t_
     return f"""\
 .include {ROOT}/spice/clk/clk_div.spice
 * --- supplies (bench): one a domain, so each one's energy is measured apart
-{supplies(("vddb", "vdd_txd", "vdd_rxd", "vdd_clk", "vdd_txclk"))}
+{supplies(("vddb", "vdd_txd", "vdd_rxd", "vdd_clk"))}
 {vgrs_rail("vgrs_d")}
 {vgrs_rail("vgrs_c")}
 * --- bench clocks and controls
@@ -280,12 +281,10 @@ Ren_tx en_tx_s en_tx 1k
 {code_sources("to", trim_o)}
 {code_sources("dc", code)}
 {data_sources(words)}
-* --- TX clocking, shared by the link's nine lanes (counted in the clock lane's power)
-Xtxdiv1 ck1g ck1gb rst_tx ck500 ck500b vdd_txclk 0 div2
-Xtxdiv2 ck500 ck500b rst_tx ck250 ck250b vdd_txclk 0 div2
-Cw_txsp250 ck250 0 80f $ TX ck250 spine to 9 lanes, ~400 um of met2 at 0.2 fF/um
-Cw_txsp500 ck500 0 80f $ TX ck500 spine to 9 lanes, ~400 um of met2 at 0.2 fF/um
-* --- data bit: TX
+* --- data bit: TX. Each data bit has its own TX divider pair next to its ser4 trees: ser4
+* needs ck500 and ck250 one div2 delay after ck1g, which a shared spine would not keep
+Xtxdiv1 ck1g ck1gb rst_tx ck500 ck500b vdd_txd 0 div2
+Xtxdiv2 ck500 ck500b rst_tx ck250 ck250b vdd_txd 0 div2
 Xser_e d0 d2 d4 d6 ck250 ck500 ck1g ev vdd_txd 0 ser4
 Xser_o d1 d3 d5 d7 ck250 ck500 ck1gb od vdd_txd 0 ser4
 Xpre_d ev od ck1g ck1gb en_tx {GATES_D} vdd_txd 0 grs_predrv
@@ -489,7 +488,7 @@ def lane_deck(c: Corner, trim_e: int, trim_o: int, code: int, n_words: int, t_en
     t_a = T_ALIGN + 4 * TWORD_S
     t_b = t_a + int((t_end - t_a - 2 * TWORD_S) / TWORD_S) * TWORD_S
     meas = [f"tran 10p {t_end:.4e}", f"wrdata {out} {vecs}"]
-    for src in ("vdd_txd", "vdd_rxd", "vdd_clk", "vdd_txclk", "vgrs_d", "vgrs_c") if energy else ():
+    for src in ("vdd_txd", "vdd_rxd", "vdd_clk", "vgrs_d", "vgrs_c") if energy else ():
         meas.append(f"meas tran i_{src} avg i(v{src}) from={t_a:.4e} to={t_b:.4e}")
         meas.append(f'echo "i_{src} = $&i_{src}"')
     return (PREAMBLE.format(title=title, corner=c.name, header=c.header, netlist=c.netlist)
@@ -515,17 +514,20 @@ def eye_of(t: np.ndarray, v: np.ndarray, t_first: float) -> tuple[float, dict]:
 
 
 def slicer_phase_error(w: dict, t_first: float, vdd: float) -> tuple[float, dict]:
-    """Time from each CKd rising edge to the centre of the data eye at the slicer input (vo - vr),
-    wrapped to (-UI/2, UI/2]: positive means CKd must move later. Median over the edges."""
+    """Delay to add to CKd (s, wrapped to +-UI/2) that puts its rising edges on the centre of the
+    data eye at the slicer input (vo - vr): the data's crossings of zero are found against the
+    CKd edges (tobra.eye.crossing_phase) and the centre lies half a UI from them. Also returns
+    the eye of vo - vr."""
     t = w["time"]
-    t0, e = eye_of(t, w["v(vo_d)"] - w["v(vr_d)"], t_first)
-    centre = t0 + e["best_phase_ui"] * UI_S
+    vd = w["v(vo_d)"] - w["v(vr_d)"]
+    _, e = eye_of(t, vd, t_first)
     edges = wave.crossings(t, w["v(ckd)"], vdd / 2, rising=True)
     edges = edges[edges > t_first]
-    if len(edges) < 4:
-        raise BenchError("CKd has fewer than four rising edges after start-up")
-    err = ((centre - edges + UI_S / 2) % UI_S) - UI_S / 2
-    return float(np.median(err)), e
+    try:
+        cross = teye.crossing_phase(t, vd, edges, UI_S)
+    except ValueError as exc:
+        raise BenchError(f"CKd phase against the data: {exc}") from exc
+    return teye.centre_shift(cross, UI_S), e
 
 
 def launch_mv(t: np.ndarray, v: np.ndarray, t_first: float) -> float:
@@ -588,11 +590,11 @@ def main() -> int:
     cmp = tbits.compare_words(sent, words, min_bits=127)
 
     # energy of one data bit (TX + RX; vgrs current counted at 1.8 V) and the clock lane's power
-    for k in ("i_vdd_txd", "i_vdd_rxd", "i_vdd_clk", "i_vdd_txclk", "i_vgrs_d", "i_vgrs_c"):
+    for k in ("i_vdd_txd", "i_vdd_rxd", "i_vdd_clk", "i_vgrs_d", "i_vgrs_c"):
         if k not in figs:
             raise BenchError(f"lane run: {k} was not measured")
     p_data = -(figs["i_vdd_txd"] + figs["i_vdd_rxd"]) * c.vdd - figs["i_vgrs_d"] * 1.8
-    p_clk = -(figs["i_vdd_clk"] + figs["i_vdd_txclk"]) * c.vdd - figs["i_vgrs_c"] * 1.8
+    p_clk = -figs["i_vdd_clk"] * c.vdd - figs["i_vgrs_c"] * 1.8
     ckd = w["v(ckd)"]
     rise = wave.crossings(t, ckd, c.vdd / 2, rising=True)
     fall = wave.crossings(t, ckd, c.vdd / 2, rising=False)
