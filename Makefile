@@ -30,8 +30,10 @@ lane: setup
 test: setup
 	$(PY) -m pytest -q tests
 
+# The link budget beside the driver bench's droop and mid-UI launch at tt (review R10)
 budget: setup
-	$(PY) -m tobra.budget
+	signoff sim $(CONFIG) txdrv --corner tt
+	$(PY) -m tobra.budget --txdrv-log build/signoff/tobra.sim.txdrv/spec/txdrv/tt/run.log
 
 pending:
 	@echo "== signoff/pending: what is not met yet =="
