@@ -130,3 +130,16 @@ means the covering part comes with later work and stands in ``signoff/pending``.
      - As R11: a lowered on-chip gate rail for those switches, and a row on the largest
        gate-oxide voltage.
      - bench ``txdrv`` (``vgox_max_v``), project row ``gate_oxide`` at every corner.
+
+Changes to the plan made while building, not yet reviewed
+---------------------------------------------------------
+
+These changed the architecture during first light and have had no review of their own yet:
+
+* Each data bit has its own TX divider pair beside its ser4 trees (the plan shared the TX
+  dividers over the link); a shared 80 fF spine swapped the even and odd bits.
+* ``deser_ld`` has ``rst`` and ``align`` ports (case C1's fix).
+* ``grs_predrv`` makes the lowered gate rail ``vddl`` with a pfet_01v8_lvt diode drop, a bleed
+  and an 18 pF MIM decoupling cap; only the bottom-plate-to-line switches use it.
+* ``pad_esd`` clamps are gate-off MOS junctions instead of the kit's diode cells (pending row
+  ``pad_esd_kit_diodes``).

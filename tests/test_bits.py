@@ -172,3 +172,17 @@ def test_worst_raises():
         worst({"a": 1.0}, "mean")
     with pytest.raises(ValueError):
         worst({"a": "high"}, "max")
+
+
+def test_find_latency_lower_bound_when_not_strict():
+    # 40 of 120 bits flipped (1/3): the strict call refuses; without the test the least error
+    # count over all latencies is the planted 40 at the true latency 11 (a wrong latency of a
+    # PRBS7 gives about half the bits wrong, so it can't do better)
+    sent = np.tile(prbs7(127), 2)
+    rx = sent[11:131].copy()
+    flip = np.arange(0, 120, 3)
+    rx[flip] ^= 1
+    with pytest.raises(ValueError, match="no latency explains"):
+        find_latency(sent, rx, 100)
+    lat, err, comp = find_latency(sent, rx, 100, max_error_fraction=None)
+    assert (lat, err, comp) == (11, 40, 120)

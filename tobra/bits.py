@@ -75,7 +75,7 @@ def self_period(sent, min_overlap) -> int | None:
     return None
 
 
-def find_latency(sent, received, min_overlap) -> tuple[int, int, int]:
+def find_latency(sent, received, min_overlap, max_error_fraction=0.25) -> tuple[int, int, int]:
     """Latency (bits) at which received[k] = sent[k + latency]: (latency_bits, errors, compared).
 
     Every latency L (negative ones too) that overlaps at least min_overlap bits is tried:
@@ -96,9 +96,11 @@ def find_latency(sent, received, min_overlap) -> tuple[int, int, int]:
     Raises ValueError if no latency overlaps min_overlap bits; if two classes tie for the
     fewest errors (ambiguous: e.g. received all unknown, or a sent stream too short to show its
     own period against a received stream that shows it); or if the best has errors on more than
-    1/4 of the bits it compares, where a wrong alignment of a PRBS gives about 1/2 (a dead or
-    inverted line: a latency found there would mean nothing, and a constant line favours the
-    latencies that compare fewest bits).
+    1/4 of the bits it compares (max_error_fraction), where a wrong alignment of a PRBS gives
+    about 1/2 (a dead or inverted line: a latency found there would mean nothing, and a constant
+    line favours the latencies that compare fewest bits). With max_error_fraction=None that last
+    test is left out: the result is then the least error count over all latencies, a lower
+    bound on the errors at the true latency, with a latency that means nothing.
     """
     s = _bits_array(sent, "sent", allow_unknown=False)
     r = _bits_array(received, "received", allow_unknown=True)
@@ -136,10 +138,10 @@ def find_latency(sent, received, min_overlap) -> tuple[int, int, int]:
                          f"{', ...' if len(winners) > 6 else ''}) not equal modulo the pattern "
                          f"period ({p}) tie at {best} errors")
     j = int(winners[0])
-    if 4 * errs[j] > comps[j]:
+    if max_error_fraction is not None and errs[j] > max_error_fraction * comps[j]:
         raise ValueError(f"no latency explains the data: the best, {int(lats[j])}, has "
-                         f"{int(errs[j])} errors in {int(comps[j])} bits (> 1/4; a wrong "
-                         "alignment of a PRBS gives about 1/2)")
+                         f"{int(errs[j])} errors in {int(comps[j])} bits (> "
+                         f"{max_error_fraction:g}; a wrong alignment of a PRBS gives about 1/2)")
     return int(lats[j]), int(errs[j]), int(comps[j])
 
 
@@ -152,7 +154,7 @@ def _better_rep(lat, comp, cur_lat, cur_comp) -> bool:
     return abs(lat) < abs(cur_lat)
 
 
-def compare_words(sent_bits, words, min_bits) -> dict:
+def compare_words(sent_bits, words, min_bits, max_error_fraction=0.25) -> dict:
     """Compare RX words with the bits sent; find the word latency and the bit rotation.
 
     ``words`` are the 8-bit words sampled at successive RX ck250 edges, each in time order
@@ -160,7 +162,8 @@ def compare_words(sent_bits, words, min_bits) -> dict:
     stream[8 m + i] = words[m][i], and find_latency(sent_bits, stream, min_bits) gives L:
     word 0 bit 0 carries sent bit L. word_latency = L // 8 (whole words), rotation = L % 8
     (bits, 0..7); e.g. L = 19: word m holds sent bits 8 (m + 2) + 3 .. 8 (m + 2) + 10.
-    Returns dict(errors, compared, latency_bits, word_latency, rotation).
+    Returns dict(errors, compared, latency_bits, word_latency, rotation); max_error_fraction
+    as in find_latency.
     """
     stream = []
     for m, w in enumerate(words):
@@ -170,7 +173,8 @@ def compare_words(sent_bits, words, min_bits) -> dict:
         stream.extend(w)
     if not stream:
         raise ValueError("no words to compare")
-    lat, errors, compared = find_latency(sent_bits, np.array(stream), min_bits)
+    lat, errors, compared = find_latency(sent_bits, np.array(stream), min_bits,
+                                         max_error_fraction)
     return {"errors": errors, "compared": compared, "latency_bits": lat,
             "word_latency": lat // 8, "rotation": lat % 8}
 

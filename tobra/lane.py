@@ -12,9 +12,9 @@ Steps, each an ngspice run on transistors at the corner:
    binary search of six steps, 16 decisions a step (the plan's OFFSET phase, done here by the bench
    until the logic and model land).
 2. Delay-line table: delay of dly_line at codes 0, 21, 42 and 63 with its lane loads.
-3. Phase scan: a short lane run at code 32; the data eye centre at the slicer input (vo - vr) is
-   placed against the rising edges of CKd, and the code that moves CKd onto the eye centre is taken
-   from the table.
+3. Phase scan: a short lane run at code 32; the zero crossings of the data at the slicer input
+   (vo - vr) are found against the rising edges of CKd (tobra.eye.crossing_phase), and the code
+   that moves CKd half a UI from them, onto the eye's centre, is taken from the table.
 4. The lane run: PRBS7 from reset, the eye at the RX pad, the deserialiser's eight outputs sampled
    on the RX ck250 as the RTL gear would, compared with the bits sent (latency and word rotation
    found by search), and the energy of one data bit and the clock lane's power.
@@ -28,7 +28,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -145,6 +145,33 @@ def data_sources(words: list[list[int]]) -> str:
     return "\n".join(out)
 
 
+def gates(sfx: str) -> str:
+    """The ten switch-gate nets between one lane's grs_predrv and grs_driver."""
+    return " ".join(f"{g}_{sfx}" for g in GATES.split())
+
+
+def line_path(sfx: str, ev: str, od: str, en: str, vdd_tx: str, vdd_rx: str) -> str:
+    """One lane from its pre-driver to its level shifter: grs_predrv, grs_driver, the pads,
+    chan_12mm, rx_term and rx_ls (outputs vo_SFX, vr_SFX). ESD clamps sit on the bench supply
+    vddb, out of the lane's energy."""
+    g = gates(sfx)
+    return f"""\
+Xpre_{sfx} {ev} {od} ck1g ck1gb {en} {g} {vdd_tx} 0 grs_predrv
+Xdrv_{sfx} {g} vgrs_{sfx} pad_tx{sfx} 0 grs_driver
+Cw_txw_{sfx} pad_tx{sfx} 0 10f $ driver to pad, ~50 um of met3 at 0.2 fF/um
+Xpad_tx{sfx} pad_tx{sfx} vddb 0 pad_esd
+Xch_{sfx} pad_tx{sfx} pad_rx{sfx} 0 chan_12mm
+Xpad_rx{sfx} pad_rx{sfx} vddb 0 pad_esd
+Cw_rxw_{sfx} pad_rx{sfx} 0 10f $ pad to front end, ~50 um of met3 at 0.2 fF/um
+Xterm_{sfx} pad_rx{sfx} 0 rx_term
+Xls_{sfx} pad_rx{sfx} vo_{sfx} vr_{sfx} {vdd_rx} 0 rx_ls"""
+
+
+SLICERS = """\
+Xsl_e vo_d vr_d ckd te0 te1 te2 te3 te4 te5 qe qeb vdd_rxd 0 slicer
+Xsl_o vo_d vr_d ckdb to0 to1 to2 to3 to4 to5 qo qob vdd_rxd 0 slicer"""
+
+
 def supplies(nets) -> str:
     """Bench supplies, one a domain so that each one's energy is measured apart: a source behind
     0.2 ohm with 1 nF of board decoupling (a supply wired straight to the kit's ESD diodes stops
@@ -182,6 +209,18 @@ option klu method=gear
 """
 
 
+NGSPICE_ERROR = re.compile(r"\berror\b|singular matrix|timestep too small|no simulations run",
+                           re.I)
+
+
+def is_error(line: str) -> bool:
+    """An ngspice output line that voids the run. Warnings (a failed gmin step that a later
+    step recovers, say) are not: ngspice goes on, and an unrecovered one ends in an error."""
+    s = line.strip()
+    return (bool(NGSPICE_ERROR.search(s)) and not s.lower().startswith("warning")
+            and "no error" not in s.lower())
+
+
 def run_ngspice(deck_text: str, path: Path) -> str:
     """Write and run a deck; return the log. Any error ends the bench."""
     path.write_text(deck_text)
@@ -190,9 +229,7 @@ def run_ngspice(deck_text: str, path: Path) -> str:
                           text=True, timeout=3600)
     text = proc.stdout + proc.stderr
     log.write_text(text)
-    bad = [ln for ln in text.splitlines()
-           if re.search(r"\berror\b|singular matrix|timestep too small|failed", ln, re.I)
-           and "no error" not in ln.lower()]
+    bad = [ln for ln in text.splitlines() if is_error(ln)]
     if proc.returncode != 0 or bad:
         tail = "\n".join((bad or text.splitlines())[-8:])
         raise BenchError(f"ngspice failed on {path.name} (exit {proc.returncode}):\n{tail}")
@@ -203,8 +240,6 @@ class Session:
     """One ngspice process in pipe mode: the deck is read and expanded once, then commands
     (alter, tran, wrdata) run one after another. A search that needs the result of one run to
     choose the next uses it, since SKY130 subcircuit expansion costs more than a short run."""
-
-    ERR = re.compile(r"\berror\b|singular matrix|timestep too small|failed", re.I)
 
     def __init__(self, deck_text: str, path: Path):
         path.write_text(deck_text)
@@ -231,7 +266,7 @@ class Session:
         else:
             raise BenchError(f"ngspice on {self.path.name} ended early (exit {self.proc.wait()})")
         text_out = "".join(out)
-        bad = [ln for ln in out if self.ERR.search(ln) and "no error" not in ln.lower()]
+        bad = [ln for ln in out if is_error(ln)]
         if bad:
             raise BenchError(f"ngspice on {self.path.name}: {bad[-1].strip()}")
         return text_out
@@ -287,33 +322,15 @@ Xtxdiv1 ck1g ck1gb rst_tx ck500 ck500b vdd_txd 0 div2
 Xtxdiv2 ck500 ck500b rst_tx ck250 ck250b vdd_txd 0 div2
 Xser_e d0 d2 d4 d6 ck250 ck500 ck1g ev vdd_txd 0 ser4
 Xser_o d1 d3 d5 d7 ck250 ck500 ck1gb od vdd_txd 0 ser4
-Xpre_d ev od ck1g ck1gb en_tx {GATES_D} vdd_txd 0 grs_predrv
-Xdrv_d {GATES_D} vgrs_d pad_txd 0 grs_driver
-Cw_txw_d pad_txd 0 10f $ driver to pad, ~50 um of met3 at 0.2 fF/um
-Xpad_txd pad_txd vddb 0 pad_esd
-Xch_d pad_txd pad_rxd 0 chan_12mm
-* --- data bit: RX
-Xpad_rxd pad_rxd vddb 0 pad_esd
-Cw_rxw_d pad_rxd 0 10f $ pad to front end, ~50 um of met3 at 0.2 fF/um
-Xterm_d pad_rxd 0 rx_term
-Xls_d pad_rxd vo_d vr_d vdd_rxd 0 rx_ls
-Xsl_e vo_d vr_d ckd te0 te1 te2 te3 te4 te5 qe qeb vdd_rxd 0 slicer
-Xsl_o vo_d vr_d ckdb to0 to1 to2 to3 to4 to5 qo qob vdd_rxd 0 slicer
+{line_path("d", "ev", "od", "en_tx", "vdd_txd", "vdd_rxd")}
+{SLICERS}
 Xdes_e qe ckd ld e0 e1 e2 e3 vdd_rxd 0 deser4
 Xdes_o qo ckd ld o0 o1 o2 o3 vdd_rxd 0 deser4
 Xld ckd ck250_rx rst_rx align ld vdd_rxd 0 deser_ld
 Xdly ck1g_rx dc0 dc1 dc2 dc3 dc4 dc5 ckd ckdb vdd_rxd 0 dly_line
 {RTL_LOADS}
 * --- clock lane: same predriver, driver, pads, channel and front end; ev = 1, od = 0
-Xpre_c vdd_clk 0 ck1g ck1gb en_tx {GATES_C} vdd_clk 0 grs_predrv
-Xdrv_c {GATES_C} vgrs_c pad_txc 0 grs_driver
-Cw_txw_c pad_txc 0 10f $ driver to pad, ~50 um of met3 at 0.2 fF/um
-Xpad_txc pad_txc vddb 0 pad_esd
-Xch_c pad_txc pad_rxc 0 chan_12mm
-Xpad_rxc pad_rxc vddb 0 pad_esd
-Cw_rxw_c pad_rxc 0 10f $ pad to front end, ~50 um of met3 at 0.2 fF/um
-Xterm_c pad_rxc 0 rx_term
-Xls_c pad_rxc vo_c vr_c vdd_clk 0 rx_ls
+{line_path("c", "vdd_clk", "0", "en_tx", "vdd_clk", "vdd_clk")}
 Xamp vo_c vr_c ck1g_rx ck1g_rxb vdd_clk 0 clk_amp
 Cw_spine ck1g_rx 0 80f $ clock spine to 8 bits, ~400 um of met2 at 0.2 fF/um
 {SPINE_LOADS}
@@ -323,8 +340,6 @@ Xcdiv ck1g_rx ck1g_rxb rst_rx ck500_rx ck250_rx ck125_rx vdd_clk 0 clk_div
 
 # Filled in from the blocks' port lists (grs_predrv/grs_driver share their gate nets).
 GATES = "gtv_a gbg_a gtl_a gtg_a gbl_a gtv_b gbg_b gtl_b gtg_b gbl_b"
-GATES_D = " ".join(f"{g}_d" for g in GATES.split())
-GATES_C = " ".join(f"{g}_c" for g in GATES.split())
 RTL_LOADS = "\n".join(
     f"Cw_rtl_{n} {n} 0 4f $ to the rx_gear flop, ~10 um of met1 and its D pin" for n in
     ["e0", "o0", "e1", "o1", "e2", "o2", "e3", "o3"])
@@ -346,17 +361,8 @@ def trim_deck(c: Corner) -> str:
 {clock_pair("ckd", TCK_S, CK1G_RISE0_S)}
 {code_sources("te", 0)}
 {code_sources("to", 0)}
-Xpre_d 0 0 ck1g ck1gb 0 {GATES_D} vdd_txd 0 grs_predrv
-Xdrv_d {GATES_D} vgrs_d pad_txd 0 grs_driver
-Cw_txw_d pad_txd 0 10f $ driver to pad, ~50 um of met3 at 0.2 fF/um
-Xpad_txd pad_txd vddb 0 pad_esd
-Xch_d pad_txd pad_rxd 0 chan_12mm
-Xpad_rxd pad_rxd vddb 0 pad_esd
-Cw_rxw_d pad_rxd 0 10f $ pad to front end, ~50 um of met3 at 0.2 fF/um
-Xterm_d pad_rxd 0 rx_term
-Xls_d pad_rxd vo_d vr_d vdd_rxd 0 rx_ls
-Xsl_e vo_d vr_d ckd te0 te1 te2 te3 te4 te5 qe qeb vdd_rxd 0 slicer
-Xsl_o vo_d vr_d ckdb to0 to1 to2 to3 to4 to5 qo qob vdd_rxd 0 slicer
+{line_path("d", "0", "0", "0", "vdd_txd", "vdd_rxd")}
+{SLICERS}
 Cw_qe qe 0 6f $ deser4 input and ~20 um of met1
 Cw_qo qo 0 6f $ deser4 input and ~20 um of met1
 .control
@@ -425,15 +431,19 @@ def trim_search(c: Corner) -> tuple[int, int]:
 # Step 2: delay-line table with the lane's loads
 
 TABLE_CODES = (0, 21, 42, 63)
+TABLE_PERIOD_S = 4e-9
 
 
 def table_deck(c: Corner) -> str:
     """One delay line with the lane's loads (two slicers, two deser4, deser_ld) driven by a bench
-    clock; one short transient a code, the code changed by alter."""
+    clock; one short transient a code, the code changed by alter; the delay of the third input
+    edge, once the line has settled."""
     parts = [PREAMBLE.format(title="lane step 2: delay line code table", corner=c.name,
                              header=c.header, netlist=c.netlist),
              supplies(("vddb", "vdd_rxd")),
-             clock_pair("ckin", TCK_S, CK1G_RISE0_S),
+             # a 4 ns clock: longer than the longest delay (~2.3 ns at ss_hot), so each output
+             # edge is known by its input edge; 1 GHz can't tell 2.3 ns from 1.3 ns
+             clock_pair("ckin", TABLE_PERIOD_S, 1e-9),
              "Vvo vo 0 1.3", "Vvr vr 0 1.3", "Vlo lo 0 0",
              code_sources("k", 0),
              "Xdly ckin k0 k1 k2 k3 k4 k5 ckd ckdb vdd_rxd 0 dly_line",
@@ -446,8 +456,10 @@ def table_deck(c: Corner) -> str:
     meas = []
     for code in TABLE_CODES:
         meas.append(alter_code("k", code, c.vdd))
-        meas.append("tran 5p 6n")
-        meas.append(f"meas tran d{code} trig v(ckin) val={half} rise=3 targ v(ckd) val={half} rise=3")
+        t_trig = 1e-9 + 2 * TABLE_PERIOD_S
+        meas.append(f"tran 5p {t_trig + TABLE_PERIOD_S:.4e}")
+        meas.append(f"meas tran d{code} trig v(ckin) val={half} rise=3 "
+                    f"targ v(ckd) val={half} rise=1 td={t_trig:.4e}")
         meas.append(f'echo "dly_{code} = $&d{code}"')
     return "\n".join(parts) + "\n" + CONTROL.format(body="\n".join(meas))
 
@@ -562,7 +574,9 @@ def main() -> int:
     w = wave.read_wrdata(c.workdir / "scan.txt")
     err, _ = slicer_phase_error(w, 14e-9, c.vdd)
     code = code_for_shift(table, code0, err)
-    note(f"phase scan at code {code0}: eye centre {err * 1e12:.1f} ps after CKd; code {code} chosen")
+    note(f"phase scan at code {code0}: the eye centre lies {err * 1e12:.1f} ps after CKd's rising "
+         f"edge; code {code} chosen")
+    note("codes: trim and delay from this bench's own search (the logic and model are not built yet)")
     say("delay_code", code)
 
     n_words = 26
@@ -587,7 +601,16 @@ def main() -> int:
     order = ["v(e0)", "v(o0)", "v(e1)", "v(o1)", "v(e2)", "v(o2)", "v(e3)", "v(o3)"]
     words = [list(tbits.to_logic(np.array([wave.sample(t, w[n], [tc])[0] for n in order]), c.vdd))
              for tc in ck250]
-    cmp = tbits.compare_words(sent, words, min_bits=127)
+    try:
+        cmp = tbits.compare_words(sent, words, min_bits=127)
+    except ValueError as exc:
+        if "no latency explains" not in str(exc):
+            raise BenchError(f"bit compare: {exc}") from exc
+        # over a quarter of the bits wrong at every latency: the least count over all latencies
+        # is a lower bound on the errors at the true one (which can't be found from this data)
+        cmp = tbits.compare_words(sent, words, min_bits=127, max_error_fraction=None)
+        note(f"bit compare: no latency explains the data; bit_errors is the least over all "
+             f"latencies, a lower bound ({exc})")
 
     # energy of one data bit (TX + RX; vgrs current counted at 1.8 V) and the clock lane's power
     for k in ("i_vdd_txd", "i_vdd_rxd", "i_vdd_clk", "i_vgrs_d", "i_vgrs_c"):
