@@ -36,7 +36,48 @@ Design failures met, with cause and fix: `doc/failures.rst`.
 
 ## Results
 
-RESULTS_TABLE
+Figures are from transistor (schematic) simulations with the kit's models and estimated wire loads:
+no block is drawn yet. "Lane" figures come from the bench `lane` (`tobra/lane.py`) run with
+`signoff sim signoff/tobra.toml lane --corner CORNER` on 2026-12-19; block figures from
+`signoff run signoff/tobra.toml` of the same day. No figure here comes from a model: the model is not
+built yet. ngspice's devices are silent in transient, so a bit count proves no error rate.
+
+| row (limit) | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|
+| PRBS7 bit errors, transistor lane (0) | **0 of 152** | 46 or more of 152 (unmet) | **0 of 152** | lane, schematic |
+| eye height at the RX pad (>= 80 mV) | 143.7 mV | 138.3 mV | 137.6 mV | lane, schematic |
+| eye width at the RX pad (>= 0.55 UI) | 0.977 UI | 0.964 UI | 0.984 UI | lane, schematic |
+| data-bit energy, TX + RX, vgrs at 1.8 V (<= 20 pJ/bit at tt) | 9.01 pJ/bit | 7.82 pJ/bit | 10.57 pJ/bit | lane, schematic |
+| clock-lane power (reported) | 16.3 mW | 14.1 mW | 20.0 mW | lane, schematic |
+| TX launch at the TX pad, mid-UI | 143.7 mV | 126.3 mV | 156.1 mV | lane, schematic |
+| CKd duty cycle at the slicers (project row, 50 +-3%) | 42.5% (unmet) | 34.5% (unmet) | 44.9% (unmet) | lane, schematic |
+| RX pad return loss to 2 GHz (>= 14 dB) | 22.2 dB | 17.7 dB | 19.3 dB | bench rxrl, schematic |
+| RX pad return loss to 3 GHz (stretch, >= 14 dB) | 18.9 dB | 15.7 dB | 17.8 dB | bench rxrl, schematic |
+| deskew range, code 0 to 63 (>= 500 ps) | 1049 ps | 1220 ps | 909 ps | bench deskew, schematic |
+| deskew step, largest (<= 30 ps) | 18.2 ps | 21.9 ps | 16.5 ps | bench deskew, schematic |
+| largest gate-oxide voltage, pre-driver and driver (project row, <= 1.95 V) | 1.94 V | 1.85 V | 2.03 V (unmet) | bench txdrv, schematic |
+| clk_amp duty error at +-24 mV pad offset (project row, <= 3%) | 1.06% | 2.38% | 0.39% | bench clkamp, schematic |
+| slicer trim range, pad-referred (project row, >= 40 mV) | 53.9 mV | 62.6 mV | 46.4 mV | bench slicer, schematic |
+| slicer trim step, pad-referred (project row, <= 2.5 mV) | 2.47 mV | 5.25 mV (unmet) | 1.89 mV | bench slicer, schematic |
+| slicer decision, 1.5 mV at the pad (project row, <= 200 ps) | 475 ps (unmet) | 658 ps (unmet) | 349 ps (unmet) | bench slicer, schematic |
+| deser4 + deser_ld pairing, reset in either half of CKd; words moved by drift (project rows, 0) | 0, 0; 0 | 0, 0; 0 | 0, 0; 0 | bench deser, schematic |
+| channel loss at 1 GHz, ladder alone (4.0 +-0.2 dB) | 4.00 dB | 4.00 dB | 4.00 dB | bench chan, schematic |
+
+Codes from the bench's own search: trim 29/29 and delay code 34 at tt, 29/30 and 32 at ss_hot,
+28/28 and 24 at ff_cold. At ss_hot CKd is high for only 345 ps, so the even slicer is reset before
+it decides (its bits are lost; the odd slicer's are right). The cause is not traced yet: clk_amp
+alone, with a symmetric input, gives 49.6-52.4%, so the asymmetry arises before it, in the clock
+lane's driver or front end (a suspect, not shown: the send-0 switch, gated from the lowered rail,
+turns on more slowly than the send-1 switch). A duty-cycle corrector would remove it whatever its
+source; see `signoff/pending`. At tt: the eye at the
+RX pad is `doc/img/eye_rx_pad_tt.png`, the channel's loss `doc/img/channel_loss.png` (`tobra.channel`,
+ngspice .ac of the ladder). `make budget` prints the link budget (`tobra/budget.py`) beside the
+driver bench's droop and mid-UI launch. Model rows, the logic, the flow, return loss of the driver,
+the offset over mismatch and the drawn front end are not built yet; each stands in
+`signoff/pending` with its reason, and so does every row above marked unmet.
+
+CI (`.ci/run`, 8 cores) prints the wall time of each part: CI_TIMES. The lane bench takes
+LANE_CPU of CPU at one corner. A 2-core run has not been timed yet.
 
 ## Using it
 
