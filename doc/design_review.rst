@@ -73,7 +73,8 @@ means the covering part comes with later work and stands in ``signoff/pending``.
      - CI time
      - Short characterisation, one decision a search step in the offset bench, faults at short
        rows.
-     - ``.ci/run`` prints the wall time of each part; README records it.
+     - ``.ci/run`` prints the wall time of each part; README records the 8-core time. A 2-core
+       run has not been timed yet.
    * - R9
      - res_high_po spreads +20.6/-17.3% with heads +-12.5%: termination +18/-16%; at ss_hot the
        launch is ~95 mV mid-UI.

@@ -35,8 +35,8 @@ grs_driver     ``<switch gates> vgrs pad vss``                            spice/
   ser4 needs ck500 and ck250 one div2 delay (~0.2 ns) after ck1g and a spine shared by nine lanes
   (80 fF) made it 0.42 ns and swapped the even and odd bits (doc/failures.rst).
 * ``ser4`` captures ``d0..d3`` on the rising edge of ``ck250`` and sends them in the order
-  d0, d1, d2, d3, one a ck1g period. The word must change about 2 ns away from that edge (the
-  RTL gear launches it half a ck250 period before). The even tree takes d0 d2 d4 d6 with ``ck1g`` on its ck1g
+  d0, d1, d2, d3, one a ck1g period. The word must change about 2 ns away from that edge: tx_gear
+  (not built yet) is to launch it on the falling edge of ck250. The even tree takes d0 d2 d4 d6 with ``ck1g`` on its ck1g
   port; the odd tree takes d1 d3 d5 d7 with ``ck1gb`` there.
 * ``ev`` changes only while ck1g is low and is settled >= 150 ps before ck1g rises; ``od``
   likewise against ck1gb. The driver sends ev while ck1g is high and od while ck1g is low, so

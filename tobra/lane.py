@@ -343,7 +343,8 @@ GATES = "gtv_a gbg_a gtl_a gtg_a gbl_a gtv_b gbg_b gtl_b gtg_b gbl_b"
 RTL_LOADS = "\n".join(
     f"Cw_rtl_{n} {n} 0 4f $ to the rx_gear flop, ~10 um of met1 and its D pin" for n in
     ["e0", "o0", "e1", "o1", "e2", "o2", "e3", "o3"])
-SPINE_LOADS = "* the other seven bits' delay-line inputs: see the spine load below"
+SPINE_LOADS = ("* the other seven bits' delay-line inputs (~20 fF of gates) are not on the spine yet: "
+               "signoff/pending, lane_spine_loads")
 
 
 # --------------------------------------------------------------------------------------------

@@ -76,8 +76,11 @@ driver bench's droop and mid-UI launch. Model rows, the logic, the flow, return 
 the offset over mismatch and the drawn front end are not built yet; each stands in
 `signoff/pending` with its reason, and so does every row above marked unmet.
 
-CI (`.ci/run`, 8 cores) prints the wall time of each part: CI_TIMES. The lane bench takes
-LANE_CPU of CPU at one corner. A 2-core run has not been timed yet.
+CI (`.ci/run`) prints the wall time of each part. On 8 cores, in a clean clone on 2026-12-19: 23.3
+minutes in all, of which `signoff run` 22.5 minutes, the tests 8 s and the Python packages 39 s;
+its verdict was SIGNOFF OPEN. The lane bench takes about 17 minutes of one core at one corner (run
+alone: trim search ~1.5, delay table ~2.5, phase scan ~4, lane run ~8), and the three corners run
+side by side. A 2-core run has not been timed yet.
 
 ## Using it
 
