@@ -20,7 +20,6 @@ Both ends are linear in phi on the grid, so the interpolated width is exact.
 """
 from __future__ import annotations
 
-import shutil
 import subprocess
 
 import numpy as np
@@ -186,7 +185,6 @@ def test_align_finds_start(t0_true, first_bit):
     assert r["eye_width_ui"] == pytest.approx(0.95, abs=1e-6)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 def test_eye_and_align_on_ngspice_rc(tmp_path):
     """PRBS7 of +-100 mV with 2 ps edges into R = 100 ohm, C = 1 pF (tau = 100 ps), in ngspice.
 

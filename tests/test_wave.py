@@ -46,7 +46,6 @@ def test_read_upper_case_names_are_lowered(tmp_path):
     assert d["v(pad_rx)"].tolist() == [0.1, 0.2]
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 def test_format_still_matches_ngspice(tmp_path):
     """Rerun the case's deck: the file ngspice writes today reads to the stored one."""
     shutil.copy(CASES / "rc_step.sp", tmp_path)

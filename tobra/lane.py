@@ -343,8 +343,12 @@ GATES = "gtv_a gbg_a gtl_a gtg_a gbl_a gtv_b gbg_b gtl_b gtg_b gbl_b"
 RTL_LOADS = "\n".join(
     f"Cw_rtl_{n} {n} 0 4f $ to the rx_gear flop, ~10 um of met1 and its D pin" for n in
     ["e0", "o0", "e1", "o1", "e2", "o2", "e3", "o3"])
-SPINE_LOADS = ("* the other seven bits' delay-line inputs (~20 fF of gates) are not on the spine yet: "
-               "signoff/pending, lane_spine_loads")
+SPINE_LOADS = """\
+* the other seven bits' delay-line inputs: seven copies of dly_line's input inverter (0.5/1.0 um),
+* on the bench supply, their outputs on ~50 um of met1 each (10 fF, estimate)
+XSPn spl ck1g_rx 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=7
+XSPp spl ck1g_rx vddb vddb sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+Cw_spl spl 0 70f $ seven inverter outputs, ~50 um of met1 each at 0.2 fF/um"""
 
 
 # --------------------------------------------------------------------------------------------
