@@ -37,20 +37,20 @@ Design failures met, with cause and fix: `doc/failures.rst`.
 ## Results
 
 Figures are from transistor (schematic) simulations with the kit's models and estimated wire loads:
-no block is drawn yet. "Lane" figures come from the bench `lane` (`tobra/lane.py`) run with
-`signoff sim signoff/tobra.toml lane --corner CORNER` on 2026-12-19; block figures from
-`signoff run signoff/tobra.toml` of the same day. No figure here comes from a model: the model is not
+no block is drawn yet. Every figure in the table comes from one `bash .ci/run` (its `signoff run
+signoff/tobra.toml`) in a clean clone of commit e4cd053 on 2026-12-19: "lane" from the bench `lane`
+(`tobra/lane.py`), the others from the block benches named. No figure here comes from a model: the model is not
 built yet. ngspice's devices are silent in transient, so a bit count proves no error rate.
 
 | row (limit) | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| PRBS7 bit errors, transistor lane (0) | **0 of 152** | 46 or more of 152 (unmet) | **0 of 152** | lane, schematic |
+| PRBS7 bit errors, transistor lane (0) | **0 of 152** | 39 or more of 152 (unmet) | **0 of 152** | lane, schematic |
 | eye height at the RX pad (>= 80 mV) | 143.7 mV | 138.3 mV | 137.6 mV | lane, schematic |
 | eye width at the RX pad (>= 0.55 UI) | 0.977 UI | 0.964 UI | 0.984 UI | lane, schematic |
-| data-bit energy, TX + RX, vgrs at 1.8 V (<= 20 pJ/bit at tt) | 9.01 pJ/bit | 7.82 pJ/bit | 10.57 pJ/bit | lane, schematic |
-| clock-lane power (reported) | 16.3 mW | 14.1 mW | 20.0 mW | lane, schematic |
-| TX launch at the TX pad, mid-UI | 143.7 mV | 126.3 mV | 156.1 mV | lane, schematic |
-| CKd duty cycle at the slicers (project row, 50 +-3%) | 42.5% (unmet) | 34.5% (unmet) | 44.9% (unmet) | lane, schematic |
+| data-bit energy, TX + RX, vgrs at 1.8 V (<= 20 pJ/bit at tt) | 9.00 pJ/bit | 7.82 pJ/bit | 10.57 pJ/bit | lane, schematic |
+| clock-lane power (reported) | 16.3 mW | 14.2 mW | 20.1 mW | lane, schematic |
+| TX launch at the TX pad, mid-UI | 143.7 mV | 126.3 mV | 156.2 mV | lane, schematic |
+| CKd duty cycle at the slicers (project row, 50 +-3%) | 42.6% (unmet) | 34.2% (unmet) | 44.7% (unmet) | lane, schematic |
 | RX pad return loss to 2 GHz (>= 14 dB) | 22.2 dB | 17.7 dB | 19.3 dB | bench rxrl, schematic |
 | RX pad return loss to 3 GHz (stretch, >= 14 dB) | 18.9 dB | 15.7 dB | 17.8 dB | bench rxrl, schematic |
 | deskew range, code 0 to 63 (>= 500 ps) | 1049 ps | 1220 ps | 909 ps | bench deskew, schematic |
@@ -63,8 +63,8 @@ built yet. ngspice's devices are silent in transient, so a bit count proves no e
 | deser4 + deser_ld pairing, reset in either half of CKd; words moved by drift (project rows, 0) | 0, 0; 0 | 0, 0; 0 | 0, 0; 0 | bench deser, schematic |
 | channel loss at 1 GHz, ladder alone (4.0 +-0.2 dB) | 4.00 dB | 4.00 dB | 4.00 dB | bench chan, schematic |
 
-Codes from the bench's own search: trim 29/29 and delay code 34 at tt, 29/30 and 32 at ss_hot,
-28/28 and 24 at ff_cold. At ss_hot CKd is high for only 345 ps, so the even slicer is reset before
+Codes from the bench's own search: trim 29/29 and delay code 33 at tt, 29/30 and 32 at ss_hot,
+28/28 and 24 at ff_cold. At ss_hot CKd is high for only 342 ps, so the even slicer is reset before
 it decides (its bits are lost; the odd slicer's are right). The cause is not traced yet: clk_amp
 alone, with a symmetric input, gives 49.6-52.4%, so the asymmetry arises before it, in the clock
 lane's driver or front end (a suspect, not shown: the send-0 switch, gated from the lowered rail,
@@ -76,9 +76,9 @@ driver bench's droop and mid-UI launch. Model rows, the logic, the flow, return 
 the offset over mismatch and the drawn front end are not built yet; each stands in
 `signoff/pending` with its reason, and so does every row above marked unmet.
 
-CI (`.ci/run`) prints the wall time of each part. On 8 cores, in a clean clone on 2026-12-19: 23.3
-minutes in all, of which `signoff run` 22.5 minutes, the tests 8 s and the Python packages 39 s;
-its verdict was SIGNOFF OPEN. The lane bench takes about 17 minutes of one core at one corner (run
+CI (`.ci/run`) prints the wall time of each part. On 8 cores, in that clean clone: 1399 s (23.3
+minutes) in all, of which `signoff run` 1357 s, the 116 tests 8 s and the Python packages 39 s; its
+verdict was SIGNOFF OPEN. The lane bench takes about 17 minutes of one core at one corner (run
 alone: trim search ~1.5, delay table ~2.5, phase scan ~4, lane run ~8), and the three corners run
 side by side. A 2-core run has not been timed yet.
 
