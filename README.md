@@ -70,7 +70,7 @@ alone, with a symmetric input, gives 49.6-52.4%, so the asymmetry arises before 
 lane's driver or front end (a suspect, not shown: the send-0 switch, gated from the lowered rail,
 turns on more slowly than the send-1 switch). A duty-cycle corrector would remove it whatever its
 source; see `signoff/pending`. At tt: the eye at the
-RX pad is `doc/img/eye_rx_pad_tt.png`, the channel's loss `doc/img/channel_loss.png` (`tobra.channel`,
+RX pad is `doc/img/eye_rx_pad_tt.png` (from the same CI run), the channel's loss `doc/img/channel_loss.png` (`tobra.channel`,
 ngspice .ac of the ladder). `make budget` prints the link budget (`tobra/budget.py`) beside the
 driver bench's droop and mid-UI launch. Model rows, the logic, the flow, return loss of the driver,
 the offset over mismatch and the drawn front end are not built yet; each stands in
