@@ -200,8 +200,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* KLU and Gear: with the trapezoidal rule and the default solver the ESD diodes, the channel
-* ladder and the termination stop the transient (doc/failures.rst)
+* KLU and Gear: the faster of the settings that ran the lane through (doc/failures.rst)
 option klu method=gear
 {body}
 .endc
@@ -370,15 +369,7 @@ def trim_deck(c: Corner) -> str:
 {SLICERS}
 Cw_qe qe 0 6f $ deser4 input and ~20 um of met1
 Cw_qo qo 0 6f $ deser4 input and ~20 um of met1
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-option klu method=gear
-.endc
-.end
-"""
+""" + CONTROL.format(body="")
 
 
 def count_ones(c: Corner, ng: Session, code_e: int, code_o: int, tag: str) -> tuple[int, int]:
