@@ -91,3 +91,105 @@ dly_line       ``in c0 c1 c2 c3 c4 c5 out outb vdd vss``                  spice/
 * ``clk_amp`` takes the clock lane's ``rx_ls`` outputs and gives a CMOS 1 GHz clock pair.
 * ``dly_line``: ``out`` (CKd) and ``outb`` (CKdb) follow ``in`` after a delay that grows by one
   step per code, code 0 the shortest.
+
+Logic (``rtl/``, SystemVerilog)
+-------------------------------
+
+``tobra_logic`` is one chiplet's lane logic: the TX side of its outgoing link and the RX side of
+its incoming link. Benches close a link with two instances, chiplet A's TX side and chiplet B's RX
+side, each started by its own register write (their start skew is up to S, review C4).
+``NB`` = 8 bits. Packed arrays are ``[NB-1:0][W-1:0]``; bit ``b`` of the link is index ``b``.
+
+::
+
+  module tobra_logic #(parameter int NB = 8) (
+    // TX side: this chiplet's transmitter (TX clock domain)
+    input  logic                  tx_ck250_i,   // TX ck250: ser4 captures d on its rise
+    input  logic                  tx_ck125_i,   // TX word clock, ck250 / 2
+    input  logic                  tx_rst_ni,
+    input  logic [NB-1:0][15:0]   tx_word_i,    // user data, sent in the DATA phase
+    output logic [NB-1:0][7:0]    tx_d_o,       // to the two ser4 trees: d0 sent first; changes
+                                                // on the ck250 fall (tx_gear)
+    output logic                  tx_en_o,      // driver enable: 0 = idle, line quiet
+    // RX side: this chiplet's receiver (RX clock domain, from the forwarded clock)
+    input  logic                  rx_ck250_i,
+    input  logic                  rx_ck125_i,
+    input  logic                  rx_rst_ni,
+    input  logic [NB-1:0][7:0]    rx_q_i,       // e0 o0 e1 o1 e2 o2 e3 o3 (index 0 = e0, the oldest);
+                                                // changes 1.0-3.2 ns after a ck250 rise, taken on the next (E1)
+    output logic [NB-1:0][5:0]    trim_e_o,     // even slicer trim code (slicer on CKd rise)
+    output logic [NB-1:0][5:0]    trim_o_o,     // odd slicer trim code (slicer on CKdb rise)
+    output logic [NB-1:0][5:0]    dly_o,        // dly_line code
+    output logic                  settle_o,     // clk_amp fast-settle
+    output logic                  align_o,      // deser_ld takes its phase while high
+    output logic [NB-1:0][15:0]   rx_word_o,    // received words, oldest bit at index 0
+    output logic                  rx_trained_o,
+    output logic [3:0]            rx_state_o,   // train_seq state (regs read it too)
+    // register bus (RX ck125 domain)
+    input  logic [7:0]            reg_addr_i,
+    input  logic [31:0]           reg_wdata_i,
+    input  logic                  reg_we_i,
+    output logic [31:0]           reg_rdata_o
+  );
+
+Bit order on the line: word bit 0 is sent first. ``tx_d_o[b][0]`` is the first of the eight bits
+of a ck250 period, so ser4_even takes d0 d2 d4 d6 and ser4_odd d1 d3 d5 d7. In the RX, the even
+slicer decides the bits that left the TX on ck1g high (d0 d2 ...) only once the delay code has put
+CKd there; which slicer takes which TX bit is settled by training (deskew and slip), not by wiring.
+
+Real-number model (``model/``, SystemVerilog, Verilator)
+---------------------------------------------------------
+
+``lane_model`` stands for everything analog of one link between the two chiplets' logic: TX
+clocks and dividers, ser4, grs_predrv and grs_driver, pads, chan_12mm, rx_term and rx_ls, the 16
+slicers with their trim, the clock lane (clk_amp, clk_div, spine, dly_line, duty correction),
+deser4 and deser_ld. Its digital ports are the mirror of ``tobra_logic``'s::
+
+  module lane_model #(parameter int NB = 8) (
+    output logic                  tx_ck250_o, tx_ck125_o,   // chiplet A's TX clocks
+    input  logic [NB-1:0][7:0]    tx_d_i,
+    input  logic                  tx_en_i,
+    output logic                  rx_ck250_o, rx_ck125_o,   // chiplet B's RX clocks (forwarded)
+    input  logic                  rx_rst_i,                 // deser_ld and clk_div reset, active high
+    input  logic [NB-1:0][5:0]    trim_e_i, trim_o_i, dly_i,
+    input  logic                  settle_i, align_i,
+    output logic [NB-1:0][7:0]    rx_q_o,
+    input  logic                  judge_i                   // 1: count mask violations as trained
+  );
+
+Time is ``timescale 1ps/1fs``; an edge carries a real offset below 1 ps beside its integer time.
+Per-bit skews, slicer offsets and the run's options come as plusargs (``+skew_ps=...``,
+``+params=FILE``); the mask counters are read by the bench through the model's public counters.
+
+Model parameters (one file a corner, written by ``tobra.characterise`` at the corner from short
+transistor runs; ``model/params_typ.txt`` holds the stated typical values the logic bench uses).
+Plain text, ``name value`` a line, SI units, ``#`` comments; indexed names ``name_K``:
+
+==================  ===========================================================================
+name                meaning
+==================  ===========================================================================
+drv_v1_v            line-side source level of a 1, just after its step (V)
+drv_v0_v            magnitude of the source level of a 0 (the source steps to -drv_v0_v) (V)
+drv_tau_s           droop time constant of the source (s)
+drv_rout_ohm        driver output resistance (Rs and switches) behind the source (ohm)
+drv_delay_s         TX ck1g 50% crossing to the source's step (s)
+ch_td_s             channel delay taken out of the fit (s)
+ch_d                direct term of the fit
+ch_n                number of poles (complex poles appear with their conjugates)
+ch_p_re_K ch_p_im_K pole K (rad/s)
+ch_r_re_K ch_r_im_K residue K
+pad_dc_v            RX pad level added in data mode (rx_ls bias into the termination) (V)
+pad_quiet_v         RX pad level with the TX idle, where the trim is taken (V)
+fe_gain             rx_ls gain, (vo - vr) / v(pad)
+fe_pole_hz          rx_ls pole (Hz)
+sl_ncodes           number of trim codes tabled; sl_code_K, sl_thr_K: code and pad-referred
+                    threshold at that code (V), monotonic; the model interpolates between them
+sl_noise_v          slicer input-referred noise sigma, pad-referred (V), from .noise
+sl_meta_v           metastability window, pad-referred (V)
+sl_tap_s            CKd edge to the instant the slicer samples, in pad time (s), front-end delay
+                    included
+ck_path_s           TX ck1g rising to CKd rising at code 0 through the clock lane (s)
+ck_ncodes           ck_code_K, ck_dly_K: delay added by dly_line at that code against code 0 (s)
+ck_spacing_s        CKd rise to CKdb rise (s)
+ck_jitter_s         jitter sigma the margin estimate assumes (s)
+==================  ===========================================================================
