@@ -81,6 +81,30 @@ def test_eye_known_answer(wave254):
     assert r["eye_width_ui"] == pytest.approx(1 - C * TR / UI / 2, abs=1e-6)  # 0.95 UI
 
 
+@pytest.mark.parametrize("mask_v, width", [
+    # mask of height m about the threshold d: open where the margin exceeds m / 2.
+    # After the boundary the lowest one is A (2f - 1 - c), f = 1/2 + phi/r: > m/2 for
+    # phi > r (1 + c + m/(2A) - 1) / 2 = r (c + m/(2A)) / 2. Before the boundary out of the bit
+    # it is A (1 - c)(1 - 2f), f = (phi - 1)/r + 1/2: > m/2 for phi < 1 - r m / (4 A (1 - c)).
+    (0.080, (1 - 0.4 * 0.08 / (4 * A * (1 - C))) - 0.4 * (C + 0.08 / (2 * A)) / 2),  # 0.7633
+    (0.040, (1 - 0.4 * 0.04 / (4 * A * (1 - C))) - 0.4 * (C + 0.04 / (2 * A)) / 2),  # 0.8567
+    (0.0, 1 - C * TR / UI / 2),                                                      # 0.95
+    (0.160, 0.0),                                                                    # > 150 mV
+])
+def test_eye_mask_width_known_answer(wave254, mask_v, width):
+    t, v, bits = wave254
+    r = eye(t, v, bits, T0, UI, mask_v=mask_v)
+    assert r["mask_width_ui"] == pytest.approx(width, abs=1e-6)
+    assert r["eye_width_ui"] == pytest.approx(0.95, abs=1e-6)   # the mask leaves it alone
+
+
+@pytest.mark.parametrize("bad", [-0.01, float("nan"), "80m", None])
+def test_eye_mask_bad_raises(wave254, bad):
+    t, v, bits = wave254
+    with pytest.raises(ValueError):
+        eye(t, v, bits, T0, UI, mask_v=bad)
+
+
 def test_eye_isi_free_and_sharper_edges():
     # c = 0, tr = 100 ps: height 2 A = 200 mV, open on (0, 1): width 1.0 - 0 = 1.0 UI
     # (the margin is 0 exactly at the boundary and positive everywhere else on the grid,

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tobra import wave
 from tobra.wave import crossings, mean_power_w, read_wrdata, sample
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -164,3 +165,44 @@ def test_mean_power_bad_window_raises():
     for t0, t1 in [(-0.1, 0.5), (0.5, 1.1), (0.6, 0.6), (0.7, 0.2)]:
         with pytest.raises(ValueError):
             mean_power_w(t, t, 1.0, t0, t1)
+
+
+def _square(t, period, high, delay=0.0, tr=20e-12, vdd=1.8):
+    """A clock of this period and high time, first rise (50%) at ``delay``, linear edges."""
+    ph = np.mod(t - delay + tr / 2, period)
+    v = np.clip(ph / tr, 0, 1) - np.clip((ph - high) / tr, 0, 1)
+    return vdd * v
+
+
+def test_clock_duty_known_answer():
+    t = np.arange(0, 20e-9, 1e-12)
+    for high, want in ((400e-12, 40.0), (600e-12, 60.0), (500e-12, 50.0)):
+        v = _square(t, 1e-9, high, delay=0.3e-9)
+        assert wave.clock_duty_pct(t, v, 0.9, 1e-9) == pytest.approx(want, abs=0.05)
+
+
+def test_clock_duty_too_short_or_flat_fails():
+    t = np.arange(0, 2.2e-9, 1e-12)
+    with pytest.raises(ValueError):
+        wave.clock_duty_pct(t, _square(t, 1e-9, 500e-12, 0.3e-9), 0.9, 1.5e-9)
+    with pytest.raises(ValueError):
+        wave.clock_duty_pct(t, np.zeros_like(t), 0.9, 0.0)
+
+
+def test_edge_spacing_known_answer_and_order():
+    t = np.arange(0, 20e-9, 1e-12)
+    ckd = _square(t, 1e-9, 500e-12, delay=0.30e-9)
+    ckdb = _square(t, 1e-9, 500e-12, delay=0.30e-9 + 520e-12)   # CKdb rises 520 ps after CKd
+    s = wave.edge_spacing_s(t, ckd, ckdb, 0.9, 1e-9)
+    assert np.allclose(s, 520e-12, atol=0.5e-12)
+    # swapped: CKd rises 480 ps after CKdb (1000 - 520): the sign and the edge are not confused
+    s2 = wave.edge_spacing_s(t, ckdb, ckd, 0.9, 1e-9)
+    assert np.allclose(s2, 480e-12, atol=0.5e-12)
+
+
+def test_edge_spacing_no_edges_fails():
+    t = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(ValueError):
+        wave.edge_spacing_s(t, np.zeros_like(t), _square(t, 1e-9, 500e-12), 0.9, 0.0)
+    with pytest.raises(ValueError):
+        wave.edge_spacing_s(t, _square(t, 1e-9, 500e-12), np.zeros_like(t), 0.9, 0.0)

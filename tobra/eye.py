@@ -72,7 +72,40 @@ def _sampled_bits(t, v, bits, t0, ui, n_phase, skip_bits):
     return np.interp(times, t, v), bi[k]
 
 
-def eye(t, v, bits, t0, ui, n_phase=100, skip_bits=8) -> dict:
+def _open_width_ui(margin_x: np.ndarray, n: int) -> float:
+    """Longest circular run of phases with margin > 0, in UI, on the grid phi = j / n
+    (margin_x has n + 1 entries: the grid and phi = 1 of the same bits); each end is placed where
+    margin, linearly interpolated between the last open and the first shut grid phase, is 0."""
+    margin = margin_x[:n]
+    runs = _runs_circular(margin > 0)
+    if not runs:
+        return 0.0
+    if runs[0][1] == n:
+        return 1.0
+    widths = []
+    for s, length in runs:
+        e = (s + length - 1) % n  # last open phase
+        # Open fraction of the grid step beyond each end: m_open / (m_open - m_shut), the
+        # zero of margin interpolated to the next, shut, grid phase. Two ends of the UI are
+        # different: a run that starts at phi = 0 without wrapping starts there (earlier
+        # phases belong to the previous bit); one that ends at (n-1)/n without wrapping is
+        # interpolated to phi = 1 of the same bits (phase 0, the next grid point round the
+        # circle, belongs to the next bit: v is continuous in time, margin is not), and
+        # reaches 1 if that is still open.
+        if s == 0 and margin[n - 1] <= 0:
+            ext_lo = 0.0
+        else:
+            ext_lo = margin[s] / (margin[s] - margin[(s - 1) % n])
+        if e == n - 1 and margin[0] <= 0:
+            m_end = margin_x[n]
+            ext_hi = 1.0 if m_end > 0 else margin[e] / (margin[e] - m_end)
+        else:
+            ext_hi = margin[e] / (margin[e] - margin[(e + 1) % n])
+        widths.append((length - 1 + ext_lo + ext_hi) / n)
+    return float(max(widths))
+
+
+def eye(t, v, bits, t0, ui, n_phase=100, skip_bits=8, mask_v=0.0) -> dict:
     """Eye height (V), width (UI), best phase (UI) and threshold (V) of v carrying ``bits``.
 
     On a grid of n_phase phases phi_j = j / n_phase, for the bits k >= skip_bits whose UI
@@ -86,11 +119,14 @@ def eye(t, v, bits, t0, ui, n_phase=100, skip_bits=8) -> dict:
     margin(phi) = min(lo1 - threshold, threshold - hi0) > 0, in UI; each end is placed where
     margin, linearly interpolated between the last open and the first shut grid phase, is 0
     (a run is cut at the ends of the UI, 0 and 1, unless it wraps: see the code). 1.0 if every
-    phase is open, 0.0 if none is. t0 must put each bit's eye inside its UI (align() does): a
-    misplaced t0 judges part of the UI against the neighbouring bit and the width shrinks.
+    phase is open, 0.0 if none is. mask_width_ui is the same for a mask mask_v high centred on
+    the threshold (review D6): the run where margin(phi) > mask_v / 2 (equal to eye_width_ui at
+    mask_v = 0). t0 must put each bit's eye inside its UI (align() does): a misplaced t0 judges part of the UI against the neighbouring bit and the width shrinks.
 
     Raises ValueError on bad lengths or values, or fewer than 2 ones or 2 zeros in the bits used.
     """
+    if not (isinstance(mask_v, (int, float)) and math.isfinite(mask_v) and mask_v >= 0):
+        raise ValueError("mask_v must be a number >= 0")
     samp, b = _sampled_bits(t, v, bits, t0, ui, n_phase, skip_bits)
     n_ones, n_zeros = int(np.sum(b == 1)), int(np.sum(b == 0))
     if n_ones < 2 or n_zeros < 2:
@@ -109,35 +145,9 @@ def eye(t, v, bits, t0, ui, n_phase=100, skip_bits=8) -> dict:
     thr = float((lo1[j_best] + hi0[j_best]) / 2)
 
     margin_x = np.minimum(lo1_x - thr, thr - hi0_x)
-    margin = margin_x[:n]
-    runs = _runs_circular(margin > 0)
-    if not runs:
-        width = 0.0
-    elif runs[0][1] == n:
-        width = 1.0
-    else:
-        widths = []
-        for s, length in runs:
-            e = (s + length - 1) % n  # last open phase
-            # Open fraction of the grid step beyond each end: m_open / (m_open - m_shut), the
-            # zero of margin interpolated to the next, shut, grid phase. Two ends of the UI are
-            # different: a run that starts at phi = 0 without wrapping starts there (earlier
-            # phases belong to the previous bit); one that ends at (n-1)/n without wrapping is
-            # interpolated to phi = 1 of the same bits (phase 0, the next grid point round the
-            # circle, belongs to the next bit: v is continuous in time, margin is not), and
-            # reaches 1 if that is still open.
-            if s == 0 and margin[n - 1] <= 0:
-                ext_lo = 0.0
-            else:
-                ext_lo = margin[s] / (margin[s] - margin[(s - 1) % n])
-            if e == n - 1 and margin[0] <= 0:
-                m_end = margin_x[n]
-                ext_hi = 1.0 if m_end > 0 else margin[e] / (margin[e] - m_end)
-            else:
-                ext_hi = margin[e] / (margin[e] - margin[(e + 1) % n])
-            widths.append((length - 1 + ext_lo + ext_hi) / n)
-        width = float(max(widths))
-    return {"eye_height_v": h_best, "eye_width_ui": width,
+    width = _open_width_ui(margin_x, n)
+    mask_width = _open_width_ui(margin_x - mask_v / 2, n)
+    return {"eye_height_v": h_best, "eye_width_ui": width, "mask_width_ui": mask_width,
             "best_phase_ui": float(j_best / n), "threshold_v": thr}
 
 

@@ -1,23 +1,28 @@
-"""The transistor lane bench: one data bit and the clock lane, PRBS7 through pads and channel.
+"""The transistor lane bench: one data bit and the clock lane, PRBS7 through pads and channel,
+on the codes that the logic found on the model.
 
 Run by ``signoff`` as the command bench ``lane`` at each corner (``signoff sim signoff/tobra.toml
 lane --corner tt`` while designing). It includes ``$SIGNOFF_HEADER`` (the corner's models and
 parameters) and ``$SIGNOFF_NETLIST`` (the leaf cells) in every deck it writes, works in
-``$SIGNOFF_DIR`` and prints its figures as ``name = number``.
+``$SIGNOFF_DIR`` and prints its figures as ``name = number``. The lane's wiring is the hand-written
+top level spice/lane/lane.spice; this bench writes only sources, codes and control.
 
-Steps, each an ngspice run on transistors at the corner:
+Steps:
 
-1. Offset trim search, with the line quiet (TX idle, en = 0): both slicers take 16 decisions at
-   trim code 0 and at code 63; both ends equal is an offset beyond range and fails the bench; then a
-   binary search of six steps, 16 decisions a step (the plan's OFFSET phase, done here by the bench
-   until the logic and model land).
-2. Delay-line table: delay of dly_line at codes 0, 21, 42 and 63 with its lane loads.
-3. Phase scan: a short lane run at code 32; the zero crossings of the data at the slicer input
-   (vo - vr) are found against the rising edges of CKd (tobra.eye.crossing_phase), and the code
-   that moves CKd half a UI from them, onto the eye's centre, is taken from the table.
-4. The lane run: PRBS7 from reset, the eye at the RX pad, the deserialiser's eight outputs sampled
-   on the RX ck250 as the RTL gear would, compared with the bits sent (latency and word rotation
-   found by search), and the energy of one data bit and the clock lane's power.
+1. The model at the corner: short block benches give the model's parameters
+   (tobra.characterise), the RTL trains the link on the model (the harness build/model/tb_link,
+   tobra.model_bench), and bit 0's trim codes and delay code are taken from the logic's outputs.
+   The model's eye at the RX pad is taken at those codes.
+2. The transistor lane at those codes, started as the product starts it: the clock lane runs from
+   the start with clk_amp's fast-settle on for a lead (SETTLE), the data lane's driver idle (the
+   line quiet, where the pad's quiet level is read), the RX reset released and align high during
+   the lead, align low after it; then PRBS7. The eye at the RX pad (height, width, the width of an
+   80 mV mask, its centre against the quiet level), the deserialiser's eight outputs sampled on the
+   RX ck250 as the RTL gear does and compared with the bits sent (latency and word rotation found by
+   search), CKd's duty and the CKd-to-CKdb spacing, the energy of one data bit and the clock lane's
+   power.
+3. Model against transistors: eye height and width at the RX pad (limit 20%), and the eye centre
+   against the quiet level on both (review E5).
 
 No figure is printed from a step that failed: any ngspice error, failed measurement or missing
 waveform ends the bench with a non-zero exit.
@@ -43,7 +48,6 @@ TWORD_S = 4e-9            # ck250 period: 8 bits of one data bit's TX word
 CK1G_RISE0_S = 0.5e-9     # first rising edge of the bench ck1g
 RST_TX_FALL_S = 2.0e-9    # TX divider reset released between ck1g edges
 EDGE_S = 40e-12           # bench edges
-DECISIONS = 16            # slicer decisions per trim step
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -86,7 +90,7 @@ def note(text: str) -> None:
 # --------------------------------------------------------------------------------------------
 # Deck pieces
 
-def code_sources(prefix: str, code: int, vdd_net: str = "vddb") -> str:
+def code_sources(prefix: str, code: int) -> str:
     """Static code bits prefix0..prefix5 (LSB first) as bench levels through 1 kohm."""
     lines = []
     for b in range(6):
@@ -145,33 +149,6 @@ def data_sources(words: list[list[int]]) -> str:
     return "\n".join(out)
 
 
-def gates(sfx: str) -> str:
-    """The ten switch-gate nets between one lane's grs_predrv and grs_driver."""
-    return " ".join(f"{g}_{sfx}" for g in GATES.split())
-
-
-def line_path(sfx: str, ev: str, od: str, en: str, vdd_tx: str, vdd_rx: str) -> str:
-    """One lane from its pre-driver to its level shifter: grs_predrv, grs_driver, the pads,
-    chan_12mm, rx_term and rx_ls (outputs vo_SFX, vr_SFX). ESD clamps sit on the bench supply
-    vddb, out of the lane's energy."""
-    g = gates(sfx)
-    return f"""\
-Xpre_{sfx} {ev} {od} ck1g ck1gb {en} {g} {vdd_tx} 0 grs_predrv
-Xdrv_{sfx} {g} vgrs_{sfx} pad_tx{sfx} 0 grs_driver
-Cw_txw_{sfx} pad_tx{sfx} 0 10f $ driver to pad, ~50 um of met3 at 0.2 fF/um
-Xpad_tx{sfx} pad_tx{sfx} vddb 0 pad_esd
-Xch_{sfx} pad_tx{sfx} pad_rx{sfx} 0 chan_12mm
-Xpad_rx{sfx} pad_rx{sfx} vddb 0 pad_esd
-Cw_rxw_{sfx} pad_rx{sfx} 0 10f $ pad to front end, ~50 um of met3 at 0.2 fF/um
-Xterm_{sfx} pad_rx{sfx} 0 rx_term
-Xls_{sfx} pad_rx{sfx} vo_{sfx} vr_{sfx} {vdd_rx} 0 rx_ls"""
-
-
-SLICERS = """\
-Xsl_e vo_d vr_d ckd te0 te1 te2 te3 te4 te5 qe qeb vdd_rxd 0 slicer
-Xsl_o vo_d vr_d ckdb to0 to1 to2 to3 to4 to5 qo qob vdd_rxd 0 slicer"""
-
-
 def supplies(nets) -> str:
     """Bench supplies, one a domain so that each one's energy is measured apart: a source behind
     0.2 ohm with 1 nF of board decoupling (a supply wired straight to the kit's ESD diodes stops
@@ -192,6 +169,12 @@ PREAMBLE = """\
 * written by tobra/lane.py at corner {corner}; transistors (schematic) with estimated wire loads
 .include {header}
 .include {netlist}
+"""
+
+# The levels above the leaf cells: clk_div (three div2 and buffers) and the lane's top level.
+LANE_INCLUDES = f"""\
+.include {ROOT}/spice/clk/clk_div.spice
+.include {ROOT}/spice/lane/lane.spice
 """
 
 CONTROL = """\
@@ -294,213 +277,67 @@ def figures(log: str) -> dict[str, float]:
 
 
 # --------------------------------------------------------------------------------------------
-# The lane netlist (shared by the phase scan and the lane run)
+# The transistor lane: sources and codes around spice/lane/lane.spice
 
-def lane_netlist(trim_e: int, trim_o: int, code: int, words, t_rst_rx: float, t_align: float) -> str:
-    """Data bit and clock lane on transistors; bench sources only at the lane's edges."""
+T_LEAD_S = 40e-9          # SETTLE lead: clk_amp's fast-settle on, data driver idle (line quiet)
+T_RST_RX_S = 10.25e-9     # RX reset released once clk_amp gives edges, inside the lead
+T_ALIGN_S = T_LEAD_S + 2.25e-9   # align low after the lead: deser_ld holds its phase (C1)
+T_EN_S = T_LEAD_S         # the data lane's driver leaves idle at the end of the lead
+MASK_V = 0.080            # the pad eye's 80 mV mask (review D6)
+
+
+def lane_netlist(trim_e: int, trim_o: int, code: int, words) -> str:
+    """The lane (spice/lane/lane.spice) with its bench sources: supplies, ck1g, the controls the
+    RX logic drives (rst_rx, align, settle), the TX gear's words, and the codes."""
     return f"""\
-.include {ROOT}/spice/clk/clk_div.spice
+{LANE_INCLUDES}
 * --- supplies (bench): one a domain, so each one's energy is measured apart
-{supplies(("vddb", "vdd_txd", "vdd_rxd", "vdd_clk"))}
+{supplies(("vesd", "vdd_txd", "vdd_rxd", "vdd_clk"))}
 {vgrs_rail("vgrs_d")}
 {vgrs_rail("vgrs_c")}
-* --- bench clocks and controls
+* --- bench clock and the controls of the TX and RX logic
 {clock_pair("ck1g", TCK_S, CK1G_RISE0_S)}
 {release("rst_tx", RST_TX_FALL_S)}
-Ven_tx en_tx_s 0 {{vdd}}
-Ren_tx en_tx_s en_tx 1k
-{release("rst_rx", t_rst_rx)}
-{release("align", t_align)}
+{enable("en_tx", T_EN_S)}
+{release("rst_rx", T_RST_RX_S)}
+{release("align", T_ALIGN_S)}
+{release("settle", T_LEAD_S)}
 {code_sources("te", trim_e)}
 {code_sources("to", trim_o)}
 {code_sources("dc", code)}
 {data_sources(words)}
-* --- data bit: TX. Each data bit has its own TX divider pair next to its ser4 trees: ser4
-* needs ck500 and ck250 one div2 delay after ck1g, which a shared spine would not keep
-Xtxdiv1 ck1g ck1gb rst_tx ck500 ck500b vdd_txd 0 div2
-Xtxdiv2 ck500 ck500b rst_tx ck250 ck250b vdd_txd 0 div2
-Xser_e d0 d2 d4 d6 ck250 ck500 ck1g ev vdd_txd 0 ser4
-Xser_o d1 d3 d5 d7 ck250 ck500 ck1gb od vdd_txd 0 ser4
-{line_path("d", "ev", "od", "en_tx", "vdd_txd", "vdd_rxd")}
-{SLICERS}
-Xdes_e qe ckd ld e0 e1 e2 e3 vdd_rxd 0 deser4
-Xdes_o qo ckd ld o0 o1 o2 o3 vdd_rxd 0 deser4
-Xld ckd ck250_rx rst_rx align ld vdd_rxd 0 deser_ld
-Xdly ck1g_rx dc0 dc1 dc2 dc3 dc4 dc5 ckd ckdb vdd_rxd 0 dly_line
-{RTL_LOADS}
-* --- clock lane: same predriver, driver, pads, channel and front end; ev = 1, od = 0
-{line_path("c", "vdd_clk", "0", "en_tx", "vdd_clk", "vdd_clk")}
-Xamp vo_c vr_c ck1g_rx ck1g_rxb vdd_clk 0 clk_amp
-Cw_spine ck1g_rx 0 80f $ clock spine to 8 bits, ~400 um of met2 at 0.2 fF/um
-{SPINE_LOADS}
-Xcdiv ck1g_rx ck1g_rxb rst_rx ck500_rx ck250_rx ck125_rx vdd_clk 0 clk_div
+Xlane d0 d1 d2 d3 d4 d5 d6 d7 ck1g ck1gb rst_tx en_tx rst_rx align settle
++ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 dc0 dc1 dc2 dc3 dc4 dc5
++ e0 o0 e1 o1 e2 o2 e3 o3 vdd_txd vdd_rxd vdd_clk vgrs_d vgrs_c vesd 0 lane
 """
 
 
-# Filled in from the blocks' port lists (grs_predrv/grs_driver share their gate nets).
-GATES = "gtv_a gbg_a gtl_a gtg_a gbl_a gtv_b gbg_b gtl_b gtg_b gbl_b"
-RTL_LOADS = "\n".join(
-    f"Cw_rtl_{n} {n} 0 4f $ to the rx_gear flop, ~10 um of met1 and its D pin" for n in
-    ["e0", "o0", "e1", "o1", "e2", "o2", "e3", "o3"])
-SPINE_LOADS = """\
-* the other seven bits' delay-line inputs: seven copies of dly_line's input inverter (0.5/1.0 um),
-* on the bench supply, their outputs on ~50 um of met1 each (10 fF, estimate)
-XSPn spl ck1g_rx 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=7
-XSPp spl ck1g_rx vddb vddb sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
-Cw_spl spl 0 70f $ seven inverter outputs, ~50 um of met1 each at 0.2 fF/um"""
+def enable(net: str, t_rise_s: float) -> str:
+    """A control held low from the start and raised at t_rise_s: 40 ps edge behind 1 kohm."""
+    pts = f"0 0 {t_rise_s:.4e} 0 {t_rise_s + EDGE_S:.4e} {{vdd}}"
+    return f"V{net} {net}_s 0 PWL({pts})\nR{net} {net}_s {net} 1k"
 
 
-# --------------------------------------------------------------------------------------------
-# Step 1: offset trim search with the line quiet
-
-def trim_deck(c: Corner) -> str:
-    """Data-bit front end with the TX idle (en = 0: line to ground through Rs, the data-mode DC
-    load) and both slicers clocked by a bench 1 GHz clock pair; trim codes set by alter."""
-    return f"""\
-{PREAMBLE.format(title="lane step 1: slicer offset trim, line quiet", corner=c.name,
-                 header=c.header, netlist=c.netlist)}
-{supplies(("vddb", "vdd_txd", "vdd_rxd"))}
-{vgrs_rail("vgrs_d")}
-{clock_pair("ck1g", TCK_S, CK1G_RISE0_S)}
-{clock_pair("ckd", TCK_S, CK1G_RISE0_S)}
-{code_sources("te", 0)}
-{code_sources("to", 0)}
-{line_path("d", "0", "0", "0", "vdd_txd", "vdd_rxd")}
-{SLICERS}
-Cw_qe qe 0 6f $ deser4 input and ~20 um of met1
-Cw_qo qo 0 6f $ deser4 input and ~20 um of met1
-""" + CONTROL.format(body="")
-
-
-def count_ones(c: Corner, ng: Session, code_e: int, code_o: int, tag: str) -> tuple[int, int]:
-    """Ones among DECISIONS decisions of each slicer at these codes (first four dropped)."""
-    t_end = CK1G_RISE0_S + (DECISIONS + 4) * TCK_S
-    out = c.workdir / f"trim_{tag}.txt"
-    ng.cmd(f"{alter_code('te', code_e, c.vdd)}\n{alter_code('to', code_o, c.vdd)}\n"
-           f"tran 10p {t_end:.4e}\nwrdata {out} v(qe) v(qo)")
-    w = wave.read_wrdata(out)
-    t = w["time"]
-    # even slicer decides at ckd rising (0.5 + n ns), odd at ckd falling (1.0 + n ns);
-    # read each 450 ps after its decision, inside the SR latch's hold.
-    n = np.arange(4, 4 + DECISIONS)
-    te = CK1G_RISE0_S + n * TCK_S + 0.45e-9
-    to = te + TCK_S / 2
-    qe = tbits.to_logic(wave.sample(t, w["v(qe)"], te), c.vdd)
-    qo = tbits.to_logic(wave.sample(t, w["v(qo)"], to), c.vdd)
-    if (qe < 0).any() or (qo < 0).any():
-        raise BenchError(f"trim step {tag}: a slicer output was between the logic levels")
-    return int(qe.sum()), int(qo.sum())
-
-
-def trim_search(c: Corner) -> tuple[int, int]:
-    """Both ends first (R2), then a six-step binary search on the majority of decisions."""
-    ng = Session(trim_deck(c), c.workdir / "trim.sp")
-    try:
-        lo_e, lo_o = count_ones(c, ng, 0, 0, "code0")
-        hi_e, hi_o = count_ones(c, ng, 63, 63, "code63")
-        note(f"trim ends: even ones {lo_e}/{hi_e}, odd ones {lo_o}/{hi_o} of {DECISIONS} at codes 0/63")
-        state = {}
-        for name, n0, n63 in (("even", lo_e, hi_e), ("odd", lo_o, hi_o)):
-            if n0 == n63:
-                raise BenchError(f"trim: {name} slicer gives {n0} ones at both ends: offset beyond "
-                                 "range (OFFSET_TIMEOUT)")
-            if not ({n0, n63} & {0, DECISIONS}):
-                raise BenchError(f"trim: {name} slicer saturates at neither end: line not quiet "
-                                 "(LINE_ERROR)")
-            # [code giving many ones, code giving few]
-            state[name] = [0, 63] if n0 > n63 else [63, 0]
-        for step in range(6):
-            mids = {k: (v[0] + v[1]) // 2 for k, v in state.items()}
-            ne, no = count_ones(c, ng, mids["even"], mids["odd"], f"s{step}")
-            for name, ones in (("even", ne), ("odd", no)):
-                state[name][0 if ones * 2 > DECISIONS else 1] = mids[name]
-            note(f"trim step {step}: even code {mids['even']} ones {ne}, "
-                 f"odd code {mids['odd']} ones {no}")
-    finally:
-        ng.close()
-    # the bracketing codes now differ by one: the threshold lies between them; take the code of
-    # few ones (the lower threshold side is arbitrary to one step)
-    return state["even"][1], state["odd"][1]
-
-
-# --------------------------------------------------------------------------------------------
-# Step 2: delay-line table with the lane's loads
-
-TABLE_CODES = (0, 21, 42, 63)
-TABLE_PERIOD_S = 4e-9
-
-
-def table_deck(c: Corner) -> str:
-    """One delay line with the lane's loads (two slicers, two deser4, deser_ld) driven by a bench
-    clock; one short transient a code, the code changed by alter; the delay of the third input
-    edge, once the line has settled."""
-    parts = [PREAMBLE.format(title="lane step 2: delay line code table", corner=c.name,
-                             header=c.header, netlist=c.netlist),
-             supplies(("vddb", "vdd_rxd")),
-             # a 4 ns clock: longer than the longest delay (~2.3 ns at ss_hot), so each output
-             # edge is known by its input edge; 1 GHz can't tell 2.3 ns from 1.3 ns
-             clock_pair("ckin", TABLE_PERIOD_S, 1e-9),
-             "Vvo vo 0 1.3", "Vvr vr 0 1.3", "Vlo lo 0 0",
-             code_sources("k", 0),
-             "Xdly ckin k0 k1 k2 k3 k4 k5 ckd ckdb vdd_rxd 0 dly_line",
-             "Xsle vo vr ckd lo lo lo lo lo lo qe qeb vdd_rxd 0 slicer",
-             "Xslo vo vr ckdb lo lo lo lo lo lo qo qob vdd_rxd 0 slicer",
-             "Xdse lo ckd lo n0 n1 n2 n3 vdd_rxd 0 deser4",
-             "Xdso lo ckd lo m0 m1 m2 m3 vdd_rxd 0 deser4",
-             "Xld ckd lo lo lo ld vdd_rxd 0 deser_ld"]
-    half = f"{c.vdd / 2:.4f}"
-    meas = []
-    for code in TABLE_CODES:
-        meas.append(alter_code("k", code, c.vdd))
-        t_trig = 1e-9 + 2 * TABLE_PERIOD_S
-        meas.append(f"tran 5p {t_trig + TABLE_PERIOD_S:.4e}")
-        meas.append(f"meas tran d{code} trig v(ckin) val={half} rise=3 "
-                    f"targ v(ckd) val={half} rise=1 td={t_trig:.4e}")
-        meas.append(f'echo "dly_{code} = $&d{code}"')
-    return "\n".join(parts) + "\n" + CONTROL.format(body="\n".join(meas))
-
-
-def delay_table(c: Corner) -> np.ndarray:
-    """Delay in seconds at TABLE_CODES; monotonic or the bench fails."""
-    figs = figures(run_ngspice(table_deck(c), c.workdir / "table.sp"))
-    try:
-        d = np.array([figs[f"dly_{k}"] for k in TABLE_CODES])
-    except KeyError as exc:
-        raise BenchError(f"delay table: {exc} not printed") from exc
-    if not np.all(np.diff(d) > 0):
-        raise BenchError(f"delay table not monotonic: {d * 1e12} ps")
-    return d
-
-
-def code_for_shift(table: np.ndarray, code_now: int, shift_s: float) -> int:
-    """The code whose delay is delay(code_now) + shift_s, by linear interpolation of the table."""
-    codes = np.array(TABLE_CODES, dtype=float)
-    want = np.interp(code_now, codes, table) + shift_s
-    return int(np.clip(np.rint(np.interp(want, table, codes)), 0, 63))
-
-
-# --------------------------------------------------------------------------------------------
-# Steps 3 and 4: the lane itself
-
-T_RST_RX = 10.25e-9       # RX reset released once clk_amp gives edges
-T_ALIGN = 22.25e-9        # deser_ld phase taken from ck250 until here, then held
+PROBES = {"pad_rxd": "v(xlane.pad_rxd)", "pad_txd": "v(xlane.pad_txd)",
+          "vo_d": "v(xlane.vo_d)", "vr_d": "v(xlane.vr_d)", "ckd": "v(xlane.ckd)",
+          "ckdb": "v(xlane.ckdb)", "ck250_rx": "v(xlane.ck250_rx)",
+          "ck1g_rx": "v(xlane.ck1g_rx)", **{n: f"v({n})" for n in
+                                             ("e0", "o0", "e1", "o1", "e2", "o2", "e3", "o3")}}
 
 
 def lane_deck(c: Corner, trim_e: int, trim_o: int, code: int, n_words: int, t_end: float,
-              title: str, out: str, energy: bool = True) -> str:
+              out: str) -> str:
     prbs = tbits.prbs7(127)
     words = tx_words(prbs, n_words)
-    net = lane_netlist(trim_e, trim_o, code, words, T_RST_RX, T_ALIGN)
-    vecs = ("v(pad_rxd) v(pad_txd) v(vo_d) v(vr_d) v(ckd) v(ckdb) v(ck250_rx) v(ck1g_rx) "
-            "v(e0) v(o0) v(e1) v(o1) v(e2) v(o2) v(e3) v(o3)")
-    t_a = T_ALIGN + 4 * TWORD_S
+    t_a = T_ALIGN_S + 4 * TWORD_S
     t_b = t_a + int((t_end - t_a - 2 * TWORD_S) / TWORD_S) * TWORD_S
-    meas = [f"tran 10p {t_end:.4e}", f"wrdata {out} {vecs}"]
-    for src in ("vdd_txd", "vdd_rxd", "vdd_clk", "vgrs_d", "vgrs_c") if energy else ():
+    meas = [f"tran 10p {t_end:.4e}", f"wrdata {out} " + " ".join(PROBES.values())]
+    for src in ("vdd_txd", "vdd_rxd", "vdd_clk", "vgrs_d", "vgrs_c"):
         meas.append(f"meas tran i_{src} avg i(v{src}) from={t_a:.4e} to={t_b:.4e}")
         meas.append(f'echo "i_{src} = $&i_{src}"')
-    return (PREAMBLE.format(title=title, corner=c.name, header=c.header, netlist=c.netlist)
-            + net + CONTROL.format(body="\n".join(meas)))
+    return (PREAMBLE.format(title="lane: PRBS7 through the transistor lane", corner=c.name,
+                            header=c.header, netlist=c.netlist)
+            + lane_netlist(trim_e, trim_o, code, words) + CONTROL.format(body="\n".join(meas)))
 
 
 def sent_bits(n_words: int) -> np.ndarray:
@@ -518,24 +355,7 @@ def eye_of(t: np.ndarray, v: np.ndarray, t_first: float) -> tuple[float, dict]:
     prbs = tbits.prbs7(127)
     t0 = teye.align(tt, vv, prbs, UI_S, t_first, tt[-1])
     reps = int(np.ceil((tt[-1] - t0) / UI_S / 127)) + 1
-    return t0, teye.eye(tt, vv, np.tile(prbs, reps), t0, UI_S, skip_bits=0)
-
-
-def slicer_phase_error(w: dict, t_first: float, vdd: float) -> tuple[float, dict]:
-    """Delay to add to CKd (s, wrapped to +-UI/2) that puts its rising edges on the centre of the
-    data eye at the slicer input (vo - vr): the data's crossings of zero are found against the
-    CKd edges (tobra.eye.crossing_phase) and the centre lies half a UI from them. Also returns
-    the eye of vo - vr."""
-    t = w["time"]
-    vd = w["v(vo_d)"] - w["v(vr_d)"]
-    _, e = eye_of(t, vd, t_first)
-    edges = wave.crossings(t, w["v(ckd)"], vdd / 2, rising=True)
-    edges = edges[edges > t_first]
-    try:
-        cross = teye.crossing_phase(t, vd, edges, UI_S)
-    except ValueError as exc:
-        raise BenchError(f"CKd phase against the data: {exc}") from exc
-    return teye.centre_shift(cross, UI_S), e
+    return t0, teye.eye(tt, vv, np.tile(prbs, reps), t0, UI_S, skip_bits=0, mask_v=MASK_V)
 
 
 def launch_mv(t: np.ndarray, v: np.ndarray, t_first: float) -> float:
@@ -550,53 +370,43 @@ def launch_mv(t: np.ndarray, v: np.ndarray, t_first: float) -> float:
     return float((np.median(vs[b == 1]) - np.median(vs[b == 0])) / 2 * 1e3)
 
 
-def main() -> int:
-    c = Corner.from_env()
-    note(f"transistor lane at {c.name}: vdd {c.vdd} V, vgrs {c.vgrs} V (schematic, estimated wire loads)")
-
-    trim_e, trim_o = trim_search(c)
-    say("trim_even_code", trim_e)
-    say("trim_odd_code", trim_o)
-
-    table = delay_table(c)
-    note("delay table " + ", ".join(f"code {k}: {d * 1e12:.1f} ps" for k, d in zip(TABLE_CODES, table)))
-    say("dly_range_ps", float((table[-1] - table[0]) * 1e12))
-
-    code0 = 32
-    n_scan = 12
-    t_scan = n_scan * TWORD_S + 2e-9
-    run_ngspice(lane_deck(c, trim_e, trim_o, code0, n_scan + 2, t_scan, "lane step 3: phase scan",
-                          "scan.txt", energy=False), c.workdir / "scan.sp")
-    w = wave.read_wrdata(c.workdir / "scan.txt")
-    err, _ = slicer_phase_error(w, 14e-9, c.vdd)
-    code = code_for_shift(table, code0, err)
-    note(f"phase scan at code {code0}: the eye centre lies {err * 1e12:.1f} ps after CKd's rising "
-         f"edge; code {code} chosen")
-    note("codes: trim and delay from this bench's own search (the logic and model are not built yet)")
-    say("delay_code", code)
-
-    n_words = 26
-    t_end = n_words * TWORD_S
-    run_ngspice(lane_deck(c, trim_e, trim_o, code, n_words + 2, t_end, "lane step 4: PRBS7 lane run",
+def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int) -> dict:
+    """Step 2: the transistor lane at these codes; returns its figures (see the module doc)."""
+    n_words = 24
+    t_end = T_LEAD_S + n_words * TWORD_S
+    run_ngspice(lane_deck(c, trim_e, trim_o, code, n_words + int(T_LEAD_S / TWORD_S) + 2, t_end,
                           "lane.txt"), c.workdir / "lane.sp")
-    log = (c.workdir / "lane.log").read_text()
-    figs = figures(log)
-    w = wave.read_wrdata(c.workdir / "lane.txt")
-    t = w["time"]
-    sent = sent_bits(n_words + 2)
+    figs = figures((c.workdir / "lane.log").read_text())
+    raw = wave.read_wrdata(c.workdir / "lane.txt")
+    try:
+        w = {k: raw[v] for k, v in PROBES.items()}
+    except KeyError as exc:
+        raise BenchError(f"lane run: {exc} not written") from exc
+    t = raw["time"]
+    out = {}
 
-    # eye at the RX pad
-    t_first = 14e-9
-    t0, e_pad = eye_of(t, w["v(pad_rxd)"], t_first)
-    err, e_sl = slicer_phase_error(w, t_first, c.vdd)
-    tx_launch = launch_mv(t, w["v(pad_txd)"], t_first)
+    # the quiet line (driver idle during the lead) and the eye once the data runs
+    quiet = (t > T_LEAD_S - 10e-9) & (t < T_LEAD_S - 1e-9)
+    out["pad_quiet_mv"] = float(np.mean(w["pad_rxd"][quiet]) * 1e3)
+    t_first = T_EN_S + 6e-9
+    t0, e_pad = eye_of(t, w["pad_rxd"], t_first)
+    out["eye_height_mv"] = e_pad["eye_height_v"] * 1e3
+    out["eye_width_ui"] = e_pad["eye_width_ui"]
+    out["eye_mask_width_ui"] = e_pad["mask_width_ui"]
+    out["eye_centre_mv"] = e_pad["threshold_v"] * 1e3 - out["pad_quiet_mv"]
+    out["tx_launch_mv"] = launch_mv(t, w["pad_txd"], t_first)
+    _, e_sl = eye_of(t, w["vo_d"] - w["vr_d"], t_first)
+    out["slicer_eye_height_mv"] = e_sl["eye_height_v"] * 1e3
+    out["_t0"], out["_t"], out["_pad"] = t0, t, w["pad_rxd"]
 
-    # the RTL gear's view: eight outputs on each RX ck250 rising edge after the phase is held
-    ck250 = wave.crossings(t, w["v(ck250_rx)"], c.vdd / 2, rising=True)
-    ck250 = ck250[ck250 > T_ALIGN + 2 * TWORD_S]
-    order = ["v(e0)", "v(o0)", "v(e1)", "v(o1)", "v(e2)", "v(o2)", "v(e3)", "v(o3)"]
+    # the RTL gear's view: eight outputs on each RX ck250 rising edge after align is low
+    ck250 = wave.crossings(t, w["ck250_rx"], c.vdd / 2, rising=True)
+    ck250 = ck250[ck250 > T_ALIGN_S + 2 * TWORD_S]
+    order = ["e0", "o0", "e1", "o1", "e2", "o2", "e3", "o3"]
     words = [list(tbits.to_logic(np.array([wave.sample(t, w[n], [tc])[0] for n in order]), c.vdd))
              for tc in ck250]
+    # the bits sent: data words from time 0, the driver idle until T_EN_S
+    sent = sent_bits(n_words + int(T_LEAD_S / TWORD_S) + 2)
     try:
         cmp = tbits.compare_words(sent, words, min_bits=127)
     except ValueError as exc:
@@ -607,6 +417,17 @@ def main() -> int:
         cmp = tbits.compare_words(sent, words, min_bits=127, max_error_fraction=None)
         note(f"bit compare: no latency explains the data; bit_errors is the least over all "
              f"latencies, a lower bound ({exc})")
+    out.update(bit_errors=int(cmp["errors"]), bits_compared=int(cmp["compared"]),
+               latency_bits=int(cmp["latency_bits"]), word_rotation=int(cmp["rotation"]))
+
+    # CKd at the slicers: duty, and the spacing of CKd's rise to CKdb's rise (E4)
+    try:
+        out["ckd_duty_pct"] = wave.clock_duty_pct(t, w["ckd"], c.vdd / 2, t_first)
+        sp = wave.edge_spacing_s(t, w["ckd"], w["ckdb"], c.vdd / 2, t_first)
+    except ValueError as exc:
+        raise BenchError(f"CKd: {exc}") from exc
+    out["ckd_spacing_ps"] = float(np.mean(sp) * 1e12)
+    out["ckd_spacing_err_max_ps"] = float(np.max(np.abs(sp - UI_S)) * 1e12)
 
     # energy of one data bit (TX + RX; vgrs current counted at 1.8 V) and the clock lane's power
     for k in ("i_vdd_txd", "i_vdd_rxd", "i_vdd_clk", "i_vgrs_d", "i_vgrs_c"):
@@ -614,29 +435,49 @@ def main() -> int:
             raise BenchError(f"lane run: {k} was not measured")
     p_data = -(figs["i_vdd_txd"] + figs["i_vdd_rxd"]) * c.vdd - figs["i_vgrs_d"] * 1.8
     p_clk = -figs["i_vdd_clk"] * c.vdd - figs["i_vgrs_c"] * 1.8
-    ckd = w["v(ckd)"]
-    rise = wave.crossings(t, ckd, c.vdd / 2, rising=True)
-    fall = wave.crossings(t, ckd, c.vdd / 2, rising=False)
-    rise = rise[rise > t_first]
-    fall = fall[fall > rise[0]]
-    n = min(len(rise) - 1, len(fall))
-    duty = float(np.mean((fall[:n] - rise[:n]) / np.diff(rise[: n + 1])) * 100)
+    out["data_pj_per_bit"] = float(p_data / 2e9 * 1e12)
+    out["clock_lane_mw"] = float(p_clk * 1e3)
+    return out
 
-    say("bit_errors", int(cmp["errors"]))
-    say("bits_compared", int(cmp["compared"]))
-    say("latency_bits", int(cmp["latency_bits"]))
-    say("word_rotation", int(cmp["rotation"]))
-    say("eye_height_mv", float(e_pad["eye_height_v"] * 1e3))
-    say("eye_width_ui", float(e_pad["eye_width_ui"]))
-    say("tx_launch_mv", tx_launch)
-    say("slicer_eye_height_mv", float(e_sl["eye_height_v"] * 1e3))
-    say("slicer_phase_err_ps", float(abs(err) * 1e12))
-    say("ckd_duty_pct", duty)
-    say("data_pj_per_bit", float(p_data / 2e9 * 1e12))
-    say("clock_lane_mw", float(p_clk * 1e3))
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--codes", help="TRIM_E,TRIM_O,DELAY: run the transistor lane at these codes "
+                    "and skip the model (a design aid; signoff runs the bench without it)")
+    args = ap.parse_args(argv)
+    c = Corner.from_env()
+    note(f"transistor lane at {c.name}: vdd {c.vdd} V, vgrs {c.vgrs} V (schematic, estimated wire loads)")
+
+    model = None
+    if args.codes:
+        trim_e, trim_o, code = (int(x) for x in args.codes.split(","))
+        note("codes: given on the command line (design aid), not from the logic")
+    else:
+        from tobra import model_bench
+        model = model_bench.lane_codes(c)
+        trim_e, trim_o, code = model["trim_e"], model["trim_o"], model["dly"]
+        note("codes: bit 0's trim and delay codes from the logic's RTL trained on the model at "
+             f"{c.name} (train time {model['train_time_us']:.2f} us, model)")
+    say("trim_even_code", trim_e)
+    say("trim_odd_code", trim_o)
+    say("delay_code", code)
+
+    tr = transistor_lane(c, trim_e, trim_o, code)
+    for k, v in tr.items():
+        if not k.startswith("_"):
+            say(k, v)
+    if model is not None:
+        h_m, w_m = model["eye_height_mv"], model["eye_width_ui"]
+        say("model_eye_height_mv", h_m)
+        say("model_eye_width_ui", w_m)
+        say("model_eye_centre_mv", model["eye_centre_mv"])
+        say("model_height_err_pct", abs(h_m - tr["eye_height_mv"]) / tr["eye_height_mv"] * 100)
+        say("model_width_err_pct", abs(w_m - tr["eye_width_ui"]) / tr["eye_width_ui"] * 100)
     try:
         from tobra import plots
-        plots.eye_png(t, w["v(pad_rxd)"], t0, UI_S, str(c.workdir / f"eye_rx_pad_{c.name}.png"),
+        plots.eye_png(tr["_t"], tr["_pad"], tr["_t0"], UI_S,
+                      str(c.workdir / f"eye_rx_pad_{c.name}.png"),
                       f"RX pad eye, PRBS7, transistor lane (schematic) at {c.name}")
     except Exception as exc:  # the plot is for the datasheet; the figures above stand without it
         note(f"eye plot not written: {exc}")

@@ -152,3 +152,38 @@ def mean_power_w(t, i_a, v_v, t0, t1) -> float:
     tt = np.concatenate(([t0], t[inside], [t1]))
     pp = np.concatenate(([np.interp(t0, t, p)], p[inside], [np.interp(t1, t, p)]))
     return float(np.sum(0.5 * (pp[1:] + pp[:-1]) * np.diff(tt)) / (t1 - t0))
+
+
+def clock_duty_pct(t, v, level, t_first) -> float:
+    """Duty cycle of a clock after t_first (%): the mean over whole periods of
+    (fall - rise) / (next rise - rise), each rise the level's rising crossing and each fall the
+    falling crossing that follows it. Raises ValueError with fewer than two whole periods."""
+    rise = crossings(t, v, level, rising=True)
+    fall = crossings(t, v, level, rising=False)
+    rise = rise[rise > float(t_first)]
+    if len(rise) < 3:
+        raise ValueError(f"fewer than two whole periods after {t_first:.6g} s")
+    fall = fall[fall > rise[0]]
+    n = min(len(rise) - 1, len(fall))
+    if n < 2:
+        raise ValueError(f"fewer than two whole periods after {t_first:.6g} s")
+    high = fall[:n] - rise[:n]
+    period = np.diff(rise[: n + 1])
+    if np.any(high >= period):
+        raise ValueError("a falling crossing is missing between two rising ones")
+    return float(np.mean(high / period) * 100)
+
+
+def edge_spacing_s(t, a, b, level, t_first) -> np.ndarray:
+    """For each rising crossing of ``a`` after t_first, the delay to the next rising crossing
+    of ``b`` (s): the CKd-rise to CKdb-rise spacing (review E4) when a is CKd and b CKdb.
+    Raises ValueError when a has no rising crossing after t_first that b follows."""
+    ra = crossings(t, a, level, rising=True)
+    rb = crossings(t, b, level, rising=True)
+    ra = ra[ra > float(t_first)]
+    ra = ra[ra < (rb[-1] if len(rb) else -np.inf)]
+    if len(ra) == 0:
+        raise ValueError(f"no rising edge of a after {t_first:.6g} s with a rising edge of b "
+                         "after it")
+    nxt = rb[np.searchsorted(rb, ra, side="right")]
+    return nxt - ra
