@@ -134,3 +134,28 @@ def test_main_prints_measured_beside_own(capsys):
     assert "droop_mv: budget 41.7 mV, txdrv 40.0 mV" in out
     assert "launch_mid_mv: budget 114.6 mV, txdrv 113.0 mV" in out
     assert "eye_height_typ_mv = " in out
+
+
+def test_read_lane_log_centre_magnitude(tmp_path):
+    p = tmp_path / "lane.log"
+    p.write_text("eye_height_mv = 143.7\neye_width_ui = 0.977\neye_centre_mv = -12.5\n")
+    m = b.read_lane_log(p)
+    assert m == {"eye_height_mv": 143.7, "eye_width_ui": 0.977, "asym_mv": 12.5}
+
+
+@pytest.mark.parametrize("text", ["eye_height_mv = 143.7\neye_width_ui = 0.977\n",
+                                  "eye_height_mv = 143.7\neye_width_ui = 0.977\neye_centre_mv = x\n"])
+def test_read_lane_log_missing_or_garbled(tmp_path, text):
+    p = tmp_path / "lane.log"
+    p.write_text(text)
+    with pytest.raises(b.BudgetError):
+        b.read_lane_log(p)
+
+
+def test_centre_offset_costs_twice_its_size():
+    # the eye centre's offset comes off the slicer's eye on both sides, like the trim's residual
+    chan = b.channel_abcd()
+    c0 = b.Corner("k", 0.25, 50.0, 30e-12, 50.0, 200e-15, 280e-15, 2.0, 18.0, 10.0, 0.0)
+    c1 = b.Corner("k", 0.25, 50.0, 30e-12, 50.0, 200e-15, 280e-15, 2.0, 18.0, 10.0, 10.0)
+    r0, r1 = b.compute(c0, chan), b.compute(c1, chan)
+    assert r0["eye_height_slicer_mv"] - r1["eye_height_slicer_mv"] == pytest.approx(20.0, abs=1e-9)

@@ -6,6 +6,7 @@ beside the driver bench's measured droop and mid-UI launch (review R10):
     python3 -m tobra.budget --txdrv-log build/signoff/tobra.sim.txdrv/spec/txdrv/tt/run.log
     python3 -m tobra.budget --meas-droop-mv 40.1 --meas-launch-mv 113.2
     python3 -m tobra.budget --no-meas          (before the driver bench exists; says so)
+    python3 -m tobra.budget --txdrv-log ... --lane-log build/.../lane/tt/command.log   (D5 line)
 
 A measured input that is asked for and is missing or does not parse ends the run with exit 2.
 
@@ -21,7 +22,7 @@ The equations (each function's docstring has its own):
                         and R_term (ABCD cascade, IFFT as in tobra/channel.py)
 * eye (peak distortion): EH(t) = 2 (p(t) - sum_{k != 0} |p(t + k UI)|), eye height = max EH,
                         eye width = the span of t with EH(t) > 0
-* at the slicer:        EH_slicer = EH - 2 |offset after trim|,
+* at the slicer:        EH_slicer = EH - 2 (|offset after trim| + |eye centre - quiet line|),
                         EW_slicer = EW - 2 (deskew step / 2) - duty-cycle error
 """
 from __future__ import annotations
@@ -57,13 +58,16 @@ class Corner:
     offset_mv: float         # pad-referred residual offset after trim: 2 / 4 mV
     deskew_step_ps: float    # 18 / 28 ps: residual skew is half a step
     duty_err_ps: float       # sampling-clock duty-cycle error 10 / 20 ps
+    asym_mv: float = 0.0     # eye centre off the quiet-line trim point: send-1 / send-0
+                             # asymmetry and rx_ls's bias into the termination, an offset after
+                             # trim of its own (review D5): 10 / 15 mV
 
 
-TYPICAL = Corner("typical", 0.25, 50.0, 30e-12, 50.0, 200e-15, 280e-15, 2.0, 18.0, 10.0)
+TYPICAL = Corner("typical", 0.25, 50.0, 30e-12, 50.0, 200e-15, 280e-15, 2.0, 18.0, 10.0, 10.0)
 # worst: every item at its own worst at once (low vgrs, high R_out, low C_fly, low R_term, the
 # largest RX pad C, the plan's worst offset, step and duty error): a bound, not one physical corner
 WORST = Corner("worst", 0.25 * 0.95, 62.0, 30e-12 * 0.89, 50.0 * 0.83, 200e-15, 330e-15,
-               4.0, 28.0, 20.0)
+               4.0, 28.0, 20.0, 15.0)
 
 PLAN = {  # architecture.md "Budgets": (typical, worst)
     "launch_mid_mv": (115, 95),
@@ -71,6 +75,7 @@ PLAN = {  # architecture.md "Budgets": (typical, worst)
     "eye_height_mv": (140, 100),
     "eye_width_ui": (0.80, 0.65),
     "offset_mv": (2, 4),
+    "asym_mv": (10, 15),
     "droop_mv": (42, None),
 }
 
@@ -202,22 +207,36 @@ def _parse_number(name, text):
     return x
 
 
-def read_txdrv_log(path):
-    """droop_mv and launch_mid_mv from a txdrv run log (lines 'name = value'; the last wins).
+def read_figures(path, names, what):
+    """The figures ``names`` from a bench's run log (lines 'name = value'; the last wins).
 
     A missing file, a missing figure or a value that is not a finite number raises BudgetError."""
     p = Path(path)
     if not p.is_file():
-        raise BudgetError(f"txdrv log {p} not found")
+        raise BudgetError(f"{what} log {p} not found")
     found = {}
+    pat = re.compile(r"^\s*(" + "|".join(map(re.escape, names)) + r")\s*=\s*(\S+)\s*$")
     for line in p.read_text(errors="replace").splitlines():
-        m = re.match(r"^\s*(droop_mv|launch_mid_mv)\s*=\s*(\S+)\s*$", line)
+        m = pat.match(line)
         if m:
             found[m.group(1)] = _parse_number(m.group(1), m.group(2))
-    for name in ("droop_mv", "launch_mid_mv"):
+    for name in names:
         if name not in found:
             raise BudgetError(f"{p}: no '{name} = ...' line")
     return found
+
+
+def read_txdrv_log(path):
+    """droop_mv and launch_mid_mv from a txdrv run log."""
+    return read_figures(path, ("droop_mv", "launch_mid_mv"), "txdrv")
+
+
+def read_lane_log(path):
+    """From a lane run log: the eye at the RX pad and its centre against the quiet line (D5).
+    asym_mv is the centre's magnitude: an offset after trim whichever its sign."""
+    f = read_figures(path, ("eye_height_mv", "eye_width_ui", "eye_centre_mv"), "lane")
+    return {"eye_height_mv": f["eye_height_mv"], "eye_width_ui": f["eye_width_ui"],
+            "asym_mv": abs(f["eye_centre_mv"])}
 
 
 # --- the table ----------------------------------------------------------------------------
@@ -246,8 +265,9 @@ def compute(corner: Corner, chan):
         "eye_height_mv": eye["eye_height_mv"],
         "eye_width_ui": eye["eye_width_ui"],
         "offset_mv": corner.offset_mv,
+        "asym_mv": corner.asym_mv,
         "skew_resid_ps": corner.deskew_step_ps / 2,
-        "eye_height_slicer_mv": eye["eye_height_mv"] - 2 * corner.offset_mv,
+        "eye_height_slicer_mv": eye["eye_height_mv"] - 2 * (corner.offset_mv + corner.asym_mv),
         "eye_width_slicer_ui": eye["eye_width_ui"]
         - (corner.deskew_step_ps + corner.duty_err_ps) * 1e-12 / UI_S,
     }
@@ -267,23 +287,29 @@ ROWS = [  # key, label, format
     ("eye_height_mv", "eye height at RX pad (mV)", "{:.1f}"),
     ("eye_width_ui", "eye width at RX pad (UI)", "{:.3f}"),
     ("offset_mv", "residual offset after trim (mV)", "{:.1f}"),
+    ("asym_mv", "eye centre off the quiet-line trim point, an offset after trim (mV, D5)", "{:.1f}"),
     ("skew_resid_ps", "residual skew, half a deskew step (ps)", "{:.1f}"),
-    ("eye_height_slicer_mv", "eye height less 2 x offset (mV)", "{:.1f}"),
+    ("eye_height_slicer_mv", "eye height less 2 x (offset + centre) (mV)", "{:.1f}"),
     ("eye_width_slicer_ui", "eye width less skew and duty (UI)", "{:.3f}"),
 ]
 
 
-def format_table(typ, worst, meas=None):
-    """Markdown table: computed typical and worst, the plan's, and the driver bench's."""
-    lines = ["| item | typical | worst | plan typical | plan worst | txdrv measured (tt) |",
-             "|---|---|---|---|---|---|"]
+def format_table(typ, worst, meas=None, lane=None):
+    """Markdown table: computed typical and worst, the plan's, the driver bench's and the
+    lane's (both measured at tt, schematic)."""
+    lines = ["| item | typical | worst | plan typical | plan worst | txdrv measured (tt) "
+             "| lane measured (tt) |",
+             "|---|---|---|---|---|---|---|"]
     for key, label, fmt in ROWS:
         plan = PLAN.get(key, (None, None))
-        m = "" if meas is None else meas.get(key)
-        m = "" if m in (None, "") else fmt.format(m)
+        cells = []
+        for src in (meas, lane):
+            m = None if src is None else src.get(key)
+            cells.append("" if m is None else fmt.format(m))
         pt = "" if plan[0] is None else str(plan[0])
         pw = "" if plan[1] is None else str(plan[1])
-        lines.append(f"| {label} | {fmt.format(typ[key])} | {fmt.format(worst[key])} | {pt} | {pw} | {m} |")
+        lines.append(f"| {label} | {fmt.format(typ[key])} | {fmt.format(worst[key])} | {pt} | {pw} "
+                     f"| {cells[0]} | {cells[1]} |")
     return "\n".join(lines)
 
 
@@ -292,6 +318,8 @@ def main(argv=None):
     ap.add_argument("--txdrv-log", help="signoff run log of bench txdrv (tt)")
     ap.add_argument("--meas-droop-mv", type=float, help="driver bench: cap droop over a UI (mV)")
     ap.add_argument("--meas-launch-mv", type=float, help="driver bench: mid-UI launch (mV)")
+    ap.add_argument("--lane-log", help="signoff run log of bench lane (tt): the eye at the pad and "
+                    "its centre against the quiet line (review D5)")
     ap.add_argument("--no-meas", action="store_true",
                     help="print without the driver bench's figures (says so)")
     args = ap.parse_args(argv)
@@ -309,6 +337,7 @@ def main(argv=None):
         elif not args.no_meas:
             raise BudgetError("no driver bench figures: give --txdrv-log, the --meas-* options "
                               "or --no-meas")
+        lane = read_lane_log(args.lane_log) if args.lane_log else None
         chan = channel_abcd()
         typ, worst = compute(TYPICAL, chan), compute(WORST, chan)
     except BudgetError as exc:
@@ -316,7 +345,9 @@ def main(argv=None):
         return 2
     print("Tobra link budget (tobra/budget.py): channel from ngspice .ac of spice/pkg/chan_12mm.spice"
           " (schematic); the rest computed from the plan's figures.")
-    print(format_table(typ, worst, meas))
+    print(format_table(typ, worst, meas, lane))
+    if lane is None:
+        print("lane measured: not given (no --lane-log)")
     if meas is None:
         print("txdrv measured: not given (--no-meas)")
     else:
