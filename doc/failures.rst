@@ -180,6 +180,34 @@ Slicer bench search voided under signoff
    A meas expected to fail voids the run, and early decisions before vr's kickback settled gave
    false flips. Fix: crossings found from the waveform, the ramp starting after 4 ns.
 
+Slicer too slow for 200 ps (review D2), first redesign
+   The first slicer decided 1.5 mV at the pad in 475 / 658 / 349 ps (tt / ss_hot / ff_cold): the
+   trim's 63 unit drains and the W = 3 reset devices they needed on io and ir, the W = 1 tail, and
+   the NOR latch (124-184 ps from the StrongARM outputs to q). Turning the trim's common-mode
+   current off made it slower, so that was not the cause. Fix: the trim moved to a second small
+   input pair beside the main one (about 1 fF on io or ir), its gates at static voltages from two
+   res_high_po R-2R ladders; tail W 6, input pair W 3, LVT cross-coupled nfets; each latch node
+   into two inverters, then a cross-coupled SR latch. Bench slicer: 173 / 220 / 122 ps; ss_hot
+   still misses (latch regeneration ~27 ps time constant there, three gates of output path).
+
+Kickback ate the trim range
+   The larger input pair's kick on vo left one trim end at 34 mV at the pad at tt. Fix: the
+   trim's centre moved by scaling one trim voltage by 8/9 (four ladder units to ground).
+
+Trim steps grew across the codes
+   Centring the trim by unequal trim devices (W 1.05 / 0.6) made the step grow 2.7-fold across
+   the codes (2.56 mV at the pad at tt). Fix: equal devices, centred by voltage; W 0.95 (W 1.05
+   gave 2.50 mV, at the limit).
+
+Hysteresis from the output path
+   q pulled up straight from the latch node gave 6.6 mV of hysteresis at the slicer input; an
+   LVT input pair 8 mV at ss_hot; 1-2 fF kick-cancelling capacitors from clk over-cancelled
+   (+16 to -19 mV). Fix: two inverters between the latch node and the SR latch; the others not
+   used.
+
+Slicer bench: a coarser time step moved the decision
+   A 25 or 50 ps step limit changed which decision flipped in the threshold search. Fix: 10 ps.
+
 Clocking
 --------
 
@@ -210,6 +238,37 @@ clkb 35-44 ps early in clk_amp
 Figures printed with a bench prefix
    ``deskew.range_ps = ...`` was not read: signoff takes the name without the bench. Fix: print
    ``range_ps = ...``.
+
+Logic and model
+---------------
+
+DESKEW passed every delay code on the typical model
+   All 64 codes passed and the centre of the cut window (code 31) was taken; case ``skews`` then
+   ended in SLIP_TIMEOUT. Cause: a self-synchronising checker accepts any sampling instant whose
+   decisions agree with each other, even one just past a crossing, and at tt the crossings spread
+   over less than one 16.6 ps delay step, so no code shows an error. Fix: each code is judged in
+   two halves of 11 words, both slicers' thresholds first above, then below, their trimmed codes
+   by an offset (register 0x08, 24 codes, ~40 mV at the pad at tt): a window is where the eye
+   clears the threshold by that much. 22 words a code (16 checked), ~1.5 us more training than
+   the plan's 19. At 12 codes some crossing bands fell between two codes and a false 2-code gap
+   between the even and odd slicers' bands was taken; 18 and 24 codes found every band.
+
+Verilator never ran the asynchronous resets at time 0
+   Signals start at 0 in Verilator, so a reset asserted at time 0 has no edge; the registers
+   kept zeros and training ended in OFFSET_TIMEOUT after one word. Fix: the benches drive the
+   resets high, then low.
+
+Icarus rejected a variable index with a part-select on packed 2-D arrays
+   ``word_i[b][7:0]`` does not compile in Icarus. Fix: flat views with indexed part-selects.
+
+Yosys warned on temporaries inside always_ff with an asynchronous reset
+   "asynchronous load value missing". Fix: the temporaries moved to always_comb.
+
+Bits a word apart could not be made by a CKd skew
+   The model's CKd skew acts only modulo 2 UI, since deser_ld re-takes its phase from ck250.
+   Fix: the marker case delays bit 3's TX data by two ck250 periods, as a late ser4 divider
+   would. Note: overriding a delay code while running (align low) can move the free-running load
+   and rotate the words; an override needs an ALIGN pulse and SLIP again.
 
 Measurements
 ------------
