@@ -1,6 +1,7 @@
 # Tobra: GRS die-to-die lane IP on SKY130.
 #   make lane    set up, then run the transistor lane at the typical corner (signoff sim)
 #   make check   set up, run the tests and the whole sign-off (what .ci/run calls)
+#   make crossed the block benches at the crossed corners, outside CI (doc/crossed_corners.rst)
 # ngspice, signoff and the SKY130 kit ($PDK_ROOT) come with the machine.
 
 VENV   := build/venv
@@ -8,7 +9,7 @@ PY     := $(VENV)/bin/python
 CONFIG := signoff/tobra.toml
 CORNER ?= tt
 
-.PHONY: setup lane test signoff pending check budget clean
+.PHONY: setup build lane test signoff pending check budget clean
 
 $(PY): requirements.txt
 	python3 -m venv $(VENV)
@@ -24,16 +25,17 @@ setup: $(PY)
 sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-lane: setup
+lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 test: setup
 	$(PY) -m pytest -q tests
 
-# The link budget beside the driver bench's droop and mid-UI launch at tt (review R10)
+# The link budget beside the driver bench's droop and mid-UI launch at tt (review R10) and, with
+# LANE_LOG=<a lane run's command.log>, the lane's eye and its centre against the quiet line (D5)
 budget: setup
 	signoff sim $(CONFIG) txdrv --corner tt
-	$(PY) -m tobra.budget --txdrv-log build/signoff/tobra.sim.txdrv/spec/txdrv/tt/run.log
+	$(PY) -m tobra.budget --txdrv-log build/signoff/tobra.sim.txdrv/spec/txdrv/tt/run.log $(if $(LANE_LOG),--lane-log $(LANE_LOG))
 
 pending:
 	@echo "== signoff/pending: what is not met yet =="
@@ -42,19 +44,90 @@ pending:
 signoff: setup
 	signoff run $(CONFIG)
 
-check: test pending signoff
+# The model's harness and the logic's benches, built before signoff runs them (Verilator, Icarus)
+build: setup model logic
+
+check: build test pending signoff
 
 clean:
 	rm -rf build
 
-# Rewrite the generated netlists and bench blocks from their generators (tools/gen/)
+# Rewrite the bench data (PWL stimulus files under benches/data/) from its generators (tools/gen/)
 .PHONY: gen
 gen:
-	python3 tools/gen/gen_deser4.py
-	python3 tools/gen/gen_deser_ld.py
 	python3 tools/gen/gen_prbs_pwl.py
-	python3 tools/gen/gen_grs_driver.py
-	python3 tools/gen/gen_grs_predrv.py
-	python3 tools/gen/gen_txdrv_bench.py
-	python3 tools/gen/gen_dly_line.py
-	python3 tools/gen/gen_clk_amp.py
+
+# --- Crossed corners (issue 5), outside CI: each block's shortest bench once at four crossings
+# of the specification's ranges, from benches/crossed/crossed.toml (signoff/tobra.toml plus
+# those corners; CI runs signoff/*.toml only). One log a run in build/crossed/, then
+# build/crossed/summary.txt: each run's exit status, figures and rows. The results are recorded
+# in doc/crossed_corners.rst. It fails if a bench could not measure (signoff sim exit != 0).
+#   make crossed                                  every bench below at the four corners
+#   make -j2 crossed CROSSED_BENCHES="ser deser"  some benches, two runs at a time
+CROSSED_CONFIG  := benches/crossed/crossed.toml
+CROSSED_CORNERS := ss_cold ff_hot_lv ss_rclow ff_rchigh
+CROSSED_BENCHES ?= ser deser chan rxrl rxls slicer clkamp deskew txdrv
+CROSSED_LOGS    := $(foreach b,$(CROSSED_BENCHES),$(foreach c,$(CROSSED_CORNERS),build/crossed/$(b).$(c).log))
+
+.PHONY: crossed crossed-force
+crossed: $(CROSSED_LOGS)
+	@{ for f in $(CROSSED_LOGS); do echo "== $$f"; \
+	   grep -E '^(exit [0-9]+$$|[a-z0-9_]+ [a-z0-9_]+: |row )' $$f; done; } > build/crossed/summary.txt
+	@cat build/crossed/summary.txt
+	@! grep -q '^exit [1-9]' build/crossed/summary.txt || \
+	  { echo "crossed: a bench could not measure (an exit status other than 0 above)"; exit 1; }
+
+build/crossed/%.log: crossed-force | setup
+	@mkdir -p build/crossed
+	@echo "crossed: $(basename $*) at $(patsubst .%,%,$(suffix $*))"
+	@signoff sim $(CROSSED_CONFIG) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) \
+	  --out build/crossed/$* > $@ 2>&1; echo "exit $$?" >> $@
+
+crossed-force:
+
+# --- The logic's bench (bench `logic`, tobra/logic_bench.py runs what this builds): the RTL
+# linted, the Verilator bench of two tobra_logic around lane_model (build/logic/Vtb_logic), and
+# the Icarus reset test (build/logic/tb_reset.vvp)
+LOGIC_RTL   := rtl/tobra_pkg.sv $(filter-out rtl/tobra_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+LOGIC_MODEL := model/lane_pkg.sv $(filter-out model/lane_pkg.sv model/tb_%.sv,$(sort $(wildcard model/*.sv)))
+
+.PHONY: logic
+logic: build/logic/Vtb_logic build/logic/tb_reset.vvp
+
+build/logic/lint.ok: $(LOGIC_RTL)
+	@mkdir -p build/logic
+	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module tobra_logic $(LOGIC_RTL)
+	touch $@
+
+build/logic/Vtb_logic: build/logic/lint.ok $(LOGIC_RTL) $(LOGIC_MODEL) rtl/tb/tb_logic.sv
+	verilator --binary --timing --timescale 1ps/1fs -Wno-fatal -Wno-lint -Wno-style -O2 -j 2 \
+	  --top-module tb_logic -Mdir build/logic/obj -o Vtb_logic \
+	  $(LOGIC_RTL) $(LOGIC_MODEL) rtl/tb/tb_logic.sv
+	cp build/logic/obj/Vtb_logic $@
+
+build/logic/tb_reset.vvp: build/logic/lint.ok $(LOGIC_RTL) rtl/tb/tb_reset.sv
+	iverilog -g2012 -o $@ $(LOGIC_RTL) rtl/tb/tb_reset.sv
+
+# --- The real-number model (model/): the `model` bench's harness, lane_model between two
+# tobra_logic (build/model/tb_link), and the model's own self-test without the logic
+# (build/model/tb_selftest). --assert and --coverage-user: the model counts mask violations with
+# an immediate assertion and trained decisions with a cover property, and fails a run whose
+# counts disagree with its plain counts.
+MODEL_SV := model/lane_pkg.sv $(filter-out model/lane_pkg.sv model/tb_%.sv,$(sort $(wildcard model/*.sv)))
+MODEL_VL := verilator --binary --timing --assert --coverage-user -Wno-fatal -Wno-lint -Wno-style -O3 -fno-inline \
+            --unroll-count 8 -j 2
+
+.PHONY: model
+model: build/model/tb_link build/model/tb_selftest
+
+build/model/tb_link: $(LOGIC_RTL) $(MODEL_SV) model/tb_link.sv model/tb_dpi.cpp
+	@mkdir -p build/model
+	$(MODEL_VL) --top-module tb_link -Mdir build/model/obj_link -o tb_link \
+	  $(LOGIC_RTL) $(MODEL_SV) model/tb_link.sv model/tb_dpi.cpp
+	cp build/model/obj_link/tb_link $@.tmp && mv -f $@.tmp $@
+
+build/model/tb_selftest: $(MODEL_SV) model/tb_selftest.sv model/tb_dpi.cpp
+	@mkdir -p build/model
+	$(MODEL_VL) --top-module tb_selftest -Mdir build/model/obj_selftest -o tb_selftest \
+	  $(MODEL_SV) model/tb_selftest.sv model/tb_dpi.cpp
+	cp build/model/obj_selftest/tb_selftest $@.tmp && mv -f $@.tmp $@

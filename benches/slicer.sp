@@ -7,17 +7,24 @@
 * Threshold search: for each code, one short transient with a slow ramp on vo; the threshold is
 * the ramp's value at the clk edge whose decision first gives q = 1 after 4.45 ns (the first
 * time point with q > 0.9 V, found from the waveform so no measure can fail; q already high
-* at 4.6 ns means the window started above the threshold and counts as a miss) (resolution: one ramp step a
-* decision, 0.4 mV at the slicer input, 0.1 mV at the pad). Codes 0 and 63 first with a coarse
-* ramp; then every code in a window around the value extrapolated from the two codes before it,
-* widened threefold when the flip falls outside it (three tries). A flip not found fails the
-* bench (exit 1); no stale value is ever printed.
+* at 4.6 ns means the window started above the threshold and counts as a miss) (resolution:
+* one ramp step a decision, 0.5 mV at the slicer input, 0.125 mV at the pad). Codes 0 and 63
+* first with a coarse ramp; then every code in a +-3 mV window around the value extrapolated
+* from the two codes before it (+-12 mV for codes 0 and 1), widened threefold when the flip
+* falls outside it (three tries). A flip not found fails the bench (exit 1); no stale value is
+* ever printed. The time step stays 10 ps: a 25 or 50 ps limit changed which decision flipped
+* (a scratch run at code 13, tt).
 * Decision time: at the code nearest zero offset, the input alternates threshold +6 mV / -6 mV
 * (1.5 mV at the pad); tdec = clk rise (50%) to q within 10% of its final level, worst of the
 * rising and falling decisions (four of each). Energy: the slicer's own supply (Vdds, including
-* the trim bias) and its clock input over eight decisions, per decision.
-* Also printed: offset_mv (pad-referred threshold at offset_code) and monotonic_errors (steps of
-* the wrong sign). CPU: about 3 minutes a corner (66 short transients).
+* the trim ladders) and its clock input over eight decisions, per decision.
+* Also printed: offset_mv (pad-referred threshold at offset_code), monotonic_errors (steps of
+* the wrong sign), and how far the bench still drifts in the decision run: vr_drift_mv (vr's
+* kick level) and trim_drift_mv (vta - vtb inside the slicer), each the change between two
+* samples 4 ns apart just before clk rises, at the same input phase.
+* Not printed: input-referred noise (no DC operating point of a StrongARM stands for its
+* integration, and ngspice has no periodic noise analysis).
+* CPU: about 3 minutes a corner (2 coarse, 64 fine and one decision transient).
 Vdd vdd 0 {vdd}
 Vdds vdds 0 {vdd}
 * clock: 1 GHz, rises at 0.5 ns + k ns
@@ -89,7 +96,7 @@ while cc < 2
   let cc = cc + 1
 end
 echo "coarse thresholds at the slicer input, codes 0 and 63 (V): $&thc"
-* --- fine: every code, 0.4 mV a decision; a window that misses is widened (3 tries) ---
+* --- fine: every code, 0.5 mV a decision; a window that misses is widened (3 tries) ---
 let code = 0
 while code < 64
   if code < 2
@@ -97,7 +104,7 @@ while code < 64
     let half = 0.012
   else
     let pred = 2 * th[code - 1] - th[code - 2]
-    let half = 0.006
+    let half = 0.003
   end
   let b = code
   let i = 0
@@ -112,7 +119,7 @@ while code < 64
   while try < 3
     let lo = pred - half
     let hi = pred + half
-    let trv = 2 * half / 0.0004 * 1e-9
+    let trv = 2 * half / 0.0005 * 1e-9
     let tstop = trv + 5e-9
     alterparam va = $&lo
     alterparam vb = $&hi
@@ -128,7 +135,7 @@ while code < 64
     if $tf gt 4.6e-9 and $tf lt 0.5
       let k = floor(($tf - 0.5e-9) / 1e-9)
       let tk = 0.5e-9 + k * 1e-9
-      let th[$&code] = lo + (hi - lo) * (tk - 4e-9) / trv - 0.0002
+      let th[$&code] = lo + (hi - lo) * (tk - 4e-9) / trv - 0.00025
       let found = 1
       let try = 3
     else
@@ -222,6 +229,35 @@ while n < 8
   end
   let n = n + 1
 end
+* drift: vr's kick level and the trim voltages, sampled just before clk rises, 4 ns apart
+* (same input phase); a settled bench shows well under a step
+let vr1 = -1
+let vr2 = -1
+let vt1 = -1
+let vt2 = -1
+meas tran vr1 find v(vr) at=11.45n
+meas tran vr2 find v(vr) at=15.45n
+let vtab = v(x1.vta) - v(x1.vtb)
+meas tran vt1 find vtab at=11.45n
+meas tran vt2 find vtab at=15.45n
+let drok = 1
+if vr1 < 0
+  let drok = 0
+end
+if vr2 < 0
+  let drok = 0
+end
+if abs(vt1 + 1) < 1e-9
+  let drok = 0
+end
+if abs(vt2 + 1) < 1e-9
+  let drok = 0
+end
+set drok = "$&drok"
+let vrd = abs(vr2 - vr1) * 1000
+let vtd = abs(vt2 - vt1) * 1000
+set vrd = "$&vrd"
+set vtd = "$&vtd"
 * energy: slicer supply and its clock input over 8 decisions (7.5 ns .. 15.5 ns)
 let psup = -v(vdds) * i(vdds)
 let pclk = -v(ck0) * i(vck)
@@ -229,6 +265,12 @@ let esup = -1
 let eclk = -1
 meas tran esup integ psup from=7.5n to=15.5n
 meas tran eclk integ pclk from=7.5n to=15.5n
+if esup < 0
+  let tdok = 0
+end
+if eclk < -1e-9
+  let tdok = 0
+end
 set ok = "$&tdok"
 let tdm = vecmax(td)
 set tdm = "$&tdm"
@@ -238,7 +280,11 @@ set tp = $curplot
 setplot $sp
 destroy $tp
 if $ok < 1
-  echo "ERROR: a decision did not settle within the clock cycle"
+  echo "ERROR: a decision did not settle within the clock cycle, or the energy could not be measured"
+  quit 1
+end
+if $drok < 1
+  echo "ERROR: the drift samples of vr or of the trim voltages could not be measured"
   quit 1
 end
 let tdec_ps = $tdm * 1e12
@@ -255,5 +301,7 @@ echo "offset_code = $&offset_code"
 echo "offset_mv = $&offset_mv"
 echo "energy_fj = $&energy_fj"
 echo "monotonic_errors = $&monotonic_errors"
+echo "vr_drift_mv = $vrd"
+echo "trim_drift_mv = $vtd"
 .endc
 .end

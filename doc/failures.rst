@@ -97,6 +97,31 @@ Charge level read at a fixed time
 ``>`` in an ngspice control block
    It redirects output instead of comparing, so a check silently wrote a file. Fix: ``gt``/``lt``.
 
+Pad clamp pfet over its oxide limit (review D3)
+   The gate-to-vdd pfet clamp has its drain at the pad, which swings below ground: vdd plus the
+   swing across its oxide, 2.06 V at ff_cold in bench txdrv, and the gate-oxide figure did not
+   cover it. Fix: both clamps are the kit's thick-oxide g5v0d10v5 devices of the same junction
+   capacitance (130 fF, scratch .ac), and the figure covers every device of the pad paths.
+
+A resistive logic rail did not lower the pre-driver's oxide stress
+   Feeding the pre-driver's logic from vdd through a resistor (~0.1 V drop) left the first edges
+   after idle at full vdd (2.025 V at ff_cold, scratch), since the drop is current times
+   resistance and the current is zero at start and after idle; a native-nfet follower behaved
+   the same in scratch .op runs. Not adopted; the row stays unmet at ff_cold (2.03 V: Miller
+   overshoot of 60-140 mV on logic nodes; a scratch inverter chain at ff_cold overshoots
+   154 / 110 / 87 / 61 / 49 mV at fan-outs 1.5 / 3 / 4 / 6 / 8).
+
+The kit's diode cells still stop the transient
+   With the kit's diode cells at the pads the txdrv transient stopped at 2.13 ns ("timestep too
+   small") at tt, even with their series resistance set to 0 (scratch copy). With the N+/p-well
+   model's sidewall php raised from 0.2 to 0.7 V (scratch copy) the whole 40 ns run completed: the
+   stop comes as the pad forward-biases that sidewall past fc x php = 0.1 V. Not adopted (a drawn
+   layout carries the perimeter); pad_esd uses thick-oxide gate-off MOS clamps.
+
+ngspice control language
+   ``$var.x`` reads a variable named ``var.x`` (write ``{$var}.x``); ``if`` cannot compare
+   strings (numeric codes used).
+
 Serialiser and deserialiser
 ---------------------------
 

@@ -186,9 +186,11 @@ sl_ncodes           number of trim codes tabled; sl_code_K, sl_thr_K: code and p
                     threshold at that code (V), monotonic; the model interpolates between them
 sl_noise_v          slicer input-referred noise sigma, pad-referred (V), from .noise
 sl_meta_v           metastability window, pad-referred (V)
-sl_tap_s            CKd edge to the instant the slicer samples, in pad time (s), front-end delay
-                    included
+sl_tap_s            CKd edge to the instant the slicer samples, in pad time (s); the model reads
+                    the front end's net 1/(2 pi fe_pole_hz) later
 ck_path_s           TX ck1g rising to CKd rising at code 0 through the clock lane (s)
+ck_amp_s            TX ck1g rising to clk_amp's clk rising (s)
+ck_div_s            clk_amp's clk rising to the RX ck250 rising (s)
 ck_ncodes           ck_code_K, ck_dly_K: delay added by dly_line at that code against code 0 (s)
 ck_spacing_s        CKd rise to CKdb rise (s)
 ck_jitter_s         jitter sigma the margin estimate assumes (s)

@@ -1,0 +1,545 @@
+// train_seq.sv -- the receiver's training sequencer, RX ck125 (one word a clock).
+//
+// No back channel: from start_i (train_start of this chiplet's register block) it follows the
+// schedule that both chiplets are given, counting words. With b1 = idle, b2 = b1 + prbs,
+// b3 = b2 + train (the TX phase boundaries) and g = guard (S + pipeline, C4):
+//   SETTLE   [0, settle)           settle_o and align_o high
+//   OFFSET   from max(settle, g), done by b1 - g (TX IDLE: line quiet)
+//   DESKEW   from b1 + g, sweep done by b2 - g (TX PRBS7); align low
+//   ALIGN    at the final codes, align pulsed once
+//   SLIP     from b2 + g, done by b3 - g (TX training word)
+//   MARKER   the marker expected near b3; time-out at b3 + g + mark_wait
+// so that each RX phase lies inside its TX phase with the guard at both ends for a start skew
+// up to S either way. Each phase ends in its own error state if it can't finish; an error state
+// holds (error_o, never trained_o) until start_i or reset. Reset returns to IDLE, whose outputs
+// are SETTLE's; the next start_i runs from SETTLE.
+//
+// OFFSET (R2), all 16 slicers at once: 32 decisions at code 0, 32 at code 63. Both ends all-ones
+// or both all-zeros: the offset is beyond the trim range -> OFFSET_TIMEOUT. Neither end
+// saturated: the line is not quiet -> LINE_ERROR (checked first: data on the line makes every
+// slicer unsaturated). Else a binary search, MSB first, 32 decisions a step: a trial code is kept
+// while its majority is that of the code-0 side. A step waits PipeWords + OffDrop words after
+// the change before it counts, since the next trial depends on this result.
+// DESKEW (R3, R7, C3), all 8 bits at once on one code: a code lasts 22 words, two halves with
+// every slicer's threshold dsk_ofs_i trim codes above, then below, the trim OFFSET found (each
+// half: the move, 2 words dropped, 8 checked). A self-synchronising checker accepts any sampling
+// instant whose decisions are consistent, even one just past a crossing, so on a clean eye it
+// would pass every code; with the thresholds moved, decisions near a crossing disagree with the
+// data (a rise is seen late, a fall early), and the error-free codes are those where the eye is
+// open by the offset. The checker errors of a word are charged to the code that made them,
+// PipeWords words after the move, so the sweep itself is not slowed by the pipeline. A code
+// passes for a bit only if both of its slicers' checkers saw no error in its 16 words. Then the
+// centre of the widest whole window of passing codes ((len - 1) / 2 above its start); a window
+// cut by code 0 or 63 only when no whole one exists (cut_o set); none -> DESKEW_TIMEOUT.
+// SLIP: each bit tries slip 0..15, 4 words a try (set, 1 word to reach the word, 2 words
+// matched); no match in 16 -> SLIP_TIMEOUT.
+// MARKER (C2): the word in which the first marker arrives, and the next: every bit must show it
+// in one of the two; if any bit shows it in the second, the bits of the first get wdelay.
+// Otherwise MARKER_TIMEOUT.
+module train_seq
+  import tobra_pkg::*;
+#(
+  parameter int unsigned NB = 8
+) (
+  input  logic                    clk_i,        // RX ck125
+  input  logic                    rst_ni,
+  input  logic                    start_i,      // one-word pulse
+  input  logic [15:0]             settle_len_i,
+  input  logic [15:0]             idle_len_i,
+  input  logic [15:0]             prbs_len_i,
+  input  logic [15:0]             train_len_i,
+  input  logic [15:0]             guard_i,
+  input  logic [15:0]             mark_wait_i,
+  input  logic [5:0]              dsk_ofs_i,
+  input  logic [2*NB-1:0][3:0]    ones_i,       // ones in this word, slicer s = 2b (even), 2b + 1 (odd)
+  input  logic [2*NB-1:0][3:0]    err_i,        // checker errors in this word, same order
+  input  logic [NB-1:0][15:0]     word_i,       // words after slip, before wdelay
+  output logic [NB-1:0][5:0]      trim_e_o,
+  output logic [NB-1:0][5:0]      trim_o_o,
+  output logic [NB-1:0][5:0]      dly_o,
+  output logic [NB-1:0][3:0]      slip_o,
+  output logic [NB-1:0]           wdelay_o,
+  output logic [NB-1:0]           cut_o,        // the bit's window was cut by code 0 or 63
+  output logic                    settle_o,
+  output logic                    align_o,
+  output train_state_e            state_o,
+  output logic                    error_o,
+  output logic                    trained_o,
+  output logic [17:0]             time_o        // words from start_i to TRAINED or the error
+);
+
+  localparam int unsigned OffStep = OffDrop + PipeWords + OffCount;   // words a search step
+  localparam int unsigned DskStep = 2 * DskHalf;                      // words a code (22)
+  localparam int unsigned NS      = 2 * NB;
+
+  // ---- schedule ------------------------------------------------------------------------------
+  logic [17:0] cnt_q;
+  logic [17:0] b1, b2, b3, g, t_off, off_dead, t_dsk, dsk_dead, t_slip, slip_dead, mark_dead;
+
+  assign b1        = {2'b0, idle_len_i};
+  assign b2        = b1 + {2'b0, prbs_len_i};
+  assign b3        = b2 + {2'b0, train_len_i};
+  assign g         = {2'b0, guard_i};
+  assign t_off     = (settle_len_i > guard_i) ? {2'b0, settle_len_i} : g;
+  assign off_dead  = b1 - g;
+  assign t_dsk     = b1 + g;
+  assign dsk_dead  = b2 - g;
+  assign t_slip    = b2 + g;
+  assign slip_dead = b3 - g;
+  assign mark_dead = b3 + g + {2'b0, mark_wait_i};
+
+  train_state_e state_q;
+
+  // ---- OFFSET --------------------------------------------------------------------------------
+  logic [3:0]           ostep_q;          // 0: code 0, 1: code 63, 2..7: search bits 5..0
+  logic [4:0]           ok_q;             // word within the step
+  logic [NS-1:0][5:0]   oacc_q;           // ones counted in this step (0..32)
+  logic [NS-1:0][5:0]   n0_q;             // ones at code 0
+  logic [NS-1:0]        dir_q;            // 1: code 63 gives ones
+  logic [NS-1:0][5:0]   code_q;           // search result so far
+  logic [NS-1:0][5:0]   trim_q;           // trims driven now
+
+  // ---- DESKEW --------------------------------------------------------------------------------
+  logic [5:0]           dcode_q;          // code being driven
+  logic [4:0]           dk_q;             // word within the code
+  logic                 dstart_q;         // the sweep has begun
+  logic                 dlaunch_q;        // the sweep is still moving codes
+  logic [PipeWords-1:0] p_acc_q, p_last_q;
+  logic [PipeWords-1:0][5:0] p_code_q;
+  logic [NB-1:0]        derr_q;           // an error seen at this code (either slicer, C3)
+  logic [NB*64-1:0]     pass_q;           // code c passed for bit b: pass_q[64 b + c]
+  logic                 dswept_q;         // all 64 codes judged
+  logic [6:0]           wi_q;             // window search index
+  logic [NB-1:0][5:0]   rs_q;             // current run start
+  logic [NB-1:0][6:0]   rl_q;             // current run length
+  logic [NB-1:0][5:0]   ws_q, cs_q;       // widest whole / cut window start
+  logic [NB-1:0][6:0]   wl_q, cl_q;       // and its length
+  logic [NB-1:0][5:0]   dly_q;
+
+  // ---- ALIGN, SLIP, MARKER -------------------------------------------------------------------
+  logic [2:0]           ak_q;
+  logic [1:0]           sk_q;
+  logic [NB-1:0]        sm_q;             // matched at the first checked word
+  logic [NB-1:0]        sdone_q, sfail_q;
+  logic [NB-1:0][3:0]   slip_q;
+  logic                 mfound_q, mlate_q;
+  logic [NB-1:0]        mfirst_q, msecond_q;
+  logic [NB-1:0]        wdelay_q;
+  logic [NB-1:0]        cut_q;
+  logic                 settle_q, align_q;
+  logic [17:0]          time_q;
+
+  // majority of 32 decisions
+  function automatic logic maj32(input logic [5:0] n);
+    return n >= 6'd16;
+  endfunction
+
+  // OFFSET step result, combinational on the last counted word
+  logic [NS-1:0][5:0] ocnt;               // this step's count including this word
+  logic [NS-1:0]      sat0, sat63, beyond, unquiet;
+  always_comb begin
+    for (int s = 0; s < NS; s++) begin
+      ocnt[s]    = oacc_q[s] + {2'b0, ones_i[s]};
+      sat0[s]    = (n0_q[s] == 6'd0) || (n0_q[s] == 6'd32);
+      sat63[s]   = (ocnt[s] == 6'd0) || (ocnt[s] == 6'd32);
+      beyond[s]  = sat0[s] && sat63[s] && (n0_q[s] == ocnt[s]);
+      unquiet[s] = !sat0[s] && !sat63[s];
+    end
+  end
+
+  // search step: the trial code (trim_q) is kept while its majority is the code-0 side's
+  logic [NS-1:0][5:0] kept;
+  always_comb begin
+    for (int s = 0; s < NS; s++) kept[s] = (maj32(ocnt[s]) != dir_q[s]) ? trim_q[s] : code_q[s];
+  end
+
+  // DESKEW's thresholds: the found trims moved dsk_ofs_i codes up or down, held within 0..63
+  logic [NS-1:0][5:0] trim_up, trim_dn;
+  always_comb begin
+    for (int s = 0; s < NS; s++) begin
+      trim_up[s] = ({1'b0, code_q[s]} + {1'b0, dsk_ofs_i} > 7'd63) ? 6'd63 : code_q[s] + dsk_ofs_i;
+      trim_dn[s] = (code_q[s] < dsk_ofs_i) ? 6'd0 : code_q[s] - dsk_ofs_i;
+    end
+  end
+
+  // DESKEW: an error at this code in either slicer of the bit (C3), this word included
+  logic [NB-1:0] derr;
+  always_comb begin
+    for (int b = 0; b < NB; b++)
+      derr[b] = derr_q[b] || (err_i[2*b] != 4'd0) || (err_i[2*b+1] != 4'd0);
+  end
+
+  // DESKEW window search, one code a word for every bit
+  logic [NB-1:0]      wpass, wend, wcut;
+  logic [NB-1:0][5:0] wrs;
+  logic [NB-1:0][6:0] wrl;
+  always_comb begin
+    for (int b = 0; b < NB; b++) begin
+      wpass[b] = pass_q[64*b + int'(wi_q[5:0])];
+      wrs[b]   = (wpass[b] && rl_q[b] == 7'd0) ? wi_q[5:0] : rs_q[b];
+      wrl[b]   = wpass[b] ? rl_q[b] + 7'd1 : rl_q[b];
+      // a run ends here: at a failing code after it, or at code 63
+      wend[b]  = (!wpass[b] && rl_q[b] != 7'd0) || (wpass[b] && wi_q[5:0] == 6'd63);
+      wcut[b]  = (wrs[b] == 6'd0) || (wpass[b] && wi_q[5:0] == 6'd63);
+    end
+  end
+
+  // a bit with no passing code at all
+  logic [NB-1:0] wnone;
+  always_comb begin
+    for (int b = 0; b < NB; b++) wnone[b] = (wl_q[b] == 7'd0) && (cl_q[b] == 7'd0);
+  end
+
+  // SLIP: the outcome of a try, on its last word
+  logic [NB-1:0] sdone, sfail;
+  always_comb begin
+    sdone = sdone_q;
+    sfail = sfail_q;
+    for (int b = 0; b < NB; b++) begin
+      if (!sdone_q[b] && !sfail_q[b]) begin
+        if (sm_q[b] && word_i[b] == TrainWord) sdone[b] = 1'b1;
+        else if (slip_q[b] == 4'd15)          sfail[b] = 1'b1;
+      end
+    end
+  end
+
+  logic [NB-1:0] mk;
+  always_comb begin
+    for (int b = 0; b < NB; b++) mk[b] = (word_i[b] == MarkerWord);
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q   <= StIdle;
+      cnt_q     <= '0;
+      ostep_q   <= '0;
+      ok_q      <= '0;
+      oacc_q    <= '0;
+      n0_q      <= '0;
+      dir_q     <= '0;
+      code_q    <= '0;
+      trim_q    <= {NS{6'd32}};
+      dcode_q   <= '0;
+      dk_q      <= '0;
+      dstart_q  <= 1'b0;
+      dlaunch_q <= 1'b0;
+      p_acc_q   <= '0;
+      p_last_q  <= '0;
+      p_code_q  <= '0;
+      derr_q    <= '0;
+      pass_q    <= '0;
+      dswept_q  <= 1'b0;
+      wi_q      <= '0;
+      rs_q      <= '0;
+      rl_q      <= '0;
+      ws_q      <= '0;
+      wl_q      <= '0;
+      cs_q      <= '0;
+      cl_q      <= '0;
+      dly_q     <= '0;
+      ak_q      <= '0;
+      sk_q      <= '0;
+      sm_q      <= '0;
+      sdone_q   <= '0;
+      sfail_q   <= '0;
+      slip_q    <= '0;
+      mfound_q  <= 1'b0;
+      mlate_q   <= 1'b0;
+      mfirst_q  <= '0;
+      msecond_q <= '0;
+      wdelay_q  <= '0;
+      cut_q     <= '0;
+      settle_q  <= 1'b1;
+      align_q   <= 1'b1;
+      time_q    <= '0;
+    end else if (start_i) begin
+      state_q   <= StSettle;
+      cnt_q     <= '0;
+      trim_q    <= {NS{6'd32}};
+      dly_q     <= '0;
+      slip_q    <= '0;
+      wdelay_q  <= '0;
+      cut_q     <= '0;
+      settle_q  <= 1'b1;
+      align_q   <= 1'b1;
+      time_q    <= '0;
+    end else begin
+      if (cnt_q != '1) cnt_q <= cnt_q + 18'd1;
+      unique case (state_q)
+        StIdle: begin
+          settle_q <= 1'b1;
+          align_q  <= 1'b1;
+        end
+
+        StSettle: begin
+          settle_q <= (cnt_q + 18'd1 < {2'b0, settle_len_i});
+          align_q  <= 1'b1;
+          if (cnt_q + 18'd1 >= t_off) begin
+            state_q <= StOffset;
+            ostep_q <= '0;
+            ok_q    <= '0;
+            oacc_q  <= '0;
+            code_q  <= '0;
+            trim_q  <= '0;                        // step 0: every slicer at code 0
+          end
+        end
+
+        StOffset: begin
+          settle_q <= 1'b0;
+          align_q  <= 1'b1;
+          if (cnt_q >= off_dead) begin
+            state_q <= StOffsetTimeout;          // the schedule gave OFFSET too little time
+            time_q  <= cnt_q;
+          end else if (ok_q == 5'(OffStep - 1)) begin
+            // last counted word of the step
+            ok_q   <= '0;
+            oacc_q <= '0;
+            ostep_q <= ostep_q + 4'd1;
+            if (ostep_q == 4'd0) begin
+              n0_q   <= ocnt;
+              trim_q <= {NS{6'd63}};
+            end else if (ostep_q == 4'd1) begin
+              if (|unquiet) begin
+                state_q <= StLineError;
+                time_q  <= cnt_q;
+              end else if (|beyond) begin
+                state_q <= StOffsetTimeout;
+                time_q  <= cnt_q;
+              end else begin
+                for (int s = 0; s < NS; s++) begin
+                  dir_q[s]  <= sat0[s] ? (n0_q[s] == 6'd0) : (ocnt[s] == 6'd32);
+                  code_q[s] <= '0;
+                  trim_q[s] <= 6'd32;               // first trial: bit 5
+                end
+              end
+            end else begin
+              // search step: the trial code is trim_q; bit (7 - ostep) is on trial
+              for (int s = 0; s < NS; s++) begin
+                code_q[s] <= kept[s];
+                if (ostep_q == 4'd7) trim_q[s] <= kept[s];
+                else                 trim_q[s] <= kept[s] | (6'd1 << (6 - ostep_q));
+              end
+              if (ostep_q == 4'd7) begin
+                state_q   <= StDeskew;               // waits for t_dsk with the codes held
+                dcode_q   <= '0;
+                dk_q      <= '0;
+                dstart_q  <= 1'b0;
+                dlaunch_q <= 1'b0;
+                dswept_q  <= 1'b0;
+                p_acc_q   <= '0;
+                p_last_q  <= '0;
+                derr_q    <= '0;
+                pass_q    <= '0;
+                wi_q      <= '0;
+              end
+            end
+          end else begin
+            ok_q <= ok_q + 5'd1;
+            if (ok_q >= 5'(OffDrop + PipeWords)) oacc_q <= ocnt;
+          end
+        end
+
+        StDeskew: begin
+          settle_q <= 1'b0;
+          if (!dstart_q) begin
+            // waiting for the TX PRBS7 phase (with its guard); align stays high until then
+            align_q <= 1'b1;
+            dly_q   <= '0;
+            if (cnt_q + 18'd1 >= t_dsk) begin
+              dstart_q  <= 1'b1;
+              dlaunch_q <= 1'b1;
+              dcode_q   <= '0;
+              dk_q      <= '0;
+              align_q   <= 1'b0;
+            end
+          end else if (!dswept_q) begin
+            align_q <= 1'b0;
+            // launch side: drive the code, one code every DskStep words
+            if (dlaunch_q) begin
+              for (int b = 0; b < NB; b++) dly_q[b] <= dcode_q;
+              if (dk_q == 5'd0)            trim_q <= trim_up;   // with the code's move
+              if (dk_q == 5'(DskHalf))     trim_q <= trim_dn;
+              if (dk_q == 5'(DskStep - 1)) begin
+                dk_q <= '0;
+                if (dcode_q == 6'd63) dlaunch_q <= 1'b0;   // the last code's words are in flight
+                else                  dcode_q   <= dcode_q + 6'd1;
+              end else begin
+                dk_q <= dk_q + 5'd1;
+              end
+            end
+            // judged side: the same schedule PipeWords words later
+            p_acc_q  <= {p_acc_q[PipeWords-2:0],  dlaunch_q &&
+                         ((dk_q >= 5'(DskDrop) && dk_q < 5'(DskHalf)) ||
+                          dk_q >= 5'(DskHalf + DskDrop))};
+            p_last_q <= {p_last_q[PipeWords-2:0], dlaunch_q && (dk_q == 5'(DskStep - 1))};
+            p_code_q <= {p_code_q[PipeWords-2:0], dcode_q};
+            if (p_acc_q[PipeWords-1]) begin
+              for (int b = 0; b < NB; b++) begin
+                if (p_last_q[PipeWords-1]) begin
+                  pass_q[64*b + int'(p_code_q[PipeWords-1])] <= !derr[b];
+                  derr_q[b] <= 1'b0;
+                end else begin
+                  derr_q[b] <= derr[b];
+                end
+              end
+              if (p_last_q[PipeWords-1] && p_code_q[PipeWords-1] == 6'd63) begin
+                dswept_q <= 1'b1;
+                trim_q   <= code_q;                      // back to the trims OFFSET found
+                wi_q     <= '0;
+                rs_q     <= '0;
+                rl_q     <= '0;
+                ws_q     <= '0;
+                wl_q     <= '0;
+                cs_q     <= '0;
+                cl_q     <= '0;
+              end
+            end
+            if (cnt_q >= dsk_dead) begin
+              state_q <= StDeskewTimeout;        // the schedule gave the sweep too little time
+              time_q  <= cnt_q;
+            end
+          end else begin
+            // window search over the 64 codes, one a word, all bits at once
+            align_q <= 1'b0;
+            if (wi_q != 7'd64) begin
+              wi_q <= wi_q + 7'd1;
+              for (int b = 0; b < NB; b++) begin
+                if (wend[b]) begin
+                  // the run [wrs, wrs + wrl) has ended
+                  if (wcut[b]) begin
+                    if (wrl[b] > cl_q[b]) begin
+                      cl_q[b] <= wrl[b];
+                      cs_q[b] <= wrs[b];
+                    end
+                  end else if (wrl[b] > wl_q[b]) begin
+                    wl_q[b] <= wrl[b];
+                    ws_q[b] <= wrs[b];
+                  end
+                  rl_q[b] <= '0;
+                end else begin
+                  rl_q[b] <= wrl[b];
+                  rs_q[b] <= wrs[b];
+                end
+              end
+            end else begin
+              for (int b = 0; b < NB; b++) begin
+                if (wl_q[b] != 7'd0) begin
+                  dly_q[b] <= ws_q[b] + 6'((wl_q[b] - 7'd1) >> 1);
+                  cut_q[b] <= 1'b0;
+                end else if (cl_q[b] != 7'd0) begin
+                  dly_q[b] <= cs_q[b] + 6'((cl_q[b] - 7'd1) >> 1);
+                  cut_q[b] <= 1'b1;
+                end
+              end
+              if (|wnone) begin
+                state_q <= StDeskewTimeout;
+                time_q  <= cnt_q;
+              end else begin
+                state_q <= StAlign;
+                ak_q    <= '0;
+              end
+            end
+          end
+        end
+
+        StAlign: begin
+          // align pulsed once at the final codes (C1), then held low
+          if (ak_q != 3'd7) ak_q <= ak_q + 3'd1;
+          align_q <= (ak_q >= 3'd1) && (ak_q <= 3'd4);  // one word for the codes, then 4 words
+          if (ak_q == 3'd7 && cnt_q + 18'd1 >= t_slip) begin
+            state_q <= StSlip;
+            sk_q    <= '0;
+            slip_q  <= '0;
+            sdone_q <= '0;
+            sfail_q <= '0;
+            sm_q    <= '0;
+          end
+        end
+
+        StSlip: begin
+          align_q <= 1'b0;
+          sk_q    <= sk_q + 2'd1;
+          if (sk_q == 2'd2) begin
+            for (int b = 0; b < NB; b++) sm_q[b] <= (word_i[b] == TrainWord);
+          end
+          if (sk_q == 2'd3) begin
+            for (int b = 0; b < NB; b++)
+              if (!sdone[b] && !sfail[b]) slip_q[b] <= slip_q[b] + 4'd1;
+            sdone_q <= sdone;
+            sfail_q <= sfail;
+            if (&(sdone | sfail)) begin
+              if (|sfail) begin
+                state_q <= StSlipTimeout;
+                time_q  <= cnt_q;
+              end else begin
+                state_q   <= StMarker;
+                mfound_q  <= 1'b0;
+                mlate_q   <= 1'b0;
+                mfirst_q  <= '0;
+                msecond_q <= '0;
+              end
+            end
+          end
+          if (cnt_q >= slip_dead) begin
+            state_q <= StSlipTimeout;
+            time_q  <= cnt_q;
+          end
+        end
+
+        StMarker: begin
+          align_q <= 1'b0;
+          if (!mfound_q) begin
+            if (|mk) begin
+              mfound_q <= 1'b1;
+              mfirst_q <= mk;
+            end else if (cnt_q >= mark_dead) begin
+              state_q <= StMarkerTimeout;
+              time_q  <= cnt_q;
+            end
+          end else if (!mlate_q) begin
+            mlate_q   <= 1'b1;
+            msecond_q <= mk & ~mfirst_q;
+          end else begin
+            if (&(mfirst_q | msecond_q)) begin
+              wdelay_q <= (|msecond_q) ? mfirst_q : '0;
+              state_q  <= StTrained;
+              time_q   <= cnt_q;
+            end else begin
+              state_q <= StMarkerTimeout;
+              time_q  <= cnt_q;
+            end
+          end
+        end
+
+        StTrained: begin
+          settle_q <= 1'b0;
+          align_q  <= 1'b0;
+        end
+
+        default: begin
+          // error states hold their codes until start_i or reset
+          settle_q <= 1'b0;
+          align_q  <= 1'b0;
+        end
+      endcase
+    end
+  end
+
+  always_comb begin
+    for (int b = 0; b < NB; b++) begin
+      trim_e_o[b] = trim_q[2*b];
+      trim_o_o[b] = trim_q[2*b+1];
+    end
+  end
+  assign dly_o     = dly_q;
+  assign slip_o    = slip_q;
+  assign wdelay_o  = wdelay_q;
+  assign cut_o     = cut_q;
+  assign settle_o  = settle_q;
+  assign align_o   = align_q;
+  assign state_o   = state_q;
+  assign error_o   = (state_q >= StOffsetTimeout);
+  assign trained_o = (state_q == StTrained);
+  assign time_o    = time_q;
+
+endmodule
