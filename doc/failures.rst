@@ -295,6 +295,21 @@ Bits a word apart could not be made by a CKd skew
    would. Note: overriding a delay code while running (align low) can move the free-running load
    and rotate the words; an override needs an ALIGN pulse and SLIP again.
 
+A channel fit with a free direct term jumped at t = 0+
+   A scratch fit with a free constant term (d = 5-26) made the model's step response jump to d
+   at once. Fix: the fit has no constant term, and |H| above the band is checked.
+
+Verilator's $sscanf returns -1 when a trailing conversion finds nothing
+   Every good parameter line read as garbled. Fix: the reader splits a line into tokens and
+   converts each.
+
+The cover property counted one decision too many a slicer
+   An event on an initialised toggle bit fires at time 0. Fix: a 1 ps pulse and posedge.
+
+The model's Verilator build took 6-8 minutes
+   Loop unrolling over the 64-point delay grid and inlining eight copies of each bit's modules
+   made 33-40 MB of C++. Fix: -fno-inline --unroll-count 8 (about 1.5 minutes).
+
 Measurements
 ------------
 
