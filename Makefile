@@ -44,6 +44,13 @@ pending:
 signoff: setup
 	signoff run $(CONFIG)
 
+# model/params_typ.txt, the stated typical parameters of the logic bench: the model bench's
+# characterisation at tt (tobra.characterise), copied; the file's header says so
+.PHONY: params-typ
+params-typ: build
+	signoff sim $(CONFIG) model --corner tt --out build/params_typ
+	cp build/params_typ/spec/model/tt/params_tt.txt model/params_typ.txt
+
 # The model's harness and the logic's benches, built before signoff runs them (Verilator, Icarus)
 build: setup model logic
 
@@ -61,7 +68,8 @@ gen:
 # of the specification's ranges, from benches/crossed/crossed.toml (signoff/tobra.toml plus
 # those corners; CI runs signoff/*.toml only). One log a run in build/crossed/, then
 # build/crossed/summary.txt: each run's exit status, figures and rows. The results are recorded
-# in doc/crossed_corners.rst. It fails if a bench could not measure (signoff sim exit != 0).
+# in doc/crossed_corners.rst. It fails if a run exited non-zero: its bench could not measure, or
+# a row was missed (signoff sim exits 1 for either; the summary shows which).
 #   make crossed                                  every bench below at the four corners
 #   make -j2 crossed CROSSED_BENCHES="ser deser"  some benches, two runs at a time
 CROSSED_CONFIG  := benches/crossed/crossed.toml
@@ -75,7 +83,7 @@ crossed: $(CROSSED_LOGS)
 	   grep -E '^(exit [0-9]+$$|[a-z0-9_]+ [a-z0-9_]+: |row )' $$f; done; } > build/crossed/summary.txt
 	@cat build/crossed/summary.txt
 	@! grep -q '^exit [1-9]' build/crossed/summary.txt || \
-	  { echo "crossed: a bench could not measure (an exit status other than 0 above)"; exit 1; }
+	  { echo "crossed: a run exited non-zero above (a bench that could not measure, or a missed row)"; exit 1; }
 
 build/crossed/%.log: crossed-force | setup
 	@mkdir -p build/crossed

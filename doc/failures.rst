@@ -310,6 +310,34 @@ The model's Verilator build took 6-8 minutes
    Loop unrolling over the 64-point delay grid and inlining eight copies of each bit's modules
    made 33-40 MB of C++. Fix: -fno-inline --unroll-count 8 (about 1.5 minutes).
 
+Driver output resistance from one load was ill-conditioned
+   Characterising the driver into the line alone gave R_out of 22, -50 or 56 ohm depending on
+   the fit window. Fix: a second grs_tx with the same inputs drives a kit resistor, and the two
+   copies give R_out (44.3 ohm at tt, 56.1 at ss_hot) and the flying capacitance.
+
+Launch delay outside the search window at ss_hot
+   ~500 ps, about one UI, against 360 ps at tt. Fix: every transition matched over 0-1.6 UI.
+
+Threshold search of the characterisation did not converge
+   The even and odd pad levels alternated by up to 250 mV and the lossy line left the pad ~8 mV
+   off its target. Fix: both slicers on one code, each with its own window, targets corrected by
+   the measured offset (6 passes from 11).
+
+Channel fit: a direct term, a short delay estimate, too wide a band
+   A direct term (d = 4.4) made the fitted pulse 8% wrong at its leading edge; the delay from the
+   step response's 1% point gave 32 ps for a ~70 ps line; a fit to 40 GHz missed 3.3% at ff_cold
+   with 19 poles. Fix: no direct term, the delay from the least group delay at the top of the
+   band, a fit to 20 GHz with 6-14 poles (under 1% in band; the pulse within 2.4% of an FFT).
+
+The delay line's code-0 delay can exceed 1 ns
+   "First CKd rise after the input edge" took the wrong edge. Fix: each code's edge is searched
+   from the previous code's delay less 100 ps.
+
+No CKd through dly_line at code 63 at ss_hot with the first clk_amp
+   With clk_amp's ~40% duty (review D1), dly_line at code 63 passed no clock (CKd stuck low from
+   17.6 to 21.9 ns); the characterisation failed, as it should. It passes with the settled
+   clk_amp.
+
 Measurements
 ------------
 

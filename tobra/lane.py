@@ -353,7 +353,7 @@ def eye_of(t: np.ndarray, v: np.ndarray, t_first: float) -> tuple[float, dict]:
     m = t >= t_first
     tt, vv = t[m], v[m]
     prbs = tbits.prbs7(127)
-    t0 = teye.align(tt, vv, prbs, UI_S, t_first, tt[-1])
+    t0 = teye.align(tt, vv, prbs, UI_S, tt[0], tt[-1])
     reps = int(np.ceil((tt[-1] - t0) / UI_S / 127)) + 1
     return t0, teye.eye(tt, vv, np.tile(prbs, reps), t0, UI_S, skip_bits=0, mask_v=MASK_V)
 

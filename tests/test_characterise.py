@@ -1,0 +1,263 @@
+"""tobra.characterise: the measurements that turn transistor waveforms into model parameters,
+on signals with known answers (no simulator): the driver's Thevenin fit from two loads, its
+levels, droop and launch delay; the clock path's delays and dly_line's table; the slicer's
+threshold bracket and metastability fit; the parameter file. Garbled inputs must fail."""
+import numpy as np
+import pytest
+
+from tobra import characterise as ch
+
+DT = 1e-12
+UI = 500e-12
+T_EDGE0 = 1.5e-9
+DELAY = 0.3e-9
+
+
+def driver_waves(bits, v1, v0, r_out, c_fly, load, delay=DELAY):
+    """Pad voltage and line current of a flying-capacitor source behind r_out into load(t)
+    (ohm): in UI k the capacitor starts at V(b_k) (v1 or -v0) and discharges by the line
+    current, ds/dt = -i / C, i = s / (r_out + load)."""
+    n = len(bits)
+    t = np.arange(0, T_EDGE0 + (n + 1) * UI, DT)
+    edges = T_EDGE0 + UI * np.arange(n + 1)
+    s = np.zeros_like(t)
+    k_of = np.floor((t - T_EDGE0 - delay) / UI).astype(int)
+    cur = 0.0
+    for j in range(len(t)):
+        k = k_of[j]
+        if k >= n:
+            k = n - 1
+        if k >= 0 and (j == 0 or k_of[j - 1] != k_of[j]):
+            cur = v1 if bits[k] else -v0
+        elif k >= 0:
+            cur -= cur / ((r_out + load(t[j])) * c_fly) * DT
+        s[j] = cur if k >= 0 else 0.0
+    i = s / (r_out + load(t))
+    return t, s - r_out * i, i, edges
+
+
+BITS = np.array([1, 1, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 0, 0, 0, 0, 1, 0])
+
+
+def line(t):
+    """The line's input resistance, rising from 50 ohm with reflections every 170 ps."""
+    return 75 + 25 * np.sin(2 * np.pi * t / 170e-12)
+
+
+def resistor(t):
+    return 85.0 + 0 * np.asarray(t, dtype=float)
+
+
+def test_two_loads_give_rout_and_cap():
+    t, va, ia, edges = driver_waves(BITS, 0.23, 0.22, 47.0, 30e-12, line)
+    _, vb, ib, _ = driver_waves(BITS, 0.23, 0.22, 47.0, 30e-12, resistor)
+    r, c = ch.fit_rout(t, va, ia, vb, ib, edges, len(BITS), DELAY)
+    assert r == pytest.approx(47.0, rel=0.02)
+    assert c == pytest.approx(30e-12, rel=0.05)
+    # the loads the other way round give the same driver
+    r2, c2 = ch.fit_rout(t, vb, ib, va, ia, edges, len(BITS), DELAY)
+    assert r2 == pytest.approx(r, rel=1e-6) and c2 == pytest.approx(c, rel=1e-6)
+
+
+def test_two_equal_loads_fail():
+    t, va, ia, edges = driver_waves(BITS, 0.23, 0.22, 47.0, 30e-12, line)
+    with pytest.raises(ch.CharError):
+        ch.fit_rout(t, va, ia, va, ia, edges, len(BITS), DELAY)
+
+
+@pytest.mark.parametrize("v1,v0", [(0.23, 0.18), (0.18, 0.23)])
+def test_source_levels_droop_and_delay(v1, v0):
+    """Unequal levels in both orders: a swapped sign or level would show."""
+    t, v, i, edges = driver_waves(BITS, v1, v0, 47.0, 30e-12, resistor)
+    res = ch.fit_source(t, v, i, edges, BITS, 47.0)
+    assert res["v1"] == pytest.approx(v1, rel=0.01)
+    assert res["v0"] == pytest.approx(v0, rel=0.01)
+    assert res["tau"] == pytest.approx((47 + 85) * 30e-12, rel=0.02)
+    assert res["delay"] == pytest.approx(DELAY, abs=3e-12)
+
+
+def test_source_with_wrong_rout_fits_worse():
+    """R_out is not free in fit_source: a factor of 2 off leaves a larger residual."""
+    t, v, i, edges = driver_waves(BITS, 0.23, 0.22, 47.0, 30e-12, line)
+    good = ch.fit_source(t, v, i, edges, BITS, 47.0)
+    bad = ch.fit_source(t, v, i, edges, BITS, 94.0)
+    assert good["rms"] < 0.3 * bad["rms"]
+
+
+def test_source_needs_both_levels():
+    t, v, i, edges = driver_waves(np.ones(20, int), 0.23, 0.22, 47.0, 30e-12, resistor)
+    with pytest.raises(ch.CharError):
+        ch.fit_source(t, v, i, edges, np.ones(20, int), 47.0)
+
+
+def test_source_needs_edges():
+    t, v, i, edges = driver_waves(BITS, 0.23, 0.22, 47.0, 30e-12, resistor)
+    with pytest.raises(ch.CharError):
+        ch.fit_source(t, v, i, edges[:5], BITS, 47.0)
+
+
+# --------------------------------------------------------------------------------------------
+# clock path
+
+VDD = 1.8
+
+
+def square(t, rises, high_s=0.5e-9, edge_s=20e-12):
+    """0/VDD wave with the given rising edges (50% times), high for high_s, linear edges."""
+    v = np.zeros_like(t)
+    for r in rises:
+        up = np.clip((t - (r - edge_s / 2)) / edge_s, 0, 1)
+        dn = np.clip((t - (r + high_s - edge_s / 2)) / edge_s, 0, 1)
+        v += VDD * (up - dn)
+    return np.clip(v, 0, VDD)
+
+
+def clock_waves(d0=1.25e-9, step=17e-12, amp=0.55e-9, div=0.3e-9, spacing=0.49e-9):
+    sched = ch.code_schedule()
+    t = np.arange(0, ch.T_CK_END_S, 2e-12)
+    tx = 0.5e-9 + 1e-9 * np.arange(int(ch.T_CK_END_S / 1e-9) + 1)
+    rx = tx + amp
+
+    def code_at(x):
+        c = 0
+        for t0, _, code in sched:
+            if x >= t0:
+                c = code
+        return c
+    ckd = np.array([r + d0 + step * code_at(r) for r in rx])
+    ck250 = rx[::4] + div
+    return (t, square(t, tx), square(t, rx), square(t, ck250, 2e-9), square(t, ckd),
+            square(t, ckd + spacing), sched)
+
+
+def test_clock_path_known_delays():
+    t, tx, rx, c250, ckd, ckdb, sched = clock_waves()
+    r = ch.clock_params(t, tx, rx, c250, ckd, ckdb, VDD, sched)
+    assert r["ck_amp"] == pytest.approx(0.55e-9, abs=1e-12)
+    assert r["d0"] == pytest.approx(1.25e-9, abs=1e-12)       # beyond one period: its branch
+    assert r["ck_path"] == pytest.approx(1.80e-9, abs=2e-12)
+    assert r["ck_div"] == pytest.approx(0.3e-9, abs=1e-12)
+    assert r["spacing"] == pytest.approx(0.49e-9, abs=1e-12)
+    codes = [c for c, _ in r["table"]]
+    assert codes == list(ch.CK_CODES)
+    for code, d in r["table"]:
+        assert d == pytest.approx(17e-12 * code, abs=1e-12)
+    assert r["drift_amp"] < 1e-12
+
+
+def test_clock_path_short_delay_branch():
+    """A code-0 delay under one period stays on its own branch (not 1 ns more)."""
+    t, tx, rx, c250, ckd, ckdb, sched = clock_waves(d0=0.4e-9, step=12e-12)
+    r = ch.clock_params(t, tx, rx, c250, ckd, ckdb, VDD, sched)
+    assert r["d0"] == pytest.approx(0.4e-9, abs=1e-12)
+    assert r["table"][-1][1] == pytest.approx(63 * 12e-12, abs=1e-12)
+
+
+def test_clock_path_falling_table_fails():
+    t, tx, rx, c250, ckd, ckdb, sched = clock_waves(step=-5e-12)
+    with pytest.raises(ch.CharError):
+        ch.clock_params(t, tx, rx, c250, ckd, ckdb, VDD, sched)
+
+
+def test_clock_path_no_clock_fails():
+    t, tx, rx, c250, ckd, ckdb, sched = clock_waves()
+    with pytest.raises(ch.CharError):
+        ch.clock_params(t, tx, np.zeros_like(t), c250, ckd, ckdb, VDD, sched)
+
+
+# --------------------------------------------------------------------------------------------
+# slicer
+
+def test_bracket_both_orders_and_conflict():
+    assert ch.bracket([0.01, 0.03, 0.02, 0.04], [0, 1, 0, 1]) == (0.02, 0.03)
+    assert ch.bracket([0.04, 0.02, 0.03, 0.01], [1, 0, 1, 0]) == (0.02, 0.03)
+    assert ch.bracket([0.01, 0.02], [0, 0]) == (0.02, None)
+    assert ch.bracket([0.01, 0.02], [1, 1]) == (None, 0.01)
+    # a 1 below a 0 (noise or hysteresis) widens the bracket to hold both
+    assert ch.bracket([0.01, 0.02, 0.015, 0.03], [0, 0, 1, 1]) == (0.015, 0.02)
+
+
+def test_alternate_about_the_middle():
+    seq = ch.alternate(np.arange(12)[::-1])
+    assert sorted(seq) == list(range(12))
+    assert seq[:4] == [0, 11, 1, 10]
+    side = [x >= 6 for x in seq]
+    assert all(a != b for a, b in zip(side, side[1:]))
+
+
+def test_meta_fit_known_answer():
+    tau, a = 20e-12, 162e-12
+    dv = np.array([2e-4, 5e-4, 1e-3, 3e-3, 1e-2, -4e-4, -2e-3])
+    td = a - tau * np.log(np.abs(dv))
+    meta, tau_f = ch.meta_fit([{"dv": dv, "td": td},
+                               {"dv": np.array([0.05]), "td": np.array([np.nan])}])
+    assert tau_f == pytest.approx(tau, rel=1e-6)
+    assert meta == pytest.approx(np.exp((a - ch.T_META_S) / tau), rel=1e-6)
+
+
+def test_meta_fit_needs_a_spread():
+    with pytest.raises(ch.CharError):
+        ch.meta_fit([{"dv": np.array([1e-3, 1.1e-3, 1.2e-3, 1.3e-3]),
+                      "td": np.array([3e-10, 2.9e-10, 2.8e-10, 2.7e-10])}])
+    with pytest.raises(ch.CharError):      # decision time growing with overdrive: not a latch
+        dv = np.array([2e-4, 1e-3, 5e-3, 2e-2])
+        ch.meta_fit([{"dv": dv, "td": 1e-10 + 2e-11 * np.log(dv)}])
+
+
+# --------------------------------------------------------------------------------------------
+# parameter file
+
+def test_params_file_round_trip(tmp_path):
+    p = {"drv_v1_v": 0.23, "ch_n": 2, "sl_ncodes": 4, "sl_code_0": 0, "sl_thr_0": 0.078,
+         "ck_code_1": 21, "ck_dly_1": 3.5e-10}
+    f = tmp_path / "p.txt"
+    ch.write_params(f, p, "tt")
+    lines = f.read_text().splitlines()
+    assert lines[0].startswith("#") and "generated" in lines[0]
+    body = dict(ln.split() for ln in lines if not ln.startswith("#"))
+    assert body["ch_n"] == "2" and body["sl_code_0"] == "0" and body["ck_code_1"] == "21"
+    assert float(body["ck_dly_1"]) == pytest.approx(3.5e-10)
+    assert float(body["sl_thr_0"]) == pytest.approx(0.078)
+
+
+def test_params_missing_value_fails():
+    class F:
+        def params(self):
+            return {"ch_td_s": float("nan"), "ch_d": 0.0, "ch_n": 1}
+    drv = {"v1": 0.2, "v0": 0.2, "tau": 4e-9, "r_out": 47, "delay": 3e-10, "pad_quiet": 0.02}
+    fe = {"fit": F(), "ac": {"pad_dc": 0.02, "fe_gain": 4.0, "fe_pole_hz": 1.6e10},
+          "thr": {c: 0.0 for c in ch.SL_CODES}, "noise_v": 3e-4, "meta_v": 1e-4, "tap": 5e-11}
+    ck = {"ck_path": 1.8e-9, "table": [(0, 0.0), (21, 3e-10)], "spacing": 5e-10,
+          "ck_amp": 5e-10, "ck_div": 3e-10}
+    with pytest.raises(ch.CharError):
+        ch.params_from(drv, fe, ck)
+
+
+def test_level_schedule_puts_each_level_at_its_decision():
+    """Even decision n at CK_RISE0_S + n ns sees lv_e[n], the odd one half a period later lv_o[n]
+    (source = (pad - pad_dc) / H(0)), both orders of the two lists."""
+    lv_e, lv_o = [0.01, 0.03, -0.02], [0.05, -0.04, 0.0]
+    for a, b in ((lv_e, lv_o), (lv_o, lv_e)):
+        pts, t_end = ch.level_schedule(a, b, 0.5, 0.02, n_warm=0)
+        t = np.array([p[0] for p in pts])
+        x = np.array([p[1] for p in pts])
+        assert np.all(np.diff(t) > 0)
+        for n in range(3):
+            te = ch.CK_RISE0_S + n * ch.TCK_S
+            assert np.interp(te, t, x) == pytest.approx((a[n] - 0.02) / 0.5)
+            assert np.interp(te + ch.TCK_S / 2, t, x) == pytest.approx((b[n] - 0.02) / 0.5)
+        assert t_end > ch.CK_RISE0_S + 2.5 * ch.TCK_S + 0.9e-9     # the last odd q is read
+
+
+def test_read_ac_garbled_fails(tmp_path):
+    p = tmp_path / "ac.txt"
+    p.write_text(" frequency hre him\n 1e9 0.5 -0.1\n 2e9 0.4 x\n")
+    with pytest.raises(ch.CharError):
+        ch.read_ac(p, None)
+    p.write_text(" frequency hre him\n 1e9 0.5 -0.1\n")
+    with pytest.raises(ch.CharError):
+        ch.read_ac(p, 2)                      # fewer points than asked for
+    with pytest.raises(ch.CharError):
+        ch.read_ac(tmp_path / "none.txt", None)
+    d = ch.read_ac(p, 1)
+    assert d["hre"][0] == 0.5 and d["him"][0] == -0.1

@@ -1,0 +1,964 @@
+"""The real-number model's parameters at one corner, from short transistor runs of the lane.
+
+Run inside the ``model`` and ``lane`` benches (signoff sets the corner: every deck includes
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, as tobra/lane.py does, and the lane's top level
+spice/lane/lane.spice, so the model sees the lane's own wiring and loads). No cache: every call
+simulates. Three decks, each on transistors (schematic) at the corner:
+
+1. ``drv``: the data bit's grs_tx (pre-driver, flying-capacitor driver, TX pad) into chan_12mm and
+   the RX front end (grs_rx, two slicers as loads), ck1g running. The driver is idle (en = 0, line
+   quiet) for the first ns: the RX pad's mean there is ``pad_quiet_v``. Then 20 UI of a fixed
+   pattern (runs of 1 to 4 of both levels) on ev/od, into this load and, from a second grs_tx
+   with the same inputs, into a kit resistor.
+   The driver is taken as a Thevenin source behind R_out at its pad port: with the line current i
+   (a 0 V probe between the TX pad and the line) and the pad voltage v, s(t) = v + R_out i. R_out
+   comes from the two loads (``fit_rout``: the same source, discharged by each copy's own
+   current); then in each UI k (from its clock edge plus the launch delay)
+   s = V(b_k) exp(-(t - t_k) / tau), V(1) = V_1, V(0) = -V_0 (``fit_source``): ``drv_v1_v``,
+   ``drv_v0_v``, ``drv_tau_s``, ``drv_rout_ohm``, ``drv_delay_s`` (TX ck1g 50% crossing to the
+   source's 50% step).
+2. ``fe``: the source behind R_out (a model element: the driver's switches have no .ac model,
+   review R6), a TX pad as grs_tx has it (pad_esd and its 10 fF wire), chan_12mm, grs_rx, the
+   data bit's two slicers on a bench clock pair. ``op``: ``pad_dc_v`` (rx_ls's bias current into
+   the termination and the line). ``ac``: H = v(RX pad) / v(source), 25 MHz to 40 GHz, the channel
+   fit's input (tobra.vfit: fitted to FIT_BAND_HZ, its pulse checked against the FFT of all);
+   (vo - vr) / v(pad): ``fe_gain`` and ``fe_pole_hz`` (-3 dB). ``noise``
+   (KLU off): the front end's noise at the slicer input over 1 MHz-40 GHz, pad-referred
+   (``sl_noise_v``; a StrongARM's own sampled noise is not a .noise quantity and is not in it).
+   Transients: the slicers' pad-referred thresholds at trim codes SL_CODES, by a search on pad
+   levels set from the source (``threshold_search``); the sampling instant against the clock edge
+   in pad time (``sl_tap_s``); the decision time against the overdrive, extrapolated to the
+   metastability window ``sl_meta_v``.
+3. ``ck``: one run of the clock lane as the product starts it: grs_tx with ev high and od low,
+   chan_12mm, grs_rx, clk_rx (clk_amp, the spine with the other seven bits' loads, clk_div), and
+   one data bit's data_rx (dly_line with its two slicers, two deser4 and deser_ld), its front end
+   (grs_rx) on a quiet pad. SETTLE is high for T_SETTLE_S, then low (in the first runs clk_amp
+   gave no clock at tt while it was high, so nothing is measured then). Then the delay code
+   steps through CK_CODES, one slot each, for dly_line's table (``ck_dly_K``, rising edges,
+   against code 0), and returns to code 0 for a final slot: ``ck_amp_s`` (TX ck1g rise to the
+   next rise of clk_amp's clk: modulo the 1 ns period), ``ck_div_s`` (that rise to the RX ck250
+   rise after it), ``ck_path_s`` (ck_amp_s plus dly_line's code-0 delay, which may exceed a
+   period), ``ck_spacing_s`` (CKd rise to CKdb rise), each with how far it moved since the
+   first slot.
+
+``ck_jitter_s`` is a stated assumption (CK_JITTER_S), not a measurement: ngspice's devices are
+silent in transient.
+
+A parameter that can't be measured fails the run (CharError, exit 1); nothing is printed from it.
+Usage (signoff sets the environment): ``python -m tobra.characterise [--out FILE]``.
+"""
+from __future__ import annotations
+
+import argparse
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from tobra import bits as tbits
+from tobra import wave
+from tobra.lane import (LANE_INCLUDES, BenchError, Corner, Session, clock_pair, code_sources,
+                        figures, run_ngspice, supplies, vgrs_rail)
+
+UI_S = 500e-12
+TCK_S = 1e-9
+CK_RISE0_S = 0.5e-9            # first rising edge of every bench clock here
+EDGE_S = 40e-12
+
+# --- deck 1: driver ------------------------------------------------------------------------
+T_EN_S = 1.1e-9                # driver leaves idle (en rises while ck1g is low)
+T_DATA_S = 1.5e-9              # first data UI: the ck1g rise after en
+LINE_BITS = (1, 1, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 0, 0, 0, 0, 1, 0)
+N_UI = len(LINE_BITS)          # runs of 1 to 4 of both levels: droop, ISI and transitions
+QUIET_WIN_S = (0.3e-9, 1.0e-9) # RX pad mean with the driver idle (from the operating point)
+FIT_START_S = 100e-12          # a UI's window opens this long after its step (switch edges and
+                               # the TX pad's charging current, which the line probe does not see)
+FIT_END_S = 80e-12             # and closes this long before the next (break-before-make starts)
+
+# --- deck 2: front end ---------------------------------------------------------------------
+AC_DF_HZ = 25e6
+AC_N = 1600                    # 25 MHz .. 40 GHz, a uniform grid for the FFT check
+SL_CODES = (0, 21, 42, 63)     # trim codes tabled (the model interpolates between them)
+N_WARM = 2                     # decisions per slicer before the probed ones (kickback settles)
+N_LEVELS = 12                  # pad levels probed per slicer per pass: a window shrinks ~12x
+THR_SPAN0_V = 0.30             # first window for codes 0 and 63, about 0 V at the pad
+THR_SPAN1_V = 0.03             # first window for the middle codes, about their interpolation
+                               # (code 21 lay 10 mV off the line at tt in the first run)
+THR_DONE_V = 3e-3              # each slicer's bracket narrower than this ends the search: the
+                               # threshold to +-1.5 mV, under a trim step (~2 mV at the pad);
+                               # 12 levels take a 300 mV window there in two passes
+THR_MAX_PASSES = 6
+TAP_STEP_V = 0.010             # pad step either side of the threshold for the tap search
+TAP_SPAN_S = (-120e-12, 80e-12)
+T_META_S = 450e-12             # an odd decision must be in q 450 ps after CKdb's rise (the next
+                               # CKd rise, less deser4's setup): the metastability deadline
+NOISE_BAND_HZ = (1e6, 40e9)
+FIT_BAND_HZ = 20e9             # the channel fit's band: to 40 GHz it needed 19-24 poles and
+                               # still missed 3% at ff_cold (first runs); to 20 GHz 14 poles
+                               # keep it within 1%. Above, the fit is not the line (it rises
+                               # again past 30 GHz): the pulse check below covers that to 40 GHz
+PULSE_MAX = 0.05               # the fit's closed-form pulse against the FFT of the samples, of
+                               # its peak (the FFT's window alone put the bare ladder's pulse
+                               # 2.3% off its ngspice transient in a scratch run to 40 GHz)
+
+# --- deck 3: clock lane --------------------------------------------------------------------
+CK_CODES = (0, 21, 42, 63)     # dly_line codes tabled
+T_SETTLE_S = 6.0e-9            # SETTLE high from the start (clk_amp's fast-settle switch closed)
+T_RST_RX_S = T_SETTLE_S + 0.25e-9   # clk_div and deser_ld reset released as SETTLE ends
+T_SLOT0_S = T_SETTLE_S + 1.0e-9     # first code slot
+T_SLOT_S = 3.5e-9              # a slot holds one code: an input edge within 1.1 ns of its start
+                               # and its answer up to 2.3 ns later (code 63 at ss_hot)
+T_CK_END_S = T_SLOT0_S + (len(CK_CODES) + 1) * T_SLOT_S   # then code 0 again to the end
+CK_WIN_S = 1.0e-9              # the figures: edges in the last window of the final code-0 slot
+CK_JITTER_S = 2e-12            # assumed, not measured: ~20 CMOS stages from clk_amp through
+                               # dly_line at ~0.4 ps rms each, added in quadrature
+
+CPU_BUDGET_S = 60.0            # R8: characterisation <= 1 CPU-min a corner (printed against)
+
+
+class CharError(RuntimeError):
+    """A parameter could not be measured: the run fails."""
+
+
+def _cpu_s() -> float:
+    """CPU seconds so far of this process and its finished children (the ngspice runs)."""
+    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_CHILDREN),
+                                                 resource.getrusage(resource.RUSAGE_SELF)))
+
+
+def _header(c: Corner, title: str) -> str:
+    return (f"* {title}\n* written by tobra/characterise.py at corner {c.name}; transistors "
+            f"(schematic) with estimated wire loads\n.include {c.header}\n.include {c.netlist}\n"
+            + LANE_INCLUDES)
+
+
+CONTROL = """\
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+{options}
+{body}
+.endc
+.end
+"""
+
+# RX side of the data bit: the front end and its two slicers. Their q outputs carry deser4's
+# input as in lane.py's trim deck.
+RX_SLICERS = """\
+Xgrx pad_rx vo vr vdd_rx vesd 0 grs_rx
+Xsl_e vo vr ckd te0 te1 te2 te3 te4 te5 qe qeb vdd_rx 0 slicer
+Xsl_o vo vr ckdb to0 to1 to2 to3 to4 to5 qo qob vdd_rx 0 slicer
+Cw_qe qe 0 6f $ deser4 input and ~20 um of met1
+Cw_qo qo 0 6f $ deser4 input and ~20 um of met1"""
+
+
+# ============================================================================================
+# Deck 1: the driver as a Thevenin source
+
+def line_bits() -> np.ndarray:
+    return np.array(LINE_BITS, dtype=int)
+
+
+def ev_od_sources(b: np.ndarray) -> str:
+    """ev and od from PWL sources behind 500 ohm (ser4's outputs), 40 ps edges. UI j starts at
+    T_DATA_S + j UI on a ck1g rise (j even, ev) or fall (j odd, od); its level is set 400 ps
+    before, while the other phase drives (ser4's contract: settled >= 150 ps before)."""
+    out = []
+    for name, par in (("ev", 0), ("od", 1)):
+        pts = [(0.0, 0)]
+        for j in range(par, len(b), 2):
+            t = T_DATA_S + j * UI_S - 0.4e-9
+            if b[j] != pts[-1][1]:
+                pts += [(t, pts[-1][1]), (t + EDGE_S, int(b[j]))]
+        txt = " ".join(f"{t:.5e} {'{vdd}' if v else '0'}" for t, v in pts)
+        out.append(f"V{name} {name}_s 0 PWL({txt})\nR{name} {name}_s {name} 500")
+    return "\n".join(out)
+
+
+def driver_deck(c: Corner) -> str:
+    t_end = T_DATA_S + N_UI * UI_S + 0.2e-9
+    en = (f"Ven en_s 0 PWL(0 0 {T_EN_S:.4e} 0 {T_EN_S + EDGE_S:.4e} {{vdd}})\n"
+          "Ren en_s en 1k")
+    body = [f"tran 10p {t_end:.4e}",
+            "wrdata drv.txt v(ck1g) v(pad_tx) i(vitx) v(padb) i(vitb) v(pad_rx)",
+            f"meas tran quiet avg v(pad_rx) from={QUIET_WIN_S[0]:.4e} to={QUIET_WIN_S[1]:.4e}",
+            'echo "pad_quiet = $&quiet"']
+    return (_header(c, "characterise 1: grs_tx as a Thevenin source, the line quiet then data")
+            + f"""
+{supplies(("vdd_tx", "vdd_rx", "vesd"))}
+{vgrs_rail("vgrs")}
+{clock_pair("ck1g", TCK_S, CK_RISE0_S)}
+{en}
+{ev_od_sources(line_bits())}
+Xgtx ev od ck1g ck1gb en pad_tx vgrs vdd_tx vesd 0 grs_tx
+* 0 V probe: the line current, for the source's fit (s = v(pad_tx) + R_out i)
+Vitx pad_tx pad_l 0
+Xch pad_l pad_rx 0 chan_12mm
+* a second driver with the same inputs into another load, a kit resistor of ~85 ohm (three
+* segments as grs_driver's Rs is built): the two loads give R_out and the flying capacitance
+XgtxB ev od ck1g ck1gb en padb vgrs vdd_tx vesd 0 grs_tx
+VitB padb padb_l 0
+XRlb padb_l 0 0 sky130_fd_pr__res_high_po W=5.73 L=3.2 m=3
+* the RX side as loads: slicer clocks held (even in reset, odd evaluating), trims mid-scale
+Vckd ckd 0 0
+Vckdb ckdb 0 {{vdd}}
+{code_sources("te", 32)}
+{code_sources("to", 32)}
+{RX_SLICERS}
+""" + CONTROL.format(options="option klu method=gear", body="\n".join(body)))
+
+
+def ui_windows(t, t_edge, n_ui, delay_s):
+    """Sample indices of each UI's window (FIT_START_S after its step to FIT_END_S before the
+    next) and the UI of each sample."""
+    t0 = t_edge[:n_ui] + delay_s
+    t1 = t_edge[1: n_ui + 1] + delay_s
+    idx, k_of = [], []
+    for k in range(n_ui):
+        m = np.nonzero((t >= t0[k] + FIT_START_S) & (t <= t1[k] - FIT_END_S))[0]
+        idx.append(m)
+        k_of.append(np.full(len(m), k))
+    idx, k_of = np.concatenate(idx), np.concatenate(k_of)
+    if len(idx) < 10 * n_ui:
+        raise CharError("too few samples in the UI windows (time step too coarse?)")
+    return idx, k_of, t0
+
+
+def charge(t, i) -> np.ndarray:
+    """Charge delivered since t = 0 (trapezoid rule), C."""
+    return np.concatenate([[0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)])
+
+
+def launch_delay_guess(t, v, t_edge, b, ui_s=UI_S) -> float:
+    """Launch delay from the pad's crossings of 0 V (the pad follows the source within a few
+    ps): the delay d in [0, 1.6 UI), on a 1 ps grid, that puts every transition of the bits at
+    t_edge[k] + d nearest a crossing of its own direction (the sum of the distances, each
+    capped at UI/2, least). The pattern is not periodic, so one d fits all transitions (the
+    launch took 360 ps at tt and ~500 ps at ss_hot in the first runs: either side of a UI)."""
+    ups = wave.crossings(t, v, 0.0, rising=True)
+    dns = wave.crossings(t, v, 0.0, rising=False)
+    trans = [(t_edge[k], b[k] == 1) for k in range(1, len(b)) if b[k] != b[k - 1]]
+    if not trans or not len(ups) or not len(dns):
+        raise CharError("no launch transition found at the driver's pad")
+    grid = np.arange(0.0, 1.6 * ui_s, 1e-12)
+    score = np.zeros_like(grid)
+    for te, rising in trans:
+        x = ups if rising else dns
+        dist = np.min(np.abs(x[None, :] - (te + grid)[:, None]), axis=1)
+        score += np.minimum(dist, ui_s / 2)
+    k = int(np.argmin(score))
+    if score[k] / len(trans) > 0.1 * ui_s:
+        raise CharError(f"no launch delay fits the pad's transitions (mean miss "
+                        f"{score[k] / len(trans) * 1e12:.0f} ps)")
+    return float(grid[k])
+
+
+def fit_rout(t, v_a, i_a, v_b, i_b, t_edge, n_ui, delay_s) -> tuple[float, float]:
+    """Output resistance and flying capacitance from two copies of the driver with the same
+    inputs and different loads. Each UI's source is its capacitor, switched on with the same
+    level in both copies and discharged by its own line current since: s = L_k - q_k / C, and
+    v + R i = s. So v_a - v_b = -R (i_a - i_b) - (q_a - q_b) / C over the UIs' windows: a
+    linear least-squares fit for R and 1/C. Returns (R ohm, C F); CharError when R or C is not
+    positive."""
+    t = np.asarray(t, dtype=float)
+    idx, k_of, t0 = ui_windows(t, np.asarray(t_edge, dtype=float), n_ui, delay_s)
+    qa, qb = charge(t, np.asarray(i_a)), charge(t, np.asarray(i_b))
+    dq = (qa[idx] - np.interp(t0[k_of], t, qa)) - (qb[idx] - np.interp(t0[k_of], t, qb))
+    di = np.asarray(i_a)[idx] - np.asarray(i_b)[idx]
+    dv = np.asarray(v_a)[idx] - np.asarray(v_b)[idx]
+    (r, inv_c), *_ = np.linalg.lstsq(np.column_stack([-di, -dq]), dv, rcond=None)
+    if not (r > 0 and inv_c > 0):
+        raise CharError(f"two-load fit: R = {r:.4g} ohm, 1/C = {inv_c:.4g} /F: not a driver")
+    return float(r), float(1 / inv_c)
+
+
+def fit_source(t, v, i, t_edge, b, r_out, ui_s=UI_S) -> dict:
+    """The driver's source at its pad port, s = v + R_out i, as the model has it: in UI k,
+    s = L_k exp(-(t - t_k) / tau), L_k = V_1 for a 1 and -V_0 for a 0, t_k = t_edge[k] + delay.
+
+    For a given tau the levels are a linear least-squares fit over the UIs' windows; tau is a
+    bounded scalar search. The delay is the mean time, after the clock crossing, at which s
+    passes halfway from the previous UI's drooped level to the new one (transitions only), from
+    v's zero crossing as the first guess; three rounds. Returns v1, v0, tau, delay, rms (V).
+    Raises CharError when the result is not a driver (levels or tau out of range, a poor fit).
+    """
+    from scipy.optimize import minimize_scalar
+
+    t, v, i = (np.asarray(x, dtype=float) for x in (t, v, i))
+    t_edge = np.asarray(t_edge, dtype=float)
+    b = np.asarray(b, dtype=int)
+    if len(t_edge) < len(b) + 1:
+        raise CharError(f"{len(t_edge)} clock edges for {len(b)} UI (need one more)")
+    if not (np.any(b == 1) and np.any(b == 0)) or not np.any(np.diff(b) != 0):
+        raise CharError("the bits need both levels and transitions")
+    delay_s = launch_delay_guess(t, v, t_edge, b, ui_s)
+    s_full = v + r_out * i
+    res = {}
+    for _ in range(3):
+        idx, k_of, t0 = ui_windows(t, t_edge, len(b), delay_s)
+        s, bb, age = s_full[idx], b[k_of], t[idx] - t0[k_of]
+
+        def expo(log_tau):
+            e = np.exp(-age / np.exp(log_tau))
+            m = np.column_stack([bb * e, -(1 - bb) * e])
+            x, *_ = np.linalg.lstsq(m, s, rcond=None)
+            return x, float(np.sqrt(np.mean((m @ x - s) ** 2)))
+
+        opt = minimize_scalar(lambda lt: expo(lt)[1], bounds=(np.log(50e-12), np.log(200e-9)),
+                              method="bounded", options={"xatol": 1e-4})
+        (v1, v0), rms = expo(opt.x)
+        tau = float(np.exp(opt.x))
+        res = {"v1": float(v1), "v0": float(v0), "tau": tau, "rms": rms}
+        dl = []
+        for k in range(1, len(b)):
+            if b[k] == b[k - 1]:
+                continue
+            prev = (v1 if b[k - 1] else -v0) * np.exp(-ui_s / tau)
+            new = v1 if b[k] else -v0
+            xs = wave.crossings(t, s_full, (prev + new) / 2, rising=bool(b[k]))
+            xs = xs[np.abs(xs - (t_edge[k] + delay_s)) < 0.3 * ui_s]
+            if len(xs):
+                dl.append(xs[0] - t_edge[k])
+        if not dl:
+            raise CharError("the reconstructed source has no step at any transition")
+        delay_s = float(np.mean(dl))
+    res["delay"] = delay_s
+    if not (0.02 < res["v1"] < 0.5 and 0.02 < res["v0"] < 0.5):
+        raise CharError(f"driver levels {res['v1']:.4g} / {res['v0']:.4g} V are not a GRS launch")
+    if not 60e-12 < res["tau"] < 190e-9:
+        raise CharError(f"droop time constant {res['tau']:.4g} s at its search bound")
+    if res["rms"] > 0.1 * min(res["v1"], res["v0"]):
+        raise CharError(f"source fit rms {res['rms'] * 1e3:.2f} mV: the source is not one")
+    return res
+
+
+def driver(c: Corner) -> dict:
+    log = run_ngspice(driver_deck(c), c.workdir / "char_drv.sp")
+    figs = figures(log)
+    if "pad_quiet" not in figs:
+        raise CharError("drv: the quiet pad level was not measured")
+    w = wave.read_wrdata(c.workdir / "drv.txt")
+    t = w["time"]
+    ck = w["v(ck1g)"]
+    up = wave.crossings(t, ck, c.vdd / 2, rising=True)
+    dn = wave.crossings(t, ck, c.vdd / 2, rising=False)
+    edges = np.sort(np.concatenate([up, dn]))
+    edges = edges[edges > T_DATA_S - 0.2e-9]
+    if len(edges) < N_UI + 1 or abs(edges[0] - T_DATA_S) > 0.1e-9:
+        raise CharError("drv: the bench ck1g does not cross where the data UIs start")
+    edges = edges[: N_UI + 1]
+    d0 = launch_delay_guess(t, w["v(pad_tx)"], edges, line_bits())
+    r_out, c_fly = fit_rout(t, w["v(pad_tx)"], w["i(vitx)"], w["v(padb)"], w["i(vitb)"], edges,
+                            N_UI, d0)
+    if not 5 < r_out < 500:
+        raise CharError(f"driver output resistance {r_out:.4g} ohm out of range")
+    fit = fit_source(t, w["v(pad_tx)"], w["i(vitx)"], edges, line_bits(), r_out)
+    fit.update({"r_out": r_out, "c_fly": c_fly, "pad_quiet": figs["pad_quiet"]})
+    return fit
+
+
+# ============================================================================================
+# Deck 2: front end (op, ac, noise, slicer thresholds)
+
+def fe_deck(c: Corner, r_out: float) -> str:
+    return (_header(c, "characterise 2: channel and RX front end: op, ac, noise, slicer thresholds")
+            + f"""
+{supplies(("vdd_rx", "vesd"))}
+* the driver as the model has it: its Thevenin source behind its fitted output resistance
+* (deck 1), a model element and not a device; the pad levels for the threshold search are set
+* through it by alter
+Vsrc src 0 dc 0 ac 1 PWL(0 0 1n 0)
+Rout src pad_tx {r_out:.6g}
+* the TX pad as grs_tx has it
+Cw_txw pad_tx 0 10f $ driver to pad, ~50 um of met3 at 0.2 fF/um
+Xpadt pad_tx vesd 0 pad_esd
+Xch pad_tx pad_rx 0 chan_12mm
+{clock_pair("ckd", TCK_S, CK_RISE0_S)}
+{code_sources("te", 0)}
+{code_sources("to", 63)}
+{RX_SLICERS}
+""" + CONTROL.format(options="", body="echo loaded"))
+
+
+def read_ac(path: Path, n: int | None) -> dict:
+    """An ac wrdata file of real/imag pairs written with wr_vecnames: frequency and complex
+    columns by name."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as exc:
+        raise CharError(f"{path}: no ac data ({exc})") from exc
+    names = lines[0].split()
+    rows = [ln.split() for ln in lines[1:] if ln.strip()]
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as exc:
+        raise CharError(f"{path}: garbled ac data ({exc})") from exc
+    if data.ndim != 2 or data.shape[1] != len(names) or (n and data.shape[0] != n) or not len(data):
+        raise CharError(f"{path}: {data.shape} values for {len(names)} names, {n} points")
+    if not np.all(np.isfinite(data)):
+        raise CharError(f"{path}: non-finite ac values")
+    return {nm: data[:, k] for k, nm in enumerate(names)}
+
+
+def front_end_ac(c: Corner, ng: Session) -> dict:
+    """op: pad_dc_v. ac: H(f) = v(pad_rx) / v(src) and G(f) = (vo - vr) / v(pad_rx)."""
+    out = ng.cmd("op\nlet pdc = v(pad_rx)\necho \"pad_dc = $&pdc\"")
+    figs = figures(out)
+    if "pad_dc" not in figs:
+        raise CharError("fe: op gave no pad level")
+    f_top = AC_DF_HZ * AC_N
+    acf = c.workdir / "fe_ac.txt"
+    ng.cmd(f"ac lin {AC_N} {AC_DF_HZ:.6g} {f_top:.6g}\n"
+           "let hre = real(v(pad_rx))\nlet him = imag(v(pad_rx))\n"
+           "let gd = v(vo) - v(vr)\nlet gre = real(gd)\nlet gim = imag(gd)\n"
+           f"wrdata {acf} hre him gre gim")
+    d = read_ac(acf, AC_N)
+    f = d["frequency"] if "frequency" in d else None
+    if f is None:
+        raise CharError(f"{acf}: no frequency scale")
+    if not np.allclose(f, AC_DF_HZ * np.arange(1, AC_N + 1), rtol=1e-6):
+        raise CharError("fe: the ac grid is not the one asked for")
+    h = d["hre"] + 1j * d["him"]
+    g = (d["gre"] + 1j * d["gim"]) / h
+    acd = c.workdir / "fe_ac_dc.txt"
+    ng.cmd(f"ac lin 1 1e3 1e3\nlet hre = real(v(pad_rx))\nlet him = imag(v(pad_rx))\n"
+           f"wrdata {acd} hre him")
+    dd = read_ac(acd, None)
+    h_dc = float(dd["hre"][0])
+    g0 = abs(g[0])
+    below = np.nonzero(np.abs(g) < g0 / np.sqrt(2))[0]
+    if g[0].real <= 0 or not len(below):
+        raise CharError("fe: rx_ls gain not positive, or no -3 dB point below 40 GHz")
+    k = below[0]
+    # interpolate the -3 dB crossing on |G| in dB
+    a, b = 20 * np.log10(abs(g[k - 1])), 20 * np.log10(abs(g[k]))
+    lim = 20 * np.log10(g0 / np.sqrt(2))
+    f3 = f[k - 1] + (lim - a) / (b - a) * (f[k] - f[k - 1])
+    return {"f": f, "h": h, "h_dc": h_dc, "pad_dc": figs["pad_dc"], "fe_gain": float(g0),
+            "fe_pole_hz": float(f3)}
+
+
+def front_end_noise(c: Corner, ng: Session, fe_gain: float) -> float:
+    """rms noise at the slicer input (vo - vr) over NOISE_BAND_HZ, referred to the pad (V)."""
+    out = ng.cmd(f"noise v(vo,vr) vsrc dec 20 {NOISE_BAND_HZ[0]:.4g} {NOISE_BAND_HZ[1]:.4g}\n"
+                 "let on = onoise_total\necho \"onoise = $&on\"")
+    figs = figures(out)
+    if "onoise" not in figs or not figs["onoise"] > 0:
+        raise CharError("fe: .noise gave no output noise")
+    return figs["onoise"] / fe_gain
+
+
+def _pwl(points) -> str:
+    return " ".join(f"{t:.5e} {v:.6g}" for t, v in points)
+
+
+def level_schedule(lv_e, lv_o, h_dc, pad_dc, n_warm=N_WARM):
+    """Source PWL points that put the pad at lv_e[n] for the even slicer's decision n (at
+    CK_RISE0_S + n ns) and at lv_o[n] for the odd one's (half a period later): each level is set
+    250 ps before its decision and held to 250 ps after. The first n_warm decisions of each see
+    their list's first level. Source = (pad - pad_dc) / H(0)."""
+    n = len(lv_e)
+    seq_e = [lv_e[0]] * n_warm + list(lv_e)
+    seq_o = [lv_o[0]] * n_warm + list(lv_o)
+    pts = []
+    for k in range(n + n_warm):
+        for j, lvl in ((0, seq_e[k]), (1, seq_o[k])):
+            ts = CK_RISE0_S + k * TCK_S + j * TCK_S / 2 - 0.25e-9
+            x = (lvl - pad_dc) / h_dc
+            if not pts:
+                pts.append((0.0, x))
+            pts += [(max(ts, pts[-1][0] + 1e-12), pts[-1][1]), (ts + 30e-12, x)]
+    t_end = CK_RISE0_S + (n + n_warm) * TCK_S + 0.45e-9   # the last odd q is read 0.9 ns on
+    pts.append((t_end + 1e-9, pts[-1][1]))
+    return pts, t_end
+
+
+def alternate(levels) -> list:
+    """Levels sorted, then taken from both ends in turn (lo, hi, lo+1, hi-1, ...), so that a
+    slicer's successive levels lie on alternate sides of its window's middle and its q toggles
+    (for the decision times)."""
+    s = sorted(levels)
+    out = []
+    while s:
+        out.append(s.pop(0))
+        if s:
+            out.append(s.pop())
+    return out
+
+
+def bracket(levels, ones):
+    """Threshold bracket from decisions (pad level, q). Returns (lo, hi): the highest level that
+    gave 0 below the lowest that gave 1; None for a side with no such decision. A 1 below a 0
+    (non-monotonic: noise or hysteresis) widens the bracket to hold both."""
+    lv = np.asarray(levels, dtype=float)
+    q = np.asarray(ones, dtype=int)
+    zeros, ones_ = lv[q == 0], lv[q == 1]
+    lo = float(zeros.max()) if len(zeros) else None
+    hi = float(ones_.min()) if len(ones_) else None
+    if lo is not None and hi is not None and hi < lo:
+        lo, hi = hi, lo
+    return lo, hi
+
+
+def decisions(c: Corner, w: dict, n: int, n_warm: int, tap_s: float) -> dict:
+    """From a threshold-search transient: for each probed decision of each slicer, the pad level
+    at the sampling instant (clock's 50% crossing plus tap_s), q read 0.9 ns after the clock
+    (before its next decision), and the time from the clock crossing to q's crossing of vdd/2 when
+    q changed (nan otherwise)."""
+    t = w["time"]
+    out = {}
+    for name, ck, q in (("e", "v(ckd)", "v(qe)"), ("o", "v(ckdb)", "v(qo)")):
+        edges = wave.crossings(t, w[ck], c.vdd / 2, rising=True)
+        if len(edges) < n + n_warm:
+            raise CharError(f"fe: {len(edges)} clock edges, expected {n + n_warm}")
+        edges = edges[n_warm - 1: n + n_warm]        # the last warm-up decision and the probed
+        pad = wave.sample(t, w["v(pad_rx)"], edges + tap_s)
+        qv = tbits.to_logic(wave.sample(t, w[q], edges + 0.9e-9), c.vdd)
+        tq = np.full(len(edges), np.nan)
+        qx = np.sort(np.concatenate([wave.crossings(t, w[q], c.vdd / 2, rising=True),
+                                     wave.crossings(t, w[q], c.vdd / 2, rising=False)]))
+        for k in range(1, len(edges)):
+            if qv[k] != qv[k - 1] and qv[k] >= 0 and qv[k - 1] >= 0:
+                m = qx[(qx > edges[k]) & (qx < edges[k] + 0.95e-9)]
+                if len(m):
+                    tq[k] = m[0] - edges[k]
+        out[name] = {"pad": pad[1:], "q": qv[1:], "td": tq[1:]}
+    return out
+
+
+def threshold_search(c: Corner, ng: Session, ac: dict) -> tuple[dict, list]:
+    """Pad-referred thresholds at SL_CODES. Both slicers (the same cell) take the same code,
+    each with its own window: a pass probes N_LEVELS pad levels across each slicer's window
+    (``alternate``), the even slicer's and the odd one's interleaved half a period apart, after
+    N_WARM decisions at the windows' middles. Each slicer's bracket is taken over all its
+    decisions at that code so far (``bracket``) and is its next window, until both are narrower
+    than THR_DONE_V; the threshold is the mean of the two brackets' centres (they differ by up to
+    ~1 mV: kickback and history). Levels are set at the source through H(0) and the pad's DC
+    level; the pad's measured level at each decision is what counts, and each next pass's
+    targets are corrected by the median of (measured - target) of that slicer. Codes 0 and 63
+    start from a THR_SPAN0_V window about 0 V, the others from THR_SPAN1_V about the line
+    between them. Returns {code: threshold (V)} and the decision records (code, pad level, q,
+    decision time) for the metastability fit."""
+    h_dc, pad_dc = ac["h_dc"], ac["pad_dc"]
+    codes = list(SL_CODES)
+    order = [codes[0], codes[-1]] + codes[1:-1]
+    thr, records = {}, []
+    npass = 0
+    for code in order:
+        if code in (codes[0], codes[-1]):
+            w0 = [-THR_SPAN0_V / 2, THR_SPAN0_V / 2]
+        else:
+            x0, x1 = thr[codes[0]], thr[codes[-1]]
+            p = x0 + (x1 - x0) * (code - codes[0]) / (codes[-1] - codes[0])
+            w0 = [p - THR_SPAN1_V / 2, p + THR_SPAN1_V / 2]
+        win = {"e": list(w0), "o": list(w0)}
+        pads = {"e": [], "o": []}
+        qs = {"e": [], "o": []}
+        offset = {"e": 0.0, "o": 0.0}
+        br = {}
+        for _ in range(THR_MAX_PASSES):
+            lv = {sd: alternate(np.linspace(win[sd][0], win[sd][1], N_LEVELS) - offset[sd])
+                  for sd in ("e", "o")}
+            mid = {sd: (win[sd][0] + win[sd][1]) / 2 - offset[sd] for sd in ("e", "o")}
+            pts, t_end = level_schedule([mid["e"]] * N_WARM + lv["e"],
+                                        [mid["o"]] * N_WARM + lv["o"], h_dc, pad_dc, n_warm=0)
+            npass += 1
+            out = c.workdir / f"thr_{npass}.txt"
+            ng.cmd("\n".join([
+                f"alter @vsrc[pwl] = [ {_pwl(pts)} ]",
+                "\n".join(f"alter vte{b} dc={c.vdd if (code >> b) & 1 else 0}" for b in range(6)),
+                "\n".join(f"alter vto{b} dc={c.vdd if (code >> b) & 1 else 0}" for b in range(6)),
+                f"tran 10p {t_end:.4e}",
+                f"wrdata {out} v(pad_rx) v(ckd) v(ckdb) v(qe) v(qo)",
+                "destroy all"]))
+            dec = decisions(c, wave.read_wrdata(out), N_LEVELS, N_WARM, 0.0)
+            for sd in ("e", "o"):
+                d = dec[sd]
+                if np.any(d["q"] < 0):
+                    raise CharError(f"fe: a slicer output was between the logic levels "
+                                    f"(code {code})")
+                records.append({"code": code, **d})
+                pads[sd] += list(d["pad"])
+                qs[sd] += list(d["q"])
+                offset[sd] += float(np.median(d["pad"] - (np.asarray(lv[sd]) + offset[sd])))
+                br[sd] = bracket(pads[sd], qs[sd])
+                lo, hi = br[sd]
+                span = win[sd][1] - win[sd][0]
+                if lo is None:            # all ones: the threshold lies below the window
+                    win[sd] = [win[sd][0] - 2 * span, win[sd][0]]
+                elif hi is None:          # all zeros: above it
+                    win[sd] = [win[sd][1], win[sd][1] + 2 * span]
+                elif hi - lo >= THR_DONE_V:
+                    win[sd] = [lo - 0.05 * (hi - lo), hi + 0.05 * (hi - lo)]
+            if all(None not in br[sd] and br[sd][1] - br[sd][0] < THR_DONE_V
+                   for sd in ("e", "o")):
+                thr[code] = float(np.mean([(lo + hi) / 2 for lo, hi in br.values()]))
+                break
+        if code not in thr:
+            raise CharError(f"fe: threshold search at code {code} did not converge in "
+                            f"{THR_MAX_PASSES} passes")
+    return thr, records
+
+
+def meta_fit(records, t_meta_s=T_META_S) -> tuple[float, float]:
+    """Metastability window from decision times: td = a - tau ln|dv|, dv the pad level less the
+    threshold, over decisions that changed q with 0.1 mV < |dv| < 30 mV. Returns (|dv| at which
+    td reaches t_meta_s, tau). Raises CharError with fewer than 4 points or a span of |dv| under
+    5x, or a tau that is not positive."""
+    dv = np.concatenate([r["dv"] for r in records])
+    td = np.concatenate([r["td"] for r in records])
+    m = np.isfinite(td) & (np.abs(dv) > 1e-4) & (np.abs(dv) < 0.03)
+    dv, td = np.abs(dv[m]), td[m]
+    if len(dv) < 4 or dv.max() / dv.min() < 5:
+        raise CharError(f"metastability fit: {len(dv)} decision times over too narrow an "
+                        "overdrive range")
+    a = np.column_stack([np.ones_like(dv), -np.log(dv)])
+    (a0, tau), *_ = np.linalg.lstsq(a, td, rcond=None)
+    if not tau > 0:
+        raise CharError(f"metastability fit: regeneration time constant {tau:.3g} s")
+    return float(np.exp((a0 - t_meta_s) / tau)), float(tau)
+
+
+def tap_search(c: Corner, ng: Session, ac: dict, thr_e: float, code_e: int) -> float:
+    """The instant the even slicer samples, against its clock's 50% crossing, in pad time.
+    The pad sits TAP_STEP_V below the threshold and steps above it at a time that moves across
+    TAP_SPAN_S from decision to decision (held to 300 ps after the clock); a decision of 1 means
+    the pad crossed the threshold before the sampling instant. Up to three passes, each across
+    the bracket of the one before (the source's step leads the pad's crossing by a lag measured
+    in the pass before), until the bracket is under 4 ps. Returns the mean of the bracket's two
+    pad crossing times against the clock (s)."""
+    h_dc, pad_dc = ac["h_dc"], ac["pad_dc"]
+    lo_v, hi_v = thr_e - TAP_STEP_V, thr_e + TAP_STEP_V
+    lead = float(ac.get("td_s", 0.0))   # the source leads the pad by about the line's delay
+    offs = np.linspace(TAP_SPAN_S[0], TAP_SPAN_S[1], N_LEVELS) - lead
+    for npass in range(3):
+        x_lo, x_hi = (lo_v - pad_dc) / h_dc, (hi_v - pad_dc) / h_dc
+        pts = [(0.0, x_lo)]
+        n = len(offs) + N_WARM
+        for k in range(n):
+            tc = CK_RISE0_S + k * TCK_S
+            if k < N_WARM:                # warm-up decisions: the pad stays low
+                continue
+            ts = tc + offs[k - N_WARM]
+            pts += [(max(ts, pts[-1][0] + 1e-12), x_lo), (ts + 30e-12, x_hi),
+                    (tc + 0.3e-9 - lead, x_hi), (tc + 0.33e-9 - lead, x_lo)]
+        t_end = CK_RISE0_S + n * TCK_S + 0.1e-9
+        pts.append((t_end + 1e-9, x_lo))
+        out = c.workdir / f"tap_{npass}.txt"
+        ng.cmd("\n".join([
+            f"alter @vsrc[pwl] = [ {_pwl(pts)} ]",
+            "\n".join(f"alter vte{b} dc={c.vdd if (code_e >> b) & 1 else 0}" for b in range(6)),
+            f"tran 5p {t_end:.4e}",
+            f"wrdata {out} v(pad_rx) v(ckd) v(qe)",
+            "destroy all"]))
+        w = wave.read_wrdata(out)
+        t = w["time"]
+        edges = wave.crossings(t, w["v(ckd)"], c.vdd / 2, rising=True)[N_WARM: n]
+        ups = wave.crossings(t, w["v(pad_rx)"], thr_e, rising=True)
+        q = tbits.to_logic(wave.sample(t, w["v(qe)"], edges + 0.9e-9), c.vdd)
+        rel = []
+        for e in edges:
+            u = ups[(ups > e - 0.45e-9) & (ups < e + 0.25e-9)]
+            if len(u) != 1:
+                raise CharError("tap: the pad step did not cross the threshold once")
+            rel.append(u[0] - e)
+        rel = np.array(rel)
+        if np.any(q < 0):
+            raise CharError("tap: a slicer output was between the logic levels")
+        early, late = rel[q == 1], rel[q == 0]
+        if not len(early) or not len(late):
+            raise CharError("tap: the sampling instant is outside the stepped span")
+        a, b = early.max(), late.min()
+        if b - a < 4e-12:
+            return float((a + b) / 2)
+        lag = float(np.median(rel - offs))         # source step to the pad's crossing
+        offs = np.linspace(a - 2e-12, b + 2e-12, N_LEVELS) - lag
+    return float((a + b) / 2)
+
+
+def front_end(c: Corner, r_out: float) -> dict:
+    from tobra import vfit
+
+    ng = Session(fe_deck(c, r_out), c.workdir / "char_fe.sp")
+    try:
+        ac = front_end_ac(c, ng)
+        noise_v = front_end_noise(c, ng, ac["fe_gain"])
+        ng.cmd("option klu method=gear")
+        band = ac["f"] <= FIT_BAND_HZ
+        fit = vfit.fit_transfer(ac["f"][band], ac["h"][band])
+        ac["td_s"] = fit.td_s
+        thr, records = threshold_search(c, ng, ac)
+        tap = tap_search(c, ng, ac, thr[SL_CODES[1]], SL_CODES[1])
+    finally:
+        ng.close()
+    # each decision's overdrive against the threshold found for its code
+    meta_v, tau_r = meta_fit([{"dv": r["pad"] - thr[r["code"]], "td": r["td"]} for r in records])
+    chk = vfit.pulse_check(fit, ac["f"], ac["h"], ac["h_dc"])
+    if chk["max_diff_rel"] > PULSE_MAX:
+        raise CharError(f"channel fit: its pulse differs from the FFT's by "
+                        f"{chk['max_diff_rel']:.3f} of the peak (> {PULSE_MAX})")
+    return {"ac": ac, "fit": fit, "noise_v": noise_v, "thr": thr, "tap": tap, "meta_v": meta_v,
+            "tau_regen": tau_r, "pulse": chk}
+
+
+# ============================================================================================
+# Deck 3: the clock lane
+
+def code_schedule() -> list[tuple[float, float, int]]:
+    """(start, end, code) slots after the SETTLE lead: CK_CODES one slot each, then code 0 to
+    the end (the settled figures, and how far they moved since the first slot)."""
+    out = []
+    t = T_SLOT0_S
+    for code in CK_CODES:
+        out.append((t, t + T_SLOT_S, code))
+        t += T_SLOT_S
+    out.append((t, T_CK_END_S, CK_CODES[0]))
+    return out
+
+
+def delay_code_sources() -> str:
+    """dc0..dc5 as PWL levels behind 1 kohm following code_schedule (code 0 before the first
+    slot); each change a 40 ps edge."""
+    lines = []
+    sched = code_schedule()
+    for b in range(6):
+        pts = [(0.0, 0)]
+        for t0, _, code in sched:
+            lvl = (code >> b) & 1
+            if lvl != pts[-1][1]:
+                pts += [(t0, pts[-1][1]), (t0 + EDGE_S, lvl)]
+        txt = " ".join(f"{t:.5e} {'{vdd}' if v else '0'}" for t, v in pts)
+        lines.append(f"Vdc{b} dc{b}_s 0 PWL({txt})\nRdc{b} dc{b}_s dc{b} 1k")
+    return "\n".join(lines)
+
+
+def clock_deck(c: Corner) -> str:
+    rtl = "\n".join(f"Cw_rtl_{n} {n} 0 4f $ to the rx_gear flop, ~10 um of met1 and its D pin"
+                    for n in ("e0", "o0", "e1", "o1", "e2", "o2", "e3", "o3"))
+    body = [f"tran 10p {T_CK_END_S:.4e}",
+            "wrdata ck.txt v(ck1g) v(ck1g_rx) v(ck250) v(ckd) v(ckdb)"]
+
+    def fall(net, t):
+        return (f"V{net} {net}_s 0 PWL(0 {{vdd}} {t:.4e} {{vdd}} {t + EDGE_S:.4e} 0)\n"
+                f"R{net} {net}_s {net} 1k")
+    return (_header(c, "characterise 3: the clock lane after its SETTLE lead, dly_line's table")
+            + f"""
+{supplies(("vdd_clk", "vdd_rxd", "vesd"))}
+{vgrs_rail("vgrs_c")}
+{clock_pair("ck1g", TCK_S, CK_RISE0_S)}
+* the RX logic's controls: SETTLE high for the lead, the RX reset released inside it, align
+* (deser_ld takes its phase) released after it
+{fall("settle", T_SETTLE_S)}
+{fall("rst", T_RST_RX_S)}
+{fall("align", T_SETTLE_S + 2.25e-9)}
+{delay_code_sources()}
+{code_sources("te", 32)}
+{code_sources("to", 32)}
+* the clock lane as lane.spice wires it (its driver enabled, ev high, od low)
+Xgtx vdd_clk 0 ck1g ck1gb vdd_clk pad_tx vgrs_c vdd_clk vesd 0 grs_tx
+Xch pad_tx pad_rx 0 chan_12mm
+Xgrx pad_rx vo vr vdd_clk vesd 0 grs_rx
+Xclk vo vr settle rst ck1g_rx ck500 ck250 ck125 vdd_clk vesd 0 clk_rx
+* one data bit's receiver clocking: its front end on a quiet pad (rx_term alone), data_rx
+Xgrxd padd vod vrd vdd_rxd vesd 0 grs_rx
+Xrx vod vrd ck1g_rx dc0 dc1 dc2 dc3 dc4 dc5 te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5
++ ck250 rst align e0 o0 e1 o1 e2 o2 e3 o3 ckd ckdb qe qo vdd_rxd 0 data_rx
+{rtl}
+""" + CONTROL.format(options="option klu method=gear", body="\n".join(body)))
+
+
+def next_after(x: np.ndarray, t: float, within: float) -> float:
+    m = x[(x > t) & (x <= t + within)]
+    if not len(m):
+        raise CharError(f"clock: no edge within {within * 1e12:.0f} ps after {t * 1e9:.3f} ns")
+    return float(m[0])
+
+
+def clock_params(t, ck1g, ck1g_rx, ck250, ckd, ckdb, vdd, sched=None, t_end=T_CK_END_S) -> dict:
+    """The clock path's figures from one clock-lane transient (waveforms on the time grid t).
+
+    dly_line table: in each code slot, the first ck1g_rx rise a 100 ps or more after the slot
+    starts, and its answer: the first CKd rise from 100 ps before a plus the code before's delay
+    (for the first code, 300 ps before a plus the delay of the run's first CKd rise after its
+    first ck1g_rx rise); the answers to earlier inputs come 900 ps or more before that, so
+    delays over one period are told apart. Each answer must come before its slot ends; the
+    delays must rise with the code, or CharError.
+    Settled, from the edges of the last CK_WIN_S of the final code-0 slot whose answers lie in
+    the run: ck_amp (TX ck1g rise to the next ck1g_rx rise), d0 (ck1g_rx rise to the first CKd
+    rise from 500 ps before the table's code-0 delay on), spacing (CKd rise to the next CKdb
+    rise); ck_div (ck1g_rx rise to the ck250 rise after it) over the final slot; and how far
+    ck_amp, d0 and spacing moved since the first slot (code 0 too, four slots earlier).
+    """
+    sched = sched or code_schedule()
+    h = vdd / 2
+    r_tx = wave.crossings(t, ck1g, h, rising=True)
+    r_in = wave.crossings(t, ck1g_rx, h, rising=True)
+    r_d = wave.crossings(t, ckd, h, rising=True)
+    r_db = wave.crossings(t, ckdb, h, rising=True)
+    r_250 = wave.crossings(t, ck250, h, rising=True)
+    if len(r_in) < 4 or len(r_d) < 4:
+        raise CharError("clock: clk_amp or dly_line gave no clock")
+    first = float(r_d[0] - r_in[0])
+    if not 0 < first < 3.5e-9:
+        raise CharError(f"clock: first CKd rise {first * 1e12:.0f} ps after the first ck1g_rx rise")
+    table, prev = [], first - 0.2e-9
+    for t0, t1, code in sched[:-1]:
+        a = next_after(r_in, t0 + 0.1e-9, 1.1e-9)
+        # the answer to a: the first CKd rise from 100 ps before the last code's delay on
+        # (the answers to earlier inputs come at least 900 ps before that)
+        d = next_after(r_d, a + prev - 0.1e-9, 1.0e-9) - a
+        if a + d > t1:
+            raise CharError(f"clock: code {code}'s answer at {(a + d) * 1e9:.3f} ns falls after "
+                            f"its slot ends at {t1 * 1e9:.3f} ns")
+        table.append((code, float(d)))
+        prev = d
+    ds = np.array([d for _, d in table])
+    if np.any(np.diff(ds) <= 0):
+        raise CharError(f"clock: dly_line delays not rising with code: {ds * 1e12} ps")
+
+    def window(ta, tb, d_ref):
+        amp, d0, spc = [], [], []
+        for a in r_tx[(r_tx >= ta) & (r_tx < tb)]:
+            amp.append(next_after(r_in, a, 1.0e-9) - a)
+        for a in r_in[(r_in >= ta) & (r_in < tb)]:
+            d0.append(next_after(r_d, a + d_ref - 0.5e-9, 1.0e-9) - a)
+        for a in r_d[(r_d >= ta) & (r_d < tb)]:
+            spc.append(next_after(r_db, a, 1.0e-9) - a)
+        if not (amp and d0 and spc):
+            raise CharError(f"clock: no edges between {ta * 1e9:.2f} and {tb * 1e9:.2f} ns")
+        return {"amp": float(np.mean(amp)), "d0": float(np.mean(d0)),
+                "spacing": float(np.mean(spc))}
+
+    # settled: the last window of the final code-0 slot whose answers lie inside the run;
+    # against the first slot (code 0 too), 4 slots earlier
+    t_b = t_end - 1.1e-9
+    w_end = window(t_b - CK_WIN_S, t_b, ds[0])
+    s0 = sched[0]
+    w_first = window(s0[0] + 0.1e-9, s0[1] - ds[0] - 0.1e-9, ds[0])
+    divs = [a - r_in[r_in < a][-1] for a in r_250[r_250 > sched[-1][0]]]
+    if not divs:
+        raise CharError("clock: no RX ck250 rise in the final slot")
+    div = float(np.mean(divs))
+    if not 0 < div < 1e-9:
+        raise CharError(f"clock: ck250 rises {div * 1e12:.0f} ps after ck1g_rx")
+    return {"table": [(code, d - ds[0]) for code, d in table], "table_abs": table,
+            "ck_amp": w_end["amp"], "d0": w_end["d0"], "spacing": w_end["spacing"],
+            "ck_div": div, "ck_path": w_end["amp"] + w_end["d0"],
+            "drift_amp": abs(w_end["amp"] - w_first["amp"]),
+            "drift_d0": abs(w_end["d0"] - w_first["d0"]),
+            "drift_spacing": abs(w_end["spacing"] - w_first["spacing"])}
+
+
+def clock_path(c: Corner) -> dict:
+    run_ngspice(clock_deck(c), c.workdir / "char_ck.sp")
+    w = wave.read_wrdata(c.workdir / "ck.txt")
+    return clock_params(w["time"], w["v(ck1g)"], w["v(ck1g_rx)"], w["v(ck250)"], w["v(ckd)"],
+                        w["v(ckdb)"], c.vdd)
+
+
+# ============================================================================================
+# The parameter file
+
+def params_from(drv: dict, fe: dict, ck: dict) -> dict:
+    p = {"drv_v1_v": drv["v1"], "drv_v0_v": drv["v0"], "drv_tau_s": drv["tau"],
+         "drv_rout_ohm": drv["r_out"], "drv_delay_s": drv["delay"]}
+    p.update(fe["fit"].params())
+    p.update({"pad_dc_v": fe["ac"]["pad_dc"], "pad_quiet_v": drv["pad_quiet"],
+              "fe_gain": fe["ac"]["fe_gain"], "fe_pole_hz": fe["ac"]["fe_pole_hz"],
+              "sl_ncodes": len(SL_CODES)})
+    for k, code in enumerate(SL_CODES):
+        p[f"sl_code_{k}"] = code
+        p[f"sl_thr_{k}"] = fe["thr"][code]
+    p.update({"sl_noise_v": fe["noise_v"], "sl_meta_v": fe["meta_v"], "sl_tap_s": fe["tap"],
+              "ck_path_s": ck["ck_path"], "ck_ncodes": len(ck["table"])})
+    for k, (code, d) in enumerate(ck["table"]):
+        p[f"ck_code_{k}"] = code
+        p[f"ck_dly_{k}"] = d
+    p.update({"ck_spacing_s": ck["spacing"], "ck_jitter_s": CK_JITTER_S,
+              "ck_amp_s": ck["ck_amp"], "ck_div_s": ck["ck_div"]})
+    bad = [k for k, v in p.items() if not np.isfinite(v)]
+    if bad:
+        raise CharError(f"parameters not measured: {', '.join(bad)}")
+    return p
+
+
+def write_params(path: Path, p: dict, corner: str) -> None:
+    lines = [
+        f"# Real-number model parameters at corner {corner}: a generated file, do not edit.",
+        "# Written by tobra.characterise (python -m tobra.characterise, run by the model bench:",
+        f"# signoff sim signoff/tobra.toml model --corner {corner}) from transistor (schematic)",
+        "# runs of the lane's blocks; names and units in doc/interfaces.rst. ck_jitter_s is an",
+        "# assumption of the margin estimate, not a measurement. model/params_typ.txt is this file",
+        "# at tt, copied from that run's $SIGNOFF_DIR/params_tt.txt (make params-typ).",
+    ]
+    for k, v in p.items():
+        lines.append(f"{k} {int(v)}" if k in ("ch_n", "sl_ncodes", "ck_ncodes") or
+                     k.startswith(("sl_code_", "ck_code_")) else f"{k} {v:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+MAIN = ("drv_v1_v", "drv_v0_v", "drv_tau_s", "drv_rout_ohm", "drv_delay_s", "ch_td_s", "ch_n",
+        "pad_dc_v", "pad_quiet_v", "fe_gain", "fe_pole_hz", "sl_noise_v", "sl_meta_v",
+        "sl_tap_s", "ck_path_s", "ck_amp_s", "ck_div_s", "ck_spacing_s", "ck_jitter_s")
+
+
+def characterise(c: Corner, out: Path | None = None, echo=print) -> dict:
+    """Run the three decks at corner c, write the parameter file (default
+    $SIGNOFF_DIR/params_<corner>.txt) and print the main parameters and the checks as
+    `name = number`. Returns the parameters."""
+    cpu0, wall0 = _cpu_s(), time.time()
+    drv = driver(c)
+    cpu1 = _cpu_s()
+    fe = front_end(c, drv["r_out"])
+    cpu2 = _cpu_s()
+    ck = clock_path(c)
+    cpu3 = _cpu_s()
+    p = params_from(drv, fe, ck)
+    out = Path(out) if out else c.workdir / f"params_{c.name}.txt"
+    write_params(out, p, c.name)
+    echo(f"# model parameters at {c.name} written to {out} (transistor runs, schematic)")
+    for k in MAIN:
+        echo(f"{k} = {p[k]:.6g}")
+    for k in range(len(SL_CODES)):
+        echo(f"sl_thr_{SL_CODES[k]}_mv = {p[f'sl_thr_{k}'] * 1e3:.4g}")
+    for code, d in ck["table"]:
+        echo(f"ck_dly_{code}_ps = {d * 1e12:.4g}")
+    echo(f"drv_fit_rms_mv = {drv['rms'] * 1e3:.4g}")
+    echo(f"ch_fit_max_err = {fe['fit'].max_err:.4g}")
+    echo(f"ch_fit_order_real = {fe['fit'].order[0]}")
+    echo(f"ch_fit_order_cmplx = {fe['fit'].order[1]}")
+    echo(f"ch_pulse_err = {fe['pulse']['max_diff_rel']:.4g}")
+    echo(f"ch_dc_gain = {fe['ac']['h_dc']:.6g}")
+    echo(f"sl_regen_tau_s = {fe['tau_regen']:.4g}")
+    echo(f"ck_amp_drift_ps = {ck['drift_amp'] * 1e12:.3g}")
+    echo(f"ck_d0_drift_ps = {ck['drift_d0'] * 1e12:.3g}")
+    echo(f"ck_spacing_drift_ps = {ck['drift_spacing'] * 1e12:.3g}")
+    echo(f"char_cpu_drv_s = {cpu1 - cpu0:.3g}")
+    echo(f"char_cpu_fe_s = {cpu2 - cpu1:.3g}")
+    echo(f"char_cpu_ck_s = {cpu3 - cpu2:.3g}")
+    echo(f"char_cpu_s = {cpu3 - cpu0:.4g}")
+    echo(f"# characterisation: {cpu3 - cpu0:.1f} CPU s, ngspice and Python "
+         f"({time.time() - wall0:.1f} s wall); the budget (R8) is {CPU_BUDGET_S:.0f} CPU s a "
+         "corner")
+    return p
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", help="parameter file (default $SIGNOFF_DIR/params_<corner>.txt)")
+    args = ap.parse_args(argv)
+    c = Corner.from_env()
+    characterise(c, Path(args.out) if args.out else None)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (CharError, BenchError, ValueError) as exc:
+        print(f"characterise: {exc}", file=sys.stderr)
+        sys.exit(1)
