@@ -233,6 +233,21 @@ Hysteresis from the output path
 Slicer bench: a coarser time step moved the decision
    A 25 or 50 ps step limit changed which decision flipped in the threshold search. Fix: 10 ps.
 
+Hysteresis is the slicer's hidden delay (review D2, second attempt)
+   At ss_hot the threshold depends on the previous decision by ~3 mV at the slicer input, so a
+   decision against the previous one sees about half of its 6 mV and loses ~24 ps in the latch;
+   larger tails, latches or input pairs grow it. Sizing the core alone gave 209-250 ps at ss_hot.
+   A static preamp in front (gain ~2) brought the hysteresis to 2.5 / 0.5 mV (ss_hot / tt) and
+   balanced the two decisions; with the trim left in the core the preamp's gain shrank the
+   pad-referred trim, so the trim moved into the preamp.
+
+Trims in a static preamp
+   A trim pair sharing the preamp's tail was one-sided (the vr-side device has a fixed gate and
+   can't give back the current the trim takes: steps 0.08-7 mV); trim current sinks on the
+   preamp's loads spread the range 1.8x over corners with a resistor-referenced tail (33-60 mV),
+   and flat only at a preamp current that grew 2.5x from ss_hot to ff_cold. A trim pair with its
+   own tail is linear and tracks the input pair; its tail bounds the trim current.
+
 Clocking
 --------
 
