@@ -1,5 +1,4 @@
 * deser_r1.sp -- bench "deser": review finding R1, one bit's deser_ld and two deser4 on one CKd
-* Generated in part by tools/gen/gen_prbs_pwl.py (python3 tools/gen/gen_prbs_pwl.py): the lines from "* CKd: PULSE" to "Ro o_v o_s 1k" and compose pe, compose po; edit the generator, not those lines.
 * The RX divider (clk_div, with its ck250 spine load) runs from a 1 GHz bench clock pair (PULSE,
 * 40 ps edges, 1 kohm into a bench buffer of two kit inverters, as clk_amp would drive it), reset
 * until 2.2 ns. One bit (deser_ld, even and odd deser4, outputs loaded by the RX gear's input: a
@@ -7,11 +6,14 @@
 * through 1 kohm and a bench buffer, and slicer-like even and odd streams from PWL sources
 * through 1 kohm: the even stream takes e[k] ~150 ps after CKd rise k, the odd o[k] ~150 ps
 * after the fall that follows; e[k] o[k] are line bits 2k, 2k+1 of PRBS7 (x^7+x^6+1, seed all
-* ones). Three runs (alterparam, reset) of one copy: one copy at a time keeps the CPU time linear:
+* ones). The PWL sources are bench data in benches/data/deser_r1_streams.spice, written by
+* tools/gen/gen_prbs_pwl.py; the .control block computes the same PRBS7 to check the words.
+* Three runs (alterparam, reset) of one copy: one copy at a time keeps the CPU time linear:
 *   run 1: ph = 0.10 ns, rst released mid CKd-high (4.85 ns), align low from 20 ns
 *   run 2: ph = 0.60 ns, rst released mid CKd-low (4.85 ns), align low from 20 ns
 *   run 3: CKd trained at the phase where its rise meets ck250 at deser_ld's f1 (measured in
-*          run 1 at this corner) plus one inverter delay for f1's setup, rst released mid CKd-high, align low from 14 ns; then CKd and
+*          run 1 at this corner) plus one inverter delay for f1's setup, rst released mid
+*          CKd-high, align low from 14 ns; then CKd and
 *          its data drift +150 ps (16-21 ns) and on to -150 ps (23-33 ns): across the edge twice
 * Words are the eight outputs sampled at ck250 rises 4..8 (runs 1, 2) or 4..10 (run 3), read as
 * e0 o0 e1 o1 e2 o2 e3 o3 (d0 oldest). The even outputs fix the word's offset in the pattern
@@ -53,85 +55,14 @@ Rrst rst_v rst 1k
 Valign align_v 0 PWL(0 {vdd} {tal} {vdd} {tal+40p} 0)
 Ralign align_v align 1k
 
-* CKd: PULSE at the phase (amplitude vdd when dr = 0) in series with the drifting clock
-* (amplitude vdd when dr = 1), both shifted by td = ph; 1 kohm into the bench buffer
+* CKd: PULSE at the phase (amplitude vdd when dr = 0) in series with the drifting clock Vckdr
+* (amplitude vdd when dr = 1, in the data file), both shifted by td = ph; 1 kohm into the bench
+* buffer. The slicer streams come from the data file too (still and drifting, by dr), each
+* through 1 kohm.
 Vck ck_p 0 PULSE(0 {vdd*(1-dr)} {0.5n+ph} 40p 40p 460p 1n)
-Vckdr ck_v ck_p PWL(
-+ 0.000n 0 0.480n 0 0.520n {vdd*dr} 0.980n {vdd*dr} 1.020n 0 1.480n 0
-+ 1.520n {vdd*dr} 1.980n {vdd*dr} 2.020n 0 2.480n 0 2.520n {vdd*dr} 2.980n {vdd*dr}
-+ 3.020n 0 3.480n 0 3.520n {vdd*dr} 3.980n {vdd*dr} 4.020n 0 4.480n 0
-+ 4.520n {vdd*dr} 4.980n {vdd*dr} 5.020n 0 5.480n 0 5.520n {vdd*dr} 5.980n {vdd*dr}
-+ 6.020n 0 6.480n 0 6.520n {vdd*dr} 6.980n {vdd*dr} 7.020n 0 7.480n 0
-+ 7.520n {vdd*dr} 7.980n {vdd*dr} 8.020n 0 8.480n 0 8.520n {vdd*dr} 8.980n {vdd*dr}
-+ 9.020n 0 9.480n 0 9.520n {vdd*dr} 9.980n {vdd*dr} 10.020n 0 10.480n 0
-+ 10.520n {vdd*dr} 10.980n {vdd*dr} 11.020n 0 11.480n 0 11.520n {vdd*dr} 11.980n {vdd*dr}
-+ 12.020n 0 12.480n 0 12.520n {vdd*dr} 12.980n {vdd*dr} 13.020n 0 13.480n 0
-+ 13.520n {vdd*dr} 13.980n {vdd*dr} 14.020n 0 14.480n 0 14.520n {vdd*dr} 14.980n {vdd*dr}
-+ 15.020n 0 15.480n 0 15.520n {vdd*dr} 15.980n {vdd*dr} 16.020n 0 16.495n 0
-+ 16.535n {vdd*dr} 16.995n {vdd*dr} 17.035n 0 17.525n 0 17.565n {vdd*dr} 18.025n {vdd*dr}
-+ 18.065n 0 18.555n 0 18.595n {vdd*dr} 19.055n {vdd*dr} 19.095n 0 19.585n 0
-+ 19.625n {vdd*dr} 20.085n {vdd*dr} 20.125n 0 20.615n 0 20.655n {vdd*dr} 21.115n {vdd*dr}
-+ 21.155n 0 21.630n 0 21.670n {vdd*dr} 22.130n {vdd*dr} 22.170n 0 22.630n 0
-+ 22.670n {vdd*dr} 23.130n {vdd*dr} 23.170n 0 23.615n 0 23.655n {vdd*dr} 24.115n {vdd*dr}
-+ 24.155n 0 24.585n 0 24.625n {vdd*dr} 25.085n {vdd*dr} 25.125n 0 25.555n 0
-+ 25.595n {vdd*dr} 26.055n {vdd*dr} 26.095n 0 26.525n 0 26.565n {vdd*dr} 27.025n {vdd*dr}
-+ 27.065n 0 27.495n 0 27.535n {vdd*dr} 27.995n {vdd*dr} 28.035n 0 28.465n 0
-+ 28.505n {vdd*dr} 28.965n {vdd*dr} 29.005n 0 29.435n 0 29.475n {vdd*dr} 29.935n {vdd*dr}
-+ 29.975n 0 30.405n 0 30.445n {vdd*dr} 30.905n {vdd*dr} 30.945n 0 31.375n 0
-+ 31.415n {vdd*dr} 31.875n {vdd*dr} 31.915n 0 32.345n 0 32.385n {vdd*dr} 32.845n {vdd*dr}
-+ 32.885n 0 33.330n 0 33.370n {vdd*dr} 33.830n {vdd*dr} 33.870n 0 34.330n 0
-+ 34.370n {vdd*dr} 34.830n {vdd*dr} 34.870n 0 35.330n 0 35.370n {vdd*dr} 35.830n {vdd*dr}
-+ 35.870n 0 36.330n 0 36.370n {vdd*dr} 36.830n {vdd*dr} 36.870n 0 37.330n 0
-+ 37.370n {vdd*dr} 37.830n {vdd*dr} 37.870n 0 38.330n 0 38.370n {vdd*dr} 38.830n {vdd*dr}
-+ 38.870n 0 39.330n 0 39.370n {vdd*dr} 39.830n {vdd*dr} 39.870n 0 40.330n 0
-+ 40.370n {vdd*dr} 40.830n {vdd*dr} 40.870n 0 41.330n 0 41.370n {vdd*dr} 41.830n {vdd*dr}
-+ 41.870n 0 42.330n 0 42.370n {vdd*dr} 42.830n {vdd*dr} 42.870n 0 43.330n 0
-+ 43.370n {vdd*dr} 43.830n {vdd*dr} 43.870n 0
-+ ) td={ph}
+.include $ROOT/benches/data/deser_r1_streams.spice
 Rck ck_v ck_s 1k
-* even stream: e[k] from ~150 ps after CKd rise k; still (dr = 0) in series with drifting (dr = 1)
-Ves e_p 0 PWL(
-+ 0.000n 0 0.670n 0 0.710n {vdd*(1-dr)} 4.670n {vdd*(1-dr)} 4.710n 0 10.670n 0
-+ 10.710n {vdd*(1-dr)} 11.670n {vdd*(1-dr)} 11.710n 0 16.670n 0 16.710n {vdd*(1-dr)} 18.670n {vdd*(1-dr)}
-+ 18.710n 0 22.670n 0 22.710n {vdd*(1-dr)} 23.670n {vdd*(1-dr)} 23.710n 0 24.670n 0
-+ 24.710n {vdd*(1-dr)} 25.670n {vdd*(1-dr)} 25.710n 0 28.670n 0 28.710n {vdd*(1-dr)} 32.670n {vdd*(1-dr)}
-+ 32.710n 0 34.670n 0 34.710n {vdd*(1-dr)} 35.670n {vdd*(1-dr)} 35.710n 0 38.670n 0
-+ 38.710n {vdd*(1-dr)} 39.670n {vdd*(1-dr)} 39.710n 0 40.670n 0 40.710n {vdd*(1-dr)} 42.670n {vdd*(1-dr)}
-+ 42.710n 0
-+ ) td={ph}
-Ved e_v e_p PWL(
-+ 0.000n 0 0.670n 0 0.710n {vdd*dr} 4.670n {vdd*dr} 4.710n 0 10.670n 0
-+ 10.710n {vdd*dr} 11.670n {vdd*dr} 11.710n 0 16.685n 0 16.725n {vdd*dr} 18.745n {vdd*dr}
-+ 18.785n 0 22.820n 0 22.860n {vdd*dr} 23.805n {vdd*dr} 23.845n 0 24.775n 0
-+ 24.815n {vdd*dr} 25.745n {vdd*dr} 25.785n 0 28.655n 0 28.695n {vdd*dr} 32.535n {vdd*dr}
-+ 32.575n 0 34.520n 0 34.560n {vdd*dr} 35.520n {vdd*dr} 35.560n 0 38.520n 0
-+ 38.560n {vdd*dr} 39.520n {vdd*dr} 39.560n 0 40.520n 0 40.560n {vdd*dr} 42.520n {vdd*dr}
-+ 42.560n 0
-+ ) td={ph}
 Re e_v e_s 1k
-* odd stream: o[k] from ~150 ps after CKd fall after rise k; still (dr = 0) in series with drifting (dr = 1)
-Vos o_p 0 PWL(
-+ 0.000n 0 1.170n 0 1.210n {vdd*(1-dr)} 4.170n {vdd*(1-dr)} 4.210n 0 7.170n 0
-+ 7.210n {vdd*(1-dr)} 8.170n {vdd*(1-dr)} 8.210n 0 10.170n 0 10.210n {vdd*(1-dr)} 11.170n {vdd*(1-dr)}
-+ 11.210n 0 13.170n 0 13.210n {vdd*(1-dr)} 15.170n {vdd*(1-dr)} 15.210n 0 16.170n 0
-+ 16.210n {vdd*(1-dr)} 18.170n {vdd*(1-dr)} 18.210n 0 19.170n 0 19.210n {vdd*(1-dr)} 20.170n {vdd*(1-dr)}
-+ 20.210n 0 21.170n 0 21.210n {vdd*(1-dr)} 23.170n {vdd*(1-dr)} 23.210n 0 24.170n 0
-+ 24.210n {vdd*(1-dr)} 28.170n {vdd*(1-dr)} 28.210n 0 29.170n 0 29.210n {vdd*(1-dr)} 31.170n {vdd*(1-dr)}
-+ 31.210n 0 34.170n 0 34.210n {vdd*(1-dr)} 36.170n {vdd*(1-dr)} 36.210n 0 37.170n 0
-+ 37.210n {vdd*(1-dr)} 38.170n {vdd*(1-dr)} 38.210n 0 40.170n 0 40.210n {vdd*(1-dr)} 41.170n {vdd*(1-dr)}
-+ 41.210n 0 42.170n 0 42.210n {vdd*(1-dr)}
-+ ) td={ph}
-Vod o_v o_p PWL(
-+ 0.000n 0 1.170n 0 1.210n {vdd*dr} 4.170n {vdd*dr} 4.210n 0 7.170n 0
-+ 7.210n {vdd*dr} 8.170n {vdd*dr} 8.210n 0 10.170n 0 10.210n {vdd*dr} 11.170n {vdd*dr}
-+ 11.210n 0 13.170n 0 13.210n {vdd*dr} 15.170n {vdd*dr} 15.210n 0 16.170n 0
-+ 16.210n {vdd*dr} 18.215n {vdd*dr} 18.255n 0 19.245n 0 19.285n {vdd*dr} 20.275n {vdd*dr}
-+ 20.315n 0 21.305n 0 21.345n {vdd*dr} 23.320n {vdd*dr} 23.360n 0 24.305n 0
-+ 24.345n {vdd*dr} 28.185n {vdd*dr} 28.225n 0 29.155n 0 29.195n {vdd*dr} 31.095n {vdd*dr}
-+ 31.135n 0 34.020n 0 34.060n {vdd*dr} 36.020n {vdd*dr} 36.060n 0 37.020n 0
-+ 37.060n {vdd*dr} 38.020n {vdd*dr} 38.060n 0 40.020n 0 40.060n {vdd*dr} 41.020n {vdd*dr}
-+ 41.060n 0 42.020n 0 42.060n {vdd*dr}
-+ ) td={ph}
 Ro o_v o_s 1k
 
 * --- CKd bench buffer (two kit inverters) and ~50 um of wire
@@ -212,8 +143,30 @@ foreach r 1 2 3
   tran 10p $tend
   let vd = mean(v(vdd))
   let vm = 0.5*vd
-  compose pe values 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0
-  compose po values 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1
+  * -- the streams' bits: e[k] = pe[k], o[k] = po[k] = line bits 2k, 2k+1 of PRBS7 (x^7 + x^6 + 1,
+  *    register sr seeded all ones, sr[6] oldest, emitted before each shift), the sequence that
+  *    tools/gen/gen_prbs_pwl.py wrote into the data file
+  let pe = vector(44)*0
+  let po = vector(44)*0
+  let sr = vector(7)*0 + 1
+  let k = 0
+  while k < 88
+    let bo = sr[6]
+    let nb = abs(sr[6] - sr[5])
+    let i = 6
+    while i > 0
+      let sr[i] = sr[i-1]
+      let i = i - 1
+    end
+    let sr[0] = nb
+    let h = floor(k/2)
+    if k = 2*h
+      let pe[h] = bo
+    else
+      let po[h] = bo
+    end
+    let k = k + 1
+  end
   * -- ck250 rises n0 .. n0+nw-1 (rise 1 is the first after clk_div's reset)
   let n0 = 4
   let nw = $nwr

@@ -1,5 +1,4 @@
 * ser4.sp -- bench "ser": the TX 8:2 serialiser, two ser4 trees on the TX dividers
-* Generated in part by tools/gen/gen_prbs_pwl.py (python3 tools/gen/gen_prbs_pwl.py): the data sources VD0 .. RD7 and compose expd; edit the generator, not those lines.
 * Even tree takes D0 D2 D4 D6 with ck1g on its ck1g port, odd tree D1 D3 D5 D7 with ck1gb.
 * ck500 = div2(ck1g), ck250 = div2(ck500), both reset together while ck1g is low and released
 * at 3.2 ns; the first ck1g rise after that (~3.55 ns) makes the first ck500 and ck250 rises
@@ -57,58 +56,17 @@ XLop odl od vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd
 Cwevl evl 0 5f $ ~25 um of met1 at the predriver, 0.2 fF/um
 Cwodl odl 0 5f $ ~25 um of met1 at the predriver, 0.2 fF/um
 
-* data: word k (k = 0..17) holds bits 8k..8k+7 of the PRBS7 sequence, Dn = bit 8k+n
-VD0 dsrc0 0 PWL(
-+ 0n {vdd} 5.88n {vdd} 5.92n 0 17.88n 0 17.92n {vdd} 21.88n {vdd}
-+ 21.92n 0 25.88n 0 25.92n {vdd} 33.88n {vdd} 33.92n 0 41.88n 0
-+ 41.92n {vdd} 53.88n {vdd} 53.92n 0 57.88n 0 57.92n {vdd} 61.88n {vdd}
-+ 61.92n 0 65.88n 0 65.92n {vdd} 69.88n {vdd} 69.92n 0
-+ )
+* data: word k (k = 0..17) holds bits 8k..8k+7 of the PRBS7 sequence, Dn = bit 8k+n: PWL sources
+* VD0 .. VD7 in the bench data file benches/data/ser4_prbs7.spice (written by
+* tools/gen/gen_prbs_pwl.py), each through 1 kohm
+.include $ROOT/benches/data/ser4_prbs7.spice
 RD0 dsrc0 dd0 1k
-VD1 dsrc1 0 PWL(
-+ 0n {vdd} 5.88n {vdd} 5.92n 0 13.88n 0 13.92n {vdd} 33.88n {vdd}
-+ 33.92n 0 37.88n 0 37.92n {vdd} 41.88n {vdd} 41.92n 0 57.88n 0
-+ 57.92n {vdd} 69.88n {vdd} 69.92n 0
-+ )
 RD1 dsrc1 dd1 1k
-VD2 dsrc2 0 PWL(
-+ 0n {vdd} 5.88n {vdd} 5.92n 0 17.88n 0 17.92n {vdd} 21.88n {vdd}
-+ 21.92n 0 29.88n 0 29.92n {vdd} 33.88n {vdd} 33.92n 0 41.88n 0
-+ 41.92n {vdd} 49.88n {vdd} 49.92n 0 53.88n 0 53.92n {vdd} 61.88n {vdd}
-+ 61.92n 0 65.88n 0 65.92n {vdd} 69.88n {vdd} 69.92n 0
-+ )
 RD2 dsrc2 dd2 1k
-VD3 dsrc3 0 PWL(
-+ 0n {vdd} 5.88n {vdd} 5.92n 0 9.88n 0 9.92n {vdd} 17.88n {vdd}
-+ 17.92n 0 21.88n 0 21.92n {vdd} 37.88n {vdd} 37.92n 0 41.88n 0
-+ 41.92n {vdd} 49.88n {vdd} 49.92n 0 61.88n 0 61.92n {vdd} 69.88n {vdd}
-+ 69.92n 0
-+ )
 RD3 dsrc3 dd3 1k
-VD4 dsrc4 0 PWL(
-+ 0n {vdd} 5.88n {vdd} 5.92n 0 9.88n 0 9.92n {vdd} 13.88n {vdd}
-+ 13.92n 0 21.88n 0 21.92n {vdd} 25.88n {vdd} 25.92n 0 29.88n 0
-+ 29.92n {vdd} 41.88n {vdd} 41.92n 0 45.88n 0 45.92n {vdd} 57.88n {vdd}
-+ 57.92n 0 65.88n 0 65.92n {vdd}
-+ )
 RD4 dsrc4 dd4 1k
-VD5 dsrc5 0 PWL(
-+ 0n {vdd} 9.88n {vdd} 9.92n 0 17.88n 0 17.92n {vdd} 21.88n {vdd}
-+ 21.92n 0 25.88n 0 25.92n {vdd} 29.88n {vdd} 29.92n 0 33.88n 0
-+ 33.92n {vdd} 37.88n {vdd} 37.92n 0 41.88n 0 41.92n {vdd} 69.88n {vdd}
-+ 69.92n 0
-+ )
 RD5 dsrc5 dd5 1k
-VD6 dsrc6 0 PWL(
-+ 0n {vdd} 5.88n {vdd} 5.92n 0 29.88n 0 29.92n {vdd} 33.88n {vdd}
-+ 33.92n 0 53.88n 0 53.92n {vdd} 61.88n {vdd} 61.92n 0
-+ )
 RD6 dsrc6 dd6 1k
-VD7 dsrc7 0 PWL(
-+ 0n 0 13.88n 0 13.92n {vdd} 17.88n {vdd} 17.92n 0 21.88n 0
-+ 21.92n {vdd} 25.88n {vdd} 25.92n 0 37.88n 0 37.92n {vdd} 53.88n {vdd}
-+ 53.92n 0 61.88n 0 61.92n {vdd} 65.88n {vdd} 65.92n 0
-+ )
 RD7 dsrc7 dd7 1k
 
 .control
@@ -118,7 +76,22 @@ let vd = mean(v(vdds))
 let vm = 0.5*vd
 let vhi = 0.9*vd
 let vlo = 0.1*vd
-compose expd values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0
+* --- the bits sent: PRBS7 (x^7 + x^6 + 1, register sr seeded all ones, sr[6] oldest, emitted
+*     before each shift), the first 144 bits, the sequence the data file was written with
+let expd = vector(144)*0
+let sr = vector(7)*0 + 1
+let k = 0
+while k < 144
+  let expd[k] = sr[6]
+  let nb = abs(sr[6] - sr[5])
+  let i = 6
+  while i > 0
+    let sr[i] = sr[i-1]
+    let i = i - 1
+  end
+  let sr[0] = nb
+  let k = k + 1
+end
 let nbit = length(expd)
 * --- sample ev mid ck1g-high and od mid ck1g-low for ck1g rises k0 .. k0+ncyc-1
 let k0 = 10

@@ -63,6 +63,57 @@ def test_pulse_responses_agree():
     assert np.max(np.abs(v1[t1 > 40e-9])) < 1e-3 * b["peak"]
 
 
+# --- the stated trace (review D8) ------------------------------------------------------------
+
+def test_skin_depth_of_copper():
+    """delta = sqrt(rho / (pi f mu0)): 2.09 um at 1 GHz, 0.66 um at 10 GHz (not 2x: sqrt f)."""
+    assert ch.skin_depth_m(1e9) == pytest.approx(2.087e-6, rel=2e-3)
+    assert ch.skin_depth_m(1e10) == pytest.approx(2.087e-6 / np.sqrt(10), rel=2e-3)
+
+
+def test_trace_dc_resistance():
+    """1.72e-8 ohm m x 12 mm / (2 um x 2 um) = 51.6 ohm; twice as wide, half."""
+    assert ch.trace_r_dc_ohm(2e-6, 2e-6) == pytest.approx(51.6, rel=1e-3)
+    assert ch.trace_r_dc_ohm(4e-6, 2e-6) == pytest.approx(25.8, rel=1e-3)
+
+
+def test_slab_impedance_limits():
+    """DC: R_dc, reactance ~0. Far above the skin corner: both faces' skin layers,
+    Re = Im = R_dc t / (2 delta)."""
+    z = ch.slab_impedance_ohm(np.array([1e3, 1e13]), 10.0)
+    assert z[0].real == pytest.approx(10.0, rel=1e-6)
+    assert abs(z[0].imag) < 1e-3
+    hf = 10.0 * ch.T_CU_M / 2 / ch.skin_depth_m(1e13)
+    assert z[1].real == pytest.approx(hf, rel=1e-3)
+    assert z[1].imag == pytest.approx(hf, rel=1e-3)
+
+
+def test_slab_rungs_follow_the_exact_impedance():
+    """R_dc plus the four rungs against R_dc x coth x, real part within 0.5% to 10 GHz."""
+    r_dc = 50.0
+    r_n, l_n, f_n = ch.slab_rungs(r_dc)
+    assert np.allclose(r_n, 2 * r_dc)
+    assert f_n[1] / f_n[0] == pytest.approx(4.0)
+    f = np.array([0.5e9, 1e9, 2e9, 5e9, 10e9])
+    w = 2 * np.pi * f[:, None]
+    z_r = r_dc + (r_n * 1j * w * l_n / (r_n + 1j * w * l_n)).sum(1)
+    z_x = ch.slab_impedance_ohm(f, r_dc)
+    assert np.allclose(z_r.real, z_x.real, rtol=5e-3)
+
+
+def test_design_is_the_stated_trace():
+    """The design: a trace under 3 um wide at 2 um thick; tan(delta) 0.01 at 1 GHz; the
+    ladder's R_dc is that trace's; 50 ohm and 75 ps at 1 GHz."""
+    lad = ch.ladder_design()
+    assert 1.5e-6 < lad.width_m < 3e-6
+    assert lad.r_dc == pytest.approx(ch.trace_r_dc_ohm(lad.width_m), rel=1e-9)
+    w1 = 2 * np.pi * 1e9
+    z, y = lad.zy(1e9)
+    assert z[0].imag / w1 == pytest.approx(ch.Z0_OHM * ch.DELAY_S, rel=1e-6)
+    assert y[0].imag / w1 == pytest.approx(ch.DELAY_S / ch.Z0_OHM, rel=1e-6)
+    assert y[0].real / y[0].imag == pytest.approx(0.01, rel=0.01)
+
+
 # --- known answers --------------------------------------------------------------------------
 
 def test_known_attenuator_sparams():
@@ -133,6 +184,12 @@ def test_garbled_output_raises(tmp_path):
     p.write_text("")
     with pytest.raises(ch.ChannelError):
         ch.read_columns(p)
+
+
+def test_too_narrow_a_trace_raises():
+    """At 0.5 um the slab's internal inductance exceeds Z0 T: no external L is left."""
+    with pytest.raises(ch.ChannelError):
+        ch.ladder_from_trace(0.5e-6)
 
 
 def test_missing_subckt_raises():

@@ -1,4 +1,5 @@
-"""The generated netlists and benches are what their generators in tools/gen/ write.
+"""The bench data files are what their generators in tools/gen/ write (netlists and decks are
+written by hand; review D4).
 
 Each generator is run into a temporary directory (--out DIR) and every file it writes must equal
 the committed file byte for byte. A generator that fails to run fails its test.
@@ -14,14 +15,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 GENERATED = {
-    "gen_deser4.py": ["spice/rx/deser4.spice"],
-    "gen_deser_ld.py": ["spice/rx/deser_ld.spice"],
-    "gen_prbs_pwl.py": ["benches/ser4.sp", "benches/deser_r1.sp"],   # their PRBS7 blocks
-    "gen_grs_predrv.py": ["spice/tx/grs_predrv.spice"],
-    "gen_grs_driver.py": ["spice/tx/grs_driver.spice"],
-    "gen_txdrv_bench.py": ["benches/txdrv.sp"],
-    "gen_dly_line.py": ["spice/clk/dly_line.spice"],
-    "gen_clk_amp.py": ["spice/clk/clk_amp.spice"],
+    # bench data (PWL sources) included by benches/ser4.sp and benches/deser_r1.sp
+    "gen_prbs_pwl.py": ["benches/data/ser4_prbs7.spice", "benches/data/deser_r1_streams.spice"],
 }
 
 
@@ -41,7 +36,8 @@ def test_generator_reproduces_committed_files(script, tmp_path):
 def test_generated_files_say_so(script):
     for rel in GENERATED[script]:
         second = (ROOT / rel).read_text(encoding="utf-8").split("\n")[1]
-        assert second.startswith("* Generated ") and f"tools/gen/{script}" in second, rel
+        assert second.startswith(("* Generated ", "* Bench data written by ")) \
+            and f"tools/gen/{script}" in second, rel
 
 
 def test_every_generator_is_tested():

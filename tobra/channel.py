@@ -1,20 +1,29 @@
 """The 12 mm package channel: ladder design, S-parameters and pulse response from ngspice.
 
 The channel ``chan_12mm`` (spice/pkg/chan_12mm.spice) is an RLGC ladder of ``N_SECTIONS``
-symmetric pi sections. Per unit length (totals over the 12 mm line):
+symmetric pi sections. It stands for a stated trace (review finding D8): a fine-line copper
+redistribution trace of thickness ``T_CU_M``, embedded in a build-up dielectric of relative
+permittivity ``EPS_R`` and loss tangent ``TAN_D_1G``, over its ground plane; its width is what
+``ladder_design`` solves for 4.0 dB at 1 GHz. Per unit length (totals over the 12 mm line):
 
-    Z(f) = R_dc + j w L_ext + sum_k  R_k || j w L_k            (series: conductor)
+    Z(f) = R_dc + j w L_ext + sum_n  R_n || j w L_n            (series: conductor)
     Y(f) = j w C_ext + sum_k  1 / (1/G_k + 1/(j w C_k))         (shunt: dielectric)
 
-Each series rung R_k || L_k has the corner f_k = R_k / (2 pi L_k); together the rungs make
-Re Z - R_dc ~ R_s * sqrt(f / 1 GHz) (skin effect) with its internal inductance. Each shunt
-rung G_k in series with C_k has the corner f_k = G_k / (2 pi C_k); together
-Re Y ~ G_1 * f / 1 GHz (dielectric loss). L_ext and C_ext are set so that the line's
-inductance and capacitance at 1 GHz are L = Z0 * T and C = T / Z0 (50 ohm, T = 75 ps).
+Conductor: the trace is a slab of thickness t carrying current in from both faces (edges and
+the ground plane's pull on the current neglected). Its internal impedance is
+Z_i = R_dc x coth(x), x^2 = j w tau, tau = mu0 (t/2)^2 / rho, R_dc = rho l / (w t); the
+partial fractions x coth x = 1 + sum_n 2 x^2 / (x^2 + n^2 pi^2) make it exactly R_dc in series
+with rungs R_n || L_n, R_n = 2 R_dc, corner f_n = n^2 pi / (2 tau) (``slab_rungs``). The
+first corner is where the skin depth delta = sqrt(rho / (pi f mu0)) is t / (pi sqrt 2).
+Dielectric: each shunt rung G_k in series with C_k has the corner f_k = G_k / (2 pi C_k);
+together Re Y ~ G_1 * f / 1 GHz, a constant tan(delta) (``fit_rungs``).
+L_ext and C_ext are set so that the line's inductance and capacitance at 1 GHz are
+L = Z0 * T and C = T / Z0 (50 ohm, T = 75 ps).
 
 Functions here:
 
-* ``fit_rungs`` / ``ladder_design``: the rung values and the loss split (run
+* ``slab_rungs``, ``slab_impedance_ohm``, ``trace_r_dc_ohm``, ``skin_depth_m``: the conductor.
+* ``fit_rungs`` / ``ladder_design``: the dielectric rungs and the trace width (run
   ``python3 -m tobra.channel design`` to print the per-section values typed into the netlist).
 * ``ladder_sparams``: ABCD cascade of the ladder, for design (no simulator).
 * ``sparams_ngspice``: a 50 ohm two-port .ac run of a kit-free subcircuit in ngspice, S from the
@@ -43,16 +52,20 @@ CHAN_SPICE = ROOT / "spice" / "pkg" / "chan_12mm.spice"
 CHAN_SUBCKT = "chan_12mm"
 
 Z0_OHM = 50.0             # reference and line impedance
-DELAY_S = 75e-12          # 12 mm microstrip on an organic package, eps_eff ~3.5
+DELAY_S = 75e-12          # 12 mm embedded in EPS_R 3.5: T = l sqrt(eps_r) / c = 74.9 ps
 N_SECTIONS = 24           # 3.1 ps a section: pi-section cutoff 1/(pi t) ~ 100 GHz, 10x above 10 GHz
 LOSS_1G_DB = 4.0          # specification: |S21| at 1 GHz in a 50 ohm system, no pads
-R_SKIN_1G_OHM = 15.0      # skin part of Re Z at 1 GHz; its internal inductance (~R/w) stays
-                          # under half of Z0 T = 3.75 nH, so L_ext stays positive with margin
-TAN_D_1G = 0.2            # dielectric G / (w C) at 1 GHz; its rungs' own capacitance stays
-                          # under half of T / Z0 = 1.5 pF, so C_ext stays positive
-# R_dc is what is left of the 4.0 dB at 1 GHz (ladder_design): ~33 ohm, a fine-line trace of
-# 2.7 ohm/mm. A 75 ps line with 4 dB at 1 GHz needs R(1 GHz) ~ 2 w L: it is resistive.
-FIT_BAND_HZ = (2e8, 1.2e10)   # the rungs follow sqrt(f) and f across this band
+
+# The stated trace (review D8). Copper at 25 C; plated redistribution copper is smooth
+# (roughness well under the 2.1 um skin depth at 1 GHz), so no roughness factor is applied.
+LENGTH_M = 12e-3          # line length
+RHO_CU_OHM_M = 1.72e-8    # resistivity of copper, 25 C
+MU0_H_M = 4e-7 * np.pi
+T_CU_M = 2.0e-6           # trace thickness: a 2 um fine-line redistribution layer
+EPS_R = 3.5               # build-up dielectric around the trace (embedded: eps_eff = eps_r)
+TAN_D_1G = 0.01           # its loss tangent at 1 GHz; package build-up films lie at 0.004-0.02
+N_SKIN_RUNGS = 4          # slab rungs kept: corners n^2 f_1, the 5th at 25 f_1 (~540 GHz)
+FIT_BAND_HZ = (2e8, 1.2e10)   # the dielectric rungs follow f across this band
 
 
 class ChannelError(RuntimeError):
@@ -63,12 +76,45 @@ class ChannelError(RuntimeError):
 # Ladder design (no simulator)
 # --------------------------------------------------------------------------------------------
 
+def skin_depth_m(f_hz, rho_ohm_m=RHO_CU_OHM_M):
+    """Skin depth delta = sqrt(rho / (pi f mu0)); copper at 1 GHz: 2.09 um."""
+    return np.sqrt(rho_ohm_m / (np.pi * np.asarray(f_hz, dtype=float) * MU0_H_M))
+
+
+def trace_r_dc_ohm(width_m, thickness_m=T_CU_M, length_m=LENGTH_M, rho_ohm_m=RHO_CU_OHM_M):
+    """DC resistance of the trace, R_dc = rho l / (w t)."""
+    return rho_ohm_m * length_m / (width_m * thickness_m)
+
+
+def slab_tau_s(thickness_m=T_CU_M, rho_ohm_m=RHO_CU_OHM_M):
+    """tau = mu0 (t/2)^2 / rho of a slab fed from both faces: x^2 = j w tau in Z_i = R_dc x coth x."""
+    return MU0_H_M * (thickness_m / 2) ** 2 / rho_ohm_m
+
+
+def slab_impedance_ohm(f_hz, r_dc, thickness_m=T_CU_M, rho_ohm_m=RHO_CU_OHM_M):
+    """Internal impedance of the slab, exactly: Z_i = R_dc x coth x, x = sqrt(j w tau).
+
+    DC: R_dc. When delta << t: Re Z_i -> R_dc t / (2 delta), the two faces' skin layers."""
+    x = np.sqrt(1j * 2 * np.pi * np.asarray(f_hz, dtype=float) * slab_tau_s(thickness_m, rho_ohm_m))
+    return r_dc * x / np.tanh(x)
+
+
+def slab_rungs(r_dc, n_rungs=N_SKIN_RUNGS, thickness_m=T_CU_M, rho_ohm_m=RHO_CU_OHM_M):
+    """The first n_rungs rungs R_n || L_n of Z_i = R_dc + sum_n R_n || j w L_n (partial fractions
+    x coth x = 1 + sum_n 2 x^2 / (x^2 + n^2 pi^2)): R_n = 2 R_dc, corner f_n = n^2 pi / (2 tau),
+    L_n = R_n / (2 pi f_n). Returns (R_n, L_n, f_n)."""
+    n = np.arange(1, n_rungs + 1)
+    f_n = n ** 2 * np.pi / (2 * slab_tau_s(thickness_m, rho_ohm_m))
+    r_n = np.full(n_rungs, 2.0 * r_dc)
+    return r_n, r_n / (2 * np.pi * f_n), f_n
+
+
 def fit_rungs(exponent: float, n_rungs: int = 4, band_hz=FIT_BAND_HZ):
     """Fit sum_k g_k x_k^2 / (1 + x_k^2), x_k = f / f_k, to (f / 1 GHz)^exponent.
 
-    Each term is the real part of a rung: R_k || j w L_k (its resistance rises as f^2 below
-    f_k = R_k / (2 pi L_k) and flattens to R_k above), or G_k in series with C_k (likewise for
-    the conductance). Returns (g_k at unit target, f_k in Hz, worst relative error in the band).
+    Each term is the real part of a rung: G_k in series with C_k (its conductance rises as f^2
+    below f_k = G_k / (2 pi C_k) and flattens to G_k above), or likewise R_k || j w L_k.
+    Returns (g_k at unit target, f_k in Hz, worst relative error in the band).
     """
     from scipy.optimize import least_squares
 
@@ -94,11 +140,12 @@ class Ladder:
     """Totals over the whole line (divide by N_SECTIONS for one section)."""
     r_dc: float
     l_ext: float
-    r_skin: np.ndarray     # R_k of the series R || L rungs
-    l_skin: np.ndarray     # L_k = R_k / (2 pi f_k)
+    r_skin: np.ndarray     # R_n of the series R || L rungs
+    l_skin: np.ndarray     # L_n = R_n / (2 pi f_n)
     c_ext: float
     g_diel: np.ndarray     # G_k of the shunt series G-C rungs (R = 1/G_k)
     c_diel: np.ndarray     # C_k = G_k / (2 pi f_k)
+    width_m: float = float("nan")   # the trace width that gives r_dc (ladder_from_trace)
 
     def zy(self, f):
         """Series impedance Z(f) and shunt admittance Y(f) of the whole line."""
@@ -108,17 +155,17 @@ class Ladder:
         return self.r_dc + 1j * w[:, 0] * self.l_ext + zr, 1j * w[:, 0] * self.c_ext + yd
 
 
-def ladder_from_split(r_dc, r_skin_1g, g_1g, delay_s=DELAY_S, z0=Z0_OHM):
-    """Ladder with R_dc, skin resistance R_s at 1 GHz and dielectric conductance G at 1 GHz.
+def ladder_from_trace(width_m, tan_d_1g=TAN_D_1G, delay_s=DELAY_S, z0=Z0_OHM):
+    """Ladder of the stated trace at width width_m: R_dc and the slab rungs of the conductor,
+    dielectric rungs for G(1 GHz) = tan_d w1 C, C = T / Z0.
 
     L_ext = Z0 T - Im(Z_rungs(1 GHz)) / w1 and C_ext = T / Z0 - Im(Y_rungs(1 GHz)) / w1, so that
     sqrt(L/C) = Z0 and sqrt(L C) = T at 1 GHz.
     """
-    gs, fs, _ = fit_rungs(0.5)
+    r_dc = trace_r_dc_ohm(width_m)
+    r_k, l_k, _ = slab_rungs(r_dc)
     gd, fd, _ = fit_rungs(1.0)
-    r_k = r_skin_1g * gs
-    l_k = r_k / (2 * np.pi * fs)
-    g_k = g_1g * gd
+    g_k = tan_d_1g * 2 * np.pi * 1e9 * delay_s / z0 * gd
     c_k = g_k / (2 * np.pi * fd)
     w1 = 2 * np.pi * 1e9
     zr1 = (r_k * 1j * w1 * l_k / (r_k + 1j * w1 * l_k)).sum()
@@ -126,8 +173,8 @@ def ladder_from_split(r_dc, r_skin_1g, g_1g, delay_s=DELAY_S, z0=Z0_OHM):
     l_ext = z0 * delay_s - zr1.imag / w1
     c_ext = delay_s / z0 - yd1.imag / w1
     if l_ext <= 0 or c_ext <= 0:
-        raise ChannelError(f"loss split leaves no external L or C: {l_ext:.3g} H, {c_ext:.3g} F")
-    return Ladder(r_dc, l_ext, r_k, l_k, c_ext, g_k, c_k)
+        raise ChannelError(f"trace leaves no external L or C: {l_ext:.3g} H, {c_ext:.3g} F")
+    return Ladder(r_dc, l_ext, r_k, l_k, c_ext, g_k, c_k, float(width_m))
 
 
 def _mul(m, n):
@@ -156,34 +203,43 @@ def ladder_sparams(ladder: Ladder, f, n_sections=N_SECTIONS, c_pad_f=0.0, z0=Z0_
     return (a + b / z0 - c * z0 - d) / den, 2 / den
 
 
-def ladder_design(loss_1g_db=LOSS_1G_DB, r_skin_1g=R_SKIN_1G_OHM, tan_d_1g=TAN_D_1G):
-    """Solve R_dc so that |S21(1 GHz)| = -loss_1g_db with the given skin R and tan_d at 1 GHz.
+def ladder_design(loss_1g_db=LOSS_1G_DB, tan_d_1g=TAN_D_1G):
+    """Solve the trace width so that |S21(1 GHz)| = -loss_1g_db (ladder_from_trace).
 
-    G(1 GHz) = tan_d w1 C with C = T / Z0. Returns the Ladder.
+    The loss falls as the width grows (R_dc = rho l / (w t)); the search runs over 0.7-50 um:
+    below ~0.6 um the rungs' internal inductance (0.87 R_dc tau / 3 at 1 GHz for four rungs)
+    would exceed Z0 T and leave no L_ext.
+    Returns the Ladder.
     """
     from scipy.optimize import brentq
 
-    g_1g = tan_d_1g * 2 * np.pi * 1e9 * DELAY_S / Z0_OHM
-
-    def err(r_dc):
-        lad = ladder_from_split(r_dc, r_skin_1g, g_1g)
+    def err(width_m):
+        lad = ladder_from_trace(width_m, tan_d_1g)
         return -20 * np.log10(abs(ladder_sparams(lad, 1e9)[1][0])) - loss_1g_db
 
-    return ladder_from_split(brentq(err, 0.0, 200.0), r_skin_1g, g_1g)
+    return ladder_from_trace(brentq(err, 0.7e-6, 50e-6, xtol=1e-12), tan_d_1g)
 
 
 def print_design(n_sections=N_SECTIONS):
-    """Print the per-section element values typed into spice/pkg/chan_12mm.spice."""
+    """Print the trace and the per-section element values typed into spice/pkg/chan_12mm.spice."""
     lad = ladder_design()
-    gs, fs, es = fit_rungs(0.5)
     gd, fd, ed = fit_rungs(1.0)
+    _, _, fs = slab_rungs(lad.r_dc)
     n = n_sections
     w1 = 2 * np.pi * 1e9
-    print(f"skin rungs fit sqrt(f) within {es*100:.2f}% over {FIT_BAND_HZ[0]/1e9:g}-{FIT_BAND_HZ[1]/1e9:g} GHz")
+    print(f"trace: w = {lad.width_m*1e6:.4g} um, t = {T_CU_M*1e6:g} um, copper {RHO_CU_OHM_M:.3g} ohm m,"
+          f" l = {LENGTH_M*1e3:g} mm, eps_r {EPS_R:g}, tan_d {TAN_D_1G:g}")
+    print(f"skin depth at 1 GHz {skin_depth_m(1e9)*1e6:.3f} um; slab tau = {slab_tau_s()*1e12:.2f} ps")
+    zi = slab_impedance_ohm(np.array([1e9, 2e9, 5e9, 10e9]), lad.r_dc)
+    zr = lad.r_dc + (lad.r_skin * 1j * 2 * np.pi * np.array([1e9, 2e9, 5e9, 10e9])[:, None] * lad.l_skin
+                     / (lad.r_skin + 1j * 2 * np.pi * np.array([1e9, 2e9, 5e9, 10e9])[:, None] * lad.l_skin)).sum(1)
+    for fg, a, b in zip((1, 2, 5, 10), zi, zr):
+        print(f"  Re Z_i at {fg:2d} GHz: exact {a.real:.4g} ohm, {len(fs)} rungs {b.real:.4g} ohm")
     print(f"dielectric rungs fit f within {ed*100:.2f}%")
     g1 = sum((1 / (1 / lad.g_diel + 1 / (1j * w1 * lad.c_diel))).real)
-    print(f"G(1 GHz) = {g1*1e3:.3f} mS, tan_d(1 GHz) = {g1/(w1*DELAY_S/Z0_OHM):.3f}")
-    print(f"totals: R_dc = {lad.r_dc:.4g} ohm, L_ext = {lad.l_ext*1e9:.4g} nH, C_ext = {lad.c_ext*1e12:.4g} pF")
+    print(f"G(1 GHz) = {g1*1e6:.2f} uS, tan_d(1 GHz) = {g1/(w1*DELAY_S/Z0_OHM):.4f}")
+    print(f"totals: R_dc = {lad.r_dc:.4g} ohm, L_ext = {lad.l_ext*1e9:.4g} nH, C_ext = {lad.c_ext*1e12:.4g} pF,"
+          f" internal L at 1 GHz = {Z0_OHM*DELAY_S*1e9 - lad.l_ext*1e9:.4g} nH")
     print(f"per section (n = {n}):")
     print(f"  R_dc  = {lad.r_dc/n:.5g} ohm")
     print(f"  L_ext = {lad.l_ext/n*1e12:.5g} pH")
@@ -198,6 +254,8 @@ def print_design(n_sections=N_SECTIONS):
         _, s21p = ladder_sparams(lad, f, c_pad_f=200e-15)
         print(f"  {f/1e9:4.1f} GHz: loss {-20*np.log10(abs(s21[0])):.3f} dB, RL {-20*np.log10(abs(s11[0])):.2f} dB,"
               f" with 200 fF pads {-20*np.log10(abs(s21p[0])):.3f} dB")
+    s11, s21 = ladder_sparams(lad, 1e3)
+    print(f"  DC: loss {-20*np.log10(abs(s21[0])):.3f} dB")
     return lad
 
 

@@ -1,54 +1,74 @@
 * chan_12mm.spice -- 12 mm package line between the two chiplets' pads: RLGC ladder with skin
 * and dielectric loss. Ideal R, L, C only here: this is the package, not the IP.
 * Targets (architecture.md): 50 ohm, ~75 ps, |S21| = 4.0 dB at 1 GHz in 50 ohm without pads.
-* Line totals (tobra/channel.py, `python3 -m tobra.channel design`, which prints these values):
-*   L = Z0 T = 3.75 nH and C = T / Z0 = 1.5 pF at 1 GHz (external part plus the rungs' share there)
-*   series: R_dc 32.8 ohm + skin rungs giving Re Z - R_dc = 15 ohm x sqrt(f / 1 GHz), 0.2-12 GHz
-*   shunt:  dielectric rungs giving G = 1.89 mS x f / 1 GHz (tan_d 0.2 at 1 GHz), 0.2-12 GHz
-* A 75 ps line needs R(1 GHz) ~ 2 w L for 4 dB, so the line is resistive: R_dc is what is left of
-* the 4 dB after the skin and dielectric parts (a fine-line trace, 2.7 ohm/mm). The skin part is
-* held to 15 ohm because its internal inductance (~R / w) comes out of the 3.75 nH; the dielectric
-* to tan_d 0.2 because its rungs' capacitance comes out of the 1.5 pF.
-* ABCD of this ladder (design script): 4.00 dB at 1 GHz, 5.06 dB at 2 GHz, 11.3 dB at 10 GHz,
-* 2.5 dB at DC; the ngspice figures are printed by benches/chan.sp.
+*
+* The trace it stands for (review D8): a fine-line copper redistribution trace, 1.82 um wide and
+* 2.0 um thick, 12 mm long, embedded in a build-up dielectric of eps_r 3.5 and tan(delta) 0.01
+* at 1 GHz (package build-up films: 0.004-0.02), over its ground plane. Plated copper, no
+* roughness factor: its roughness lies well under the skin depth. Arithmetic:
+*   delay: embedded, eps_eff = eps_r = 3.5: T = l sqrt(eps_r) / c = 12 mm x 1.871 / 0.2998 mm/ps
+*          = 74.9 ps; L = Z0 T = 3.75 nH, C = T / Z0 = 1.5 pF at 1 GHz (50 ohm lossless)
+*   height: 50 ohm = 60 / sqrt(eps_r) x ln(5.98 h / (0.8 w + t)) (IPC-2141 embedded microstrip,
+*          rough for a trace as thick as it is wide) puts the plane h = 2.75 um below it
+*   R_dc = rho l / (w t) = 1.72e-8 ohm m x 12 mm / (1.824 um x 2.0 um) = 56.6 ohm (4.7 ohm/mm):
+*          for 4 dB at 1 GHz a 75 ps line needs R(1 GHz) ~ 2-2.5 w L, and a 2 um trace meets it
+*          only this narrow; the width is what tobra/channel.py solves for 4.00 dB
+*   skin:  the trace as a slab fed from both faces (edges neglected): Z_i = R_dc x coth x,
+*          x^2 = j w tau, tau = mu0 (t/2)^2 / rho = 73.1 ps. Exactly R_dc in series with rungs
+*          R_n || L_n, R_n = 2 R_dc, corners f_n = n^2 pi / (2 tau) = 21.5, 86, 194, 344 GHz
+*          (four kept). The skin depth at 1 GHz, sqrt(rho / (pi f mu0)) = 2.09 um, exceeds
+*          t/2, so Re Z_i is 56.8 ohm at 1 GHz, 62.9 at 5 GHz, 78.7 at 10 GHz: the loss is
+*          nearly flat (3.89 dB at DC). The four rungs' inductance at 1 GHz, 1.19 nH (of the
+*          slab's internal R_dc tau / 3 = 1.38 nH; the rest stays in L_ext), comes out of the
+*          3.75 nH: L_ext = 2.56 nH.
+*   dielectric: G(1 GHz) = tan(delta) w C = 0.01 x 2 pi 1 GHz x 1.5 pF = 94.4 uS, G growing as
+*          f (rungs G-C, corners 0.15, 0.78, 3.1, 15.7 GHz, within 0.6% over 0.2-12 GHz): 0.03 dB
+*          at 1 GHz; their capacitance comes out of the 1.5 pF: C_ext = 1.461 pF.
+* Values from `python3 -m tobra.channel design` (tobra/channel.py), typed in below. Its ABCD
+* cascade: 4.00 dB at 1 GHz, 4.23 dB at 2 GHz, 5.26 dB at 5 GHz, 6.99 dB at 10 GHz, 3.89 dB at
+* DC. Bench chan at tt (ngspice .ac of this netlist): 4.00 dB at 1 GHz, 4.23 dB at 2 GHz, group
+* delay 79.1 ps and |S11| 9.2 dB at 1 GHz (R(1 GHz) = 2.4 w L: the line is far from its lossless
+* 50 ohm), 4.09 dB at 1 GHz between two pad_esd.
 .subckt chan_12mm in out gnd
 
 * One pi section = 1/24 of the line: 3.1 ps, cutoff 1 / (pi 3.1 ps) ~ 100 GHz, 10x over 10 GHz;
 * 24 sections keep the phase error at 10 GHz under 1%.
 .subckt chan_sec a b gnd
-* series: DC resistance, 1/24 of 32.8 ohm
-Rdc a s1 1.366
-* external inductance: 1/24 of (3.75 nH - the skin rungs' inductance at 1 GHz) = 70.1 pH
-Lext s1 s2 70.13p
-* skin rungs R || L, corners 0.098, 0.64, 2.5, 11.6 GHz: Re grows as sqrt(f) within 0.5%
-Rsk1 s2 s3 0.3042
-Lsk1 s2 s3 493.7p
-Rsk2 s3 s4 0.3186
-Lsk2 s3 s4 79.76p
-Rsk3 s4 s5 0.6148
-Lsk3 s4 s5 38.86p
-Rsk4 s5 b 1.822
-Lsk4 s5 b 25.09p
-* shunt, half at each end of the section: 1/48 of C_ext 0.713 pF = 14.85 fF
-Cea a gnd 14.85f
-Ceb b gnd 14.85f
-* dielectric rungs G-C in series, corners 0.15, 0.78, 3.1, 15.7 GHz: G grows as f within 0.6%
-Rda1 a da1 1.137e5
-Cda1 da1 gnd 9.131f
-Rda2 a da2 3.686e4
-Cda2 da2 gnd 5.529f
-Rda3 a da3 9366
-Cda3 da3 gnd 5.529f
-Rda4 a da4 1113
-Cda4 da4 gnd 9.131f
-Rdb1 b db1 1.137e5
-Cdb1 db1 gnd 9.131f
-Rdb2 b db2 3.686e4
-Cdb2 db2 gnd 5.529f
-Rdb3 b db3 9366
-Cdb3 db3 gnd 5.529f
-Rdb4 b db4 1113
-Cdb4 db4 gnd 9.131f
+* series: DC resistance, 1/24 of 56.57 ohm
+Rdc a s1 2.357
+* external inductance: 1/24 of 2.560 nH (3.75 nH less the slab's internal inductance)
+Lext s1 s2 106.65p
+* skin rungs R || L of the slab: R = 2 R_dc / 24 each, L = R / (2 pi f_n), corners 21.5, 86,
+* 193.5, 344 GHz
+Rsk1 s2 s3 4.714
+Lsk1 s2 s3 34.896p
+Rsk2 s3 s4 4.714
+Lsk2 s3 s4 8.7239p
+Rsk3 s4 s5 4.714
+Lsk3 s4 s5 3.8773p
+Rsk4 s5 b 4.714
+Lsk4 s5 b 2.181p
+* shunt, half at each end of the section: 1/48 of C_ext 1.461 pF = 30.43 fF
+Cea a gnd 30.43f
+Ceb b gnd 30.43f
+* dielectric rungs G-C in series, half at each end, corners 0.15, 0.78, 3.1, 15.7 GHz: G grows
+* as f within 0.6%
+Rda1 a da1 2.2737e6
+Cda1 da1 gnd 0.45656f
+Rda2 a da2 7.3716e5
+Cda2 da2 gnd 0.27646f
+Rda3 a da3 1.8732e5
+Cda3 da3 gnd 0.27646f
+Rda4 a da4 22269
+Cda4 da4 gnd 0.45656f
+Rdb1 b db1 2.2737e6
+Cdb1 db1 gnd 0.45656f
+Rdb2 b db2 7.3716e5
+Cdb2 db2 gnd 0.27646f
+Rdb3 b db3 1.8732e5
+Cdb3 db3 gnd 0.27646f
+Rdb4 b db4 22269
+Cdb4 db4 gnd 0.45656f
 .ends chan_sec
 
 X1 in n1 gnd chan_sec

@@ -1,0 +1,210 @@
+Crossed corners
+===============
+
+The locked corners pair slow devices with heat, high passives and the low supply (ss_hot) and
+fast devices with cold, low passives and the high supply (ff_cold). The specification's ranges
+(1.8 V +-5%, -40 to 125 C, the kit's process and res/cap corners) allow other crossings. Each
+block's shortest bench runs once at four of them, outside CI, by ``make crossed``. The locked
+corners stay as they are; nothing here is a sign-off.
+
+How it runs
+-----------
+
+``benches/crossed/crossed.toml`` includes ``signoff/tobra.toml`` (its cells, benches and rows,
+and through it the locked limits and corners) and adds four corners. It lives outside
+``signoff/``, so CI's ``signoff run`` on ``signoff/*.toml`` never picks it up. ``make crossed``
+runs ``signoff sim benches/crossed/crossed.toml BENCH --corner CORNER`` for each bench and corner,
+one log a run in ``build/crossed/``, and writes ``build/crossed/summary.txt`` (each run's exit
+status, figures and rows). It fails if a run exits non-zero: a bench that could not measure,
+or a missed row (signoff sim exits 1 for either). vgrs (0.25 V nominal) scales with the supply,
+as in the locked corners.
+
+=========  =======  ======  =====  =======  ========  ====================================================
+corner     process  vdd     temp   res/cap  vgrs      crossing
+=========  =======  ======  =====  =======  ========  ====================================================
+ss_cold    ss       1.71 V  -40 C  high     0.2375 V  slow and cold
+ff_hot_lv  ff       1.71 V  125 C  low      0.2375 V  fast and hot at low supply
+ss_rclow   ss       1.71 V  125 C  low      0.2375 V  passives against transistors (ss_hot, res/cap low)
+ff_rchigh  ff       1.89 V  -40 C  high     0.2625 V  passives against transistors (ff_cold, res/cap high)
+=========  =======  ======  =====  =======  ========  ====================================================
+
+Each block's shortest bench: div2 and ser4 in ``ser``; deser4, deser_ld and clk_div in
+``deser``; chan_12mm and pad_esd in ``chan``; pad_esd, rx_term, rx_ls and the slicer's input in
+``rxrl``; rx_term and rx_ls in ``rxls``; the slicer in ``slicer``; clk_amp in ``clkamp``;
+dly_line in ``deskew``; grs_predrv and grs_driver in ``txdrv``.
+
+What was run
+------------
+
+On 2026-12-20, on the working tree while issue 7 was being built (commits d8db485 to 9ad1721
+and uncommitted changes: hand-written deser4 and deser_ld, the stated-trace chan_12mm, and
+other blocks mid-redesign, among them pad_esd, grs_predrv and slicer, which chan, rxrl, rxls and
+txdrv load):
+
+- ``make -j2 crossed CROSSED_BENCHES="chan rxrl rxls ser deser"`` (09:19-09:41 UTC, 22 min wall,
+  30 CPU-min), every run exit 0;
+- ``make -j2 crossed CROSSED_BENCHES="rxrl rxls"`` again at 09:44 UTC, after a slicer change at
+  09:38, with the same slicer as the locked-corner runs below (the figures below are these);
+- for comparison, the locked corners: ``signoff sim signoff/tobra.toml BENCH --corner C`` for ser,
+  rxls and rxrl at tt, ss_hot and ff_cold (09:41-09:45 UTC), deser at all three (09:00-09:14 UTC),
+  chan at tt (09:05 UTC);
+- ``make -j2 crossed CROSSED_BENCHES="txdrv"`` (10:19-10:28 UTC), once the driver's files had
+  been unchanged for 50 minutes, and txdrv at the locked corners for comparison (10:28-10:45 UTC);
+- ``make -j2 crossed CROSSED_BENCHES="slicer"`` (10:44-10:52 UTC), the slicer's files unchanged
+  for 45 minutes, and slicer at the locked corners for comparison (10:52-10:59 UTC).
+
+Not run here: clkamp and deskew, whose blocks and benches were being redesigned until the end
+of this work (clk_amp, dly_line); the lane, the model and the offset run. They are in
+``CROSSED_BENCHES`` by default: ``make crossed`` runs them once their files are stable.
+
+All figures are schematic (ngspice, kit models, estimated wire loads).
+
+Results
+-------
+
+**ser** (div2 and ser4, bench ser): every bit in order at every corner. The even tree's settle
+before its drive phase is the smallest at ss_cold, 163 ps against the 150 ps the architecture
+asks of ser4; the passives do not move it (ss_rclow equals ss_hot, ff_rchigh equals ff_cold: no
+kit resistor or capacitor in the block).
+
+==============================  =====  ======  =======  =======  =========  ========  =========
+figure                          tt     ss_hot  ff_cold  ss_cold  ff_hot_lv  ss_rclow  ff_rchigh
+==============================  =====  ======  =======  =======  =========  ========  =========
+order_errors                    0      0       0        0        0          0         0
+bits_compared                   112    112     112      112      112        112       112
+ev_setup_ps                     272.9  179.9   323.0    163.3    281.9      179.9     323.0
+od_setup_ps                     283.0  203.5   334.9    212.6    291.0      203.5     334.9
+ev_wrong_phase, od_wrong_phase  0, 0   0, 0    0, 0     0, 0     0, 0       0, 0      0, 0
+power_uw                        392.7  366.6   424.9    341.6    387.7      366.6     424.9
+==============================  =====  ======  =======  =======  =========  ========  =========
+
+**deser** (deser4 and deser_ld, bench deser, rows deser_pairs_rst_high, deser_pairs_rst_low,
+deser_drift): met at every corner; the word-change window stays inside 1.0-3.2 ns after the
+ck250 rise. As for ser, the passives do not move it.
+
+==========================  =====  ======  =======  =======  =========  ========  =========
+figure                      tt     ss_hot  ff_cold  ss_cold  ff_hot_lv  ss_rclow  ff_rchigh
+==========================  =====  ======  =======  =======  =========  ========  =========
+pair_errors_rst_high, _low  0, 0   0, 0    0, 0     0, 0     0, 0       0, 0      0, 0
+drift_word_moves            0      0       0        0        0          0         0
+drift_edge_crossings        2      2       2        2        2          2         2
+change_min_ns               1.756  1.651   1.340    1.641    1.787      1.651     1.340
+change_max_ns               2.521  2.677   2.393    2.654    2.502      2.677     2.393
+words_checked               17     17      17       17       17         17        17
+==========================  =====  ======  =======  =======  =========  ========  =========
+
+**chan** (chan_12mm alone and between two pad_esd): the ladder is ideal R, L, C, so only the
+pads move: 4.00 dB at 1 GHz alone, 4.08-4.10 dB with pads, at every corner. One pad's capacitance
+at 0 V / -0.25 V: 189.6 / 199.8 fF (ss_cold), 218.0 / 235.5 (ff_hot_lv), 213.1 / 232.3
+(ss_rclow), 183.9 / 201.0 fF (ff_rchigh); at tt 187.2 / 214.4 fF.
+
+**rxrl** (pad_esd, rx_term, rx_ls and two slicers; rows rx_return_loss >= 14 dB to 2 GHz and the
+stretch rx_return_loss_3g): met at every corner.
+
+========  =====  ======  =======  =======  =========  ========  =========
+figure    tt     ss_hot  ff_cold  ss_cold  ff_hot_lv  ss_rclow  ff_rchigh
+========  =====  ======  =======  =======  =========  ========  =========
+rl_2g_db  22.58  18.12   19.29    20.19    21.84      21.96     21.54
+rl_3g_db  19.22  16.29   17.70    17.79    18.91      18.94     18.58
+rin_ohm   50.09  59.88   41.75    56.12    46.37      46.77     53.20
+cpad_ff   238.3  250.8   232.1    238.8    243.6      244.4     240.1
+========  =====  ======  =======  =======  =========  ========  =========
+
+**rxls** (rx_term and rx_ls loaded by two slicers): the gain leaves the architecture's 4 +-15%
+(3.4-4.6, review R4) at both passives-against-transistors corners: 3.33 at ss_rclow (-17%) and
+4.68 at ff_rchigh (+17%); the locked corners stay inside (3.81-4.11). The gain moves with the
+kit's res corner (ss: 3.81 with res high, 3.33 with res low; ff: 4.11 with res low, 4.68 with
+res high), which a ratio of two like resistors would not do; the cause is not traced here. The
+slicer's trim is divided by this gain (R4): at 3.33 a pad-referred trim step is 1.2x that at
+typical, at 4.68 the range 0.85x (see slicer below). Not a locked row; listed here.
+
+=========  =====  ======  =======  =======  =========  ========  =========
+figure     tt     ss_hot  ff_cold  ss_cold  ff_hot_lv  ss_rclow  ff_rchigh
+=========  =====  ======  =======  =======  =========  ========  =========
+gain       3.948  3.807   4.106    3.765    3.573      3.327     4.684
+bw_ghz     13.70  10.61   17.99    11.51    16.18      13.74     14.19
+vo_v       1.416  1.280   1.495    1.460    1.226      1.291     1.469
+rin_ohm    50.11  59.90   41.77    56.15    46.38      46.78     53.22
+offset_mv  0.071  1.405   1.181    0.537    0.935      1.007     1.044
+pad_dc_mv  15.93  16.28   17.85    9.79     21.22      18.62     16.30
+power_uw   1276   1162    1614     712      1700       1507      1293
+=========  =====  ======  =======  =======  =========  ========  =========
+
+**txdrv** (grs_predrv and grs_driver into the lane's line: pad_esd, chan_12mm, the far pad and
+rx_term; rows gate_oxide and gate_oxide_thick). Run at the four crossed corners with
+``make -j2 crossed CROSSED_BENCHES="txdrv"`` (10:19-10:28 UTC) and at the locked corners with
+``signoff sim signoff/tobra.toml txdrv --corner C`` (10:28-10:45 UTC), with one version of its
+files in every run (grs_predrv as it stood from 09:28 to 10:57 UTC; it changed after these runs).
+
+- ss_cold: **the driver stops working, and the bench could not measure** (exit 1,
+  "break-before-make 3 of cap a not measured"). The send-0 level at the TX pad mid-UI is
+  -83, -15, -120 and -5 mV at the four sampled 0s (send-1: +150 to +163 mV), and cap A's
+  bottom-plate drive gate gbl_a does not rise between 10.3 ns and 38 ns, where the bench looks
+  for it. The rows gate_oxide and gate_oxide_thick get no value. A suspect, not shown: the bl
+  switches' lowered gate rail vddl (vdd less a pfet_01v8_lvt diode) is 1.19 V at the operating
+  point at ss_cold, while at the other corners it runs between 1.30 and 1.62 V, too little for
+  the bl gate chain at slow and cold. Figures marked (*) in the table were printed before the bench stopped.
+  Rerun at ss_cold with grs_predrv as changed at 10:57 UTC (``signoff sim
+  benches/crossed/crossed.toml txdrv --corner ss_cold``, 10:59-11:05 UTC): the same failure, the
+  send-0 level -124, -25, -115 and -16 mV at the four sampled 0s, vddl 1.19 V at the operating
+  point.
+- ff_rchigh: gate_oxide missed, 2.030 V, as at ff_cold (2.030 V, the locked corner's known
+  miss, review D3): the passives do not change it.
+- The other crossings stay within what the locked corners show: break-before-make is 84-108 ps
+  at ss_hot and ss_rclow and 9.8-9.9 ps at ff_cold and ff_rchigh (the architecture's 15-40 ps is
+  missed at the locked corners too).
+
+====================================  ==========  ===========  ============  ============  ==========  ===========  ============
+figure                                tt          ss_hot       ff_cold       ss_cold       ff_hot_lv   ss_rclow     ff_rchigh
+====================================  ==========  ===========  ============  ============  ==========  ===========  ============
+launch_mid_mv                         148.2       127.0        165.4         15.4 (*)      132.2       128.3        161.8
+launch0_mv                            138.5       101.3        167.5         82.9 (*)      122.8       100.2        161.2
+notch_mv                              130.2       82.7         146.3         8.9 (*)       106.4       76.9         145.2
+droop_mv                              2.0         12.6         11.3          10.1 (*)      4.7         17.2         5.5
+charge_pct                            95.9        93.2         97.1          96.0 (*)      93.3        93.5         96.9
+bbm_min_ps, bbm_max_ps                37.7, 66.1  84.3, 105.0  9.9, 36.4     not measured  39.9, 57.8  84.4, 107.6  9.8, 34.2
+energy_pj_per_bit                     7.51        6.55         9.36          not measured  7.16        6.65         9.32
+vgox_max_v (row gate_oxide, <= 1.95)  1.938       1.847        2.030 missed  not measured  1.832       1.847        2.030 missed
+vddl_min_v, vddl_max_v                1.33, 1.49  1.30, 1.48   1.40, 1.54    1.19 (op)     1.45, 1.62  1.30, 1.46   1.41, 1.55
+signoff sim exit                      0           0            1             1             0           0            1
+====================================  ==========  ===========  ============  ============  ==========  ===========  ============
+
+**slicer** (the slicer alone, driven as rx_ls drives it; rows slicer_decision, trim_range,
+trim_step). Run at the four crossed corners with ``make -j2 crossed CROSSED_BENCHES="slicer"``
+(10:44-10:52 UTC) and at the locked corners with ``signoff sim signoff/tobra.toml slicer --corner C``
+(10:52-10:59 UTC), with one version of the slicer in every run (as it stood from 10:00 to
+10:56 UTC; it changed after these runs).
+slicer_decision is missed at ss_cold (274.9 ps, the worst), ff_hot_lv (221.7 ps) and ss_rclow
+(220.0 ps), as at the locked ss_hot (220.5 ps); trim range and step are met at every corner. The
+bench refers the trim to the pad with the front end's nominal gain 4; with the rxls bench's gain
+at each corner (arithmetic on the two benches' figures, not a simulation of the two together) the
+pad-referred trim range is 37.9 mV at ff_rchigh, under the 40 mV of review R4.
+
+========================================  =====  ============  =======  ============  ============  ============  ===========
+figure                                    tt     ss_hot        ff_cold  ss_cold       ff_hot_lv     ss_rclow      ff_rchigh
+========================================  =====  ============  =======  ============  ============  ============  ===========
+tdec_ps (row slicer_decision, <= 200)     173.1  220.5 missed  121.8    274.9 missed  221.7 missed  220.0 missed  121.8
+trim_range_mv (row trim_range, >= 40)     53.9   44.0          44.4     44.0          50.4          44.0          44.4
+trim_step_max_mv (row trim_step, <= 2.5)  2.09   1.81          2.34     2.02          2.09          1.81          2.34
+offset_mv                                 0.375  0.528         0.907    0.036         0.554         0.528         0.907
+energy_fj                                 316.1  263.2         374.1    255.4         362.2         281.9         339.8
+monotonic_errors                          0      0             0        0             0             0             0
+trim range at rxls gain, mV (estimate)    54.6   46.2          43.2     46.7          56.4          52.9          37.9 (< 40)
+trim step at rxls gain, mV (estimate)     2.12   1.90          2.28     2.15          2.34          2.17          2.00
+========================================  =====  ============  =======  ============  ============  ============  ===========
+
+What failed
+-----------
+
+- txdrv at ss_cold: the driver's send-0 path stops working (send-0 level down to -5 mV at mid-UI,
+  gbl_a not switching) and the bench could not measure; its rows have no value there. To mend
+  in grs_predrv (the bl gate rail at slow and cold) and keep as a case; listed until then.
+- txdrv at ff_rchigh: gate_oxide missed at 2.030 V, the same miss as at the locked ff_cold.
+- rx_ls gain 3.33 at ss_rclow and 4.68 at ff_rchigh, outside the architecture's 4 +-15% (not a
+  locked row).
+- slicer_decision missed at ss_cold (274.9 ps), ff_hot_lv (221.7 ps) and ss_rclow (220.0 ps);
+  at the locked corners it is missed at ss_hot (220.5 ps) too.
+- Estimate from two benches: the pad-referred trim range at rx_ls's own gain is 37.9 mV at
+  ff_rchigh, under 40 mV.
+- No other bench failed to measure and no other row was missed. Still to run: the clkamp and
+  deskew benches at these corners (see above).
