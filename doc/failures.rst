@@ -58,6 +58,15 @@ IFFT and transient pulse peaks 13 ps apart
    On a flat-topped 500 ps pulse a 0.1% ripple moves the maximum. Fix: compare the 50% crossings
    and the pulse centre (within 1.2 ps).
 
+The channel's split stood for no trace (review D8)
+   Skin loss held to 15 ohm sqrt(f) and tan(delta) to 0.2 kept the external L and C positive,
+   and R_dc took the rest: no package trace has those together. Fix: a stated 2 um copper trace
+   treated as a slab, whose internal impedance R_dc x coth x is R_dc plus rungs of 2 R_dc;
+   tan(delta) 0.01 and the width solved for 4.00 dB at 1 GHz (1.82 um, R_dc 56.6 ohm). This
+   supersedes the fix of "Negative external L or C" above. The width search first raised "no
+   external L" from its 0.5 um lower bound, where the slab's internal inductance exceeds Z0 x T:
+   it starts at 0.7 um, and a test keeps the failing case.
+
 Transmitter
 -----------
 
