@@ -120,6 +120,21 @@ A resistive logic rail did not lower the pre-driver's oxide stress
    overshoot of 60-140 mV on logic nodes; a scratch inverter chain at ff_cold overshoots
    154 / 110 / 87 / 61 / 49 mV at fan-outs 1.5 / 3 / 4 / 6 / 8).
 
+A logic rail whose drop follows activity made the switch gates overlap
+   The pre-driver's logic on a rail of 81 ohm series and a 1.31 kohm bleed kept the oxide at
+   1.952 V at ff_cold, but the drop (0.11-0.24 V under ~1 mA of logic current) slowed the
+   switch-gate falls more than the rises: break-before-make -13 ps. Fix: a stiffer rail vq
+   (40 ohm series, 0.82 kohm bleed: ~0.1 V under vdd at all times, so the first edges after idle
+   see it too), the last inverter of each path kept on vdd (vddl for the bottom-plate switches)
+   for the full gate swing, and q3 at Wn 0.7 to widen the closing gap. Bench txdrv: 1.858 /
+   1.764 / 1.947 V at tt / ss_hot / ff_cold, at ~2.5 pJ/bit more at tt (the bleed ~1.9 of it).
+
+The clock pin's own overshoot crossed the oxide
+   The NAND's clock nfet takes the clock input's overshoot whole (1.953 V at ff_cold from the
+   bench's clock buffer), whatever the logic rail. Fix: a 480 ohm series res_high_po into the
+   NAND (1.947 V); the margin stays thin. The NAND's en pfet saw 1.947 V against a logic node
+   undershooting: the en buffers moved onto vq.
+
 The kit's diode cells still stop the transient
    With the kit's diode cells at the pads the txdrv transient stopped at 2.13 ns ("timestep too
    small") at tt, even with their series resistance set to 0 (scratch copy). With the N+/p-well
