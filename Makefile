@@ -93,6 +93,11 @@ build/crossed/%.log: crossed-force | setup
 
 crossed-force:
 
+# The clock lane alone (benches/ckpath.sp, review D1 and E4), outside CI: make ckpath CORNER=ss_hot
+.PHONY: ckpath
+ckpath: setup
+	signoff sim $(CROSSED_CONFIG) ckpath --corner $(CORNER) --out build/ckpath/$(CORNER)
+
 # --- The logic's bench (bench `logic`, tobra/logic_bench.py runs what this builds): the RTL
 # linted, the Verilator bench of two tobra_logic around lane_model (build/logic/Vtb_logic), and
 # the Icarus reset test (build/logic/tb_reset.vvp)

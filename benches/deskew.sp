@@ -1,18 +1,25 @@
-* deskew.sp -- dly_line: delay in-to-out at each of the 64 codes, range, step, monotonicity, out/outb skew, power
+* deskew.sp -- dly_line: delay in-to-out at each of the 64 codes, range, step, monotonicity, out/outb
+* skew, duty and even/odd spacing (CKd rise to CKdb rise), power
 * The clock comes as clk_amp gives it: a 1 GHz pulse with 40 ps edges behind 50 ohm into a bench
 * buffer of kit inverters (clk_amp's last stage) that drives the spine: ~400 um of wire (Cw_spine)
 * and the inputs of the 7 other bits' delay lines (kit inverters of dly_line's input size).
-* Loads: out drives the even slicer's clock, two deser4 and deser_ld (~30 fF, here a kit inverter
-* of Wn=6/Wp=12 gates) plus ~50 um of wire; outb drives the odd slicer (~10 fF: Wn=2/Wp=4).
+* Loads: out drives the even slicer's clock, two deser4 and deser_ld plus ~50 um of wire; outb
+* drives the odd slicer plus ~25 um (below).
 * The line has its own supply (Vdl) so that its power is read alone.
 * Each code is one short transient; code bits come from .params b0..b5 set by alterparam.
 * The delay can exceed the 1 ns period, so edges are not matched by count: the delay is taken
 * from the third rising edge of the spine (ck) through d5 and d11 of the line to out, each
 * piece shorter than a period, taking the first rising crossing after the previous one.
-* out/outb skew: outb's crossing next to each out crossing of that edge; duty of out from the
-* same pulse (high time over period); both worst over the 64 codes.
+* out/outb skew: outb's crossing next to each out crossing of that edge (by design outb trails by
+* ~15-40 ps, which sets the even/odd spacing below); duty of out from the same pulse (high time
+* over period); both worst over the 64 codes.
+* Even/odd spacing (E4): the even slicer samples on out's (CKd's) rise, the odd one on outb's
+* (CKdb's) rise: the time from out's rise to the next rise of outb, against half the measured
+* period; its worst |spacing - period/2| over the 64 codes. (The bench's input is near 50%; the
+* clock path's own spacing, with clk_amp's duty, is benches/ckpath.sp's.)
 * Figures: range_ps (code 63 - code 0), step_max_ps, step_min_ps (printed only if >= 0),
 * nonmonotonic_steps, delay0_ps, delay63_ps, skew_max_ps, duty_err_max_pct (|duty of out - 50|),
+* spacing_err_max_ps (|CKd rise to CKdb rise - period/2|), spacing_min_ps and spacing_max_ps,
 * power0_uw and power63_uw (the line's supply, with its output loads, at codes 0 and 63).
 * (The line's first pulse after the operating point is slower than the rest, because the
 * switched capacitors of high nodes start at vdd; only edges from the third on are used.)
@@ -41,12 +48,17 @@ XSpp sp7 ck vdd vdd sky130_fd_pr__pfet_01v8 W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=1
 
 XDUT ck c0 c1 c2 c3 c4 c5 out outb vdl 0 dly_line
 
-* loads of kit devices
-XLon lo out 0 0 sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XLop lo out vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* loads: the gates of the real next stages as kit inverters of the same gate width (L = 0.15):
+* out (CKd) drives the even slicer's clock (10 um: tail 6, four reset pfets 1 each), two deser4
+* (17.7 um each: their flops' clock gates and ckb inverter) and deser_ld (3 um): 48.4 um, here
+* n 16 / p 32.4; outb (CKdb) the odd slicer's 10 um, here n 3.3 / p 6.7 (gate widths summed
+* from the netlists of slicer, deser4, deser_ld). The blocks themselves load CKd/CKdb in
+* benches/ckpath.sp (with them, 8 codes took 4.2 CPU-min at ss_hot: ~34 for the 64-code sweep).
+XLon lo out 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLop lo out vdd vdd sky130_fd_pr__pfet_01v8 W=32.4 L=0.15 nf=1 ad=9.4 as=9.4 pd=65.38 ps=65.38
 Cw_out out 0 10f $ ~50 um from the delay line to the even slicer and deserialisers, 0.2 fF/um
-XLbn lb outb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLbp lb outb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLbn lb outb 0 0 sky130_fd_pr__nfet_01v8 W=3.3 L=0.15 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+XLbp lb outb vdd vdd sky130_fd_pr__pfet_01v8 W=6.7 L=0.15 nf=1 ad=1.943 as=1.943 pd=14.18 ps=14.18
 Cw_outb outb 0 5f $ ~25 um to the odd slicer, 0.2 fF/um
 
 .control
@@ -59,6 +71,9 @@ set smin = 1e6
 set nnonmono = 0
 set skmax = 0
 set demax = 0
+set spmax = 0
+set spmin = 1e6
+set spemax = 0
 set prev = none
 while code < 64
   let bb = code
@@ -90,6 +105,8 @@ while code < 64
   let sk1 = tobf - tdd
   let sk2 = tobr - tof
   let dty = (tof - tdd)/(tor2 - tdd)*100
+  let spc = (tobr - tdd)*1e12
+  let spe = abs(tobr - tdd - (tor2 - tdd)/2)*1e12
   if td <= 0
     echo "ERROR: delay not measured at code $&code"
     quit 1
@@ -105,7 +122,20 @@ while code < 64
   let tdps = td*1e12
   let skps = max(abs(sk1), abs(sk2))*1e12
   let de = abs(dty - 50)
-  echo "code $&code delay_ps $&tdps skew_ps $&skps duty_pct $&dty"
+  if spc <= 0 | tobr > tor2
+    echo "ERROR: even/odd spacing not measured at code $&code"
+    quit 1
+  end
+  echo "code $&code delay_ps $&tdps skew_ps $&skps duty_pct $&dty spacing_ps $&spc"
+  if spe > $spemax
+    set spemax = $&spe
+  end
+  if spc > $spmax
+    set spmax = $&spc
+  end
+  if spc < $spmin
+    set spmin = $&spc
+  end
   if skps > $skmax
     set skmax = $&skps
   end
@@ -155,6 +185,9 @@ end
 echo "nonmonotonic_steps = $nnonmono"
 echo "skew_max_ps = $skmax"
 echo "duty_err_max_pct = $demax"
+echo "spacing_err_max_ps = $spemax"
+echo "spacing_min_ps = $spmin"
+echo "spacing_max_ps = $spmax"
 echo "power0_uw = $pw0"
 echo "power63_uw = $pw63"
 .endc

@@ -24,31 +24,36 @@ means the covering part comes with later work and stands in ``signoff/pending``.
      - Both deser4 shift on CKd rise and share one load from ``deser_ld``, a CKd flop sampling ck250;
        the word changes 1.0-3.2 ns after each ck250 edge.
      - bench ``deser`` (reset released in each half of CKd: ``pair_errors_rst_high``,
-       ``pair_errors_rst_low``); the lane run. The model case and the 64-code sweep: not built yet.
+       ``pair_errors_rst_low``); the lane run; logic bench cases ``rst_ckd_high``,
+       ``rst_ckd_low`` and ``div_phases``; the model's deserialiser counts words changing outside
+       1.0-3.2 ns (0 once trained; during the sweep with align low they reach ~3.5 ns: pending
+       row ``deser_window_sweep``).
    * - R2
      - The binary offset search never tests code 0, so an offset beyond range on that side ends at
        code 0 with no time-out; data on the line leaves wrong trims with no error.
      - blocks offset_timeout
      - Decisions at codes 0 and 63 first: both ends equal is OFFSET_TIMEOUT, neither saturated is
        LINE_ERROR; then the search.
-     - The lane bench's trim search does the same with the line quiet and fails on either case.
-       The logic (``train_seq``) and its model cases: not built yet.
+     - ``train_seq``; logic bench cases ``offset_high``, ``offset_low`` (OFFSET_TIMEOUT) and
+       ``line_error``; model bench ``out_of_range_timeouts`` at every corner.
    * - R3
      - Error-free windows repeat every UI: a range under 500 ps + w shows only cut windows and the
        centre of a cut window is up to 94 ps off.
      - costs margin
      - dly_line range >= 850 ps at ff_cold, step <= 28 ps at ss_hot; centre the widest whole window;
        a cut window only when none is whole, with a flag.
-     - bench ``deskew`` at every corner (``range_ps``, ``step_max_ps``, non-monotonic steps).
-       Window choice in the logic and the 8-skew model cases: not built yet.
+     - bench ``deskew`` at every corner (``range_ps``, ``step_max_ps``, non-monotonic steps);
+       ``train_seq`` takes the widest whole window; logic bench case ``skews`` (8 skews across a
+       UI, trained, no mask violation); model bench ``mask_violations_trained``.
    * - R4
      - Trim inside the slicer is divided by the front end's gain (3 to 5), so a fixed trim step
        leaves too little pad-referred range at high gain.
      - costs training yield
      - rx_ls gain set by a resistor ratio with a constant-gm bias; trim pad-referred range
        >= +-40 mV, step <= 2.5 mV.
-     - benches ``rxls`` (gain) and ``slicer`` (pad-referred trim range and step). The offset bench
-       over mismatch and the +-35 mV model case: not built yet.
+     - benches ``rxls`` (gain) and ``slicer`` (pad-referred trim range and step, every corner);
+       the model bench prints the trim's reach on the quiet line (``trim_reach_pos_mv``,
+       ``trim_reach_neg_mv``). The offset bench over mismatch: not built yet (``residual_offset``).
    * - R5
      - The clock lane's front end is never trimmed: a 24 mV offset moves rise and fall 26 ps apart.
      - costs timing margin
@@ -61,20 +66,22 @@ means the covering part comes with later work and stands in ``signoff/pending``.
      - blocked tx return loss
      - Measure the running driver's high and low states by a small-signal perturbation in
        transient; print the frozen curve labelled as such.
-     - bench ``txrl``: not built yet.
+     - bench ``txrl`` at every corner (``rl_high_db``, ``rl_low_db``, rows
+       ``tx_return_loss_high`` / ``_low``); the frozen-switch .ac curve printed, labelled so.
    * - R7
      - One bit's deskew sweep at a time, with flush words, takes 78 us.
      - blocked train_time
      - One PRBS7 checker per slicer, all bits swept together: ~12.5 us.
-     - model ``train_time``: not built yet.
+     - model bench ``train_time_us`` at every corner (16.4 us, model).
    * - R8
      - Characterisation at every corner in both model and lane benches, faults and the flow: over
        the 30 minute aim.
      - CI time
      - Short characterisation, one decision a search step in the offset bench, faults at short
        rows.
-     - ``.ci/run`` prints the wall time of each part; README records the 8-core time. A 2-core
-       run has not been timed yet.
+     - ``.ci/run`` prints the wall time of each part and ``times`` at the end; README records
+       the 8-core time. The characterisation takes 211-320 CPU s a corner, over the plan's 60
+       (pending row ``model_char_cpu``). A 2-core run has not been timed yet.
    * - R9
      - res_high_po spreads +20.6/-17.3% with heads +-12.5%: termination +18/-16%; at ss_hot the
        launch is ~95 mV mid-UI.
@@ -109,21 +116,24 @@ means the covering part comes with later work and stands in ``signoff/pending``.
      - silent data corruption
      - After the training words, one marker word on all eight bits; early bits wait one word so the
        markers line up; data compared across all eight bits at every divider phase.
-     - Not built yet (``train_seq``, ``rx_gear``); pending row ``review_c2_marker_word``.
+     - ``tx_sched``, ``rx_gear`` and ``train_seq``; logic bench cases ``marker`` (bits a word
+       apart get the word delay), ``marker_timeout`` and ``div_phases``.
    * - C3
      - Even and odd slicers can each pick a different widest window (a few ps of skew apart), which
        leaves no overlap to centre.
      - blocks training at some skews
      - A code passes only if both slicers are error-free at it; take the widest whole window of the
        combined result and its centre.
-     - Not built yet (``train_seq``); pending row ``review_c3_combined_window``.
+     - ``train_seq``; logic bench case ``c3`` (the odd slicer sampling 150 ps late moves the
+       code by half of it) and the planted fault ``tests/faults/logic_c3_one_slicer.patch``.
    * - C4
      - The RX phases run ahead of the TX's: an RX started early reaches SLIP while the TX still
        sends PRBS7 and ends in SLIP_TIMEOUT on a good link.
      - blocks training
      - State the largest start skew between the two chiplets; start each RX phase at a fixed count
        with that skew as guard at both ends of its TX phase; train at both skew extremes.
-     - Not built yet (``train_seq``, the logic bench); pending row ``review_c4_start_skew``.
+     - ``train_seq`` (S = 64 words, 512 ns; guard S + 4 words); logic bench cases
+       ``start_skew_plus`` and ``start_skew_minus``.
    * - C5
      - With only vdd in the pre-driver, the bottom-plate switch sees 2.14 V gate to source at
        ff_cold on every 0 sent; no row measured it.
@@ -131,6 +141,130 @@ means the covering part comes with later work and stands in ``signoff/pending``.
      - As R11: a lowered on-chip gate rail for those switches, and a row on the largest
        gate-oxide voltage.
      - bench ``txdrv`` (``vgox_max_v``), project row ``gate_oxide`` at every corner.
+
+Review of the first transistor lane (D1-D9)
+--------------------------------------------
+
+After the first lane landed its netlists, benches and waveforms were read with short runs of single
+blocks. Figures below are schematic unless marked model; each names the bench that gave it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - CKd duty 42.6 / 34.2 / 44.7% in the lane; the even slicer's bits lost at ss_hot:
+       clk_amp's self-bias settled with a ~180 ns time constant while the lane measured within
+       ~100 ns.
+     - blocks prbs_errors at ss_hot
+     - clk_amp has a fast-settle switch across its feedback resistor, closed by the logic's
+       SETTLE (``settle`` port); the lane starts its clock lane as the product does, with a 40 ns
+       lead with settle high and the data driver idle.
+     - lane ``ckd_duty_pct`` (row ``lane_ckd_duty``) at every corner; bench ``clkamp`` duty
+       against time and ``settle_min_ns``; crossed corners.
+   * - D2
+     - The slicer decided 1.5 mV at the pad in 475 ps at tt (658 at ss_hot) against 200 ps.
+     - blocks slicer_decision
+     - The trim moved off the integrating nodes; tail and latch sized for speed; see
+       doc/failures.rst for the attempts.
+     - bench ``slicer`` (``tdec_ps``, ``trim_range_mv``, ``trim_step_max_mv``) at every corner.
+   * - D3
+     - Gate oxide 2.03 V at ff_cold in grs_predrv; the pad clamp pfet outside the figure.
+     - reliability
+     - The figure covers every thin-oxide device of the TX and RX pad paths; thick-oxide
+       (g5v0d10v5) pad clamps; the pre-driver's logic on a rail held ~0.1 V under vdd.
+     - bench ``txdrv``: ``vgox_max_v`` (row ``gate_oxide``, 1.858 / 1.764 / 1.947 V) and
+       ``vgox_thick_max_v`` (row ``gate_oxide_thick``) at every corner.
+   * - D4
+     - Generators wrote block netlists and a 926-line bench.
+     - style
+     - The committed netlists are the sources, repeated cells as subcircuits in each block's
+       file; benches are plain decks; the lane's top level is spice/lane/lane.spice; tools/gen
+       writes only bench data (PRBS stimuli), committed with it.
+     - the tree; ``tests/test_generated.py`` checks the bench data against its generator.
+   * - D5
+     - The RX pad eye sits off the quiet line where the trim is taken.
+     - costs margin
+     - A line of its own in the link budget: the eye centre against the quiet level, an offset
+       after trim.
+     - lane ``eye_centre_mv`` and ``pad_quiet_mv``; ``make budget LANE_LOG=...``
+       (``tobra/budget.py --lane-log``).
+   * - D6
+     - The eye width was taken at zero height only.
+     - costs margin unseen
+     - The lane also prints the width of an 80 mV mask at the pad.
+     - lane ``eye_mask_width_ui`` at every corner (``tobra.eye.eye`` ``mask_v``, tested on a
+       known-answer eye).
+   * - D7
+     - txdrv loaded the driver with 50 ohm.
+     - figures at the wrong load
+     - txdrv loads the driver with the wire, pad, chan_12mm, far pad, rx_term and rx_ls.
+     - bench ``txdrv`` rows at every corner.
+   * - D8
+     - chan_12mm's tan(delta) 0.2 and R_dc 32.8 ohm stood for no trace.
+     - realism of the channel
+     - A stated 2 um copper fine-line trace treated as a slab, tan(delta) 0.01, width solved for
+       4.00 dB at 1 GHz (1.82 um, R_dc 56.6 ohm).
+     - bench ``chan`` and ``tests/test_channel.py`` (pulse against FFT kept).
+   * - D9
+     - The trim search used a bench CKd and the delay table an ideal clock.
+     - costs margin
+     - The model's clock path is characterised from the lane's own clock lane (grs_tx, chan,
+       grs_rx, clk_amp, spine, dly_line); the codes come from the logic on the model.
+     - ``tobra.characterise`` (clock deck) in the model and lane benches; lane
+       ``trim_even_code``, ``trim_odd_code``, ``delay_code`` from the RTL.
+
+Review of the revised plan (E1-E5)
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - "Stable 1.0-3.2 ns after each ck250 edge", built as written, captures inside the change
+       window.
+     - blocks prbs_errors
+     - rx_gear captures on the ck250 rise after the 1.0-3.2 ns change window.
+     - logic bench (every case runs through rx_gear); the lane's bit compare samples on the RX
+       ck250 rise; the model counts words changing outside the window.
+   * - E2
+     - An 80 mV x 0.55 UI mask about the slicer's threshold can't pass at the worst corner.
+     - blocks mask_trained
+     - The model's mask is what the slicer needs, derived in model/slicer.sv: +-20 mV
+       pad-referred and +-0.15 UI about the sampling instant.
+     - model bench ``mask_violations_trained`` (0) and ``mask_violations_skewed`` at every
+       corner.
+   * - E3
+     - A mask judged at the sampling instant can't see its right half and extrapolates its left
+       half past an event.
+     - blocks mask_skewed
+     - Judged late, at the sampling instant plus half the mask, from the net's present and
+       previous segments.
+     - model self-test with early and late skews (-170 and +170 ps: violations at both, none at
+       0); model bench ``mask_violations_skewed``.
+   * - E4
+     - An average of CKd against CKdb can't see the delay between their rising edges.
+     - costs margin
+     - CKd rise to CKdb rise held at 500 +-15 ps at every corner and code.
+     - lane ``ckd_spacing_ps`` and ``ckd_spacing_err_max_ps``; bench ``deskew`` spacing over
+       the codes; the model takes the spacing from the characterisation (``ck_spacing_s``).
+   * - E5
+     - One launch level in the model puts its eye centre on the trim point where the
+       transistors' sits off it.
+     - costs margin
+     - Two launch levels and the pad's data-mode and quiet-line levels in the model.
+     - lane ``eye_centre_mv`` beside ``model_eye_centre_mv``.
 
 Changes to the plan made while building, not yet reviewed
 ---------------------------------------------------------

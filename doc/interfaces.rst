@@ -83,12 +83,15 @@ Clock lane receiver
 -------------------
 
 =============  =========================================================  ======================
-clk_amp        ``vo vr clk clkb vdd vss``                                 spice/clk/clk_amp.spice
+clk_amp        ``vo vr settle clk clkb vdd vss``                          spice/clk/clk_amp.spice
 clk_div        ``ck ckb rst ck500 ck250 ck125 vdd vss`` (level of div2)   spice/clk/clk_div.spice
 dly_line       ``in c0 c1 c2 c3 c4 c5 out outb vdd vss``                  spice/clk/dly_line.spice
 =============  =========================================================  ======================
 
 * ``clk_amp`` takes the clock lane's ``rx_ls`` outputs and gives a CMOS 1 GHz clock pair.
+  ``settle`` (the logic's ``settle_o``, active high) closes its fast-settle path across the
+  feedback resistor; bench clkamp shows 20 ns of SETTLE enough at every corner
+  (``settle_min_ns``), once the clock lane's vo has reached its running level.
 * ``dly_line``: ``out`` (CKd) and ``outb`` (CKdb) follow ``in`` after a delay that grows by one
   step per code, code 0 the shortest.
 
@@ -142,7 +145,7 @@ Real-number model (``model/``, SystemVerilog, Verilator)
 
 ``lane_model`` stands for everything analog of one link between the two chiplets' logic: TX
 clocks and dividers, ser4, grs_predrv and grs_driver, pads, chan_12mm, rx_term and rx_ls, the 16
-slicers with their trim, the clock lane (clk_amp, clk_div, spine, dly_line, duty correction),
+slicers with their trim, the clock lane (clk_amp, clk_div, spine, dly_line),
 deser4 and deser_ld. Its digital ports are the mirror of ``tobra_logic``'s::
 
   module lane_model #(parameter int NB = 8) (

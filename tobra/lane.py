@@ -284,6 +284,8 @@ T_RST_RX_S = 10.25e-9     # RX reset released once clk_amp gives edges, inside t
 T_ALIGN_S = T_LEAD_S + 2.25e-9   # align low after the lead: deser_ld holds its phase (C1)
 T_EN_S = T_LEAD_S         # the data lane's driver leaves idle at the end of the lead
 MASK_V = 0.080            # the pad eye's 80 mV mask (review D6)
+T_CK_SETTLED_S = 30e-9    # after SETTLE falls, before CKd's duty and spacing are read: the
+                          # clkamp bench's step when settle falls decays within 20-30 ns
 
 
 def lane_netlist(trim_e: int, trim_o: int, code: int, words) -> str:
@@ -420,14 +422,24 @@ def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int) -> dict:
     out.update(bit_errors=int(cmp["errors"]), bits_compared=int(cmp["compared"]),
                latency_bits=int(cmp["latency_bits"]), word_rotation=int(cmp["rotation"]))
 
-    # CKd at the slicers: duty, and the spacing of CKd's rise to CKdb's rise (E4)
+    # CKd at the slicers: duty, and the spacing of CKd's rise to CKdb's rise (E4), once clk_amp
+    # has left its fast-settle (T_CK_SETTLED_S after SETTLE falls); the drift of each from the
+    # middle third of that window to the last third says how settled they are
+    t_ck = T_LEAD_S + T_CK_SETTLED_S
     try:
-        out["ckd_duty_pct"] = wave.clock_duty_pct(t, w["ckd"], c.vdd / 2, t_first)
-        sp = wave.edge_spacing_s(t, w["ckd"], w["ckdb"], c.vdd / 2, t_first)
+        out["ckd_duty_pct"] = wave.clock_duty_pct(t, w["ckd"], c.vdd / 2, t_ck)
+        sp = wave.edge_spacing_s(t, w["ckd"], w["ckdb"], c.vdd / 2, t_ck)
+        thirds = np.array_split(sp, 3)
+        t_mid = t_ck + (t[-1] - t_ck) / 3
+        t_late = t_ck + 2 * (t[-1] - t_ck) / 3
+        duty_drift = (wave.clock_duty_pct(t, w["ckd"], c.vdd / 2, t_late)
+                      - wave.clock_duty_pct(t[t < t_late], w["ckd"][t < t_late], c.vdd / 2, t_mid))
     except ValueError as exc:
         raise BenchError(f"CKd: {exc}") from exc
     out["ckd_spacing_ps"] = float(np.mean(sp) * 1e12)
     out["ckd_spacing_err_max_ps"] = float(np.max(np.abs(sp - UI_S)) * 1e12)
+    out["ckd_spacing_drift_ps"] = float((np.mean(thirds[2]) - np.mean(thirds[1])) * 1e12)
+    out["ckd_duty_drift_pct"] = float(duty_drift)
 
     # energy of one data bit (TX + RX; vgrs current counted at 1.8 V) and the clock lane's power
     for k in ("i_vdd_txd", "i_vdd_rxd", "i_vdd_clk", "i_vgrs_d", "i_vgrs_c"):

@@ -35,7 +35,8 @@ Xls pad vo vr vdd vss rx_ls
 
 * --- clock-lane receiver after its front end: clk_amp, the spine to the eight bits, clk_div
 .subckt clk_rx vo vr settle rst ck1g_rx ck500 ck250 ck125 vdd vesd vss
-Xamp vo vr ck1g_rx ck1g_rxb vdd vss clk_amp
+* clk_amp's fast-settle switch closes while the logic's SETTLE is high (settle_o)
+Xamp vo vr settle ck1g_rx ck1g_rxb vdd vss clk_amp
 Cw_spine ck1g_rx vss 80f $ clock spine to 8 bits, ~400 um of met2 at 0.2 fF/um
 * the other seven bits' delay-line inputs: seven copies of dly_line's input inverter (0.5/1.0 um)
 * on vesd, their outputs on ~50 um of met1 each (10 fF, estimate)
@@ -79,8 +80,8 @@ Xch_d pad_txd pad_rxd vss chan_12mm
 Xgrx_d pad_rxd vo_d vr_d vdd_rxd vesd vss grs_rx
 Xrx_d vo_d vr_d ck1g_rx dc0 dc1 dc2 dc3 dc4 dc5 te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5
 + ck250_rx rst_rx align e0 o0 e1 o1 e2 o2 e3 o3 ckd ckdb qe qo vdd_rxd vss data_rx
-* clock lane
-Xgtx_c vdd_clk vss ck1g ck1gb en_tx pad_txc vgrs_c vdd_clk vesd vss grs_tx
+* clock lane: its driver is enabled whenever the TX is up (en tied to its supply)
+Xgtx_c vdd_clk vss ck1g ck1gb vdd_clk pad_txc vgrs_c vdd_clk vesd vss grs_tx
 Xch_c pad_txc pad_rxc vss chan_12mm
 Xgrx_c pad_rxc vo_c vr_c vdd_clk vesd vss grs_rx
 Xclk vo_c vr_c settle rst_rx ck1g_rx ck500_rx ck250_rx ck125_rx vdd_clk vesd vss clk_rx
