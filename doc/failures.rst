@@ -303,6 +303,31 @@ Figures printed with a bench prefix
    ``deskew.range_ps = ...`` was not read: signoff takes the name without the bench. Fix: print
    ``range_ps = ...``.
 
+clk_amp's self-bias settled too slowly for the lane (review D1)
+   CKd ran at 42.6 / 34.2 / 44.7% in the first lane and the even slicer's bits were lost at
+   ss_hot. The clock lane alone (bench ckpath, 200 ns) showed the cause: vo's mean drops 66-68 mV
+   when the clock starts (rx_ls's common-gate stage rectifies the swing), and clk_amp's 2 pF
+   coupling capacitor put that step on its self-biased input, which its 446 kohm loop took
+   240-400 ns to remove; clk_amp's output ran 35-43% at ss_hot over the lane's first 190 ns. The
+   clock lane's send-0 switch, the first lane's suspect, was not the cause. Fix: the coupling
+   capacitor cut to 0.25 pF (a 25-50 ns loop) and a 40 kohm fast-settle path across the feedback
+   resistor, closed by SETTLE; bench clkamp: 20 ns of SETTLE enough at every corner, the lane at
+   50.9 / 51.0 / 51.1% with 0 bit errors at every corner.
+
+Fast-settle paths that failed
+   A bare pass gate from the input to the first inverter's output stopped the clock while settle
+   was high (and with it the RX word clock that counts SETTLE); ~2 kohm left a -1.9 point duty
+   step when settle fell; a vdd/2 divider on the input left +2.0 / +1.4 points (tt / ss_hot);
+   10 kohm with 0.25 pF left +3 points in the clock lane. Fix: 40 kohm.
+
+CKdb rose too early against CKd (review E4)
+   dly_line's outb pass gate (n 1 / p 2 um) stood in for an inverter while CKd carries five times
+   CKdb's load: CKdb rose 19-27 ps before CKd fell (spacing 462-488 ps). Fix: a slower pass gate
+   (L 0.3) and the output stage's nfet at 2.5 um; all cell pairs had sat even-then-odd, costing
+   ~0.15 duty points a pair at ss_hot: half the pairs now in each order. The deskew bench's loads
+   (18 and 6 um of gate) stood for 48 and 10 um and hid the skew: sized from the netlists now.
+   Still 15.5 ps at ss_hot at codes 56-63 (limit 15; pending).
+
 Logic and model
 ---------------
 
