@@ -272,6 +272,26 @@ Trims in a static preamp
    and flat only at a preamp current that grew 2.5x from ss_hot to ff_cold. A trim pair with its
    own tail is linear and tracks the input pair; its tail bounds the trim current.
 
+Slicer decision at ss_hot, third attempt: the preamp with the trim in it
+   The second design's 220 ps at ss_hot came from a ~27 ps regeneration time constant and three
+   gates of output path. A static preamp (gain 2.24, res_high_po loads) with the trim on a pair
+   of its own (own tail, gates from the R-2R ladders) in front of a trim-free StrongARM core
+   (tail W 12) decides in 149 / 195 / 110 ps (bench slicer, tt / ss_hot / ff_cold), trim range
+   55.6 / 47.5 / 59.8 mV, largest step 2.18 / 1.84 / 2.44 mV; kick on vo 16 mV peak to peak
+   (120 mV before), hysteresis 1.0 / 2.5 mV at the slicer input (tt / ss_hot); ~0.5 pJ/bit more.
+   The margins are thin (4.6 ps at ss_hot, 0.06 mV of step at ff_cold), and codes 0 and 63 have
+   a threshold only because the trim tail (137 uA) stays under the input pair's (150 uA): a trim
+   device at L 0.15 (148.6 uA) lost code 63; no mismatch run was made.
+
+The planted trim-pair fault no longer moved the reach
+   With the trim pair fully switched at codes 0 and 63 the reach is set by the tail currents,
+   not the pair's width; weakening both input devices grew both ends and closed the eye in
+   training; a longer vr-side device broke the characterisation's threshold search at code 0.
+   Fix: the fault is the vr-side input device at half its width (one-sided). At ff_cold it also
+   moves code 0's threshold and training ends in DESKEW_TIMEOUT: the model bench now reports a
+   training that ends in an error state as a result (the rows that need a trained link get no
+   figure and fail) instead of stopping, since it is the link's outcome, not a failed simulation.
+
 Clocking
 --------
 

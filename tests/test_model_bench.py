@@ -91,3 +91,22 @@ def test_model_eye_garbled_fails(tmp_path):
     p.write_text("0 0.1\n1e-12 0.1\n")
     with pytest.raises(BenchError):
         mb.model_eye(p, 0.0)
+
+
+def test_training_failure_is_a_measured_outcome(tmp_path):
+    # the harness stops with $fatal when the link's training ends in an error state: that is a
+    # result (the rows that need a trained link get no figure), not a failed simulation
+    out = "state = 10\ndecisions_skewed = 500\nmask_violations_skewed = 42\n" \
+          "%Fatal: tb_link.sv:250: tb_link: training ended in state 10\n"
+    h = fake_harness(tmp_path, out, code=1)
+    with pytest.raises(mb.TrainingFailed) as info:
+        mb.run_case(tmp_path / "p.txt", "skewed", tmp_path, harness=h)
+    assert info.value.figures["state"] == 10
+    assert info.value.figures["mask_violations_skewed"] == 42
+
+
+def test_other_harness_failure_is_not_a_training_outcome(tmp_path):
+    h = fake_harness(tmp_path, "%Fatal: tb_link: +params=... cannot be read\n", code=1)
+    with pytest.raises(mb.BenchError) as info:
+        mb.run_case(tmp_path / "p.txt", "train", tmp_path, harness=h)
+    assert not isinstance(info.value, mb.TrainingFailed)

@@ -57,6 +57,19 @@ NEEDS = {
 }
 
 
+class TrainingFailed(BenchError):
+    """The harness ran, and the link's training ended in an error state (or did not end within
+    the harness's count of words): a measured outcome, not a failed simulation. ``figures`` holds
+    what the case printed before it stopped."""
+
+    def __init__(self, msg: str, figs: dict[str, float]):
+        super().__init__(msg)
+        self.figures = figs
+
+
+TRAINING_FAILED = ("tb_link: training ended in state", "tb_link: training did not end within")
+
+
 def parse_case(text: str, case: str) -> dict[str, float]:
     """The `name = number` lines of a case's output; every figure NEEDS[case] names must be
     there, or BenchError."""
@@ -81,6 +94,9 @@ def run_case(params: Path, case: str, workdir: Path, extra=(), harness: Path = H
     (Path(workdir) / f"model_{case}.log").write_text(" ".join(cmd) + "\n" + text)
     if proc.returncode != 0:
         tail = "\n".join(text.splitlines()[-6:])
+        if any(m in text for m in TRAINING_FAILED):
+            raise TrainingFailed(f"model case {case}: training did not reach TRAINED:\n{tail}",
+                                 figures(text))
         raise BenchError(f"model case {case} exited with {proc.returncode}:\n{tail}")
     return parse_case(text, case)
 
@@ -160,11 +176,28 @@ def main() -> int:
          f"{', '.join(str(x) for x in SKEWS_PS)} ps on bits 0..7")
     offs = ["0"] * (2 * NB)
     offs[OFFSET_SLICER] = f"{OFFSET_MV:g}"
-    out = {"train": run_case(params, "train", c.workdir),
-           "skewed": run_case(params, "skewed", c.workdir,
-                              ["+skew_ps=" + ",".join(str(x) for x in SKEWS_PS)]),
-           "out_of_range": run_case(params, "out_of_range", c.workdir,
-                                    ["+offset_mv=" + ",".join(offs)])}
+    out, failed = {}, {}
+    for case, extra in (("train", []),
+                        ("skewed", ["+skew_ps=" + ",".join(str(x) for x in SKEWS_PS)])):
+        try:
+            out[case] = run_case(params, case, c.workdir, extra)
+        except TrainingFailed as exc:
+            # the link did not train: the rows that need a trained link get no figure and fail
+            # ("no line printed"); what the case measured before it stopped is still printed
+            failed[case] = exc.figures
+            note(f"{exc}")
+    out["out_of_range"] = run_case(params, "out_of_range", c.workdir,
+                                   ["+offset_mv=" + ",".join(offs)])
+    if failed:
+        for case, figs in failed.items():
+            if "state" in figs:
+                say(f"{case}_state", int(figs["state"]))
+            if case == "skewed" and "mask_violations_skewed" in figs:
+                say("mask_violations_skewed", int(figs["mask_violations_skewed"]))
+        say("out_of_range_timeouts", int(out["out_of_range"]["out_of_range_timeouts"]))
+        note("training did not reach TRAINED: train_time_us, the trained mask and the margin are "
+             "not printed, so their rows fail")
+        return 0
     if int(out["train"]["state"]) != 7:
         note(f"training ended in state {int(out['train']['state'])}, not TRAINED (7)")
     out["margin"] = run_case(params, "margin", c.workdir, code_args(out["train"]))

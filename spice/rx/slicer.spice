@@ -1,59 +1,91 @@
-* slicer.spice -- StrongARM slicer, Nikolic SR latch behind two inverter stages, 6-bit offset
-* trim by an auxiliary input pair whose gates two R-2R ladders drive with static voltages.
+* slicer.spice -- static preamplifier with the 6-bit offset trim, then a StrongARM core with a
+* Nikolic SR latch behind two inverter stages.
 * Evaluates when clk rises; q = 1 when vo > vr. Inputs vo, vr from rx_ls at 1.1-1.5 V.
-* Trim (review D2: nothing of it on io/ir but one small drain each): Ma1 (drain io, gate vta)
-* and Ma2 (drain ir, gate vtb) share the tail with the input pair; vta and vtb are static,
-* from res_high_po R-2R ladders driven by the code and by its complement (offset binary:
-* higher codes raise vta, so io draws more and the threshold moves down: code 0 gives q = 0 and
-* code 63 gives q = 1 at zero input, as before). The threshold moves by about a quarter of
-* vta - vtb (W_a / W_i = 0.32, less for the trim pair's lower overdrive): both pairs are the
-* same device near the same gate common mode, so the ratio holds over corners.
-* vta = vdd (0.5 + 0.5 code / 64), 0.90 to 1.79 V at tt, 14 mV a code;
-* vtb = (8/9) vdd (0.5 + 0.5 (63 - code) / 64), 1.59 to 0.80 V (8/9 centres the trim: XRg).
-* Why no current trim on io/ir: the first design put 63 unit drains and W = 3 reset devices
-* on each of io and ir (475 / 658 / 349 ps for 6 mV at tt / ss_hot / ff_cold). Its header
-* blamed the trim's common-mode current, but the review's short runs (D2) found the opposite
-* (turning that current off made it slower): the cost was the 63 unit drains on each of io and
-* ir with the W = 3 reset devices they needed, the W = 1 tail and the NOR latch.
-* benches/slicer.sp, schematic, tt / ss_hot / ff_cold (signoff sim): decision of 6 mV at the
-* slicer input (1.5 mV at the pad) 173 / 220 / 122 ps; trim range 53.9 / 44.0 / 44.4 mV and
-* largest step 2.09 / 1.81 / 2.34 mV at the pad, monotonic, code 35 / 32 / 38 nearest zero;
-* 316 / 263 / 374 fJ a decision (clock input and trim ladders included). Misses: the 200 ps
-* decision at ss_hot and the 150 ps budget at tt (doc/failures.rst). Hysteresis at code 31
-* (a 1.2 mV-a-decision ramp up, then down; scratch runs): 4-5 mV at the slicer input at
-* ss_hot, 2-3 mV at tt (about 1 mV and 0.6 mV at the pad).
+* Why a preamp: the core decides from pp/pn, not from vo/vr, so its tail can be sized for speed
+* (W = 12) with its kick reaching rx_ls only through the preamp's pair (see the kick below),
+* and the preamp's gain comes before the core's regeneration. Why the trim is in the preamp: a trim pair (Ma1, Ma2, gates vta/vtb from two
+* R-2R ladders) on its own tail adds its current difference to the input pair's on the same
+* load resistors, so nothing of the trim sits on the core's integrating nodes io/ir (review D2)
+* and its reach is bounded by its tail current whatever the gate voltages (a stronger trim
+* pair or a wider ladder swing can't push a threshold past the input pair's full switching).
+* Code direction as before (offset binary): higher codes raise vta, pn draws more, the
+* threshold moves down; code 0 gives q = 0 and code 63 gives q = 1 at zero input.
+* vta = vdd (0.5 + 0.5 code / 64) 0.90 to 1.79 V at tt, 14 mV a code; vtb the same from the
+* complement (63 - code). With the core's kick on the preamp's equal loads instead of on vo
+* (715 ohm) and vr (2.86 kohm, 450 fF), the code nearest zero offset is 32 at every corner
+* (slicer bench) without the centring resistors the previous design needed for that kick.
+* What the first two designs cost: the first (63 unit current drains and W = 3 reset devices on
+* each of io and ir, W = 1 tail, NOR latch) decided 1.5 mV at the pad in 475 / 658 / 349 ps at
+* tt / ss_hot / ff_cold; the second (trim pair on the core's own tail, vo/vr on the core,
+* W = 6 tail) in 173 / 220 / 122 ps: its pair could not grow for the kick it put on vo, nor
+* its tail for the gain it needed before the latch; here the preamp supplies that gain.
+* benches/slicer.sp, schematic (signoff sim slicer), tt / ss_hot / ff_cold: decision of 6 mV
+* at the slicer input (1.5 mV at the pad) 148.6 / 195.4 / 110.0 ps; trim range 55.6 / 47.5 /
+* 59.8 mV and largest step 2.18 / 1.84 / 2.44 mV at the pad, monotonic, code 32 nearest zero
+* at all three; 835 / 656 / 1075 fJ a decision, mostly the preamp's static current (0.34 mA
+* at tt with the ladders): about 0.5 pJ a bit more than the previous design's 316 / 263 /
+* 374 fJ. Kick and hysteresis (scratch deck with the bench's sources and loads, code 32, a
+* ramp of 0.5 mV a decision up, then down, through the threshold; schematic): vo moves 16.2 /
+* 11.4 mV and vr 0.7 / 0.6 mV peak to peak over a decision at tt / ss_hot (the previous
+* design in the same deck at tt: 120 and 7.9 mV); hysteresis 1.0 / 2.5 mV at the slicer input
+* (0.25 / 0.6 mV at the pad), to the ramp's 0.5 mV resolution.
 .subckt slicer vo vr clk t0 t1 t2 t3 t4 t5 q qb vdd vss
-* --- StrongARM core ---------------------------------------------------------------------
-* tail: W = 6, twice the input pair: io and ir cross vdd/2 ~30 ps after clk at ss_hot. A
-* larger tail shortens the integration and with it the gain before the latch: with a W = 2
-* pair, W = 8 regenerated no sooner than W = 4 at tt (scratch runs, schematic)
-XMt tail clk vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* input pair: W = 3: sigma(Vt) ~ 5 mV.um / sqrt(0.45 um2) = 7.5 mV a device, 10.5 mV the pair
-* = 2.6 mV pad-referred at gain 4, inside the 6 mV sigma before trim. Larger pairs kick vo
-* (715 ohm) harder than vr (450 fF): the common-mode kick of the tail node through Cgs dips vo
-* during the integration, an offset of ~+45 mV at W = 2 and ~+70 mV at W = 3 at the slicer
-* input at tt (threshold at code 31, scratch runs), which the trim must absorb
-XMi1 io vo tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMi2 ir vr tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* trim pair: W = 0.95 each (about a third of the input pair): the swing of vta and vtb moves
-* the threshold +-0.2 V about its centre at the slicer input (+-50 mV at the pad). Equal
-* widths keep the trim near linear: with square-law devices at a common source, Ia - Ib is
-* proportional to (vta - vtb)(vta + vtb - 2 Vs - 2 Vt), and vta + vtb hardly moves with the
-* code (unequal widths, tried first to centre the trim, made the step grow 2.7-fold). The
-* step still grows ~2-fold across the codes (the input pair's own gm falls as vo moves below
-* vr), which sets W: 1.05 put the largest step at 2.50 mV at the pad at tt and ff_cold. Each
-* drain adds ~1 fF to io or ir. Gates static: no clock or code edge reaches io/ir
-XMa1 io vta tail vss sky130_fd_pr__nfet_01v8 W=0.95 L=0.15 nf=1 ad=0.276 as=0.276 pd=2.48 ps=2.48
-XMa2 ir vtb tail vss sky130_fd_pr__nfet_01v8 W=0.95 L=0.15 nf=1 ad=0.276 as=0.276 pd=2.48 ps=2.48
+* --- preamp: resistor-biased tail, input pair, trim pair on its own tail, resistor loads ----
+* bias: ~20.9 kohm (60 squares of res_high_po plus its two heads) into a diode W = 1, L = 0.5,
+* 37 uA at tt (vbp 1.03 V, op, schematic); both tails are W = 4 copies of it. L = 0.5 for the
+* tails' output resistance: their drains sit at 0.2-0.5 V
+XRpb vdd vbp vss sky130_fd_pr__res_high_po w=0.35 l=21
+XMpb vbp vbp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* input pair's tail: W = 4, L = 0.5: 150 uA at tt (op, schematic; pt 0.51 V), 75 uA a side
+* through the loads at balance
+XMpt pt vbp vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair: W = 4, L = 0.15: sigma(Vt) ~ 5 mV.um / sqrt(0.6 um2) = 6.5 mV a device, 9.1 mV
+* the pair = 2.3 mV pad-referred at gain 4, inside the 6 mV sigma the trim covers. gm ~1 mS
+* (0.89 mS at mid code) into the 3.2 kohm loads: a DC gain (pp - pn) / (vo - vr) of 2.24 at
+* tt (dc sweep, schematic). Drain pn falls when vo rises, so pp > pn when vo > vr
+XMp_a pn vo pt vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp_b pp vr pt vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* trim pair's tail: the same W = 4, L = 0.5 as the input pair's, so its current tracks the
+* input pair's over corners. At tt (op, schematic) 116 uA at mid code (ptt 0.21 V: the long
+* trim pair needs more gate voltage) and 137 uA at codes 0 and 63 (ptt 0.31 V), under the
+* input pair's 150 uA (pt 0.51 V). That margin is what gives the end codes a threshold at
+* all: there the input pair must steer 137 of its 150 uA (a trim tail at or above the input
+* pair's current leaves them with none)
+XMtt ptt vbp vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* trim pair: W = 0.95, L = 0.35: vta - vtb runs from -0.88 to +0.88 V (28 mV a code). At the
+* end codes the pair is fully switched (137 uA on one side, < 0.1 uA on the other, op at tt),
+* so the range is set by the tails (above), and W and L set how the 64 codes spread over it:
+* the largest step, 2.18 / 1.84 / 2.44 mV at the pad at tt / ss_hot / ff_cold (slicer bench),
+* against the 2.5 mV limit
+XMa1 pn vta ptt vss sky130_fd_pr__nfet_01v8 W=0.95 L=0.35 nf=1 ad=0.276 as=0.276 pd=2.48 ps=2.48
+XMa2 pp vtb ptt vss sky130_fd_pr__nfet_01v8 W=0.95 L=0.35 nf=1 ad=0.276 as=0.276 pd=2.48 ps=2.48
+* loads: res_high_po w = 1, l = 8, ~3.2 kohm (8 squares and two heads): 0.40 V of drop at
+* mid code and zero input (both tails' 266 uA over the two), pp/pn 1.40 V at tt (op,
+* schematic), about the 1.38 V common mode at which the core's input pair ran from rx_ls in
+* the previous design. Same material as the bias resistor, so the drop holds over res
+* corners
+XRla vdd pn vss sky130_fd_pr__res_high_po w=1 l=8
+XRlb vdd pp vss sky130_fd_pr__res_high_po w=1 l=8
+* --- StrongARM core, driven by pp/pn -------------------------------------------------------
+* tail: W = 12 (twice the previous design's W = 6): the core's kick now lands on pp/pn, not
+* on rx_ls, so the tail is sized for the decision time alone
+XMt tail clk vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* input pair: W = 3, gates pp (io side) and pn (ir side): io falls faster when pp > pn, as vo
+* did in the previous design, so q keeps its polarity. W = 3 as there: its ~10.5 mV sigma
+* (5 mV.um / sqrt(0.45 um2) a device) is divided by the preamp's gain of 2.24 when referred to
+* vo - vr
+XMi1 io pp tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMi2 ir pn tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * cross-coupled latch: N lvt W = 3, P W = 2. The regeneration from the ~0.9 V metastable
 * point sets most of the decision time: with standard-Vt nfets there the latch ran ~25 ps a
-* time constant at tt; lvt gave 245 -> 221 ps at ss_hot (scratch runs, schematic)
+* time constant at tt; lvt gave 245 -> 221 ps at ss_hot (previous design, scratch runs,
+* schematic)
 XMn1 xo xr io vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMn2 xr xo ir vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMp1 xo xr vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMp2 xr xo vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* reset: W = 1 on each of xo, xr, io, ir: with no trim drains on io/ir they are back at vdd
-* well inside the 500 ps low half of clk
+* reset: W = 1 on each of xo, xr, io, ir: nothing else on io/ir, so they are back at vdd well
+* inside the 500 ps low half of clk
 XMr1 xo clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr2 xr clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr3 io clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,6 +95,8 @@ Cw_xo xo vss 0.8f $ ~5 um of met1 from the latch to the reset device and the fir
 Cw_xr xr vss 0.8f $ ~5 um of met1, as xo
 Cw_io io vss 0.5f $ ~3 um of met1 between the pair's drains and the latch's source
 Cw_ir ir vss 0.5f $ ~3 um of met1, as io
+Cw_pp pp vss 0.8f $ ~5 um of met1 from the preamp's load to the core's input gate
+Cw_pn pn vss 0.8f $ ~5 um of met1, as pp
 * --- offset trim: bit drivers, two R-2R ladders, bypass ------------------------------------
 * each bit through two inverters (N 1, P 2, a few kohm on, a few % of a 100 kohm 2R leg, the
 * same for every bit): tb drives the complement ladder, ta (= t) the code ladder
@@ -74,39 +108,32 @@ Xd4 t4 tb4 ta4 vdd vss slicer_tdrv
 Xd5 t5 tb5 ta5 vdd vss slicer_tdrv
 XLa ta0 ta1 ta2 ta3 ta4 ta5 vta vdd vss slicer_r2r
 XLb tb0 tb1 tb2 tb3 tb4 tb5 vtb vdd vss slicer_r2r
-* trim centre: the kick above puts the threshold at +71 / +42 mV at code 31 (tt / ss_hot,
-* benches/slicer.sp with equal 0.75 um trim devices and no centring), more at ff_cold. Four
-* units from vtb to ground (200 kohm against the ladder's 25 kohm) scale vtb by 8/9, ~150 mV
-* lower at mid code, and move the trim's centre down, so that both ends keep 40 mV at the pad
-* at every corner (6 uA static)
-XRg0 vtb g1 vss sky130_fd_pr__res_high_po w=0.35 l=52
-XRg1 g1 g2 vss sky130_fd_pr__res_high_po w=0.35 l=52
-XRg2 g2 g3 vss sky130_fd_pr__res_high_po w=0.35 l=52
-XRg3 g3 vss vss sky130_fd_pr__res_high_po w=0.35 l=52
 * bypass: 98 fF each (MIM 7 x 7 um) holds vta, vtb against the trim pair's gate kick (the
-* bench's trim_drift_mv: < 0.06 mV); with the ladders' 25 kohm (R || Ro) the time constant is
-* ~2.5 ns, so a code change settles to 1/64 of a step in ~10 ns, inside the 32 decisions of
-* a training step
+* bench's trim_drift_mv); with the ladders' 25 kohm (R || Ro) the time constant is ~2.5 ns,
+* so a code change settles to 1/64 of a step in ~10 ns, inside the 32 decisions of a training
+* step
 XCa vta vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCb vtb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * --- outputs: two inverter stages into a Nikolic SR latch -----------------------------------
 * xo and xr each drive one small inverter, never the latch: a load that depends on the stored
 * bit gives a threshold that depends on the previous decision (doc/failures.rst). The first
-* inverter is skewed (P 2, N 0.42, trip above vdd/2) so that so/sr start as soon as xo/xr
-* leave the ~0.9 V metastable point; the loser's output rises a little and falls back (0.38 V
-* at ss_hot in a scratch run); P 1 or 1.5 made the decision slower (scratch runs)
-XB1 xo so vdd vss slicer_inv wn=0.42 wp=2
-XB2 xr sr vdd vss slicer_inv wn=0.42 wp=2
+* inverter is skewed (P 3, N 0.42, trip above vdd/2) so that so/sr start as soon as xo/xr
+* leave the ~0.9 V metastable point. P 3 (2 in the previous design) is S1's sizing from the
+* second attempt's scratch runs with the W = 12 tail; not measured apart here
+XB1 xo so vdd vss slicer_inv wn=0.42 wp=3
+XB2 xr sr vdd vss slicer_inv wn=0.42 wp=3
 * second inverter, skewed the other way (lvt N 1.5, P 0.42): sob/srb fall fast, rise in reset
 XB3 so sob vdd vss slicer_invl wn=1.5 wp=0.42
 XB4 sr srb vdd vss slicer_invl wn=1.5 wp=0.42
 * latch: q pulled up by sob (vo > vr), down by sr (vo < vr); qb the mirror. In reset sob = srb
 * = 1 and so = sr = 0: all four drivers off, the keepers hold q and qb until the next decision
-* (deser4 takes q on the next rising edge). P W = 4, N W = 2: q drives a flop input
-XQp q sob vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQn q sr vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQbp qb srb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQbn qb so vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* (deser4 takes q on the next rising edge); q drives a flop input. P W = 5, N W = 1.5 (4 and 2
+* in the previous design) are S1's sizing from the second attempt's scratch runs toward equal
+* rise and fall at q; the slicer bench's tdec is the worse of the two
+XQp q sob vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XQn q sr vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XQbp qb srb vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XQbn qb so vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * keepers: weak (W 0.42, L 0.3), overridden by the drivers
 XK1p q qb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XK1n q qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -118,7 +145,7 @@ XK2n qb q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.122 as=0.122 pd
 * w = 0.35 l = 52, ~50 kohm at tt (head 2 x 0.68 kohm + 149 squares); 2R = two units in
 * series, so the ratio holds over res corners. d5 is the MSB; 2R termination at the LSB end.
 * Ro (one unit from out to vdd) halves the span and centres it at ~0.75 vdd, near the input
-* pair's common mode (vdd - 0.42 V), so both pairs run at about the same overdrive.
+* pair's common mode (vdd - 0.42 V): the trim tail keeps 0.21-0.31 V on its drain (op, tt).
 .subckt slicer_r2r d0 d1 d2 d3 d4 d5 out vdd vss
 XRt0 n0 m0 vss sky130_fd_pr__res_high_po w=0.35 l=52
 XRt1 m0 vss vss sky130_fd_pr__res_high_po w=0.35 l=52
