@@ -9,25 +9,32 @@ through a series termination; the receiver terminates to ground, shifts the leve
 common-gate stage against a replica, and slices on both edges of a per-bit deskewed copy of the
 forwarded clock.
 
-This is the first light of the lane: every block of one data bit and of the clock lane as first-cut
-transistors, carrying PRBS7 through pads and channel. The logic (gearboxes, PRBS checkers, training
-sequencer, registers), the real-number model and the drawn front end are not built yet; see
-`signoff/pending`.
+The lane trains itself. The logic (`rtl/`: gearboxes, PRBS generators and sixteen checkers, the
+training sequencer, registers) trains the link on an event-driven real-number model of the analog
+(`model/`), whose parameters come from short transistor runs of the lane's own blocks at the
+corner; the transistor lane then carries PRBS7 through pads and channel on the trim and delay codes
+that the logic found, at every corner. The drawn front end, the logic's OpenROAD flow, the offset
+over mismatch and the datasheet are not built yet; see `signoff/pending`.
 
 ## Block diagram
 
 ```
  TX, one bit                                               RX, one bit
- word[15:0] -> tx_gear 16:8 (RTL, not built yet)
+ word[15:0] -> tx_gear 16:8 (RTL)
  d0 d2 d4 d6 -> ser4 (4:1) -> ev --+                        +-> slicer_e (CKd rise) -> deser4 -+
                                    +-> grs_predrv -> grs_driver -> pad_esd -> chan_12mm ->      |
  d1 d3 d5 d7 -> ser4 (4:1) -> od --+   (2:1 mux)   (2 MIM caps,   pad_esd -> rx_term, rx_ls ---+
  ck1g -> div2 -> ck500 -> div2 -> ck250           ping-pong, Rs)      (CG + replica) vo, vr    |
-                                                                    +-> slicer_o (CKd fall) -> deser4 -+
+                                                                    +-> slicer_o (CKdb rise) -> deser4 -+
+                  slicer: static preamp with the 6-bit trim, StrongARM, SR latch
                                                                     deser_ld: one load per 4 CKd  -> 8 bits
+                                                     -> rx_gear 8:16 (RTL, slip, word delay) -> word
  Clock lane: 1010.. through the same grs_predrv, grs_driver, pad_esd, chan_12mm, rx_term, rx_ls
-   -> clk_amp (AC-coupled, self-biased) -> spine -> dly_line (6-bit MOS-cap loads) -> CKd, CKdb
-                                        -> clk_div (/2 /4 /8) -> ck500, ck250 (RX word side), ck125
+   -> clk_amp (AC-coupled, self-biased, fast-settle on SETTLE) -> spine -> dly_line (6-bit MOS-cap
+      loads) -> CKd, CKdb;  -> clk_div (/2 /4 /8) -> ck500, ck250 (RX word side), ck125
+ RTL (tobra_logic): prbs_gen, tx_sched, tx_gear | rx_gear, prbs_chk x16, train_seq, regs
+   training: SETTLE -> OFFSET (both trim ends, then binary) -> DESKEW (all bits, both slicers)
+             -> ALIGN -> SLIP -> MARKER -> TRAINED; each phase with its time-out
 ```
 
 Block ports and timing: `doc/interfaces.rst`. Plan and budgets: the specification and architecture
@@ -36,51 +43,68 @@ Design failures met, with cause and fix: `doc/failures.rst`.
 
 ## Results
 
-Figures are from transistor (schematic) simulations with the kit's models and estimated wire loads:
-no block is drawn yet. Every figure in the table comes from one `bash .ci/run` (its `signoff run
-signoff/tobra.toml`) in a clean clone of commit e4cd053 on 2026-12-19: "lane" from the bench `lane`
-(`tobra/lane.py`), the others from the block benches named. No figure here comes from a model: the model is not
-built yet. ngspice's devices are silent in transient, so a bit count proves no error rate.
+Every figure below comes from one `signoff run signoff/tobra.toml` of the clean-clone CI run recorded below: "lane" from the
+bench `lane` (`tobra/lane.py`), "model" from the bench `model` (`tobra/model_bench.py`: the RTL on
+the real-number model, its parameters characterised from the schematic at that corner), "logic"
+from the bench `logic`, the others from the block benches named. Transistor figures are on the
+schematic with the kit's models and estimated wire loads (no block is drawn yet). ngspice's
+devices are silent in transient, so a bit count proves no error rate; the model's margin is an
+estimate with the noise and jitter it states.
 
 | row (limit) | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| PRBS7 bit errors, transistor lane (0) | **0 of 152** | 39 or more of 152 (unmet) | **0 of 152** | lane, schematic |
-| eye height at the RX pad (>= 80 mV) | 143.7 mV | 138.3 mV | 137.6 mV | lane, schematic |
-| eye width at the RX pad (>= 0.55 UI) | 0.977 UI | 0.964 UI | 0.984 UI | lane, schematic |
-| data-bit energy, TX + RX, vgrs at 1.8 V (<= 20 pJ/bit at tt) | 9.00 pJ/bit | 7.82 pJ/bit | 10.57 pJ/bit | lane, schematic |
-| clock-lane power (reported) | 16.3 mW | 14.2 mW | 20.1 mW | lane, schematic |
-| TX launch at the TX pad, mid-UI | 143.7 mV | 126.3 mV | 156.2 mV | lane, schematic |
-| CKd duty cycle at the slicers (project row, 50 +-3%) | 42.6% (unmet) | 34.2% (unmet) | 44.7% (unmet) | lane, schematic |
-| RX pad return loss to 2 GHz (>= 14 dB) | 22.2 dB | 17.7 dB | 19.3 dB | bench rxrl, schematic |
-| RX pad return loss to 3 GHz (stretch, >= 14 dB) | 18.9 dB | 15.7 dB | 17.8 dB | bench rxrl, schematic |
-| deskew range, code 0 to 63 (>= 500 ps) | 1049 ps | 1220 ps | 909 ps | bench deskew, schematic |
-| deskew step, largest (<= 30 ps) | 18.2 ps | 21.9 ps | 16.5 ps | bench deskew, schematic |
-| largest gate-oxide voltage, pre-driver and driver (project row, <= 1.95 V) | 1.94 V | 1.85 V | 2.03 V (unmet) | bench txdrv, schematic |
-| clk_amp duty error at +-24 mV pad offset (project row, <= 3%) | 1.06% | 2.38% | 0.39% | bench clkamp, schematic |
-| slicer trim range, pad-referred (project row, >= 40 mV) | 53.9 mV | 62.6 mV | 46.4 mV | bench slicer, schematic |
-| slicer trim step, pad-referred (project row, <= 2.5 mV) | 2.47 mV | 5.25 mV (unmet) | 1.89 mV | bench slicer, schematic |
-| slicer decision, 1.5 mV at the pad (project row, <= 200 ps) | 475 ps (unmet) | 658 ps (unmet) | 349 ps (unmet) | bench slicer, schematic |
+| PRBS7 bit errors on the logic's codes (0) | **0 of 176** | **0 of 176** | **0 of 176** | lane, schematic |
+| eye height at the RX pad (>= 80 mV) | 137.9 mV | 131.9 mV | 131.2 mV | lane, schematic |
+| eye width at the RX pad (>= 0.55 UI) | 0.973 UI | 0.969 UI | 0.984 UI | lane, schematic |
+| width of an 80 mV mask at the RX pad (project figure, D6) | 0.885 UI | 0.845 UI | 0.880 UI | lane, schematic |
+| eye centre against the quiet line (D5) | +1.6 mV | +2.4 mV | +1.2 mV | lane, schematic |
+| the same, model (E5) | +0.6 mV | +0.9 mV | +0.4 mV | lane, model |
+| model against transistors, eye height (<= 20%) | 4.4% | 5.1% | 6.7% | lane, model and schematic |
+| model against transistors, eye width (<= 20%) | 2.7% | 3.2% | 1.6% | lane, model and schematic |
+| data-bit energy, TX + RX, vgrs at 1.8 V (<= 20 pJ/bit at tt) | **11.9 pJ/bit** | 9.9 pJ/bit | 14.8 pJ/bit | lane, schematic |
+| clock-lane power (reported) | 21.7 mW | 17.6 mW | 28.1 mW | lane, schematic |
+| CKd duty at the slicers (project row, 50 +-3%) | 50.7% | 49.9% | 51.1% | lane, schematic |
+| CKd rise to CKdb rise, worst (project row, 500 +-15 ps, E4) | 27.9 ps off (unmet) | 21.0 ps off (unmet) | 33.6 ps off (unmet) | lane, schematic |
+| trim codes even / odd, delay code (bit 0, from the logic) | 29 / 29, 34 | 28 / 28, 36 | 28 / 28, 25 | lane, model |
+| reset to trained (<= 40 us) | 16.44 us | 16.44 us | 16.44 us | model |
+| mask violations after deskew (0; mask +-20 mV, +-0.15 UI) | 0 | 0 | 0 | model |
+| mask violations at injected skews before deskew (>= 1) | 2463 | 1798 | 2271 | model |
+| offset beyond trim range ends in OFFSET_TIMEOUT (>= 1) | 1 | 1 | 1 | model |
+| timing margin at 1e-12 (stretch, >= 0.2 UI) | 0.922 UI | 0.906 UI | 0.938 UI | model (0.25 / 0.32 / 0.20 mV noise, 2 ps jitter) |
+| RX pad return loss to 2 GHz (>= 14 dB) | 22.5 dB | 18.1 dB | 19.2 dB | bench rxrl, schematic |
+| RX pad return loss to 3 GHz (stretch, >= 14 dB) | 19.2 dB | 16.3 dB | 17.6 dB | bench rxrl, schematic |
+| driver return loss to 1 GHz, running, high / low (>= 10 dB) | 20.9 / 20.0 dB | 12.2 / 11.5 dB | 18.9 / 18.3 dB | bench txrl, schematic |
+| deskew range, code 0 to 63 (>= 500 ps) | 1046 ps | 1214 ps | 908 ps | bench deskew, schematic |
+| deskew step, largest (<= 30 ps) | 18.1 ps | 23.8 ps | 16.2 ps | bench deskew, schematic |
+| CKd rise to CKdb rise over 64 codes, worst (project row, 500 +-15 ps) | 12.6 ps off | 15.5 ps off (unmet) | 12.5 ps off | bench deskew, schematic |
+| largest thin-oxide voltage, TX and RX pad paths (project row, <= 1.95 V) | 1.858 V | 1.764 V | 1.947 V | bench txdrv, schematic |
+| pad clamps, thick oxide (project row, <= 5.0 V) | 1.95 V | 1.85 V | 2.06 V | bench txdrv, schematic |
+| TX launch mid-UI / droop, driver into the line (D7) | 149.3 / 5.3 mV | 125.5 / 4.5 mV | 165.2 / 9.8 mV | bench txdrv, schematic |
+| clk_amp: shortest safe SETTLE; duty error at +-24 mV (project row, <= 3%) | 20 ns; 0.73% | 20 ns; 0.38% | 20 ns; 0.56% | bench clkamp, schematic |
+| slicer decision, 1.5 mV at the pad (project row, <= 200 ps) | 148.6 ps | 195.4 ps | 110.0 ps | bench slicer, schematic |
+| slicer trim range / largest step, pad-referred (project rows, >= 40 / <= 2.5 mV) | 55.6 / 2.18 mV | 47.5 / 1.84 mV | 59.8 / 2.44 mV | bench slicer, schematic |
 | deser4 + deser_ld pairing, reset in either half of CKd; words moved by drift (project rows, 0) | 0, 0; 0 | 0, 0; 0 | 0, 0; 0 | bench deser, schematic |
-| channel loss at 1 GHz, ladder alone (4.0 +-0.2 dB) | 4.00 dB | 4.00 dB | 4.00 dB | bench chan, schematic |
+| logic bench: failures (0), cases (>= 6), unknown bits after reset (0) | 0, 20, 0 | | | logic (RTL around the model, typical parameters; reset test in Icarus) |
 
-Codes from the bench's own search: trim 29/29 and delay code 33 at tt, 29/30 and 32 at ss_hot,
-28/28 and 24 at ff_cold. At ss_hot CKd is high for only 342 ps, so the even slicer is reset before
-it decides (its bits are lost; the odd slicer's are right). The cause is not traced yet: clk_amp
-alone, with a symmetric input, gives 49.6-52.4%, so the asymmetry arises before it, in the clock
-lane's driver or front end (a suspect, not shown: the send-0 switch, gated from the lowered rail,
-turns on more slowly than the send-1 switch). A duty-cycle corrector would remove it whatever its
-source; see `signoff/pending`. At tt: the eye at the
-RX pad is `doc/img/eye_rx_pad_tt.png` (from the same CI run), the channel's loss `doc/img/channel_loss.png` (`tobra.channel`,
-ngspice .ac of the ladder). `make budget` prints the link budget (`tobra/budget.py`) beside the
-driver bench's droop and mid-UI launch. Model rows, the logic, the flow, return loss of the driver,
-the offset over mismatch and the drawn front end are not built yet; each stands in
-`signoff/pending` with its reason, and so does every row above marked unmet.
+The logic's twenty cases: training; an offset beyond the trim range on each side (OFFSET_TIMEOUT);
+data on the line during OFFSET (LINE_ERROR); eight skews across one UI; slip; a marker a word
+apart (C2); MARKER, SLIP and DESKEW time-outs; even and odd windows that disagree (C3); start skew
+at +S and -S (C4, S = 512 ns); the RX reset released with CKd high and low (R1); eight RX divider
+phases; PRBS7 and PRBS15 with an injected error counted; the register block. The model runs about
+5e-5 CPU s a simulated bit against about 1 CPU s a bit for the transistor lane (2e4 times faster);
+its characterisation takes 214 / 208 / 288 CPU s at tt / ss_hot / ff_cold (over the plan's 60: see
+`signoff/pending`). At tt the RX pad eye is `doc/img/eye_rx_pad_tt.png`, the channel's loss
+`doc/img/channel_loss.png` and its fit `doc/img/channel_fit_tt.png`.
 
-CI (`.ci/run`) prints the wall time of each part. On 8 cores, in that clean clone: 1399 s (23.3
-minutes) in all, of which `signoff run` 1357 s, the 116 tests 8 s and the Python packages 39 s; its
-verdict was SIGNOFF OPEN. The lane bench takes about 17 minutes of one core at one corner (run
-alone: trim search ~1.5, delay table ~2.5, phase scan ~4, lane run ~8), and the three corners run
-side by side. A 2-core run has not been timed yet.
+Open, each in `signoff/pending` with its reason: the CKd-to-CKdb spacing (review E4: no corrector
+yet), the characterisation's CPU, the deserialiser's change window during the deskew sweep (model),
+the crossed-corner findings (`doc/crossed_corners.rst`), the kit's pad diodes, and what later work
+builds (the drawn front end and the offset over mismatch, the logic's flow, the datasheet, two
+faults). Figures before this work (first light): 39 or more of 152 bits wrong at ss_hot with CKd
+at 34.2% (cause found: clk_amp's self-bias settling over ~300 ns after the clock starts, see
+`doc/failures.rst`), slicer decision 475 / 658 / 349 ps, gate oxide 2.03 V at ff_cold.
+
+CI_TIMES_PLACEHOLDER
 
 ## Using it
 
@@ -90,7 +114,13 @@ under `$PDK_ROOT` come with it; Python packages go into `build/venv`):
     make lane      # the transistor lane at the typical corner (CORNER=ss_hot or ff_cold for others)
     make check     # the tests and the whole sign-off; this is what .ci/run calls
 
-`make sim BENCH=txdrv CORNER=ff_cold` runs one block bench at one corner.
+Both build what they need first (`make build`: the model's Verilator harness `build/model/`, the
+logic's Verilator bench and Icarus reset test `build/logic/`). `make sim BENCH=txdrv
+CORNER=ff_cold` runs one bench at one corner; `make crossed` runs the block benches at the crossed
+corners and `make ckpath CORNER=...` the clock lane alone, both outside CI (results in
+`doc/crossed_corners.rst`); `make budget LANE_LOG=...` prints the link budget beside the driver
+bench and a lane run; `make params-typ` rewrites `model/params_typ.txt` (the logic bench's stated
+typical parameters) from the model bench's characterisation at tt.
 
 `signoff` is a tool the project needs: it is the project's sign-off, installed on the machine, and
 the project writes no check of its own for what it judges. `make check` runs `signoff run
@@ -99,19 +129,26 @@ that everything that failed stands in `signoff/pending`, the one list of what is
 
 ## Where the codes come from
 
-The lane bench (`tobra/lane.py`) finds its own codes for now: a trim search on each slicer with the
-line quiet (both ends first, then a binary search on the majority of 16 decisions a step) and a
-delay code from a short phase scan that puts CKd on the centre of the data eye at the slicer input.
-The specification asks for codes that the logic found on the model; the logic and the model are not
-built yet, and that row stands in `signoff/pending` as `lane_codes_from_logic`.
+The lane bench (`tobra/lane.py`) first runs the model bench's steps at its corner: short transistor
+runs of the lane's own blocks (`tobra/characterise.py`: the driver into the line, the front end's
+.ac, .noise and slicer thresholds over trim codes, the clock lane from the TX clock through clk_amp,
+the spine and dly_line) give the model's parameters, the channel is a vector fit of the ladder with
+its pads (`tobra/vfit.py`), and the RTL (`rtl/tobra_logic.sv`, two instances around
+`model/lane_model.sv`) trains all eight bits. Bit 0's trim codes and delay code are then set on the
+transistor lane, which starts as the product does: the clock lane running with clk_amp's
+fast-settle on for a 40 ns SETTLE lead and the data driver idle, then PRBS7. The bench prints where
+its codes came from, and the model's eye at the RX pad beside the transistors'.
 
 ## Layout of the tree
 
 | path | what |
 |---|---|
-| `spice/tx`, `spice/rx`, `spice/clk`, `spice/pkg` | one block a file, transistor subcircuits of kit devices (the channel: ideal R, L, C, it is the package) |
-| `benches/` | block benches, plain ngspice decks run by `signoff sim` / `signoff run` |
-| `tobra/` | Python: the lane bench, the link budget, the channel, eye and bit-compare measurements |
-| `tests/` | pytest tests of the measurements, the channel and the budget; `tests/cases/` inputs the project wrote |
+| `spice/tx`, `spice/rx`, `spice/clk`, `spice/pkg` | one block a file, hand-written transistor subcircuits of kit devices (the channel: ideal R, L, C, it is the package) |
+| `spice/lane/lane.spice` | the lane's top level: one data bit and the clock lane, as the product wires them |
+| `rtl/` | the logic, SystemVerilog, one module a file; `rtl/tb/` its self-checking bench and reset test |
+| `model/` | the event-driven real-number model (SystemVerilog, Verilator) and its harnesses; `params_typ.txt` the stated typical parameters (generated by `make params-typ`) |
+| `benches/` | block benches, plain ngspice decks run by `signoff sim` / `signoff run`; `benches/data/` PWL stimuli written by `tools/gen/` |
+| `tobra/` | Python: the lane, model and logic benches, the characterisation, the channel and its fit, the link budget, eye, clock and bit-compare measurements |
+| `tests/` | pytest tests of the measurements, the fit, the model and the budget; `tests/cases/` inputs the project wrote; `tests/faults/` planted faults (deliberate test bugs) |
 | `signoff/` | `tobra.toml` (cells, benches, the project's own rows), `tobra.limits.toml` (the locked limits, an equal copy), `pending` |
 | `doc/` | interfaces, design review, failures, plots |
