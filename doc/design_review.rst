@@ -276,5 +276,22 @@ These changed the architecture during first light and have had no review of thei
 * ``deser_ld`` has ``rst`` and ``align`` ports (case C1's fix).
 * ``grs_predrv`` makes the lowered gate rail ``vddl`` with a pfet_01v8_lvt diode drop, a bleed
   and an 18 pF MIM decoupling cap; only the bottom-plate-to-line switches use it.
-* ``pad_esd`` clamps are gate-off MOS junctions instead of the kit's diode cells (pending row
-  ``pad_esd_kit_diodes``).
+* ``pad_esd`` clamps are gate-off thick-oxide (g5v0d10v5) MOS junctions instead of the kit's
+  diode cells (pending row ``pad_esd_kit_diodes``).
+* DESKEW judges each code in two halves of 11 words with both slicers' thresholds moved first
+  above, then below, their trimmed codes by an offset (register 0x08, 24 codes, ~40 mV at the pad
+  at tt): 22 words a code where the plan had 19, 16.4 us to TRAINED where it had ~12.5 us plus
+  8 S. A self-synchronising checker at the trimmed threshold passed every code on the typical
+  model (doc/failures.rst).
+* The stated start skew S is 64 words (512 ns), with S + 4 words of guard a phase.
+* The slicer is a static preamplifier carrying the 6-bit trim on a pair of its own, in front of
+  a trim-free StrongARM core (the plan: trim inside the StrongARM, off its integrating nodes).
+* ``grs_predrv``'s logic runs from an internal rail held ~0.1 V under vdd (40 ohm series,
+  0.82 kohm bleed), its last inverters on vdd and vddl: ~2.5 pJ/bit more at tt for the 1.95 V
+  oxide limit at ff_cold.
+* clk_amp's coupling capacitor is 0.25 pF (the plan: ~2 MHz, 1 us SETTLE); with the fast-settle
+  path 20 ns of SETTLE is enough at every corner.
+* The channel stands for a 2 um fine-line trace (R_dc 56.6 ohm, tan(delta) 0.01), which the 4 dB
+  at 1 GHz of the specification needs over 12 mm.
+* The model takes the sampling instant in pad time and reads its front-end net 1/(2 pi f_fe)
+  later; its parameter table adds ``ck_amp_s`` and ``ck_div_s`` (doc/interfaces.rst).
