@@ -193,18 +193,53 @@ trim range at rxls gain, mV (estimate)    54.6   46.2          43.2     46.7    
 trim step at rxls gain, mV (estimate)     2.12   1.90          2.28     2.15          2.34          2.17          2.00
 ========================================  =====  ============  =======  ============  ============  ============  ===========
 
+Second run: the clock path, the slicer and the pre-driver as adopted
+--------------------------------------------------------------------
+
+On 2026-12-20 from 12:00 UTC, on the working tree at commit b9e271d (the adopted clk_amp and
+dly_line, the slicer with its preamp and trim, grs_predrv with its logic rail), by
+``make -j4 crossed CROSSED_BENCHES="slicer clkamp deskew txdrv"``; each figure below is from that
+run's log in ``build/crossed/``, schematic. It ran beside a CI run of the same commit.
+
+=================================================  ========  ==========  ===========  ============
+figure (row)                                       ss_cold   ff_hot_lv   ss_rclow     ff_rchigh
+=================================================  ========  ==========  ===========  ============
+slicer tdec_ps (slicer_decision, <= 200)           201.3 m   206.6 m     194.8        no value (*)
+slicer trim_range_mv (trim_range, >= 40)           52.5      50.8        42.5         no value (*)
+slicer trim_step_max_mv (trim_step, <= 2.5)        2.53 m    1.96        1.65         no value (*)
+clkamp settle_min_ns                               20        20          20           20
+clkamp duty_err_pct (clk_duty, <= 3)               0.41      0.19        0.38         0.54
+deskew range_ps / step_max_ps (>= 500 / <= 30)     1259 / 21.4  989 / 17.4  1214 / 23.8  908 / 16.2
+deskew spacing_err_max_ps (dly_spacing, <= 15)     4.0       19.7 m      15.5 m       12.5
+deskew duty_err_max_pct                            2.59      1.72        2.36         0.56
+txdrv vgox_max_v (gate_oxide, <= 1.95)             no value  1.797       1.766        1.945
+txdrv launch_mid_mv                                24.6 (**) 132.5       126.5        161.3
+txdrv bbm_min_ps, bbm_max_ps                       no value  33.3, 65.1  97.5, 126.4  7.3, 37.6
+=================================================  ========  ==========  ===========  ============
+
+m: the row is missed there. (*) The bench found no threshold at code 63 in three windows: at
+ff with res/cap high the trim pair's tail current reaches the preamp's input tail, so code 63
+has no threshold (the slicer's header states the 9% margin that sets the end codes). (**) As in
+the first run, the driver's send-0 path stops at ss_cold and the bench could not measure its
+break-before-make, so its rows have no value.
+
 What failed
 -----------
 
-- txdrv at ss_cold: the driver's send-0 path stops working (send-0 level down to -5 mV at mid-UI,
-  gbl_a not switching) and the bench could not measure; its rows have no value there. To mend
-  in grs_predrv (the bl gate rail at slow and cold) and keep as a case; listed until then.
-- txdrv at ff_rchigh: gate_oxide missed at 2.030 V, the same miss as at the locked ff_cold.
+As of the second run (the adopted designs):
+
+- txdrv at ss_cold: the driver's send-0 path stops working (the send-0 level near 0 V at mid-UI,
+  gbl_a not switching) and the bench could not measure; its rows have no value there. A suspect,
+  not shown: the lowered gate rail vddl (1.19 V at the operating point there). Listed in
+  signoff/pending (``crossed_txdrv_ss_cold``).
+- The clock lane alone (``make ckpath``) at ss, 1.71 V, -40 C gives no clk_amp edge after 10 ns;
+  the cause is not traced (``crossed_clock_ss_cold``).
+- slicer: decision missed at ss_cold (201.3 ps) and ff_hot_lv (206.6 ps), trim step at ss_cold
+  (2.53 mV), and no threshold at code 63 at ff_rchigh (``crossed_slicer``).
+- deskew: CKd-to-CKdb spacing missed at ff_hot_lv (19.7 ps) and ss_rclow (15.5 ps), as at the
+  locked ss_hot (review E4; ``tobra:spec:dly_spacing``).
 - rx_ls gain 3.33 at ss_rclow and 4.68 at ff_rchigh, outside the architecture's 4 +-15% (not a
-  locked row).
-- slicer_decision missed at ss_cold (274.9 ps), ff_hot_lv (221.7 ps) and ss_rclow (220.0 ps);
-  at the locked corners it is missed at ss_hot (220.5 ps) too.
-- Estimate from two benches: the pad-referred trim range at rx_ls's own gain is 37.9 mV at
-  ff_rchigh, under 40 mV.
-- No other bench failed to measure and no other row was missed. Still to run: the clkamp and
-  deskew benches at these corners (see above).
+  locked row; ``crossed_rx_ls_gain``).
+- gate_oxide is met at every crossed corner where it could be measured (1.945 V at ff_rchigh,
+  3 mV of margin).
+- Met everywhere: ser, deser, chan, rxrl (first run), clkamp (second run).

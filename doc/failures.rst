@@ -422,6 +422,28 @@ No CKd through dly_line at code 63 at ss_hot with the first clk_amp
    17.6 to 21.9 ns); the characterisation failed, as it should. It passes with the settled
    clk_amp.
 
+Crossed corners (outside CI, doc/crossed_corners.rst)
+-----------------------------------------------------
+
+The driver stops sending 0s at ss, 1.71 V, -40 C
+   Bench txdrv can't measure there: the send-0 level near 0 V at mid-UI and gbl_a not
+   switching, with the pre-driver before and after its logic rail. A suspect, not shown: the
+   lowered gate rail vddl (1.19 V at the operating point). Not mended; listed.
+
+The clock lane stops at ss, 1.71 V, -40 C
+   The clock lane alone gives no clk_amp edge after 10 ns and none after SETTLE falls; vo's mean
+   sits at 1.58 V. Cause not traced; not mended; listed.
+
+The slicer loses its code-63 threshold at ff with res/cap high
+   The end codes have a threshold only while the trim pair's tail current stays under the
+   preamp's input tail (a 9% margin at tt); at ff, 1.89 V, -40 C with res/cap high the bench
+   found no threshold at code 63. Not mended; listed with its decision-time misses at ss_cold
+   (201 ps) and ff, 1.71 V, 125 C (207 ps).
+
+rx_ls gain follows the resistor corner
+   3.33 with res/cap low at ss and 4.68 with res/cap high at ff (4 +-15% planned): not a pure
+   ratio of like resistors. Cause not traced; listed.
+
 Measurements
 ------------
 
