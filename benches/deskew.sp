@@ -85,7 +85,9 @@ while code < 64
     let k = k + 1
   end
   reset
-  tran 5p 6n
+  * 10 ps steps: against 5 ps the range, the largest step and the spacing moved by 1.0, 0.13
+  * and 0.13 ps at tt and ss_hot, at about half the CPU
+  tran 10p 6n
   let vh = v(vdd)[0]/2
   let td = -1
   let sk1 = -1e-6

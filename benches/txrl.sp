@@ -88,7 +88,9 @@ xk1 psk1 rl_cal
 
 .control
 set num_threads=1
-tran 1p 14000p
+* 5 ps steps: against 1 ps the return loss moved by under 0.01 dB at tt and ff_cold and the
+* calibration standard read 0.005 dB off (limit 0.1), at a quarter of the CPU
+tran 5p 14000p
 * checks that the copies run: the pads at rest sit at +- about 125 mV before the pulse
 let vh = -999
 let vl = -999

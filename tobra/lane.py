@@ -374,7 +374,7 @@ def launch_mv(t: np.ndarray, v: np.ndarray, t_first: float) -> float:
 
 def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int) -> dict:
     """Step 2: the transistor lane at these codes; returns its figures (see the module doc)."""
-    n_words = 24
+    n_words = 21
     t_end = T_LEAD_S + n_words * TWORD_S
     run_ngspice(lane_deck(c, trim_e, trim_o, code, n_words + int(T_LEAD_S / TWORD_S) + 2, t_end,
                           "lane.txt"), c.workdir / "lane.sp")
