@@ -80,8 +80,10 @@ means the covering part comes with later work and stands in ``signoff/pending``.
      - Short characterisation, one decision a search step in the offset bench, faults at short
        rows.
      - ``.ci/run`` prints the wall time of each part and ``times`` at the end; README records
-       the 8-core time. The characterisation takes 211-320 CPU s a corner, over the plan's 60
-       (pending row ``model_char_cpu``). A 2-core run has not been timed yet.
+       the 8-core time (1963 s, clean clone of 6999b12) and its CPU, 151.8 CPU-minutes, over the
+       150 budget (pending row ``ci_cpu_budget``). The characterisation takes 208-288 CPU s a
+       corner, over the plan's 60 (pending row ``model_char_cpu``). A 2-core run has not been
+       timed yet.
    * - R9
      - res_high_po spreads +20.6/-17.3% with heads +-12.5%: termination +18/-16%; at ss_hot the
        launch is ~95 mV mid-UI.

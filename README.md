@@ -43,7 +43,7 @@ Design failures met, with cause and fix: `doc/failures.rst`.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/tobra.toml` of the clean-clone CI run recorded below: "lane" from the
+Every figure below comes from one `signoff run signoff/tobra.toml` of the clean-clone CI run of commit 6999b12 recorded below (2026-12-20): "lane" from the
 bench `lane` (`tobra/lane.py`), "model" from the bench `model` (`tobra/model_bench.py`: the RTL on
 the real-number model, its parameters characterised from the schematic at that corner), "logic"
 from the bench `logic`, the others from the block benches named. Transistor figures are on the
@@ -53,15 +53,15 @@ estimate with the noise and jitter it states.
 
 | row (limit) | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| PRBS7 bit errors on the logic's codes (0) | **0 of 176** | **0 of 176** | **0 of 176** | lane, schematic |
-| eye height at the RX pad (>= 80 mV) | 137.9 mV | 131.9 mV | 131.2 mV | lane, schematic |
-| eye width at the RX pad (>= 0.55 UI) | 0.973 UI | 0.969 UI | 0.984 UI | lane, schematic |
-| width of an 80 mV mask at the RX pad (project figure, D6) | 0.885 UI | 0.845 UI | 0.880 UI | lane, schematic |
+| PRBS7 bit errors on the logic's codes (0) | **0 of 152** | **0 of 152** | **0 of 152** | lane, schematic |
+| eye height at the RX pad (>= 80 mV) | 137.9 mV | 132.0 mV | 131.2 mV | lane, schematic |
+| eye width at the RX pad (>= 0.55 UI) | 0.973 UI | 0.969 UI | 0.985 UI | lane, schematic |
+| width of an 80 mV mask at the RX pad (project figure, D6) | 0.885 UI | 0.845 UI | 0.881 UI | lane, schematic |
 | eye centre against the quiet line (D5) | +1.6 mV | +2.4 mV | +1.2 mV | lane, schematic |
 | the same, model (E5) | +0.6 mV | +0.9 mV | +0.4 mV | lane, model |
 | model against transistors, eye height (<= 20%) | 4.4% | 5.1% | 6.7% | lane, model and schematic |
-| model against transistors, eye width (<= 20%) | 2.7% | 3.2% | 1.6% | lane, model and schematic |
-| data-bit energy, TX + RX, vgrs at 1.8 V (<= 20 pJ/bit at tt) | **11.9 pJ/bit** | 9.9 pJ/bit | 14.8 pJ/bit | lane, schematic |
+| model against transistors, eye width (<= 20%) | 2.7% | 3.2% | 1.5% | lane, model and schematic |
+| data-bit energy, TX + RX, vgrs at 1.8 V (<= 20 pJ/bit at tt) | **12.0 pJ/bit** | 9.9 pJ/bit | 14.8 pJ/bit | lane, schematic |
 | clock-lane power (reported) | 21.7 mW | 17.6 mW | 28.1 mW | lane, schematic |
 | CKd duty at the slicers (project row, 50 +-3%) | 50.7% | 49.9% | 51.1% | lane, schematic |
 | CKd rise to CKdb rise, worst (project row, 500 +-15 ps, E4) | 27.9 ps off (unmet) | 21.0 ps off (unmet) | 33.6 ps off (unmet) | lane, schematic |
@@ -74,9 +74,9 @@ estimate with the noise and jitter it states.
 | RX pad return loss to 2 GHz (>= 14 dB) | 22.5 dB | 18.1 dB | 19.2 dB | bench rxrl, schematic |
 | RX pad return loss to 3 GHz (stretch, >= 14 dB) | 19.2 dB | 16.3 dB | 17.6 dB | bench rxrl, schematic |
 | driver return loss to 1 GHz, running, high / low (>= 10 dB) | 20.9 / 20.0 dB | 12.2 / 11.5 dB | 18.9 / 18.3 dB | bench txrl, schematic |
-| deskew range, code 0 to 63 (>= 500 ps) | 1046 ps | 1214 ps | 908 ps | bench deskew, schematic |
-| deskew step, largest (<= 30 ps) | 18.1 ps | 23.8 ps | 16.2 ps | bench deskew, schematic |
-| CKd rise to CKdb rise over 64 codes, worst (project row, 500 +-15 ps) | 12.6 ps off | 15.5 ps off (unmet) | 12.5 ps off | bench deskew, schematic |
+| deskew range, code 0 to 63 (>= 500 ps) | 1045 ps | 1213 ps | 906 ps | bench deskew, schematic |
+| deskew step, largest (<= 30 ps) | 18.0 ps | 23.9 ps | 16.4 ps | bench deskew, schematic |
+| CKd rise to CKdb rise over 64 codes, worst (project row, 500 +-15 ps) | 12.7 ps off | 15.4 ps off (unmet) | 12.6 ps off | bench deskew, schematic |
 | largest thin-oxide voltage, TX and RX pad paths (project row, <= 1.95 V) | 1.858 V | 1.764 V | 1.947 V | bench txdrv, schematic |
 | pad clamps, thick oxide (project row, <= 5.0 V) | 1.95 V | 1.85 V | 2.06 V | bench txdrv, schematic |
 | TX launch mid-UI / droop, driver into the line (D7) | 149.3 / 5.3 mV | 125.5 / 4.5 mV | 165.2 / 9.8 mV | bench txdrv, schematic |
@@ -97,18 +97,28 @@ its characterisation takes 214 / 208 / 288 CPU s at tt / ss_hot / ff_cold (over 
 `doc/img/channel_loss.png` and its fit `doc/img/channel_fit_tt.png`.
 
 Open, each in `signoff/pending` with its reason: the CKd-to-CKdb spacing (review E4: no corrector
-yet), the characterisation's CPU, the deserialiser's change window during the deskew sweep (model),
+yet), CI's CPU (151.8 against 150 CPU-minutes), the characterisation's CPU, the deserialiser's change window during the deskew sweep (model),
 the crossed-corner findings (`doc/crossed_corners.rst`), the kit's pad diodes, and what later work
 builds (the drawn front end and the offset over mismatch, the logic's flow, the datasheet, two
 faults). Figures before this work (first light): 39 or more of 152 bits wrong at ss_hot with CKd
 at 34.2% (cause found: clk_amp's self-bias settling over ~300 ns after the clock starts, see
 `doc/failures.rst`), slicer decision 475 / 658 / 349 ps, gate oxide 2.03 V at ff_cold.
 
-CI_TIMES_PLACEHOLDER
+CI (`.ci/run`) prints the wall time of each part and, at its end, the CPU time of the whole
+(`times`). On 8 cores, in a clean clone of commit 6999b12 (HOME empty, CI=true): 1963 s (32.7
+minutes) in all, of which `signoff run` 1747 s (the three lanes are the longest: about 27 minutes
+wall at ff_cold, characterisation and model included), the build of the model's and the logic's
+benches 138 s, the tests 19 s and the Python packages 59 s; the verdict was SIGNOFF OPEN, every
+failed item on the pending list, both planted faults caught. CPU: 150 min 15 s user and 1 min
+33 s system, 151.8 CPU-minutes, 1.8 over the 150 CPU-minute budget (in `signoff/pending`); the
+deser bench has since moved to 20 ps steps (its own runs: see there), and a whole CI run after
+that change has not been timed. A 2-core run has not been timed yet. The eye plot at tt comes from
+that run; its flat trace near 21 mV is the quiet line during the SETTLE lead, where the trim's
+level is read.
 
 ## Using it
 
-Two commands do all set-up on a fresh machine of this kind (ngspice, `signoff` and the SKY130 kit
+Two commands do all set-up on a fresh machine of this kind (ngspice, Verilator, Icarus, `signoff` and the SKY130 kit
 under `$PDK_ROOT` come with it; Python packages go into `build/venv`):
 
     make lane      # the transistor lane at the typical corner (CORNER=ss_hot or ff_cold for others)
