@@ -140,9 +140,7 @@ foreach r 1 2 3
     set nwr = 7
   end
   reset
-  * 20 ps steps (10 ps before): pair_errors and drift_word_moves are the same at tt, ss_hot and
-  * ff_cold (0), at about two thirds of the CPU
-  tran 20p $tend
+  tran 10p $tend
   let vd = mean(v(vdd))
   let vm = 0.5*vd
   * -- the streams' bits: e[k] = pe[k], o[k] = po[k] = line bits 2k, 2k+1 of PRBS7 (x^7 + x^6 + 1,

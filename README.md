@@ -110,9 +110,9 @@ minutes) in all, of which `signoff run` 1747 s (the three lanes are the longest:
 wall at ff_cold, characterisation and model included), the build of the model's and the logic's
 benches 138 s, the tests 19 s and the Python packages 59 s; the verdict was SIGNOFF OPEN, every
 failed item on the pending list, both planted faults caught. CPU: 150 min 15 s user and 1 min
-33 s system, 151.8 CPU-minutes, 1.8 over the 150 CPU-minute budget (in `signoff/pending`); the
-deser bench has since moved to 20 ps steps (its own runs: see there), and a whole CI run after
-that change has not been timed. A 2-core run has not been timed yet. The eye plot at tt comes from
+33 s system, 151.8 CPU-minutes, 1.8 over the 150 CPU-minute budget (in `signoff/pending`: bench
+deser at 20 ps steps saved only 14 of its 200 CPU s at tt and was not kept). A 2-core run has not
+been timed yet. The eye plot at tt comes from
 that run; its flat trace near 21 mV is the quiet line during the SETTLE lead, where the trim's
 level is read.
 
