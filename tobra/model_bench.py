@@ -132,9 +132,8 @@ def model_eye(eye_file: Path, pad_quiet_v: float) -> dict:
         raise BenchError(f"{eye_file}: {len(rows)} points, too few for a PRBS7 eye")
     a = np.array(rows)
     t, v = a[:, 0], a[:, 1]
-    # judged from a sample time (eye_of takes the samples from t_first on and wants t_first
-    # among them), 8 UI after the file's start
-    t_first = float(t[np.searchsorted(t, t[0] + 8 * lane.UI_S)])
+    # judged from 8 UI after the file's start, as the lane judges its own eye
+    t_first = t[0] + 8 * lane.UI_S
     _, e = lane.eye_of(t, v, t_first)
     return {"eye_height_mv": e["eye_height_v"] * 1e3, "eye_width_ui": e["eye_width_ui"],
             "eye_centre_mv": (e["threshold_v"] - pad_quiet_v) * 1e3}
