@@ -145,7 +145,9 @@ end
 set sv = ( $sv @m.xpd.xmdl.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xpd.xmdl.msky130_fd_pr__pfet_01v8_lvt[vds] )
 set sv = ( $sv @m.xls.xmcg.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xls.xmcg.msky130_fd_pr__nfet_01v8_lvt[vds] )
 save all $sv
-tran 1p 40000p
+* 5 ps steps: against 1 ps at tt every figure moved under 0.2 ps, 0.04 mV and 0.7 mV of gate
+* voltage, at a quarter of the CPU (137 to 30 CPU s)
+tran 5p 40000p
 
 let half = 0.5*v(vdd)[0]
 * ---- launch and droop: 4th bit of the 1s (UI 11, cap B) and of the 0s (UI 19, cap B)

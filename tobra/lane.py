@@ -279,7 +279,8 @@ def figures(log: str) -> dict[str, float]:
 # --------------------------------------------------------------------------------------------
 # The transistor lane: sources and codes around spice/lane/lane.spice
 
-T_LEAD_S = 40e-9          # SETTLE lead: clk_amp's fast-settle on, data driver idle (line quiet)
+T_LEAD_S = 30e-9          # SETTLE lead: clk_amp's fast-settle on, data driver idle (line quiet);
+                          # at least the clkamp bench's settle_min (20 ns at every corner)
 T_RST_RX_S = 10.25e-9     # RX reset released once clk_amp gives edges, inside the lead
 T_ALIGN_S = T_LEAD_S + 2.25e-9   # align low after the lead: deser_ld holds its phase (C1)
 T_EN_S = T_LEAD_S         # the data lane's driver leaves idle at the end of the lead
