@@ -80,9 +80,9 @@ means the covering part comes with later work and stands in ``signoff/pending``.
      - Short characterisation, one decision a search step in the offset bench, faults at short
        rows.
      - ``.ci/run`` prints the wall time of each part and ``times`` at the end; README records
-       the 8-core time (1963 s, clean clone of 6999b12) and its CPU, 151.8 CPU-minutes, over the
-       150 budget (pending row ``ci_cpu_budget``). The characterisation takes 208-288 CPU s a
-       corner, over the plan's 60 (pending row ``model_char_cpu``). A 2-core run has not been
+       the 8-core time (2206 s, clean clone of 8b4bc63, with other work on the machine) and its
+       CPU, 142.9 CPU-minutes, within the 150 budget. The characterisation takes 224-296 CPU s
+       a corner, over the plan's 60 (pending row ``model_char_cpu``). A 2-core run has not been
        timed yet.
    * - R9
      - res_high_po spreads +20.6/-17.3% with heads +-12.5%: termination +18/-16%; at ss_hot the
@@ -165,7 +165,7 @@ blocks. Figures below are schematic unless marked model; each names the bench th
        ~100 ns.
      - blocks prbs_errors at ss_hot
      - clk_amp has a fast-settle switch across its feedback resistor, closed by the logic's
-       SETTLE (``settle`` port); the lane starts its clock lane as the product does, with a 40 ns
+       SETTLE (``settle`` port); the lane starts its clock lane as the product does, with a 30 ns
        lead with settle high and the data driver idle.
      - lane ``ckd_duty_pct`` (row ``lane_ckd_duty``) at every corner; bench ``clkamp`` duty
        against time and ``settle_min_ns``; crossed corners.

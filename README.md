@@ -43,7 +43,7 @@ Design failures met, with cause and fix: `doc/failures.rst`.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/tobra.toml` of the clean-clone CI run of commit 6999b12 recorded below (2026-12-20): "lane" from the
+Every figure below comes from one `signoff run signoff/tobra.toml` of the clean-clone CI run of commit 8b4bc63 recorded below (2026-12-20): "lane" from the
 bench `lane` (`tobra/lane.py`), "model" from the bench `model` (`tobra/model_bench.py`: the RTL on
 the real-number model, its parameters characterised from the schematic at that corner), "logic"
 from the bench `logic`, the others from the block benches named. Transistor figures are on the
@@ -53,7 +53,7 @@ estimate with the noise and jitter it states.
 
 | row (limit) | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| PRBS7 bit errors on the logic's codes (0) | **0 of 152** | **0 of 152** | **0 of 152** | lane, schematic |
+| PRBS7 bit errors on the logic's codes (0) | **0 of 144** | **0 of 144** | **0 of 144** | lane, schematic |
 | eye height at the RX pad (>= 80 mV) | 137.9 mV | 132.0 mV | 131.2 mV | lane, schematic |
 | eye width at the RX pad (>= 0.55 UI) | 0.973 UI | 0.969 UI | 0.985 UI | lane, schematic |
 | width of an 80 mV mask at the RX pad (project figure, D6) | 0.885 UI | 0.845 UI | 0.881 UI | lane, schematic |
@@ -64,7 +64,7 @@ estimate with the noise and jitter it states.
 | data-bit energy, TX + RX, vgrs at 1.8 V (<= 20 pJ/bit at tt) | **12.0 pJ/bit** | 9.9 pJ/bit | 14.8 pJ/bit | lane, schematic |
 | clock-lane power (reported) | 21.7 mW | 17.6 mW | 28.1 mW | lane, schematic |
 | CKd duty at the slicers (project row, 50 +-3%) | 50.7% | 49.9% | 51.1% | lane, schematic |
-| CKd rise to CKdb rise, worst (project row, 500 +-15 ps, E4) | 27.9 ps off (unmet) | 21.0 ps off (unmet) | 33.6 ps off (unmet) | lane, schematic |
+| CKd rise to CKdb rise, worst (project row, 500 +-15 ps, E4) | 26.8 ps off (unmet) | 18.9 ps off (unmet) | 33.3 ps off (unmet) | lane, schematic |
 | trim codes even / odd, delay code (bit 0, from the logic) | 29 / 29, 34 | 28 / 28, 36 | 28 / 28, 25 | lane, model |
 | reset to trained (<= 40 us) | 16.44 us | 16.44 us | 16.44 us | model |
 | mask violations after deskew (0; mask +-20 mV, +-0.15 UI) | 0 | 0 | 0 | model |
@@ -77,7 +77,7 @@ estimate with the noise and jitter it states.
 | deskew range, code 0 to 63 (>= 500 ps) | 1045 ps | 1213 ps | 906 ps | bench deskew, schematic |
 | deskew step, largest (<= 30 ps) | 18.0 ps | 23.9 ps | 16.4 ps | bench deskew, schematic |
 | CKd rise to CKdb rise over 64 codes, worst (project row, 500 +-15 ps) | 12.7 ps off | 15.4 ps off (unmet) | 12.6 ps off | bench deskew, schematic |
-| largest thin-oxide voltage, TX and RX pad paths (project row, <= 1.95 V) | 1.858 V | 1.764 V | 1.947 V | bench txdrv, schematic |
+| largest thin-oxide voltage, TX and RX pad paths (project row, <= 1.95 V) | 1.857 V | 1.764 V | 1.946 V | bench txdrv, schematic |
 | pad clamps, thick oxide (project row, <= 5.0 V) | 1.95 V | 1.85 V | 2.06 V | bench txdrv, schematic |
 | TX launch mid-UI / droop, driver into the line (D7) | 149.3 / 5.3 mV | 125.5 / 4.5 mV | 165.2 / 9.8 mV | bench txdrv, schematic |
 | clk_amp: shortest safe SETTLE; duty error at +-24 mV (project row, <= 3%) | 20 ns; 0.73% | 20 ns; 0.38% | 20 ns; 0.56% | bench clkamp, schematic |
@@ -92,12 +92,12 @@ apart (C2); MARKER, SLIP and DESKEW time-outs; even and odd windows that disagre
 at +S and -S (C4, S = 512 ns); the RX reset released with CKd high and low (R1); eight RX divider
 phases; PRBS7 and PRBS15 with an injected error counted; the register block. The model runs about
 5e-5 CPU s a simulated bit against about 1 CPU s a bit for the transistor lane (2e4 times faster);
-its characterisation takes 214 / 208 / 288 CPU s at tt / ss_hot / ff_cold (over the plan's 60: see
+its characterisation takes 233 / 224 / 296 CPU s at tt / ss_hot / ff_cold (over the plan's 60: see
 `signoff/pending`). At tt the RX pad eye is `doc/img/eye_rx_pad_tt.png`, the channel's loss
 `doc/img/channel_loss.png` and its fit `doc/img/channel_fit_tt.png`.
 
 Open, each in `signoff/pending` with its reason: the CKd-to-CKdb spacing (review E4: no corrector
-yet), CI's CPU (151.8 against 150 CPU-minutes), the characterisation's CPU, the deserialiser's change window during the deskew sweep (model),
+yet), the characterisation's CPU, the deserialiser's change window during the deskew sweep (model),
 the crossed-corner findings (`doc/crossed_corners.rst`), the kit's pad diodes, and what later work
 builds (the drawn front end and the offset over mismatch, the logic's flow, the datasheet, two
 faults). Figures before this work (first light): 39 or more of 152 bits wrong at ss_hot with CKd
@@ -105,16 +105,17 @@ at 34.2% (cause found: clk_amp's self-bias settling over ~300 ns after the clock
 `doc/failures.rst`), slicer decision 475 / 658 / 349 ps, gate oxide 2.03 V at ff_cold.
 
 CI (`.ci/run`) prints the wall time of each part and, at its end, the CPU time of the whole
-(`times`). On 8 cores, in a clean clone of commit 6999b12 (HOME empty, CI=true): 1963 s (32.7
-minutes) in all, of which `signoff run` 1747 s (the three lanes are the longest: about 27 minutes
-wall at ff_cold, characterisation and model included), the build of the model's and the logic's
-benches 138 s, the tests 19 s and the Python packages 59 s; the verdict was SIGNOFF OPEN, every
-failed item on the pending list, both planted faults caught. CPU: 150 min 15 s user and 1 min
-33 s system, 151.8 CPU-minutes, 1.8 over the 150 CPU-minute budget (in `signoff/pending`: bench
-deser at 20 ps steps saved only 14 of its 200 CPU s at tt and was not kept). A 2-core run has not
-been timed yet. The eye plot at tt comes from
-that run; its flat trace near 21 mV is the quiet line during the SETTLE lead, where the trim's
-level is read.
+(`times`). On 8 cores, in a clean clone of commit 8b4bc63 (HOME empty, CI=true): 2206 s (36.8
+minutes) in all, of which `signoff run` 2041 s (the three lanes are the longest, characterisation
+and model included), the build of the model's and the logic's benches 109 s, the tests 17 s and
+the Python packages 39 s; the verdict was SIGNOFF OPEN, every failed item on the pending list,
+both planted faults caught. CPU: 141 min 31 s user and 1 min 25 s system, 142.9 CPU-minutes
+against the 150 budget. Three helper sessions worked on the machine during that run, so its wall
+time is longer than the machine alone gives (1963 s for commit 6999b12, which took 151.8
+CPU-minutes: bench txdrv then ran at 1 ps steps, 137 CPU s at tt against 30 at 5 ps, and the lane
+had a 40 ns SETTLE lead). A 2-core run has not been timed yet. The eye plot at tt comes from this
+run; its flat trace near 21 mV is the quiet line during the SETTLE lead, where the trim's level
+is read.
 
 ## Using it
 
@@ -146,7 +147,7 @@ the spine and dly_line) give the model's parameters, the channel is a vector fit
 its pads (`tobra/vfit.py`), and the RTL (`rtl/tobra_logic.sv`, two instances around
 `model/lane_model.sv`) trains all eight bits. Bit 0's trim codes and delay code are then set on the
 transistor lane, which starts as the product does: the clock lane running with clk_amp's
-fast-settle on for a 40 ns SETTLE lead and the data driver idle, then PRBS7. The bench prints where
+fast-settle on for a 30 ns SETTLE lead (the clkamp bench's settle_min is 20 ns) and the data driver idle, then PRBS7. The bench prints where
 its codes came from, and the model's eye at the RX pad beside the transistors'.
 
 ## Layout of the tree
