@@ -41,8 +41,10 @@ pending:
 	@echo "== signoff/pending: what is not met yet =="
 	@cat signoff/pending
 
-signoff: setup
-	signoff run $(CONFIG)
+# every configuration in signoff/ (the lane's, kind models; the drawn front end's, kind analog)
+signoff: setup layout
+	@for cfg in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$cfg"; signoff run $$cfg || exit 1; done
 
 # model/params_typ.txt, the stated typical parameters of the logic bench: the model bench's
 # characterisation at tt (tobra.characterise), copied; the file's header says so
@@ -52,7 +54,7 @@ params-typ: build
 	cp build/params_typ/spec/model/tt/params_tt.txt model/params_typ.txt
 
 # The model's harness and the logic's benches, built before signoff runs them (Verilator, Icarus)
-build: setup model logic
+build: setup model logic layout
 
 check: build test pending signoff
 
@@ -144,3 +146,25 @@ build/model/tb_selftest: $(MODEL_SV) model/tb_selftest.sv model/tb_dpi.cpp
 	$(MODEL_VL) --top-module tb_selftest -Mdir build/model/obj_selftest -o tb_selftest \
 	  $(MODEL_SV) model/tb_selftest.sv model/tb_dpi.cpp
 	cp build/model/obj_selftest/tb_selftest $@.tmp && mv -f $@.tmp $@
+
+# --- The drawn receiver front end (layout/, one Magic Tcl script a block, the kit's device
+# generators): the GDS of the three leaf cells that signoff/rx_fe.toml and signoff/tobra.toml
+# take, and rx_fe (the leaves placed as the lane's bit has them, for the floorplan and the plot).
+# GDS goes to build/layout/ and is never committed. `make layout-png` redraws the committed plot.
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := rx_term rx_ls slicer
+
+.PHONY: layout layout-png
+layout: $(foreach c,$(LAYOUT_CELLS),build/layout/$(c).gds) build/layout/rx_fe.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@command -v magic >/dev/null || { echo "layout: magic is missing"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || \
+	  { tail -20 build/layout/$*.log; echo "layout: $< failed"; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1; }
+
+build/layout/rx_fe.gds: $(foreach c,$(LAYOUT_CELLS),build/layout/$(c).gds)
+
+layout-png: build/layout/rx_fe.gds
+	$(PYTHON_EXE) tools/render_gds.py build/layout/rx_fe.gds doc/img/rx_fe_layout.png 900

@@ -1,7 +1,8 @@
 * rxrl.sp -- receiver pad return loss against 50 ohm, 10 MHz to 3 GHz
-* The pad as the lane has it: pad_esd (diodes and pad metal), rx_term, rx_ls and two slicers
-* on rx_ls (the even one evaluating, clk high, its largest input capacitance; the odd one in
-* reset). A 50 ohm port drives the pad with the TX's idle DC level (0 V); Z = v(pad) / i(port).
+* The pad as the lane has it: pad_esd (diodes and pad metal), its 10 fF wire to the front end,
+* rx_term, rx_ls and two slicers on rx_ls with their vo / vr wiring (the even one evaluating,
+* clk high, its largest input capacitance; the odd one in reset). A 50 ohm port drives the pad
+* with the TX's idle DC level (0 V); Z = v(pad) / i(port).
 * Also printed: the pad's resistance at 10 MHz and its total capacitance at 1 GHz
 * (budget <= 330 fF, architecture.md), both from the same .ac run.
 Vdd vdd 0 {vdd}
@@ -9,6 +10,7 @@ Vs src 0 dc 0 ac 1
 Rport src srci 50
 Vport srci pad 0
 XP pad vdd 0 pad_esd
+Cw_rxw pad 0 10f $ pad to front end, ~50 um of met3 at 0.2 fF/um (grs_rx in lane.spice)
 XT pad 0 rx_term
 XL pad vo vr vdd 0 rx_ls
 Vckh ckh 0 {vdd}
@@ -17,6 +19,8 @@ Vhi hi 0 {vdd}
 Vlo lo 0 0
 XSe vo vr ckh hi hi hi hi hi lo qe qeb vdd 0 slicer
 XSo vo vr ckl lo lo lo lo lo hi qo qob vdd 0 slicer
+Cw_vo vo 0 18f $ ~92 um of met2, rx_ls to both slicers (rx_fe.tcl; data_rx in lane.spice)
+Cw_vr vr 0 16f $ ~82 um of met2, rx_ls to both slicers (rx_fe.tcl; data_rx in lane.spice)
 .control
 set num_threads=1
 ac dec 100 10e6 3e9

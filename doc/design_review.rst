@@ -174,7 +174,10 @@ blocks. Figures below are schematic unless marked model; each names the bench th
      - blocks slicer_decision
      - The trim moved off the integrating nodes; tail and latch sized for speed; see
        doc/failures.rst for the attempts.
-     - bench ``slicer`` (``tdec_ps``, ``trim_range_mv``, ``trim_step_max_mv``) at every corner.
+     - bench ``slicer`` (``tdec_ps``, ``trim_range_mv``, ``trim_step_max_mv``) at every corner,
+       on the schematic. Reopened by the slicer's first drawing (not signed off): its ~12 fF of
+       wiring on xo / xr (0.8 estimated) leaves +-16 mV of hysteresis with the W 1 resets, and
+       its extraction can't be measured (pending ``layout_rx_frontend``).
    * - D3
      - Gate oxide 2.03 V at ff_cold in grs_predrv; the pad clamp pfet outside the figure.
      - reliability

@@ -422,6 +422,19 @@ No CKd through dly_line at code 63 at ss_hot with the first clk_amp
    17.6 to 21.9 ns); the characterisation failed, as it should. It passes with the settled
    clk_amp.
 
+The clock-lane characterisation is not settled to 1 ps (found, not fixed)
+   A shorter deck 3 (slots of 2.3 / 2.7 / 3.1 / 3.5 ns for codes 0 / 21 / 42 / 63: 10% of its
+   CPU) left every model row unchanged but moved its parameters by up to 18 ps, and so was not
+   kept. The runs behind it showed three errors of the deck as it stands: at ss_hot the clock is
+   still drifting when the settled figures are read (ck_amp ~0.7 ps a ns; the deck's SETTLE is
+   6 ns against clk_amp's 20 ns settle_min); ck_div comes from one ck250 edge, and successive
+   edges alternate by 3-4 ps at every corner; at ss_hot code 63's answer is taken from an edge
+   whose falling half went through the line at code 42, ~16 ps long (1241.9 against ~1226 ps
+   when code 63 is held 6.5 ns). A 5 ps step moves ck_path by 8.5 ps at tt against 10 ps. The
+   model still agrees with the lane's transistors within 7% on the eye; the fixes (the table's
+   answer from an edge whose fall came after the switch, ck_div over two edges, a settled
+   window) are listed (signoff/pending, char_clock_accuracy).
+
 Crossed corners (outside CI, doc/crossed_corners.rst)
 -----------------------------------------------------
 
@@ -443,6 +456,98 @@ The slicer loses its code-63 threshold at ff with res/cap high
 rx_ls gain follows the resistor corner
    3.33 with res/cap low at ss and 4.68 with res/cap high at ff (4 +-15% planned): not a pure
    ratio of like resistors. Cause not traced; listed.
+
+Layout (the drawn front end)
+----------------------------
+
+The pad-to-front-end wire counted twice
+   rx_ls's schematic held Cw_in (8 fF, ~50 um of met3 from the pad) while grs_rx in the lane held
+   Cw_rxw (10 fF) for the same wire. Found when the drawing took rx_ls's estimates out. Fix: the
+   wire's one estimate is Cw_rxw at the level above (grs_rx; benches/rxrl.sp now has it too).
+
+rx_ls's bandwidth fell from 12.2 to 5.0 GHz once drawn (extracted, tt)
+   Cause: ~26 fF of wiring on vo inside the unit array, each unit's drain beside its source on the
+   pad side (8.4 fF of pad-to-vo coupling). Fix, in part: RL and the replica's units moved beside
+   the transistor array (14 um less vo track), signal tracks 0.2 um, the vo channel track 0.4 um
+   (it carries 0.54 mA): 5.2 GHz alone, 3.8 GHz with the ~18 fF of vo wiring to the two slicers
+   that rx_fe.tcl draws (bench rxls, tt), over the 2.5 GHz target.
+
+rx_fe placed at twice the intended coordinates
+   The leaf scripts got ``snap internal`` only as a side effect of the kit's device generator;
+   rx_fe calls no generator, so Magic read box and getcell values in lambda. Fix: ``snap
+   internal`` at the top of every layout script.
+
+rx_ls.tcl stopped with "wrong # args"
+   A drawing procedure named ``port`` replaced Magic's own ``port`` command. Fix: renamed ``pin``.
+
+DRC: tap-ring corners, resistor ring spacing, via pads, via3 and met3 landings
+   Tap-ring contacts ran to the ends of each side (licon.7, li.5): they stop 0.2 um short. The
+   ring around the resistors sat 0.395 um from res_high_po poly (poly.9 asks 0.48): 0.6 um now.
+   Dummy source/drain via pads 0.12 um apart (met1.2, met2.2 ask 0.14): one met1 plate and one
+   via a dummy. via3 drawn 0.28 um (0.32) and a 0.16 um2 met3 landing (met3.6, 0.24): resized.
+
+The drawn slicer keeps +-16 mV of hysteresis (extracted, tt; not fixed yet)
+   The first drawing of the slicer (layout/slicer.tcl, DRC and LVS clean against a variant of its
+   schematic) puts ~12 fF of wiring on each of xo and xr, where the schematic estimated 0.8 fF,
+   and ~10 fF on so, sr, q and qb. The W 1 reset pfets do not bring xr back to vdd in the clock's
+   470 ps low half (46 mV short at tt), so each decision leans on the last: thresholds +23 and
+   -9 mV at the slicer input, and at code 0 the preamp's +36 mV no longer flips it. Bench slicer
+   could not measure the extracted netlist at tt or ss_hot. Scratch runs: resets at W 2 bring the
+   hysteresis to 0.25 / 5.5 mV (tt / ss_hot) but the decision to 296 / 393 ps, most of it the
+   output stage's wiring. The slicer stays on its schematic in signoff/tobra.toml until it is
+   resized for drawn wiring and drawn more compactly (signoff/pending, layout_rx_frontend).
+
+Drawing the slicer's devices as the generator allows costs trim step at ff_cold
+   The kit's res_high_po generator draws widths 0.35, 0.69, 1.41, 2.85 and 5.73 um only: the
+   loads Rla / Rlb (w 1, l 8) became w 1.41, l 11.72 (2978 ohm at tt). With that, and the
+   slicer's Cw estimates taken out, the largest trim step at ff_cold is 2.56 mV (limit 2.5; 2.44
+   as the schematic stands, 2.50 with only the Cw taken out). Drawing the tail or Rpb in halves
+   made it 2.72-2.94 mV. The schematic is not changed until a sizing holds the row.
+
+The first slicer extraction lost code 63
+   Tracks in first-use order and the latch at the ends of its row gave xo / xr 24.0 / 19.7 fF and
+   io / ir 9.5 / 12.6 fF, with unequal coupling to clk. Fix: the latch at the row's centre, its
+   pfets right above it, mirrored tracks and spines: 12.0 / 11.3 and 5.56 / 5.56 fF.
+
+The slicer's first DRC runs: tap ties and the MIM's via
+   Bare mcons under 0.26 um stubs on the tap-ring ties (m1.4, m1.5) and a via3 1 um from the MIM
+   (capm.2b_a, capm.11). Fix: 0.3 um met1 pads on the ties; the via3 2 um above the cap.
+
+Offset bench
+------------
+
+The schematic's mismatch of an m = N instance is one unit's, sqrt(N) too large
+   The kit draws a device's mismatch as AGAUSS / sqrt(w l mult), and m = N leaves mult = 1: an
+   instance written with m = 20 (rx_ls's Mcg) gets one unit's draw, shared by all twenty. On the
+   schematic the offset before trim came out 14.3 mV sigma over 30 seeds (rx_ls 14.2 mV of it).
+   The extracted netlists hold every unit apart with its own draw: 6.2 mV with rx_term and rx_ls
+   extracted. Fix: the offset row is taken with rx_term and rx_ls extracted.
+
+A systematic -5.4 mV before trim from the replica's termination (found, not changed)
+   rx_ls's replica termination (6 units, 119 ohm = 4 x (69 || 52 ohm)) was sized for 52 ohm of
+   DC load at the pad; since the line became the 2 um trace (review D8) the quiet line's DC path
+   is ~101 ohm (56.6 ohm of line and the driver's idle 44.3 ohm), so vr no longer sits where vo
+   sits at the quiet level: -5.4 mV pad-referred at tt, within the trim's range. Not changed yet.
+
+ngspice's vector(2) is [0 1], not zeros
+   The first runs showed the odd slicer "beyond range", 979 mV before trim. ``vector(N)`` counts
+   from 0, and ``let v[s] = ...`` needs a literal index. Fix: ``0 * vector(2)`` and ``[$&s]``.
+
+The first offset deck cost 43 CPU-s a sample
+   Eight decisions a step, two warm-up decisions a probe, 10 ps steps and a first clock edge at
+   0.5 ns. Fix: each probe from the operating point with no warm-up (0 and 4 warm-up decisions
+   gave residuals within 0.015 mV on seeds 9 and 27), three decisions a step, 15 ps steps (20 ps
+   moved the residual 0.074 mV from 15 ps), the first edge at 0.165 ns: 13 CPU-s on the
+   schematic, 18 with rx_term and rx_ls extracted.
+
+Scratch reruns of a signoff deck drew another mismatch
+   Plain ``ngspice`` on a run's deck lacks signoff's ``.spiceinit`` (``ngbehavior=hsa`` among
+   others), with which the kit's draws differ (seed 9's quiet level 14.8 against 3.9 mV). Fix:
+   rerun with ``SPICE_USERINIT_DIR=<run>/spice``.
+
+Nets named ``le`` or ``lo`` are operators
+   ngspice's expression parser reads them as comparisons; the level nets are ``lev_e`` and
+   ``lev_o``.
 
 Measurements
 ------------

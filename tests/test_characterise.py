@@ -112,11 +112,18 @@ def square(t, rises, high_s=0.5e-9, edge_s=20e-12):
     return np.clip(v, 0, VDD)
 
 
-def clock_waves(d0=1.25e-9, step=17e-12, amp=0.55e-9, div=0.3e-9, spacing=0.49e-9):
+def clock_waves(d0=1.25e-9, step=17e-12, amp=0.55e-9, div=0.3e-9, spacing=0.49e-9,
+                amp_late=None, t_late=15e-9):
+    """The clock lane's waves on code_schedule(): TX ck1g rising every ns (high 500 ps), ck1g_rx
+    amp later (high 450 ps), CKd d0 + step x code after each ck1g_rx rise, the code being the one
+    at that rise (high 470 ps), CKdb spacing after CKd (high 510 ps), ck250 div after every fourth
+    ck1g_rx rise (high 1.96 ns). The highs differ, so a measurement taken on a falling edge in place
+    of a rising one misses the known answers by 20 ps or more. amp_late: ck1g_rx's delay from
+    t_late on (a clock still drifting)."""
     sched = ch.code_schedule()
     t = np.arange(0, ch.T_CK_END_S, 2e-12)
     tx = 0.5e-9 + 1e-9 * np.arange(int(ch.T_CK_END_S / 1e-9) + 1)
-    rx = tx + amp
+    rx = tx + np.where(tx < t_late, amp, amp if amp_late is None else amp_late)
 
     def code_at(x):
         c = 0
@@ -126,8 +133,8 @@ def clock_waves(d0=1.25e-9, step=17e-12, amp=0.55e-9, div=0.3e-9, spacing=0.49e-
         return c
     ckd = np.array([r + d0 + step * code_at(r) for r in rx])
     ck250 = rx[::4] + div
-    return (t, square(t, tx), square(t, rx), square(t, ck250, 2e-9), square(t, ckd),
-            square(t, ckd + spacing), sched)
+    return (t, square(t, tx), square(t, rx, 0.45e-9), square(t, ck250, 1.96e-9),
+            square(t, ckd, 0.47e-9), square(t, ckd + spacing, 0.51e-9), sched)
 
 
 def test_clock_path_known_delays():
@@ -142,7 +149,18 @@ def test_clock_path_known_delays():
     assert codes == list(ch.CK_CODES)
     for code, d in r["table"]:
         assert d == pytest.approx(17e-12 * code, abs=1e-12)
-    assert r["drift_amp"] < 1e-12
+    assert r["drift_amp"] < 1e-12 and r["drift_d0"] < 1e-12 and r["drift_spacing"] < 1e-12
+
+
+def test_clock_path_drift_known_answer():
+    """ck1g_rx 3 ps later from 15 ns on: the settled figures take the late value and the drift
+    against the first slot is 3 ps; ck_path follows ck_amp."""
+    t, tx, rx, c250, ckd, ckdb, sched = clock_waves(amp_late=0.553e-9)
+    r = ch.clock_params(t, tx, rx, c250, ckd, ckdb, VDD, sched)
+    assert r["ck_amp"] == pytest.approx(0.553e-9, abs=1e-12)
+    assert r["drift_amp"] == pytest.approx(3e-12, abs=0.5e-12)
+    assert r["ck_path"] == pytest.approx(1.803e-9, abs=2e-12)
+    assert r["drift_d0"] < 1e-12
 
 
 def test_clock_path_short_delay_branch():
@@ -153,16 +171,46 @@ def test_clock_path_short_delay_branch():
     assert r["table"][-1][1] == pytest.approx(63 * 12e-12, abs=1e-12)
 
 
+def test_clock_path_swapped_outputs_fail():
+    """CKd and CKdb swapped: each CKd answer comes the spacing later. With d0 = 1.25 ns code
+    42's answer then falls after its slot; with d0 = 0.4 ns it measures, and misses the known
+    answers by far more than the tolerance (the first CKdb rise after a CKd rise lies 1 ns -
+    spacing on, and d0 grows by the spacing)."""
+    t, tx, rx, c250, ckd, ckdb, sched = clock_waves()
+    with pytest.raises(ch.CharError, match="after its slot ends"):
+        ch.clock_params(t, tx, rx, c250, ckdb, ckd, VDD, sched)
+    t, tx, rx, c250, ckd, ckdb, sched = clock_waves(d0=0.4e-9)
+    r = ch.clock_params(t, tx, rx, c250, ckdb, ckd, VDD, sched)
+    assert r["spacing"] == pytest.approx(1e-9 - 0.49e-9, abs=1e-12)
+    assert r["d0"] == pytest.approx(0.4e-9 + 0.49e-9, abs=1e-12)
+
+
 def test_clock_path_falling_table_fails():
     t, tx, rx, c250, ckd, ckdb, sched = clock_waves(step=-5e-12)
     with pytest.raises(ch.CharError):
         ch.clock_params(t, tx, rx, c250, ckd, ckdb, VDD, sched)
 
 
+def test_clock_path_late_answer_fails():
+    """Code 63's answer 3.01 ns after its input, which comes 0.55 ns into the slot: it lands
+    after the slot ends (the code changes under it), so the table fails."""
+    t, tx, rx, c250, ckd, ckdb, sched = clock_waves(step=28e-12)
+    with pytest.raises(ch.CharError, match="after its slot ends"):
+        ch.clock_params(t, tx, rx, c250, ckd, ckdb, VDD, sched)
+    # 2 ps a code less and it lands 62 ps inside: the same waves measure
+    t, tx, rx, c250, ckd, ckdb, sched = clock_waves(step=26e-12)
+    r = ch.clock_params(t, tx, rx, c250, ckd, ckdb, VDD, sched)
+    assert r["table"][-1][1] == pytest.approx(63 * 26e-12, abs=1e-12)
+
+
 def test_clock_path_no_clock_fails():
     t, tx, rx, c250, ckd, ckdb, sched = clock_waves()
     with pytest.raises(ch.CharError):
         ch.clock_params(t, tx, np.zeros_like(t), c250, ckd, ckdb, VDD, sched)
+    with pytest.raises(ch.CharError):          # no CKdb: no spacing
+        ch.clock_params(t, tx, rx, c250, ckd, np.zeros_like(t), VDD, sched)
+    with pytest.raises(ch.CharError):          # no ck250: no ck_div
+        ch.clock_params(t, tx, rx, np.zeros_like(t), ckd, ckdb, VDD, sched)
 
 
 # --------------------------------------------------------------------------------------------

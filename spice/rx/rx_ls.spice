@@ -11,9 +11,17 @@
 * Unit devices (same W, L, nf everywhere, scaled by m, since the kit's Vth depends on total W):
 *   Mu: nfet_01v8_lvt W=1 L=0.15 (ad=as=0.29 pd=ps=2.58)
 *   Ru: res_high_po w=1.41 l=1.9, 715 ohm at tt (221 ohm head + 494 ohm body)
-* benches/rx_ls.sp (two slicers on vo, vr): gain 3.95 / 3.81 / 4.11, -3 dB 16.8 / 12.8 /
-* 22.6 GHz, vo 1.42 / 1.28 / 1.49 V, pad resistance with rx_term 50.1 / 59.9 / 41.8 ohm,
-* 1.28 / 1.16 / 1.61 mW at tt / ss_hot / ff_cold; systematic offset <= 1.4 mV pad-referred.
+* benches/rx_ls.sp (two slicers on vo, vr with the ~18 / 16 fF of wiring rx_fe.tcl draws to them),
+* rx_ls extracted from layout/rx_ls.tcl (signoff sim, bench rxls): gain 3.95 / 3.81 / 4.11,
+* -3 dB 3.8 / 3.1 / 4.7 GHz (12.2 / 9.7 / 15.7 GHz on this schematic without the vo wiring: the
+* drawn vo carries ~26 fF, doc/failures.rst), vo 1.42 / 1.28 / 1.49 V, pad resistance with
+* rx_term 50.2 / 60.0 / 41.8 ohm, 1.28 / 1.16 / 1.61 mW at tt / ss_hot / ff_cold; systematic
+* offset <= 1.4 mV pad-referred.
+* Drawn in layout/rx_ls.tcl (kit devices only here, as LVS wants): the pad-to-front-end wire's
+* estimate is the level above's (grs_rx's Cw_rxw; the 8 fF once here counted it twice); the
+* layout's dummies (12 nfet units, 4 resistor units, every terminal on vss) are shorted and left
+* out here. Units written as one instance with m = N get one unit's mismatch draw on this
+* schematic (the kit divides by sqrt(w l mult), mult = 1); the extraction holds each unit apart.
 .subckt rx_ls pad vo vr vdd vss
 * --- main leg --------------------------------------------------------------------------
 * Mcg: 20 units, 0.54 mA at tt; gm + gmb = 6.5 mS: input resistance ~180 ohm, which with
@@ -24,8 +32,6 @@ XMcg vo vb pad vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 p
 * (1.28 V); RL x ~20 fF (two slicers' inputs, drain, resistor) puts -3 dB near 10 GHz, far
 * over the 2.5 GHz target (benches/rx_ls.sp)
 XRl vdd vo vss sky130_fd_pr__res_high_po w=1.41 l=1.9
-* pad-to-front-end wire, ~50 um of met3 at 0.16 fF/um (architecture.md estimate)
-Cw_in pad vss 8f
 * --- replica leg: 1/4 of the main leg at zero input --------------------------------------
 * Mrp: 5 units (1/4 of Mcg): 0.13 mA, a quarter of the main leg's current
 XMrp vr vb sr vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
