@@ -192,15 +192,17 @@ def test_clock_path_falling_table_fails():
 
 
 def test_clock_path_late_answer_fails():
-    """Code 63's answer 3.01 ns after its input, which comes 0.55 ns into the slot: it lands
-    after the slot ends (the code changes under it), so the table fails."""
-    t, tx, rx, c250, ckd, ckdb, sched = clock_waves(step=28e-12)
+    """Code 63's slot runs 17.5-21.5 ns; its input is the ck1g_rx rise at 19.05 ns (the one
+    after the first fall 100 ps or more past the switch, 18.5 ns). At 20 ps a code its answer
+    comes 2.51 ns later, 60 ps after the slot ends (the code changes under it): the table
+    fails."""
+    t, tx, rx, c250, ckd, ckdb, sched = clock_waves(step=20e-12)
     with pytest.raises(ch.CharError, match="after its slot ends"):
         ch.clock_params(t, tx, rx, c250, ckd, ckdb, VDD, sched)
-    # 2 ps a code less and it lands 62 ps inside: the same waves measure
-    t, tx, rx, c250, ckd, ckdb, sched = clock_waves(step=26e-12)
+    # 2 ps a code less and it lands 66 ps inside: the same waves measure
+    t, tx, rx, c250, ckd, ckdb, sched = clock_waves(step=18e-12)
     r = ch.clock_params(t, tx, rx, c250, ckd, ckdb, VDD, sched)
-    assert r["table"][-1][1] == pytest.approx(63 * 26e-12, abs=1e-12)
+    assert r["table"][-1][1] == pytest.approx(63 * 18e-12, abs=1e-12)
 
 
 def test_clock_path_no_clock_fails():

@@ -91,7 +91,9 @@ THR_DONE_V = 3e-3              # each slicer's bracket narrower than this ends t
                                # 12 levels take a 300 mV window there in two passes
 THR_MAX_PASSES = 6
 TAP_STEP_V = 0.010             # pad step either side of the threshold for the tap search
-TAP_SPAN_S = (-120e-12, 80e-12)
+TAP_SPAN_S = (-250e-12, 100e-12)   # the first pass's span of the pad step against the clock:
+                                     # at ss_hot with rx_ls extracted (3.1 GHz) the instant lies
+                                     # before -120 ps, where the first span ended
 T_META_S = 450e-12             # an odd decision must be in q 450 ps after CKdb's rise (the next
                                # CKd rise, less deser4's setup): the metastability deadline
 NOISE_BAND_HZ = (1e6, 40e9)
@@ -108,9 +110,14 @@ CK_CODES = (0, 21, 42, 63)     # dly_line codes tabled
 T_SETTLE_S = 6.0e-9            # SETTLE high from the start (clk_amp's fast-settle switch closed)
 T_RST_RX_S = T_SETTLE_S + 0.25e-9   # clk_div and deser_ld reset released as SETTLE ends
 T_SLOT0_S = T_SETTLE_S + 1.0e-9     # first code slot
-T_SLOT_S = 3.5e-9              # a slot holds one code: an input edge within 1.1 ns of its start
-                               # and its answer up to 2.3 ns later (code 63 at ss_hot)
-T_CK_END_S = T_SLOT0_S + (len(CK_CODES) + 1) * T_SLOT_S   # then code 0 again to the end
+T_SLOT_S = 3.5e-9              # a slot holds one code: its input edge is the first ck1g_rx rise
+                               # whose fall before it comes 100 ps or more after the code switch
+                               # (an edge half taken at the code before is ~16 ps off at ss_hot),
+                               # so within 1.6 ns of the slot's start, and its answer up to
+                               # 1.84 ns later for code 42 at ss_hot
+T_SLOT63_S = 4.0e-9            # code 63's slot: its answer comes up to 2.3 ns later (ss_hot)
+T_SLOT_END_S = 4.0e-9         # then code 0 again to the end: a slot of 4 ns holds a ck250 rise
+T_CK_END_S = T_SLOT0_S + (len(CK_CODES) - 1) * T_SLOT_S + T_SLOT63_S + T_SLOT_END_S
 CK_WIN_S = 1.0e-9              # the figures: edges in the last window of the final code-0 slot
 CK_JITTER_S = 2e-12            # assumed, not measured: ~20 CMOS stages from clk_amp through
                                # dly_line at ~0.4 ps rms each, added in quadrature
@@ -716,8 +723,9 @@ def code_schedule() -> list[tuple[float, float, int]]:
     out = []
     t = T_SLOT0_S
     for code in CK_CODES:
-        out.append((t, t + T_SLOT_S, code))
-        t += T_SLOT_S
+        slot = T_SLOT63_S if code == 63 else T_SLOT_S
+        out.append((t, t + slot, code))
+        t += slot
     out.append((t, T_CK_END_S, CK_CODES[0]))
     return out
 
@@ -783,8 +791,9 @@ def next_after(x: np.ndarray, t: float, within: float) -> float:
 def clock_params(t, ck1g, ck1g_rx, ck250, ckd, ckdb, vdd, sched=None, t_end=T_CK_END_S) -> dict:
     """The clock path's figures from one clock-lane transient (waveforms on the time grid t).
 
-    dly_line table: in each code slot, the first ck1g_rx rise a 100 ps or more after the slot
-    starts, and its answer: the first CKd rise from 100 ps before a plus the code before's delay
+    dly_line table: in each code slot, the first ck1g_rx rise whose fall before it comes 100 ps
+    or more after the slot starts (so the whole period goes through the line at the slot's
+    code), and its answer: the first CKd rise from 100 ps before a plus the code before's delay
     (for the first code, 300 ps before a plus the delay of the run's first CKd rise after its
     first ck1g_rx rise); the answers to earlier inputs come 900 ps or more before that, so
     delays over one period are told apart. Each answer must come before its slot ends; the
@@ -807,9 +816,12 @@ def clock_params(t, ck1g, ck1g_rx, ck250, ckd, ckdb, vdd, sched=None, t_end=T_CK
     first = float(r_d[0] - r_in[0])
     if not 0 < first < 3.5e-9:
         raise CharError(f"clock: first CKd rise {first * 1e12:.0f} ps after the first ck1g_rx rise")
+    f_in = wave.crossings(t, ck1g_rx, h, rising=False)
     table, prev = [], first - 0.2e-9
     for t0, t1, code in sched[:-1]:
-        a = next_after(r_in, t0 + 0.1e-9, 1.1e-9)
+        # the input: the first rise whose fall before it comes 100 ps or more after the switch
+        # (the whole period then goes through the line at this code)
+        a = next_after(r_in, next_after(f_in, t0 + 0.1e-9, 1.1e-9), 0.6e-9)
         # the answer to a: the first CKd rise from 100 ps before the last code's delay on
         # (the answers to earlier inputs come at least 900 ps before that)
         d = next_after(r_d, a + prev - 0.1e-9, 1.0e-9) - a
