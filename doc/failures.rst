@@ -431,9 +431,9 @@ The clock-lane characterisation is not settled to 1 ps (found, not fixed)
    edges alternate by 3-4 ps at every corner; at ss_hot code 63's answer is taken from an edge
    whose falling half went through the line at code 42, ~16 ps long (1241.9 against ~1226 ps
    when code 63 is held 6.5 ns). A 5 ps step moves ck_path by 8.5 ps at tt against 10 ps. The
-   model still agrees with the lane's transistors within 7% on the eye; the fixes (the table's
-   answer from an edge whose fall came after the switch, ck_div over two edges, a settled
-   window) are listed (signoff/pending, char_clock_accuracy).
+   model still agrees with the lane's transistors within 7% on the eye. The table's input is now
+   taken from a full period at its code (below, "The characterisation stopped at ss_hot"); ck_div
+   over two edges and a settled window are listed (signoff/pending, char_clock_accuracy).
 
 Crossed corners (outside CI, doc/crossed_corners.rst)
 -----------------------------------------------------
@@ -512,6 +512,20 @@ The first slicer extraction lost code 63
 The slicer's first DRC runs: tap ties and the MIM's via
    Bare mcons under 0.26 um stubs on the tap-ring ties (m1.4, m1.5) and a via3 1 um from the MIM
    (capm.2b_a, capm.11). Fix: 0.3 um met1 pads on the ties; the via3 2 um above the cap.
+
+The characterisation stopped at ss_hot once rx_ls was extracted
+   Two errors of clean-clone CI (commit f187f0b): the tap search found the sampling instant
+   outside its first span (the front end at 3.1 GHz puts it before -120 ps; span now -250 to
+   100 ps), and the clock deck found no answer for code 63: the input it took, 250 ps after the
+   code switch, had gone through the line at code 42 in its low half, and its CKd pulse was lost.
+   Fix: each code's input is the first ck1g_rx rise whose fall before it comes 100 ps or more after
+   the switch, and code 63's slot and the final slot are 4 ns (the final one then always holds a
+   ck250 rise). The model rows held at every corner (scratch runs at the three corners).
+
+txdrv's gate-oxide probes lost rx_ls's input device
+   The bench read Mcg's Vgs and Vds as device quantities (@m.xls.xmcg...), which the extracted
+   netlist renumbers: the run errored at every corner. Fix: the voltages from rx_ls's nets
+   (v(xls.vb), the pad and vo), which the extraction keeps.
 
 Offset bench
 ------------

@@ -13,8 +13,11 @@ The lane trains itself. The logic (`rtl/`: gearboxes, PRBS generators and sixtee
 training sequencer, registers) trains the link on an event-driven real-number model of the analog
 (`model/`), whose parameters come from short transistor runs of the lane's own blocks at the
 corner; the transistor lane then carries PRBS7 through pads and channel on the trim and delay codes
-that the logic found, at every corner. The drawn front end, the logic's OpenROAD flow, the offset
-over mismatch and the datasheet are not built yet; see `signoff/pending`.
+that the logic found, at every corner. The receiver front end is being drawn: the termination and
+the level shifter (`layout/`, Magic Tcl on the kit's device generators) pass DRC and LVS and every
+bench simulates them extracted; the slicer's first drawing is not signed off. The residual offset
+over 30 mismatch seeds is taken after the logic's trim search. The logic's OpenROAD flow and the
+datasheet are not built yet; see `signoff/pending`.
 
 ## Block diagram
 
@@ -126,16 +129,19 @@ under `$PDK_ROOT` come with it; Python packages go into `build/venv`):
     make check     # the tests and the whole sign-off; this is what .ci/run calls
 
 Both build what they need first (`make build`: the model's Verilator harness `build/model/`, the
-logic's Verilator bench and Icarus reset test `build/logic/`). `make sim BENCH=txdrv
+logic's Verilator bench and Icarus reset test `build/logic/`, the drawn blocks' GDS
+`build/layout/`). `make sim BENCH=txdrv
 CORNER=ff_cold` runs one bench at one corner; `make crossed` runs the block benches at the crossed
 corners and `make ckpath CORNER=...` the clock lane alone, both outside CI (results in
 `doc/crossed_corners.rst`); `make budget LANE_LOG=...` prints the link budget beside the driver
 bench and a lane run; `make params-typ` rewrites `model/params_typ.txt` (the logic bench's stated
-typical parameters) from the model bench's characterisation at tt.
+typical parameters) from the model bench's characterisation at tt; `make layout-png` redraws
+`doc/img/rx_fe_layout.png` from the GDS (KLayout's Python module, `$PYTHON_EXE`). The offset bench
+runs its 30 seeds on every core unless told: `signoff sim signoff/tobra.toml offset --corner tt -j 2`.
 
 `signoff` is a tool the project needs: it is the project's sign-off, installed on the machine, and
-the project writes no check of its own for what it judges. `make check` runs `signoff run
-signoff/tobra.toml` whole. Only a last line of **SIGNOFF PASS** is signed off; **SIGNOFF OPEN** means
+the project writes no check of its own for what it judges. `make check` runs `signoff run` whole
+on each configuration in `signoff/` (`tobra.toml`, kind models; `rx_fe.toml`, kind analog). Only a last line of **SIGNOFF PASS** is signed off; **SIGNOFF OPEN** means
 that everything that failed stands in `signoff/pending`, the one list of what is not met yet.
 
 ## Where the codes come from
@@ -161,5 +167,7 @@ its codes came from, and the model's eye at the RX pad beside the transistors'.
 | `benches/` | block benches, plain ngspice decks run by `signoff sim` / `signoff run`; `benches/data/` PWL stimuli written by `tools/gen/` |
 | `tobra/` | Python: the lane, model and logic benches, the characterisation, the channel and its fit, the link budget, eye, clock and bit-compare measurements |
 | `tests/` | pytest tests of the measurements, the fit, the model and the budget; `tests/cases/` inputs the project wrote; `tests/faults/` planted faults (deliberate test bugs) |
-| `signoff/` | `tobra.toml` (cells, benches, the project's own rows), `tobra.limits.toml` (the locked limits, an equal copy), `pending` |
+| `layout/` | one Magic Tcl script a drawn block (`rx_term`, `rx_ls`, `slicer`) and `rx_fe.tcl`, the front end's floorplan; `make layout` writes their GDS to `build/layout/` (never committed) |
+| `signoff/` | `tobra.toml` (cells, their layout keys, benches, the project's own rows), `tobra.limits.toml` (the locked limits, an equal copy), `rx_fe.toml` (the drawn front end, kind analog: DRC, LVS, its row, the layout fault), `pending` |
+| `tools/` | `gen/` the PWL bench data's generator; `render_gds.py` the layout plot (`make layout-png`) |
 | `doc/` | interfaces, design review, failures, plots |
