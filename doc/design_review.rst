@@ -80,9 +80,10 @@ means the covering part comes with later work and stands in ``signoff/pending``.
      - Short characterisation, one decision a search step in the offset bench, faults at short
        rows.
      - ``.ci/run`` prints the wall time of each part and ``times`` at the end; README records
-       the 8-core time (2206 s, clean clone of 8b4bc63, with other work on the machine) and its
-       CPU, 142.9 CPU-minutes, within the 150 budget. The characterisation takes 224-296 CPU s
-       a corner, over the plan's 60 (pending row ``model_char_cpu``). A 2-core run has not been
+       the 8-core time (2033 s, clean clone of a81e9ab) and its CPU, 158.2 CPU-minutes, over
+       the 150 budget since the offset bench and the extracted front end came in (142.9 at
+       8b4bc63; pending row ``ci_cpu_budget``). The characterisation takes 266-349 CPU s a
+       corner, over the plan's 60 (pending row ``model_char_cpu``). A 2-core run has not been
        timed yet.
    * - R9
      - res_high_po spreads +20.6/-17.3% with heads +-12.5%: termination +18/-16%; at ss_hot the

@@ -46,48 +46,56 @@ Design failures met, with cause and fix: `doc/failures.rst`.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/tobra.toml` of the clean-clone CI run of commit 8b4bc63 recorded below (2026-12-20): "lane" from the
+Every figure below comes from the clean-clone CI run of commit a81e9ab recorded below
+(2026-12-20; `signoff run` of `signoff/tobra.toml` and of `signoff/rx_fe.toml`): "lane" from the
 bench `lane` (`tobra/lane.py`), "model" from the bench `model` (`tobra/model_bench.py`: the RTL on
-the real-number model, its parameters characterised from the schematic at that corner), "logic"
-from the bench `logic`, the others from the block benches named. Transistor figures are on the
-schematic with the kit's models and estimated wire loads (no block is drawn yet). ngspice's
+the real-number model, its parameters characterised from the transistors at that corner), "logic"
+from the bench `logic`, the others from the block benches named. rx_term and rx_ls are simulated
+from their drawn layouts, extracted (capacitance only), in every bench; every other block,
+the slicer among them, is on its schematic with the kit's models and estimated wire loads, so
+signoff tags such figures "schematic" and the table says "schematic, front end extracted"
+where rx_term and rx_ls are in the bench. ngspice's
 devices are silent in transient, so a bit count proves no error rate; the model's margin is an
 estimate with the noise and jitter it states.
 
 | row (limit) | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| PRBS7 bit errors on the logic's codes (0) | **0 of 144** | **0 of 144** | **0 of 144** | lane, schematic |
-| eye height at the RX pad (>= 80 mV) | 137.9 mV | 132.0 mV | 131.2 mV | lane, schematic |
-| eye width at the RX pad (>= 0.55 UI) | 0.973 UI | 0.969 UI | 0.985 UI | lane, schematic |
-| width of an 80 mV mask at the RX pad (project figure, D6) | 0.885 UI | 0.845 UI | 0.881 UI | lane, schematic |
-| eye centre against the quiet line (D5) | +1.6 mV | +2.4 mV | +1.2 mV | lane, schematic |
-| the same, model (E5) | +0.6 mV | +0.9 mV | +0.4 mV | lane, model |
-| model against transistors, eye height (<= 20%) | 4.4% | 5.1% | 6.7% | lane, model and schematic |
-| model against transistors, eye width (<= 20%) | 2.7% | 3.2% | 1.5% | lane, model and schematic |
-| data-bit energy, TX + RX, vgrs at 1.8 V (<= 20 pJ/bit at tt) | **12.0 pJ/bit** | 9.9 pJ/bit | 14.8 pJ/bit | lane, schematic |
-| clock-lane power (reported) | 21.7 mW | 17.6 mW | 28.1 mW | lane, schematic |
-| CKd duty at the slicers (project row, 50 +-3%) | 50.7% | 49.9% | 51.1% | lane, schematic |
-| CKd rise to CKdb rise, worst (project row, 500 +-15 ps, E4) | 26.8 ps off (unmet) | 18.9 ps off (unmet) | 33.3 ps off (unmet) | lane, schematic |
-| trim codes even / odd, delay code (bit 0, from the logic) | 29 / 29, 34 | 28 / 28, 36 | 28 / 28, 25 | lane, model |
+| PRBS7 bit errors on the logic's codes (0) | **0 of 144** | **0 of 144** | **0 of 144** | lane, schematic, front end extracted |
+| eye height at the RX pad (>= 80 mV) | 138.0 mV | 132.2 mV | 131.0 mV | lane, schematic, front end extracted |
+| eye width at the RX pad (>= 0.55 UI) | 0.974 UI | 0.969 UI | 0.985 UI | lane, schematic, front end extracted |
+| width of an 80 mV mask at the RX pad (project figure, D6) | 0.885 UI | 0.848 UI | 0.881 UI | lane, schematic, front end extracted |
+| eye centre against the quiet line (D5) | +1.7 mV | +2.4 mV | +1.3 mV | lane, schematic, front end extracted |
+| the same, model (E5) | +0.6 mV | +0.9 mV | +0.3 mV | lane, model |
+| model against transistors, eye height (<= 20%) | 4.3% | 5.3% | 6.9% | lane, model and transistors |
+| model against transistors, eye width (<= 20%) | 2.7% | 3.2% | 1.5% | lane, model and transistors |
+| data-bit energy, TX + RX, vgrs at 1.8 V (<= 20 pJ/bit at tt) | **12.0 pJ/bit** | 10.0 pJ/bit | 14.8 pJ/bit | lane, schematic, front end extracted |
+| clock-lane power (reported) | 21.7 mW | 17.6 mW | 28.1 mW | lane, schematic, front end extracted |
+| CKd duty at the slicers (project row, 50 +-3%) | 50.9% | 49.8% | 51.1% | lane, schematic, front end extracted |
+| CKd rise to CKdb rise, worst (project row, 500 +-15 ps, E4) | 27.9 ps off (unmet) | 17.0 ps off (unmet) | 33.0 ps off (unmet) | lane, schematic, front end extracted |
+| trim codes even / odd, delay code (bit 0, from the logic) | 29 / 29, 35 | 28 / 28, 36 | 28 / 28, 25 | lane, model |
 | reset to trained (<= 40 us) | 16.44 us | 16.44 us | 16.44 us | model |
 | mask violations after deskew (0; mask +-20 mV, +-0.15 UI) | 0 | 0 | 0 | model |
-| mask violations at injected skews before deskew (>= 1) | 2463 | 1798 | 2271 | model |
+| mask violations at injected skews before deskew (>= 1) | 2639 | 1832 | 2294 | model |
 | offset beyond trim range ends in OFFSET_TIMEOUT (>= 1) | 1 | 1 | 1 | model |
-| timing margin at 1e-12 (stretch, >= 0.2 UI) | 0.922 UI | 0.906 UI | 0.938 UI | model (0.25 / 0.32 / 0.20 mV noise, 2 ps jitter) |
-| RX pad return loss to 2 GHz (>= 14 dB) | 22.5 dB | 18.1 dB | 19.2 dB | bench rxrl, schematic |
-| RX pad return loss to 3 GHz (stretch, >= 14 dB) | 19.2 dB | 16.3 dB | 17.6 dB | bench rxrl, schematic |
+| timing margin at 1e-12 (stretch, >= 0.2 UI) | 0.875 UI | 0.844 UI | 0.891 UI | model (0.16 / 0.20 / 0.13 mV noise, 2 ps jitter) |
+| RX pad return loss to 2 GHz (>= 14 dB) | 21.7 dB | 17.8 dB | 18.8 dB | bench rxrl, schematic, front end extracted |
+| RX pad return loss to 3 GHz (stretch, >= 14 dB) | 18.4 dB | 15.8 dB | 17.0 dB | bench rxrl, schematic, front end extracted |
 | driver return loss to 1 GHz, running, high / low (>= 10 dB) | 20.9 / 20.0 dB | 12.2 / 11.5 dB | 18.9 / 18.3 dB | bench txrl, schematic |
 | deskew range, code 0 to 63 (>= 500 ps) | 1045 ps | 1213 ps | 906 ps | bench deskew, schematic |
 | deskew step, largest (<= 30 ps) | 18.0 ps | 23.9 ps | 16.4 ps | bench deskew, schematic |
 | CKd rise to CKdb rise over 64 codes, worst (project row, 500 +-15 ps) | 12.7 ps off | 15.4 ps off (unmet) | 12.6 ps off | bench deskew, schematic |
-| largest thin-oxide voltage, TX and RX pad paths (project row, <= 1.95 V) | 1.857 V | 1.764 V | 1.946 V | bench txdrv, schematic |
-| pad clamps, thick oxide (project row, <= 5.0 V) | 1.95 V | 1.85 V | 2.06 V | bench txdrv, schematic |
+| largest thin-oxide voltage, TX and RX pad paths (project row, <= 1.95 V) | 1.857 V | 1.764 V | 1.946 V | bench txdrv, schematic, front end extracted |
+| pad clamps, thick oxide (project row, <= 5.0 V) | 1.95 V | 1.85 V | 2.06 V | bench txdrv, schematic, front end extracted |
 | TX launch mid-UI / droop, driver into the line (D7) | 149.3 / 5.3 mV | 125.5 / 4.5 mV | 165.2 / 9.8 mV | bench txdrv, schematic |
 | clk_amp: shortest safe SETTLE; duty error at +-24 mV (project row, <= 3%) | 20 ns; 0.73% | 20 ns; 0.38% | 20 ns; 0.56% | bench clkamp, schematic |
 | slicer decision, 1.5 mV at the pad (project row, <= 200 ps) | 148.6 ps | 195.4 ps | 110.0 ps | bench slicer, schematic |
 | slicer trim range / largest step, pad-referred (project rows, >= 40 / <= 2.5 mV) | 55.6 / 2.18 mV | 47.5 / 1.84 mV | 59.8 / 2.44 mV | bench slicer, schematic |
 | deser4 + deser_ld pairing, reset in either half of CKd; words moved by drift (project rows, 0) | 0, 0; 0 | 0, 0; 0 | 0, 0; 0 | bench deser, schematic |
 | logic bench: failures (0), cases (>= 6), unknown bits after reset (0) | 0, 20, 0 | | | logic (RTL around the model, typical parameters; reset test in Icarus) |
+| residual offset at the pad after the trim search, worse slicer, 30 seeds (<= 15 mV) | 2.57 mV | | | bench offset, schematic, front end extracted (slicers on their schematic) |
+| offset before trim at code 32, sigma over 30 seeds, even / odd slicer (budget 6 / 8 mV) | 6.6 / 6.4 mV | | | bench offset, as above |
+| rx_term, rx_ls: DRC (Magic, KLayout), LVS; area | clean, match; 398 / 3333 um2 | | | signoff/rx_fe.toml |
+| the front end's input return loss to 2 GHz, no pad (project row of rx_fe, >= 14 dB) | 35.1 dB | 20.4 dB | 21.0 dB | bench ferl, slicers on their schematic (pending) |
 
 The logic's twenty cases: training; an offset beyond the trim range on each side (OFFSET_TIMEOUT);
 data on the line during OFFSET (LINE_ERROR); eight skews across one UI; slip; a marker a word
@@ -95,30 +103,58 @@ apart (C2); MARKER, SLIP and DESKEW time-outs; even and odd windows that disagre
 at +S and -S (C4, S = 512 ns); the RX reset released with CKd high and low (R1); eight RX divider
 phases; PRBS7 and PRBS15 with an injected error counted; the register block. The model runs about
 5e-5 CPU s a simulated bit against about 1 CPU s a bit for the transistor lane (2e4 times faster);
-its characterisation takes 233 / 224 / 296 CPU s at tt / ss_hot / ff_cold (over the plan's 60: see
+its characterisation takes 287 / 266 / 349 CPU s at tt / ss_hot / ff_cold (over the plan's 60: see
 `signoff/pending`). At tt the RX pad eye is `doc/img/eye_rx_pad_tt.png`, the channel's loss
 `doc/img/channel_loss.png` and its fit `doc/img/channel_fit_tt.png`.
 
+The drawn front end so far (`layout/`, plot `doc/img/rx_fe_layout.png`, drawn by `make layout-png`
+from the GDS that these scripts write): rx_term (eight res_high_po segments, 398 um2) and rx_ls (a
+7 x 6 array of unit devices with the replica's five units at its centre and inner diagonals, common
+centroid with the input's twenty; one array of unit resistors with RL among the replica's loads;
+the two MIM caps; 3333 um2) pass DRC in Magic's full rules and the kit's KLayout deck and match
+their schematics (LVS, netgen), and the planted layout fault (one via of rx_ls's vo track left out)
+fails LVS (`signoff/rx_fe.toml`). What the drawing moved (the extracted netlists and the wire
+estimates they replaced), against the schematic run of 8b4bc63: rx_ls's -3 dB point falls from 12.2
+(its schematic, bench rxls) to 3.8 GHz at tt with the ~26 fF that its drawn vo carries and the ~18 fF of wiring to the slicers
+that rx_fe.tcl draws (3.1 / 4.7 GHz at ss_hot / ff_cold, bench rxls on this tree), still over the
+2.5 GHz target; the pad's return loss to 2 GHz by 0.4-0.8 dB; the pad eye by under 0.3 mV (the
+front end loads the pad, the eye is read there); the model's margin at 1e-12 from 0.922 / 0.906 /
+0.938 to 0.875 / 0.844 / 0.891 UI (model; the slower front end is the likely cause, not separated by a run); the model's
+agreement with the lane by under 0.3 points. The slicer's first drawing (9272 um2, DRC and LVS
+clean against a variant of its schematic) is not signed off: with its drawn wiring (~12 fF on each
+latch node where the schematic estimated 0.8 fF) the W 1 reset devices leave +-16 mV of hysteresis
+and bench slicer cannot measure its extraction, so the slicer stays on its schematic here and the
+front end's row in `signoff/rx_fe.toml` stays open (`signoff/pending`, `doc/failures.rst`). The
+offset over 30 mismatch seeds is on rx_term and rx_ls extracted: the schematic writes their units
+as one instance with m = N, which the kit draws as one unit's mismatch (sqrt(N) too large: 14.3 mV
+sigma before trim on the schematic, a `signoff sim` of bench offset over the same 30 seeds; 6.4-6.6
+mV extracted, this run).
+
 Open, each in `signoff/pending` with its reason: the CKd-to-CKdb spacing (review E4: no corrector
 yet), the characterisation's CPU, the deserialiser's change window during the deskew sweep (model),
-the crossed-corner findings (`doc/crossed_corners.rst`), the kit's pad diodes, and what later work
-builds (the drawn front end and the offset over mismatch, the logic's flow, the datasheet, two
-faults). Figures before this work (first light): 39 or more of 152 bits wrong at ss_hot with CKd
-at 34.2% (cause found: clk_amp's self-bias settling over ~300 ns after the clock starts, see
-`doc/failures.rst`), slicer decision 475 / 658 / 349 ps, gate oxide 2.03 V at ff_cold.
+the crossed-corner findings (`doc/crossed_corners.rst`), the kit's pad diodes, the slicer's drawing
+and the front end's row, the model fault that the extracted front end no longer lets catch (the
+characterisation stops at ff_cold under it), CI's CPU (158.2 against 150 CPU-minutes), the offset
+bench's CPU, the clock deck's accuracy, and what later work builds (the logic's flow, the
+datasheet, the second circuit fault). Figures before this work (first light): 39 or more of 152
+bits wrong at ss_hot with CKd at 34.2% (cause found: clk_amp's self-bias settling over ~300 ns
+after the clock starts, see `doc/failures.rst`), slicer decision 475 / 658 / 349 ps, gate oxide
+2.03 V at ff_cold.
 
 CI (`.ci/run`) prints the wall time of each part and, at its end, the CPU time of the whole
-(`times`). On 8 cores, in a clean clone of commit 8b4bc63 (HOME empty, CI=true): 2206 s (36.8
-minutes) in all, of which `signoff run` 2041 s (the three lanes are the longest, characterisation
-and model included), the build of the model's and the logic's benches 109 s, the tests 17 s and
-the Python packages 39 s; the verdict was SIGNOFF OPEN, every failed item on the pending list,
-both planted faults caught. CPU: 141 min 31 s user and 1 min 25 s system, 142.9 CPU-minutes
-against the 150 budget. Three helper sessions worked on the machine during that run, so its wall
-time is longer than the machine alone gives (1963 s for commit 6999b12, which took 151.8
-CPU-minutes: bench txdrv then ran at 1 ps steps, 137 CPU s at tt against 30 at 5 ps, and the lane
-had a 40 ns SETTLE lead). A 2-core run has not been timed yet. The eye plot at tt comes from this
-run; its flat trace near 21 mV is the quiet line during the SETTLE lead, where the trim's level
-is read.
+(`times`). On 8 cores, in a clean clone of commit a81e9ab (HOME empty, CI=true, nothing else
+running): 2033 s (33.9 minutes) in all, of which `signoff run` 1791 s on `signoff/tobra.toml`
+(the three lanes are the longest, characterisation and model included) and 17 s on
+`signoff/rx_fe.toml`, the build of the model's and the logic's benches and the GDS 148 s, the
+tests 21 s; both verdicts SIGNOFF OPEN, every failed item on the pending list; the layout fault
+and the logic fault caught, the model fault not (listed). CPU: 156 min 9 s user and 2 min 3 s
+system, 158.2 CPU-minutes, 8.2 over the 150 budget (listed as `ci_cpu_budget`, with what added
+it: the offset bench's 30 seeds and the extracted front end in every characterisation). The
+run before the drawn front end (8b4bc63, 2206 s with other work on the machine) took 142.9
+CPU-minutes: bench txdrv at 5 ps steps (137 CPU s at tt against 30 at 1 ps) and a 30 ns SETTLE
+lead had brought it under the budget. A 2-core run has not been timed yet. The eye plot at tt
+comes from the run of 8b4bc63; its flat trace near 21 mV is the quiet line during the SETTLE
+lead, where the trim's level is read.
 
 ## Using it
 
