@@ -85,11 +85,10 @@ Vlo lev_o 0 0
 Vsq sq 0 PULSE(0 1 0.405n 30p 30p 470p 1n)
 Bq q_s 0 V = v(lev_e) + (v(lev_o) - v(lev_e)) * v(sq)
 Rq q_s pad 101
-* --- the receiver front end of one bit, as grs_rx and data_rx wire it
-Xpad pad vesd 0 pad_esd
-Cw_rxw pad 0 10f $ pad to front end, ~50 um of met3 at 0.2 fF/um (grs_rx)
-Xterm pad 0 rx_term
-Xls pad vo vr vdd_rx 0 rx_ls
+* --- the receiver front end of one bit: the lane's grs_rx (pad_esd, its wire to the front end,
+* rx_term, rx_ls), and the slicers as data_rx wires them
+.include $ROOT/spice/lane/lane.spice
+Xgrx pad vo vr vdd_rx vesd 0 grs_rx
 * rx_ls's outputs to the two slicers, as data_rx has them (spice/lane/lane.spice)
 Cw_vo vo 0 18f $ ~92 um of met2, rx_ls to both slicers (rx_fe.tcl; data_rx in lane.spice)
 Cw_vr vr 0 16f $ ~82 um of met2, rx_ls to both slicers (rx_fe.tcl; data_rx in lane.spice)

@@ -9,10 +9,9 @@ Vdd vdd 0 {vdd}
 Vs src 0 dc 0 ac 1
 Rport src srci 50
 Vport srci pad 0
-XP pad vdd 0 pad_esd
-Cw_rxw pad 0 10f $ pad to front end, ~50 um of met3 at 0.2 fF/um (grs_rx in lane.spice)
-XT pad 0 rx_term
-XL pad vo vr vdd 0 rx_ls
+* the lane's receiver front end: pad_esd, its wire to the front end, rx_term and rx_ls
+.include $ROOT/spice/lane/lane.spice
+Xgrx pad vo vr vdd vdd 0 grs_rx
 Vckh ckh 0 {vdd}
 Vckl ckl 0 0
 Vhi hi 0 {vdd}
