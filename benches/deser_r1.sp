@@ -140,7 +140,9 @@ foreach r 1 2 3
     set nwr = 7
   end
   reset
-  tran 10p $tend
+  * 20 ps steps: against 10 ps (tt, schematic, the three runs) the same words, edge crossings and
+  * errors, change_min_ns / change_max_ns within 3.2 / 0.9 ps, and 19% less CPU
+  tran 20p $tend
   let vd = mean(v(vdd))
   let vm = 0.5*vd
   * -- the streams' bits: e[k] = pe[k], o[k] = po[k] = line bits 2k, 2k+1 of PRBS7 (x^7 + x^6 + 1,

@@ -17,9 +17,12 @@
 *     pad level (below), whose first probe, at the quiet level with NDEC decisions, is also the
 *     search's first step (trial 32). offset_pre_mv is the threshold less the quiet level, the
 *     worse slicer's magnitude: the offset that the trim must take out.
-*  c. the binary search, MSB first, NDEC decisions a step: a trial code is kept while its
-*     majority (ones >= NDEC / 2, as the logic's maj32) is that of the code-0 side. The logic
-*     takes 32 decisions a step; ngspice's devices are silent, so three decide the same.
+*  c. the binary search, MSB first: a trial code is kept while its majority (as the logic's
+*     maj32) is that of the code-0 side. The logic takes 32 decisions a step; ngspice's devices
+*     are silent, so fewer decide the same: NDEC (3) at trial 32, NDEC_STEP (1) at trials 16 .. 1,
+*     each from the operating point at its code as a bisection probe is. Seeds 1-6 run both
+*     ways (3 at every step, and as here; signoff sim offset, tt, rx_term and rx_ls extracted):
+*     the same codes, residuals within 0.002 mV.
 *  d. the residual: the pad-referred threshold at the code each slicer chose, by the bisection,
 *     less the quiet level; residual_mv is the worse slicer's magnitude.
 * Bisection (b, d): each probe is a transient from the operating point at that pad level and code
@@ -60,8 +63,8 @@
 * above), worst 28.7 mV; codes 15..44, none out of range. With rx_term and rx_ls extracted (their
 * layout keys in signoff/tobra.toml) and the slicers on their schematic: residual worst 2.57 mV,
 * before trim sigma 6.8 / 6.5 mV (even / odd slicer), worst 17.5 mV; codes 22..41.
-* CPU: 13.0 CPU-s a sample on the schematic, 18.3 with rx_term and rx_ls extracted (signoff's own
-* work included); a nominal run at tt takes 20 transients, 37 ns and 72 decisions.
+* CPU: 10.7 CPU-s a sample at tt with rx_term and rx_ls extracted (ngspice on seed 1's deck; 17.1
+* with 3 decisions at every search step); seed 1 takes 20 transients and 52 decisions.
 * --- supplies: the data bit's RX (rx_ls, slicers, their loads), the pads' clamps, the bench's
 * clock buffer; each a source behind 0.2 ohm with 1 nF of board decoupling, as in the lane
 Vrx vrx_s 0 {vdd}
@@ -164,8 +167,13 @@ let vhalf = vddv / 2
 * before trim within 0.4 mV (over a warm-up, the other slicer's level, half a period away, is
 * pumped onto rx_ls's bias node); an earlier draw gave 0, 1, 2 and 6 within 0.003 mV
 let nwarm = 0
-* NDEC decisions a search step, a majority of 3 (the logic: 32)
+* NDEC decisions at each trim end and at the search's first step (trial 32, the first probe of
+* the bisection at code 32), a majority of 3 (the logic: 32); the drift figure is read over them.
+* NDEC_STEP decisions at each later step (trials 16 .. 1): each transient starts from the
+* operating point at its code, as a bisection probe does with its one decision (NWARM above),
+* and ngspice's devices are silent, so one decides as three do
 let ndec = 3
+let ndec_step = 1
 * time step 15 ps: with the bisections taken to 0.02 mV (scratch runs of this deck at tt, seed 9,
 * schematic, before the vo / vr wire estimates were added) the residuals were 4.168 / 4.332 mV (even / odd) at 5 ps, 4.139 / 4.318 at 10 ps,
 * 4.095 / 4.288 at 15 ps and 4.124 / 4.214 at 20 ps: the coarser 20 ps moves them by <= 0.074 mV
@@ -248,6 +256,9 @@ while phase < 11
     end
   else
     let nd = nwarm + ndec
+    if phase > 4
+      let nd = nwarm + ndec_step
+    end
     let lvl[0] = 0
     let lvl[1] = 0
   end
@@ -492,7 +503,7 @@ while phase < 11
     let s = 0
     while s < 2
       if beyond[s] < 1
-        let maj = ones[s] ge ndec / 2
+        let maj = ones[s] ge nread / 2
         if maj ne dir[s]
           let cbest[$&s] = code[s]
         end

@@ -88,9 +88,10 @@ xk1 psk1 rl_cal
 
 .control
 set num_threads=1
-* 5 ps steps: against 1 ps the return loss moved by under 0.01 dB at tt and ff_cold and the
-* calibration standard read 0.005 dB off (limit 0.1), at a quarter of the CPU
-tran 5p 14000p
+* 10 ps steps: 5 ps moved the return loss by under 0.01 dB from 1 ps at tt and ff_cold (the
+* calibration standard 0.005 dB off); 10 ps moves it 0.003 dB from 5 ps at tt, the standard
+* 0.018 dB off (limit 0.1), at about half the CPU of 5 ps (60 s at tt)
+tran 10p 14000p
 * checks that the copies run: the pads at rest sit at +- about 125 mV before the pulse
 let vh = -999
 let vl = -999

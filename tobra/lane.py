@@ -279,8 +279,9 @@ def figures(log: str) -> dict[str, float]:
 # --------------------------------------------------------------------------------------------
 # The transistor lane: sources and codes around spice/lane/lane.spice
 
-T_LEAD_S = 30e-9          # SETTLE lead: clk_amp's fast-settle on, data driver idle (line quiet);
-                          # at least the clkamp bench's settle_min (20 ns at every corner)
+T_LEAD_S = 20e-9          # SETTLE lead: clk_amp's fast-settle on, data driver idle (line quiet);
+                          # the clkamp bench's settle_min (20 ns at every corner: the first period
+                          # after SETTLE falls within its duty limit from there on)
 T_RST_RX_S = 10.25e-9     # RX reset released once clk_amp gives edges, inside the lead
 T_ALIGN_S = T_LEAD_S + 2.25e-9   # align low after the lead: deser_ld holds its phase (C1)
 T_EN_S = T_LEAD_S         # the data lane's driver leaves idle at the end of the lead
@@ -375,7 +376,9 @@ def launch_mv(t: np.ndarray, v: np.ndarray, t_first: float) -> float:
 
 def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int) -> dict:
     """Step 2: the transistor lane at these codes; returns its figures (see the module doc)."""
-    n_words = 21
+    # 19 words from the end of the lead: 16 of them (128 bits) reach the RTL gear's compare
+    # after the RX latency (61-62 bits) and the gear's first words; prbs_bits asks for 127
+    n_words = 19
     t_end = T_LEAD_S + n_words * TWORD_S
     run_ngspice(lane_deck(c, trim_e, trim_o, code, n_words + int(T_LEAD_S / TWORD_S) + 2, t_end,
                           "lane.txt"), c.workdir / "lane.sp")
