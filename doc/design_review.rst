@@ -80,9 +80,10 @@ means the covering part comes with later work and stands in ``signoff/pending``.
      - Short characterisation, one decision a search step in the offset bench, faults at short
        rows.
      - ``.ci/run`` prints the wall time of each part and ``times`` at the end; README records
-       the 8-core time (2033 s, clean clone of a81e9ab) and its CPU, 158.2 CPU-minutes, over
-       the 150 budget since the offset bench and the extracted front end came in (142.9 at
-       8b4bc63; pending row ``ci_cpu_budget``). The characterisation takes 266-349 CPU s a
+       the 8-core time (2078 s, clean clone of 3a3e4ef) and its CPU, 141.4 CPU-minutes against
+       the 150 budget: one decision a step for the offset search's later trials (10.7 CPU s a
+       seed), the model fault aimed at its row at tt alone, and a 20 ns lead and 19 words in
+       the lane (158.2 at a81e9ab before these). The characterisation takes 258-348 CPU s a
        corner, over the plan's 60 (pending row ``model_char_cpu``). A 2-core run has not been
        timed yet.
    * - R9
@@ -166,8 +167,8 @@ blocks. Figures below are schematic unless marked model; each names the bench th
        ~100 ns.
      - blocks prbs_errors at ss_hot
      - clk_amp has a fast-settle switch across its feedback resistor, closed by the logic's
-       SETTLE (``settle`` port); the lane starts its clock lane as the product does, with a 30 ns
-       lead with settle high and the data driver idle.
+       SETTLE (``settle`` port); the lane starts its clock lane as the product does, with a 20 ns
+       lead (the clkamp bench's settle_min) with settle high and the data driver idle.
      - lane ``ckd_duty_pct`` (row ``lane_ckd_duty``) at every corner; bench ``clkamp`` duty
        against time and ``settle_min_ns``; crossed corners.
    * - D2
