@@ -223,23 +223,58 @@ has no threshold (the slicer's header states the 9% margin that sets the end cod
 the first run, the driver's send-0 path stops at ss_cold and the bench could not measure its
 break-before-make, so its rows have no value.
 
+Third run: the tree that closes the corners, rx_term and rx_ls extracted
+------------------------------------------------------------------------
+
+On 2026-12-20 from 20:20 UTC, on the working tree at commit b4f4e84 (the designs of the
+clean-clone CI run of 3a3e4ef; rx_term and rx_ls simulated from their drawn layouts, extracted,
+through their layout keys in ``signoff/tobra.toml``), by ``make -j4 crossed
+CROSSED_BENCHES="ser deser chan rxrl rxls clkamp deskew txdrv"`` (20:20-20:35 UTC, a slicer
+redesign running beside it in another folder, not in these runs), and the clock lane alone by
+``make ckpath CORNER=ss_cold``. Each figure is from that run's log in ``build/crossed/``;
+schematic, front end extracted where rxrl, rxls and txdrv load it. The slicer bench waits for
+the slicer's drawing (its second run's figures above stand for the slicer as it is).
+
+================================================  ===============  ===============  ===============  ===============
+figure (row)                                      ss_cold          ff_hot_lv        ss_rclow         ff_rchigh
+================================================  ===============  ===============  ===============  ===============
+ser order_errors; ev_setup_ps / od_setup_ps       0; 163 / 213     0; 282 / 291     0; 180 / 204     0; 323 / 335
+deser pair errors, word moves; change_min-max ns  0, 0; 1.64-2.65  0, 0; 1.78-2.50  0, 0; 1.65-2.68  0, 0; 1.34-2.40
+chan loss_1g_pads_db; pad C at 0 V, fF            4.09; 189.6      4.10; 218.0      4.10; 213.1      4.08; 183.9
+rxrl rl_2g_db / rl_3g_db (>= 14 / stretch 14)     19.7 / 17.2      21.0 / 18.0      21.4 / 18.3      20.6 / 17.7
+rxls gain; bw_ghz (front end extracted)           3.76; 3.27       3.57; 4.41       3.33; 4.00       4.68; 3.73
+clkamp settle_min_ns; duty_err_pct (<= 3)         20; 0.41         20; 0.19         20; 0.38         20; 0.54
+deskew range_ps / step_max_ps (>= 500 / <= 30)    1258 / 21.4      987 / 17.4       1213 / 23.9      906 / 16.4
+deskew spacing_err_max_ps (dly_spacing, <= 15)    4.0              19.8 m           15.4 m           12.6
+txdrv vgox_max_v (gate_oxide, <= 1.95)            no value (*)     1.796            1.765            1.944
+txdrv vgox thick (gate_oxide_thick, <= 5.0)       no value (*)     1.848            1.846            2.055
+txdrv launch_mid_mv; bbm_min_ps, bbm_max_ps       no value (*)     132.5; 33, 65    126.5; 98, 126   161.4; 7, 38
+================================================  ===============  ===============  ===============  ===============
+
+m: the row is missed there. (*) bench txdrv stops at ss_cold with "break-before-make 3 of cap
+a not measured", as in both earlier runs.
+
 What failed
 -----------
 
-As of the second run (the adopted designs):
+As of the third run (the designs of CI run 3a3e4ef; the slicer as of the second run):
 
 - txdrv at ss_cold: the driver's send-0 path stops working (the send-0 level near 0 V at mid-UI,
   gbl_a not switching) and the bench could not measure; its rows have no value there. A suspect,
   not shown: the lowered gate rail vddl (1.19 V at the operating point there). Listed in
   signoff/pending (``crossed_txdrv_ss_cold``).
-- The clock lane alone (``make ckpath``) at ss, 1.71 V, -40 C gives no clk_amp edge after 10 ns;
-  the cause is not traced (``crossed_clock_ss_cold``).
-- slicer: decision missed at ss_cold (201.3 ps) and ff_hot_lv (206.6 ps), trim step at ss_cold
-  (2.53 mV), and no threshold at code 63 at ff_rchigh (``crossed_slicer``).
-- deskew: CKd-to-CKdb spacing missed at ff_hot_lv (19.7 ps) and ss_rclow (15.5 ps), as at the
+- The clock lane alone (``make ckpath CORNER=ss_cold``, third run: "no clock edges in the window
+  from 10 ns") gives no clk_amp edge after 10 ns; vo's mean sits at 1.58 V from 10 to 20 ns
+  against 1.50 V at the operating point. The clkamp bench, driven from its own source, works
+  there (settle_min 20 ns, duty error 0.41%). A suspect, not shown: the clock lane's driver is
+  the same grs_tx whose send-0 path stops at ss_cold (above), so the line would carry no 0s
+  (``crossed_clock_ss_cold``).
+- slicer (second run): decision missed at ss_cold (201.3 ps) and ff_hot_lv (206.6 ps), trim
+  step at ss_cold (2.53 mV), and no threshold at code 63 at ff_rchigh (``crossed_slicer``).
+- deskew: CKd-to-CKdb spacing missed at ff_hot_lv (19.8 ps) and ss_rclow (15.4 ps), as at the
   locked ss_hot (review E4; ``tobra:spec:dly_spacing``).
 - rx_ls gain 3.33 at ss_rclow and 4.68 at ff_rchigh, outside the architecture's 4 +-15% (not a
-  locked row; ``crossed_rx_ls_gain``).
-- gate_oxide is met at every crossed corner where it could be measured (1.945 V at ff_rchigh,
-  3 mV of margin).
-- Met everywhere: ser, deser, chan, rxrl (first run), clkamp (second run).
+  locked row; ``crossed_rx_ls_gain``), extracted as on the schematic.
+- gate_oxide is met at every crossed corner where it could be measured (1.944 V at ff_rchigh,
+  6 mV of margin).
+- Met everywhere: ser, deser, chan, rxrl, clkamp (third run).
