@@ -177,9 +177,10 @@ blocks. Figures below are schematic unless marked model; each names the bench th
      - The trim moved off the integrating nodes; tail and latch sized for speed; see
        doc/failures.rst for the attempts.
      - bench ``slicer`` (``tdec_ps``, ``trim_range_mv``, ``trim_step_max_mv``) at every corner,
-       on the schematic. Reopened by the slicer's first drawing (not signed off): its ~12 fF of
-       wiring on xo / xr (0.8 estimated) leaves +-16 mV of hysteresis with the W 1 resets, and
-       its extraction can't be measured (pending ``layout_rx_frontend``).
+       on the schematic. Reopened by the slicer's drawing (not signed off): the second drawing,
+       with the slicer resized for it, extracted decides in 228.7 / 303.6 / 171.4 ps at tt /
+       ss_hot / ff_cold (bench slicer through a scratch configuration with its layout key): its
+       wiring is 2-4 times the estimates (pending ``layout_rx_frontend``, four attempts).
    * - D3
      - Gate oxide 2.03 V at ff_cold in grs_predrv; the pad clamp pfet outside the figure.
      - reliability

@@ -506,7 +506,7 @@ DRC: tap-ring corners, resistor ring spacing, via pads, via3 and met3 landings
    Dummy source/drain via pads 0.12 um apart (met1.2, met2.2 ask 0.14): one met1 plate and one
    via a dummy. via3 drawn 0.28 um (0.32) and a 0.16 um2 met3 landing (met3.6, 0.24): resized.
 
-The drawn slicer keeps +-16 mV of hysteresis (extracted, tt; not fixed yet)
+The drawn slicer kept +-16 mV of hysteresis (first drawing, extracted, tt)
    The first drawing of the slicer (layout/slicer.tcl, DRC and LVS clean against a variant of its
    schematic) puts ~12 fF of wiring on each of xo and xr, where the schematic estimated 0.8 fF,
    and ~10 fF on so, sr, q and qb. The W 1 reset pfets do not bring xr back to vdd in the clock's
@@ -514,8 +514,8 @@ The drawn slicer keeps +-16 mV of hysteresis (extracted, tt; not fixed yet)
    -9 mV at the slicer input, and at code 0 the preamp's +36 mV no longer flips it. Bench slicer
    could not measure the extracted netlist at tt or ss_hot. Scratch runs: resets at W 2 bring the
    hysteresis to 0.25 / 5.5 mV (tt / ss_hot) but the decision to 296 / 393 ps, most of it the
-   output stage's wiring. The slicer stays on its schematic in signoff/tobra.toml until it is
-   resized for drawn wiring and drawn more compactly (signoff/pending, layout_rx_frontend).
+   output stage's wiring. Fix: the slicer resized for drawn wiring and drawn again, compactly
+   (hysteresis 0.5 mV extracted; its decision time is still over, below).
 
 Drawing the slicer's devices as the generator allows costs trim step at ff_cold
    The kit's res_high_po generator draws widths 0.35, 0.69, 1.41, 2.85 and 5.73 um only: the
@@ -532,6 +532,43 @@ The first slicer extraction lost code 63
 The slicer's first DRC runs: tap ties and the MIM's via
    Bare mcons under 0.26 um stubs on the tap-ring ties (m1.4, m1.5) and a via3 1 um from the MIM
    (capm.2b_a, capm.11). Fix: 0.3 um met1 pads on the ties; the via3 2 um above the cap.
+
+The slicer's second drawing: wiring 2-4 times the estimates (not fixed)
+   The compact drawing (layout/slicer.tcl, 3951 um2, DRC and LVS clean) puts 9.9 fF on xo / xr,
+   9.7 on so / sr and 10.2 on q / qb (estimates 2.5 and less): source and drain stripes beside
+   gate poly and each other, tracks 0.3 um apart, the cross-coupled nets' crossing. Extracted,
+   bench slicer decides in 228.7 / 303.6 / 171.4 ps at tt / ss_hot / ff_cold (schematic 148.4 /
+   193.9 / 108.9); trim range and step hold (44.4 / 42.1 / 40.0 mV, step <= 1.96 mV),
+   hysteresis 0.5 mV. Scratch decks put ~2.7 ps a fF on xo and ~2.1 ps a fF on so or q at tt.
+   Attempts: the first drawing (+-16 mV of hysteresis, not measurable); the compact drawing
+   sized from estimates (204.8 ps at tt, code 33 nearest zero, ss_hot not measurable);
+   symmetric channels with resets and drivers resized and a W 32 / 8 core (201.5 / 260.1 /
+   152.1 ps, the model's characterisation then failed, below); the core back at W 16 / 4 (the
+   figures above). The slicer stays on its schematic in both configurations (pending).
+
+Unequal track neighbours gave the slicer an offset
+   xo ran beside clk and so beside q in the first compact drawing: 0.43 fF more of clk on xo
+   than on xr, +6.5 mV at the slicer input (code 33 nearest zero at tt, extracted). Fix: in each
+   channel clk, then xo / xr, q / qb, sr / so, an empty track between pairs.
+
+so / sr not reset at ss_hot
+   The first inverter's nfet at W 0.42 left sr at 0.35 V at the clock's rise: 7 mV of
+   hysteresis, bench slicer could not measure ss_hot (extracted). Fix: W 1.
+
+A W 32 / 8 slicer core stopped the characterisation
+   At code 0 the even slicer's threshold moved ~6 mV at the pad with the levels before it (the
+   pair's kick reaches vo / vr through the preamp), and the threshold search did not converge in
+   6 passes (model bench at tt). Fix: the core at W 16 / 4.
+
+The slicer's schematic without its wire estimates missed trim step at ff_cold
+   With the generator's load width (1.41 x 11.72) and no Cw, the largest step at ff_cold was
+   2.56 mV (limit 2.5). Fix: the trim pair's tail Mtt at W 3.93: 2.40 mV (W 3.8 pulled the
+   ff_cold range from 64.8 to 48.4 mV).
+
+The slicer's second drawing's DRC and LVS slips
+   Via pads 0.01-0.02 um taller than their tracks left notches between neighbouring vias (pads
+   now as tall as the tracks); the ladder ring 0.455 um from the resistor poly (rule 0.48; ring
+   moved); the right ladder array 0.35 um off its mirror position (origin moved to 14.45 um).
 
 The characterisation stopped at ss_hot once rx_ls was extracted
    Two errors of clean-clone CI (commit f187f0b): the tap search found the sampling instant
