@@ -233,7 +233,7 @@ CROSSED_BENCHES="ser deser chan rxrl rxls clkamp deskew txdrv"`` (20:20-20:35 UT
 redesign running beside it in another folder, not in these runs), and the clock lane alone by
 ``make ckpath CORNER=ss_cold``. Each figure is from that run's log in ``build/crossed/``;
 schematic, front end extracted where rxrl, rxls and txdrv load it. The slicer bench waits for
-the slicer's drawing (its second run's figures above stand for the slicer as it is).
+the slicer's resizing; it ran after it (below).
 
 ================================================  ===============  ===============  ===============  ===============
 figure (row)                                      ss_cold          ff_hot_lv        ss_rclow         ff_rchigh
@@ -254,10 +254,26 @@ txdrv launch_mid_mv; bbm_min_ps, bbm_max_ps       no value (*)     132.5; 33, 65
 m: the row is missed there. (*) bench txdrv stops at ss_cold with "break-before-make 3 of cap
 a not measured", as in both earlier runs.
 
+The slicer as resized for its second drawing (spice/rx/slicer.spice of commit 666ce28, its
+schematic), by ``make -j4 crossed CROSSED_BENCHES="slicer"`` (20:49-20:56 UTC):
+
+================================================  =======  =========  ========  =========
+figure (row)                                      ss_cold  ff_hot_lv  ss_rclow  ff_rchigh
+================================================  =======  =========  ========  =========
+tdec_ps (slicer_decision, <= 200)                 196.5    314.4 m    192.1     109.0
+trim_range_mv (trim_range, >= 40)                 49.6     52.1       41.8      57.4
+trim_step_max_mv (trim_step, <= 2.5)              2.06     1.93       1.65      2.75 m
+offset_code; monotonic_errors                     32; 0    32; 0      32; 0     32; 0
+energy_fj                                         801      1458       866       1071
+================================================  =======  =========  ========  =========
+
+At ff_hot_lv the decisions where q falls take 314 ps and those where it rises 192 ps (the bench
+alternates them); the cause is not traced.
+
 What failed
 -----------
 
-As of the third run (the designs of CI run 3a3e4ef; the slicer as of the second run):
+As of the third run (the designs of CI run 3a3e4ef; the slicer as of commit 666ce28):
 
 - txdrv at ss_cold: the driver's send-0 path stops working (the send-0 level near 0 V at mid-UI,
   gbl_a not switching) and the bench could not measure; its rows have no value there. A suspect,
@@ -269,8 +285,11 @@ As of the third run (the designs of CI run 3a3e4ef; the slicer as of the second 
   there (settle_min 20 ns, duty error 0.41%). A suspect, not shown: the clock lane's driver is
   the same grs_tx whose send-0 path stops at ss_cold (above), so the line would carry no 0s
   (``crossed_clock_ss_cold``).
-- slicer (second run): decision missed at ss_cold (201.3 ps) and ff_hot_lv (206.6 ps), trim
-  step at ss_cold (2.53 mV), and no threshold at code 63 at ff_rchigh (``crossed_slicer``).
+- slicer, as resized for its drawing (third run): decision missed at ff_hot_lv (314.4 ps, the
+  decisions where q falls) and trim step at ff_rchigh (2.75 mV); met at ss_cold and ss_rclow
+  (``crossed_slicer``). Before the resizing (second run) it missed at ss_cold (201.3 ps) and
+  ff_hot_lv (206.6 ps), its step at ss_cold (2.53 mV), and had no code-63 threshold at
+  ff_rchigh.
 - deskew: CKd-to-CKdb spacing missed at ff_hot_lv (19.8 ps) and ss_rclow (15.4 ps), as at the
   locked ss_hot (review E4; ``tobra:spec:dly_spacing``).
 - rx_ls gain 3.33 at ss_rclow and 4.68 at ff_rchigh, outside the architecture's 4 +-15% (not a
