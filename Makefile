@@ -75,7 +75,7 @@ gen:
 #   make crossed                                  every bench below at the four corners
 #   make -j2 crossed CROSSED_BENCHES="ser deser"  some benches, two runs at a time
 CROSSED_CONFIG  := benches/crossed/crossed.toml
-CROSSED_CORNERS := ss_cold ff_hot_lv ss_rclow ff_rchigh
+CROSSED_CORNERS := ss_cold ff_hot_lv ss_rclow ff_rchigh ff_hot_hv
 CROSSED_BENCHES ?= ser deser chan rxrl rxls slicer clkamp deskew txdrv
 CROSSED_LOGS    := $(foreach b,$(CROSSED_BENCHES),$(foreach c,$(CROSSED_CORNERS),build/crossed/$(b).$(c).log))
 
