@@ -19,14 +19,12 @@
 * rising and falling decisions (four of each). Energy: the slicer's own supply (Vdds, including
 * the trim ladders) and its clock input over eight decisions, per decision.
 * Also printed: offset_mv (pad-referred threshold at offset_code), monotonic_errors (steps of
-* the wrong sign), and how far the bench still drifts in the decision run: vr_drift_mv and
-* vo_drift_mv (the kick levels on the slicer's inputs), each the change between two samples
-* 4 ns apart just before clk rises, at the same input phase. The bench probes the slicer's
-* ports only (an extracted netlist renames its inner nets and devices).
+* the wrong sign), and how far the bench still drifts in the decision run: vr_drift_mv (vr's
+* kick level) and trim_drift_mv (vta - vtb inside the slicer), each the change between two
+* samples 4 ns apart just before clk rises, at the same input phase.
 * Not printed: input-referred noise (no DC operating point of a StrongARM stands for its
 * integration, and ngspice has no periodic noise analysis).
-* CPU: about 3 minutes a corner on the schematic, 4-5 on the extracted netlist (2 coarse, 64
-* fine and one decision transient).
+* CPU: about 3 minutes a corner (2 coarse, 64 fine and one decision transient).
 Vdd vdd 0 {vdd}
 Vdds vdds 0 {vdd}
 * clock: 1 GHz, rises at 0.5 ns + k ns
@@ -231,7 +229,7 @@ while n < 8
   end
   let n = n + 1
 end
-* drift: vr's and vo's kick levels, sampled just before clk rises, 4 ns apart
+* drift: vr's kick level and the trim voltages, sampled just before clk rises, 4 ns apart
 * (same input phase); a settled bench shows well under a step
 let vr1 = -1
 let vr2 = -1
@@ -239,8 +237,9 @@ let vt1 = -1
 let vt2 = -1
 meas tran vr1 find v(vr) at=11.45n
 meas tran vr2 find v(vr) at=15.45n
-meas tran vt1 find v(vo) at=11.45n
-meas tran vt2 find v(vo) at=15.45n
+let vtab = v(x1.vta) - v(x1.vtb)
+meas tran vt1 find vtab at=11.45n
+meas tran vt2 find vtab at=15.45n
 let drok = 1
 if vr1 < 0
   let drok = 0
@@ -248,10 +247,10 @@ end
 if vr2 < 0
   let drok = 0
 end
-if vt1 < 0
+if abs(vt1 + 1) < 1e-9
   let drok = 0
 end
-if vt2 < 0
+if abs(vt2 + 1) < 1e-9
   let drok = 0
 end
 set drok = "$&drok"
@@ -285,7 +284,7 @@ if $ok < 1
   quit 1
 end
 if $drok < 1
-  echo "ERROR: the drift samples of vr or vo could not be measured"
+  echo "ERROR: the drift samples of vr or of the trim voltages could not be measured"
   quit 1
 end
 let tdec_ps = $tdm * 1e12
@@ -303,6 +302,6 @@ echo "offset_mv = $&offset_mv"
 echo "energy_fj = $&energy_fj"
 echo "monotonic_errors = $&monotonic_errors"
 echo "vr_drift_mv = $vrd"
-echo "vo_drift_mv = $vtd"
+echo "trim_drift_mv = $vtd"
 .endc
 .end

@@ -4,7 +4,8 @@ Crossed corners
 The locked corners pair slow devices with heat, high passives and the low supply (ss_hot) and
 fast devices with cold, low passives and the high supply (ff_cold). The specification's ranges
 (1.8 V +-5%, -40 to 125 C, the kit's process and res/cap corners) allow other crossings. Each
-block's shortest bench runs once at four of them, outside CI, by ``make crossed``. The locked
+block's shortest bench runs once at four of them (a fifth, ff at 1.89 V and 125 C, added for
+the gate oxide in the fourth run), outside CI, by ``make crossed``. The locked
 corners stay as they are; nothing here is a sign-off.
 
 How it runs
@@ -26,6 +27,7 @@ ss_cold    ss       1.71 V  -40 C  high     0.2375 V  slow and cold
 ff_hot_lv  ff       1.71 V  125 C  low      0.2375 V  fast and hot at low supply
 ss_rclow   ss       1.71 V  125 C  low      0.2375 V  passives against transistors (ss_hot, res/cap low)
 ff_rchigh  ff       1.89 V  -40 C  high     0.2625 V  passives against transistors (ff_cold, res/cap high)
+ff_hot_hv  ff       1.89 V  125 C  low      0.2625 V  fast and hot at high supply (the gate oxide's worst)
 =========  =======  ======  =====  =======  ========  ====================================================
 
 Each block's shortest bench: div2 and ser4 in ``ser``; deser4, deser_ld and clk_div in
@@ -255,7 +257,8 @@ m: the row is missed there. (*) bench txdrv stops at ss_cold with "break-before-
 a not measured", as in both earlier runs.
 
 The slicer as resized for its second drawing (spice/rx/slicer.spice of commit 666ce28, its
-schematic), by ``make -j4 crossed CROSSED_BENCHES="slicer"`` (20:49-20:56 UTC):
+schematic; not kept, see doc/failures.rst), by ``make -j4 crossed CROSSED_BENCHES="slicer"``
+(20:49-20:56 UTC):
 
 ================================================  =======  =========  ========  =========
 figure (row)                                      ss_cold  ff_hot_lv  ss_rclow  ff_rchigh
@@ -270,26 +273,54 @@ energy_fj                                         801      1458       866       
 At ff_hot_lv the decisions where q falls take 314 ps and those where it rises 192 ps (the bench
 alternates them); the cause is not traced.
 
+Fourth run: the driver repaired for ss_cold, and ff at 1.89 V, 125 C
+---------------------------------------------------------------------
+
+grs_predrv's bl switches (the drive of a 0) take their gate from the lowered rail vddl; the
+last inverter of their gate path had its pfet's source on vddl but its n-well on vdd. At
+ss_cold vddl is 1.10-1.23 V, and the pfet's 0.5-0.6 V of back bias left it almost no drive:
+gbl_a peaked at 0.86-0.89 V about 260 ps into the drive window (a scratch copy of the txdrv
+deck with the bl path probed). The repair (commit 8159f4f): that pfet's well on vddl, the pfet
+141 um and the nfet 22 um, the stage before at 9, the vddl diode 800 um. A fifth crossing was
+added, ff_hot_hv (ff, 1.89 V, 125 C, res/cap low), the gate oxide's worst: vddl's lvt diode
+drops least there. ``make -j4 crossed CROSSED_BENCHES="txdrv"`` (21:18-21:25 UTC, the
+repaired driver), schematic, rx_term and rx_ls extracted:
+
+==========================================  ==============  ===========  ============  ===========  ============
+figure (row)                                ss_cold         ff_hot_lv    ss_rclow      ff_rchigh    ff_hot_hv
+==========================================  ==============  ===========  ============  ===========  ============
+signoff sim exit                            0               0            0             0            1
+launch_mid_mv                               138.5           131.9        126.4         159.8        147.1
+bbm_min_ps, bbm_max_ps                      8.5, 204.9      35.8, 65.0   94.6, 141.3   6.9, 28.8    29.1, 56.4
+energy_pj_per_bit                           9.34            10.02        9.36          13.78        12.36
+vddl_min_v, vddl_max_v                      1.10, 1.23      1.50, 1.65   1.34, 1.51    1.44, 1.59   1.66, 1.83
+vgox_max_v (gate_oxide, <= 1.95)            1.773           1.818        1.765         1.944        2.005 m
+vgox_thick_max_v (gate_oxide_thick, <= 5)   1.854           1.848        1.854         2.055        2.044
+==========================================  ==============  ===========  ============  ===========  ============
+
+At the locked corners the repair keeps the rows (bench txdrv, scratch runs of the repair in
+another folder): gate_oxide 1.857 / 1.763 / 1.9456 V at tt / ss_hot / ff_cold (unchanged at
+ff_cold), launch 149.5 / 125.3 / 163.6 mV, energy 10.48 / 8.63 / 14.25 pJ/bit (10.06 / 8.30 /
+13.67 before); txrl at tt 20.88 / 19.56 dB. At ss_cold the break-before-make reaches 205 ps
+(bl opens late there). The clock lane alone at ss_cold still gives no clock: its TX now sends
+(+132 / -110 mV at the TX pad, a scratch copy of ckpath to 16 ns) but ck1g_rx stays at 0 V,
+so that stop is in clk_rx.
+
 What failed
 -----------
 
-As of the third run (the designs of CI run 3a3e4ef; the slicer as of commit 666ce28):
+As of the fourth run (the designs of CI run 3a3e4ef, grs_predrv as repaired for ss_cold):
 
-- txdrv at ss_cold: the driver's send-0 path stops working (the send-0 level near 0 V at mid-UI,
-  gbl_a not switching) and the bench could not measure; its rows have no value there. A suspect,
-  not shown: the lowered gate rail vddl (1.19 V at the operating point there). Listed in
-  signoff/pending (``crossed_txdrv_ss_cold``).
-- The clock lane alone (``make ckpath CORNER=ss_cold``, third run: "no clock edges in the window
-  from 10 ns") gives no clk_amp edge after 10 ns; vo's mean sits at 1.58 V from 10 to 20 ns
-  against 1.50 V at the operating point. The clkamp bench, driven from its own source, works
-  there (settle_min 20 ns, duty error 0.41%). A suspect, not shown: the clock lane's driver is
-  the same grs_tx whose send-0 path stops at ss_cold (above), so the line would carry no 0s
-  (``crossed_clock_ss_cold``).
-- slicer, as resized for its drawing (third run): decision missed at ff_hot_lv (314.4 ps, the
-  decisions where q falls) and trim step at ff_rchigh (2.75 mV); met at ss_cold and ss_rclow
-  (``crossed_slicer``). Before the resizing (second run) it missed at ss_cold (201.3 ps) and
-  ff_hot_lv (206.6 ps), its step at ss_cold (2.53 mV), and had no code-63 threshold at
-  ff_rchigh.
+- txdrv at ss_cold stopped (its send-0 path, the first three runs): mended (fourth run).
+- txdrv at ff_hot_hv (ff, 1.89 V, 125 C): gate_oxide 2.005 V against 1.95, the bl switches'
+  gate on vddl, 1.83 V there (``crossed_txdrv_ff_hot_hv``).
+- The clock lane alone (``make ckpath CORNER=ss_cold``) gives no clk_amp edge after 10 ns; with
+  the repaired driver its TX sends, but ck1g_rx stays at 0 V: the stop is in clk_rx, whose
+  clk_amp alone works there (bench clkamp); not traced further (``crossed_clock_ss_cold``).
+- slicer (second run; the slicer in the tree): decision missed at ss_cold (201.3 ps) and
+  ff_hot_lv (206.6 ps), trim step at ss_cold (2.53 mV), no code-63 threshold at ff_rchigh
+  (``crossed_slicer``). The resized slicer of 666ce28 (not kept) missed ff_hot_lv (314.4 ps)
+  and the step at ff_rchigh (2.75 mV).
 - deskew: CKd-to-CKdb spacing missed at ff_hot_lv (19.8 ps) and ss_rclow (15.4 ps), as at the
   locked ss_hot (review E4; ``tobra:spec:dly_spacing``).
 - rx_ls gain 3.33 at ss_rclow and 4.68 at ff_rchigh, outside the architecture's 4 +-15% (not a

@@ -458,10 +458,22 @@ The clock-lane characterisation is not settled to 1 ps (found, not fixed)
 Crossed corners (outside CI, doc/crossed_corners.rst)
 -----------------------------------------------------
 
-The driver stops sending 0s at ss, 1.71 V, -40 C
-   Bench txdrv can't measure there: the send-0 level near 0 V at mid-UI and gbl_a not
-   switching, with the pre-driver before and after its logic rail. A suspect, not shown: the
-   lowered gate rail vddl (1.19 V at the operating point). Not mended; listed.
+The driver stopped sending 0s at ss, 1.71 V, -40 C
+   Bench txdrv couldn't measure there: the send-0 level near 0 V at mid-UI, gbl_a not
+   switching. Cause (shown by probing the bl path in a scratch copy): the bl path's last pfet
+   had its source on vddl (1.10-1.23 V there) and its n-well on vdd, and 0.5-0.6 V of back
+   bias left it no drive: gbl_a crept to 0.86-0.89 V ~260 ps into the window. Fix: its well on
+   vddl, the pfet 141 um, the nfet 22 um, the stage before 9, the vddl diode 800 um: send-0
+   -135 to -139 mV, bench exit 0. Tried on the way: the well alone (bl crossed vdd/2 263 ps
+   after tv fell and the bench paired the previous 0's edge: "overlap"); the pfet doubled with
+   the nfet at 10 um (at ff_cold bl closed up to 4.9 ps after tv reopened); a 1600 um diode
+   (drop 0.28 V at ff_cold). Cost: 0.4-0.6 pJ/bit more in bench txdrv.
+
+Gate oxide at ff, 1.89 V, 125 C (found, not mended)
+   vddl is a lvt diode drop under vdd; hot, that drop is smallest, and with the high supply
+   vddl reaches 1.83 V: the bl switches see 2.005 V (bench txdrv, crossed corner ff_hot_hv;
+   1.978 V before the ss_cold fix, a scratch copy). Listed; a rail that follows vdd by a fixed
+   drop is the likely mend.
 
 The clock lane stops at ss, 1.71 V, -40 C
    The clock lane alone gives no clk_amp edge after 10 ns and none after SETTLE falls; vo's mean
@@ -533,8 +545,9 @@ The slicer's first DRC runs: tap ties and the MIM's via
    Bare mcons under 0.26 um stubs on the tap-ring ties (m1.4, m1.5) and a via3 1 um from the MIM
    (capm.2b_a, capm.11). Fix: 0.3 um met1 pads on the ties; the via3 2 um above the cap.
 
-The slicer's second drawing: wiring 2-4 times the estimates (not fixed)
-   The compact drawing (layout/slicer.tcl, 3951 um2, DRC and LVS clean) puts 9.9 fF on xo / xr,
+The slicer's second drawing: wiring 2-4 times the estimates (not kept)
+   The compact drawing (commit 666ce28: layout/slicer.tcl, 3951 um2, DRC and LVS clean against
+   the slicer resized for it) puts 9.9 fF on xo / xr,
    9.7 on so / sr and 10.2 on q / qb (estimates 2.5 and less): source and drain stripes beside
    gate poly and each other, tracks 0.3 um apart, the cross-coupled nets' crossing. Extracted,
    bench slicer decides in 228.7 / 303.6 / 171.4 ps at tt / ss_hot / ff_cold (schematic 148.4 /
@@ -544,28 +557,34 @@ The slicer's second drawing: wiring 2-4 times the estimates (not fixed)
    sized from estimates (204.8 ps at tt, code 33 nearest zero, ss_hot not measurable);
    symmetric channels with resets and drivers resized and a W 32 / 8 core (201.5 / 260.1 /
    152.1 ps, the model's characterisation then failed, below); the core back at W 16 / 4 (the
-   figures above). The slicer stays on its schematic in both configurations (pending).
+   figures above). Not kept: the resized slicer's clock load (tail W 16 and resets W 4 / 3 on
+   clk: 30 um of gate against 16) slowed CKdb, whose driver in dly_line is sized for the odd
+   slicer alone, and the lane's CKd-to-CKdb spacing error went from 28.2 / 16.5 / 32.7 to 58.8 /
+   52.0 / 57.8 ps at tt / ss_hot / ff_cold (clean-clone CI of 666ce28, 0 bits wrong); its
+   decision at ff, 1.71 V, 125 C was 314 ps (crossed). The tree went back to the first drawing
+   and the slicer before it; the slicer stays on its schematic in both configurations
+   (pending). A next drawing needs dly_line's CKdb driver sized with it.
 
-Unequal track neighbours gave the slicer an offset
+Unequal track neighbours gave the slicer an offset (second drawing, 666ce28)
    xo ran beside clk and so beside q in the first compact drawing: 0.43 fF more of clk on xo
    than on xr, +6.5 mV at the slicer input (code 33 nearest zero at tt, extracted). Fix: in each
    channel clk, then xo / xr, q / qb, sr / so, an empty track between pairs.
 
-so / sr not reset at ss_hot
+so / sr not reset at ss_hot (second drawing, 666ce28)
    The first inverter's nfet at W 0.42 left sr at 0.35 V at the clock's rise: 7 mV of
    hysteresis, bench slicer could not measure ss_hot (extracted). Fix: W 1.
 
-A W 32 / 8 slicer core stopped the characterisation
+A W 32 / 8 slicer core stopped the characterisation (second drawing, 666ce28)
    At code 0 the even slicer's threshold moved ~6 mV at the pad with the levels before it (the
    pair's kick reaches vo / vr through the preamp), and the threshold search did not converge in
    6 passes (model bench at tt). Fix: the core at W 16 / 4.
 
-The slicer's schematic without its wire estimates missed trim step at ff_cold
+The slicer's schematic without its wire estimates missed trim step at ff_cold (666ce28)
    With the generator's load width (1.41 x 11.72) and no Cw, the largest step at ff_cold was
    2.56 mV (limit 2.5). Fix: the trim pair's tail Mtt at W 3.93: 2.40 mV (W 3.8 pulled the
    ff_cold range from 64.8 to 48.4 mV).
 
-The slicer's second drawing's DRC and LVS slips
+The slicer's second drawing's DRC and LVS slips (666ce28)
    Via pads 0.01-0.02 um taller than their tracks left notches between neighbouring vias (pads
    now as tall as the tracks); the ladder ring 0.455 um from the resistor poly (rule 0.48; ring
    moved); the right ladder array 0.35 um off its mirror position (origin moved to 14.45 um).

@@ -2,7 +2,7 @@
 * Nikolic SR latch behind two inverter stages.
 * Evaluates when clk rises; q = 1 when vo > vr. Inputs vo, vr from rx_ls at 1.1-1.5 V.
 * Why a preamp: the core decides from pp/pn, not from vo/vr, so its tail can be sized for speed
-* (W = 16) with its kick reaching rx_ls only through the preamp's pair (see the kick below),
+* (W = 12) with its kick reaching rx_ls only through the preamp's pair (see the kick below),
 * and the preamp's gain comes before the core's regeneration. Why the trim is in the preamp: a trim pair (Ma1, Ma2, gates vta/vtb from two
 * R-2R ladders) on its own tail adds its current difference to the input pair's on the same
 * load resistors, so nothing of the trim sits on the core's integrating nodes io/ir (review D2)
@@ -19,24 +19,16 @@
 * tt / ss_hot / ff_cold; the second (trim pair on the core's own tail, vo/vr on the core,
 * W = 6 tail) in 173 / 220 / 122 ps: its pair could not grow for the kick it put on vo, nor
 * its tail for the gain it needed before the latch; here the preamp supplies that gain.
-* Sized for drawn wiring (layout/slicer.tcl): the core and the output stage were first resized
-* with estimates of a compact drawing's wiring in a scratch copy (xo / xr 2.5, io / ir 1.5,
-* pp / pn 3, so / sr 2.5, sob / srb 2, q / qb 3, tail 3 fF: 175.5 ps at ss_hot in bench
-* slicer, trim step 2.37 mV at ff_cold), then from the drawing's extraction, which holds 2 to 4
-* times those estimates (xo 9.9, so 9.6, q 10.2, tail 8.1 fF): the resets, the first
-* inverters and the latch's drivers are sized from it (reasons beside them); the tail and the
-* input pair are held where the model bench's characterisation still converges (see the tail).
-* A drawn cell's schematic holds kit devices only: no wire estimates here.
-* benches/slicer.sp (signoff sim slicer), tt / ss_hot / ff_cold, schematic: decision of 6 mV
-* at the slicer input (1.5 mV at the pad) 148.4 / 193.9 / 108.9 ps; trim range 53.9 / 46.5 /
-* 56.5 mV and largest step 2.12 / 1.77 / 2.40 mV at the pad, monotonic, code 32 nearest zero
-* at all three; 969 / 782 / 1283 fJ a decision, mostly the preamp's static current.
-* Extracted (this schematic's drawing, layout/slicer.tcl; bench slicer through a scratch copy of
-* signoff/tobra.toml with the slicer's layout key): decision 228.7 / 303.6 / 171.4 ps, missed
-* at tt and ss_hot; trim range 44.4 / 42.1 / 40.0 mV, largest step 1.80 / 1.62 / 1.96 mV, code
-* 32 nearest zero at all three; hysteresis 0.5 / under 0.5 / 0.5 mV at the slicer input (a
-* scratch deck with the bench's sources: code 32, a ramp of 0.5 mV a decision up, then down).
-* So the configurations simulate this schematic (signoff/pending, layout_rx_frontend).
+* benches/slicer.sp, schematic (signoff sim slicer), tt / ss_hot / ff_cold: decision of 6 mV
+* at the slicer input (1.5 mV at the pad) 148.6 / 195.4 / 110.0 ps; trim range 55.6 / 47.5 /
+* 59.8 mV and largest step 2.18 / 1.84 / 2.44 mV at the pad, monotonic, code 32 nearest zero
+* at all three; 835 / 656 / 1075 fJ a decision, mostly the preamp's static current (0.34 mA
+* at tt with the ladders): about 0.5 pJ a bit more than the previous design's 316 / 263 /
+* 374 fJ. Kick and hysteresis (scratch deck with the bench's sources and loads, code 32, a
+* ramp of 0.5 mV a decision up, then down, through the threshold; schematic): vo moves 16.2 /
+* 11.4 mV and vr 0.7 / 0.6 mV peak to peak over a decision at tt / ss_hot (the previous
+* design in the same deck at tt: 120 and 7.9 mV); hysteresis 1.0 / 2.5 mV at the slicer input
+* (0.25 / 0.6 mV at the pad), to the ramp's 0.5 mV resolution.
 .subckt slicer vo vr clk t0 t1 t2 t3 t4 t5 q qb vdd vss
 * --- preamp: resistor-biased tail, input pair, trim pair on its own tail, resistor loads ----
 * bias: ~20.9 kohm (60 squares of res_high_po plus its two heads) into a diode W = 1, L = 0.5,
@@ -58,55 +50,53 @@ XMp_b pp vr pt vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 * trim pair needs more gate voltage) and 137 uA at codes 0 and 63 (ptt 0.31 V), under the
 * input pair's 150 uA (pt 0.51 V). That margin is what gives the end codes a threshold at
 * all: there the input pair must steer 137 of its 150 uA (a trim tail at or above the input
-* pair's current leaves them with none). W = 3.93, not 4: with the loads at the generator's
-* w = 1.41 and no wire estimates the largest step at ff_cold was 2.56 mV (limit 2.5); 3.93
-* gives 2.40 mV there and keeps the range (header). With an earlier core sizing W = 3.8 gave
-* 2.06 mV, but the range at ff_cold fell from 64.8 to 48.4 mV: the range is steep in this
-* tail (scratch runs of bench slicer, schematic)
-XMtt ptt vbp vss vss sky130_fd_pr__nfet_01v8 W=3.93 L=0.5 nf=1 ad=1.14 as=1.14 pd=8.44 ps=8.44
+* pair's current leaves them with none)
+XMtt ptt vbp vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * trim pair: W = 0.95, L = 0.35: vta - vtb runs from -0.88 to +0.88 V (28 mV a code). At the
 * end codes the pair is fully switched (137 uA on one side, < 0.1 uA on the other, op at tt),
 * so the range is set by the tails (above), and W and L set how the 64 codes spread over it:
-* the largest step at the pad, against the 2.5 mV limit (figures in the header)
+* the largest step, 2.18 / 1.84 / 2.44 mV at the pad at tt / ss_hot / ff_cold (slicer bench),
+* against the 2.5 mV limit
 XMa1 pn vta ptt vss sky130_fd_pr__nfet_01v8 W=0.95 L=0.35 nf=1 ad=0.276 as=0.276 pd=2.48 ps=2.48
 XMa2 pp vtb ptt vss sky130_fd_pr__nfet_01v8 W=0.95 L=0.35 nf=1 ad=0.276 as=0.276 pd=2.48 ps=2.48
-* loads: res_high_po w = 1.41, l = 11.72 (the kit's generator draws no w = 1), ~3.0 kohm
-* (8.3 squares and two heads, as the w = 1, l = 8 they replace): ~0.40 V of drop at
+* loads: res_high_po w = 1, l = 8, ~3.2 kohm (8 squares and two heads): 0.40 V of drop at
 * mid code and zero input (both tails' 266 uA over the two), pp/pn 1.40 V at tt (op,
 * schematic), about the 1.38 V common mode at which the core's input pair ran from rx_ls in
 * the previous design. Same material as the bias resistor, so the drop holds over res
 * corners
-XRla vdd pn vss sky130_fd_pr__res_high_po w=1.41 l=11.72
-XRlb vdd pp vss sky130_fd_pr__res_high_po w=1.41 l=11.72
+XRla vdd pn vss sky130_fd_pr__res_high_po w=1 l=8
+XRlb vdd pp vss sky130_fd_pr__res_high_po w=1 l=8
 * --- StrongARM core, driven by pp/pn -------------------------------------------------------
-* tail: W = 16 (drawn as eight W = 2 fingers): the core's kick lands on pp/pn, not on rx_ls,
-* so the tail is sized for the decision time and for that kick. With wire estimates (scratch
-* decks, schematic, ss_hot) the tail W = 16 -> 24 with the pair W = 4 -> 8 took 213 -> 199 ps,
-* and W = 32 / 8 was tried for the drawn wiring, but with it the model bench's characterisation
-* stopped: the even slicer's threshold at code 0 moved by ~6 mV at the pad with the history of
-* the levels before it (the pair's kick on pp/pn reaches vo/vr through the preamp's pair), and
-* the search did not converge in 6 passes (tt, schematic); W = 16 / 4 converges
-XMt tail clk vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=1 ad=2.88 as=3.6 pd=17.92 ps=21.76
-* input pair: W = 4 (two W = 2 halves), gates pp (io side) and pn (ir side): io falls faster
-* when pp > pn, so q keeps its polarity. Its ~6 mV sigma (5 mV.um / sqrt(0.6 um2) a device)
-* is divided by the preamp's gain of ~2.2 when referred to vo - vr; wider, see the tail
-XMi1 io pp tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMi2 ir pn tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cross-coupled latch: N lvt W = 4, P W = 1.5. The regeneration from the ~0.9 V metastable
-* point sets most of the decision time: lvt nfets gave 245 -> 221 ps at ss_hot (an earlier
-* design, scratch runs, schematic); N 3 -> 4 with P 2 -> 1.5 took 199 -> 194 ps at ss_hot
-* (scratch decks with wire estimates and a W 24 / 8 tail and pair)
-XMn1 xo xr io vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn2 xr xo ir vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMp1 xo xr vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMp2 xr xo vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* reset: W = 4 on xo, xr and W = 3 on io, ir: ~10 fF of drawn wiring on xo / xr and ~5 on
-* io / ir must be back at vdd before clk rises (W = 1 left +-16 mV of hysteresis in the first
-* drawing, extracted)
-XMr1 xo clk vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr2 xr clk vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr3 io clk vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMr4 ir clk vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* tail: W = 12 (twice the previous design's W = 6): the core's kick now lands on pp/pn, not
+* on rx_ls, so the tail is sized for the decision time alone
+XMt tail clk vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* input pair: W = 3, gates pp (io side) and pn (ir side): io falls faster when pp > pn, as vo
+* did in the previous design, so q keeps its polarity. W = 3 as there: its ~10.5 mV sigma
+* (5 mV.um / sqrt(0.45 um2) a device) is divided by the preamp's gain of 2.24 when referred to
+* vo - vr
+XMi1 io pp tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMi2 ir pn tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cross-coupled latch: N lvt W = 3, P W = 2. The regeneration from the ~0.9 V metastable
+* point sets most of the decision time: with standard-Vt nfets there the latch ran ~25 ps a
+* time constant at tt; lvt gave 245 -> 221 ps at ss_hot (previous design, scratch runs,
+* schematic)
+XMn1 xo xr io vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMn2 xr xo ir vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMp1 xo xr vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp2 xr xo vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reset: W = 1 on each of xo, xr, io, ir: nothing else on io/ir, so they are back at vdd well
+* inside the 500 ps low half of clk
+XMr1 xo clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr2 xr clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr3 io clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr4 ir clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wires inside the core, estimates until the block is drawn
+Cw_xo xo vss 0.8f $ ~5 um of met1 from the latch to the reset device and the first inverter
+Cw_xr xr vss 0.8f $ ~5 um of met1, as xo
+Cw_io io vss 0.5f $ ~3 um of met1 between the pair's drains and the latch's source
+Cw_ir ir vss 0.5f $ ~3 um of met1, as io
+Cw_pp pp vss 0.8f $ ~5 um of met1 from the preamp's load to the core's input gate
+Cw_pn pn vss 0.8f $ ~5 um of met1, as pp
 * --- offset trim: bit drivers, two R-2R ladders, bypass ------------------------------------
 * each bit through two inverters (N 1, P 2, a few kohm on, a few % of a 100 kohm 2R leg, the
 * same for every bit): tb drives the complement ladder, ta (= t) the code ladder
@@ -118,8 +108,8 @@ Xd4 t4 tb4 ta4 vdd vss slicer_tdrv
 Xd5 t5 tb5 ta5 vdd vss slicer_tdrv
 XLa ta0 ta1 ta2 ta3 ta4 ta5 vta vdd vss slicer_r2r
 XLb tb0 tb1 tb2 tb3 tb4 tb5 vtb vdd vss slicer_r2r
-* bypass: 98 fF each (MIM 7 x 7 um) holds vta, vtb against the trim pair's gate kick; with
-* the ladders' 25 kohm (R || Ro) the time constant is ~2.5 ns,
+* bypass: 98 fF each (MIM 7 x 7 um) holds vta, vtb against the trim pair's gate kick (the
+* bench's trim_drift_mv); with the ladders' 25 kohm (R || Ro) the time constant is ~2.5 ns,
 * so a code change settles to 1/64 of a step in ~10 ns, inside the 32 decisions of a training
 * step
 XCa vta vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
@@ -127,24 +117,23 @@ XCb vtb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * --- outputs: two inverter stages into a Nikolic SR latch -----------------------------------
 * xo and xr each drive one small inverter, never the latch: a load that depends on the stored
 * bit gives a threshold that depends on the previous decision (doc/failures.rst). The first
-* inverter is skewed (P 6, N 1, trip above vdd/2) so that so/sr start as soon as xo/xr leave
-* the ~0.9 V metastable point; P 6 drives so/sr's ~10 fF of drawn wiring. N 1, not 0.42: with
-* N 0.42 so/sr were still at 0.35 V when clk rose at ss_hot (extracted), and the one left high
-* loaded xo or xr by the previous decision: 7 mV of hysteresis at the slicer input
-XB1 xo so vdd vss slicer_inv wn=1 wp=6
-XB2 xr sr vdd vss slicer_inv wn=1 wp=6
-* second inverter, skewed the other way (lvt N 4, P 0.42): sob/srb fall fast, rise in reset
-XB3 so sob vdd vss slicer_invl wn=4 wp=0.42
-XB4 sr srb vdd vss slicer_invl wn=4 wp=0.42
+* inverter is skewed (P 3, N 0.42, trip above vdd/2) so that so/sr start as soon as xo/xr
+* leave the ~0.9 V metastable point. P 3 (2 in the previous design) is S1's sizing from the
+* second attempt's scratch runs with the W = 12 tail; not measured apart here
+XB1 xo so vdd vss slicer_inv wn=0.42 wp=3
+XB2 xr sr vdd vss slicer_inv wn=0.42 wp=3
+* second inverter, skewed the other way (lvt N 1.5, P 0.42): sob/srb fall fast, rise in reset
+XB3 so sob vdd vss slicer_invl wn=1.5 wp=0.42
+XB4 sr srb vdd vss slicer_invl wn=1.5 wp=0.42
 * latch: q pulled up by sob (vo > vr), down by sr (vo < vr); qb the mirror. In reset sob = srb
 * = 1 and so = sr = 0: all four drivers off, the keepers hold q and qb until the next decision
-* (deser4 takes q on the next rising edge); q drives a flop input. P W = 8 (two W = 4), N W =
-* 3.5 for q's ~10 fF of drawn wiring, toward equal rise and fall; the slicer bench's tdec is the
-* worse of the two
-XQp q sob vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XQn q sr vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XQbp qb srb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XQbn qb so vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* (deser4 takes q on the next rising edge); q drives a flop input. P W = 5, N W = 1.5 (4 and 2
+* in the previous design) are S1's sizing from the second attempt's scratch runs toward equal
+* rise and fall at q; the slicer bench's tdec is the worse of the two
+XQp q sob vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XQn q sr vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XQbp qb srb vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XQbn qb so vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * keepers: weak (W 0.42, L 0.3), overridden by the drivers
 XK1p q qb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XK1n q qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -120,15 +120,15 @@ that rx_fe.tcl draws (3.1 / 4.7 GHz at ss_hot / ff_cold, bench rxls on this tree
 2.5 GHz target; the pad's return loss to 2 GHz by 0.4-0.8 dB; the pad eye by under 0.3 mV (the
 front end loads the pad, the eye is read there); the model's margin at 1e-12 from 0.922 / 0.906 /
 0.938 to 0.875 / 0.844 / 0.891 UI (model; the slower front end is the likely cause, not separated by a run); the model's
-agreement with the lane by under 0.3 points. The slicer is drawn a second time (`layout/slicer.tcl`: compact, each row mirrored about
-the axis, every net's wires written in the script; 3951 um2 against the first drawing's 9272) and
-resized for drawn wiring (resets, first inverters and the SR latch's drivers); it is DRC and LVS
-clean against its schematic. Extracted (bench slicer through a scratch copy of `signoff/tobra.toml`
-with its layout key) it decides 1.5 mV at the pad in 228.7 / 303.6 / 171.4 ps at tt / ss_hot /
-ff_cold against the 200 ps row (schematic 148.4 / 193.9 / 108.9): its wiring is 2-4 times the
-estimates (~10 fF on each latch and output node); trim range and step hold extracted and the
-hysteresis is 0.5 mV. So the slicer stays on its schematic here and the front end's row in
-`signoff/rx_fe.toml` stays open (`signoff/pending`, with four attempts; `doc/failures.rst`). The
+agreement with the lane by under 0.3 points. The slicer's first drawing (`layout/slicer.tcl`, 9272 um2, DRC and LVS clean against a variant
+of its schematic) is not signed off: its drawn wiring (~12 fF on each latch node where the
+schematic estimated 0.8 fF) leaves +-16 mV of hysteresis with the W 1 resets. A second attempt
+(commit 666ce28: the slicer resized for drawn wiring and drawn compactly, 3951 um2, DRC and LVS
+clean) decided 228.7 / 303.6 / 171.4 ps extracted at tt / ss_hot / ff_cold against 200, and was
+not kept: its larger clock load (30 um of gate on clk against 16) moved the lane's CKd-to-CKdb
+spacing from 28 to 52-59 ps (its clean-clone CI run), for a drawing that still misses. So the
+slicer stays on its schematic here and the front end's row in `signoff/rx_fe.toml` stays open
+(`signoff/pending`, with four attempts; `doc/failures.rst`). The
 offset over 30 mismatch seeds is on rx_term and rx_ls extracted: the schematic writes their units
 as one instance with m = N, which the kit draws as one unit's mismatch (sqrt(N) too large: 14.3 mV
 sigma before trim on the schematic, a `signoff sim` of bench offset over the same 30 seeds; 6.4-6.6
