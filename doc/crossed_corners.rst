@@ -273,15 +273,15 @@ energy_fj                                         801      1458       866       
 At ff_hot_lv the decisions where q falls take 314 ps and those where it rises 192 ps (the bench
 alternates them); the cause is not traced.
 
-Fourth run: the driver repaired for ss_cold, and ff at 1.89 V, 125 C
----------------------------------------------------------------------
+Fourth run: a repair of the driver for ss_cold (not kept), and ff at 1.89 V, 125 C
+----------------------------------------------------------------------------------
 
 grs_predrv's bl switches (the drive of a 0) take their gate from the lowered rail vddl; the
 last inverter of their gate path had its pfet's source on vddl but its n-well on vdd. At
 ss_cold vddl is 1.10-1.23 V, and the pfet's 0.5-0.6 V of back bias left it almost no drive:
 gbl_a peaked at 0.86-0.89 V about 260 ps into the drive window (a scratch copy of the txdrv
-deck with the bl path probed). The repair (commit 8159f4f): that pfet's well on vddl, the pfet
-141 um and the nfet 22 um, the stage before at 9, the vddl diode 800 um. A fifth crossing was
+deck with the bl path probed). A repair (commit 8159f4f, not kept: below): that pfet's well
+on vddl, the pfet 141 um and the nfet 22 um, the stage before at 9, the vddl diode 800 um. A fifth crossing was
 added, ff_hot_hv (ff, 1.89 V, 125 C, res/cap low), the gate oxide's worst: vddl's lvt diode
 drops least there. ``make -j4 crossed CROSSED_BENCHES="txdrv"`` (21:18-21:25 UTC, the
 repaired driver), schematic, rx_term and rx_ls extracted:
@@ -306,16 +306,25 @@ ff_cold), launch 149.5 / 125.3 / 163.6 mV, energy 10.48 / 8.63 / 14.25 pJ/bit (1
 (+132 / -110 mV at the TX pad, a scratch copy of ckpath to 16 ns) but ck1g_rx stays at 0 V,
 so that stop is in clk_rx.
 
+The repair was not kept: in its clean-clone CI (commit a3722ff) the characterisation's clock
+deck at ss_hot found no CKd rise from 18.85 to 22.21 ns, in the slot at delay code 63: the
+later bl opening at ss_hot moves the clock lane's duty, and dly_line at code 63 swallows the
+shorter half. The driver in the tree is the one before it: it stops at ss_cold as in the first
+three runs, and at ff_hot_hv its bl switches see 1.978 V (a scratch copy of the txdrv deck at
+ff, 1.89 V, 125 C; not a run of ``make crossed``).
+
 What failed
 -----------
 
-As of the fourth run (the designs of CI run 3a3e4ef, grs_predrv as repaired for ss_cold):
+As of the fourth run (the designs of CI run 3a3e4ef; the driver's repair not kept):
 
-- txdrv at ss_cold stopped (its send-0 path, the first three runs): mended (fourth run).
-- txdrv at ff_hot_hv (ff, 1.89 V, 125 C): gate_oxide 2.005 V against 1.95, the bl switches'
-  gate on vddl, 1.83 V there (``crossed_txdrv_ff_hot_hv``).
+- txdrv at ss_cold: the driver's send-0 path stops (cause found: the bl path's last pfet's
+  n-well on vdd while its source is on vddl); the repair moved the clock lane's duty at ss_hot
+  and broke the characterisation at code 63, so it was not kept (``crossed_txdrv_ss_cold``).
+- txdrv at ff_hot_hv (ff, 1.89 V, 125 C): the bl switches' gate oxide 1.978 V (scratch copy;
+  2.005 V with the repair) against 1.95, vddl near 1.8 V there (``crossed_txdrv_ff_hot_hv``).
 - The clock lane alone (``make ckpath CORNER=ss_cold``) gives no clk_amp edge after 10 ns; with
-  the repaired driver its TX sends, but ck1g_rx stays at 0 V: the stop is in clk_rx, whose
+  the repaired driver its TX sent, but ck1g_rx stayed at 0 V: a second stop in clk_rx, whose
   clk_amp alone works there (bench clkamp); not traced further (``crossed_clock_ss_cold``).
 - slicer (second run; the slicer in the tree): decision missed at ss_cold (201.3 ps) and
   ff_hot_lv (206.6 ps), trim step at ss_cold (2.53 mV), no code-63 threshold at ff_rchigh

@@ -458,22 +458,28 @@ The clock-lane characterisation is not settled to 1 ps (found, not fixed)
 Crossed corners (outside CI, doc/crossed_corners.rst)
 -----------------------------------------------------
 
-The driver stopped sending 0s at ss, 1.71 V, -40 C
-   Bench txdrv couldn't measure there: the send-0 level near 0 V at mid-UI, gbl_a not
-   switching. Cause (shown by probing the bl path in a scratch copy): the bl path's last pfet
-   had its source on vddl (1.10-1.23 V there) and its n-well on vdd, and 0.5-0.6 V of back
-   bias left it no drive: gbl_a crept to 0.86-0.89 V ~260 ps into the window. Fix: its well on
-   vddl, the pfet 141 um, the nfet 22 um, the stage before 9, the vddl diode 800 um: send-0
-   -135 to -139 mV, bench exit 0. Tried on the way: the well alone (bl crossed vdd/2 263 ps
-   after tv fell and the bench paired the previous 0's edge: "overlap"); the pfet doubled with
-   the nfet at 10 um (at ff_cold bl closed up to 4.9 ps after tv reopened); a 1600 um diode
-   (drop 0.28 V at ff_cold). Cost: 0.4-0.6 pJ/bit more in bench txdrv.
+The driver stops sending 0s at ss, 1.71 V, -40 C (cause found; repair not kept)
+   Bench txdrv can't measure there: the send-0 level near 0 V at mid-UI, gbl_a not switching.
+   Cause (shown by probing the bl path in a scratch copy): the bl path's last pfet has its
+   source on vddl (1.10-1.23 V there) and its n-well on vdd, and 0.5-0.6 V of back bias leaves
+   it no drive: gbl_a creeps to 0.86-0.89 V ~260 ps into the window. A repair (commit 8159f4f:
+   its well on vddl, the pfet 141 um, the nfet 22 um, the stage before 9, the vddl diode 800
+   um) sent -135 to -139 mV there with every txdrv row kept at the locked corners (gate oxide
+   1.9456 V at ff_cold), but in its clean-clone CI (a3722ff) the characterisation's clock deck
+   at ss_hot lost CKd pulses at delay code 63 (no CKd rise from 18.85 to 22.21 ns): the
+   driver's later bl opening at ss_hot (135-142 ps against 115-120) moves the clock lane's duty,
+   and dly_line at code 63, where every node is loaded, swallows the shorter half. Not kept;
+   the repair needs dly_line's margin at code 63 (or the clock lane's duty) with it. Tried on
+   the way: the well alone (bl crossed vdd/2 263 ps after tv fell and the bench paired the
+   previous 0's edge: "overlap"); the pfet doubled with the nfet at 10 um (at ff_cold bl closed
+   up to 4.9 ps after tv reopened); a 1600 um diode (drop 0.28 V at ff_cold).
 
 Gate oxide at ff, 1.89 V, 125 C (found, not mended)
    vddl is a lvt diode drop under vdd; hot, that drop is smallest, and with the high supply
-   vddl reaches 1.83 V: the bl switches see 2.005 V (bench txdrv, crossed corner ff_hot_hv;
-   1.978 V before the ss_cold fix, a scratch copy). Listed; a rail that follows vdd by a fixed
-   drop is the likely mend.
+   vddl reaches 1.8 V: the bl switches see 1.978 V (a scratch copy of the txdrv deck at ff,
+   1.89 V, 125 C, the driver in the tree) and 2.005 V with the ss_cold repair (bench txdrv,
+   crossed corner ff_hot_hv). Listed; a rail that follows vdd by a fixed drop is the likely
+   mend.
 
 The clock lane stops at ss, 1.71 V, -40 C
    The clock lane alone gives no clk_amp edge after 10 ns and none after SETTLE falls; vo's mean

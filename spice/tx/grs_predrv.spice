@@ -7,11 +7,10 @@
 *   gtg  top plate to ground    drive of a 0
 *   gbl  bottom plate to line   drive of a 0 (gate from vddl, see below)
 * Break-before-make between a cap's charge and drive switches is one inverter of the clock
-* delay chain (target 15-40 ps; txdrv bench, schematic, into the lane's line: 31-66 ps at tt,
-* 9-31 at ff_cold, 93-142 at ss_hot, 8-205 at ss 1.71 V -40 C (benches/crossed/crossed.toml,
-* ss_cold), bl's opening the longest: its gate swings to vddl but is timed at vdd/2; 31-70 /
-* 9-40 / 97-124 with bl's last stage as it was before ss_cold, see Xbl). The drive windows of A
-* and B abut (both at q2 of their clocks).
+* delay chain (target 15-40 ps; txdrv bench, schematic, into the lane's line: 31-70 ps at tt,
+* 9-40 at ff_cold, 97-124 at ss_hot, bl's opening the longest; 38-66 / 10-36 / 84-105 before the
+* logic moved to vq). The drive windows of A and B
+* abut (both at q2 of their clocks).
 * Every gate path is one AOI21 and 3 inverters (subcircuit gp_path), sized so that the paths of a
 * cap match; one cap's half (clock taps, data, five paths) is the subcircuit gp_half.
 * en = 0 idles: both caps charge, and cap A's bl with bg holds the line at ground through Rs
@@ -19,10 +18,9 @@
 * Timing contract (interfaces.rst): ev changes only while ck1g is low and settles >= 150 ps before
 * ck1g rises; od likewise against ck1gb.
 * Gate oxide (review R11): bl's source is at about -0.25 V while it conducts, so its gate comes from
-* vddl, a pfet_01v8_lvt diode drop below vdd (kept >= 0.3 V at ff_cold by a bleed) held by a MIM
-* decoupling cap; txdrv bench (schematic): 1.37-1.53 V at tt, 1.44-1.58 V at ff_cold, 1.35-1.52 V
-* at ss_hot, 1.10-1.23 V at ss 1.71 V -40 C (crossed ss_cold), 1.50-1.65 V at ff 1.71 V 125 C
-* (crossed ff_hot_lv).
+* vddl, a pfet_01v8_lvt diode drop below vdd (0.25-0.45 V with load, kept >= 0.3 V at ff_cold by a
+* bleed) held by a MIM decoupling cap; txdrv bench (schematic): 1.33-1.49 V at tt, 1.40-1.54 V at
+* ff_cold, 1.30-1.48 V at ss_hot.
 * bg's drain is below ground only at the instant it closes after a 0, with the cap floating: the
 * bottom plate follows its drain up within a few ps, while bg's gate is still low.
 * Gate oxide of the logic (review D3): logic nodes overshoot their rail when a fast input edge
@@ -34,19 +32,17 @@
 * while sending, txdrv bench at ff_cold, schematic); the last inverter of each path stays on vdd
 * (vddl for bl), so the switch gates keep their full swing. The clock inputs reach the NAND
 * through a small series resistor, and q3 is a smaller inverter (see their lines). txdrv bench
-* (schematic), vgox_max_v: 1.857 V at tt, 1.763 V at ss_hot, 1.946 V at ff_cold (the NAND's ck
+* (schematic), vgox_max_v: 1.858 V at tt, 1.764 V at ss_hot, 1.947 V at ff_cold (the NAND's ck
 * nfet and pfet, their gate on the clock pin's overshoot; every other device under 1.93 V). The
 * cost, same bench: energy_pj_per_bit 10.06 at tt (7.51 with the logic on vdd), 8.30 at ss_hot
 * (6.55), 13.67 at ff_cold (9.36): the bleed's ~2 mA and slower switch-gate falls (vgrs charge
-* 1.25 pC/bit at tt against 1.10). bl's larger last stage (see Xbl) adds to it: 10.48 at tt,
-* 8.63 at ss_hot, 14.25 at ff_cold (same bench).
+* 1.25 pC/bit at tt against 1.10).
 *
 * Junction geometry of every device below: nf fingers of W/nf, floor(nf/2) drain strips (at least
 * one) and floor(nf/2) + 1 source strips, 0.29 um long each.
 
 * ---- an inverter: nfet wn (nfn fingers), pfet wp (nfp fingers); the pfet's source on vp
-* (vq for the logic, vdd, or vddl for the bl gate), its n-well on the port vdd (vddl for the bl
-* gate's last stage: see Xbl)
+* (vq for the logic, vdd, or vddl for the bl gate), its n-well on the port vdd
 .subckt gp_inv a y vp vdd vss wn=1 wp=2.5 nfn=1 nfp=1
 XMn y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf={nfn}
 + ad={max(1,floor(nfn/2))*wn/nfn*0.29} as={(floor(nfn/2)+1)*wn/nfn*0.29}
@@ -70,19 +66,18 @@ XMpb y b sp vdd sky130_fd_pr__pfet_01v8 W=2.73 L=0.15 ad=0.7917 as=0.7917 pd=6.0
 
 * ---- one switch gate: AOI21 and three inverters, g = (a1 & a2) | b. AOI21 and the first two
 * inverters on the logic rail vq; the last inverter's pfet on vl (vdd, or vddl for bl), its n-well
-* on vw (vdd; vddl for bl, see Xbl); its input swings to vq (0.1-0.18 V under vdd), which leaves
-* its pfet off (vq is above vddl too). Stage nfet
+* on vdd; its input swings to vq (0.1-0.18 V under vdd), which leaves its pfet off. Stage nfet
 * widths w1, w2, w3; pfet/nfet ratios 2.35, 2.65, 2.35 (a switch gate's fall, AOI
 * rise-fall-rise-fall, as fast as its rise at tt). The last stage drives its switch at fan-out 4
 * (switch gate ~ nfet width, an inverter's input Wn + 2.5 Wn); S2 is chosen so that a small
 * switch's chain adds up to the fan-outs of the 300 um chains, so that all paths of a cap match.
 * S1 = 3: its gate is most of the AOI output node, which holds the coupling of a falling clock
 * input to < 60 mV at tt.
-.subckt gp_path a1 a2 b g vq vl vw vss w2=5.25 w3=21.5 nf2p=4 nf3n=4 nf3p=10 r3=2.35
+.subckt gp_path a1 a2 b g vq vdd vl vss w2=5.25 w3=21.5 nf2p=4 nf3n=4 nf3p=10 r3=2.35
 Xaoi a1 a2 b s0 vq vss gp_aoi21
 Xi1 s0 s1 vq vq vss gp_inv wn=3 wp=7.05
 Xi2 s1 s2 vq vq vss gp_inv wn={w2} wp={2.65*w2} nfp={nf2p}
-Xi3 s2 g vl vw vss gp_inv wn={w3} wp={r3*w3} nfn={nf3n} nfp={nf3p}
+Xi3 s2 g vl vdd vss gp_inv wn={w3} wp={r3*w3} nfn={nf3n} nfp={nf3p}
 .ends gp_path
 
 * ---- one cap's half: clock taps, the bit, five switch gates
@@ -118,15 +113,10 @@ Xbg q1 q3 d gbg vq vdd vdd vss gp_path w2=5.25 w3=21.5 nf2p=4 nf3n=4 nf3p=10
 Xtl q2 d vss gtl vq vdd vdd vss gp_path w2=1.47 w3=7.75 nf2p=1 nf3n=2 nf3p=4
 * tg = q2 & !bit (drive a 0): 200 um switch <- Wn 14.25 <- 3 <- 3
 Xtg q2 db vss gtg vq vdd vdd vss gp_path w2=3 w3=14.25 nf2p=2 nf3n=4 nf3p=8
-* bl = (q2 & !bit) | idle (drive a 0): 140 um switch <- Wn 22 (pfet 141 um) <- 9 <- 3; last
-* stage on vddl (bl's source sits at -0.25 V in a 0). Its pfet's n-well is on vddl: on vdd (0.5 V
-* of back bias at ss 1.71 V -40 C, vddl 1.1-1.2 V there) a 70 um pfet took gbl to 0.86-0.89 V
-* at most and the 0s stopped (txdrv, crossed ss_cold, schematic). Well on vddl and 141 um: gbl
-* crosses vdd/2 186-205 ps after tv and bg fall there (263 ps with 70 um and the 400 um diode,
-* scratch copy). nfet 22, not 10: the stronger pfet held gbl up, and bl closed up to 5 ps after
-* tv reopened at ff_cold (the bench stopped); 22 gives 17-22 ps (txdrv at ff_cold). w2 9: 11 was
-* 2 ps slower at tt and ss_cold (the fixed i1's load)
-Xbl q2 db idle gbl vq vddl vddl vss gp_path w2=9 w3=22 nf2p=6 nf3n=4 nf3p=28 r3=6.4
+* bl = (q2 & !bit) | idle (drive a 0): 140 um switch <- Wn 10 <- 6.5 <- 3; last stage on vddl
+* (bl's source sits at -0.25 V in a 0), its pfet tripled (ratio 7.05) for the ~0.4 V less gate
+* drive it gets from vddl
+Xbl q2 db idle gbl vq vdd vddl vss gp_path w2=6.5 w3=10 nf2p=4 nf3n=2 nf3p=14 r3=7.05
 .ends gp_half
 
 .subckt grs_predrv ev od ck1g ck1gb en gtv_a gbg_a gtl_a gtg_a gbl_a gtv_b gbg_b gtl_b gtg_b gbl_b
@@ -138,14 +128,10 @@ Xen1 en ne vq vq vss gp_inv wn=0.84 wp=1.68
 Xen2 ne en_i vq vq vss gp_inv wn=0.84 wp=1.68
 *
 * ---- vddl: lowered gate rail for the bl switches
-* diode: pfet_01v8_lvt 800/0.35, body at its source. 400 um left vddl at 1.19 V at ss 1.71 V
-* -40 C; 800 um: 1.23 V there before the first 0, 1.10 V at most load (txdrv, crossed ss_cold),
-* and at ff_cold a drop still >= 0.31 V (vddl <= 1.58 V; bl gate <= 1.60 V with its overshoot,
-* +0.26 V source = 1.86 V < 1.95 V; txdrv at ff_cold and a scratch copy, schematic). Two of them
-* (m=2) dropped 0.28 V at ff_cold (scratch copy). Load ~0.4 mA average (bl gates, 0.33 pC per 0
-* sent). At ff 1.89 V 125 C, no configured corner, the drop collapses (vddl 1.66-1.83 V) and a bl
-* switch sees 2.00 V (1.98 V with the 400 um diode; scratch copies of txdrv): open
-XMdl vddl vddl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=800 L=0.35 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+* diode: pfet_01v8_lvt 400/0.35, body at its source; drop 0.32 V at 100 uA and 0.43 V at 0.5 mA
+* (tt, scratch .op), 0.35 V at 100 uA at ff_cold: bl gate <= 1.89-0.35 = 1.54 V, +0.26 V source
+* = 1.80 V < 1.95 V. The load is ~0.4 mA average (bl gates, 0.33 pC per 0 sent)
+XMdl vddl vddl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=0.35 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 * bleed: ~100 uA keeps the drop >= 0.3 V when no 0 is sent (a long run of 1s)
 * res_high_po 0.35 x 14.6 um: 683 ohm head + 325 ohm/sq x 14.85/0.35 = ~14.5 kohm
 XRbl vddl vss vss sky130_fd_pr__res_high_po W=0.35 L=14.6
