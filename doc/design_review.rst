@@ -80,10 +80,10 @@ means the covering part comes with later work and stands in ``signoff/pending``.
      - Short characterisation, one decision a search step in the offset bench, faults at short
        rows.
      - ``.ci/run`` prints the wall time of each part and ``times`` at the end; README records
-       the 8-core time (2078 s, clean clone of 3a3e4ef) and its CPU, 141.4 CPU-minutes against
+       the 8-core time (1887 s, clean clone of a37e80f) and its CPU, 140.4 CPU-minutes against
        the 150 budget: one decision a step for the offset search's later trials (10.7 CPU s a
        seed), the model fault aimed at its row at tt alone, and a 20 ns lead and 19 words in
-       the lane (158.2 at a81e9ab before these). The characterisation takes 258-348 CPU s a
+       the lane (158.2 at a81e9ab before these). The characterisation takes 250-339 CPU s a
        corner, over the plan's 60 (pending row ``model_char_cpu``). A 2-core run has not been
        timed yet.
    * - R9

@@ -46,7 +46,7 @@ Design failures met, with cause and fix: `doc/failures.rst`.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 3a3e4ef recorded below
+Every figure below comes from the clean-clone CI run of commit a37e80f recorded below
 (2026-12-20; `signoff run` of `signoff/tobra.toml` and of `signoff/rx_fe.toml`): "lane" from the
 bench `lane` (`tobra/lane.py`), "model" from the bench `model` (`tobra/model_bench.py`: the RTL on
 the real-number model, its parameters characterised from the transistors at that corner), "logic"
@@ -103,7 +103,7 @@ apart (C2); MARKER, SLIP and DESKEW time-outs; even and odd windows that disagre
 at +S and -S (C4, S = 512 ns); the RX reset released with CKd high and low (R1); eight RX divider
 phases; PRBS7 and PRBS15 with an injected error counted; the register block. The model runs about
 5e-5 CPU s a simulated bit against about 1 CPU s a bit for the transistor lane (2e4 times faster);
-its characterisation takes 285 / 258 / 348 CPU s at tt / ss_hot / ff_cold (over the plan's 60: see
+its characterisation takes 270 / 250 / 339 CPU s at tt / ss_hot / ff_cold (over the plan's 60: see
 `signoff/pending`). At tt the RX pad eye is `doc/img/eye_rx_pad_tt.png`, the channel's loss
 `doc/img/channel_loss.png` and its fit `doc/img/channel_fit_tt.png`.
 
@@ -136,7 +136,9 @@ mV extracted, this run).
 
 Open, each in `signoff/pending` with its reason: the CKd-to-CKdb spacing (review E4: no corrector
 yet), the characterisation's CPU, the deserialiser's change window during the deskew sweep (model),
-the crossed-corner findings (`doc/crossed_corners.rst`), the kit's pad diodes, the slicer's drawing
+the crossed-corner findings (`doc/crossed_corners.rst`: the driver's send-0 path at ss, 1.71 V,
+-40 C, cause found and a repair not kept; the clock lane there; the gate oxide at ff, 1.89 V,
+125 C, 1.978 V; the delay line's spacing and the slicer at some crossings), the kit's pad diodes, the slicer's drawing
 and the front end's row, the clock deck's accuracy, and what later work builds (the logic's flow, the
 datasheet, the second circuit fault). Figures before this work (first light): 39 or more of 152
 bits wrong at ss_hot with CKd at 34.2% (cause found: clk_amp's self-bias settling over ~300 ns
@@ -144,13 +146,16 @@ after the clock starts, see `doc/failures.rst`), slicer decision 475 / 658 / 349
 2.03 V at ff_cold.
 
 CI (`.ci/run`) prints the wall time of each part and, at its end, the CPU time of the whole
-(`times`). On 8 cores, in a clean clone of commit 3a3e4ef (HOME empty, CI=true; one other
-worker's ngspice runs on the machine): 2078 s (34.6 minutes) in all, of which `signoff run` 1870 s
-on `signoff/tobra.toml` (the three lanes are the longest, characterisation and model included)
-and 15 s on `signoff/rx_fe.toml`, the build of the model's and the logic's benches and the GDS 124 s,
-and the tests 19 s; both verdicts SIGNOFF OPEN, every failed item on the pending list; the
-layout fault, the logic fault and the model fault caught. CPU: 139 min 39 s user and 1 min 42 s
-system, 141.4 CPU-minutes against the 150 budget. The run before (a81e9ab) took 158.2: what
+(`times`). On 8 cores, in a clean clone of commit a37e80f (HOME empty, CI=true, nothing else
+running): 1887 s (31.5 minutes) in all, of which `signoff run` 1640 s on `signoff/tobra.toml`
+(the three lanes are the longest, characterisation and model included) and 17 s on
+`signoff/rx_fe.toml`, the build of the model's and the logic's benches and the GDS 151 s, the
+tests 22 s; both verdicts SIGNOFF OPEN, every failed item on the pending list; the layout
+fault, the logic fault and the model fault caught. CPU: 138 min 36 s user and 1 min 46 s
+system, 140.4 CPU-minutes against the 150 budget. Its designs are those of commit 3a3e4ef,
+whose clean-clone run (141.4 CPU-minutes, another worker on the machine) gave the same figures;
+the two commits tried between them and not kept (a resized and redrawn slicer, a repair of the
+driver for ss, 1.71 V, -40 C) are in `doc/failures.rst`. The run of a81e9ab took 158.2: what
 brought it down (each change checked by a run, `doc/failures.rst`): the lane's SETTLE lead at
 clk_amp's settle_min (20 ns for 30) and 19 words for 21 (136 bits compared for 144); one decision
 a step for the offset search's later trials (10.7 CPU s a seed for 17.1); bench deser at 20 ps
