@@ -532,8 +532,10 @@ The drawn slicer kept +-16 mV of hysteresis (first drawing, extracted, tt)
    -9 mV at the slicer input, and at code 0 the preamp's +36 mV no longer flips it. Bench slicer
    could not measure the extracted netlist at tt or ss_hot. Scratch runs: resets at W 2 bring the
    hysteresis to 0.25 / 5.5 mV (tt / ss_hot) but the decision to 296 / 393 ps, most of it the
-   output stage's wiring. Fix: the slicer resized for drawn wiring and drawn again, compactly
-   (hysteresis 0.5 mV extracted; its decision time is still over, below).
+   output stage's wiring. Tried: the slicer resized for drawn wiring and drawn again, compactly
+   (666ce28: hysteresis 0.5 mV extracted, but its decision time still over and the lane's
+   CKd-to-CKdb spacing worse, so not kept, below). The first drawing stays in the tree, not
+   signed off.
 
 Drawing the slicer's devices as the generator allows costs trim step at ff_cold
    The kit's res_high_po generator draws widths 0.35, 0.69, 1.41, 2.85 and 5.73 um only: the

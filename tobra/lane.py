@@ -280,8 +280,8 @@ def figures(log: str) -> dict[str, float]:
 # The transistor lane: sources and codes around spice/lane/lane.spice
 
 T_LEAD_S = 20e-9          # SETTLE lead: clk_amp's fast-settle on, data driver idle (line quiet);
-                          # the clkamp bench's settle_min (20 ns at every corner: the first period
-                          # after SETTLE falls within its duty limit from there on)
+                          # the clkamp bench's settle_min (20 ns at every corner: from there on a
+                          # longer SETTLE leaves the first period's duty within 0.25 points of 80 ns)
 T_RST_RX_S = 10.25e-9     # RX reset released once clk_amp gives edges, inside the lead
 T_ALIGN_S = T_LEAD_S + 2.25e-9   # align low after the lead: deser_ld holds its phase (C1)
 T_EN_S = T_LEAD_S         # the data lane's driver leaves idle at the end of the lead
