@@ -102,7 +102,9 @@ ckpath: setup
 
 # --- The logic's bench (bench `logic`, tobra/logic_bench.py runs what this builds): the RTL
 # linted, the Verilator bench of two tobra_logic around lane_model (build/logic/Vtb_logic), and
-# the Icarus reset test (build/logic/tb_reset.vvp)
+# the Icarus reset test (build/logic/tb_reset.vvp). The bench is built with the model's flags
+# (MODEL_VL's, --assert and --coverage-user among them): without --coverage-user the model's
+# cover property counts no decision, and its cross-check fails.
 LOGIC_RTL   := rtl/tobra_pkg.sv $(filter-out rtl/tobra_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 LOGIC_MODEL := model/lane_pkg.sv $(filter-out model/lane_pkg.sv model/tb_%.sv,$(sort $(wildcard model/*.sv)))
 
@@ -114,10 +116,12 @@ build/logic/lint.ok: $(LOGIC_RTL)
 	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module tobra_logic $(LOGIC_RTL)
 	touch $@
 
-build/logic/Vtb_logic: build/logic/lint.ok $(LOGIC_RTL) $(LOGIC_MODEL) rtl/tb/tb_logic.sv
-	verilator --binary --timing --timescale 1ps/1fs -Wno-fatal -Wno-lint -Wno-style -O2 -j 2 \
+build/logic/Vtb_logic: build/logic/lint.ok $(LOGIC_RTL) $(LOGIC_MODEL) rtl/tb/tb_logic.sv \
+                       model/tb_dpi.cpp
+	verilator --binary --timing --timescale 1ps/1fs --assert --coverage-user \
+	  -Wno-fatal -Wno-lint -Wno-style -O3 -fno-inline --unroll-count 8 -j 2 \
 	  --top-module tb_logic -Mdir build/logic/obj -o Vtb_logic \
-	  $(LOGIC_RTL) $(LOGIC_MODEL) rtl/tb/tb_logic.sv
+	  $(LOGIC_RTL) $(LOGIC_MODEL) rtl/tb/tb_logic.sv model/tb_dpi.cpp
 	cp build/logic/obj/Vtb_logic $@
 
 build/logic/tb_reset.vvp: build/logic/lint.ok $(LOGIC_RTL) rtl/tb/tb_reset.sv

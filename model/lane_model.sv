@@ -117,7 +117,11 @@ module lane_model #(parameter int NB = 8) (
 
   // A count that can't be trusted fails the run: the immediate assertion's count against the
   // plain one, the cover property's (Verilator counts it only when built with --coverage-user)
-  // against the plain count of trained decisions, and every mask window within the kept segments.
+  // against the plain count of trained decisions, and every mask window within the kept
+  // segments. Verilator runs a final block after $finish, prints its $fatal as %Fatal
+  // and still exits 0: so each harness makes the same checks before its $finish (tb_link's
+  // check_counters, tb_logic's check_model), and both benches fail a run whose output holds a
+  // %Fatal or %Error line. This block stays for any other harness.
   final begin
     if (mask_viol_data != mask_viol_data_chk)
       $fatal(1, "lane_model: the assertion counted %0d mask violations with data, the plain count %0d",

@@ -8,6 +8,8 @@
 //   +trim_e= +trim_o= +dly=   fixed codes for eye and margin (one value or eight)
 //   +eye_file=FILE   eye: bit 0's RX pad voltage, 64 points a UI, `t_s v_V` a line
 //   +eye_periods=K   eye, margin: PRBS7 periods recorded (127 K bits; 4)
+//   +launch_scale=X  the model's two launch levels scaled by X (a test hook: the logic bench
+//                    takes the typical eye at the RX pad, and an eye made smaller, from here)
 // Cases and the `name = number` lines they print:
 //   train         train_time_us (reset released to TRAINED), trained_decisions and
 //                 mask_violations_trained over the judged words, trim_e_b trim_o_b dly_b for
@@ -127,15 +129,15 @@ module tb_link;
       end
   end
 
-  // ---- register bus: drive 1 ns after a rise ----------------------------------------------------
+  // ---- register bus: drive 1 ns after a rise; each chiplet's bus is on its TX word clock -------
   task automatic a_write(input logic [7:0] ad, input logic [31:0] d);
-    @(posedge bk125); #1000; a_addr = ad; a_wdata = d; a_we = 1'b1;
-    @(posedge bk125); #1000; a_we = 1'b0;
+    @(posedge tx_ck125); #1000; a_addr = ad; a_wdata = d; a_we = 1'b1;
+    @(posedge tx_ck125); #1000; a_we = 1'b0;
   endtask
 
   task automatic b_write(input logic [7:0] ad, input logic [31:0] d);
-    @(posedge rx_ck125); #1000; b_addr = ad; b_wdata = d; b_we = 1'b1;
-    @(posedge rx_ck125); #1000; b_we = 1'b0;
+    @(posedge bk125); #1000; b_addr = ad; b_wdata = d; b_we = 1'b1;
+    @(posedge bk125); #1000; b_we = 1'b0;
   endtask
 
   // ---- plusarg helpers --------------------------------------------------------------------------
@@ -365,6 +367,18 @@ module tb_link;
       $display("margin_eye_height_mv = %.2f", 2.0 * h_best * 1e3);
     end
   endtask
+
+  // ---- +launch_scale: both launch levels scaled once the parameters are loaded -----------------
+  real launch_scale = 1.0;
+  initial begin
+    if ($value$plusargs("launch_scale=%f", launch_scale)) begin
+      if (launch_scale <= 0.0) $fatal(1, "tb_link: +launch_scale must be positive");
+      wait (u_model.go);
+      lane_pkg::drv_v1_v = lane_pkg::drv_v1_v * launch_scale;
+      lane_pkg::drv_v0_v = lane_pkg::drv_v0_v * launch_scale;
+      $display("launch_scale = %.4f", launch_scale);
+    end
+  end
 
   // ---- the cases ---------------------------------------------------------------------------------
   initial begin

@@ -1,16 +1,19 @@
-// regs.sv -- the lane's register block: a plain bus on RX ck125 (addr, wdata, we, rdata).
+// regs.sv -- the lane's register block: a plain bus on the local TX ck125 (addr, wdata, we,
+// rdata), so that it answers whether or not the forwarded clock runs (F4).
 //
 // Map (tobra_pkg): CTRL, STATUS, the schedule (SETTLE, the TX phase lengths, the guard, the
-// marker wait), DESKEW's trim offset, bit b's codes at 0x10 + b (read: the codes in use; write: the override values,
-// used while CTRL.override is set), checker s's error count at 0x20 + s, the training time at
-// 0x30. rdata_o is registered: it answers the address of the previous clock. The schedule is
-// read by both clock domains and must be written before train_start.
+// marker wait), DESKEW's move (pad mV) and the trim's step (pad uV a code), bit b's codes at
+// 0x10 + b (read: the codes in use; write: the override values, used while CTRL.override is
+// set), checker s's error count at 0x20 + s, the training time at 0x30. rdata_o is registered:
+// it answers the address of the previous clock. Every status input is already in this clock's
+// domain (tobra_logic carries the receiver's across). The schedule is taken by the receiver
+// with train_start, so it is written before it.
 module regs
   import tobra_pkg::*;
 #(
   parameter int unsigned NB = 8
 ) (
-  input  logic                   clk_i,        // RX ck125
+  input  logic                   clk_i,        // TX ck125
   input  logic                   rst_ni,
   input  logic [7:0]             addr_i,
   input  logic [31:0]            wdata_i,
@@ -28,7 +31,8 @@ module regs
   output logic [15:0]            train_len_o,
   output logic [15:0]            guard_o,
   output logic [15:0]            mark_wait_o,
-  output logic [5:0]             dsk_ofs_o,
+  output logic [4:0]             dsk_mv_o,
+  output logic [11:0]            trim_step_o,
   output logic [NB-1:0][5:0]     ovr_trim_e_o,
   output logic [NB-1:0][5:0]     ovr_trim_o_o,
   output logic [NB-1:0][5:0]     ovr_dly_o,
@@ -39,6 +43,7 @@ module regs
   input  logic                   trained_i,
   input  logic                   error_i,
   input  logic [NB-1:0]          cut_i,
+  input  logic [NB-1:0]          half_i,
   input  logic [NB-1:0][5:0]     trim_e_i,     // codes in use
   input  logic [NB-1:0][5:0]     trim_o_i,
   input  logic [NB-1:0][5:0]     dly_i,
@@ -61,7 +66,8 @@ module regs
       train_len_o    <= DefTrain;
       guard_o        <= DefGuard;
       mark_wait_o    <= DefMarkWait;
-      dsk_ofs_o      <= DefDskOfs;
+      dsk_mv_o       <= DefDskMv;
+      trim_step_o    <= DefTrimStep;
       ovr_trim_e_o   <= {NB{6'd32}};
       ovr_trim_o_o   <= {NB{6'd32}};
       ovr_dly_o      <= '0;
@@ -85,7 +91,8 @@ module regs
           RegTrain:    train_len_o  <= wdata_i[15:0];
           RegGuard:    guard_o      <= wdata_i[15:0];
           RegMarkWait: mark_wait_o  <= wdata_i[15:0];
-          RegDskOfs:   dsk_ofs_o    <= wdata_i[5:0];
+          RegDskMv:    dsk_mv_o     <= wdata_i[4:0];
+          RegTrimStep: trim_step_o  <= wdata_i[11:0];
           default: begin
             for (int b = 0; b < NB; b++) begin
               if (addr_i == RegCodeBase + 8'(b)) begin
@@ -113,6 +120,7 @@ module regs
         rdata_d[5]   = error_i;
         rdata_d[8 +: NB]  = cut_i;
         rdata_d[16 +: NB] = wdelay_i;
+        rdata_d[24 +: NB] = half_i;
       end
       RegSettle:   rdata_d = {16'b0, settle_len_o};
       RegIdle:     rdata_d = {16'b0, idle_len_o};
@@ -120,7 +128,8 @@ module regs
       RegTrain:    rdata_d = {16'b0, train_len_o};
       RegGuard:    rdata_d = {16'b0, guard_o};
       RegMarkWait: rdata_d = {16'b0, mark_wait_o};
-      RegDskOfs:   rdata_d = {26'b0, dsk_ofs_o};
+      RegDskMv:    rdata_d = {27'b0, dsk_mv_o};
+      RegTrimStep: rdata_d = {20'b0, trim_step_o};
       RegTime:     rdata_d = {14'b0, time_i};
       default: begin
         for (int b = 0; b < NB; b++) begin

@@ -1,21 +1,31 @@
 // tobra_logic.sv -- one chiplet's lane logic: the TX side of its outgoing link and the RX side
 // of its incoming link (ports: doc/interfaces.rst, section "Logic").
 //
-// TX (TX ck125 / ck250): tx_sched picks the word of each bit (quiet, PRBS7, training word,
-// marker, data), prbs_gen makes the PRBS (a seed a bit), tx_gear turns each word into two
-// 8-bit halves on the ck250 fall. train_start comes from the register block in the RX clock
-// domain and crosses as a toggle through two TX flops.
-// RX (RX ck250 / ck125): rx_gear captures q on the ck250 rise after its change window (E1) and
-// makes words with slip and word delay; 16 checkers (one a slicer, R7) and 16 ones-counts feed
-// train_seq, which drives the trims, delay codes, settle and align; regs holds the bus.
+// TX (TX ck125 / ck250, the local clock): the register block, the start of this side's
+// schedule, tx_sched (the word of each bit: quiet, PRBS7, training word, marker, data), prbs_gen
+// (a seed a bit), tx_gear (each word as two 8-bit halves on the ck250 fall), and clock_watch,
+// the watchdog on the forwarded clock (F4). With no forwarded clock the registers still answer,
+// this side's TX still runs its schedule, and STATUS ends in NO_CLOCK.
+// RX (RX ck250 / ck125, from the forwarded clock): rx_gear captures q on the ck250 rise after
+// its change window (E1) and makes words with slip and word delay; 16 checkers (one a slicer,
+// R7) and 16 ones-counts feed train_seq, which drives the trims, delay codes, settle and align.
+//
+// Crossings between the TX and RX word clocks, each through a synchroniser:
+//   TX -> RX  train_start with the schedule (sync_bundle, one transfer a start: the receiver
+//             starts with the lengths written before it); CTRL's override, prbs15 and
+//             clear-counts and the override codes (sync_bundle, carried again and again); the
+//             watchdog's NO_CLOCK (sync_bit), which ends a training still running in NO_CLOCK.
+//   RX -> TX  train_seq's state, codes, window flags, training time and the checkers' counts
+//             (sync_bundle, carried again and again: STATUS and the counts lag by a few words);
+//             the presence toggle, bit 1 of a word count (sync_bit in clock_watch).
+// STATUS reads NO_CLOCK while the watchdog holds it, SETTLE from a start until the receiver's
+// state taken after that start has come across, and the receiver's state otherwise.
 //
 // Timing, for the flow's constraints: four clocks, tx_ck250 (4 ns) with tx_ck125 = tx_ck250 / 2
-// rising with it, and rx_ck250 with rx_ck125 likewise (mesochronous to TX: the forwarded clock).
-// tx_d_o is launched on the tx_ck250 fall for the ser4 capture on the rise. rx_q_i changes 1.0 to
-// 3.2 ns after an rx_ck250 rise and is taken on the next rise (E1). tx_gear and rx_gear read
-// their ck125 as a level on the ck250 fall. Between the domains only train_start crosses as an
-// event (a toggle and two TX flops); the schedule lengths and CTRL bits that the TX side reads
-// are static while a schedule runs (written before train_start).
+// rising with it, and rx_ck250 with rx_ck125 likewise (mesochronous to TX: the forwarded clock),
+// asynchronous groups but for the paths above. tx_d_o is launched on the tx_ck250 fall for the
+// ser4 capture on the rise. rx_q_i changes 1.0 to 3.2 ns after an rx_ck250 rise and is taken on
+// the next rise (E1). tx_gear and rx_gear read their ck125 as a level on the ck250 fall.
 module tobra_logic
   import tobra_pkg::*;
 #(
@@ -41,7 +51,7 @@ module tobra_logic
   output logic [NB-1:0][15:0]   rx_word_o,
   output logic                  rx_trained_o,
   output logic [3:0]            rx_state_o,
-  // register bus (RX ck125 domain)
+  // register bus (TX ck125 domain: answers with no forwarded clock)
   input  logic [7:0]            reg_addr_i,
   input  logic [31:0]           reg_wdata_i,
   input  logic                  reg_we_i,
@@ -50,25 +60,40 @@ module tobra_logic
 
   localparam int unsigned NS = 2 * NB;
 
-  // ---- register block (RX domain) ------------------------------------------------------------
+  // ---- register block (TX domain) ------------------------------------------------------------
   logic                   start, prbs15, tx_data_prbs, override, clr;
   logic [15:0]            settle_len, idle_len, prbs_len, train_len, guard, mark_wait;
-  logic [5:0]             dsk_ofs;
+  logic [4:0]             dsk_mv;
+  logic [11:0]            trim_step;
   logic [NB-1:0][5:0]     ovr_trim_e, ovr_trim_o, ovr_dly;
   logic [NB-1:0][3:0]     ovr_slip;
   logic [NB-1:0]          ovr_wdelay;
-  train_state_e           state;
-  logic                   trained, error;
-  logic [NB-1:0]          cut;
-  logic [NB-1:0][5:0]     seq_trim_e, seq_trim_o, seq_dly;
-  logic [NB-1:0][3:0]     seq_slip, slip;
-  logic [NB-1:0]          seq_wdelay, wdelay;
-  logic [NS-1:0][15:0]    err_cnt;
-  logic [17:0]            train_time;
+  train_state_e           status_state;
+  logic                   status_trained, status_error;
+  logic [17:0]            status_time;
+
+  // the receiver's status as it has come across (RX -> TX)
+  typedef struct packed {
+    logic                   start_echo;   // start_tog of the start the receiver last took
+    train_state_e           state;
+    logic                   trained;
+    logic                   error;
+    logic [NB-1:0]          cut;
+    logic [NB-1:0]          half;
+    logic [NB-1:0][5:0]     trim_e;
+    logic [NB-1:0][5:0]     trim_o;
+    logic [NB-1:0][5:0]     dly;
+    logic [NB-1:0][3:0]     slip;
+    logic [NB-1:0]          wdelay;
+    logic [2*NB-1:0][15:0]  err_cnt;
+    logic [17:0]            time_words;
+  } rx_status_t;
+  rx_status_t rx_status, tx_status;
+  logic       tx_status_valid;
 
   regs #(.NB(NB)) u_regs (
-    .clk_i          (rx_ck125_i),
-    .rst_ni         (rx_rst_ni),
+    .clk_i          (tx_ck125_i),
+    .rst_ni         (tx_rst_ni),
     .addr_i         (reg_addr_i),
     .wdata_i        (reg_wdata_i),
     .we_i           (reg_we_i),
@@ -84,49 +109,149 @@ module tobra_logic
     .train_len_o    (train_len),
     .guard_o        (guard),
     .mark_wait_o    (mark_wait),
-    .dsk_ofs_o      (dsk_ofs),
+    .dsk_mv_o       (dsk_mv),
+    .trim_step_o    (trim_step),
     .ovr_trim_e_o   (ovr_trim_e),
     .ovr_trim_o_o   (ovr_trim_o),
     .ovr_dly_o      (ovr_dly),
     .ovr_slip_o     (ovr_slip),
     .ovr_wdelay_o   (ovr_wdelay),
-    .state_i        (state),
-    .trained_i      (trained),
-    .error_i        (error),
-    .cut_i          (cut),
-    .trim_e_i       (trim_e_o),
-    .trim_o_i       (trim_o_o),
-    .dly_i          (dly_o),
-    .slip_i         (slip),
-    .wdelay_i       (wdelay),
-    .err_cnt_i      (err_cnt),
-    .time_i         (train_time)
+    .state_i        (status_state),
+    .trained_i      (status_trained),
+    .error_i        (status_error),
+    .cut_i          (tx_status.cut),
+    .half_i         (tx_status.half),
+    .trim_e_i       (tx_status.trim_e),
+    .trim_o_i       (tx_status.trim_o),
+    .dly_i          (tx_status.dly),
+    .slip_i         (tx_status.slip),
+    .wdelay_i       (tx_status.wdelay),
+    .err_cnt_i      (tx_status.err_cnt),
+    .time_i         (status_time)
+  );
+
+  // ---- start, watchdog and STATUS (TX domain) -------------------------------------------------
+  // start_tog flips with every train_start; the receiver echoes the one it last took
+  logic        start_tog_q, tx_start_tog, no_clock;
+  logic [17:0] watch_time;
+  logic        presence;
+
+  always_ff @(posedge tx_ck125_i or negedge tx_rst_ni) begin
+    if (!tx_rst_ni)  start_tog_q <= 1'b0;
+    else if (start)  start_tog_q <= ~start_tog_q;
+  end
+  assign tx_start_tog = start_tog_q ^ start;      // the value after this start
+
+  clock_watch u_clock_watch (
+    .clk_i        (tx_ck125_i),
+    .rst_ni       (tx_rst_ni),
+    .start_i      (start),
+    .settle_len_i (settle_len),
+    .guard_i      (guard),
+    .presence_i   (presence),
+    .no_clock_o   (no_clock),
+    .time_o       (watch_time)
+  );
+
+  logic status_fresh;
+  assign status_fresh   = (tx_status.start_echo == start_tog_q);
+  always_comb begin
+    if (no_clock)           status_state = StNoClock;
+    else if (!status_fresh) status_state = StSettle;
+    else                    status_state = tx_status.state;
+  end
+  assign status_trained = !no_clock && status_fresh && tx_status.trained;
+  assign status_error   = no_clock || (status_fresh && tx_status.error);
+  assign status_time    = no_clock ? watch_time : tx_status.time_words;
+
+  // ---- TX -> RX: the start with its schedule, and the run-time controls ------------------------
+  typedef struct packed {
+    logic          go;                    // 1: a start (0 only in hold's reset value)
+    logic          start_tog;
+    logic [15:0]   settle_len;
+    logic [15:0]   idle_len;
+    logic [15:0]   prbs_len;
+    logic [15:0]   train_len;
+    logic [15:0]   guard;
+    logic [15:0]   mark_wait;
+    logic [4:0]    dsk_mv;
+    logic [11:0]   trim_step;
+  } start_cfg_t;
+  start_cfg_t tx_cfg, rx_cfg;
+  logic       rx_cfg_valid;
+
+  always_comb begin
+    tx_cfg.go         = 1'b1;
+    tx_cfg.start_tog  = tx_start_tog;
+    tx_cfg.settle_len = settle_len;
+    tx_cfg.idle_len   = idle_len;
+    tx_cfg.prbs_len   = prbs_len;
+    tx_cfg.train_len  = train_len;
+    tx_cfg.guard      = guard;
+    tx_cfg.mark_wait  = mark_wait;
+    tx_cfg.dsk_mv     = dsk_mv;
+    tx_cfg.trim_step  = trim_step;
+  end
+
+  sync_bundle #(.W($bits(start_cfg_t))) u_start_sync (
+    .src_clk_i  (tx_ck125_i),
+    .src_rst_ni (tx_rst_ni),
+    .send_i     (start),
+    .data_i     (tx_cfg),
+    .dst_clk_i  (rx_ck125_i),
+    .dst_rst_ni (rx_rst_ni),
+    .data_o     (rx_cfg),
+    .valid_o    (rx_cfg_valid)
+  );
+
+  typedef struct packed {
+    logic                override_on;
+    logic                prbs15;
+    logic                clr_tog;         // flips with every clear of the counts
+    logic [NB-1:0][5:0]  trim_e;
+    logic [NB-1:0][5:0]  trim_o;
+    logic [NB-1:0][5:0]  dly;
+    logic [NB-1:0][3:0]  slip;
+    logic [NB-1:0]       wdelay;
+  } rx_control_t;
+  rx_control_t tx_ctl, rx_ctl;
+  logic        clr_tog_q, rx_ctl_valid;
+
+  always_ff @(posedge tx_ck125_i or negedge tx_rst_ni) begin
+    if (!tx_rst_ni) clr_tog_q <= 1'b0;
+    else if (clr)   clr_tog_q <= ~clr_tog_q;
+  end
+
+  always_comb begin
+    tx_ctl.override_on = override;
+    tx_ctl.prbs15      = prbs15;
+    tx_ctl.clr_tog     = clr_tog_q;
+    tx_ctl.trim_e      = ovr_trim_e;
+    tx_ctl.trim_o      = ovr_trim_o;
+    tx_ctl.dly         = ovr_dly;
+    tx_ctl.slip        = ovr_slip;
+    tx_ctl.wdelay      = ovr_wdelay;
+  end
+
+  sync_bundle #(.W($bits(rx_control_t))) u_control_sync (
+    .src_clk_i  (tx_ck125_i),
+    .src_rst_ni (tx_rst_ni),
+    .send_i     (1'b1),
+    .data_i     (tx_ctl),
+    .dst_clk_i  (rx_ck125_i),
+    .dst_rst_ni (rx_rst_ni),
+    .data_o     (rx_ctl),
+    .valid_o    (rx_ctl_valid)
   );
 
   // ---- TX side -------------------------------------------------------------------------------
-  // train_start into the TX domain: a toggle in the RX domain, two TX flops, an edge
-  logic       start_tog_q;
-  logic [2:0] tx_tog_q;
-  logic       tx_start;
-
-  always_ff @(posedge rx_ck125_i or negedge rx_rst_ni) begin
-    if (!rx_rst_ni)  start_tog_q <= 1'b0;
-    else if (start)  start_tog_q <= ~start_tog_q;
-  end
-
-  always_ff @(posedge tx_ck125_i or negedge tx_rst_ni) begin
-    if (!tx_rst_ni) tx_tog_q <= '0;
-    else            tx_tog_q <= {tx_tog_q[1:0], start_tog_q};
-  end
-  assign tx_start = tx_tog_q[2] ^ tx_tog_q[1];
-
   tx_mode_e tx_mode;
   logic     tx_en_sched, tx_load;
 
   tx_sched u_tx_sched (
     .clk_i       (tx_ck125_i),
     .rst_ni      (tx_rst_ni),
-    .start_i     (tx_start),
+    .start_i     (start),
     .idle_len_i  (idle_len),
     .prbs_len_i  (prbs_len),
     .train_len_i (train_len),
@@ -179,6 +304,36 @@ module tobra_logic
   );
 
   // ---- RX side -------------------------------------------------------------------------------
+  train_state_e           state;
+  logic                   trained, error;
+  logic [NB-1:0]          cut, half;
+  logic [NB-1:0][5:0]     seq_trim_e, seq_trim_o, seq_dly;
+  logic [NB-1:0][3:0]     seq_slip, slip;
+  logic [NB-1:0]          seq_wdelay, wdelay;
+  logic [NS-1:0][15:0]    err_cnt;
+  logic [17:0]            train_time;
+  logic                   rx_start, rx_clr, clr_seen_q, start_echo_q, abort;
+  logic [1:0]             presence_q;
+
+  // a start from the TX side, with its schedule held in rx_cfg until the next
+  assign rx_start = rx_cfg_valid && rx_cfg.go;
+
+  always_ff @(posedge rx_ck125_i or negedge rx_rst_ni) begin
+    if (!rx_rst_ni) begin
+      start_echo_q <= 1'b0;
+      clr_seen_q   <= 1'b0;
+      presence_q   <= '0;
+    end else begin
+      if (rx_start) start_echo_q <= rx_cfg.start_tog;
+      clr_seen_q <= rx_ctl.clr_tog;
+      presence_q <= presence_q + 2'd1;          // bit 1 toggles every two words
+    end
+  end
+  assign rx_clr   = (rx_ctl.clr_tog != clr_seen_q);
+  assign presence = presence_q[1];
+
+  sync_bit u_abort_sync (.clk_i(rx_ck125_i), .rst_ni(rx_rst_ni), .d_i(no_clock), .q_o(abort));
+
   logic [NB-1:0][15:0] raw, slipped;
 
   rx_gear #(.NB(NB)) u_rx_gear (
@@ -213,7 +368,7 @@ module tobra_logic
   end
 
   // PRBS7 while training; once trained, the mode of the data phase
-  assign chk_mode = trained && prbs15;
+  assign chk_mode = trained && rx_ctl.prbs15;
 
   for (genvar s = 0; s < NS; s++) begin : g_chk
     prbs_chk u_prbs_chk (
@@ -221,7 +376,7 @@ module tobra_logic
       .rst_ni   (rx_rst_ni),
       .bits_i   (sl_bits[s]),
       .mode_i   (chk_mode),
-      .clr_i    (clr),
+      .clr_i    (rx_clr),
       .errors_o (errs[s]),
       .count_o  (err_cnt[s])
     );
@@ -230,14 +385,16 @@ module tobra_logic
   train_seq #(.NB(NB)) u_train_seq (
     .clk_i        (rx_ck125_i),
     .rst_ni       (rx_rst_ni),
-    .start_i      (start),
-    .settle_len_i (settle_len),
-    .idle_len_i   (idle_len),
-    .prbs_len_i   (prbs_len),
-    .train_len_i  (train_len),
-    .guard_i      (guard),
-    .mark_wait_i  (mark_wait),
-    .dsk_ofs_i    (dsk_ofs),
+    .start_i      (rx_start),
+    .settle_len_i (rx_cfg.settle_len),
+    .idle_len_i   (rx_cfg.idle_len),
+    .prbs_len_i   (rx_cfg.prbs_len),
+    .train_len_i  (rx_cfg.train_len),
+    .guard_i      (rx_cfg.guard),
+    .mark_wait_i  (rx_cfg.mark_wait),
+    .dsk_mv_i     (rx_cfg.dsk_mv),
+    .trim_step_i  (rx_cfg.trim_step),
+    .abort_i      (abort),
     .ones_i       (ones),
     .err_i        (errs),
     .word_i       (slipped),
@@ -247,6 +404,7 @@ module tobra_logic
     .slip_o       (seq_slip),
     .wdelay_o     (seq_wdelay),
     .cut_o        (cut),
+    .half_o       (half),
     .settle_o     (settle_o),
     .align_o      (align_o),
     .state_o      (state),
@@ -256,12 +414,40 @@ module tobra_logic
   );
 
   // codes: the sequencer's, or the register block's while CTRL.override is set
-  assign trim_e_o     = override ? ovr_trim_e : seq_trim_e;
-  assign trim_o_o     = override ? ovr_trim_o : seq_trim_o;
-  assign dly_o        = override ? ovr_dly    : seq_dly;
-  assign slip         = override ? ovr_slip   : seq_slip;
-  assign wdelay       = override ? ovr_wdelay : seq_wdelay;
+  assign trim_e_o     = rx_ctl.override_on ? rx_ctl.trim_e : seq_trim_e;
+  assign trim_o_o     = rx_ctl.override_on ? rx_ctl.trim_o : seq_trim_o;
+  assign dly_o        = rx_ctl.override_on ? rx_ctl.dly    : seq_dly;
+  assign slip         = rx_ctl.override_on ? rx_ctl.slip   : seq_slip;
+  assign wdelay       = rx_ctl.override_on ? rx_ctl.wdelay : seq_wdelay;
   assign rx_trained_o = trained;
   assign rx_state_o   = state;
+
+  // ---- RX -> TX: the receiver's status -------------------------------------------------------
+  always_comb begin
+    rx_status.start_echo = start_echo_q;
+    rx_status.state      = state;
+    rx_status.trained    = trained;
+    rx_status.error      = error;
+    rx_status.cut        = cut;
+    rx_status.half       = half;
+    rx_status.trim_e     = trim_e_o;
+    rx_status.trim_o     = trim_o_o;
+    rx_status.dly        = dly_o;
+    rx_status.slip       = slip;
+    rx_status.wdelay     = wdelay;
+    rx_status.err_cnt    = err_cnt;
+    rx_status.time_words = train_time;
+  end
+
+  sync_bundle #(.W($bits(rx_status_t))) u_status_sync (
+    .src_clk_i  (rx_ck125_i),
+    .src_rst_ni (rx_rst_ni),
+    .send_i     (1'b1),
+    .data_i     (rx_status),
+    .dst_clk_i  (tx_ck125_i),
+    .dst_rst_ni (tx_rst_ni),
+    .data_o     (tx_status),
+    .valid_o    (tx_status_valid)
+  );
 
 endmodule

@@ -20,22 +20,30 @@
 // slicer unsaturated). Else a binary search, MSB first, 32 decisions a step: a trial code is kept
 // while its majority is that of the code-0 side. A step waits PipeWords + OffDrop words after
 // the change before it counts, since the next trial depends on this result.
-// DESKEW (R3, R7, C3), all 8 bits at once on one code: a code lasts 22 words, two halves with
-// every slicer's threshold dsk_ofs_i trim codes above, then below, the trim OFFSET found (each
-// half: the move, 2 words dropped, 8 checked). A self-synchronising checker accepts any sampling
-// instant whose decisions are consistent, even one just past a crossing, so on a clean eye it
-// would pass every code; with the thresholds moved, decisions near a crossing disagree with the
-// data (a rise is seen late, a fall early), and the error-free codes are those where the eye is
-// open by the offset. The checker errors of a word are charged to the code that made them,
-// PipeWords words after the move, so the sweep itself is not slowed by the pipeline. A code
-// passes for a bit only if both of its slicers' checkers saw no error in its 16 words. Then the
-// centre of the widest whole window of passing codes ((len - 1) / 2 above its start); a window
-// cut by code 0 or 63 only when no whole one exists (cut_o set); none -> DESKEW_TIMEOUT.
+// DESKEW (R3, R7, C3, F1), all 8 bits at once on one code: a code lasts 14 words, two halves
+// with every slicer's threshold moved above, then below, the trim OFFSET found (each half: the
+// move, 2 words dropped, 4 checked). The move is asked in pad mV (dsk_mv_i, at most DskMvMax)
+// and turned into trim codes with the trim's step (trim_step_i, pad uV a code) while SETTLE
+// runs: codes = floor(move / step), by repeated addition. A self-synchronising checker accepts
+// any sampling instant whose decisions are consistent, even one just past a crossing, so on a
+// clean eye it would pass every code; with the thresholds moved, decisions near a crossing
+// disagree with the data (a rise is seen late, a fall early), and the error-free codes are those
+// where the eye is open by the move. The checker errors of a word are charged to the code that
+// made them, PipeWords words after the move, so the sweep itself is not slowed by the pipeline.
+// A code passes for a bit only if both of its slicers' checkers saw no error in its 8 words.
+// Then the centre of the widest whole window of passing codes ((len - 1) / 2 above its start),
+// a run of more than MaxWindow codes being no window (it spans a crossing: tobra_pkg); a window
+// cut by code 0 or 63 only when no whole one exists (cut_o set). Bits with no window at all are
+// swept once more, all bits together, at half the codes (half_o set for a bit whose window
+// comes from that sweep); a bit with none then -> DESKEW_TIMEOUT.
 // SLIP: each bit tries slip 0..15, 4 words a try (set, 1 word to reach the word, 2 words
 // matched); no match in 16 -> SLIP_TIMEOUT.
 // MARKER (C2): the word in which the first marker arrives, and the next: every bit must show it
 // in one of the two; if any bit shows it in the second, the bits of the first get wdelay.
 // Otherwise MARKER_TIMEOUT.
+// abort_i (the TX side's watchdog: the forwarded clock missing or stopped, synchronised here)
+// ends any phase after SETTLE, and TRAINED, in NO_CLOCK. It is not taken in IDLE and SETTLE, so
+// that a level left from the training before can't end the one that has just started.
 module train_seq
   import tobra_pkg::*;
 #(
@@ -50,7 +58,9 @@ module train_seq
   input  logic [15:0]             train_len_i,
   input  logic [15:0]             guard_i,
   input  logic [15:0]             mark_wait_i,
-  input  logic [5:0]              dsk_ofs_i,
+  input  logic [4:0]              dsk_mv_i,     // DESKEW's move, pad mV
+  input  logic [11:0]             trim_step_i,  // the trim's step, pad uV a code
+  input  logic                    abort_i,      // the forwarded clock missing or stopped
   input  logic [2*NB-1:0][3:0]    ones_i,       // ones in this word, slicer s = 2b (even), 2b + 1 (odd)
   input  logic [2*NB-1:0][3:0]    err_i,        // checker errors in this word, same order
   input  logic [NB-1:0][15:0]     word_i,       // words after slip, before wdelay
@@ -60,6 +70,7 @@ module train_seq
   output logic [NB-1:0][3:0]      slip_o,
   output logic [NB-1:0]           wdelay_o,
   output logic [NB-1:0]           cut_o,        // the bit's window was cut by code 0 or 63
+  output logic [NB-1:0]           half_o,       // the bit's window was found at half the move
   output logic                    settle_o,
   output logic                    align_o,
   output train_state_e            state_o,
@@ -69,7 +80,7 @@ module train_seq
 );
 
   localparam int unsigned OffStep = OffDrop + PipeWords + OffCount;   // words a search step
-  localparam int unsigned DskStep = 2 * DskHalf;                      // words a code (22)
+  localparam int unsigned DskStep = 2 * DskHalf;                      // words a code (14)
   localparam int unsigned NS      = 2 * NB;
 
   // ---- schedule ------------------------------------------------------------------------------
@@ -115,6 +126,21 @@ module train_seq
   logic [NB-1:0][5:0]   ws_q, cs_q;       // widest whole / cut window start
   logic [NB-1:0][6:0]   wl_q, cl_q;       // and its length
   logic [NB-1:0][5:0]   dly_q;
+  logic                 dretry_q;         // the sweep at half the move
+  logic [NB-1:0]        found_q;          // the bit's window is chosen
+  logic [NB-1:0][5:0]   sel_q;            // and its code
+  logic [NB-1:0]        half_q;           // found by the sweep at half the move
+
+  // ---- the move in codes: floor(move / step), one addition a word -----------------------------
+  logic [5:0]           mvk_q;            // codes of the move
+  logic [16:0]          macc_q;           // mvk_q steps, uV
+  logic                 mdone_q;
+  logic [14:0]          move_uv;          // the move asked, at most DskMvMax mV, in uV
+  logic [16:0]          macc_next;
+  logic [5:0]           dsk_ofs;          // the move of this sweep, codes
+  assign move_uv   = 15'((dsk_mv_i > 5'(DskMvMax)) ? DskMvMax : int'(dsk_mv_i)) * 15'd1000;
+  assign macc_next = macc_q + {5'b0, trim_step_i};
+  assign dsk_ofs   = dretry_q ? (mvk_q >> 1) : mvk_q;
 
   // ---- ALIGN, SLIP, MARKER -------------------------------------------------------------------
   logic [2:0]           ak_q;
@@ -153,12 +179,12 @@ module train_seq
     for (int s = 0; s < NS; s++) kept[s] = (maj32(ocnt[s]) != dir_q[s]) ? trim_q[s] : code_q[s];
   end
 
-  // DESKEW's thresholds: the found trims moved dsk_ofs_i codes up or down, held within 0..63
+  // DESKEW's thresholds: the found trims moved dsk_ofs codes up or down, held within 0..63
   logic [NS-1:0][5:0] trim_up, trim_dn;
   always_comb begin
     for (int s = 0; s < NS; s++) begin
-      trim_up[s] = ({1'b0, code_q[s]} + {1'b0, dsk_ofs_i} > 7'd63) ? 6'd63 : code_q[s] + dsk_ofs_i;
-      trim_dn[s] = (code_q[s] < dsk_ofs_i) ? 6'd0 : code_q[s] - dsk_ofs_i;
+      trim_up[s] = ({1'b0, code_q[s]} + {1'b0, dsk_ofs} > 7'd63) ? 6'd63 : code_q[s] + dsk_ofs;
+      trim_dn[s] = (code_q[s] < dsk_ofs) ? 6'd0 : code_q[s] - dsk_ofs;
     end
   end
 
@@ -184,10 +210,16 @@ module train_seq
     end
   end
 
-  // a bit with no passing code at all
-  logic [NB-1:0] wnone;
+  // the sweep's result for each bit: a window (whole, or cut when no whole one), its centre
+  logic [NB-1:0]      whave, wiscut;
+  logic [NB-1:0][5:0] wsel;
   always_comb begin
-    for (int b = 0; b < NB; b++) wnone[b] = (wl_q[b] == 7'd0) && (cl_q[b] == 7'd0);
+    for (int b = 0; b < NB; b++) begin
+      whave[b]  = (wl_q[b] != 7'd0) || (cl_q[b] != 7'd0);
+      wiscut[b] = (wl_q[b] == 7'd0);
+      wsel[b]   = (wl_q[b] != 7'd0) ? ws_q[b] + 6'((wl_q[b] - 7'd1) >> 1)
+                                    : cs_q[b] + 6'((cl_q[b] - 7'd1) >> 1);
+    end
   end
 
   // SLIP: the outcome of a try, on its last word
@@ -237,6 +269,13 @@ module train_seq
       cs_q      <= '0;
       cl_q      <= '0;
       dly_q     <= '0;
+      dretry_q  <= 1'b0;
+      found_q   <= '0;
+      sel_q     <= '0;
+      half_q    <= '0;
+      mvk_q     <= '0;
+      macc_q    <= '0;
+      mdone_q   <= 1'b0;
       ak_q      <= '0;
       sk_q      <= '0;
       sm_q      <= '0;
@@ -260,11 +299,29 @@ module train_seq
       slip_q    <= '0;
       wdelay_q  <= '0;
       cut_q     <= '0;
+      half_q    <= '0;
+      mvk_q     <= '0;
+      macc_q    <= '0;
+      mdone_q   <= 1'b0;
       settle_q  <= 1'b1;
       align_q   <= 1'b1;
       time_q    <= '0;
+    end else if (abort_i && state_q >= StOffset && state_q <= StTrained) begin
+      state_q   <= StNoClock;
+      time_q    <= cnt_q;
+      settle_q  <= 1'b0;
+      align_q   <= 1'b0;
     end else begin
       if (cnt_q != '1) cnt_q <= cnt_q + 18'd1;
+      // the move in codes, while SETTLE and OFFSET run (64 words at most)
+      if (!mdone_q) begin
+        if (macc_next <= {2'b0, move_uv} && mvk_q != 6'd63) begin
+          macc_q <= macc_next;
+          mvk_q  <= mvk_q + 6'd1;
+        end else begin
+          mdone_q <= 1'b1;
+        end
+      end
       unique case (state_q)
         StIdle: begin
           settle_q <= 1'b1;
@@ -331,6 +388,8 @@ module train_seq
                 derr_q    <= '0;
                 pass_q    <= '0;
                 wi_q      <= '0;
+                dretry_q  <= 1'b0;
+                found_q   <= '0;
               end
             end
           end else begin
@@ -345,7 +404,7 @@ module train_seq
             // waiting for the TX PRBS7 phase (with its guard); align stays high until then
             align_q <= 1'b1;
             dly_q   <= '0;
-            if (cnt_q + 18'd1 >= t_dsk) begin
+            if (cnt_q + 18'd1 >= t_dsk && mdone_q) begin
               dstart_q  <= 1'b1;
               dlaunch_q <= 1'b1;
               dcode_q   <= '0;
@@ -406,7 +465,9 @@ module train_seq
               for (int b = 0; b < NB; b++) begin
                 if (wend[b]) begin
                   // the run [wrs, wrs + wrl) has ended
-                  if (wcut[b]) begin
+                  if (wrl[b] > 7'(MaxWindow)) begin
+                    // longer than a UI: it spans a crossing (tobra_pkg), not a window
+                  end else if (wcut[b]) begin
                     if (wrl[b] > cl_q[b]) begin
                       cl_q[b] <= wrl[b];
                       cs_q[b] <= wrs[b];
@@ -422,21 +483,33 @@ module train_seq
                 end
               end
             end else begin
+              // bits with no window yet take this sweep's, if it has one
               for (int b = 0; b < NB; b++) begin
-                if (wl_q[b] != 7'd0) begin
-                  dly_q[b] <= ws_q[b] + 6'((wl_q[b] - 7'd1) >> 1);
-                  cut_q[b] <= 1'b0;
-                end else if (cl_q[b] != 7'd0) begin
-                  dly_q[b] <= cs_q[b] + 6'((cl_q[b] - 7'd1) >> 1);
-                  cut_q[b] <= 1'b1;
+                if (!found_q[b] && whave[b]) begin
+                  found_q[b] <= 1'b1;
+                  sel_q[b]   <= wsel[b];
+                  cut_q[b]   <= wiscut[b];
+                  half_q[b]  <= dretry_q;
                 end
               end
-              if (|wnone) begin
-                state_q <= StDeskewTimeout;
-                time_q  <= cnt_q;
-              end else begin
+              if (&(found_q | whave)) begin
+                for (int b = 0; b < NB; b++) dly_q[b] <= found_q[b] ? sel_q[b] : wsel[b];
                 state_q <= StAlign;
                 ak_q    <= '0;
+              end else if (!dretry_q) begin
+                // no window for some bit: every bit sweeps once more at half the move
+                dretry_q  <= 1'b1;
+                dswept_q  <= 1'b0;
+                dlaunch_q <= 1'b1;
+                dcode_q   <= '0;
+                dk_q      <= '0;
+                p_acc_q   <= '0;
+                p_last_q  <= '0;
+                derr_q    <= '0;
+                pass_q    <= '0;
+              end else begin
+                state_q <= StDeskewTimeout;
+                time_q  <= cnt_q;
               end
             end
           end
@@ -535,6 +608,7 @@ module train_seq
   assign slip_o    = slip_q;
   assign wdelay_o  = wdelay_q;
   assign cut_o     = cut_q;
+  assign half_o    = half_q;
   assign settle_o  = settle_q;
   assign align_o   = align_q;
   assign state_o   = state_q;

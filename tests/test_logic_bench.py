@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from tobra.logic_bench import (CASE_NAMES, cases, parse_case_output, parse_reset_output,
-                                read_params, trim_reach_mv)
+from tobra.logic_bench import (CASE_NAMES, EYES_MV, cases, launch_scale, parse_case_output,
+                                parse_reset_output, read_params, trim_reach_mv)
 
 CASES_DIR = Path(__file__).parent / "cases"
 
@@ -20,6 +20,23 @@ def test_failed_check_fails_the_case_and_is_named():
     r = parse_case_output((CASES_DIR / "logic_case_fail.log").read_text(), "marker")
     assert not r.passed
     assert r.why == "failed: some_bits_delayed"
+
+
+def test_fatal_line_fails_a_passing_case():
+    # the model's cross-check printed by a final block after $finish (exit 0): the case fails
+    text = (CASES_DIR / "logic_case_fatal.log").read_text()
+    r = parse_case_output(text, "train")
+    assert not r.passed
+    assert "%Fatal" in r.why and "cover property" in r.why
+    assert all(ok for _, ok in r.checks)
+
+
+def test_error_line_fails_a_passing_case():
+    text = (CASES_DIR / "logic_case_pass.log").read_text() + "%Error: tb_logic.sv:12: bad\n"
+    r = parse_case_output(text, "train")
+    assert not r.passed and "%Error" in r.why
+    # and the same log without it passes
+    assert parse_case_output((CASES_DIR / "logic_case_pass.log").read_text(), "train").passed
 
 
 def test_missing_verdict_raises():
@@ -76,7 +93,8 @@ def test_case_names_unique_and_cover_the_brief():
     assert len(names) == len(set(names))
     for need in ["train", "offset_high", "offset_low", "line_error", "skews", "slip", "marker",
                  "c3", "start_skew_plus", "start_skew_minus", "rst_ckd_high", "rst_ckd_low",
-                 "prbs7", "prbs15", "regs"]:
+                 "prbs7", "prbs15", "regs", "eye_limit", "eye_too_small", "no_clock",
+                 "clock_stops"]:
         assert need in names
 
 
@@ -118,7 +136,7 @@ def test_trim_reach_takes_the_farther_end_in_either_order():
 
 
 def test_offset_cases_beyond_the_reach_on_each_side():
-    table = dict(cases(read_params(PRM)))
+    table = dict(cases(read_params(PRM), 100.0))
     hi = [float(v) for v in table["offset_high"][0].removeprefix("+offset_mv=").split(",")]
     lo = [float(v) for v in table["offset_low"][0].removeprefix("+offset_mv=").split(",")]
     assert max(hi) == pytest.approx(81.0) and min(lo) == pytest.approx(-81.0)
@@ -133,3 +151,23 @@ def test_garbled_or_incomplete_parameters_raise():
         trim_reach_mv(read_params("sl_ncodes 2\nsl_thr_0 0.05\nsl_thr_1 -0.05\n"))
     with pytest.raises(ValueError, match="sl_thr_1"):
         trim_reach_mv(read_params("sl_ncodes 2\nsl_thr_0 0.05\npad_quiet_v 0\n"))
+
+
+def test_launch_scale_known_answer():
+    assert launch_scale(85.0, 145.86) == pytest.approx(0.58275, rel=1e-4)
+    assert launch_scale(30.0, 60.0) == pytest.approx(0.5)
+    # the target over the typical eye, not the other way round
+    assert launch_scale(60.0, 30.0) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        launch_scale(85.0, 0.0)
+    with pytest.raises(ValueError):
+        launch_scale(85.0, float("nan"))
+
+
+def test_eye_cases_take_their_scale_from_the_typical_eye():
+    table = dict(cases(read_params(PRM), 120.0))
+    for name, mv in EYES_MV.items():
+        (arg,) = table[name]
+        assert float(arg.removeprefix("+launch_scale=")) == pytest.approx(mv / 120.0, rel=1e-5)
+    # the eye near the specification's 80 mV, one for the retry, one too small: in that order
+    assert EYES_MV["eye_limit"] > 80.0 > EYES_MV["eye_retry"] > EYES_MV["eye_too_small"] > 0.0

@@ -110,3 +110,16 @@ def test_other_harness_failure_is_not_a_training_outcome(tmp_path):
     with pytest.raises(mb.BenchError) as info:
         mb.run_case(tmp_path / "p.txt", "train", tmp_path, harness=h)
     assert not isinstance(info.value, mb.TrainingFailed)
+
+
+def test_fatal_line_with_exit_0_fails(tmp_path):
+    # lane_model's cross-checks run in a final block after $finish: Verilator prints %Fatal and
+    # exits 0; the case must still fail
+    fatal = ("[20022391000] %Fatal: lane_model.sv:129: Assertion failed in tb_link.u_model: "
+             "lane_model: the cover property counted 0 trained decisions, the plain count 52608")
+    h = fake_harness(tmp_path, TRAIN_OUT + "\n" + fatal, code=0)
+    with pytest.raises(BenchError, match="cover property"):
+        mb.run_case(tmp_path / "p.txt", "train", tmp_path, harness=h)
+    h = fake_harness(tmp_path, TRAIN_OUT + "\n%Error: tb_link.sv:3: something", code=0)
+    with pytest.raises(BenchError, match="%Error"):
+        mb.run_case(tmp_path / "p.txt", "train", tmp_path, harness=h)

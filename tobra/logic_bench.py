@@ -9,6 +9,14 @@
 * ``build/logic/tb_reset.vvp`` (Icarus: ``rtl/tb/tb_reset.sv``), which prints
   ``reset_unknown_bits = N``, the output bits that are x or z with the resets held and after.
 
+A case whose output holds a ``%Fatal`` or ``%Error`` line fails whatever its verdict: Verilator
+prints the model's cross-checks from a final block after ``$finish`` and still exits 0.
+
+The eye cases (F1) scale the model's launch so that the eye at the RX pad is a stated height:
+the typical eye is measured first with the model's harness (``build/model/tb_link``, case ``eye``,
+judged as the model bench judges it), and each scaled eye is measured again and printed
+(``eye_typical_mv``, ``eye_<case>_mv``); one more than 1 mV off its target stops the bench.
+
 It prints ``failures = N`` (cases whose run failed, gave no verdict, or crashed), ``cases = N``
 (cases run) and ``reset_unknown_bits = N``, with each failed case listed by name. A case that fails
 stays in the list. A missing binary, parameter file or verdict line makes the exit non-zero.
@@ -26,9 +34,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 VTB = ROOT / "build" / "logic" / "Vtb_logic"
 RESET_VVP = ROOT / "build" / "logic" / "tb_reset.vvp"
+HARNESS = ROOT / "build" / "model" / "tb_link"
 PARAMS = ROOT / "model" / "params_typ.txt"
 
 UI_PS = 500.0
+# the eye cases' heights at the RX pad (mV): near the specification's 80 mV eye, trained on the
+# first sweep; one the first sweep finds no window in (its move is ~20 mV on this model), trained
+# at half the move; one too small for either move
+EYES_MV = {"eye_limit": 85.0, "eye_retry": 30.0, "eye_too_small": 14.0}
+EYE_TOLERANCE_MV = 1.0
 
 
 def _list(vals) -> str:
@@ -72,9 +86,20 @@ def trim_reach_mv(prm: dict[str, float]) -> float:
     return 1e3 * (max(abs(v) for v in ends) + abs(quiet))
 
 
-def cases(prm: dict[str, float]) -> list[tuple[str, list[str]]]:
+def launch_scale(eye_mv: float, eye_typical_mv: float) -> float:
+    """The factor on both launch levels that makes the eye at the RX pad eye_mv: the model is
+    linear in them (its DC levels are not scaled and fall out of a height), so
+    scale = eye_mv / eye_typical_mv."""
+    if not eye_typical_mv > 0.0:
+        raise ValueError(f"the typical eye is {eye_typical_mv} mV: no scale to take from it")
+    return eye_mv / eye_typical_mv
+
+
+def cases(prm: dict[str, float], eye_typical_mv: float) -> list[tuple[str, list[str]]]:
     """Each case's name and model plusargs; rtl/tb/tb_logic.sv holds its checks."""
     off = 1.5 * trim_reach_mv(prm)   # an offset half as far again beyond the trim's reach
+    eyes = [(name, [f"+launch_scale={launch_scale(mv, eye_typical_mv):.6f}"])
+            for name, mv in EYES_MV.items()]
     return [
         # training to TRAINED within 40 us; data and mask after it
         ("train", []),
@@ -112,14 +137,25 @@ def cases(prm: dict[str, float]) -> list[tuple[str, list[str]]]:
         ("prbs15", []),
         # the register block: defaults, write and read back, codes read, override
         ("regs", []),
+        # F1: an 85 mV eye trains on the first sweep with no mask violation; a 30 mV one on the
+        # sweep at half the move; a 14 mV one ends in DESKEW_TIMEOUT; a move of 0 mV (every code
+        # passes, a run longer than a UI) ends in DESKEW_TIMEOUT
+        *eyes,
+        ("deskew_no_move", ["+dsk_mv=0"]),
+        # F4: no forwarded clock (NO_CLOCK, registers answer, this side's TX runs), and a clock
+        # that stops during DESKEW (NO_CLOCK, never TRAINED)
+        ("no_clock", []),
+        ("clock_stops", []),
     ]
 
 
-CASE_NAMES = [name for name, _ in cases({"sl_ncodes": 1, "sl_thr_0": 0.0, "pad_quiet_v": 0.0})]
+CASE_NAMES = [name for name, _ in cases({"sl_ncodes": 1, "sl_thr_0": 0.0, "pad_quiet_v": 0.0},
+                                        100.0)]
 
 _CHECK = re.compile(r"^check (\S+) (pass|FAIL)$")
 _CASE = re.compile(r"^CASE (\S+) (pass|FAIL)$")
 _RESET = re.compile(r"^reset_unknown_bits = (\d+)$")
+_SIM_ERROR = re.compile(r"%(Fatal|Error)\b")
 
 
 @dataclass
@@ -134,12 +170,16 @@ def parse_case_output(text: str, name: str) -> CaseResult:
     """Read one run of the tb: its ``check`` lines and its ``CASE`` verdict.
 
     Raises ValueError when the verdict is missing, names another case, comes more than once, or
-    disagrees with its checks (a pass with a failed check, or with no check at all).
+    disagrees with its checks (a pass with a failed check, or with no check at all). A
+    ``%Fatal`` or ``%Error`` line anywhere fails the case, whatever its verdict.
     """
     checks: list[tuple[str, bool]] = []
     verdicts: list[tuple[str, bool]] = []
+    sim_errors: list[str] = []
     for line in text.splitlines():
         line = line.strip()
+        if _SIM_ERROR.search(line):
+            sim_errors.append(line)
         if line.startswith("check "):
             m = _CHECK.match(line)
             if not m:
@@ -161,7 +201,11 @@ def parse_case_output(text: str, name: str) -> CaseResult:
     if not vpass and checks and all(ok for _, ok in checks):
         raise ValueError(f"case {name}: verdict FAIL with every check passed")
     failed = [c for c, ok in checks if not ok]
-    return CaseResult(name, vpass, checks, "failed: " + " ".join(failed) if failed else "")
+    why = "failed: " + " ".join(failed) if failed else ""
+    if sim_errors:
+        why = (why + "; " if why else "") + f"the run printed {sim_errors[0]!r}"
+        return CaseResult(name, False, checks, why)
+    return CaseResult(name, vpass, checks, why)
 
 
 def parse_reset_output(text: str) -> int:
@@ -170,6 +214,31 @@ def parse_reset_output(text: str) -> int:
     if len(found) != 1:
         raise ValueError(f"reset test: {len(found)} 'reset_unknown_bits' lines, expected 1")
     return found[0]
+
+
+def model_eye_mv(scale: float, out_dir: Path) -> float:
+    """Eye height at the RX pad (mV) of the model at the typical parameters with the launch
+    scaled by ``scale``: the model's harness (case eye, its default codes: the pad's eye does not
+    depend on them) and tobra.model_bench.model_eye, as the model bench judges it."""
+    from tobra import model_bench
+
+    if not HARNESS.is_file():
+        raise ValueError(f"missing the model's harness {HARNESS} (make model builds it)")
+    eye_file = out_dir / f"logic_eye_{scale:.6f}.txt"
+    cmd = [str(HARNESS), "+case=eye", f"+params={PARAMS}", f"+eye_file={eye_file}",
+           f"+launch_scale={scale:.6f}"]
+    p = subprocess.run(cmd, cwd=out_dir, capture_output=True, text=True, timeout=120)
+    out = (p.stdout + p.stderr).strip()
+    if p.returncode != 0 or _SIM_ERROR.search(out):
+        last = out.splitlines()[-1] if out else "no output"
+        raise ValueError(f"{' '.join(cmd)}: exit {p.returncode}, {last}")
+    prm = read_params(PARAMS.read_text())
+    try:
+        eye = model_bench.model_eye(eye_file, prm["pad_quiet_v"])
+    except model_bench.BenchError as e:
+        raise ValueError(str(e)) from None
+    eye_file.unlink()
+    return float(eye["eye_height_mv"])
 
 
 def run_case(name: str, plusargs: list[str], out_dir: Path) -> CaseResult:
@@ -182,7 +251,7 @@ def run_case(name: str, plusargs: list[str], out_dir: Path) -> CaseResult:
         return CaseResult(name, False, why="time-out after 600 s")
     log.write_text(" ".join(cmd) + "\n" + p.stdout + p.stderr)
     try:
-        res = parse_case_output(p.stdout, name)
+        res = parse_case_output(p.stdout + "\n" + p.stderr, name)
     except ValueError as e:
         return CaseResult(name, False, why=f"{e} (exit {p.returncode}, log {log})")
     if p.returncode != 0:
@@ -201,9 +270,22 @@ def main() -> int:
     if missing or not PARAMS.is_file():
         return 2
     try:
-        table = cases(read_params(PARAMS.read_text()))
+        prm = read_params(PARAMS.read_text())
+        trim_reach_mv(prm)
     except ValueError as e:
         print(f"logic bench: {PARAMS}: {e}", file=sys.stderr)
+        return 2
+    try:
+        eye_typ = model_eye_mv(1.0, out_dir)
+        print(f"eye_typical_mv = {eye_typ:.2f}")
+        for name, mv in EYES_MV.items():
+            got = model_eye_mv(launch_scale(mv, eye_typ), out_dir)
+            print(f"{name}_mv = {got:.2f}")
+            if abs(got - mv) > EYE_TOLERANCE_MV:
+                raise ValueError(f"the eye scaled for {mv:g} mV measures {got:.2f} mV")
+        table = cases(prm, eye_typ)
+    except (ValueError, OSError, subprocess.SubprocessError) as e:
+        print(f"logic bench: the eye cases' scale: {e}", file=sys.stderr)
         return 2
 
     # two runs at a time: the machine's cores are shared

@@ -98,6 +98,10 @@ def run_case(params: Path, case: str, workdir: Path, extra=(), harness: Path = H
             raise TrainingFailed(f"model case {case}: training did not reach TRAINED:\n{tail}",
                                  figures(text))
         raise BenchError(f"model case {case} exited with {proc.returncode}:\n{tail}")
+    # Verilator prints a $fatal of a final block (after $finish) as %Fatal and still exits 0
+    sim_errors = [ln for ln in text.splitlines() if "%Fatal" in ln or "%Error" in ln]
+    if sim_errors:
+        raise BenchError(f"model case {case} exited 0 but printed: {sim_errors[0].strip()}")
     return parse_case(text, case)
 
 

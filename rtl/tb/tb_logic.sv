@@ -9,10 +9,16 @@
 // From the model it reads its count of mask violations on trained decisions
 // (u_lane.mask_viol_trained), bit 0's CKd (the reset cases) and its delay table
 // (lane_pkg::ck_dly_at); case c3 sets the model's CKd-to-CKdb spacing (lane_pkg::ck_spacing_ps)
-// between two trainings. +dsk_ofs=N writes DESKEW's trim offset before the start (designing only).
+// between two trainings. Every case ends with the model's own cross-checks as checks, before
+// $finish (its counts by assertion and cover property against its plain counts).
+// Test hooks: +launch_scale=X scales the model's two launch levels (the eye at the RX pad
+// scales with them); B's forwarded clocks pass a gate (rx_clock_on) that the clock cases
+// close. Each chiplet's register bus runs on its own TX word clock (A: the model's, B: the
+// bench's). +dsk_mv=N writes DESKEW's move (pad mV) before the start (case deskew_no_move).
 `timescale 1ps/1fs
 module tb_logic;
   import tobra_pkg::*;
+  import "DPI-C" function void tb_cov_file(input string name);
 
   localparam int NB = 8;
   localparam real WORD_PS = 8000.0;
@@ -37,6 +43,12 @@ module tb_logic;
   always_comb begin
     for (int b = 0; b < NB; b++) line_d[b] = d_late[late_ck250[b]][b] ^ inj[b];
   end
+
+  // B's forwarded clocks, through the bench's gate (closed only while both are low)
+  logic rx_clock_on = 1'b1;
+  logic b_rx_ck250, b_rx_ck125;
+  assign b_rx_ck250 = rx_ck250 & rx_clock_on;
+  assign b_rx_ck125 = rx_ck125 & rx_clock_on;
 
   lane_model #(.NB(NB)) u_lane (
     .tx_ck250_o (tx_ck250),
@@ -92,7 +104,7 @@ module tb_logic;
   // ---- chiplet B ---------------------------------------------------------------------------------
   logic                b_tx_rst_n, b_rx_rst_n;
   logic [NB-1:0][7:0]  b_tx_d_unused;
-  logic                b_tx_en_unused;
+  logic                b_tx_en;
   logic [NB-1:0][15:0] b_word;
   logic                b_trained;
   logic [3:0]          b_state;
@@ -102,8 +114,8 @@ module tb_logic;
 
   tobra_logic #(.NB(NB)) u_b (
     .tx_ck250_i (bk250),     .tx_ck125_i (bk125),     .tx_rst_ni (b_tx_rst_n),
-    .tx_word_i  ('0),        .tx_d_o     (b_tx_d_unused), .tx_en_o (b_tx_en_unused),
-    .rx_ck250_i (rx_ck250),  .rx_ck125_i (rx_ck125),  .rx_rst_ni (b_rx_rst_n),
+    .tx_word_i  ('0),        .tx_d_o     (b_tx_d_unused), .tx_en_o (b_tx_en),
+    .rx_ck250_i (b_rx_ck250), .rx_ck125_i (b_rx_ck125), .rx_rst_ni (b_rx_rst_n),
     .rx_q_i     (rx_q),
     .trim_e_o   (trim_e),    .trim_o_o   (trim_o),    .dly_o     (dly),
     .settle_o   (settle),    .align_o    (align),
@@ -112,6 +124,27 @@ module tb_logic;
   );
 
   assign judge = b_trained;
+
+  // +launch_scale=X: both launch levels of the model's driver scaled by X once its parameters
+  // are loaded, so that the eye at the RX pad is X times the typical one (the F1 cases)
+  real launch_scale = 1.0;
+  initial begin
+    if ($value$plusargs("launch_scale=%f", launch_scale)) begin
+      if (launch_scale <= 0.0) $fatal(1, "tb_logic: +launch_scale must be positive");
+      wait (u_lane.go);
+      lane_pkg::drv_v1_v = lane_pkg::drv_v1_v * launch_scale;
+      lane_pkg::drv_v0_v = lane_pkg::drv_v0_v * launch_scale;
+      $display("launch scaled by %.4f: drv_v1 %.2f mV, drv_v0 %.2f mV", launch_scale,
+               lane_pkg::drv_v1_v * 1e3, lane_pkg::drv_v0_v * 1e3);
+    end
+  end
+
+  // B's state as its register block reports it (TX word clock: NO_CLOCK, or the receiver's)
+  train_state_e link_state;
+  logic         link_trained;
+  assign link_state   = u_b.status_state;
+  assign link_trained = u_b.status_trained;
+  always @(link_state) $display("%0.3f us: B link state %0d", $realtime * 1.0e-6, link_state);
 
   // B's training, state by state
   always @(b_state) begin
@@ -139,19 +172,29 @@ module tb_logic;
   end
 
   // ---- register bus tasks: drive 1 ns after a rise, read 1 ns after the next ------------------
+  // A's bus is on A's TX word clock (the model's), B's on B's (the bench's)
   task automatic a_write(input logic [7:0] ad, input logic [31:0] d);
-    @(posedge bk125); #1000ps; a_addr = ad; a_wdata = d; a_we = 1'b1;
-    @(posedge bk125); #1000ps; a_we = 1'b0;
+    @(posedge tx_ck125); #1000ps; a_addr = ad; a_wdata = d; a_we = 1'b1;
+    @(posedge tx_ck125); #1000ps; a_we = 1'b0;
   endtask
 
   task automatic b_write(input logic [7:0] ad, input logic [31:0] d);
-    @(posedge rx_ck125); #1000ps; b_addr = ad; b_wdata = d; b_we = 1'b1;
-    @(posedge rx_ck125); #1000ps; b_we = 1'b0;
+    @(posedge bk125); #1000ps; b_addr = ad; b_wdata = d; b_we = 1'b1;
+    @(posedge bk125); #1000ps; b_we = 1'b0;
   endtask
 
   task automatic b_read(input logic [7:0] ad, output logic [31:0] d);
-    @(posedge rx_ck125); #1000ps; b_addr = ad; b_we = 1'b0;
-    @(posedge rx_ck125); #1000ps; d = b_rdata;
+    @(posedge bk125); #1000ps; b_addr = ad; b_we = 1'b0;
+    @(posedge bk125); #1000ps; d = b_rdata;
+  endtask
+
+  // close or open the gate of B's forwarded clocks after a ck250 fall with ck125 low: both are
+  // low then until the next ck250 rise, so neither gets a short pulse
+  task automatic set_rx_clock(input bit on);
+    do @(negedge rx_ck250); while (rx_ck125 != 1'b0);
+    rx_clock_on = on;
+    if (on) $display("%0.3f us: B's forwarded clock runs", $realtime * 1.0e-6);
+    else    $display("%0.3f us: B's forwarded clock stopped", $realtime * 1.0e-6);
   endtask
 
   // ---- checks ------------------------------------------------------------------------------------
@@ -165,9 +208,24 @@ module tb_logic;
   endtask
 
   task automatic finish_case();
+    check_model();
     $display("checks = %0d", n_checks);
     $display("CASE %s %s", case_name, (n_failed == 0 && n_checks > 0) ? "pass" : "FAIL");
     $finish;
+  endtask
+
+  // the model's own cross-checks (lane_model's final block makes them only after $finish)
+  task automatic check_model();
+    $display("model: mask violations with data %0d (assertion) %0d (plain), trained %0d / %0d",
+             u_lane.mask_viol_data, u_lane.mask_viol_data_chk, u_lane.mask_viol_trained,
+             u_lane.mask_viol_trained_chk);
+    $display("model: trained decisions %0d (cover property) %0d (plain), %0d mask windows %s",
+             u_lane.trained_covered, u_lane.trained_decisions, u_lane.hist_misses,
+             "before the kept segments");
+    check("model_assertion_counts", u_lane.mask_viol_data == u_lane.mask_viol_data_chk &&
+                                    u_lane.mask_viol_trained == u_lane.mask_viol_trained_chk);
+    check("model_cover_count", u_lane.trained_covered == u_lane.trained_decisions);
+    check("model_kept_segments", u_lane.hist_misses == 0);
   endtask
 
   // the model's count of mask violations on decisions made while judge_i is high
@@ -205,8 +263,8 @@ module tb_logic;
   // write train_start on both chiplets, B dt_ps after A (negative: before)
   task automatic start_both(input real dt_ps);
     int ofs;
-    // +dsk_ofs=N: DESKEW's trim offset written before the start (the reset value otherwise)
-    if ($value$plusargs("dsk_ofs=%d", ofs)) b_write(RegDskOfs, 32'(ofs));
+    // +dsk_mv=N: DESKEW's move written before the start (the reset value otherwise)
+    if ($value$plusargs("dsk_mv=%d", ofs)) b_write(RegDskMv, 32'(ofs));
     fork
       begin
         if (dt_ps < 0) #((-dt_ps) * 1ps);
@@ -219,14 +277,15 @@ module tb_logic;
     join
   endtask
 
-  // wait until B is trained or in an error state, at most max_us
+  // wait until B's register block reports TRAINED or an error state, at most max_us (on B's TX
+  // word clock, which runs whether or not the forwarded clock does)
   task automatic wait_done(input real max_us, output bit done);
     real t_end;
     t_end = $realtime + max_us * 1.0e6;
     done = 1'b0;
     while ($realtime < t_end && !done) begin
-      @(posedge rx_ck125);
-      if (b_state == StTrained || b_state >= StOffsetTimeout) done = 1'b1;
+      @(posedge bk125);
+      if (link_state == StTrained || link_state >= StOffsetTimeout) done = 1'b1;
     end
   endtask
 
@@ -260,10 +319,10 @@ module tb_logic;
     #(200000ps);
     start_both(start_dt_ps);
     wait_done(60.0, done);
-    trained = done && (b_state == StTrained);
+    trained = done && (b_state == StTrained) && (link_state == StTrained);
     b_read(RegTime, t);
     train_us = real'(t) * WORD_PS * 1.0e-6;
-    $display("state = %0d", b_state);
+    $display("state = %0d (receiver), %0d (register block)", b_state, link_state);
     $display("train_time_us = %.3f", train_us);
     for (int b = 0; b < NB; b++)
       $display("codes bit %0d: trim_e %0d trim_o %0d dly %0d slip %0d wdelay %0d cut %0d",
@@ -289,6 +348,8 @@ module tb_logic;
     n_checks = 0;
     n_failed = 0;
     tx_n = 0;
+    // the cover property's database is not kept: check_model reads its count
+    tb_cov_file("/dev/null");
     if (!$value$plusargs("case=%s", case_name)) begin
       $display("no +case= given");
       $display("CASE none FAIL");
@@ -303,9 +364,15 @@ module tb_logic;
         check("train_time_under_40us", trained && train_us < 40.0);
         check_link("link", 400);
       end
-      // the pipeline from a code to the counts that judge it (see pipe_words)
+      // the pipeline from a code to the counts that judge it (see pipe_words), measured in
+      // OFFSET: the case ends when DESKEW begins
       "pipe": begin
-        train(0.0, 80000.0, trained);
+        reset_all(80000.0);
+        #(200000ps);
+        start_both(0.0);
+        wait (b_state == StDeskew || b_state >= StOffsetTimeout);
+        $display("state = %0d", b_state);
+        check("offset_done", b_state == StDeskew);
         $display("pipe_words = %0d (PipeWords = %0d)", pipe_words, PipeWords);
         check("pipe_measured", pipe_words > 0);
         check("pipe_within_rtl", pipe_words > 0 && pipe_words <= int'(PipeWords) + 1);
@@ -519,7 +586,8 @@ module tb_logic;
         b_read(RegTrain, r);    check("train_default", r == 32'(DefTrain));
         b_read(RegGuard, r);    check("guard_default", r == 32'(DefGuard));
         b_read(RegMarkWait, r); check("markwait_default", r == 32'(DefMarkWait));
-        b_read(RegDskOfs, r);   check("dskofs_default", r == 32'(DefDskOfs));
+        b_read(RegDskMv, r);    check("dskmv_default", r == 32'(DefDskMv));
+        b_read(RegTrimStep, r); check("trimstep_default", r == 32'(DefTrimStep));
         b_read(RegStatus, r);
         check("status_trained", r[3:0] == 4'(StTrained) && r[4] && !r[5]);
         b_write(RegSettle, 32'h0000_5A5A); b_read(RegSettle, r); check("settle_rw", r == 32'h5A5A);
@@ -541,15 +609,124 @@ module tb_logic;
           b_write(RegCodeBase + 8'(b), w);
         end
         b_write(RegCtrl, 32'h8);
-        repeat (2) @(posedge rx_ck125);
+        repeat (16) @(posedge rx_ck125);           // the controls' crossing to the receiver
         check("override_dly", dly[4] == 6'(codes[4][21:16] + 6'd32));
         check("override_others", trim_e[4] == codes[4][5:0] && trim_o[4] == codes[4][13:8] &&
                                  dly[3] == codes[3][21:16]);
+        repeat (16) @(posedge bk125);              // and the status's back
         b_read(RegCodeBase + 8'd4, r);
         check("override_read", r[21:16] == 6'(codes[4][21:16] + 6'd32));
         b_write(RegCtrl, 32'h0);
-        repeat (2) @(posedge rx_ck125);
+        repeat (16) @(posedge rx_ck125);
         check("override_released", dly[4] == codes[4][21:16]);
+      end
+      // F1: the eye at the RX pad made small by +launch_scale (the bench sets it from the model's
+      // typical eye). eye_limit, an eye near the specification's 80 mV: trained on the first
+      // sweep (no bit at half the move), data and mask clean. eye_retry, an eye the first sweep
+      // finds no window in: trained by the sweep at half the move on every bit, data clean (the
+      // mask is not asked of an eye under its 40 mV). eye_too_small: no window at either move,
+      // DESKEW_TIMEOUT after both sweeps, never TRAINED. deskew_no_move (+dsk_mv=0): a move of
+      // 0 mV passes every code, a run longer than a UI, which is no window: DESKEW_TIMEOUT.
+      "eye_limit", "eye_retry": begin
+        train(0.0, 80000.0, trained);
+        check("trained", trained);
+        check("train_time_under_40us", trained && train_us < 40.0);
+        b_read(RegStatus, r);
+        $display("status %08h: windows at half the move %02h", r, r[31:24]);
+        if (case_name == "eye_limit") begin
+          check("first_sweep", r[31:24] == 8'h00);
+          check_link("link", 400);
+        end else begin
+          int bad;
+          check("second_sweep", r[31:24] == 8'hFF);
+          repeat (8) @(posedge rx_ck125);
+          check_data(400, bad);
+          $display("link: words in error %0d of 400, mask violations %0d (not judged)", bad,
+                   mask_violations());
+          check("link_data", bad == 0);
+        end
+      end
+      "eye_too_small", "deskew_no_move": begin
+        bit ever_trained;
+        ever_trained = 1'b0;
+        fork
+          forever begin
+            @(posedge bk125);
+            if (link_trained || b_trained) ever_trained = 1'b1;
+          end
+        join_none
+        train(0.0, 80000.0, trained);
+        check("deskew_timeout", b_state == StDeskewTimeout && link_state == StDeskewTimeout);
+        check("swept_twice", u_b.u_train_seq.dretry_q == 1'b1);
+        repeat (500) @(posedge rx_ck125);
+        b_read(RegStatus, r);
+        check("status_error", r[3:0] == 4'(StDeskewTimeout) && r[5] && !r[4]);
+        check("never_trained", !ever_trained && !b_trained);
+      end
+      // F4: B's forwarded clock never runs. B's register block still answers (on B's TX word
+      // clock), the watchdog ends SETTLE in NO_CLOCK, and B's own TX still runs its schedule.
+      "no_clock": begin
+        bit done, tx_started;
+        logic [31:0] t;
+        rx_clock_on = 1'b0;
+        reset_all(80000.0);
+        #(200000ps);
+        start_both(0.0);
+        wait_done(20.0, done);
+        check("ends", done);
+        b_read(RegStatus, r);
+        $display("status %08h", r);
+        check("status_no_clock", r[3:0] == 4'(StNoClock) && r[5] && !r[4]);
+        b_read(RegTime, t);
+        $display("no_clock after %0d words", t);
+        check("judged_at_settle_end", t == 32'(DefSettle));
+        b_read(RegSettle, r);                    check("settle_read", r == 32'(DefSettle));
+        b_write(RegGuard, 32'h0000_00A5);
+        b_read(RegGuard, r);                     check("guard_rw", r == 32'hA5);
+        b_write(RegGuard, 32'(DefGuard));
+        // B's TX leaves IDLE for PRBS7 idle_len words after its start
+        tx_started = 1'b0;
+        repeat (int'(DefIdle) + 16) begin
+          @(posedge bk125);
+          if (b_tx_en) tx_started = 1'b1;
+        end
+        check("tx_started", tx_started);
+        repeat (500) @(posedge bk125);
+        check("stays_no_clock", link_state == StNoClock && !link_trained);
+      end
+      // F4: B's forwarded clock stops during DESKEW and comes back 2 us later. The register block
+      // reports NO_CLOCK while it is stopped; once it runs again the receiver, still in DESKEW,
+      // ends in NO_CLOCK too. Never TRAINED.
+      "clock_stops": begin
+        bit ever_trained;
+        real t_stop;
+        ever_trained = 1'b0;
+        fork
+          begin
+            wait (b_state == StDeskew && u_b.u_train_seq.dstart_q);
+            repeat (200) @(posedge rx_ck125);
+            set_rx_clock(1'b0);
+            t_stop = $realtime;
+          end
+          forever begin
+            @(posedge bk125);
+            if (link_trained || b_trained) ever_trained = 1'b1;
+          end
+        join_none
+        train(0.0, 80000.0, trained);
+        check("not_trained", !trained);
+        b_read(RegStatus, r);
+        $display("status %08h, %.3f us after the stop", r, ($realtime - t_stop) * 1.0e-6);
+        check("status_no_clock", r[3:0] == 4'(StNoClock) && r[5] && !r[4]);
+        check("receiver_frozen_in_deskew", b_state == StDeskew);
+        #(2000000ps);
+        set_rx_clock(1'b1);
+        repeat (100) @(posedge rx_ck125);
+        check("receiver_no_clock", b_state == StNoClock);
+        repeat (500) @(posedge rx_ck125);
+        b_read(RegStatus, r);
+        check("status_still_no_clock", r[3:0] == 4'(StNoClock) && r[5] && !r[4]);
+        check("never_trained", !ever_trained && !b_trained);
       end
       default: begin
         $display("unknown case %s", case_name);
