@@ -287,11 +287,12 @@ These changed the architecture during first light and have had no review of thei
   and an 18 pF MIM decoupling cap; only the bottom-plate-to-line switches use it.
 * ``pad_esd`` clamps are gate-off thick-oxide (g5v0d10v5) MOS junctions instead of the kit's
   diode cells (pending row ``pad_esd_kit_diodes``).
-* DESKEW judges each code in two halves of 11 words with both slicers' thresholds moved first
-  above, then below, their trimmed codes by an offset (register 0x08, 24 codes, ~40 mV at the pad
-  at tt): 22 words a code where the plan had 19, 16.4 us to TRAINED where it had ~12.5 us plus
-  8 S. A self-synchronising checker at the trimmed threshold passed every code on the typical
-  model (doc/failures.rst).
+* DESKEW judges each code in two halves with both slicers' thresholds moved first above, then
+  below, their trimmed codes (a self-synchronising checker at the trimmed threshold passed every
+  code on the typical model, doc/failures.rst). Built first with a move of 24 codes (~40 mV at
+  the pad at tt) and 22 words a code; since F1 below, a move in pad mV (24 mV, 12 codes at the
+  stated trim step), 14 words a code, and a second sweep at half the move: ~20 us to TRAINED
+  where the plan had ~12.5 us plus 8 S.
 * The stated start skew S is 64 words (512 ns), with S + 4 words of guard a phase.
 * The slicer is a static preamplifier carrying the 6-bit trim on a pair of its own, in front of
   a trim-free StrongARM core (the plan: trim inside the StrongARM, off its integrating nodes).
@@ -304,3 +305,87 @@ These changed the architecture during first light and have had no review of thei
   at 1 GHz of the specification needs over 12 mm.
 * The model takes the sampling instant in pad time and reads its front-end net 1/(2 pi f_fe)
   later; its parameter table adds ``ck_amp_s`` and ``ck_div_s`` (doc/interfaces.rst).
+
+Review of the changes made while building (F1-F5, G1)
+------------------------------------------------------
+
+One reviewer with no part in them read the changes above, the RTL, the README, the pending list
+and the failure notes (F1-F5), and the logic bench's case logs of the last CI (G1). The rows of
+the logic's findings, with their fix and what covers it; figures from the logic bench (RTL around
+the model at the typical parameters of ``model/params_typ.txt``: model figures) of commit
+a76a002, and for the failing cases of the tree before it. Eye heights are at the RX pad, judged as the model bench judges the model's eye (typical
+eye 145.9 mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - DESKEW judged each code with both slicers' thresholds moved 24 trim codes (``DefDskOfs``,
+       +36.4 / -39.2 mV at the pad at tt, ~+-42 mV at ff_cold): an eye at the specification's
+       80 mV leaves no code passing and training ends in DESKEW_TIMEOUT on a link that meets the
+       eye rows. On the logic bench's model at tt with the launch scaled down: no window at an
+       eye of 79 mV, windows of ~29 codes at 95 mV.
+     - no training margin at the eye limit
+     - The move is asked in pad mV (register 0x08, 24 mV, taken as at most 25) and turned into
+       trim codes with the trim's step (register 0x09, 1906 uV a code: the slicer's two ends at
+       tt in the model bench's characterisation, (82.6 + 37.5) mV / 63): floor(24 / 1.906) = 12
+       codes, ~22 mV where OFFSET's codes fall at tt and ~24 mV at ff_cold (estimated from the
+       slicer bench's trim range, 59.8 against 55.6 mV). A sweep that leaves a bit with no window
+       sweeps once more, all bits, at half the codes (STATUS[31:24] flags the bits whose window
+       comes from it). The move stays near its 25 mV ceiling because the crossing bands narrow
+       with it: 1-2 codes wide on the typical model at 12 codes; at 10 codes case ``c3`` lost a
+       band between two codes and trained a 2-code gap (SLIP_TIMEOUT). A run of passing codes
+       longer than 42 codes (over one UI at every corner's delay step) is no window: it would
+       join two windows across a missed band. To fit both sweeps each code is judged on 14 words
+       (8 checked, 64 decisions a slicer) where it had 22: TX PRBS7 2008 words, reset to trained
+       20.0 us at tt (logic bench case ``train``; 16.4 us before).
+     - logic bench cases ``eye_limit`` (85 mV: trained on the first sweep, 0 mask violations
+       and 0 words in error over 400 words), ``eye_retry`` (30 mV: trained on the second sweep,
+       0 words in error; the mask is not asked of an eye under its 40 mV), ``eye_too_small``
+       (14 mV: DESKEW_TIMEOUT after both sweeps, never TRAINED) and ``deskew_no_move`` (a move
+       of 0 mV, every code passing: DESKEW_TIMEOUT); the bench measures each scaled eye on the
+       model before it runs (within 1 mV of its target). Model bench at tt (schematic
+       parameters, commit a76a002): trained in 20.065 us, 0 mask violations trained, 2361 at
+       the injected skews.
+   * - F4
+     - The registers, train_seq's time-outs and this chiplet's TX start ran on the forwarded
+       clock: with none (partner in reset, a clock lane that stops) nothing times out, the
+       registers can't be read and this side's TX never starts.
+     - no time-out, no diagnosis; bring-up hangs
+     - The register block, the start of this side's schedule and a watchdog on the forwarded
+       clock (``clock_watch``) run on the local TX ck125. The receiver's word count toggles a
+       presence bit; the watchdog counts its changes: fewer than 4 since the start, or none in
+       the last 8 words, at the end of SETTLE, or 8 words without one later, is NO_CLOCK (state
+       13), held until the next start and passed to the receiver, which ends in NO_CLOCK from any
+       phase after SETTLE once its clock runs again. Every crossing goes through two flops
+       (``sync_bit``) or a toggle handshake whose data is held steady (``sync_bundle``): the
+       start with the schedule, the run-time controls, the receiver's status and counts.
+     - logic bench cases ``no_clock`` (no forwarded clock: STATUS reads NO_CLOCK 125 words
+       after the start, the end of SETTLE; registers read and written; this side's TX leaves
+       IDLE) and ``clock_stops`` (the clock stopped during DESKEW: STATUS NO_CLOCK 0.13 us later;
+       2 us on, the clock back, the receiver ends in NO_CLOCK; never TRAINED); every other case
+       trains with both buses on their TX clocks; ``verilator --lint-only -Wall`` and the Icarus
+       reset test (0 unknown output bits).
+   * - G1
+     - lane_model's cross-checks (assertion counts against plain counts, the cover property's
+       count of trained decisions) are ``$fatal`` calls in a final block, after ``$finish``, and
+       Verilator then exits 0. The logic bench's binary was built without ``--coverage-user``, so
+       "the cover property counted 0 trained decisions" was printed in 15 of 22 case logs and
+       every case passed (reproduced on this tree before the fix: 15 of 20 case logs).
+     - a check that can't fail
+     - The logic bench is built with the model's flags (``--assert --coverage-user``, as
+       ``MODEL_VL``); ``tb_logic`` makes the model's cross-checks as checks of every case before
+       ``$finish`` (``model_assertion_counts``, ``model_cover_count``,
+       ``model_kept_segments``), as ``tb_link`` already did; ``tobra/logic_bench.py`` and
+       ``tobra/model_bench.py`` fail a run whose output holds a ``%Fatal`` or ``%Error`` line,
+       whatever its verdict and exit status.
+     - ``tests/test_logic_bench.py`` (``tests/cases/logic_case_fatal.log``, a passing case with
+       the last CI's ``%Fatal`` line, fails; an ``%Error`` line likewise),
+       ``tests/test_model_bench.py`` (a harness that prints ``%Fatal`` and exits 0 fails); the
+       logic bench: no ``%Fatal`` in its 26 case logs, cover and plain counts equal.

@@ -382,6 +382,31 @@ DESKEW passed every delay code on the typical model
    the plan's 19. At 12 codes some crossing bands fell between two codes and a false 2-code gap
    between the even and odd slicers' bands was taken; 18 and 24 codes found every band.
 
+DESKEW's 24-code move left no window at the specification's eye (review F1)
+   With the launch scaled down on the logic bench's model at tt (model, typical parameters, the
+   tree of d17e79a; typical eye 145.9 mV at the RX pad), training ended in DESKEW_TIMEOUT at an eye of 79 mV and trained at 95 mV: 24 codes move
+   the threshold ~+36 / -39 mV, so an 80 mV eye has no code passing. Fix: the move in pad mV
+   (24 mV, 12 codes at the trim step) with a second sweep at half the move, and runs longer than
+   42 codes taken as no window.
+
+A 10-code DESKEW move lost crossing bands (case c3)
+   With the move at 20 mV and the trim step at 1906 uV (10 codes, ~17 mV on the logic bench's
+   model; a working tree before a76a002), case c3's second training (the odd slicer 150 ps late, so the two slicers' bands no
+   longer interleave) found no failing code near either slicer's crossing around code 20: a
+   40-code run cut by code 0, and the 8-code gap between the odd and even bands at codes 40 and
+   49 taken as the window; SLIP_TIMEOUT. Cause: at the typical eye a band is 2 x move / slew,
+   under one 16.6 ps step at 17 mV. Fix: 24 mV (12 codes, ~20 mV there), every case's bands
+   found (1-2 codes wide). A check on each slicer's own runs (none over 40 codes) was tried and
+   not kept: every training failed it, since each slicer alone misses one of its two bands and
+   the union of the two slicers' errors finds both.
+
+The logic bench passed with the model's cross-checks failing (review G1)
+   15 of the 20 case logs printed "%Fatal: ... the cover property counted 0 trained decisions"
+   and every case passed: the binary had no --coverage-user, and lane_model's checks run in a
+   final block after $finish, where Verilator's $fatal exits 0. Fix: the model's flags, the
+   checks made before $finish in every case, and a %Fatal or %Error line failing the run in both
+   benches.
+
 Verilator never ran the asynchronous resets at time 0
    Signals start at 0 in Verilator, so a reset asserted at time 0 has no edge; the registers
    kept zeros and training ended in OFFSET_TIMEOUT after one word. Fix: the benches drive the

@@ -126,14 +126,69 @@ side, each started by its own register write (their start skew is up to S, revie
     output logic                  settle_o,     // clk_amp fast-settle
     output logic                  align_o,      // deser_ld takes its phase while high
     output logic [NB-1:0][15:0]   rx_word_o,    // received words, oldest bit at index 0
-    output logic                  rx_trained_o,
-    output logic [3:0]            rx_state_o,   // train_seq state (regs read it too)
-    // register bus (RX ck125 domain)
+    output logic                  rx_trained_o, // RX domain: train_seq's
+    output logic [3:0]            rx_state_o,   // RX domain: train_seq's state
+    // register bus (TX ck125 domain: it answers with no forwarded clock)
     input  logic [7:0]            reg_addr_i,
     input  logic [31:0]           reg_wdata_i,
     input  logic                  reg_we_i,
     output logic [31:0]           reg_rdata_o
   );
+
+Clock domains (F4). The register block, this side's start of the schedule (tx_sched) and the
+watchdog on the forwarded clock (``clock_watch``) run on the local ``tx_ck125_i``; train_seq,
+the checkers and rx_gear on the forwarded ``rx_ck125_i`` / ``rx_ck250_i``. Between them:
+
+* TX to RX: train_start with the schedule, in one handshake (``sync_bundle``): the receiver
+  starts 3-4 of its words after the register write, with the lengths, DESKEW's move and the trim
+  step written before it; CTRL's override, prbs15 and clear-counts with the override codes, in a
+  handshake repeated continuously (a few words of lag); the watchdog's NO_CLOCK, two flops
+  (``sync_bit``).
+* RX to TX: train_seq's state, codes, window flags, training time and the sixteen error counts,
+  in a handshake repeated continuously (STATUS and the counts lag the receiver by about six
+  words); the presence toggle (bit 1 of a word count on ``rx_ck125_i``), two flops.
+
+Only the handshakes' request and acknowledge toggles and the single bits cross through flop
+pairs; the handshake data is held steady from before it is taken until after (a multicycle,
+false path for the flow). The schedule and the move are taken by the receiver at train_start, so
+they are written before it.
+
+Training states (``rx_state_o`` and STATUS[3:0]): 0 IDLE, 1 SETTLE, 2 OFFSET, 3 DESKEW, 4 ALIGN,
+5 SLIP, 6 MARKER, 7 TRAINED; errors 8 OFFSET_TIMEOUT, 9 LINE_ERROR, 10 DESKEW_TIMEOUT,
+11 SLIP_TIMEOUT, 12 MARKER_TIMEOUT, 13 NO_CLOCK. STATUS reads NO_CLOCK while the watchdog holds
+it: no forwarded clock at the end of SETTLE (fewer than 4 presence changes since the start, or
+none in the last 8 TX words, judged max(SETTLE, guard, 16) words after the start), or 8 TX words
+without a change later. It holds until the next train_start; the receiver, if its clock comes
+back, ends in NO_CLOCK too (from any phase after SETTLE, and from TRAINED). From a train_start
+until the receiver's state taken after it has come across, STATUS reads SETTLE.
+
+Register map (``reg_addr_i``, one 32-bit register an address; rdata answers the address of the
+previous clock):
+
+=======  ==================================================================================
+addr     contents
+=======  ==================================================================================
+0x00     CTRL: [0] train_start (write 1), [1] prbs15 (data-phase generators and checkers),
+         [2] TX data phase sends PRBS, [3] codes from the override registers, [4] clear the
+         error counts (write 1)
+0x01     STATUS (read): [3:0] state, [4] trained, [5] error, [15:8] the bit's window cut by
+         code 0 or 63, [23:16] the bit's word delay, [31:24] the bit's window found at half the
+         move (DESKEW's second sweep)
+0x02     SETTLE length (words; 125)
+0x03     TX IDLE length (280)
+0x04     TX PRBS7 length (2008: two sweeps and the window search between them, with guards)
+0x05     TX training-word length (208)
+0x06     guard at both ends of each RX phase (68: S = 64 words of start skew, 4 of pipeline)
+0x07     MARKER wait after the TX marker (8)
+0x08     DESKEW's threshold move, pad mV ([4:0], 24; values above 25 act as 25)
+0x09     the trim's step, pad uV a code ([11:0], 1906: the slicer's (thr(0) - thr(63)) / 63
+         at tt); the move in codes is floor(move / step), the second sweep's half of it
+0x10+b   bit b's codes: read, those in use; write, the override values. [5:0] trim_e,
+         [13:8] trim_o, [21:16] dly, [27:24] slip, [28] wdelay
+0x20+s   checker s's error count (s = 2b even slicer, 2b + 1 odd), saturating
+0x30     words from train_start to TRAINED or to the error (for NO_CLOCK, the watchdog's TX
+         words)
+=======  ==================================================================================
 
 Bit order on the line: word bit 0 is sent first. ``tx_d_o[b][0]`` is the first of the eight bits
 of a ck250 period, so ser4_even takes d0 d2 d4 d6 and ser4_odd d1 d3 d5 d7. In the RX, the even
