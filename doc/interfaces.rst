@@ -234,8 +234,8 @@ drv_delay_s         TX ck1g 50% crossing to the source's step (s)
 ch_td_s             channel delay taken out of the fit (s)
 ch_d                direct term of the fit
 ch_n                number of poles (complex poles appear with their conjugates)
-ch_p_re_K ch_p_im_K pole K (rad/s)
-ch_r_re_K ch_r_im_K residue K
+ch_p_re_K           pole K, real part (rad/s); ch_p_im_K its imaginary part
+ch_r_re_K           residue K, real part; ch_r_im_K its imaginary part
 pad_dc_v            RX pad level added in data mode (rx_ls bias into the termination) (V)
 pad_quiet_v         RX pad level with the TX idle, where the trim is taken (V)
 fe_gain             rx_ls gain, (vo - vr) / v(pad)
