@@ -66,17 +66,18 @@ clean:
 gen:
 	python3 tools/gen/gen_prbs_pwl.py
 
-# --- Crossed corners (issue 5), outside CI: each block's shortest bench once at four crossings
+# --- Crossed corners (issue 5), outside CI: each block's shortest bench once at five crossings
 # of the specification's ranges, from benches/crossed/crossed.toml (signoff/tobra.toml plus
-# those corners; CI runs signoff/*.toml only). One log a run in build/crossed/, then
+# those corners; CI runs signoff/*.toml only), and the model bench (the characterisation at the
+# crossing and the RTL trained on the model: ~5 CPU-min a corner). One log a run in build/crossed/, then
 # build/crossed/summary.txt: each run's exit status, figures and rows. The results are recorded
 # in doc/crossed_corners.rst. It fails if a run exited non-zero: its bench could not measure, or
 # a row was missed (signoff sim exits 1 for either; the summary shows which).
-#   make crossed                                  every bench below at the four corners
+#   make crossed                                  every bench below at the five corners
 #   make -j2 crossed CROSSED_BENCHES="ser deser"  some benches, two runs at a time
 CROSSED_CONFIG  := benches/crossed/crossed.toml
 CROSSED_CORNERS := ss_cold ff_hot_lv ss_rclow ff_rchigh ff_hot_hv
-CROSSED_BENCHES ?= ser deser chan rxrl rxls slicer clkamp deskew txdrv
+CROSSED_BENCHES ?= ser deser chan rxrl rxls slicer clkamp deskew txdrv model
 CROSSED_LOGS    := $(foreach b,$(CROSSED_BENCHES),$(foreach c,$(CROSSED_CORNERS),build/crossed/$(b).$(c).log))
 
 .PHONY: crossed crossed-force

@@ -113,16 +113,17 @@ def square(t, rises, high_s=0.5e-9, edge_s=20e-12):
 
 
 def clock_waves(d0=1.25e-9, step=17e-12, amp=0.55e-9, div=0.3e-9, spacing=0.49e-9,
-                amp_late=None, t_late=15e-9):
+                amp_late=None, t_late=15e-9, sched=None):
     """The clock lane's waves on code_schedule(): TX ck1g rising every ns (high 500 ps), ck1g_rx
     amp later (high 450 ps), CKd d0 + step x code after each ck1g_rx rise, the code being the one
     at that rise (high 470 ps), CKdb spacing after CKd (high 510 ps), ck250 div after every fourth
     ck1g_rx rise (high 1.96 ns). The highs differ, so a measurement taken on a falling edge in place
     of a rising one misses the known answers by 20 ps or more. amp_late: ck1g_rx's delay from
     t_late on (a clock still drifting)."""
-    sched = ch.code_schedule()
-    t = np.arange(0, ch.T_CK_END_S, 2e-12)
-    tx = 0.5e-9 + 1e-9 * np.arange(int(ch.T_CK_END_S / 1e-9) + 1)
+    sched = sched or ch.code_schedule()
+    t_end = sched[-1][1]
+    t = np.arange(0, t_end, 2e-12)
+    tx = 0.5e-9 + 1e-9 * np.arange(int(t_end / 1e-9) + 1)
     rx = tx + np.where(tx < t_late, amp, amp if amp_late is None else amp_late)
 
     def code_at(x):
@@ -311,3 +312,118 @@ def test_read_ac_garbled_fails(tmp_path):
         ch.read_ac(tmp_path / "none.txt", None)
     d = ch.read_ac(p, 1)
     assert d["hre"][0] == 0.5 and d["him"][0] == -0.1
+
+
+# --------------------------------------------------------------------------------------------
+# searches that widen until they bracket their answer (an operating point off the corners)
+
+class _C:
+    """The corner fields clock_path reads when given its own simulate."""
+    vdd = VDD
+
+
+def _clock_sim(calls, **kw):
+    def simulate(sched):
+        calls.append(sched)
+        t, tx, rx, c250, ckd, ckdb, _ = clock_waves(sched=sched, **kw)
+        return {"time": t, "v(ck1g)": tx, "v(ck1g_rx)": rx, "v(ck250)": c250, "v(ckd)": ckd,
+                "v(ckdb)": ckdb}
+    return simulate
+
+
+def test_clock_slots_widen_once_and_measure():
+    """At 20 ps a code, code 63's answer falls after its slot (test above): the slots widen
+    once and the same line measures, its table the known one."""
+    calls = []
+    r = ch.clock_path(_C(), simulate=_clock_sim(calls, step=20e-12))
+    assert r["widenings"] == 1 and len(calls) == 2
+    assert calls[1][0][1] - calls[1][0][0] == pytest.approx(ch.T_SLOT_S + ch.CK_WIDEN_S)
+    for code, d in r["table"]:
+        assert d == pytest.approx(20e-12 * code, abs=1e-12)
+    # a line that fits needs none
+    calls = []
+    r = ch.clock_path(_C(), simulate=_clock_sim(calls))
+    assert r["widenings"] == 0 and len(calls) == 1
+
+
+def test_clock_slots_fail_after_the_stated_widenings():
+    """A code-0 delay of 2.5 ns and 40 ps a code (5.0 ns at code 63): no widening holds code
+    63's answer; the run fails after CK_MAX_WIDEN widenings, having run the deck once more
+    each."""
+    calls = []
+    with pytest.raises(ch.CharError, match=f"after {ch.CK_MAX_WIDEN} widenings"):
+        ch.clock_path(_C(), simulate=_clock_sim(calls, d0=2.5e-9, step=40e-12))
+    assert len(calls) == ch.CK_MAX_WIDEN + 1
+
+
+def _fake_slicer(thr_of_code, flips=True):
+    """A probe for threshold_core: the pad lands 2 mV above each target, q = 1 above the
+    code's threshold (every decision 1 when flips is False), decision time from the overdrive."""
+    calls = []
+
+    def probe(code, lv_e, lv_o):
+        calls.append(code)
+        out = {}
+        for sd, lv, ofs in (("e", lv_e, 0.0004), ("o", lv_o, -0.0004)):
+            pad = np.asarray(lv[ch.N_WARM:], dtype=float) + 0.002
+            q = (pad > thr_of_code(code) + ofs).astype(int) if flips else np.ones(len(pad), int)
+            td = 1.2e-10 - 1.5e-11 * np.log(np.abs(pad - thr_of_code(code)) + 1e-6)
+            out[sd] = {"pad": pad, "q": q, "td": td}
+        return out
+    return probe, calls
+
+
+def test_threshold_widens_to_a_threshold_outside_the_first_window():
+    """Code 0's threshold at +240 mV, outside the first +-150 mV window: the window widens
+    upwards and finds it; code 63's at -220 mV the other way; the middle codes from the line
+    between them in one pass each. Each threshold to within THR_DONE_V / 2."""
+    true = {0: 0.240, 21: 0.090, 42: -0.060, 63: -0.220}
+    probe, calls = _fake_slicer(lambda code: true[code])
+    thr, records = ch.threshold_core(probe)
+    for code, v in true.items():
+        assert thr[code] == pytest.approx(v, abs=ch.THR_DONE_V / 2)
+    assert calls.count(0) >= 2 and calls.count(63) >= 2
+    assert records and all(len(r["q"]) == ch.N_LEVELS for r in records)
+
+
+def test_threshold_that_never_brackets_fails_after_the_stated_widenings():
+    probe, calls = _fake_slicer(lambda code: 0.0, flips=False)
+    with pytest.raises(ch.CharError, match=f"after {ch.THR_MAX_WIDEN} widenings"):
+        ch.threshold_core(probe)
+    assert calls == [0] * (ch.THR_MAX_WIDEN + 1)
+
+
+def _fake_tap(instant_s, lag_s=70e-12, always=None):
+    """A probe for tap_core: each step reaches the pad lag_s after its source time; q = 1 when
+    that crossing came before the sampling instant (always: every q that value)."""
+    calls = []
+
+    def probe(offs):
+        calls.append(np.array(offs))
+        rel = np.asarray(offs) + lag_s
+        q = (rel < instant_s).astype(int) if always is None else np.full(len(rel), always)
+        return rel, q
+    return probe, calls
+
+
+@pytest.mark.parametrize("instant", [-420e-12, 170e-12])
+def test_tap_widens_to_an_instant_outside_the_first_span(instant):
+    """An instant before the first span (-250 .. 100 ps) and one after it: one widening each
+    way, then the bracket closes on the known instant."""
+    probe, calls = _fake_tap(instant)
+    got = ch.tap_core(probe, lead_s=60e-12)
+    assert got == pytest.approx(instant, abs=ch.TAP_DONE_S)
+    rel0 = calls[0] + 70e-12
+    assert not rel0.min() < instant < rel0.max()       # the first span missed it
+    # and one inside the first span needs no widening
+    probe, calls = _fake_tap(-40e-12)
+    assert ch.tap_core(probe, lead_s=60e-12) == pytest.approx(-40e-12, abs=ch.TAP_DONE_S)
+    assert len(calls) <= ch.TAP_MAX_PASSES
+
+
+@pytest.mark.parametrize("always", [0, 1])
+def test_tap_that_never_brackets_fails_after_the_stated_widenings(always):
+    probe, calls = _fake_tap(0.0, always=always)
+    with pytest.raises(ch.CharError, match="outside the stepped span|beyond the pad-time limit"):
+        ch.tap_core(probe, lead_s=60e-12)
+    assert len(calls) <= ch.TAP_MAX_WIDEN + 1

@@ -59,8 +59,8 @@ import numpy as np
 
 from tobra import bits as tbits
 from tobra import wave
-from tobra.lane import (LANE_INCLUDES, BenchError, Corner, Session, clock_pair, code_sources,
-                        figures, run_ngspice, supplies, vgrs_rail)
+from tobra.lane import (LANE_INCLUDES, BenchError, Corner, Session, alter_code, clock_pair,
+                        code_sources, figures, run_ngspice, supplies, vgrs_rail)
 
 UI_S = 500e-12
 TCK_S = 1e-9
@@ -89,11 +89,26 @@ THR_SPAN1_V = 0.03             # first window for the middle codes, about their 
 THR_DONE_V = 3e-3              # each slicer's bracket narrower than this ends the search: the
                                # threshold to +-1.5 mV, under a trim step (~2 mV at the pad);
                                # 12 levels take a 300 mV window there in two passes
-THR_MAX_PASSES = 6
+THR_MAX_PASSES = 6             # passes that bracket, per code
+THR_MAX_WIDEN = 4              # widenings a slicer and code: each moves a window that gave one
+                               # decision past its edge at twice its width, so four take a
+                               # middle code's 30 mV window 0.9 V out (0.3 V: 9 V), past any
+                               # level the front end passes; a slicer that never flips there
+                               # has no threshold
+THR_TSTEP_S = 10e-12           # transient step of a threshold pass
 TAP_STEP_V = 0.010             # pad step either side of the threshold for the tap search
 TAP_SPAN_S = (-250e-12, 100e-12)   # the first pass's span of the pad step against the clock:
                                      # at ss_hot with rx_ls extracted (3.1 GHz) the instant lies
                                      # before -120 ps, where the first span ended
+TAP_LIMIT_S = (-600e-12, 250e-12)  # the farthest a step may go in pad time: earlier, it meets
+                                     # the previous decision's return (330 ps after its clock);
+                                     # later, its own hold (300 ps after the clock)
+TAP_MAX_WIDEN = 2              # widenings of the tap span: each moves it past the edge that
+                               # missed by its own width, so two from TAP_SPAN_S reach both
+                               # limits of TAP_LIMIT_S; an instant beyond them is not a slicer's
+TAP_MAX_PASSES = 3             # passes that bracket; each narrows the bracket ~10x
+TAP_DONE_S = 4e-12             # a bracket narrower than this ends the tap search
+TAP_TSTEP_S = 5e-12            # transient step of a tap pass
 T_META_S = 450e-12             # an odd decision must be in q 450 ps after CKdb's rise (the next
                                # CKd rise, less deser4's setup): the metastability deadline
 NOISE_BAND_HZ = (1e6, 40e9)
@@ -118,6 +133,13 @@ T_SLOT_S = 3.5e-9              # a slot holds one code: its input edge is the fi
 T_SLOT63_S = 4.0e-9            # code 63's slot: its answer comes up to 2.3 ns later (ss_hot)
 T_SLOT_END_S = 4.0e-9         # then code 0 again to the end: a slot of 4 ns holds a ck250 rise
 T_CK_END_S = T_SLOT0_S + (len(CK_CODES) - 1) * T_SLOT_S + T_SLOT63_S + T_SLOT_END_S
+CK_WIDEN_S = 1.0e-9            # a widening adds this to every code's slot: at ss_hot code
+                               # 63's answer comes up to 2.3 ns after its input, itself up to
+                               # 1.6 ns into the 4 ns slot, so each holds a code-63 delay 1 ns
+                               # (~40%) longer
+CK_MAX_WIDEN = 2               # two add 8 ns to the 25.5 ns deck (its CPU with it) and hold a
+                               # line ~80% slower than ss_hot's: a line slower still is not the
+                               # dly_line this table stands for (range <= 1.3 ns at 63 codes)
 CK_WIN_S = 1.0e-9              # the figures: edges in the last window of the final code-0 slot
 CK_JITTER_S = 2e-12            # assumed, not measured: ~20 CMOS stages from clk_amp through
                                # dly_line at ~0.4 ps rms each, added in quadrature
@@ -127,6 +149,10 @@ CPU_BUDGET_S = 60.0            # R8: characterisation <= 1 CPU-min a corner (pri
 
 class CharError(RuntimeError):
     """A parameter could not be measured: the run fails."""
+
+
+class SlotError(CharError):
+    """A delay code's answer came after its slot of the clock deck ended: the slots widen."""
 
 
 def _cpu_s() -> float:
@@ -540,23 +566,46 @@ def decisions(c: Corner, w: dict, n: int, n_warm: int, tap_s: float) -> dict:
 
 
 def threshold_search(c: Corner, ng: Session, ac: dict) -> tuple[dict, list]:
-    """Pad-referred thresholds at SL_CODES. Both slicers (the same cell) take the same code,
-    each with its own window: a pass probes N_LEVELS pad levels across each slicer's window
-    (``alternate``), the even slicer's and the odd one's interleaved half a period apart, after
-    N_WARM decisions at the windows' middles. Each slicer's bracket is taken over all its
-    decisions at that code so far (``bracket``) and is its next window, until both are narrower
-    than THR_DONE_V; the threshold is the mean of the two brackets' centres (they differ by up to
-    ~1 mV: kickback and history). Levels are set at the source through H(0) and the pad's DC
-    level; the pad's measured level at each decision is what counts, and each next pass's
-    targets are corrected by the median of (measured - target) of that slicer. Codes 0 and 63
-    start from a THR_SPAN0_V window about 0 V, the others from THR_SPAN1_V about the line
-    between them. Returns {code: threshold (V)} and the decision records (code, pad level, q,
-    decision time) for the metastability fit."""
+    """Pad-referred thresholds at SL_CODES on the front-end deck: ``threshold_core`` with a
+    probe that runs one transient a pass (the pad levels through the source, both slicers at
+    the code) and reads the decisions. Returns {code: threshold (V)} and the decision records."""
     h_dc, pad_dc = ac["h_dc"], ac["pad_dc"]
-    codes = list(SL_CODES)
+    npass = [0]
+
+    def probe(code, lv_e, lv_o):
+        pts, t_end = level_schedule(lv_e, lv_o, h_dc, pad_dc, n_warm=0)
+        npass[0] += 1
+        out = c.workdir / f"thr_{npass[0]}.txt"
+        ng.cmd("\n".join([
+            f"alter @vsrc[pwl] = [ {_pwl(pts)} ]",
+            alter_code("te", code, c.vdd),
+            alter_code("to", code, c.vdd),
+            f"tran {THR_TSTEP_S:.3g} {t_end:.4e}",
+            f"wrdata {out} v(pad_rx) v(ckd) v(ckdb) v(qe) v(qo)",
+            "destroy all"]))
+        return decisions(c, wave.read_wrdata(out), len(lv_e) - N_WARM, N_WARM, 0.0)
+
+    return threshold_core(probe)
+
+
+def threshold_core(probe, codes=SL_CODES) -> tuple[dict, list]:
+    """The threshold search, apart from the simulator. Both slicers (the same cell) take the
+    same code, each with its own window: a pass asks ``probe(code, levels_e, levels_o)`` for
+    N_WARM decisions at the windows' middles and then N_LEVELS pad levels across each slicer's
+    window (``alternate``); the probe returns, per slicer ("e", "o"), the measured pad level, q
+    and decision time of each probed decision. Each slicer's bracket is taken over all its
+    decisions at that code so far (``bracket``) and is its next window, until both are narrower
+    than THR_DONE_V; the threshold is the mean of the two brackets' centres (they differ by up
+    to ~1 mV: kickback and history). Each next pass's targets are corrected by the median of
+    (measured - target) of that slicer. Codes 0 and 63 start from a THR_SPAN0_V window about 0
+    V, the others from THR_SPAN1_V about the line between them. A window whose levels all gave
+    the same decision does not bracket: it is widened (moved past its edge, twice as wide), at
+    most THR_MAX_WIDEN times a slicer and code, after which the search fails; THR_MAX_PASSES
+    passes that bracket must bring both slicers under THR_DONE_V. Returns {code: threshold (V)}
+    and the decision records (code, pad level, q, decision time) for the metastability fit."""
+    codes = list(codes)
     order = [codes[0], codes[-1]] + codes[1:-1]
     thr, records = {}, []
-    npass = 0
     for code in order:
         if code in (codes[0], codes[-1]):
             w0 = [-THR_SPAN0_V / 2, THR_SPAN0_V / 2]
@@ -568,45 +617,51 @@ def threshold_search(c: Corner, ng: Session, ac: dict) -> tuple[dict, list]:
         pads = {"e": [], "o": []}
         qs = {"e": [], "o": []}
         offset = {"e": 0.0, "o": 0.0}
+        widened = {"e": 0, "o": 0}
         br = {}
-        for _ in range(THR_MAX_PASSES):
+        refine = 0
+        while refine < THR_MAX_PASSES:
             lv = {sd: alternate(np.linspace(win[sd][0], win[sd][1], N_LEVELS) - offset[sd])
                   for sd in ("e", "o")}
             mid = {sd: (win[sd][0] + win[sd][1]) / 2 - offset[sd] for sd in ("e", "o")}
-            pts, t_end = level_schedule([mid["e"]] * N_WARM + lv["e"],
-                                        [mid["o"]] * N_WARM + lv["o"], h_dc, pad_dc, n_warm=0)
-            npass += 1
-            out = c.workdir / f"thr_{npass}.txt"
-            ng.cmd("\n".join([
-                f"alter @vsrc[pwl] = [ {_pwl(pts)} ]",
-                "\n".join(f"alter vte{b} dc={c.vdd if (code >> b) & 1 else 0}" for b in range(6)),
-                "\n".join(f"alter vto{b} dc={c.vdd if (code >> b) & 1 else 0}" for b in range(6)),
-                f"tran 10p {t_end:.4e}",
-                f"wrdata {out} v(pad_rx) v(ckd) v(ckdb) v(qe) v(qo)",
-                "destroy all"]))
-            dec = decisions(c, wave.read_wrdata(out), N_LEVELS, N_WARM, 0.0)
+            dec = probe(code, [mid["e"]] * N_WARM + lv["e"], [mid["o"]] * N_WARM + lv["o"])
+            missed = False
             for sd in ("e", "o"):
                 d = dec[sd]
-                if np.any(d["q"] < 0):
+                if len(d["q"]) != N_LEVELS:
+                    raise CharError(f"fe: {len(d['q'])} decisions of a pass, expected {N_LEVELS}")
+                if np.any(np.asarray(d["q"]) < 0):
                     raise CharError(f"fe: a slicer output was between the logic levels "
                                     f"(code {code})")
                 records.append({"code": code, **d})
                 pads[sd] += list(d["pad"])
                 qs[sd] += list(d["q"])
-                offset[sd] += float(np.median(d["pad"] - (np.asarray(lv[sd]) + offset[sd])))
+                offset[sd] += float(np.median(np.asarray(d["pad"])
+                                              - (np.asarray(lv[sd]) + offset[sd])))
                 br[sd] = bracket(pads[sd], qs[sd])
                 lo, hi = br[sd]
                 span = win[sd][1] - win[sd][0]
-                if lo is None:            # all ones: the threshold lies below the window
-                    win[sd] = [win[sd][0] - 2 * span, win[sd][0]]
-                elif hi is None:          # all zeros: above it
-                    win[sd] = [win[sd][1], win[sd][1] + 2 * span]
+                if lo is None or hi is None:
+                    if widened[sd] == THR_MAX_WIDEN:
+                        raise CharError(
+                            f"fe: slicer {sd} at code {code} gave only {'ones' if lo is None else 'zeros'}"
+                            f" over {min(pads[sd]) * 1e3:.1f} .. "
+                            f"{max(pads[sd]) * 1e3:.1f} mV at the pad after {THR_MAX_WIDEN} "
+                            "widenings: no threshold bracketed")
+                    widened[sd] += 1
+                    missed = True
+                    if lo is None:            # all ones: the threshold lies below the window
+                        win[sd] = [win[sd][0] - 2 * span, win[sd][0]]
+                    else:                     # all zeros: above it
+                        win[sd] = [win[sd][1], win[sd][1] + 2 * span]
                 elif hi - lo >= THR_DONE_V:
                     win[sd] = [lo - 0.05 * (hi - lo), hi + 0.05 * (hi - lo)]
             if all(None not in br[sd] and br[sd][1] - br[sd][0] < THR_DONE_V
                    for sd in ("e", "o")):
                 thr[code] = float(np.mean([(lo + hi) / 2 for lo, hi in br.values()]))
                 break
+            if not missed:
+                refine += 1
         if code not in thr:
             raise CharError(f"fe: threshold search at code {code} did not converge in "
                             f"{THR_MAX_PASSES} passes")
@@ -633,60 +688,104 @@ def meta_fit(records, t_meta_s=T_META_S) -> tuple[float, float]:
 
 
 def tap_search(c: Corner, ng: Session, ac: dict, thr_e: float, code_e: int) -> float:
-    """The instant the even slicer samples, against its clock's 50% crossing, in pad time.
-    The pad sits TAP_STEP_V below the threshold and steps above it at a time that moves across
-    TAP_SPAN_S from decision to decision (held to 300 ps after the clock); a decision of 1 means
-    the pad crossed the threshold before the sampling instant. Up to three passes, each across
-    the bracket of the one before (the source's step leads the pad's crossing by a lag measured
-    in the pass before), until the bracket is under 4 ps. Returns the mean of the bracket's two
-    pad crossing times against the clock (s)."""
+    """The instant the even slicer samples, against its clock's 50% crossing, in pad time:
+    ``tap_core`` with a probe that runs one transient a pass. In it the pad sits TAP_STEP_V
+    below the threshold and steps above it at the source times asked (against each clock
+    rise), held to 300 ps after the clock; a decision of 1 means the pad crossed the threshold
+    before the sampling instant."""
     h_dc, pad_dc = ac["h_dc"], ac["pad_dc"]
     lo_v, hi_v = thr_e - TAP_STEP_V, thr_e + TAP_STEP_V
     lead = float(ac.get("td_s", 0.0))   # the source leads the pad by about the line's delay
-    offs = np.linspace(TAP_SPAN_S[0], TAP_SPAN_S[1], N_LEVELS) - lead
-    for npass in range(3):
-        x_lo, x_hi = (lo_v - pad_dc) / h_dc, (hi_v - pad_dc) / h_dc
+    x_lo, x_hi = (lo_v - pad_dc) / h_dc, (hi_v - pad_dc) / h_dc
+    npass = [0]
+
+    def probe(offs):
         pts = [(0.0, x_lo)]
         n = len(offs) + N_WARM
-        for k in range(n):
+        for k in range(N_WARM, n):        # warm-up decisions: the pad stays low
             tc = CK_RISE0_S + k * TCK_S
-            if k < N_WARM:                # warm-up decisions: the pad stays low
-                continue
             ts = tc + offs[k - N_WARM]
             pts += [(max(ts, pts[-1][0] + 1e-12), x_lo), (ts + 30e-12, x_hi),
-                    (tc + 0.3e-9 - lead, x_hi), (tc + 0.33e-9 - lead, x_lo)]
+                    (max(tc + 0.3e-9 - lead, ts + 31e-12), x_hi),
+                    (max(tc + 0.33e-9 - lead, ts + 32e-12), x_lo)]
         t_end = CK_RISE0_S + n * TCK_S + 0.1e-9
         pts.append((t_end + 1e-9, x_lo))
-        out = c.workdir / f"tap_{npass}.txt"
+        out = c.workdir / f"tap_{npass[0]}.txt"
+        npass[0] += 1
         ng.cmd("\n".join([
             f"alter @vsrc[pwl] = [ {_pwl(pts)} ]",
-            "\n".join(f"alter vte{b} dc={c.vdd if (code_e >> b) & 1 else 0}" for b in range(6)),
-            f"tran 5p {t_end:.4e}",
+            alter_code("te", code_e, c.vdd),
+            f"tran {TAP_TSTEP_S:.3g} {t_end:.4e}",
             f"wrdata {out} v(pad_rx) v(ckd) v(qe)",
             "destroy all"]))
         w = wave.read_wrdata(out)
         t = w["time"]
         edges = wave.crossings(t, w["v(ckd)"], c.vdd / 2, rising=True)[N_WARM: n]
+        if len(edges) != len(offs):
+            raise CharError(f"tap: {len(edges)} clock edges, expected {len(offs)}")
         ups = wave.crossings(t, w["v(pad_rx)"], thr_e, rising=True)
         q = tbits.to_logic(wave.sample(t, w["v(qe)"], edges + 0.9e-9), c.vdd)
         rel = []
         for e in edges:
-            u = ups[(ups > e - 0.45e-9) & (ups < e + 0.25e-9)]
+            # the pad rises once between the previous decision's return (0.33 ns after its
+            # clock) and this one's (0.3 ns after)
+            u = ups[(ups > e - 0.66e-9) & (ups < e + 0.32e-9)]
             if len(u) != 1:
                 raise CharError("tap: the pad step did not cross the threshold once")
             rel.append(u[0] - e)
-        rel = np.array(rel)
         if np.any(q < 0):
             raise CharError("tap: a slicer output was between the logic levels")
-        early, late = rel[q == 1], rel[q == 0]
+        return np.array(rel), np.asarray(q)
+
+    return tap_core(probe, lead)
+
+
+def tap_core(probe, lead_s: float, span_s=TAP_SPAN_S) -> float:
+    """The tap search, apart from the simulator. ``probe(offs)`` steps the pad at source times
+    offs against successive clock rises and returns each step's pad crossing against its clock
+    (rel, s) and the decision (q: 1 when the crossing came before the sampling instant). The
+    first pass spans span_s in pad time (the source leads by lead_s); each next pass spans the
+    bracket of the passes before (the latest crossing that gave 1 and the earliest that gave 0)
+    with the measured source-to-pad lag, until the bracket is under TAP_DONE_S or
+    TAP_MAX_PASSES passes have bracketed (each pass narrows it ~10x). A pass whose decisions are all 1 (the instant lies later than the
+    span) or all 0 (earlier) does not bracket: the span moves past its edge by its own width
+    (within TAP_LIMIT_S, where a step would meet the decision before or the hold after), at
+    most TAP_MAX_WIDEN times, after which the search fails. Returns the bracket's middle (s)."""
+    lo, hi = span_s
+    lag = lead_s
+    offs = np.linspace(lo, hi, N_LEVELS) - lag
+    rel_all, q_all = np.zeros(0), np.zeros(0, dtype=int)
+    widened, refine = 0, 0
+    while True:
+        rel, q = probe(offs)
+        rel, q = np.asarray(rel, dtype=float), np.asarray(q, dtype=int)
+        lag = float(np.median(rel - offs))        # source step to the pad's crossing
+        rel_all, q_all = np.concatenate([rel_all, rel]), np.concatenate([q_all, q])
+        early, late = rel_all[q_all == 1], rel_all[q_all == 0]
         if not len(early) or not len(late):
-            raise CharError("tap: the sampling instant is outside the stepped span")
+            if widened == TAP_MAX_WIDEN:
+                raise CharError(f"tap: the sampling instant is outside the stepped span "
+                                f"({rel_all.min() * 1e12:.0f} .. {rel_all.max() * 1e12:.0f} ps "
+                                f"in pad time) after {TAP_MAX_WIDEN} widenings")
+            widened += 1
+            w = hi - lo
+            if not len(early):      # all 0: every crossing after the instant: earlier
+                lo, hi = max(lo - w, TAP_LIMIT_S[0]), lo + 0.1 * w
+            else:                   # all 1: later
+                lo, hi = hi - 0.1 * w, min(hi + w, TAP_LIMIT_S[1])
+            if hi - lo < 0.2 * w:
+                raise CharError(f"tap: the sampling instant lies beyond the pad-time limit "
+                                f"{TAP_LIMIT_S[0] * 1e12:.0f} .. {TAP_LIMIT_S[1] * 1e12:.0f} ps")
+            offs = np.linspace(lo, hi, N_LEVELS) - lag
+            continue
         a, b = early.max(), late.min()
-        if b - a < 4e-12:
+        if a > b:
+            a, b = b, a               # a 1 after a 0: the bracket holds both
+        refine += 1
+        if b - a < TAP_DONE_S or refine == TAP_MAX_PASSES:
             return float((a + b) / 2)
-        lag = float(np.median(rel - offs))         # source step to the pad's crossing
-        offs = np.linspace(a - 2e-12, b + 2e-12, N_LEVELS) - lag
-    return float((a + b) / 2)
+        lo, hi = a - 2e-12, b + 2e-12
+        offs = np.linspace(lo, hi, N_LEVELS) - lag
 
 
 def front_end(c: Corner, r_out: float) -> dict:
@@ -717,24 +816,24 @@ def front_end(c: Corner, r_out: float) -> dict:
 # ============================================================================================
 # Deck 3: the clock lane
 
-def code_schedule() -> list[tuple[float, float, int]]:
+def code_schedule(widen: int = 0) -> list[tuple[float, float, int]]:
     """(start, end, code) slots after the SETTLE lead: CK_CODES one slot each, then code 0 to
-    the end (the settled figures, and how far they moved since the first slot)."""
+    the end (the settled figures, and how far they moved since the first slot). widen: the
+    number of widenings so far, each CK_WIDEN_S more on every code's slot."""
     out = []
     t = T_SLOT0_S
     for code in CK_CODES:
-        slot = T_SLOT63_S if code == 63 else T_SLOT_S
+        slot = (T_SLOT63_S if code == 63 else T_SLOT_S) + widen * CK_WIDEN_S
         out.append((t, t + slot, code))
         t += slot
-    out.append((t, T_CK_END_S, CK_CODES[0]))
+    out.append((t, t + T_SLOT_END_S, CK_CODES[0]))
     return out
 
 
-def delay_code_sources() -> str:
-    """dc0..dc5 as PWL levels behind 1 kohm following code_schedule (code 0 before the first
-    slot); each change a 40 ps edge."""
+def delay_code_sources(sched) -> str:
+    """dc0..dc5 as PWL levels behind 1 kohm following the code schedule (code 0 before the
+    first slot); each change a 40 ps edge."""
     lines = []
-    sched = code_schedule()
     for b in range(6):
         pts = [(0.0, 0)]
         for t0, _, code in sched:
@@ -746,10 +845,8 @@ def delay_code_sources() -> str:
     return "\n".join(lines)
 
 
-def clock_deck(c: Corner) -> str:
-    rtl = "\n".join(f"Cw_rtl_{n} {n} 0 4f $ to the rx_gear flop, ~10 um of met1 and its D pin"
-                    for n in ("e0", "o0", "e1", "o1", "e2", "o2", "e3", "o3"))
-    body = [f"tran 10p {T_CK_END_S:.4e}",
+def clock_deck(c: Corner, sched) -> str:
+    body = [f"tran 10p {sched[-1][1]:.4e}",
             "wrdata ck.txt v(ck1g) v(ck1g_rx) v(ck250) v(ckd) v(ckdb)"]
 
     def fall(net, t):
@@ -765,7 +862,7 @@ def clock_deck(c: Corner) -> str:
 {fall("settle", T_SETTLE_S)}
 {fall("rst", T_RST_RX_S)}
 {fall("align", T_SETTLE_S + 2.25e-9)}
-{delay_code_sources()}
+{delay_code_sources(sched)}
 {code_sources("te", 32)}
 {code_sources("to", 32)}
 * the clock lane as lane.spice wires it (its driver enabled, ev high, od low)
@@ -773,11 +870,11 @@ Xgtx vdd_clk 0 ck1g ck1gb vdd_clk pad_tx vgrs_c vdd_clk vesd 0 grs_tx
 Xch pad_tx pad_rx 0 chan_12mm
 Xgrx pad_rx vo vr vdd_clk vesd 0 grs_rx
 Xclk vo vr settle rst ck1g_rx ck500 ck250 ck125 vdd_clk vesd 0 clk_rx
-* one data bit's receiver clocking: its front end on a quiet pad (rx_term alone), data_rx
+* one data bit's receiver clocking (data_rx holds its wires to the RTL gear), its front end
+* on a quiet pad (rx_term alone)
 Xgrxd padd vod vrd vdd_rxd vesd 0 grs_rx
 Xrx vod vrd ck1g_rx dc0 dc1 dc2 dc3 dc4 dc5 te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5
 + ck250 rst align e0 o0 e1 o1 e2 o2 e3 o3 ckd ckdb qe qo vdd_rxd 0 data_rx
-{rtl}
 """ + CONTROL.format(options="option klu method=gear", body="\n".join(body)))
 
 
@@ -826,7 +923,7 @@ def clock_params(t, ck1g, ck1g_rx, ck250, ckd, ckdb, vdd, sched=None, t_end=T_CK
         # (the answers to earlier inputs come at least 900 ps before that)
         d = next_after(r_d, a + prev - 0.1e-9, 1.0e-9) - a
         if a + d > t1:
-            raise CharError(f"clock: code {code}'s answer at {(a + d) * 1e9:.3f} ns falls after "
+            raise SlotError(f"clock: code {code}'s answer at {(a + d) * 1e9:.3f} ns falls after "
                             f"its slot ends at {t1 * 1e9:.3f} ns")
         table.append((code, float(d)))
         prev = d
@@ -867,11 +964,29 @@ def clock_params(t, ck1g, ck1g_rx, ck250, ckd, ckdb, vdd, sched=None, t_end=T_CK
             "drift_spacing": abs(w_end["spacing"] - w_first["spacing"])}
 
 
-def clock_path(c: Corner) -> dict:
-    run_ngspice(clock_deck(c), c.workdir / "char_ck.sp")
-    w = wave.read_wrdata(c.workdir / "ck.txt")
-    return clock_params(w["time"], w["v(ck1g)"], w["v(ck1g_rx)"], w["v(ck250)"], w["v(ckd)"],
-                        w["v(ckdb)"], c.vdd)
+def clock_path(c: Corner, simulate=None) -> dict:
+    """The clock deck at corner c and its figures (``clock_params``). A code whose answer
+    comes after its slot ends (a slower line than the slots were sized for) widens every
+    code's slot by CK_WIDEN_S and runs the deck again, at most CK_MAX_WIDEN times, after
+    which the run fails. simulate(sched) -> waves (time, v(ck1g), v(ck1g_rx), v(ck250),
+    v(ckd), v(ckdb)) runs the deck; the default is ngspice at corner c."""
+    def run(sched):
+        run_ngspice(clock_deck(c, sched), c.workdir / "char_ck.sp")
+        return wave.read_wrdata(c.workdir / "ck.txt")
+    simulate = simulate or run
+    for widen in range(CK_MAX_WIDEN + 1):
+        sched = code_schedule(widen)
+        w = simulate(sched)
+        try:
+            r = clock_params(w["time"], w["v(ck1g)"], w["v(ck1g_rx)"], w["v(ck250)"],
+                             w["v(ckd)"], w["v(ckdb)"], c.vdd, sched, t_end=sched[-1][1])
+        except SlotError as exc:
+            if widen == CK_MAX_WIDEN:
+                raise CharError(f"{exc} (after {CK_MAX_WIDEN} widenings of the slots)") from exc
+            continue
+        r["widenings"] = widen
+        return r
+    raise AssertionError("unreachable")
 
 
 # ============================================================================================
