@@ -313,6 +313,46 @@ shorter half. The driver in the tree is the one before it: it stops at ss_cold a
 three runs, and at ff_hot_hv its bl switches see 1.978 V (a scratch copy of the txdrv deck at
 ff, 1.89 V, 125 C; not a run of ``make crossed``).
 
+Fifth run: the model bench (characterisation and the trained model)
+--------------------------------------------------------------------
+
+On 2026-12-21 from 02:09 UTC, on the working tree at commit e42b789 (the characterisation's
+searches widening until they bracket their answer; the designs of d17e79a):
+``make crossed CROSSED_BENCHES=model`` (02:09-02:27 UTC, one run at a time, ~4-5 CPU-min a
+corner), and for comparison the model bench at the locked corners (``signoff sim
+signoff/tobra.toml model --corner C``, 02:00-02:15 UTC). The parameters come from transistor
+runs (schematic, rx_term and rx_ls extracted); the rows from the real-number model with the
+logic's RTL. No search widened at the three crossings that ran through (two tap passes, six threshold
+passes each).
+
+============================================  ========  ========  ========  ===============  =========  ========  ===========  =========
+figure (row)                                  tt        ss_hot    ff_cold   ss_cold          ff_hot_lv  ss_rclow  ff_rchigh    ff_hot_hv
+============================================  ========  ========  ========  ===============  =========  ========  ===========  =========
+signoff sim exit                              0         0         0         1 (driver deck)  0          0         1 (code 63)  0
+train_time_us (train_time, <= 40)             16.441    16.441    16.441    --               16.441     16.441    --           16.441
+mask_violations_trained (mask_trained, 0)     0         0         0         --               0          0         --           0
+mask_violations_skewed (mask_skewed, >= 1)    2639      1832      2294      --               3034       2317      --           2858
+out_of_range_timeouts (offset_timeout, >= 1)  1         1         1         --               1          1         --           1
+margin_ui_1e12 (margin_1e12, stretch >= 0.2)  0.875     0.844     0.891     --               0.891      0.875     --           0.891
+drv_v1_v / drv_v0_v (mV)                      228/224   211/206   231/229   --               213/211    215/208   --           235/233
+sl_thr_0 / sl_thr_63 (mV at the pad)          83/-38    74/-34    83/-39    --               86/-41     70/-36    --           93/-41
+sl_tap_s (ps)                                 -37.5     -45.8     -30.7     --               -27.8      -17.7     --           -24.9
+ck_path_s / ck_spacing_s (ps)                 1718/513  1271/477  1311/525  --               1624/512   1216/509  --           1427/513
+ck_dly_63 (ps against code 0)                 1039      1239      904       --               985        1218      --           937
+============================================  ========  ========  ========  ===============  =========  ========  ===========  =========
+
+- ss_cold: the characterisation's driver deck stops ("no launch delay fits the pad's
+  transitions", mean miss 131 ps): the driver's 0s reach only -16 to -125 mV at mid-UI there
+  (its TX pad in that deck), as bench txdrv found (``crossed_txdrv_ss_cold``); listed as
+  ``crossed_model_ss_cold``.
+- ff_rchigh: the threshold search at trim code 63 does not converge in 6 passes: the even
+  slicer gave a 1 at -115 mV right after a +159 mV level and then only 0s from -139 to -111 mV
+  over five passes (the odd one a 1 at -67 mV, then 0s to -61 mV). Its decision there follows
+  the one before by tens of mV: the slicer with no code-63 threshold at ff_rchigh
+  (``crossed_slicer``); listed as ``crossed_model_ff_rchigh``.
+- Every model row is met at ff_hot_lv, ss_rclow and ff_hot_hv, with the same train time as at
+  the locked corners and a margin at 1e-12 of 0.875-0.891 UI.
+
 What failed
 -----------
 
@@ -337,3 +377,6 @@ As of the fourth run (the designs of CI run 3a3e4ef; the driver's repair not kep
 - gate_oxide is met at every crossed corner where it could be measured (1.944 V at ff_rchigh,
   6 mV of margin).
 - Met everywhere: ser, deser, chan, rxrl, clkamp (third run).
+- model (fifth run): the characterisation stops at ss_cold (the driver, as above) and at
+  ff_rchigh (the slicer's threshold at code 63); every model row met at the other three
+  (``crossed_model_ss_cold``, ``crossed_model_ff_rchigh``).

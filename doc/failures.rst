@@ -455,6 +455,31 @@ The clock-lane characterisation is not settled to 1 ps (found, not fixed)
    taken from a full period at its code (below, "The characterisation stopped at ss_hot"); ck_div
    over two edges and a settled window are listed (signoff/pending, char_clock_accuracy).
 
+The characterisation stopped at an operating point off the three corners
+   "tap: the sampling instant is outside the stepped span" at an operating point inside the
+   specification's ranges (found by the review's own runs). Cause: its searches were sized on
+   the three corners: the tap search's span was fixed, the threshold window's moves were bounded
+   only by the pass count, the clock deck's code slots were fixed. Fix (e42b789): each search
+   widens until it brackets its answer and fails after a stated number of widenings (threshold
+   window 4, tap span 2 within the pad-time limits a step can take, clock slots 2 at 1 ns a
+   slot, each deck run again); tests/test_characterise.py has a known-answer case of each that
+   needs a widening and one that never brackets. The model bench's figures at tt and ss_hot are
+   those before to 0.01 ps (schematic).
+
+The characterisation's CPU is three times its budget (found, not mended)
+   272 / 244 / 291 CPU s at tt / ss_hot / ff_cold (model bench at d17e79a) against 90 (review
+   F5). Where it goes, at tt (scratch copies of the decks, ngspice alone): reading and expanding
+   the decks costs 12 s (driver), 2.4 s (front end) and 32 s (clock lane), of which the one
+   data bit's data_rx is 18 s, and the expansion grows faster than the device count; the clock
+   deck's transient costs 42 ms a time step, data_rx alone 28 ms (4297 equations), the clock
+   lane without it 16 ms, and takes ~117 steps a ns. Tried: a 25 ps step limit (data_rx alone
+   -33% CPU; the whole deck no faster, with rejected steps, and dly_line's code-0 delay 12.5 ps
+   longer); 50 ps (ck1g_rx 75 ps later: the line's ladder needs the short step); threshold
+   passes at 20 ps (no CPU saved); the clock deck's slicers trimmed away from the quiet line
+   (steps and CPU unchanged). None kept. Splitting the clock deck (the clock lane alone, then
+   data_rx driven by its recorded ck1g_rx and ck250) would save ~35-55 s by estimate, not
+   enough alone; listed (signoff/pending, model_char_cpu).
+
 Crossed corners (outside CI, doc/crossed_corners.rst)
 -----------------------------------------------------
 
