@@ -212,3 +212,68 @@ def test_pulse_without_edges_raises():
     t = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(ch.ChannelError):
         ch.pulse_timing(t, np.zeros_like(t))
+
+
+# --- the stress channel (review F2) ----------------------------------------------------------
+
+# the stress line must lose at least this much more at 2 GHz than at 1 GHz; the lane's line
+# loses 0.23 dB more there, the stress line's design 1.06 dB
+STRESS_RISE_1G_2G_DB = 0.8
+
+
+@pytest.fixture(scope="module")
+def stress_net():
+    return ch.sparams_ngspice(F_AC, ch.STRESS_SPICE, ch.STRESS_SUBCKT)
+
+
+def test_stress_s21_at_1ghz_is_4db(stress_net):
+    assert ch.loss_db_at(stress_net, 1e9) == pytest.approx(4.0, abs=0.1)
+
+
+def test_stress_loss_rises_from_1_to_2ghz(stress_net):
+    rise = ch.loss_db_at(stress_net, 2e9) - ch.loss_db_at(stress_net, 1e9)
+    assert rise >= STRESS_RISE_1G_2G_DB
+
+
+def test_lane_line_is_too_flat_for_the_stress_test(chan_net):
+    """The rise test tells the two lines apart: the lane's line fails it."""
+    rise = ch.loss_db_at(chan_net, 2e9) - ch.loss_db_at(chan_net, 1e9)
+    assert rise < STRESS_RISE_1G_2G_DB / 2
+
+
+def test_stress_dc_loss_is_r_dc_alone():
+    """Rising loss: at DC the line loses its R_dc's 2.46 dB, 1.54 dB under its loss at 1 GHz."""
+    dc = -20 * np.log10(ch.dc_gain_ngspice(ch.STRESS_SPICE, ch.STRESS_SUBCKT))
+    assert dc == pytest.approx(2.46, abs=0.05)
+
+
+def test_stress_netlist_matches_its_design(stress_net):
+    """The typed-in netlist against the ABCD cascade of stress_design: within 0.05 dB to 10 GHz."""
+    lad = ch.stress_design()
+    for f in (1e9, 2e9, 5e9, 10e9):
+        s11, s21 = ch.ladder_sparams(lad, f)
+        assert ch.loss_db_at(stress_net, f) == pytest.approx(-20 * np.log10(abs(s21[0])), abs=0.05)
+
+
+def test_stress_design_is_the_first_split():
+    """15 ohm of skin and tan(delta) 0.2 leave R_dc 32.8 ohm and positive external L and C; the
+    line is 50 ohm and 75 ps at 1 GHz."""
+    lad = ch.stress_design()
+    assert lad.r_dc == pytest.approx(32.79, abs=0.05)
+    assert lad.l_ext > 0 and lad.c_ext > 0
+    z, y = lad.zy(1e9)
+    w = 2 * np.pi * 1e9
+    l_tot, c_tot = z[0].imag / w, y[0].imag / w
+    assert np.sqrt(l_tot / c_tot) == pytest.approx(50.0, rel=1e-6)
+    assert np.sqrt(l_tot * c_tot) == pytest.approx(75e-12, rel=1e-6)
+
+
+def test_split_with_too_much_skin_raises():
+    """Skin resistance brings its own internal inductance: 40 ohm at 1 GHz exceeds Z0 T."""
+    with pytest.raises(ch.ChannelError, match="no external L or C"):
+        ch.ladder_from_split(10.0, 40.0, 0.2)
+
+
+def test_split_that_alone_exceeds_the_loss_raises():
+    with pytest.raises(ch.ChannelError, match="alone exceed"):
+        ch.stress_design(loss_1g_db=1.0)

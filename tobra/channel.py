@@ -35,6 +35,16 @@ Functions here:
 * ``pulse_response_tran``: the same pulse through the same subcircuit in an ngspice transient.
 * ``plot_channel_loss``: doc/img/channel_loss.png.
 
+The stress channel ``chan_stress`` (spice/pkg/chan_stress.spice, review F2) is a second ladder of
+the same form, 50 ohm, 75 ps and 4.0 dB at 1 GHz, whose loss rises with frequency: the split of
+the first ladder, a skin part of Re Z that grows as sqrt(f) (``STRESS_R_SKIN_1G_OHM`` at 1 GHz),
+a dielectric of loss tangent ``STRESS_TAN_D_1G`` and R_dc the rest of the 4.0 dB. It stands for
+no stated trace: it is a steeper line than the lane's, run by the model bench beside it.
+
+* ``ladder_from_split`` / ``stress_design``: its rungs and R_dc (run ``python3 -m tobra.channel
+  stress-design`` to print the per-section values typed into its netlist).
+* ``plot_stress_loss``: doc/img/channel_stress_loss.png, both lines' loss from ngspice .ac.
+
 Any ngspice failure, or an output file that is missing or does not parse, raises ChannelError.
 """
 from __future__ import annotations
@@ -66,6 +76,15 @@ EPS_R = 3.5               # build-up dielectric around the trace (embedded: eps_
 TAN_D_1G = 0.01           # its loss tangent at 1 GHz; package build-up films lie at 0.004-0.02
 N_SKIN_RUNGS = 4          # slab rungs kept: corners n^2 f_1, the 5th at 25 f_1 (~540 GHz)
 FIT_BAND_HZ = (2e8, 1.2e10)   # the dielectric rungs follow f across this band
+
+# The stress channel (review F2): the first ladder's split. The skin part is held to 15 ohm at
+# 1 GHz because its internal inductance (~R / w, 2.1 nH of the 3.75) comes out of Z0 T; the
+# dielectric to tan(delta) 0.2 because its rungs' capacitance comes out of T / Z0. R_dc takes
+# what is left of the 4.0 dB (ladder_from_split, stress_design).
+STRESS_SPICE = ROOT / "spice" / "pkg" / "chan_stress.spice"
+STRESS_SUBCKT = "chan_stress"
+STRESS_R_SKIN_1G_OHM = 15.0
+STRESS_TAN_D_1G = 0.2
 
 
 class ChannelError(RuntimeError):
@@ -249,6 +268,81 @@ def print_design(n_sections=N_SECTIONS):
     for g, c, fk in zip(lad.g_diel, lad.c_diel, fd):
         print(f"  diel rung  R = {n/g:.5g} ohm  C = {c/n*1e15:.5g} fF  half: R = {2*n/g:.5g} ohm C = "
               f"{c/n/2*1e15:.5g} fF  (corner {fk/1e9:.4g} GHz)")
+    for f in (1e9, 2e9, 5e9, 10e9):
+        s11, s21 = ladder_sparams(lad, f)
+        _, s21p = ladder_sparams(lad, f, c_pad_f=200e-15)
+        print(f"  {f/1e9:4.1f} GHz: loss {-20*np.log10(abs(s21[0])):.3f} dB, RL {-20*np.log10(abs(s11[0])):.2f} dB,"
+              f" with 200 fF pads {-20*np.log10(abs(s21p[0])):.3f} dB")
+    s11, s21 = ladder_sparams(lad, 1e3)
+    print(f"  DC: loss {-20*np.log10(abs(s21[0])):.3f} dB")
+    return lad
+
+
+def ladder_from_split(r_dc, r_skin_1g, tan_d_1g, delay_s=DELAY_S, z0=Z0_OHM):
+    """Ladder with R_dc, a skin part Re Z - R_dc = r_skin_1g sqrt(f / 1 GHz) and a dielectric of
+    constant loss tangent tan_d_1g (G = tan_d w C, C = T / Z0), both from ``fit_rungs`` over
+    FIT_BAND_HZ (exponents 1/2 and 1).
+
+    L_ext = Z0 T - Im(Z_rungs(1 GHz)) / w1 and C_ext = T / Z0 - Im(Y_rungs(1 GHz)) / w1, so that
+    sqrt(L/C) = Z0 and sqrt(L C) = T at 1 GHz; a split that leaves either non-positive raises
+    ChannelError.
+    """
+    gs, fs, _ = fit_rungs(0.5)
+    gd, fd, _ = fit_rungs(1.0)
+    r_k = r_skin_1g * gs
+    l_k = r_k / (2 * np.pi * fs)
+    g_k = tan_d_1g * 2 * np.pi * 1e9 * delay_s / z0 * gd
+    c_k = g_k / (2 * np.pi * fd)
+    w1 = 2 * np.pi * 1e9
+    zr1 = (r_k * 1j * w1 * l_k / (r_k + 1j * w1 * l_k)).sum()
+    yd1 = (1 / (1 / g_k + 1 / (1j * w1 * c_k))).sum()
+    l_ext = z0 * delay_s - zr1.imag / w1
+    c_ext = delay_s / z0 - yd1.imag / w1
+    if l_ext <= 0 or c_ext <= 0:
+        raise ChannelError(f"loss split leaves no external L or C: {l_ext:.3g} H, {c_ext:.3g} F")
+    return Ladder(float(r_dc), l_ext, r_k, l_k, c_ext, g_k, c_k)
+
+
+def stress_design(loss_1g_db=LOSS_1G_DB, r_skin_1g=STRESS_R_SKIN_1G_OHM, tan_d_1g=STRESS_TAN_D_1G):
+    """Solve R_dc so that |S21(1 GHz)| = -loss_1g_db with the skin and dielectric parts fixed
+    (``ladder_from_split``). The loss rises with R_dc; a split whose skin and dielectric alone
+    exceed loss_1g_db has no R_dc >= 0 and raises ChannelError. Returns the Ladder."""
+    from scipy.optimize import brentq
+
+    def err(r_dc):
+        lad = ladder_from_split(r_dc, r_skin_1g, tan_d_1g)
+        return -20 * np.log10(abs(ladder_sparams(lad, 1e9)[1][0])) - loss_1g_db
+
+    if err(0.0) >= 0:
+        raise ChannelError(f"skin {r_skin_1g} ohm and tan_d {tan_d_1g} alone exceed "
+                           f"{loss_1g_db} dB at 1 GHz")
+    return ladder_from_split(brentq(err, 0.0, 10 * Z0_OHM, xtol=1e-9), r_skin_1g, tan_d_1g)
+
+
+def print_stress_design(n_sections=N_SECTIONS):
+    """Print the per-section element values typed into spice/pkg/chan_stress.spice."""
+    lad = stress_design()
+    gs, fs, es = fit_rungs(0.5)
+    gd, fd, ed = fit_rungs(1.0)
+    n = n_sections
+    w1 = 2 * np.pi * 1e9
+    print(f"stress split: skin {STRESS_R_SKIN_1G_OHM:g} ohm x sqrt(f / 1 GHz), tan_d "
+          f"{STRESS_TAN_D_1G:g}, R_dc the rest of {LOSS_1G_DB:g} dB at 1 GHz")
+    print(f"skin rungs fit sqrt(f) within {es*100:.2f}%, dielectric rungs fit f within {ed*100:.2f}%")
+    zr1 = (lad.r_skin * 1j * w1 * lad.l_skin / (lad.r_skin + 1j * w1 * lad.l_skin)).sum()
+    g1 = sum((1 / (1 / lad.g_diel + 1 / (1j * w1 * lad.c_diel))).real)
+    print(f"at 1 GHz: Re Z = {lad.r_dc + zr1.real:.4g} ohm (R_dc {lad.r_dc:.4g}, skin {zr1.real:.4g}),"
+          f" G = {g1*1e3:.4g} mS")
+    print(f"totals: R_dc = {lad.r_dc:.4g} ohm, L_ext = {lad.l_ext*1e9:.4g} nH, C_ext = "
+          f"{lad.c_ext*1e12:.4g} pF, skin rungs' L at 1 GHz = {zr1.imag/w1*1e9:.4g} nH")
+    print(f"per section (n = {n}):")
+    print(f"  R_dc  = {lad.r_dc/n:.5g} ohm")
+    print(f"  L_ext = {lad.l_ext/n*1e12:.5g} pH")
+    for r, l, fk in zip(lad.r_skin, lad.l_skin, fs):
+        print(f"  skin rung  R = {r/n:.5g} ohm  L = {l/n*1e12:.5g} pH  (corner {fk/1e9:.4g} GHz)")
+    print(f"  C_ext = {lad.c_ext/n*1e15:.5g} fF  (half-sections: {lad.c_ext/n/2*1e15:.5g} fF)")
+    for g, c, fk in zip(lad.g_diel, lad.c_diel, fd):
+        print(f"  diel rung  half: R = {2*n/g:.5g} ohm C = {c/n/2*1e15:.5g} fF  (corner {fk/1e9:.4g} GHz)")
     for f in (1e9, 2e9, 5e9, 10e9):
         s11, s21 = ladder_sparams(lad, f)
         _, s21p = ladder_sparams(lad, f, c_pad_f=200e-15)
@@ -569,6 +663,40 @@ def plot_channel_loss(path: Path = ROOT / "doc" / "img" / "channel_loss.png", c_
     return path
 
 
+def plot_stress_loss(path: Path = ROOT / "doc" / "img" / "channel_stress_loss.png"):
+    """|S21| to 10 GHz of the lane's line (chan_12mm) and the stress line (chan_stress), each in
+    50 ohm with no pads, from ngspice .ac of the two netlists (``sparams_ngspice``)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    f = np.arange(1, 401) * 25e6
+    g = f / 1e9
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=90)
+    for spice, sub, style in ((CHAN_SPICE, CHAN_SUBCKT, "C0"), (STRESS_SPICE, STRESS_SUBCKT, "C3")):
+        ntwk = sparams_ngspice(f, spice, sub)
+        dc = -20 * np.log10(abs(dc_gain_ngspice(spice, sub)))
+        lbl = (f"{sub}: {dc:.2f} / {loss_db_at(ntwk, 1e9):.2f} / {loss_db_at(ntwk, 2e9):.2f} dB"
+               " at DC / 1 / 2 GHz")
+        ax.plot(g, 20 * np.log10(np.abs(ntwk.s[:, 1, 0])), style, label=lbl)
+    ax.axvline(1.0, color="0.6", lw=0.8)
+    ax.axvline(2.0, color="0.8", lw=0.8)
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("|S21| (dB), 50 ohm, no pads")
+    ax.set_xlim(0, 10)
+    ax.set_ylim(-14, 0)
+    ax.grid(True, lw=0.4)
+    ax.legend(fontsize=8, loc="lower left")
+    ax.set_title("lane and stress channels, ngspice .ac of the ladders, schematic "
+                 "(python3 -m tobra.channel stress-plot)", fontsize=8)
+    fig.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+    return path
+
+
 def channel_loss_1g_db() -> float:
     """|S21| at 1 GHz of spice/pkg/chan_12mm.spice in 50 ohm, from ngspice .ac (positive dB)."""
     f = np.arange(1, 41) * 50e6
@@ -578,6 +706,17 @@ def channel_loss_1g_db() -> float:
 def main(argv):
     if argv[:1] == ["design"]:
         print_design()
+    elif argv[:1] == ["stress-design"]:
+        print_stress_design()
+    elif argv[:1] == ["stress-plot"]:
+        print(plot_stress_loss())
+    elif argv[:1] == ["stress"]:
+        f = np.arange(1, 201) * 50e6
+        ntwk = sparams_ngspice(f, STRESS_SPICE, STRESS_SUBCKT)
+        print(f"loss_dc_db = {-20 * np.log10(abs(dc_gain_ngspice(STRESS_SPICE, STRESS_SUBCKT))):.3f}")
+        for fg in (1e9, 2e9, 5e9, 10e9):
+            print(f"loss_{fg/1e9:g}g_db = {loss_db_at(ntwk, fg):.3f}")
+        print(f"rl_1g_db = {loss_db_at(ntwk, 1e9, 0, 0):.3f}")
     elif argv[:1] == ["plot"]:
         print(plot_channel_loss())
     else:

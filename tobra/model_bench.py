@@ -19,6 +19,15 @@ Every figure comes from the model (the parameters from the schematic). A missing
 that exits non-zero or a figure a case did not print ends the bench with a non-zero exit.
 ``lane_codes`` gives the lane bench bit 0's codes from the logic trained on the model and the
 model's eye at the RX pad at those codes.
+
+The stress channel (review F2, ``stress_channel``): the same .ac as the characterisation's front
+end deck with spice/pkg/chan_stress.spice in place of chan_12mm (the corner's pads, driver output
+resistance and RX input), fitted by the same vector-fit path and checked by the same pulse test;
+the parameter file with that fit, and the pad's DC level from that deck's .op, trains the logic
+(``train``) and gives the eye at the RX pad (``eye``): stress_eye_height_mv, stress_eye_width_ui,
+stress_trained (1 when training reached TRAINED, 0 when it ended elsewhere), beside
+lane_channel_eye_height_mv and lane_channel_eye_width_ui (the same eye case on chan_12mm's fit),
+reported with no limit. A stress fit or run that fails ends the bench non-zero; a training that fails is a figure.
 """
 from __future__ import annotations
 
@@ -157,6 +166,151 @@ def lane_codes(c: Corner) -> dict:
             **model_eye(eye_file, p["pad_quiet_v"])}
 
 
+# --------------------------------------------------------------------------------------------
+# The stress channel (review F2): the model on a line of the same 4.0 dB at 1 GHz whose loss
+# rises with frequency, beside the lane's channel
+
+STRESS_LANE_LINE = "Xch pad_tx pad_rx 0 chan_12mm"     # the channel in characterise.fe_deck
+STRESS_NEEDS = ("stress_eye_height_mv", "stress_eye_width_ui", "stress_trained")
+
+
+def stress_fe_deck(c: Corner, r_out: float) -> str:
+    """The characterisation's front-end deck (tobra.characterise.fe_deck: the source behind
+    r_out, the TX pad, the RX front end with both slicers) with chan_stress in place of
+    chan_12mm. The deck must hold the lane's channel line exactly once, or BenchError."""
+    from tobra import channel, characterise
+
+    deck = characterise.fe_deck(c, r_out)
+    if deck.count(STRESS_LANE_LINE) != 1:
+        raise BenchError(f"stress: the front-end deck holds {deck.count(STRESS_LANE_LINE)} lines "
+                         f"'{STRESS_LANE_LINE}', not one")
+    return deck.replace(STRESS_LANE_LINE, f".include {channel.STRESS_SPICE}\n"
+                        f"Xch pad_tx pad_rx 0 {channel.STRESS_SUBCKT}")
+
+
+def stress_params(text: str, fit_params: dict, pad_dc_v: float) -> str:
+    """The parameter file's text with the channel's lines (ch_*) replaced by fit_params and the
+    RX pad's DC levels moved to the stress line's: pad_dc_v as measured on it, pad_quiet_v by the
+    same step (both are rx_ls's bias current into the termination in parallel with the line
+    and the driver; the line's R_dc is what differs). Every other line is kept. A file without
+    ch_n, pad_dc_v or pad_quiet_v, or a line that does not read `name value`, raises
+    BenchError."""
+    keep, old = [], {}
+    for ln in text.splitlines():
+        if not ln.strip() or ln.lstrip().startswith("#"):
+            keep.append(ln)
+            continue
+        parts = ln.split()
+        if len(parts) != 2:
+            raise BenchError(f"stress: parameter line {ln[:60]!r} is not `name value`")
+        try:
+            val = float(parts[1])
+        except ValueError as exc:
+            raise BenchError(f"stress: parameter line {ln[:60]!r} is not `name value`") from exc
+        old[parts[0]] = val
+        if not parts[0].startswith("ch_") and parts[0] not in ("pad_dc_v", "pad_quiet_v"):
+            keep.append(ln)
+    missing = [k for k in ("ch_n", "pad_dc_v", "pad_quiet_v") if k not in old]
+    if missing:
+        raise BenchError(f"stress: the parameter file has no {', '.join(missing)}")
+    step = pad_dc_v - old["pad_dc_v"]
+    keep.append(f"pad_dc_v {pad_dc_v:.9g}")
+    keep.append(f"pad_quiet_v {old['pad_quiet_v'] + step:.9g}")
+    for k, v in fit_params.items():
+        keep.append(f"{k} {int(v)}" if k == "ch_n" else f"{k} {v:.9g}")
+    return "\n".join(keep) + "\n"
+
+
+def stress_figures(train: dict | None, eye: dict) -> dict:
+    """The stress channel's figures from its train case (None when training did not reach
+    TRAINED) and its eye (model_eye). stress_trained is 1 only for a train case that ended in
+    TRAINED (state 7)."""
+    for k in ("eye_height_mv", "eye_width_ui"):
+        if k not in eye or not np.isfinite(eye[k]):
+            raise BenchError(f"stress: the eye gave no {k}")
+    trained = int(train is not None and int(train["state"]) == 7)
+    return {"stress_eye_height_mv": float(eye["eye_height_mv"]),
+            "stress_eye_width_ui": float(eye["eye_width_ui"]),
+            "stress_trained": trained}
+
+
+def stress_channel(c: Corner, params: Path, p: dict) -> dict:
+    """Fit the stress channel at the corner and run the model on it (train, then the RX pad eye
+    at the codes found); print and return its figures. Works in $SIGNOFF_DIR/stress."""
+    import dataclasses
+
+    from tobra import characterise, vfit
+    from tobra.lane import Session
+
+    wd = c.workdir / "stress"
+    wd.mkdir(parents=True, exist_ok=True)
+    cs = dataclasses.replace(c, workdir=wd)
+    ng = Session(stress_fe_deck(c, p["drv_rout_ohm"]), wd / "stress_fe.sp")
+    try:
+        ac = characterise.front_end_ac(cs, ng)
+    finally:
+        ng.close()
+    band = ac["f"] <= characterise.FIT_BAND_HZ
+    fit = vfit.fit_transfer(ac["f"][band], ac["h"][band])
+    chk = vfit.pulse_check(fit, ac["f"], ac["h"], ac["h_dc"])
+    if chk["max_diff_rel"] > characterise.PULSE_MAX:
+        raise BenchError(f"stress: the fit's pulse differs from the FFT's by "
+                         f"{chk['max_diff_rel']:.3f} of the peak (> {characterise.PULSE_MAX})")
+    sp = wd / f"params_stress_{c.name}.txt"
+    sp.write_text(stress_params(Path(params).read_text(), fit.params(), ac["pad_dc"]))
+    say("stress_ch_dc_gain", float(ac["h_dc"]))
+    say("stress_ch_td_s", float(fit.td_s))
+    say("stress_ch_n", len(fit.poles))
+    say("stress_ch_fit_max_err", float(fit.max_err))
+    say("stress_ch_pulse_err", float(chk["max_diff_rel"]))
+    say("stress_pad_dc_mv", float(ac["pad_dc"]) * 1e3)
+    return stress_run(sp, params, wd, p["pad_quiet_v"])
+
+
+def stress_run(stress_params_file: Path, params: Path, wd: Path, pad_quiet_v: float,
+               harness: Path = HARNESS) -> dict:
+    """The model on the stress channel's parameter file: train (a training that ends in an error
+    state is stress_trained = 0), then the RX pad eye at the codes found (the harness's default
+    codes if training failed: the pad's eye does not depend on them), and the same eye case on
+    the lane's parameter file. Prints and returns the figures; any other failure of the harness
+    raises BenchError."""
+    sp = stress_params_file
+    train = None
+    try:
+        train = run_case(sp, "train", wd, harness=harness)
+    except TrainingFailed as exc:
+        note(f"stress channel: {exc}")
+    if train is not None and int(train["state"]) == 7:
+        codes = code_args(train)
+        say("stress_train_time_us", float(train["train_time_us"]))
+        say("stress_mask_violations_trained", int(train["mask_violations_trained"]))
+        note("stress channel: bit 0 trim {}/{}, delay code {} (model)".format(*codes_of(train)))
+    else:
+        # the RX pad's eye does not depend on the RX codes; the harness's own codes are used
+        codes = []
+        note("stress channel: training did not reach TRAINED; the RX pad eye is taken at the "
+             "harness's default codes")
+    eye_file = Path(wd) / "model_eye_stress.txt"
+    run_case(sp, "eye", wd, [f"+eye_file={eye_file}", *codes], harness=harness)
+    eye = model_eye(eye_file, pad_quiet_v)
+    figs = stress_figures(train, eye)
+    # the lane's channel in the same harness and run, for the comparison (its eye at the RX pad
+    # does not depend on the RX codes either)
+    lwd = Path(wd) / "lane_channel"
+    lwd.mkdir(parents=True, exist_ok=True)
+    lane_file = lwd / "model_eye_lane_channel.txt"
+    run_case(params, "eye", lwd, [f"+eye_file={lane_file}", *codes], harness=harness)
+    lane_eye = model_eye(lane_file, pad_quiet_v)
+    figs["lane_channel_eye_height_mv"] = float(lane_eye["eye_height_mv"])
+    figs["lane_channel_eye_width_ui"] = float(lane_eye["eye_width_ui"])
+    for k, v in figs.items():
+        say(k, v)
+    note("stress_* figures: the model on spice/pkg/chan_stress.spice (4.0 dB at 1 GHz, loss "
+         "rising with frequency), lane_channel_* the model on chan_12mm at the same codes; "
+         "reported with no limit; the lane's channel stays chan_12mm")
+    return figs
+
+
 def main() -> int:
     from tobra import characterise
 
@@ -187,6 +341,7 @@ def main() -> int:
             note(f"{exc}")
     out["out_of_range"] = run_case(params, "out_of_range", c.workdir,
                                    ["+offset_mv=" + ",".join(offs)])
+    stress_channel(c, params, p)
     if failed:
         for case, figs in failed.items():
             if "state" in figs:
