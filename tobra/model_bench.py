@@ -242,6 +242,7 @@ def stress_channel(c: Corner, params: Path, p: dict) -> dict:
     from tobra import characterise, vfit
     from tobra.lane import Session
 
+    cpu0 = _stress_cpu_s()
     wd = c.workdir / "stress"
     wd.mkdir(parents=True, exist_ok=True)
     cs = dataclasses.replace(c, workdir=wd)
@@ -264,7 +265,17 @@ def stress_channel(c: Corner, params: Path, p: dict) -> dict:
     say("stress_ch_fit_max_err", float(fit.max_err))
     say("stress_ch_pulse_err", float(chk["max_diff_rel"]))
     say("stress_pad_dc_mv", float(ac["pad_dc"]) * 1e3)
-    return stress_run(sp, params, wd, p["pad_quiet_v"])
+    figs = stress_run(sp, params, wd, p["pad_quiet_v"])
+    say("stress_cpu_s", _stress_cpu_s() - cpu0)
+    return figs
+
+
+def _stress_cpu_s() -> float:
+    """CPU seconds so far of this process and its finished children (ngspice, the harness)."""
+    import resource
+
+    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_CHILDREN),
+                                                 resource.getrusage(resource.RUSAGE_SELF)))
 
 
 def stress_run(stress_params_file: Path, params: Path, wd: Path, pad_quiet_v: float,
