@@ -78,6 +78,18 @@ The channel's split stood for no trace (review D8)
    external L" from its 0.5 um lower bound, where the slab's internal inductance exceeds Z0 x T:
    it starts at 0.7 um, and a test keeps the failing case.
 
+The stated trace left the budget's ISI line unexercised (review F2)
+   4 dB in 12 mm of the stated trace is nearly all R_dc (3.89 dB at DC, 4.00 at 1 GHz, 4.23 at
+   2 GHz), so the lane's RX pad pulse carries 0-1.2 mV of ISI (peak distortion of the model's
+   fitted pad responses at tt / ss_hot / ff_cold) against the budget's 30-35 mV. Fix: the lane
+   keeps chan_12mm; the model bench also fits and trains on spice/pkg/chan_stress.spice, the
+   first ladder's split (2.46 / 4.00 / 5.06 dB at DC / 1 / 2 GHz), and reports its eye. On it
+   (model bench, commits a9ca5d0 and 88114e0, model from schematic parameters) the logic trains
+   at all three corners and the RX pad eye is 145.5 / 140.4 / 139.6 mV and 0.990 / 0.989 / 0.990
+   UI against the lane channel's 143.9 / 139.1 / 140.0 mV and 1.000 / 1.000 / 1.000 UI: the
+   steeper line adds 10-11 mV of ISI, not the review's ~30 mV, and its 1.4 dB less loss at DC
+   raises the main cursor by 12-18 mV, so the eye does not shrink.
+
 Transmitter
 -----------
 
