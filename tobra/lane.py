@@ -46,7 +46,9 @@ UI_S = 500e-12            # one bit at 2 Gb/s
 TCK_S = 1e-9              # ck1g period
 TWORD_S = 4e-9            # ck250 period: 8 bits of one data bit's TX word
 CK1G_RISE0_S = 0.5e-9     # first rising edge of the bench ck1g
-RST_TX_FALL_S = 2.0e-9    # TX divider reset released between ck1g edges
+RST_TX_FALL_S = 3.0e-9    # rst_tx released at a ck1g fall; rst_sync passes it on three ck1g rises
+                          # later (5.52 ns), so the dividers first toggle at 6.52 ns and ck250
+                          # rises at ~6.9 + 4k ns, 2 ns from the data's changes (data_sources)
 EDGE_S = 40e-12           # bench edges
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -126,10 +128,10 @@ def tx_words(prbs: np.ndarray, n_words: int) -> list[list[int]]:
 def data_sources(words: list[list[int]]) -> str:
     """d0..d7 from PWL sources through 500 ohm, 40 ps edges: the RTL gear's outputs.
 
-    The TX ck250 rises one ck1g period after the TX reset is released plus two div2 delays
-    (2.5 ns + ~0.4 ns at tt, 4 ns apart); ser4 captures on that edge. Word k is held on d0..d7
-    from 0.9 + 4k ns to 4.9 + 4k ns, so it changes about 2 ns away from each capture edge at
-    every corner (ser4's contract, doc/interfaces.rst).
+    The TX ck250 rises two div2 delays after the first ck1g rise that follows rst_sync's
+    release (6.52 ns + ~0.4 ns at tt, then 4 ns apart; RST_TX_FALL_S); ser4 captures on that
+    edge. Word k is held on d0..d7 from 0.9 + 4k ns to 4.9 + 4k ns, so it changes about 2 ns
+    away from each capture edge at every corner (ser4's contract, doc/interfaces.rst).
     """
     out = []
     for i in range(8):
