@@ -89,6 +89,34 @@ Even and odd bits swapped on the line
    bit has its own div2 pair beside its ser4 trees, and the bench's words change 2 ns from the
    capturing edge, as the contract says.
 
+TX divider pairs could start a ck1g period apart (review F3)
+   Each bit's div2 pair and the logic's own left an asynchronous reset, and a div2 toggles first
+   on the first ck rise after its release: a release close to a rise reaches some pairs before
+   it and others after it. Bench txrst with rst_tx buffered straight onto the reset line in place
+   of rst_sync (scratch copy, tt, schematic): releases 760-784 ps after a ck1g rise (8 ps steps)
+   left the far bit's ck250 0.98 ns after the near bit's, and at 770 ps both of the far bit's
+   words were out of place (words_out_of_place = 2 of 32; its reset 74 ps before the rise). Fix:
+   rst_sync, three flops on the ck1g rise, one output to every pair; the logic has no pair of
+   its own (its word clocks are bit 0's ck250 and a div2 of it). Bench txrst (commit a320a55,
+   schematic): 0 of 32 words out of place at tt, ss_hot and ff_cold, the reset 305.9 / 399.2 /
+   235.6 ps from the nearest rise.
+
+A reset release launched on ck1g's fall landed 0.11 ns before the next rise at ss_hot
+   The first rst_sync launched the release from a third flop on ck1g's fall. Its driver and the
+   reset line (~215 fF) put the far div2's rst at vdd/2 0.30 / 0.39 / 0.23 ns after that edge at
+   tt / ss_hot / ff_cold (scratch runs of the cell with its load), 203 / 112 / 270 ps before the
+   next rise, where a div2 needs its NAND settled (~0.1 ns at ss_hot). A faster driver won
+   30-45 ps. Fix: the third flop on the rise, so the release lands 0.24-0.40 ns after a rise and
+   0.60-0.76 ns before the next.
+
+Eight 125 ps release steps from the rise missed the window of an unsynchronised reset
+   Without rst_sync, bench txrst's first grid (0 + 125 k ps after a rise) showed 0 words out of
+   place at tt: the window in which the two bits disagree is ~30 ps wide and lay between two
+   steps (the nearest put the reset 31 ps from a rise, both pairs a period late). Fix: the grid
+   starts 20 ps after the rise (its 770 ps step in that window at tt), and the project row
+   tx_reset_margin holds the reset at least 150 ps from any rise, which one of eight steps breaks
+   for any release that is not synchronised.
+
 
 Diode-connected nfet_01v8_lvt as the lowered gate rail
    It drops 0.58-0.74 V at 0.2-3 mA, not 0.25 V. Fix: a pfet_01v8_lvt diode with a bleed and a MIM

@@ -12,7 +12,7 @@
 * Needs spice/clk/clk_div.spice (a level, not a leaf) included before it.
 
 * --- TX of one data bit: dividers and the two 4:1 trees (ev on ck1g high, od on ck1g low)
-* rst is rst_sync's output (it falls 0.23-0.39 ns after a ck1g rise); ck250 / ck250b are the
+* rst is rst_sync's output (it falls 0.24-0.40 ns after a ck1g rise); ck250 / ck250b are the
 * pair's own, for bit 0's word clocks to the logic
 .subckt data_tx d0 d1 d2 d3 d4 d5 d6 d7 ck1g ck1gb rst ev od ck250 ck250b vdd vss
 Xdiv1 ck1g ck1gb rst ck500 ck500b vdd vss div2

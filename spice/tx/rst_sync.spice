@@ -6,11 +6,11 @@
 * eight bits, and the logic's word-clock divider) then leaves reset one driver delay after a
 * ck1g rise and first toggles on the next rise (div2: the first ck rise after release toggles),
 * so every pair starts on the same ck1g edge. The release is launched on the rise, not the fall:
-* the driver and the reset line put the far div2's rst at vdd/2 0.23-0.39 ns after f3's edge
-* (ff_cold to ss_hot, scratch runs of this cell with its load), so from the fall it would land
-* 0.27-0.11 ns before a rise (where a div2's NAND must have settled), from the rise it lands
-* 0.23-0.39 ns after one and 0.61-0.77 ns before the next. Bench txrst prints that distance
-* (rst_margin_min_ps: the far div2's rst at vdd/2 to the nearest ck1g rise).
+* the driver and the reset line put the far div2's rst at vdd/2 0.24-0.40 ns after f3's edge
+* (ff_cold to ss_hot, bench txrst's rst_margin_min_ps, the far div2's rst at vdd/2 to the
+* nearest ck1g rise), so from the fall it would land 0.26-0.10 ns before a rise (where a div2's
+* NAND must have settled); from the rise it lands 0.24-0.40 ns after one and 0.60-0.76 ns before
+* the next.
 * Metastability: f1 settles through its master loop while ck1g is high and its slave loop
 * after the fall; f2 samples it one period after f1's edge, so f1 has ~0.85 ns (one period less
 * f2's setup and f1's slave delay, ~0.15 ns at ss_hot) to settle, and f2 as long again before f3
