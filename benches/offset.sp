@@ -93,8 +93,8 @@ Rq q_s pad 101
 .include $ROOT/spice/lane/lane.spice
 Xgrx pad vo vr vdd_rx vesd 0 grs_rx
 * rx_ls's outputs to the two slicers, as data_rx has them (spice/lane/lane.spice)
-Cw_vo vo 0 18f $ ~92 um of met2, rx_ls to both slicers (rx_fe.tcl; data_rx in lane.spice)
-Cw_vr vr 0 16f $ ~82 um of met2, rx_ls to both slicers (rx_fe.tcl; data_rx in lane.spice)
+Cw_vo vo 0 22f $ ~109 um of met2, rx_ls to both slicers (rx_fe.tcl: trunk 18.7, branches 44.9 / 45.8 um; data_rx in lane.spice)
+Cw_vr vr 0 14f $ ~72 um of met2, rx_ls to both slicers (rx_fe.tcl: trunk 18.8, branches 27.2 / 26.3 um; data_rx in lane.spice)
 Xsl_e vo vr ckd te0 te1 te2 te3 te4 te5 qe qeb vdd_rx 0 slicer
 Xsl_o vo vr ckdb to0 to1 to2 to3 to4 to5 qo qob vdd_rx 0 slicer
 * q loads: a deser4 flop input (one kit inverter) and ~20 um of met1

@@ -18,8 +18,8 @@ Vhi hi 0 {vdd}
 Vlo lo 0 0
 XSe vo vr ckh hi hi hi hi hi lo qe qeb vdd 0 slicer
 XSo vo vr ckl lo lo lo lo lo hi qo qob vdd 0 slicer
-Cw_vo vo 0 18f $ ~92 um of met2, rx_ls to both slicers (rx_fe.tcl; data_rx in lane.spice)
-Cw_vr vr 0 16f $ ~82 um of met2, rx_ls to both slicers (rx_fe.tcl; data_rx in lane.spice)
+Cw_vo vo 0 22f $ ~109 um of met2, rx_ls to both slicers (rx_fe.tcl: trunk 18.7, branches 44.9 / 45.8 um; data_rx in lane.spice)
+Cw_vr vr 0 14f $ ~72 um of met2, rx_ls to both slicers (rx_fe.tcl: trunk 18.8, branches 27.2 / 26.3 um; data_rx in lane.spice)
 .control
 set num_threads=1
 ac dec 100 10e6 3e9

@@ -9,14 +9,14 @@
 # slicer; the two slicers in data_rx) and a listed parent would hide its children's layouts.
 # This cell is for the floorplan and its picture; the wire lengths it draws (printed at the end)
 # are the estimates that the level above keeps as Cw... capacitors (data_rx's Cw_vo and Cw_vr
-# in spice/lane/lane.spice). The slicers placed here are layout/slicer.tcl's first drawing,
-# which is not signed off (its header says why).
+# in spice/lane/lane.spice).
 #
 # Placement (um, x from the pad edge):
 #   rx_term with its pad strap's left end on x = 0 (the pad enters there);
 #   rx_ls 2 um to its right, its pad port level with rx_term's pad strap;
-#   slicer_e (flipped upside down) and slicer_o (turned 180 degrees: slicer_e mirrored about
-#   x = xaxis) above rx_ls, their vo / vr / clk / q / qb pins facing down to rx_ls.
+#   slicer_e (as drawn) and slicer_o (slicer_e mirrored about x = xaxis) above rx_ls, their
+#   vo / vr pins (the slicer's bottom edge) facing down to rx_ls; clk, q and qb are labelled
+#   where the slicer has them, in its middle column.
 # Wiring, straight metal: pad (met2, rx_term to rx_ls); vss (met4, rx_term's vss strap to
 # rx_ls's vss spine); vo and vr each from rx_ls's spine to a tap 0.45 um either side of xaxis,
 # then one met2 branch a net out to the two slicers' pins (the branches are mirror images).
@@ -83,7 +83,11 @@ proc place {cell name orient x y} {
     load rx_fe
     select top cell
     box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [u $x] [u $y]
+    if {$orient eq "0"} {
+        getcell $cell child 0 0 parent [u $x] [u $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [u $x] [u $y]
+    }
     identify $name
     select clear
 }
@@ -117,15 +121,15 @@ v34 $xv1 $yv
 rect metal4 [expr {$xv0 - 0.25}] [expr {$yv - 0.3}] [expr {$xv1 + 0.25}] [expr {$yv + 0.3}]
 
 # --- the two slicers, mirrored about x = xaxis ------------------------------------------------
-# slicer_e upside down ("v": y -> -y), slicer_o turned ("180": x -> -x, y -> -y); their pin edge
-# (the slicer's top, local y = ytop) 7 um over rx_ls's top edge
+# slicer_e as drawn, slicer_o mirrored ("h": x -> -x); their vo / vr edge (the slicer's bottom,
+# local y = ybot0) 7 um over rx_ls's top edge
 set half [expr {-[lindex $sb 0] + 1.4}]
 set xaxis [expr {$half - [lindex $sb 0] + 1.0}]
-set ytop [lindex $sb 3]
+set ybot0 [lindex $sb 1]
 set ybot [expr {[lindex $lb 3] + $yl + 7.0}]
-set ys [expr {$ybot + $ytop}]
-place slicer XSLE v [expr {$xaxis - $half}] $ys
-place slicer XSLO 180 [expr {$xaxis + $half}] $ys
+set ys [expr {$ybot - $ybot0}]
+place slicer XSLE 0 [expr {$xaxis - $half}] $ys
+place slicer XSLO h [expr {$xaxis + $half}] $ys
 # a slicer pin's x in rx_fe: side -1 for slicer_e, +1 for slicer_o
 proc slx {side name} {
     global sl xaxis half
@@ -134,7 +138,7 @@ proc slx {side name} {
 }
 proc sly {name} {
     global sl ys
-    return [expr {$ys - [cy $sl($name)]}]
+    return [expr {$ys + [cy $sl($name)]}]
 }
 
 # vo and vr: up from rx_ls's spines (met3), across (met2) to the taps beside xaxis, up (met3) to

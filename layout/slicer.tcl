@@ -1,64 +1,57 @@
 # slicer.tcl -- layout of the slicer (spice/rx/slicer.spice): static preamp with the trim pair,
-# StrongARM core, SR output stage, two 6-bit R-2R trim ladders with their bit drivers, two MIM
-# bypass caps, the bias.
+# StrongARM core, two inverter stages into an SR latch with keepers, two 6-bit R-2R trim ladders
+# with their bit drivers, two MIM bypass caps, the bias.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/slicer.tcl
-# writes build/layout/slicer.gds (run from the project's root).
-#
-# Not signed off yet (signoff/rx_fe.toml lists the slicer with no layout; signoff/pending,
-# layout_rx_frontend). This first drawing differs from spice/rx/slicer.spice in three ways the
-# schematic does not take yet: the loads Rla / Rlb as res_high_po w 1.41 l 11.72 (the kit's
-# generator draws no w 1; the same 2978 ohm at tt), the tail Mt as four W 3 fingers, and two
-# dummies on vss; with them and without the Cw estimates the schematic's largest trim step at
-# ff_cold is 2.56 mV (limit 2.5; 2.44 as it stands). Against that variant it passed DRC in both
-# decks and LVS (9272 um2, 455 fF of wiring), but its extracted netlist could not be measured by
-# bench slicer at tt or ss_hot: xo / xr carry ~12 fF of wiring (the schematic's estimate: 0.8),
-# which the W 1 reset pfets do not clear in the clock's low half, so the slicer keeps +-16 mV of
-# hysteresis and code 0 never flips (doc/failures.rst). Its wiring is placed by the track and
-# spine procedures below from this script's tables; the next drawing, with the resets and the
-# output stage sized for drawn wiring, is to be more compact and wired explicitly.
+# writes build/layout/slicer.gds (run from the project's root; the environment's SLICER_GDS, if
+# set, names another file). Every transistor, resistor and capacitor is the kit's generator
+# (magic::gencell / gencell_makecell); every net's wires are written below, coordinates in um.
 # As layout/rx_term.tcl says, the leaves are listed in signoff/rx_fe.toml; this cell is drawn
 # once and placed twice by layout/rx_fe.tcl.
 #
-# Floorplan. A middle column of device rows, symmetric about x = 0 (the vo side left, the vr
-# side right): from the bottom, the twelve trim-bit nfets, the twelve trim-bit pfets, the tails
-# and bias (L 0.5: Mtt, Mpb, Mpt), the input pair with its trim pair (Ma1 | dummy A B B A dummy
-# | Ma2: Mp_a and Mp_b each as two W 2 halves, common centroid), the loads Rla / Rlb
-# (res_high_po 1.41 x 11.72) either side of the bias resistor Rpb (0.35 x 21), the StrongARM
-# nfets (Mt as four W 3 fingers at the ends, Mi1 Mn1 B1n | B2n Mn2 Mi2 at the centre), the
-# StrongARM pfets with the first inverters' pfets, the output nfets and the output pfets (each
-# row mirrored). The code ladder (vta) stands at the left flank and the complement ladder (vtb)
-# at the right, each one generator array of 20 res_high_po 0.35 x 52 um beside the driver and
-# tail rows, with its MIM cap below it.
-# Every nfet row sits in a substrate-tap ring (vss), every pfet row in an n-well with an n-tap
-# ring (vdd); each ladder and the resistor row in a substrate-tap ring.
-# Wiring, drawn by the procedures below from the tables of this script: every device terminal
-# leaves on a met1 stub (source and drain up, gate down, resistor ends up and down) to a met2
-# track of its net in the channel between the rows (one track a net a channel, in the orders
-# written below where the core's mirrored nets run); a net in more than one channel (or a port)
-# has a vertical met3 spine, placed at the one of its stubs nearest the net's centroid that is
-# 0.7 um clear of the spines already placed; the core's mirrored pairs get mirrored places, nets
-# symmetric in themselves a place on the axis or two mirrored ones. The ladders' nets have their
-# own spines over the ladders, reached by the middle column's tracks where these cross only the
-# ladders' bodies. Ports are labelled on their met3 spines at the top edge (clk q qb vdd vss)
-# and the bottom edge (vo vr t0..t5).
-# Figures (signoff run signoff/rx_fe.toml --only drc,lvs,pex): DRC clean in Magic's full rules
-# and the kit's KLayout deck, LVS match, 9272 um2 (61.5 x 150.7 um), 455 fF of wiring in all; of
-# it (C-only extraction, each node's sum): xo 12.0, xr 11.3, io / ir 5.6, tail 8.2, pp 11.1,
-# pn 10.3, so / sr 10.6 / 10.8, q / qb 9.9 / 10.1, clk 20.3 fF. The schematic assumed 0.5-0.8 fF
-# on the core's nodes: extracted, the slicer bench finds no threshold at code 0 (tt, ss_hot),
-# since the W 1 resets leave xo / xr short of vdd at the clock's rise (+-16 mV of hysteresis
-# at the slicer input, scratch ramps at tt), and the output stage's wiring slows the decision
-# (doc/failures.rst).
+# Floorplan. Middle column, bottom to top: the trim bit drivers, the preamp, then the core
+# cluster, drawn in columns (an nfet under a pfet at each x, gates facing one channel between
+# the rows; the section's header below has the table): the StrongARM's nfets, channel X, its
+# pfets, then over them and in the same n-well the output stage's pfets, channel Y, its nfets.
+# One substrate-tap ring around the core nfets, one n-well with its tap ring around both pfet
+# rows, one substrate-tap ring around the output nfets; no device has a ring of its own. The
+# load and bias resistors stand beside the preamp and core; the trim ladders with their MIM caps
+# on the far flanks.
+#   trim bit drivers: I2 (tb_i -> ta_i) left, I1 (t_i -> tb_i) right, bit i in column
+#     +-(0.665 + 1.33 i); N W 1 gate up, P W 2 gate down, the gates joined by met1; outputs rise
+#     on met3 between the columns; tb_i crosses to I2's gate on the tracks above the pfets;
+#   preamp: Mpb at the axis, tails Mpt (left) and Mtt (right), input pair Mp_a | Mp_b, trim pair
+#     Ma1 | Ma2 outside it; gates below, sources and drains up (pn | pp on to the core).
+# Flanks: load resistors Rla | Rlb (res_high_po 1.41 x 11.72: the generator draws no w 1) and
+# the bias resistor Rpb (left), then the ladders (one generator array of 20 stripes 0.35 x 52 each
+# side, stripe 19 innermost) with a 7 x 7 um MIM over each; vo / vr and vta / vtb rise on met3
+# beside the middle column; vss (left) and vdd (right) rails on met4, buses on met4 at the top.
+# Mirrored nets get the same neighbours (unequal neighbours of xo and xr give the slicer an
+# offset: doc/failures.rst): in channel X, pp | pn, clk, xo, xr, clk.
+# Ports: vo, vr, t0..t5 on met3 at the bottom edge; clk on met3 at the axis in channel X, q and
+# qb on their met3 lines in channel Y; vss, vdd on the met4 buses.
+# Drawn wiring (pex of signoff/rx_fe.toml on a scratch copy that gives this cell its layout,
+# capacitance only, each net's sum) is written beside each net's drawing below; clk carries
+# 16 um of gate (Mt 8, the four resets W 2), as spice/rx/slicer.spice's clk does.
+#
+# Not signed off (signoff/rx_fe.toml lists the slicer with layout = "", signoff/tobra.toml has
+# no layout key for it; signoff/pending, layout_rx_frontend): with its extraction in the lane,
+# the model bench's threshold search at code 0 does not converge at tt, while the same sizes on
+# a schematic do (doc/failures.rst). DRC clean in Magic's full rules and the kit's KLayout deck,
+# and LVS-equal to spice/rx/slicer.spice with these sizes (a variant, not the tree's schematic):
+#   XMt W 8 (12), XMp1 / XMp2 W 1 (2), XMr1 .. XMr4 W 2 (1), XB1 / XB2 wn 1 (0.42), XRla / XRlb
+#   res_high_po w 1.41 l 11.72 (w 1 l 8: the generator draws no w 1), XMtt W 3.93 (4), and
+# no Cw estimates; 3932 um2 (63.1 x 62.2 um).
 
 # no stale GDS survives a failed run
-file delete -force build/layout/slicer.gds
+set gdsout [expr {[info exists ::env(SLICER_GDS)] ? $::env(SLICER_GDS) : "build/layout/slicer.gds"}]
+file delete -force $gdsout
 drc off
 snap internal
-cellname rename (UNNAMED) slicer
 load slicer
 select top cell
+box values 0 0 0 0
 
-# um to Magic's internal grid (0.005 um)
+# --- drawing helpers (um; Magic's internal grid is 0.005 um) -------------------------------
 proc u {x} { return [expr {round($x * 200)}] }
 proc rect {layer x0 y0 x1 y1} {
     if {$x0 > $x1} { set t $x0; set x0 $x1; set x1 $t }
@@ -66,591 +59,573 @@ proc rect {layer x0 y0 x1 y1} {
     box values [u $x0] [u $y0] [u $x1] [u $y1]
     paint $layer
 }
-proc f {x} { return [format %.3f $x] }
-
-# ---------------------------------------------------------------------------------------------
-# Stubs: a list of {net x y dir channel}; x, y where the stub leaves its terminal.
-set stubs {}
-proc stub {net x y dir ch} { global stubs; lappend stubs [list $net $x $y $dir $ch] }
-
-# A MOSFET, nf 1, gate contact at the bottom only, lower-left of its cell at (x0, y0).
-# From the generator's geometry (measured): the diffusion starts at x0 (nfet) or x0 + 0.18
-# (pfet, inside its n-well) and at y0 + 0.44 / + 0.5; it is L + 0.58 wide; the source and
-# drain met1 stripes are centred 0.145 in from its sides, the gate's met1 pad sits at
-# y0 + 0.05 .. 0.28 (nfet) / 0.065 .. 0.295 (pfet) under the diffusion's centre.
-proc mos {name model w l x0 y0 nl ng nr chs chg} {
-    box values [u $x0] [u $y0] [u $x0] [u $y0]
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 guard 0 topc 0 botc 1
-    if {[string match pfet* $model]} {
-        set dx 0.18; set dy 0.5; set gt 0.295
-    } else {
-        set dx 0.0; set dy 0.44; set gt 0.28
-    }
-    set dl [expr {$x0 + $dx}]
-    set dw [expr {$l + 0.58}]
-    set ytop [expr {$y0 + $dy + $w}]
-    stub $nl [expr {$dl + 0.145}] [expr {$ytop - 0.1}] up $chs
-    stub $nr [expr {$dl + $dw - 0.145}] [expr {$ytop - 0.1}] up $chs
-    stub $ng [expr {$dl + $dw / 2.0}] [expr {$y0 + $gt - 0.05}] down $chg
+# via1, via2, via3 centred on (x, y), with their metal pads
+proc v12 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
-# width of a MOSFET cell (diffusion, plus the n-well's 0.18 a side for a pfet)
-proc mosw {model l} {
-    if {[string match pfet* $model]} { return [expr {$l + 0.94}] }
-    return [expr {$l + 0.58}]
+proc v23 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
-# height above y0 (to the diffusion's top plus the poly end or the n-well)
-proc mosh {model w} {
-    if {[string match pfet* $model]} { return [expr {$w + 0.81}] }
-    if {[string match *lvt $model]} { return [expr {$w + 0.62}] }
-    return [expr {$w + 0.57}]
+proc v34 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
-
-# res_high_po array, nx stripes of width w at pitch p, lower-left of the poly at (x0, y0);
-# the met1 heads span y0 + 0.03 .. + 2.13 and the top mirror of it (generator, measured).
-proc res {name model w l nx p x0 y0 tops bots cht chb} {
-    box values [u $x0] [u $y0] [u $x0] [u $y0]
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nx $nx guard 0
-    for {set i 0} {$i < $nx} {incr i} {
-        set xc [expr {$x0 + $w / 2.0 + $i * $p}]
-        stub [lindex $tops $i] $xc [expr {$y0 + $l + 4.16 - 0.1}] up $cht
-        stub [lindex $bots $i] $xc [expr {$y0 + 0.1}] down $chb
-    }
+# a via stack from met1 to met3 (v13) and from met2 to met4 (v24)
+proc v13 {x y} { v12 $x $y; v23 $x $y }
+proc v24 {x y} { v23 $x $y; v34 $x $y }
+# wires: met2 track (0.3 wide) at y from x0 to x1; met3 line (0.34 wide) at x from y0 to y1;
+# met1 line (0.23 wide) at x from y0 to y1; met4 line (0.6 wide)
+proc m2h {x0 x1 y} { rect metal2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}] }
+proc m3v {x y0 y1} { rect metal3 [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1 }
+proc m1v {x y0 y1} { rect metal1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1 }
+proc m4v {x y0 y1} { rect metal4 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1 }
+proc m4h {x0 x1 y} { rect metal4 $x0 [expr {$y - 0.4}] $x1 [expr {$y + 0.4}] }
+# a tap ring's li tied up to met1 at (x, y) (mcon with a 0.3 um met1 pad)
+proc tie {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
-
-# substrate-tap ring (vss) on the box's outline, tied at its two top corners (mcon with a
-# 0.3 um met1 pad: 0.065 um of enclosure each way, m1.4 / m1.5)
-proc pring {x0 y0 x1 y1 ch} {
+# substrate-tap ring (vss) and n-well with an n-tap ring (vdd) on the box's outline (li only)
+proc pring {x0 y0 x1 y1} {
     box values [u $x0] [u $y0] [u $x1] [u $y1]
     sky130::subconn_guard_draw
-    foreach x [list $x0 $x1] {
-        rect mcon [expr {$x - 0.085}] [expr {$y1 - 0.085}] [expr {$x + 0.085}] [expr {$y1 + 0.085}]
-        rect metal1 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
-        stub vss $x [expr {$y1 - 0.15}] up $ch
-    }
 }
-# n-well (0.265 beyond the box) with an n-tap ring (vdd) on the box's outline
-proc nring {x0 y0 x1 y1 ch} {
+proc nring {x0 y0 x1 y1} {
     box values [u $x0] [u $y0] [u $x1] [u $y1]
     sky130::nwell_draw
-    foreach x [list $x0 $x1] {
-        rect mcon [expr {$x - 0.085}] [expr {$y1 - 0.085}] [expr {$x + 0.085}] [expr {$y1 + 0.085}]
-        rect metal1 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
-        stub vdd $x [expr {$y1 - 0.15}] up $ch
+}
+
+# --- devices: the kit's generator, nf 1, one gate contact ------------------------------------
+# dev NAME MODEL W L SIDE XC Y: SIDE b puts the gate contact below the diffusion, whose bottom
+# is at Y; SIDE t puts it above, the diffusion's top at Y. Measured from the generator's cells
+# (origin at the cell's centre): the diffusion is L + 0.58 wide, its source/drain met1 stripes
+# (0.23 wide) centred at +-(L / 2 + 0.145); the gate's met1 pad 0.29 wide, 0.16 .. 0.39 (nfet)
+# or 0.205 .. 0.435 (pfet) beyond the diffusion; the diffusion sits 0.155 (nfet) or 0.18 (pfet)
+# off the origin, away from the gate contact.
+array set D {}
+set cells [dict create]
+proc dev {name model w l side xc y} {
+    global D cells
+    set key "$model/$w/$l/$side"
+    if {![dict exists $cells $key]} {
+        if {$side eq "b"} { set tc 0; set bc 1 } else { set tc 1; set bc 0 }
+        dict set cells $key [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+            w $w l $l nf 1 m 1 guard 0 topc $tc botc $bc]
     }
-}
-
-# ---------------------------------------------------------------------------------------------
-# Channels: name -> {ybottom ytop}; tracks at 0.5 um pitch, 0.3 um of met2
-set chans [dict create]
-proc chan_open {name y nnets} {
-    global chans order
-    if {[dict exists $order $name]} { set nnets [llength [dict get $order $name]] }
-    set h [expr {0.5 * ($nnets + 1) + 0.2}]
-    dict set chans $name [list $y [expr {$y + $h}]]
-    return [expr {$y + $h}]
-}
-# nets of a channel in order of first use
-proc chan_nets {ch} {
-    global stubs
-    set nets {}
-    foreach s $stubs {
-        if {[lindex $s 4] eq $ch && [lsearch -exact $nets [lindex $s 0]] < 0} {
-            lappend nets [lindex $s 0]
-        }
-    }
-    return $nets
-}
-
-# ---------------------------------------------------------------------------------------------
-# Row tables: {name model w l left-net gate-net right-net}, left to right. Each row is
-# symmetric about x = 0 in its sizes (and mirrored in its nets, vo side left).
-set gap 0.6
-
-proc row_width {devs} {
-    global gap
-    set wsum 0
-    foreach d $devs { set wsum [expr {$wsum + [mosw [lindex $d 1] [lindex $d 3]] + $gap}] }
-    return [expr {$wsum - $gap}]
-}
-proc row_height {devs} {
-    set h 0
-    foreach d $devs { set h [expr {max($h, [mosh [lindex $d 1] [lindex $d 2]])}] }
-    return $h
-}
-# places a row with its gate pads at y0; returns its outline {x0 x1 ytop}
-proc row_place {devs y0 chs chg} {
-    global gap
-    set x [expr {-[row_width $devs] / 2.0}]
-    set xs $x
-    foreach d $devs {
-        lassign $d name model w l nl ng nr
-        mos $name $model $w $l $x $y0 $nl $ng $nr $chs $chg
-        set x [expr {$x + [mosw $model $l] + $gap}]
-    }
-    return [list $xs [expr {$x - $gap}] [expr {$y0 + [row_height $devs]}]]
-}
-
-# trim-bit drivers (slicer_tdrv): t -> tb (I1), tb -> ta (I2), N 1 / P 2
-set drvn {}; set drvp {}
-for {set i 0} {$i < 6} {incr i} {
-    lappend drvn [list XMd${i}n1 nfet_01v8 1 0.15 vss t$i tb$i]
-    lappend drvn [list XMd${i}n2 nfet_01v8 1 0.15 ta$i tb$i vss]
-    lappend drvp [list XMd${i}p1 pfet_01v8 2 0.15 vdd t$i tb$i]
-    lappend drvp [list XMd${i}p2 pfet_01v8 2 0.15 ta$i tb$i vdd]
-}
-# tails and bias (L 0.5), single devices as in the schematic (split into W 2 halves, they moved
-# the trim step at ff_cold from 2.72 to 2.94 mV, slicer bench, schematic, scratch runs)
-set tails {
-    {XMtt nfet_01v8 4 0.5 vss vbp ptt}
-    {XMpb nfet_01v8 1 0.5 vss vbp vbp}
-    {XMpt nfet_01v8 4 0.5 pt vbp vss}
-}
-# input pair A B B A (Mp_a: vo -> pn, Mp_b: vr -> pp) between dummies, trim pair outside
-# (the W 2 halves simulate a trim step of 2.72 mV at ff_cold against 2.56 for the schematic's
-# whole W 4 devices, which LVS matches to them: slicer bench, schematic, scratch runs)
-set pair {
-    {XMa1   nfet_01v8 0.95 0.35 ptt vta pn}
-    {XDm1   nfet_01v8 2 0.15 vss vss vss}
-    {XMp_a1 nfet_01v8 2 0.15 pt vo pn}
-    {XMp_b1 nfet_01v8 2 0.15 pp vr pt}
-    {XMp_b2 nfet_01v8 2 0.15 pt vr pp}
-    {XMp_a2 nfet_01v8 2 0.15 pn vo pt}
-    {XDm2   nfet_01v8 2 0.15 vss vss vss}
-    {XMa2   nfet_01v8 0.95 0.35 pp vtb ptt}
-}
-# StrongARM nfets, the latch at the centre with the first inverters' nfets between its halves
-# (xo, xr stay within a few um), Mt as four W 3 fingers at the ends
-set coren {
-    {XMt_1 nfet_01v8 3 0.15 vss clk tail}
-    {XMt_2 nfet_01v8 3 0.15 tail clk vss}
-    {XMi1  nfet_01v8 3 0.15 tail pp io}
-    {XMn1  nfet_01v8_lvt 3 0.15 io xr xo}
-    {XB1n  nfet_01v8 0.42 0.15 vss xo so}
-    {XB2n  nfet_01v8 0.42 0.15 sr xr vss}
-    {XMn2  nfet_01v8_lvt 3 0.15 xr xo ir}
-    {XMi2  nfet_01v8 3 0.15 ir pn tail}
-    {XMt_3 nfet_01v8 3 0.15 vss clk tail}
-    {XMt_4 nfet_01v8 3 0.15 tail clk vss}
-}
-# StrongARM pfets (resets, latch loads) and the first inverters' pfets, right above the nfets
-set corep {
-    {XMr3 pfet_01v8 1 0.15 vdd clk io}
-    {XMr1 pfet_01v8 1 0.15 vdd clk xo}
-    {XMp1 pfet_01v8 2 0.15 vdd xr xo}
-    {XB1p pfet_01v8 3 0.15 vdd xo so}
-    {XB2p pfet_01v8 3 0.15 sr xr vdd}
-    {XMp2 pfet_01v8 2 0.15 xr xo vdd}
-    {XMr2 pfet_01v8 1 0.15 xr clk vdd}
-    {XMr4 pfet_01v8 1 0.15 ir clk vdd}
-}
-# output nfets and pfets
-set outn {
-    {XB3n  nfet_01v8_lvt 1.5 0.15 vss so sob}
-    {XQn   nfet_01v8 1.5 0.15 vss sr q}
-    {XK1n  nfet_01v8 0.42 0.3 vss qb q}
-    {XK2n  nfet_01v8 0.42 0.3 qb q vss}
-    {XQbn  nfet_01v8 1.5 0.15 qb so vss}
-    {XB4n  nfet_01v8_lvt 1.5 0.15 srb sr vss}
-}
-set prow {
-    {XB3p pfet_01v8 0.42 0.15 vdd so sob}
-    {XQp  pfet_01v8 5 0.15 vdd sob q}
-    {XK1p pfet_01v8 0.42 0.3 vdd qb q}
-    {XK2p pfet_01v8 0.42 0.3 qb q vdd}
-    {XQbp pfet_01v8 5 0.15 qb srb vdd}
-    {XB4p pfet_01v8 0.42 0.15 srb sr vdd}
-}
-
-# ---------------------------------------------------------------------------------------------
-# The R-2R ladders (slicer_r2r): stripe order chosen so that each joint lies between
-# neighbouring stripes' ends. Stripe k's top and bottom nets; d is the bit input, out the ladder
-# output, vdd through Ro.
-set lad_top {m0 m0 a0 a0 n1 n1 d1 n1 a2 a2 n3 n3 d3 n3 a4 a4 out out d5 out}
-set lad_bot {vss n0 n0 d0 n0 a1 a1 n2 n2 d2 n2 a3 a3 n4 n4 d4 n4 a5 a5 vdd}
-proc lad_nets {nets pre d o} {
-    set r {}
-    foreach n $nets {
-        if {[regexp {^d([0-5])$} $n -> i]} { lappend r $d$i } \
-        elseif {$n eq "out"} { lappend r $o } \
-        elseif {$n eq "vss" || $n eq "vdd"} { lappend r $n } \
-        else { lappend r ${pre}_$n }
-    }
-    return $r
-}
-
-# distinct nets of a row table's sources/drains and of its gates (for the channel heights)
-proc sd_nets {devs extra} {
-    set r $extra
-    foreach d $devs { foreach n [list [lindex $d 4] [lindex $d 6]] { if {[lsearch -exact $r $n] < 0} { lappend r $n } } }
-    return [llength $r]
-}
-proc g_nets {devs} {
-    set r {}
-    foreach d $devs { set n [lindex $d 5]; if {[lsearch -exact $r $n] < 0} { lappend r $n } }
-    return [llength $r]
-}
-
-# ---------------------------------------------------------------------------------------------
-# Track orders where the core's mirrored nets run. "a|b" is one track shared by a mirrored pair
-# that stays on its own side (a left, b right): such a track, or one of a net symmetric in itself,
-# gives both sides the same neighbours. Nets that cross the axis (the latch's gates, pp / pn
-# of the common-centroid pair, the output latch) take mirrored places in a palindromic order.
-# "-" is an empty track (1 um between pn or pp and the tails' nets). Every net of the channel is
-# listed (the list sets the channel's height).
-set order [dict create]
-dict set order G_pair {vta vo vss vr vtb}
-dict set order S_pair {pn - pt ptt vss - pp}
-dict set order B_load {pn vbp pp}
-dict set order G_core {pp xr clk xo pn}
-dict set order S_core {tail io|ir so|sr xo|xr vss}
-dict set order G_cp   {xr clk xo}
-dict set order S_cp   {io|ir xo|xr so|sr vdd}
-dict set order G_outn {so q qb sr}
-dict set order S_outn {sob|srb q|qb vss}
-dict set order G_p    {so|sr sob|srb q qb}
-dict set order S_p    {sob|srb q|qb vdd}
-# mirrored net pairs (left, right) and nets symmetric in themselves, for the spines
-set mirror {xo xr io ir pp pn so sr sob srb q qb vo vr}
-# pairs whose left net's spine must stay left of the axis (they share tracks)
-set leftpairs {xo io so sob q}
-set selfsym {clk tail pt ptt vbp vss vdd}
-
-# ---------------------------------------------------------------------------------------------
-# The middle column, bottom to top. Each row: its gate channel, ring, the row, its S/D channel.
-set chzone [dict create]
-proc nrow {devs name y kind} {
-    # kind n: substrate-tap ring; p: n-well with n-tap ring
-    global chzone
-    set ng [g_nets $devs]
-    set y [chan_open G_$name $y $ng]
-    dict set chzone G_$name M
-    set ry0 [expr {$y + 0.4}]
-    set y0 [expr {$ry0 + 0.6}]
-    lassign [row_place $devs $y0 S_$name G_$name] x0 x1 ytop
-    set ry1 [expr {$ytop + 0.5}]
-    if {$kind eq "n"} {
-        pring [expr {$x0 - 0.9}] $ry0 [expr {$x1 + 0.9}] $ry1 S_$name
+    set p [string match pfet* $model]
+    set off [expr {$p ? 0.18 : 0.155}]
+    if {$side eq "b"} {
+        set yb $y; set yt [expr {$y + $w}]
+        set yo [expr {$yb + $w / 2.0 - $off}]
+        set gy [expr {$yb - ($p ? 0.32 : 0.275)}]
     } else {
-        nring [expr {$x0 - 0.9}] $ry0 [expr {$x1 + 0.9}] $ry1 S_$name
+        set yt $y; set yb [expr {$y - $w}]
+        set yo [expr {$yb + $w / 2.0 + $off}]
+        set gy [expr {$yt + ($p ? 0.32 : 0.275)}]
     }
-    set y [expr {$ry1 + 0.45}]
-    set y [chan_open S_$name $y [sd_nets $devs {vss}]]
-    dict set chzone S_$name M
-    return [expr {$y + 0.3}]
+    load slicer
+    select top cell
+    box values 0 0 0 0
+    getcell [dict get $cells $key] child 0 0 parent [u $xc] [u $yo]
+    identify $name
+    select clear
+    set s [expr {$l / 2.0 + 0.145}]
+    set D($name,l) [expr {$xc - $s}]
+    set D($name,r) [expr {$xc + $s}]
+    set D($name,x) $xc
+    set D($name,yb) $yb
+    set D($name,yt) $yt
+    set D($name,gy) $gy
+    set D($name,side) $side
+    # the gate pad's half width (generator: 0.145 up to L 0.3, 0.155 at L 0.35, 0.23 at L 0.5)
+    set D($name,ph) [expr {$l >= 0.5 ? 0.23 : ($l >= 0.35 ? 0.155 : 0.145)}]
 }
-
-set y 0.0
-set y [nrow $drvn drvn $y n]
-set y [nrow $drvp drvp $y p]
-set y [nrow $tails tail $y n]
-set y [nrow $pair pair $y n]
-
-# loads and bias resistor, in their own substrate-tap ring
-set y [chan_open B_load $y 4]
-dict set chzone B_load M
-set ry0 [expr {$y + 0.4}]
-set y0 [expr {$ry0 + 1.0}]
-# Rpb one stripe of l 21 as in the schematic (two l 10.02 halves, their heads compensated at tt,
-# moved the trim step at ff_cold from 2.82 to 2.94 mV: the heads do not follow the body over
-# the resistor corners; slicer bench, schematic, scratch runs)
-set wrl 1.41; set lrl 11.72; set lrb 21
-set xrpb -0.175
-set xrla [expr {$xrpb - 2.2 - $wrl}]
-set xrlb [expr {-$xrpb + 2.2}]
-res XRla res_high_po_1p41 $wrl $lrl 1 0 $xrla $y0 {vdd} {pn} T_load B_load
-res XRpb res_high_po_0p35 0.35 $lrb 1 0 $xrpb $y0 {vdd} {vbp} T_load B_load
-res XRlb res_high_po_1p41 $wrl $lrl 1 0 $xrlb $y0 {vdd} {pp} T_load B_load
-set ry1 [expr {$y0 + max($lrl, $lrb) + 4.16 + 1.0}]
-pring [expr {$xrla - 1.2}] $ry0 [expr {$xrlb + $wrl + 1.2}] $ry1 T_load
-set y [chan_open T_load [expr {$ry1 + 0.45}] 2]
-dict set chzone T_load M
-set y [expr {$y + 0.3}]
-
-set y [nrow $coren core $y n]
-set y [nrow $corep cp $y p]
-set y [nrow $outn outn $y n]
-set y [nrow $prow p $y p]
-set ytopedge [expr {$y + 0.5}]
-
-# ---------------------------------------------------------------------------------------------
-# The ladders at the flanks, their bodies beside the driver and tail rows: the channels where
-# the middle column's tracks reach them (S_drvn, S_drvp, G_pair) cross only their bodies.
-set xmid 0
-foreach r [list $drvn $drvp $tails $pair $coren $corep $outn $prow] {
-    set xmid [expr {max($xmid, [row_width $r] / 2.0 + 1.0)}]
+# a source/drain stripe (l or r) of a device to a met2 track at y, by a met1 stub and via1
+proc sd {name which y} {
+    global D
+    set x $D($name,$which)
+    if {$y > $D($name,yt)} { m1v $x [expr {$D($name,yt) - 0.2}] $y } \
+    elseif {$y < $D($name,yb)} { m1v $x $y [expr {$D($name,yb) + 0.2}] }
+    v12 $x $y
 }
-set lw [expr {19 * 0.83 + 0.35}]
-set ly0 [expr {[lindex [dict get $chans S_drvn] 0] - 3.6}]
-set lh [expr {52 + 4.16}]
-set xla [expr {-$xmid - 2.5 - $lw}]
-set xlb [expr {$xmid + 2.5}]
-set bl [expr {$ly0 - 1.0}]
-set yb [chan_open B_La [expr {$bl - 0.45 - 0.5 * 12 - 0.2}] 11]
-dict set chans B_Lb [dict get $chans B_La]
-set ylt [chan_open T_La [expr {$ly0 + $lh + 1.0 + 0.45}] 11]
-dict set chans T_Lb [dict get $chans T_La]
-foreach c {B_La T_La} { dict set chzone $c L }
-foreach c {B_Lb T_Lb} { dict set chzone $c R }
-res XLa res_high_po_0p35 0.35 52 20 0.83 $xla $ly0 \
-    [lad_nets $lad_top la ta vta] [lad_nets $lad_bot la ta vta] T_La B_La
-res XLb res_high_po_0p35 0.35 52 20 0.83 $xlb $ly0 \
-    [lreverse [lad_nets $lad_top lb tb vtb]] [lreverse [lad_nets $lad_bot lb tb vtb]] T_Lb B_Lb
-pring [expr {$xla - 1.0}] $bl [expr {$xla + $lw + 1.0}] [expr {$ly0 + $lh + 1.0}] T_La
-pring [expr {$xlb - 1.0}] $bl [expr {$xlb + $lw + 1.0}] [expr {$ly0 + $lh + 1.0}] T_Lb
-set ytopedge [expr {max($ytopedge, $ylt + 0.5)}]
+# the stripe's x
+proc sx {name which} { global D; return $D($name,$which) }
+# a gate pad to a met2 track at y (met1 0.29 wide from the pad, via1)
+proc gt {name y} {
+    global D
+    set x $D($name,x)
+    set g $D($name,gy)
+    set h $D($name,ph)
+    rect metal1 [expr {$x - $h}] [expr {$g}] [expr {$x + $h}] $y
+    v12 $x $y
+}
+# ============================================================================================
+# Levels (y, um). Each row's devices line up on the edge of their diffusion that faces their
+# gate contacts' opposite side, and every row's met2 tracks are named here.
+# ============================================================================================
+# trim drivers (bottom block)
+set yE {0.8 1.4 2.0 2.6 3.2 3.8}   ;# bit i's output track to its ladder input d_i
+set yEd 4.4                         ;# nfet drains to their output risers
+set yEs 5.0                         ;# vss of the driver nfets
+set yDn 6.6                         ;# driver nfets' diffusion top (gates above)
+set yDp 8.7                         ;# driver pfets' diffusion bottom (gates below)
+set yGj 7.65                        ;# driver gate joins' via
+set yH1 11.6                        ;# pfet drains to their output risers
+set yH2 12.2                        ;# vdd of the driver pfets
+proc yH {i} { return [expr {12.8 + 0.6 * $i}] }  ;# tb_i from I1 (right) to I2's gate (left)
+# preamp: gate tracks below, the row, source/drain tracks above (channel A)
+set yP3 16.3; set yP2 16.9; set yP1 17.5
+set yPn 18.07
+set yAvss 22.57; set yApt 23.17; set yAptt 23.77
+# channel A under the core: pn (left) | pp (right) from the preamp, the core's vss, the tail
+# link and io (right) | ir (left); yRl: the load resistors' lower ends
+set yApn 24.37; set yAvc 24.97; set yAtail 25.57; set yAio 26.17; set yRl 26.77
+# the core cluster (right half = xo side; the left half is its mirror image)
+set yNt 31.77                       ;# core nfets' diffusion top (gates up into channel X)
+set wmt 1                           ;# the tail's finger width (8 fingers: W 8)
+set yNtail [expr {$yNt - 0.25}]     ;# over the tail nfets and Mi: tail
+set yNvss [expr {$yNt - 0.75}]      ;# over the tail nfets: vss
+# channel X: pp | pn, clk (the nfets' side), xo, xr, clk (the pfets' side)
+set yX1 32.22; set yX2 32.72; set yX3 33.22; set yX4 33.72; set yX5 34.22
+set yPb 34.87                       ;# core pfets' diffusion bottom (gates down into X)
+set yBv 38.32                       ;# vdd of both pfet rows
+set yOpt 41.27                      ;# output pfets' diffusion top (gates up into channel Y)
+# channel Y: sob | srb, q, qb, so, sr
+set yY1 41.72; set yY2 42.22; set yY3 42.72; set yY4 43.22; set yY5 43.72
+set yOnb 44.37                      ;# output nfets' diffusion bottom (gates down into Y)
+set yEv 46.32                       ;# vss of the output nfets
+set ycore 46.9                      ;# the top of the middle column
+# ladders, top buses, cell edges
+set yL 4.0                          ;# the ladders' poly starts here (56.16 um long)
+set yLt [expr {$yL + 56.16}]
+set yBvss 60.9; set yBvdd 61.9       ;# met4 buses' centres (0.8 wide)
+set ytop 62.5
+set xvss -10.4; set xvdd 10.4       ;# met4 rails
 
-# ---------------------------------------------------------------------------------------------
-# MIM caps below the ladders: their places follow from the vta / vtb spines (below)
-set ycap [expr {[lindex [dict get $chans B_La] 0] - 3.0 - 7.4}]
-# the top plate's via3 2 um above the cap, its met3 1.8 um clear of the plate (capm.11: 1.34 um)
-set ycapv [expr {$ycap + 7.4 + 2.0}]
-set ybotedge [expr {$ycap - 1.0}]
-
-# ---------------------------------------------------------------------------------------------
-# Tracks: y of each net in each channel, in the channel's order (below) or else in order of
-# first use; the first track nearest the row whose stubs reach it. "-" is an empty track.
-set tracky [dict create]
-dict for {ch yy} $chans {
-    lassign $yy c0 c1
-    set k 0
-    set nets [chan_nets $ch]
-    if {[dict exists $order $ch]} {
-        set o [dict get $order $ch]
-        set listed [split [join $o |] |]
-        foreach n $nets { if {[lsearch -exact $listed $n] < 0} { lappend o $n } }
-        set nets $o
-    }
-    foreach t $nets {
-        if {[string match S_* $ch] || [string match T_* $ch]} {
-            set ty [expr {$c0 + 0.5 + 0.5 * $k}]
+# ============================================================================================
+# Trim bit drivers (slicer_tdrv): I1 (t_i -> tb_i) in the right half, I2 (tb_i -> ta_i) in
+# the left half, bit i in column x = +-(0.665 + 1.33 i). N W 1 (gate on top), P W 2 (gate
+# below), the two gates joined by met1; outputs rise on met3 between the columns.
+# ============================================================================================
+for {set i 0} {$i < 6} {incr i} {
+    foreach s {-1 1} {
+        set x [expr {$s * (0.665 + 1.33 * $i)}]
+        if {$s < 0} { set nm I2_$i; set dn l; set sn r } else { set nm I1_$i; set dn r; set sn l }
+        dev XMd${i}${nm}n nfet_01v8 1 0.15 t $x $yDn
+        dev XMd${i}${nm}p pfet_01v8 2 0.15 b $x $yDp
+        # gate join
+        rect metal1 [expr {$x - 0.145}] [expr {$yDn + 0.16}] [expr {$x + 0.145}] [expr {$yDp - 0.205}]
+        v13 $x $yGj
+        # sources: vss below, vdd above; the rings tied on bit 0's
+        sd XMd${i}${nm}n $sn $yEs
+        sd XMd${i}${nm}p $sn $yH2
+        # drains to the output riser at x + s 0.665
+        set xr [expr {$x + $s * 0.665}]
+        sd XMd${i}${nm}n $dn $yEd
+        m2h [sx XMd${i}${nm}n $dn] $xr $yEd
+        v23 $xr $yEd
+        sd XMd${i}${nm}p $dn $yH1
+        m2h [sx XMd${i}${nm}p $dn] $xr $yH1
+        v23 $xr $yH1
+        set ye [lindex $yE $i]
+        v23 $xr $ye
+        if {$s < 0} {
+            m3v $xr [expr {$ye - 0.2}] [expr {$yH1 + 0.2}]
+            # tb_i comes down to I2's gate from its crossing track
+            m3v $x $yGj [expr {[yH $i] + 0.2}]
+            v23 $x [yH $i]
         } else {
-            set ty [expr {$c1 - 0.5 - 0.5 * $k}]
-        }
-        foreach n [split $t |] { dict set tracky $ch,$n $ty }
-        incr k
-    }
-}
-proc zone_of {ch} { global chzone; return [dict get $chzone $ch] }
-
-# bridges: the middle channel whose track reaches a flank spine of the net
-set bridge [dict create]
-for {set i 0} {$i < 6} {incr i} {
-    dict set bridge ta$i,L S_drvn
-    dict set bridge tb$i,R S_drvn
-}
-dict set bridge vta,L G_pair
-dict set bridge vtb,R G_pair
-dict set bridge vss,L S_drvn
-dict set bridge vss,R S_drvn
-dict set bridge vdd,L S_drvp
-dict set bridge vdd,R S_drvp
-# vo and vr leave at the bottom edge, down from the input pair, so that their spines pass the
-# trim drivers (static in operation), not the StrongARM (scratch extraction with vo at the top:
-# 1.3 fF from xo to vo, 0.85 fF from io)
-set ports_top {clk q qb vdd vss}
-set ports_bot {vo vr t0 t1 t2 t3 t4 t5}
-
-# every net's channels
-set netch [dict create]
-foreach s $stubs {
-    lassign $s n x yy dir ch
-    if {![dict exists $netch $n] || [lsearch -exact [dict get $netch $n] $ch] < 0} {
-        dict lappend netch $n $ch
-    }
-}
-
-# spines: {net zone x y0 y1}
-set spines {}
-# extra track reach: channel,net -> list of x that the track must reach
-set reach [dict create]
-proc zone_ok {z x} {
-    global xmid xla xlb lw
-    if {$z eq "M"} { return [expr {$x > -$xmid + 0.3 && $x < $xmid - 0.3}] }
-    if {$z eq "L"} { return [expr {$x > $xla - 0.5 && $x < $xla + $lw + 0.5}] }
-    return [expr {$x > $xlb - 0.5 && $x < $xlb + $lw + 0.5}]
-}
-proc bycentre {xc a b} {
-    set d [expr {abs($a - $xc) - abs($b - $xc)}]
-    return [expr {$d < 0 ? -1 : ($d > 0 ? 1 : 0)}]
-}
-proc spine_free {x y0 y1} {
-    global spines
-    foreach sp $spines {
-        lassign $sp n z sx sy0 sy1
-        if {abs($sx - $x) < 0.7 && $y0 < $sy1 + 0.7 && $y1 > $sy0 - 0.7} { return 0 }
-    }
-    return 1
-}
-# what a net's spine in a zone must join: {y0 y1 channels candidate-x}, or {} if none is needed
-proc spine_need {n z} {
-    global netch stubs tracky bridge ycapv ycap ports_top ports_bot ytopedge ybotedge
-    set ys {}; set cands {}; set chs {}
-    foreach ch [dict get $netch $n] {
-        if {[zone_of $ch] eq $z} {
-            lappend ys [dict get $tracky $ch,$n]
-            lappend chs $ch
-            foreach s $stubs { if {[lindex $s 0] eq $n && [lindex $s 4] eq $ch} { lappend cands [lindex $s 1] } }
+            m3v $xr [expr {$ye - 0.2}] [expr {[yH $i] + 0.2}]
+            v23 $xr [yH $i]
+            # t_i comes up from the bottom edge
+            m3v $x 0 [expr {$yGj + 0.2}]
+            m2h [expr {-(0.665 + 1.33 * $i)}] $xr [yH $i]
         }
     }
-    if {[llength $ys] == 0} { return {} }
-    if {$z ne "M" && [dict exists $bridge $n,$z]} {
-        set bch [dict get $bridge $n,$z]
-        lappend ys [dict get $tracky $bch,$n]
-        lappend chs $bch
-    }
-    if {$z ne "M" && ($n eq "vta" || $n eq "vtb")} { lappend ys $ycapv }
-    if {$z ne "M" && $n eq "vss"} { lappend ys [expr {$ycap + 3.7}] }
-    if {$z eq "M" && [lsearch -exact $ports_top $n] >= 0} { lappend ys $ytopedge }
-    if {$z eq "M" && [lsearch -exact $ports_bot $n] >= 0} { lappend ys $ybotedge }
-    if {[llength $ys] < 2} { return {} }
-    # stubs nearest the net's centroid first
-    set xc [expr {[tcl::mathfunc::double [expr [join $cands +]]] / [llength $cands]}]
-    set cands [lsort -command [list bycentre $xc] $cands]
-    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $chs $cands]
 }
-proc spine_add {n z x need} {
-    global spines reach
-    lassign $need y0 y1 chs
-    lappend spines [list $n $z $x $y0 $y1]
-    foreach ch $chs { dict lappend reach $ch,$n $x }
+tie -0.445 5.1
+tie 0.445 5.1
+tie -0.445 11.1
+tie 0.445 11.1
+m2h -8.0 8.0 $yEs
+m2h $xvss -8.0 $yEs
+m2h -8.0 $xvdd $yH2
+pring -8.3 5.1 8.3 7.3
+nring -8.5 7.9 8.5 11.1
+# ============================================================================================
+# Preamp row: bias diode Mpb at the axis, tails Mpt (left) and Mtt (right), input pair and
+# trim pair mirrored (vo side left). Gates below (vbp, vo / vr, vta / vtb), sources and drains
+# up into channel A.
+# ============================================================================================
+dev XMpb nfet_01v8 1 0.5 b 0 $yPn
+dev XMpt nfet_01v8 4 0.5 b -1.68 $yPn
+dev XMtt nfet_01v8 3.93 0.5 b 1.68 $yPn
+dev XMp_a nfet_01v8 4 0.15 b -3.185 $yPn
+dev XMp_b nfet_01v8 4 0.15 b 3.185 $yPn
+dev XMa1 nfet_01v8 0.95 0.35 b -4.615 $yPn
+dev XMa2 nfet_01v8 0.95 0.35 b 4.615 $yPn
+# vbp: the three gates, Mpb's drain (over its body, down beside it), the bias resistor
+foreach d {XMpb XMpt XMtt} { gt $d $yP2 }
+v12 [sx XMpb r] [expr {$yPn + 0.5}]
+rect metal2 [sx XMpb r] [expr {$yPn + 0.35}] 0.99 [expr {$yPn + 0.65}]
+rect metal2 0.69 [expr {$yP2 - 0.15}] 0.99 [expr {$yPn + 0.65}]
+m2h -13.225 1.68 $yP2
+# vo, vr: up from the bottom edge beside the drivers, across to the input pair's gates
+foreach {s d net} {-1 XMp_a vo 1 XMp_b vr} {
+    set xf [expr {$s * 8.8}]
+    m3v $xf 0 [expr {$yP3 + 0.2}]
+    v23 $xf $yP3
+    m2h $xf [expr {$s * 3.185}] $yP3
+    gt $d $yP3
 }
-set steps {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10 11 -11 12 -12 13 -13 14 -14 15 -15 16 -16 17 -17 18 -18 19 -19 20 -20 21 -21 22 -22 23 -23 24 -24}
-set done {}
-# mirrored pairs first, at mirrored places (the same coupling on both sides of the core)
-foreach {a b} $mirror {
-    set na [spine_need $a M]; set nb [spine_need $b M]
-    if {$na eq "" || $nb eq ""} { error "mirrored nets $a / $b need a spine each" }
-    set found 0
-    foreach k $steps {
-        foreach c [lindex $na 3] {
-            set x [expr {$c + 0.7 * $k}]
-            if {[lsearch -exact $leftpairs $a] >= 0 && $x > -0.35} continue
-            if {abs($x) >= 0.35 && [zone_ok M $x] && [spine_free $x [lindex $na 0] [lindex $na 1]] \
-                    && [spine_free [expr {-$x}] [lindex $nb 0] [lindex $nb 1]]} { set found 1; break }
-        }
-        if {$found} break
-    }
-    if {!$found} { error "no mirrored places for the spines of $a / $b" }
-    spine_add $a M $x $na
-    spine_add $b M [expr {-$x}] $nb
-    lappend done $a,M $b,M
+# vta, vtb: from the ladders' outputs (up the flank on met3) to the trim pair's gates
+foreach {s d} {-1 XMa1 1 XMa2} {
+    set xf [expr {$s * 9.6}]
+    m3v $xf [expr {5.7 - 0.2}] [expr {$yP1 + 0.2}]
+    v23 $xf $yP1
+    v23 $xf 5.7
+    m2h $xf [expr {$s * 4.615}] $yP1
+    gt $d $yP1
 }
-# nets symmetric in themselves: one spine on the axis, or two at mirrored places
-foreach n $selfsym {
-    set nn [spine_need $n M]
-    if {$nn eq ""} continue
-    if {[spine_free 0 [lindex $nn 0] [lindex $nn 1]]} {
-        spine_add $n M 0.0 $nn
+# sources and drains into channel A
+sd XMpb l $yAvss; sd XMpt r $yAvss; sd XMtt l $yAvss
+m2h $xvss 1.285 $yAvss
+tie [sx XMpb l] $yAvss
+sd XMpt l $yApt; sd XMp_a r $yApt; sd XMp_b l $yApt
+m2h -2.965 2.965 $yApt
+sd XMa1 l $yAptt; sd XMtt r $yAptt; sd XMa2 r $yAptt
+m2h -4.935 4.935 $yAptt
+sd XMp_a l $yApn; sd XMa1 r $yApn
+sd XMp_b r $yApn; sd XMa2 l $yApn
+pring -5.7 [expr {$yPn - 1.0}] 5.7 $yAvss
+
+# ============================================================================================
+# The core cluster, drawn in columns: an nfet under a pfet at each x (pitch 1.33), gates facing
+# the channel between them, so that an inverter's two gates join by one met1 line across the
+# channel and its two drains by one met3 line on via stacks over the devices; sources leave
+# outwards. Right half (left: the mirror image, xo <-> xr, io <-> ir, pp <-> pn, so <-> sr):
+#   x       0.665        1.995        3.325        4.655      5.8
+#   nfet    Mn1 lvt W3   B1n W1       Mi1 W3       -          Mt: nf 4 cell, W 1.25 fingers
+#   pfet    Mp1 W1       B1p W3       Mr1 W2       Mr3 W1
+#   stripes io | xo       vss | so     io | tail    io | vdd   vss tail vss tail vss
+#           vdd | xo      vdd | so     xo | vdd
+# then, over the core pfets and sharing their n-well, the output stage in the same manner:
+#   nfet    K1n W0.42    Qn W1.5      -            B3n lvt W1.5
+#   pfet    K1p W0.42    Qp W2.5      Qp W2.5      B3p W0.42
+#   stripes vss | q       q | vss                   sob | vss
+#           vdd | q       q | vdd      q | vdd      sob | vdd
+# One substrate-tap ring around the core nfets, one n-well with its tap ring around both pfet
+# rows, one substrate-tap ring around the output nfets; no device has a ring of its own.
+# ============================================================================================
+foreach {s sfx} {-1 2 1 1} {
+    # core nfets (top in line at yNt) and pfets (bottom in line at yPb)
+    dev XMn$sfx nfet_01v8_lvt 3 0.15 t [expr {$s * 0.665}] $yNt
+    dev XB${sfx}n nfet_01v8 1 0.15 t [expr {$s * 1.995}] $yNt
+    dev XMi$sfx nfet_01v8 3 0.15 t [expr {$s * 3.325}] $yNt
+    dev XMp$sfx pfet_01v8 1 0.15 b [expr {$s * 0.665}] $yPb
+    dev XB${sfx}p pfet_01v8 3 0.15 b [expr {$s * 1.995}] $yPb
+}
+foreach {s r1 r3} {-1 XMr2 XMr4 1 XMr1 XMr3} {
+    dev $r1 pfet_01v8 2 0.15 b [expr {$s * 3.325}] $yPb
+    dev $r3 pfet_01v8 2 0.15 b [expr {$s * 4.655}] $yPb
+}
+# Mt: two nf 4 generator cells (W 1.25 a finger, gates contacted above and below, the two bars
+# joined by a met1 strip on the outer side); the left one mirrored. Stripes at xc - 0.96 + 0.48 k:
+# vss at k = 0, 2, 4, tail at k = 1, 3, each on a met2 track over the fingers
+set mtcell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $wmt l 0.15 nf 4 m 1 \
+    guard 0 topc 1 botc 1]
+foreach {s nm o} {-1 XMt_1 h 1 XMt_2 0} {
+    set xc [expr {$s * 5.8}]
+    load slicer; select top cell; box values 0 0 0 0
+    if {$o eq "0"} {
+        getcell $mtcell child 0 0 parent [u $xc] [u [expr {$yNt - $wmt / 2.0}]]
     } else {
-        set found 0
-        foreach c [lsort -real [lmap c [lindex $nn 3] {expr {abs($c)}}]] {
-            foreach k $steps {
-                set x [expr {$c + 0.7 * $k}]
-                if {$x >= 0.35 && [zone_ok M $x] && [spine_free $x [lindex $nn 0] [lindex $nn 1]] \
-                        && [spine_free [expr {-$x}] [lindex $nn 0] [lindex $nn 1]]} { set found 1; break }
-            }
-            if {$found} break
-        }
-        if {!$found} { error "no mirrored places for the spines of $n" }
-        spine_add $n M $x $nn
-        spine_add $n M [expr {-$x}] $nn
+        getcell $mtcell $o child 0 0 parent [u $xc] [u [expr {$yNt - $wmt / 2.0}]]
     }
-    lappend done $n,M
-}
-# the rest: one spine a zone, at the first place clear of the others
-dict for {n chl} $netch {
-    foreach z {L M R} {
-        if {[lsearch -exact $done $n,$z] >= 0} continue
-        set nn [spine_need $n $z]
-        if {$nn eq ""} continue
-        set found 0
-        foreach k $steps {
-            foreach c [lindex $nn 3] {
-                set x [expr {$c + 0.7 * $k}]
-                if {[zone_ok $z $x] && [spine_free $x [lindex $nn 0] [lindex $nn 1]]} { set found 1; break }
-            }
-            if {$found} break
-        }
-        if {!$found} { error "no place for the spine of $n in zone $z" }
-        spine_add $n $z $x $nn
+    identify $nm; select clear
+    set yb [expr {$yNt - $wmt}]
+    set xo [expr {$xc + $s * 1.54}]
+    set xi [expr {$xc - $s * 0.87}]
+    rect metal1 $xo [expr {$yb - 0.39}] $xi [expr {$yb - 0.16}]
+    rect metal1 $xo [expr {$yNt + 0.16}] $xi [expr {$yNt + 0.39}]
+    rect metal1 [expr {$xc + $s * 1.31}] [expr {$yb - 0.39}] $xo [expr {$yNt + 0.39}]
+    # clk: from the top bar up to both clk tracks of channel X
+    rect metal1 [expr {$xc - 0.145}] [expr {$yNt + 0.16}] [expr {$xc + 0.145}] [expr {$yX5 + 0.16}]
+    v12 $xc $yX2; v12 $xc $yX5
+    for {set k 0} {$k < 5} {incr k} {
+        set x [expr {$xc - 0.96 + 0.48 * $k}]
+        if {$k % 2 == 0} { v12 $x $yNvss } else { v12 $x $yNtail }
     }
+    # vss over the fingers out to the ring; tail over the fingers in to Mi's tail stripe
+    m2h [expr {$s * 4.84}] [expr {$s * 8.2}] $yNvss
+    v12 [expr {$s * 8.2}] $yNvss; tie [expr {$s * 8.2}] $yNvss
+    m2h [expr {$s * 3.545}] [expr {$s * 6.28}] $yNtail
+    v12 [expr {$s * 3.545}] $yNtail
 }
+pring -8.2 24.67 8.2 [expr {$yNt + 1.0}]
+# channel A: io / ir (Mn's and Mi's inner stripes, Mr3 / Mr4 by a met3 line down), the tail link
+# (Mi's outer stripes), vss (B1n / B2n), the ring tied at both ends
+sd XMn1 l $yAio; sd XMi1 l $yAio; sd XMn2 r $yAio; sd XMi2 r $yAio
+m2h 0.445 4.435 $yAio
+m2h -4.435 -0.445 $yAio
+sd XMi1 r $yAtail; sd XMi2 l $yAtail
+m2h -3.545 3.545 $yAtail
+sd XB1n l $yAvc; sd XB2n r $yAvc
+m2h $xvss 8.2 $yAvc
+foreach x {-8.2 8.2} { v12 $x $yAvc; tie $x $yAvc }
+foreach {x p} {4.435 XMr3 -4.435 XMr4} {
+    v13 $x [expr {$yPb + 0.5}]
+    m3v $x [expr {$yAio - 0.2}] [expr {$yPb + 0.7}]
+    v23 $x $yAio
+}
+# pp / pn: from channel A (yApn) up beside the tail cells to channel X, to Mi's gates
+foreach {s d} {1 XMi1 -1 XMi2} {
+    set xf [expr {$s * 7.7}]
+    m2h [expr {$s * 3.405}] [expr {$s * 11.9}] $yApn
+    m3v $xf [expr {$yApn - 0.2}] [expr {$yX1 + 0.2}]
+    v23 $xf $yApn; v23 $xf $yX1
+    m2h [expr {$s * 3.325}] $xf $yX1
+    gt $d $yX1
+}
+# clk: both tracks of channel X; the resets' gates come down to the upper one; the port on met3
+# at the axis. Drawn wiring (pex): clk 8.9 fF (vss 3.3, vdd 1.4, xo / xr 1.0 each)
+m2h -5.8 5.8 $yX2
+m2h -5.8 5.8 $yX5
+foreach d {XMr1 XMr2 XMr3 XMr4} { gt $d $yX5 }
+v23 0 $yX2
+rect metal3 -0.17 [expr {$yX2 - 0.4}] 0.17 [expr {$yX2 + 0.4}]
+# xo / xr: the gate joins (Mn2 + Mp2 and B1n + B1p on xo; mirrored on xr) on their tracks; the
+# latch's drains joined by a met3 line on via stacks (Mn1's xo stripe, Mp1's), and Mr1's drain
+# by a met2 strap across B1p. Drawn wiring (pex): xo 5.7, xr 5.7 fF (vdd 1.4, each other
+# 1.0, clk 1.0, vss 0.9, so / sr 0.7, io / ir 0.6); aimed at 4
+foreach {s sa sb tr xn xp xrs} {1 1 2 yX3 XMn1 XMp1 XMr1 -1 2 1 yX4 XMn2 XMp2 XMr2} {
+    set y [set $tr]
+    # gate joins on this net: the other side's latch column and this side's first inverter
+    gt XMn$sb $y; gt XMp$sb $y
+    gt XB${sa}n $y; gt XB${sa}p $y
+    m2h [expr {-$s * 0.665}] [expr {$s * 1.995}] $y
+    # the drains
+    # (the met3 line stands 0.215 um off the drain stripes, clear of the other net's gate join
+    # at 0.665, which it would otherwise cover across the channel)
+    set xd [expr {$s * 0.885}]
+    set x3 [expr {$s * 1.1}]
+    v12 $xd [expr {$yNt - 1.5}]
+    v12 $xd [expr {$yPb + 0.5}]
+    m2h $xd $x3 [expr {$yNt - 1.5}]
+    v23 $x3 [expr {$yNt - 1.5}]
+    v23 $x3 [expr {$yPb + 0.5}]
+    m3v $x3 [expr {$yNt - 1.7}] [expr {$yPb + 0.7}]
+    v23 $x3 $y
+    v12 [expr {$s * 3.105}] [expr {$yPb + 0.5}]
+    m2h $xd [expr {$s * 3.105}] [expr {$yPb + 0.5}]
+}
+# vdd: the core pfets' sources up to the vdd track over them, which the n-well ring shares
+sd XMp1 l $yBv; sd XB1p l $yBv; sd XMr1 r $yBv; sd XMr3 r $yBv
+sd XMp2 r $yBv; sd XB2p r $yBv; sd XMr2 l $yBv; sd XMr4 l $yBv
 
-# ---------------------------------------------------------------------------------------------
-# draw: stubs (met1 + via1), tracks (met2), spines (met3 + via2)
-foreach s $stubs {
-    lassign $s n x yy dir ch
-    set ty [dict get $tracky $ch,$n]
-    if {$dir eq "up"} { set ye [expr {$ty + 0.18}] } else { set ye [expr {$ty - 0.18}] }
-    rect metal1 [expr {$x - 0.13}] $yy [expr {$x + 0.13}] $ye
-    rect via1 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
+# --- the output stage: pfets (top in line at yOpt, gates up into Y), nfets (bottom in line at
+# yOnb, gates down into Y) ------------------------------------------------------------------
+foreach {s k q1 q2 b} {1 XK1 XQp_1 XQp_2 XB3 -1 XK2 XQbp_1 XQbp_2 XB4} {
+    dev ${k}p pfet_01v8 0.42 0.3 t [expr {$s * 0.665}] $yOpt
+    dev $q1 pfet_01v8 2.5 0.15 t [expr {$s * 1.995}] $yOpt
+    dev $q2 pfet_01v8 2.5 0.15 t [expr {$s * 3.325}] $yOpt
+    dev ${b}p pfet_01v8 0.42 0.15 t [expr {$s * 4.655}] $yOpt
+    dev ${k}n nfet_01v8 0.42 0.3 b [expr {$s * 0.665}] $yOnb
+    dev ${b}n nfet_01v8_lvt 1.5 0.15 b [expr {$s * 4.655}] $yOnb
 }
-dict for {key ty} $tracky {
-    lassign [split $key ,] ch n
-    if {$n eq "-"} continue
-    set xs {}
-    foreach s $stubs { if {[lindex $s 0] eq $n && [lindex $s 4] eq $ch} { lappend xs [lindex $s 1] } }
-    if {[dict exists $reach $ch,$n]} { lappend xs {*}[dict get $reach $ch,$n] }
-    if {[llength $xs] < 2} { puts "WARNING: net $n has one end only in channel $ch" }
-    set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-    set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-    rect metal2 $x0 [expr {$ty - 0.15}] $x1 [expr {$ty + 0.15}]
+dev XQn nfet_01v8 1.5 0.15 b 1.995 $yOnb
+dev XQbn nfet_01v8 1.5 0.15 b -1.995 $yOnb
+nring -5.6 [expr {$yPb - 1.0}] 5.6 [expr {$yOpt + 1.0}]
+foreach x {-5.6 5.6} { v12 $x $yBv; tie $x $yBv }
+pring -5.6 [expr {$yOnb - 1.0}] 5.6 $yEv
+foreach x {-5.0 5.0} { v12 $x $yEv; tie $x $yEv }
+# sources: pfets down to vdd (yBv), nfets up to vss (yEv)
+foreach {s k q1 q2 b n} {1 XK1 XQp_1 XQp_2 XB3 XQn -1 XK2 XQbp_1 XQbp_2 XB4 XQbn} {
+    if {$s > 0} { set o l; set i r } else { set o r; set i l }
+    sd ${k}p $o $yBv; sd $q1 $i $yBv; sd $q2 $i $yBv; sd ${b}p $i $yBv
+    sd ${k}n $o $yEv; sd $n $i $yEv; sd ${b}n $i $yEv
 }
-foreach sp $spines {
-    lassign $sp n z x y0 y1
-    set e0 [expr {$y0 - 0.2}]; set e1 [expr {$y1 + 0.2}]
-    if {$y1 == $ytopedge} { set e1 $ytopedge }
-    if {$y0 == $ybotedge} { set e0 $ybotedge }
-    rect metal3 [expr {$x - 0.17}] $e0 [expr {$x + 0.17}] $e1
-    foreach ch [dict keys $chans] {
-        if {[dict exists $reach $ch,$n] && [lsearch -exact [dict get $reach $ch,$n] $x] >= 0} {
-            set ty [dict get $tracky $ch,$n]
-            rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
+m2h -5.6 $xvdd $yBv
+# B1p's and Qp's vdd stubs meet on the track 0.44 apart: one met1 pad for both
+foreach s {-1 1} { rect metal1 [expr {$s * 1.615}] [expr {$yBv - 0.16}] [expr {$s * 2.375}] [expr {$yBv + 0.16}] }
+m2h $xvss 5.6 $yEv
+# q / qb: the keeper's drain strapped in met1 to the driver's in each row, the second driver
+# pfet by a met2 strap; one met3 line joins the rows on the keepers' stripes, the port on it.
+# Drawn wiring (pex): q 4.4, qb 4.6 fF (vdd 2.0 / 1.9, vss 0.8 / 0.9, each other 0.7); aimed at 4
+foreach {s k q1 q2 n tr tg} {1 XK1 XQp_1 XQp_2 XQn yY2 XK2 -1 XK2 XQbp_1 XQbp_2 XQbn yY3 XK1} {
+    set y [set $tr]
+    set xk [expr {$s * 0.96}]
+    rect metal1 $xk [expr {$yOpt - 0.325}] [expr {$s * 1.775}] [expr {$yOpt - 0.095}]
+    rect metal1 $xk [expr {$yOnb + 0.095}] [expr {$s * 1.775}] [expr {$yOnb + 0.325}]
+    v12 [expr {$s * 1.775}] [expr {$yOpt - 1.2}]
+    v12 [expr {$s * 3.105}] [expr {$yOpt - 1.2}]
+    m2h [expr {$s * 1.775}] [expr {$s * 3.105}] [expr {$yOpt - 1.2}]
+    v13 $xk [expr {$yOpt - 0.21}]
+    v13 $xk [expr {$yOnb + 0.21}]
+    m3v $xk [expr {$yOpt - 0.41}] [expr {$yOnb + 0.41}]
+    # the other keeper's gates (a join across Y)
+    gt ${tg}p $y; gt ${tg}n $y
+    m2h [expr {-$s * 0.665}] $xk $y
+    v23 $xk $y
+}
+# sob / srb: the second inverter's drains on a met3 line, to the pfet drivers' gates
+foreach {s b q1 q2} {1 XB3 XQp_1 XQp_2 -1 XB4 XQbp_1 XQbp_2} {
+    set xb [expr {$s * 4.435}]
+    v13 $xb [expr {$yOpt - 0.21}]
+    v13 $xb [expr {$yOnb + 0.75}]
+    m3v $xb [expr {$yOpt - 0.41}] [expr {$yOnb + 0.95}]
+    v23 $xb $yY1
+    gt $q1 $yY1; gt $q2 $yY1
+    m2h [expr {$s * 1.995}] $xb $yY1
+}
+# so / sr: the first inverter's drains (B1n, B1p) on a met3 line up through the pfet rows into
+# Y, to the second inverter's gates (a join) and the other side's nfet driver (Qbn for so).
+# Drawn wiring (pex): so 5.7, sr 5.6 fF (vdd 1.4 / 1.3, vss 1.2 / 1.4, xo / xr 0.7, each other
+# 0.7); aimed at 4: the line crosses both pfet rows
+foreach {s a b tr qn} {1 1 3 yY4 XQbn -1 2 4 yY5 XQn} {
+    set y [set $tr]
+    set xs [expr {$s * 2.215}]
+    v13 $xs [expr {$yNt - 0.5}]
+    v13 $xs [expr {$yPb + 2.0}]
+    m3v $xs [expr {$yNt - 0.7}] [expr {$y + 0.2}]
+    v23 $xs $y
+    gt XB${b}n $y; gt XB${b}p $y
+    gt $qn $y
+    m2h [expr {-$s * 1.995}] [expr {$s * 4.655}] $y
+}
+# the nfet drivers' gates: Qn on sr (above), Qbn on so (above); done in the loop
+# ============================================================================================
+# Flanks: load resistors Rla (pn) / Rlb (pp), bias resistor Rpb (left only), the rails.
+# ============================================================================================
+proc resgen {name model w l nx x0 y0} {
+    box values [u $x0] [u $y0] [u $x0] [u $y0]
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nx $nx guard 0
+}
+resgen XRla res_high_po_1p41 1.41 11.72 1 -12.61 24.8
+resgen XRlb res_high_po_1p41 1.41 11.72 1 11.2 24.8
+resgen XRpb res_high_po_0p35 0.35 21 1 -13.4 15.4
+v12 -11.9 $yRl; v12 11.9 $yRl; v12 -13.225 $yP2
+# the loads' lower ends down to the pn / pp tracks
+foreach x {-11.9 11.9} { rect metal2 [expr {$x - 0.15}] $yApn [expr {$x + 0.15}] $yRl }
+foreach {x y} {-11.9 39.6 11.9 39.6 -13.225 39.5} {
+    v13 $x $y
+    m3v $x [expr {$y - 0.2}] [expr {$yBvdd + 0.25}]
+    v34 $x $yBvdd
+}
+# vss (left) and vdd (right) rails on met4, each row's track stacked up to them
+m4v $xvss [expr {$yEs - 0.2}] 61.2
+foreach y [list $yEs $yAvss $yAvc $yEv] { v24 $xvss $y }
+m4v $xvdd [expr {$yH2 - 0.2}] 60.2
+foreach y [list $yH2 $yBv] { v24 $xvdd $y }
+v34 $xvdd 60.0
+m3v $xvdd 59.8 [expr {$yBvdd + 0.25}]
+v34 $xvdd $yBvdd
+
+# ============================================================================================
+# The R-2R ladders (slicer_r2r), each one generator array of 20 stripes 0.35 x 52 um at
+# 0.83 um pitch, vta's at the left and vtb's at the right flank, stripe 19 innermost.
+# Stripe k's ends (bottom / top), the order that puts every join between neighbours:
+#   bottom: m0 m0 a0 a0 n1 n1 d1 n1 a2 a2 n3 n3 d3 n3 a4 a4 out out d5 out
+#   top:    vss n0 n0 d0 n0 a1 a1 n2 n2 d2 n2 a3 a3 n4 n4 d4 n4 a5 a5 vdd
+# (stripe 0: Rt1, 1: Rt0, 2: Rb0, 3: Ra0, 4: Rs1, 5: Rb1, 6: Ra1, 7: Rs2, ... 19: Ro).
+# Joins of neighbours in met1 across their heads; a join over a bit input's head is a met2
+# bridge. Bit inputs d0 d2 d4 (top) come down on met2 over their own stripes.
+# ============================================================================================
+# stripe k's centre x on the side being drawn (ls = -1 left, 1 right)
+proc xk {k} { return [expr {$::ls * (30.395 - 0.83 * $k)}] }
+foreach {s lad out cap} {-1 XLa vta XCa 1 XLb vtb XCb} {
+    set ::ls $s
+    if {$s < 0} { set x0 -30.57 } else { set x0 14.45 }
+    resgen $lad res_high_po_0p35 0.35 52 20 $x0 $yL
+    set yb1 [expr {$yL + 1.4}]; set yb2 [expr {$yL + 1.8}]
+    set yt1 [expr {$yLt - 0.56}]; set yt2 [expr {$yLt - 0.16}]
+    foreach {a b} {0 1 2 3 4 5 8 9 10 11 14 15 16 17} {
+        rect metal1 [xk $a] $yb1 [xk $b] $yb2
+    }
+    foreach {a b} {5 7 11 13} {
+        v12 [xk $a] [expr {$yL + 0.9}]; v12 [xk $b] [expr {$yL + 0.9}]
+        m2h [xk $a] [xk $b] [expr {$yL + 0.9}]
+    }
+    foreach {a b} {1 2 5 6 7 8 11 12 13 14 17 18} {
+        rect metal1 [xk $a] $yt1 [xk $b] $yt2
+    }
+    foreach {a b} {2 4 8 10 14 16} {
+        v12 [xk $a] [expr {$yLt - 0.86}]; v12 [xk $b] [expr {$yLt - 0.86}]
+        m2h [xk $a] [xk $b] [expr {$yLt - 0.86}]
+    }
+    # bit inputs: the drivers' output tracks (yE) from their risers to the stripes
+    for {set i 0} {$i < 6} {incr i} {
+        set k [expr {3 + 3 * $i}]
+        set ye [lindex $yE $i]
+        m2h [xk $k] [expr {$s * (1.33 + 1.33 * $i)}] $ye
+        if {$i % 2 == 1} {
+            rect metal1 [expr {[xk $k] - 0.125}] [expr {$ye - 0.1}] [expr {[xk $k] + 0.125}] [expr {$yL + 0.3}]
+            v12 [xk $k] $ye
+        } else {
+            v12 [xk $k] [expr {$yLt - 1.56}]
+            rect metal2 [expr {[xk $k] - 0.15}] [expr {$ye - 0.15}] [expr {[xk $k] + 0.15}] [expr {$yLt - 1.56}]
         }
     }
-}
-
-# MIM caps: top plate (vta / vtb) up in met4 to a via3 on the spine; bottom plate (met3) to the
-# vss spine of its side by a met3 strap
-foreach {side cap net} {L XCa vta R XCb vtb} {
-    set xs {}; set xv {}
-    foreach sp $spines {
-        if {[lindex $sp 1] eq $side && [lindex $sp 0] eq $net} { set xs [lindex $sp 2] }
-        if {[lindex $sp 1] eq $side && [lindex $sp 0] eq "vss"} { set xv [lindex $sp 2] }
-    }
-    if {$xs eq "" || $xv eq ""} { error "no spine for the cap $cap" }
-    set cx0 [expr {$xs - 3.7}]
-    box values [u $cx0] [u $ycap] [u $cx0] [u $ycap]
+    # output: heads 17 and 19 on the vt track, which goes on to the MIM and the flank riser
+    v12 [xk 17] 5.7; v12 [xk 19] 5.7
+    m2h [expr {$s * 16.6}] [expr {$s * 9.6}] 5.7
+    # MIM bypass 7 x 7 um over the ladder: top plate (met4) down to a via3 2.3 um below it,
+    # bottom plate (met3) up to the vss bus
+    if {$s < 0} { set cx -23.2 } else { set cx 14.34 }
+    box values [u $cx] [u 8.0] [u $cx] [u 8.0]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $cap w 7 l 7
-    rect metal4 [expr {$xs - 0.3}] [expr {$ycap + 6.5}] [expr {$xs + 0.3}] [expr {$ycapv + 0.25}]
-    rect via3 [expr {$xs - 0.16}] [expr {$ycapv - 0.16}] [expr {$xs + 0.16}] [expr {$ycapv + 0.16}]
-    set ym [expr {$ycap + 3.7}]
-    if {$xv < $cx0} {
-        rect metal3 [expr {$xv - 0.17}] [expr {$ym - 0.5}] [expr {$cx0 + 0.5}] [expr {$ym + 0.5}]
-    } elseif {$xv > $cx0 + 8.86} {
-        rect metal3 [expr {$cx0 + 8.36}] [expr {$ym - 0.5}] [expr {$xv + 0.17}] [expr {$ym + 0.5}]
-    }
+    set xv [expr {$s * 16.6}]
+    rect metal4 [expr {$xv - 0.3}] 5.45 [expr {$xv + 0.3}] 8.6
+    v24 $xv 5.7
+    set xs [expr {$s * 22.8}]
+    rect metal3 [expr {$xs - 0.3}] 15.3 [expr {$xs + 0.3}] [expr {$yBvss + 0.25}]
+    v34 $xs $yBvss
+    # vss (stripe 0, tied to the ring) and vdd (stripe 19) up to the buses
+    set xr [expr {$s * 31.4}]
+    rect metal1 $xr 59.35 [xk 0] 59.65
+    tie $xr 59.5
+    v13 [xk 0] 59.5
+    m3v [xk 0] 59.3 [expr {$yBvss + 0.25}]
+    v34 [xk 0] $yBvss
+    v13 [xk 19] 59.5
+    m3v [xk 19] 59.3 [expr {$yBvdd + 0.25}]
+    v34 [xk 19] $yBvdd
+    if {$s < 0} { pring -31.4 3.4 -10.6 60.9 } else { pring 10.6 3.4 31.4 60.9 }
 }
+# buses (met4): vss, then vdd above it
+rect metal4 -31.4 60.6 31.4 61.2
+rect metal4 -31.4 61.6 31.4 62.2
 
-# ---------------------------------------------------------------------------------------------
-# ports: labels on the met3 spines at the cell's top and bottom edges
-foreach sp $spines {
-    lassign $sp n z x y0 y1
-    if {$z ne "M"} continue
-    if {[lsearch -exact $ports_top $n] >= 0} { set ly [expr {$ytopedge - 0.2}] } \
-    elseif {[lsearch -exact $ports_bot $n] >= 0} { set ly [expr {$ybotedge + 0.2}] } \
-    else continue
-    box values [u [expr {$x - 0.17}]] [u [expr {$ly - 0.17}]] [u [expr {$x + 0.17}]] [u [expr {$ly + 0.17}]]
-    label $n c metal3
+# ============================================================================================
+# Ports: labels on metal in the top cell
+# ============================================================================================
+proc plabel {name layer x0 y0 x1 y1} {
+    box values [u $x0] [u $y0] [u $x1] [u $y1]
+    label $name c $layer
     port make
 }
-set portorder {vo vr clk t0 t1 t2 t3 t4 t5 q qb vdd vss}
+plabel vo metal3 -8.97 0 -8.63 0.4
+plabel vr metal3 8.63 0 8.97 0.4
+for {set i 0} {$i < 6} {incr i} {
+    set x [expr {0.665 + 1.33 * $i}]
+    plabel t$i metal3 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] 0.4
+}
+plabel clk metal3 -0.17 [expr {$yX2 - 0.2}] 0.17 [expr {$yX2 + 0.2}]
+plabel q metal3 0.79 [expr {$yY3 - 0.2}] 1.13 [expr {$yY3 + 0.2}]
+plabel qb metal3 -1.13 [expr {$yY2 - 0.2}] -0.79 [expr {$yY2 + 0.2}]
+plabel vss metal4 -3.0 60.6 -2.0 61.2
+plabel vdd metal4 -3.0 61.6 -2.0 62.2
 set i 1
-foreach p $portorder { port $p index $i; incr i }
+foreach p {vo vr clk t0 t1 t2 t3 t4 t5 q qb vdd vss} { port $p index $i; incr i }
 
 select top cell
 lassign [box values] bx0 by0 bx1 by1
-puts "slicer: [f [expr {($bx1 - $bx0) / 200.0}]] x [f [expr {($by1 - $by0) / 200.0}]] um"
-file mkdir build/layout
-gds write build/layout/slicer.gds
+puts [format "slicer: %.3f x %.3f um" [expr {($bx1 - $bx0) / 200.0}] [expr {($by1 - $by0) / 200.0}]]
+file mkdir [file dirname $gdsout]
+gds write $gdsout
 quit -noprompt

@@ -159,8 +159,8 @@ RX_SLICERS = """\
 Xgrx pad_rx vo vr vdd_rx vesd 0 grs_rx
 Xsl_e vo vr ckd te0 te1 te2 te3 te4 te5 qe qeb vdd_rx 0 slicer
 Xsl_o vo vr ckdb to0 to1 to2 to3 to4 to5 qo qob vdd_rx 0 slicer
-Cw_vo vo 0 18f $ ~92 um of met2, rx_ls to both slicers (rx_fe.tcl; data_rx in lane.spice)
-Cw_vr vr 0 16f $ ~82 um of met2, rx_ls to both slicers (rx_fe.tcl; data_rx in lane.spice)
+Cw_vo vo 0 22f $ ~109 um of met2, rx_ls to both slicers (rx_fe.tcl: trunk 18.7, branches 44.9 / 45.8 um; data_rx in lane.spice)
+Cw_vr vr 0 14f $ ~72 um of met2, rx_ls to both slicers (rx_fe.tcl: trunk 18.8, branches 27.2 / 26.3 um; data_rx in lane.spice)
 Cw_qe qe 0 6f $ deser4 input and ~20 um of met1
 Cw_qo qo 0 6f $ deser4 input and ~20 um of met1"""
 

@@ -50,10 +50,10 @@ Xcdiv ck1g_rx ck1g_rxb rst ck500 ck250 ck125 vdd vss clk_div
 * their shared load (R1, C1); e0 o0 .. e3 o3 go to the RTL gear, sampled on the ck250 rise
 .subckt data_rx vo vr ck1g_rx c0 c1 c2 c3 c4 c5 te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5
 + ck250 rst align e0 o0 e1 o1 e2 o2 e3 o3 ckd ckdb qe qo vdd vss
-* rx_ls's outputs to the two slicers, as layout/rx_fe.tcl draws them: vo ~92 um, vr ~82 um of
+* rx_ls's outputs to the two slicers, as layout/rx_fe.tcl draws them: vo ~109 um, vr ~72 um of
 * met2 (trunk and a branch to each slicer) at 0.2 fF/um
-Cw_vo vo vss 18f $ ~92 um of met2, rx_ls to both slicers (rx_fe.tcl)
-Cw_vr vr vss 16f $ ~82 um of met2, rx_ls to both slicers (rx_fe.tcl)
+Cw_vo vo vss 22f $ ~109 um of met2, rx_ls to both slicers (rx_fe.tcl: trunk 18.7, branches 44.9 / 45.8 um)
+Cw_vr vr vss 14f $ ~72 um of met2, rx_ls to both slicers (rx_fe.tcl: trunk 18.8, branches 27.2 / 26.3 um)
 Xdly ck1g_rx c0 c1 c2 c3 c4 c5 ckd ckdb vdd vss dly_line
 Xsl_e vo vr ckd te0 te1 te2 te3 te4 te5 qe qeb vdd vss slicer
 Xsl_o vo vr ckdb to0 to1 to2 to3 to4 to5 qo qob vdd vss slicer
