@@ -597,6 +597,36 @@ The slicer's second drawing's DRC and LVS slips (666ce28)
    now as tall as the tracks); the ladder ring 0.455 um from the resistor poly (rule 0.48; ring
    moved); the right ladder array 0.35 um off its mirror position (origin moved to 14.45 um).
 
+The slicer's third drawing stops the model bench's threshold search (not kept in the lane)
+   layout/slicer.tcl is now drawn in columns: each nfet under a pfet, the gates of both rows
+   facing one channel, an inverter's two gates joined by one met1 line across it and its two
+   drains by one met3 line on via stacks, sources leaving outwards; the output stage over the
+   core pfets, sharing their n-well. Drawn wiring (pex, C only): xo / xr 5.7, so / sr 5.7 /
+   5.6, q / qb 4.4 / 4.6, clk 8.9 fF (the second drawing: 9.9, 9.7, 10.2, 15.4), against an aim
+   of 4; DRC clean, LVS-equal to the sizes its header lists. Clock load 16 um of gate
+   throughout. Attempts, numbered after the four in signoff/pending (bench slicer and the lane
+   bench on the extraction, with the slicer's layout key in signoff/tobra.toml, uncommitted):
+   5. the second drawing's rows and channels redrawn at this tree's sizes: xo 7.8, so 7.4, q
+   7.6 fF; at ss_hot no threshold at code 2 (so / sr not back at 0 V through B1's N 0.42, as
+   in the second drawing); with N 1 not run to the end. 6. the columns at this tree's sizes
+   (B1 N 1): 262.0 ps at tt, trim 52.0 / 1.93 mV. 7. Mi W 5 and Mp W 1 (262 to 219 ps in
+   scratch decks on the extraction): 216.4 ps at tt; at ss_hot a decision did not settle, and
+   the lane bench's threshold search at code 0 did not converge (tt). Cause of the ss_hot
+   stop: the W 1 resets left xo / xr short of vdd, 5.5 mV of hysteresis at the slicer input at
+   code 32 and 10.7 mV at code 0 (scratch ramps up and down; W 2 resets on xo / xr: 1.5 mV at
+   both). 8. resets of xo / xr at W 2, the tail at W 10: with Mi W 5 and with W 3 (229.5 ps at
+   tt) the search at code 0 still did not converge. 9. all four resets W 2, tail W 8 (the
+   drawing in the tree): 233.0 ps at tt, trim 52.5 / 2.06 mV; the search at code 0 does not
+   converge. The same sizes on a schematic converge there (79.5 / 79.8 mV at the pad, even /
+   odd slicer); extracted, the odd slicer's threshold sits at 77.5 mV and the even slicer's
+   moves: one decision at 97.3 mV read 0 in the first pass (levels across +-150 mV), later
+   ones read 1 down to 91.6 mV, so its bracket never closed under 3 mV. The slicer alone
+   (bench slicer's sources, code 0, four decisions at +-0.6 V before the probed one) showed no
+   such memory at 5 mV resolution at its input, so it comes with the lane's rx_ls, the other
+   slicer or the clocks; not traced further. So the tree keeps the slicer on its schematic in
+   both configurations and the drawing is not signed off (signoff/pending,
+   layout_rx_frontend); the floorplan's vo / vr wires follow the drawing (22 / 14 fF).
+
 The characterisation stopped at ss_hot once rx_ls was extracted
    Two errors of clean-clone CI (commit f187f0b): the tap search found the sampling instant
    outside its first span (the front end at 3.1 GHz puts it before -120 ps; span now -250 to
