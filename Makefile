@@ -66,7 +66,7 @@ clean:
 gen:
 	python3 tools/gen/gen_prbs_pwl.py
 
-# --- Crossed corners (issue 5), outside CI: each block's shortest bench once at five crossings
+# --- Crossed corners, outside CI: each block's shortest bench once at five crossings
 # of the specification's ranges, from benches/crossed/crossed.toml (signoff/tobra.toml plus
 # those corners; CI runs signoff/*.toml only), and the model bench (the characterisation at the
 # crossing and the RTL trained on the model: ~5 CPU-min a corner). One log a run in build/crossed/, then

@@ -38,7 +38,7 @@ dly_line in ``deskew``; grs_predrv and grs_driver in ``txdrv``.
 What was run
 ------------
 
-On 2026-12-20, on the working tree while issue 7 was being built (commits d8db485 to 9ad1721
+On 2026-12-20, on a working tree mid-change (commits d8db485 to 9ad1721
 and uncommitted changes: hand-written deser4 and deser_ld, the stated-trace chan_12mm, and
 other blocks mid-redesign, among them pad_esd, grs_predrv and slicer, which chan, rxrl, rxls and
 txdrv load):
