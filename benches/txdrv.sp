@@ -142,7 +142,6 @@ end
 foreach d $pthk
   set sv = ( $sv @m.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vgs] @m.{$d}.msky130_fd_pr__pfet_g5v0d10v5[vds] )
 end
-set sv = ( $sv @m.xpd.xmdl.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xpd.xmdl.msky130_fd_pr__pfet_01v8_lvt[vds] )
 save all $sv
 * 5 ps steps: against 1 ps at tt every figure moved under 0.2 ps, 0.04 mV and 0.7 mV of gate
 * voltage, at a quarter of the CPU (137 to 30 CPU s)
@@ -365,12 +364,7 @@ foreach d $pth
     echo "gate oxide over 1.95 V: $d $&t"
   end
 end
-* the vddl diode (pfet_01v8_lvt) and rx_ls's common-gate input device (nfet_01v8_lvt)
-let vg = @m.xpd.xmdl.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let vd = @m.xpd.xmdl.msky130_fd_pr__pfet_01v8_lvt[vds]
-let t = vecmax(abs(vg)) + (vecmax(abs(vg - vd)) - vecmax(abs(vg)))*(vecmax(abs(vg - vd)) gt vecmax(abs(vg)))
-let vgox_max_v = vgox_max_v + (t - vgox_max_v)*(t gt vgox_max_v)
-* rx_ls's common-gate input (Mcg: gate vb, source the pad, drain vo) from its nets, which its
+* rx_ls's common-gate input device (nfet_01v8_lvt): rx_ls's common-gate input (Mcg: gate vb, source the pad, drain vo) from its nets, which its
 * extracted netlist keeps (its devices are renumbered there)
 let vg = v(xls.vb) - v(padr)
 let vd = v(vo) - v(padr)

@@ -18,9 +18,9 @@
 * Timing contract (interfaces.rst): ev changes only while ck1g is low and settles >= 150 ps before
 * ck1g rises; od likewise against ck1gb.
 * Gate oxide (review R11): bl's source is at about -0.25 V while it conducts, so its gate comes from
-* vddl, a pfet_01v8_lvt diode drop below vdd (0.25-0.45 V with load, kept >= 0.3 V at ff_cold by a
-* bleed) held by a MIM decoupling cap; txdrv bench (schematic): 1.33-1.49 V at tt, 1.40-1.54 V at
-* ff_cold, 1.30-1.48 V at ss_hot.
+* vddl, a resistor divider at ~0.8 vdd held by a MIM decoupling cap (see its lines): a fixed
+* fraction of vdd over process and temperature, where a diode drop under vdd spans 0.1-0.6 V
+* from hot to cold.
 * bg's drain is below ground only at the instant it closes after a 0, with the cap floating: the
 * bottom plate follows its drain up within a few ps, while bg's gate is still low.
 * Gate oxide of the logic (review D3): logic nodes overshoot their rail when a fast input edge
@@ -114,9 +114,11 @@ Xtl q2 d vss gtl vq vdd vdd vss gp_path w2=1.47 w3=7.75 nf2p=1 nf3n=2 nf3p=4
 * tg = q2 & !bit (drive a 0): 200 um switch <- Wn 14.25 <- 3 <- 3
 Xtg q2 db vss gtg vq vdd vdd vss gp_path w2=3 w3=14.25 nf2p=2 nf3n=4 nf3p=8
 * bl = (q2 & !bit) | idle (drive a 0): 140 um switch <- Wn 10 <- 6.5 <- 3; last stage on vddl
-* (bl's source sits at -0.25 V in a 0), its pfet tripled (ratio 7.05) for the ~0.4 V less gate
-* drive it gets from vddl
-Xbl q2 db idle gbl vq vdd vddl vss gp_path w2=6.5 w3=10 nf2p=4 nf3n=2 nf3p=14 r3=7.05
+* (bl's source sits at -0.25 V in a 0), its pfet 66 um (ratio 6.6) for the ~0.35 V less gate
+* drive and ~0.35 V of back bias (n-well on vdd) it gets from vddl; the size holds the pad's
+* 1010 waveform, the clock lane's, where clk_amp's duty was set: bl's edges within 7 ps and the
+* pad's duty within 0.3 points at tt, ss_hot and ff_cold (doc/failures.rst)
+Xbl q2 db idle gbl vq vdd vddl vss gp_path w2=6.5 w3=10 nf2p=4 nf3n=2 nf3p=14 r3=6.6
 .ends gp_half
 
 .subckt grs_predrv ev od ck1g ck1gb en gtv_a gbg_a gtl_a gtg_a gbl_a gtv_b gbg_b gtl_b gtg_b gbl_b
@@ -127,14 +129,17 @@ Xbl q2 db idle gbl vq vdd vddl vss gp_path w2=6.5 w3=10 nf2p=4 nf3n=2 nf3p=14 r3
 Xen1 en ne vq vq vss gp_inv wn=0.84 wp=1.68
 Xen2 ne en_i vq vq vss gp_inv wn=0.84 wp=1.68
 *
-* ---- vddl: lowered gate rail for the bl switches
-* diode: pfet_01v8_lvt 400/0.35, body at its source; drop 0.32 V at 100 uA and 0.43 V at 0.5 mA
-* (tt, scratch .op), 0.35 V at 100 uA at ff_cold: bl gate <= 1.89-0.35 = 1.54 V, +0.26 V source
-* = 1.80 V < 1.95 V. The load is ~0.4 mA average (bl gates, 0.33 pC per 0 sent)
-XMdl vddl vddl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=0.35 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-* bleed: ~100 uA keeps the drop >= 0.3 V when no 0 is sent (a long run of 1s)
-* res_high_po 0.35 x 14.6 um: 683 ohm head + 325 ohm/sq x 14.85/0.35 = ~14.5 kohm
-XRbl vddl vss vss sky130_fd_pr__res_high_po W=0.35 L=14.6
+* ---- vddl: lowered gate rail for the bl switches, a divider at ~0.8 vdd
+* The bl gate must stay <= ~1.6 V at 1.89 V (its switch's source at -0.26 V: oxide), and high
+* enough at 1.71 V and -40 C for its pfet to open bl within the drive window: a fixed fraction
+* of vdd does both at every process and temperature (both resistors res_high_po of one width,
+* so their ratio holds over res corners). Unloaded 0.806 vdd: 1.45 V at tt; Thevenin ~195 ohm,
+* so the bl gates' ~0.4 mA (0.33 pC per 0 sent) take ~0.08 V off it. txdrv bench (schematic):
+* 1.39-1.49 V at tt, 1.33-1.42 V at ss_hot, 1.46-1.57 V at ff_cold. Cost: ~1.45 mA from vdd.
+* top: res_high_po 2 x 1 um, 162 ohm + 2 x 160 ohm heads = ~482 ohm, m=2: ~241 ohm
+XRdl vdd vddl vss sky130_fd_pr__res_high_po W=2 L=1 m=2
+* bottom: res_high_po 2 x 4.2 um, 683 ohm + 2 x 160 ohm heads = ~1.0 kohm
+XRbl vddl vss vss sky130_fd_pr__res_high_po W=2 L=4.2
 * decoupling: 10 x 30x30 um MIM = 18 pF; one bl turn-on (140 um, ~0.33 pC) dips vddl by ~18 mV
 XCdl vddl vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=10
 *
