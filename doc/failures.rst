@@ -458,32 +458,64 @@ The clock-lane characterisation is not settled to 1 ps (found, not fixed)
 Crossed corners (outside CI, doc/crossed_corners.rst)
 -----------------------------------------------------
 
-The driver stops sending 0s at ss, 1.71 V, -40 C (cause found; repair not kept)
-   Bench txdrv can't measure there: the send-0 level near 0 V at mid-UI, gbl_a not switching.
-   Cause (shown by probing the bl path in a scratch copy): the bl path's last pfet has its
-   source on vddl (1.10-1.23 V there) and its n-well on vdd, and 0.5-0.6 V of back bias leaves
-   it no drive: gbl_a creeps to 0.86-0.89 V ~260 ps into the window. A repair (commit 8159f4f:
-   its well on vddl, the pfet 141 um, the nfet 22 um, the stage before 9, the vddl diode 800
-   um) sent -135 to -139 mV there with every txdrv row kept at the locked corners (gate oxide
-   1.9456 V at ff_cold), but in its clean-clone CI (a3722ff) the characterisation's clock deck
-   at ss_hot lost CKd pulses at delay code 63 (no CKd rise from 18.85 to 22.21 ns): the
-   driver's later bl opening at ss_hot (135-142 ps against 115-120) moves the clock lane's duty,
-   and dly_line at code 63, where every node is loaded, swallows the shorter half. Not kept;
-   the repair needs dly_line's margin at code 63 (or the clock lane's duty) with it. Tried on
-   the way: the well alone (bl crossed vdd/2 263 ps after tv fell and the bench paired the
-   previous 0's edge: "overlap"); the pfet doubled with the nfet at 10 um (at ff_cold bl closed
-   up to 4.9 ps after tv reopened); a 1600 um diode (drop 0.28 V at ff_cold).
+The driver stopped sending 0s at ss, 1.71 V, -40 C (attempt 2 kept)
+   Bench txdrv could not measure there: the send-0 level near 0 V at mid-UI, gbl_a not
+   switching. Cause (shown by probing the bl path in a scratch copy): the bl path's last pfet
+   has its source on vddl and its n-well on vdd; vddl, a lvt diode drop under vdd, was
+   1.10-1.19 V there (a 0.52-0.6 V drop cold), which left that pfet ~1.15 V of gate drive with
+   0.5-0.6 V of back bias: gbl_a crept to 0.82-0.89 V. Attempt 1 (commit 8159f4f: its well on
+   vddl, the pfet 141 um, the nfet 22 um, the stage before 9, the vddl diode 800 um) sent 0s
+   there with every txdrv row kept at the locked corners, but in its clean-clone CI (a3722ff)
+   the characterisation's clock deck at ss_hot lost CKd pulses at delay code 63 (no CKd rise
+   from 18.85 to 22.21 ns): the driver's later bl opening at ss_hot (135-142 ps against
+   115-120) moved the clock lane's duty, and dly_line at code 63 swallowed the shorter half.
+   Tried on the way: the well alone (bl crossed vdd/2 263 ps after tv fell), the pfet doubled
+   with the nfet at 10 um (bl closed 4.9 ps after tv reopened at ff_cold), a 1600 um diode.
+   Attempt 2 (this tree): the rail, not the pfet, is mended. In scratch copies of txdrv at
+   ss_cold the well on vddl left bl opening 283 ps after tg (70 um) or 213 ps (141 um): vddl
+   itself was too low. vddl is now a divider at 0.85 vdd (384 ohm over 2.18 kohm, res_high_po
+   of one width): 1.31-1.48 V at ss_cold, bl opens ~50 ps after tg there, and bench txdrv
+   measures (launch 143.8 mV, break-before-make 10-60 ps, gate oxide 1.773 V). The bl path's
+   last pfet 62 um (70.5) and its second stage's nfet 6 um (6.5, its pfet kept at 17.2 um) hold
+   bl's edges at the locked corners: bench txdrv keeps every row (gate oxide 1.85695 / 1.76356 /
+   1.94563 V at tt / ss_hot / ff_cold, the same device and value at ff_cold); the clock lane
+   alone at ss_hot (ckpath) and the characterisation's clock deck are in doc/crossed_corners.rst
+   (fifth run). Costs: ~0.7 mA from vdd (energy_pj_per_bit 10.59 / 8.65 / 14.49 against 10.06 /
+   8.30 / 13.67), the hand-over notch 3-6 mV deeper (135.6 / 91.2 / 129.9 mV).
 
-Gate oxide at ff, 1.89 V, 125 C (found, not mended)
-   vddl is a lvt diode drop under vdd; hot, that drop is smallest, and with the high supply
-   vddl reaches 1.8 V: the bl switches see 1.978 V (a scratch copy of the txdrv deck at ff,
-   1.89 V, 125 C, the driver in the tree) and 2.005 V with the ss_cold repair (bench txdrv,
-   crossed corner ff_hot_hv). Listed; a rail that follows vdd by a fixed drop is the likely
-   mend.
+A divider with a stiff output lost the code-63 pulse in the characterisation
+   The first divider tried (241 ohm over 1.0 kohm, 0.806 vdd, pfet 66 um) kept every txdrv row
+   and the clock lane alone at ss_hot (ckpath: CKd 49.63%, spacing 511.7 ps, 49.61% and 511.6
+   before), but the model bench at ss_hot stopped ("clock: no edge within 1000 ps after
+   20.493 ns"). Cause: the characterisation's clock deck releases SETTLE at 6 ns, so its clock
+   carries the lane's start-up into code 63's slot; there, clk_amp ran at 44.5-45.2% where the
+   diode rail gave 45.0-45.7% (vddl drooped from 1.48 V over ~10 ns as the lane started; the
+   stiff divider started at its loaded level), and the one CKd pulse that the diode rail left
+   at code 63 (21.035-21.273 ns, the model bench at ss_hot on the earlier driver) was lost. Fix:
+   the divider's Thevenin ~330 ohm from 0.85 vdd, which droops on start as the diode did: 45.05%
+   and a CKd pulse at 21.033-21.279 ns (scratch rerun of the deck). The deck's margin is one
+   pulse either way (listed as char_clock_accuracy).
 
-The clock lane stops at ss, 1.71 V, -40 C
-   The clock lane alone gives no clk_amp edge after 10 ns and none after SETTLE falls; vo's mean
-   sits at 1.58 V. Cause not traced; not mended; listed.
+Gate oxide at ff, 1.89 V, 125 C (mended with the divider)
+   vddl was a lvt diode drop under vdd; hot, that drop is smallest, and with the high supply
+   vddl reached 1.8 V: the bl switches saw 1.978 V (a scratch copy of the txdrv deck at ff,
+   1.89 V, 125 C) and 2.005 V with attempt 1 above. With vddl at 0.85 vdd
+   (1.45-1.64 V there) the thin-oxide figure is 1.93974 V at ff_hot_hv (bench txdrv, crossed
+   corner), the switches' 1.923 V.
+
+The clock lane stops at ss, 1.71 V, -40 C (cause traced, not mended)
+   With the driver sending (TX pad -122 / +136 mV, RX pad -49 / +81 mV, vo 1.21-1.64 V), clk_amp
+   gives no edge: x swings 0.54-0.96 V, its first inverter's output y1 only 0.57-1.10 V, the
+   second's (y2) 0.00-0.58 V, and the third never switches (scratch copy of ckpath at ss,
+   1.71 V, -40 C, 40 ns, SETTLE high to 30 ns; bench ckpath stops there). Cause: the
+   self-biased inverters sit at their switching point with Vtn + |Vtp| close to vdd: S1 draws
+   2.4 uA there (23.7 uA at ss_hot), and its gain at 1 GHz is 0.62 with settle high and 0.80 with
+   it low, S2's 1.00 (2.09, 2.80 and 2.45 at ss_hot; scratch .op and .ac of clk_amp). Bench
+   clkamp passes there, likely because its trapezoid (+-0.4 V on vo, ~0.8 V peak to peak) drives
+   S1 twice as hard as the clock lane's vo (0.43 V); not shown by a run. The stop is in the
+   transistors whatever the logic does: no edge with SETTLE high, none in the 5 ns after it
+   falls, and a gain under 1 either way. Not mended: the likely mend is S1 and S2 on devices of lower threshold (lvt) with the
+   clkamp bench's stimulus at the clock lane's own swing; listed.
 
 The slicer loses its code-63 threshold at ff with res/cap high
    The end codes have a threshold only while the trim pair's tail current stays under the

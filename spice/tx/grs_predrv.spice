@@ -7,9 +7,9 @@
 *   gtg  top plate to ground    drive of a 0
 *   gbl  bottom plate to line   drive of a 0 (gate from vddl, see below)
 * Break-before-make between a cap's charge and drive switches is one inverter of the clock
-* delay chain (target 15-40 ps; txdrv bench, schematic, into the lane's line: 31-70 ps at tt,
-* 9-40 at ff_cold, 97-124 at ss_hot, bl's opening the longest; 38-66 / 10-36 / 84-105 before the
-* logic moved to vq). The drive windows of A and B
+* delay chain (target 15-40 ps; txdrv bench, schematic, into the lane's line: 31-69 ps at tt,
+* 9-39 at ff_cold, 97-131 at ss_hot, 10-60 at ss 1.71 V -40 C, bl's opening and closing the
+* longest; 38-66 / 10-36 / 84-105 before the logic moved to vq). The drive windows of A and B
 * abut (both at q2 of their clocks).
 * Every gate path is one AOI21 and 3 inverters (subcircuit gp_path), sized so that the paths of a
 * cap match; one cap's half (clock taps, data, five paths) is the subcircuit gp_half.
@@ -18,7 +18,7 @@
 * Timing contract (interfaces.rst): ev changes only while ck1g is low and settles >= 150 ps before
 * ck1g rises; od likewise against ck1gb.
 * Gate oxide (review R11): bl's source is at about -0.25 V while it conducts, so its gate comes from
-* vddl, a resistor divider at ~0.8 vdd held by a MIM decoupling cap (see its lines): a fixed
+* vddl, a resistor divider at 0.85 vdd held by a MIM decoupling cap (see its lines): a fixed
 * fraction of vdd over process and temperature, where a diode drop under vdd spans 0.1-0.6 V
 * from hot to cold.
 * bg's drain is below ground only at the instant it closes after a 0, with the cap floating: the
@@ -34,9 +34,9 @@
 * through a small series resistor, and q3 is a smaller inverter (see their lines). txdrv bench
 * (schematic), vgox_max_v: 1.858 V at tt, 1.764 V at ss_hot, 1.947 V at ff_cold (the NAND's ck
 * nfet and pfet, their gate on the clock pin's overshoot; every other device under 1.93 V). The
-* cost, same bench: energy_pj_per_bit 10.06 at tt (7.51 with the logic on vdd), 8.30 at ss_hot
-* (6.55), 13.67 at ff_cold (9.36): the bleed's ~2 mA and slower switch-gate falls (vgrs charge
-* 1.25 pC/bit at tt against 1.10).
+* cost, same bench: energy_pj_per_bit 10.59 at tt (7.51 with the logic on vdd and vddl from a
+* diode), 8.65 at ss_hot (6.55), 14.49 at ff_cold (9.36): vq's bleed ~2 mA, vddl's divider
+* ~0.7 mA, and slower switch-gate falls (vgrs charge 1.25 pC/bit at tt against 1.10).
 *
 * Junction geometry of every device below: nf fingers of W/nf, floor(nf/2) drain strips (at least
 * one) and floor(nf/2) + 1 source strips, 0.29 um long each.
@@ -67,16 +67,16 @@ XMpb y b sp vdd sky130_fd_pr__pfet_01v8 W=2.73 L=0.15 ad=0.7917 as=0.7917 pd=6.0
 * ---- one switch gate: AOI21 and three inverters, g = (a1 & a2) | b. AOI21 and the first two
 * inverters on the logic rail vq; the last inverter's pfet on vl (vdd, or vddl for bl), its n-well
 * on vdd; its input swings to vq (0.1-0.18 V under vdd), which leaves its pfet off. Stage nfet
-* widths w1, w2, w3; pfet/nfet ratios 2.35, 2.65, 2.35 (a switch gate's fall, AOI
+* widths w1, w2, w3; pfet/nfet ratios 2.35, 2.65 (r2), 2.35 (r3) (a switch gate's fall, AOI
 * rise-fall-rise-fall, as fast as its rise at tt). The last stage drives its switch at fan-out 4
 * (switch gate ~ nfet width, an inverter's input Wn + 2.5 Wn); S2 is chosen so that a small
 * switch's chain adds up to the fan-outs of the 300 um chains, so that all paths of a cap match.
 * S1 = 3: its gate is most of the AOI output node, which holds the coupling of a falling clock
 * input to < 60 mV at tt.
-.subckt gp_path a1 a2 b g vq vdd vl vss w2=5.25 w3=21.5 nf2p=4 nf3n=4 nf3p=10 r3=2.35
+.subckt gp_path a1 a2 b g vq vdd vl vss w2=5.25 w3=21.5 nf2p=4 nf3n=4 nf3p=10 r3=2.35 r2=2.65
 Xaoi a1 a2 b s0 vq vss gp_aoi21
 Xi1 s0 s1 vq vq vss gp_inv wn=3 wp=7.05
-Xi2 s1 s2 vq vq vss gp_inv wn={w2} wp={2.65*w2} nfp={nf2p}
+Xi2 s1 s2 vq vq vss gp_inv wn={w2} wp={r2*w2} nfp={nf2p}
 Xi3 s2 g vl vdd vss gp_inv wn={w3} wp={r3*w3} nfn={nf3n} nfp={nf3p}
 .ends gp_path
 
@@ -113,12 +113,13 @@ Xbg q1 q3 d gbg vq vdd vdd vss gp_path w2=5.25 w3=21.5 nf2p=4 nf3n=4 nf3p=10
 Xtl q2 d vss gtl vq vdd vdd vss gp_path w2=1.47 w3=7.75 nf2p=1 nf3n=2 nf3p=4
 * tg = q2 & !bit (drive a 0): 200 um switch <- Wn 14.25 <- 3 <- 3
 Xtg q2 db vss gtg vq vdd vdd vss gp_path w2=3 w3=14.25 nf2p=2 nf3n=4 nf3p=8
-* bl = (q2 & !bit) | idle (drive a 0): 140 um switch <- Wn 10 <- 6.5 <- 3; last stage on vddl
-* (bl's source sits at -0.25 V in a 0), its pfet 66 um (ratio 6.6) for the ~0.35 V less gate
-* drive and ~0.35 V of back bias (n-well on vdd) it gets from vddl; the size holds the pad's
-* 1010 waveform, the clock lane's, where clk_amp's duty was set: bl's edges within 7 ps and the
-* pad's duty within 0.3 points at tt, ss_hot and ff_cold (doc/failures.rst)
-Xbl q2 db idle gbl vq vdd vddl vss gp_path w2=6.5 w3=10 nf2p=4 nf3n=2 nf3p=14 r3=6.6
+* bl = (q2 & !bit) | idle (drive a 0): 140 um switch <- Wn 10 <- 6 <- 3; last stage on vddl
+* (bl's source sits at -0.25 V in a 0), its pfet 62 um (ratio 6.2) for the ~0.3 V less gate drive
+* and ~0.3 V of back bias (n-well on vdd) it gets from vddl. These sizes hold the pad's 1010
+* waveform, the clock lane's, where clk_amp's duty was set: bl's vdd/2 crossings within 10 ps
+* and the pad's duty within 0.3 points at tt, ss_hot and ff_cold (doc/failures.rst); the second
+* stage's nfet 6 with its pfet at 17.2 um (ratio 2.87) delays bl's opening and not its closing
+Xbl q2 db idle gbl vq vdd vddl vss gp_path w2=6 w3=10 nf2p=4 nf3n=2 nf3p=14 r3=6.2 r2=2.87
 .ends gp_half
 
 .subckt grs_predrv ev od ck1g ck1gb en gtv_a gbg_a gtl_a gtg_a gbl_a gtv_b gbg_b gtl_b gtg_b gbl_b
@@ -129,17 +130,20 @@ Xbl q2 db idle gbl vq vdd vddl vss gp_path w2=6.5 w3=10 nf2p=4 nf3n=2 nf3p=14 r3
 Xen1 en ne vq vq vss gp_inv wn=0.84 wp=1.68
 Xen2 ne en_i vq vq vss gp_inv wn=0.84 wp=1.68
 *
-* ---- vddl: lowered gate rail for the bl switches, a divider at ~0.8 vdd
-* The bl gate must stay <= ~1.6 V at 1.89 V (its switch's source at -0.26 V: oxide), and high
-* enough at 1.71 V and -40 C for its pfet to open bl within the drive window: a fixed fraction
-* of vdd does both at every process and temperature (both resistors res_high_po of one width,
-* so their ratio holds over res corners). Unloaded 0.806 vdd: 1.45 V at tt; Thevenin ~195 ohm,
-* so the bl gates' ~0.4 mA (0.33 pC per 0 sent) take ~0.08 V off it. txdrv bench (schematic):
-* 1.39-1.49 V at tt, 1.33-1.42 V at ss_hot, 1.46-1.57 V at ff_cold. Cost: ~1.45 mA from vdd.
-* top: res_high_po 2 x 1 um, 162 ohm + 2 x 160 ohm heads = ~482 ohm, m=2: ~241 ohm
-XRdl vdd vddl vss sky130_fd_pr__res_high_po W=2 L=1 m=2
-* bottom: res_high_po 2 x 4.2 um, 683 ohm + 2 x 160 ohm heads = ~1.0 kohm
-XRbl vddl vss vss sky130_fd_pr__res_high_po W=2 L=4.2
+* ---- vddl: lowered gate rail for the bl switches, a divider at 0.85 vdd
+* The bl gate must keep its switch's oxide (source at -0.26 V in a 0) under 1.95 V at 1.89 V,
+* and be high enough at 1.71 V and -40 C for its pfet to open bl within the drive window: a
+* fixed fraction of vdd does both at every process and temperature (both resistors res_high_po
+* of one width, so their ratio holds over res corners). Unloaded 0.85 vdd: 1.53 V at tt;
+* Thevenin ~330 ohm, so the bl gates' ~0.3 mA (0.33 pC per 0 sent) take ~0.1 V off it, and on
+* start it droops from 0.85 vdd over ~10 ns, as the clock lane's early duty needs where SETTLE
+* is short (doc/failures.rst). txdrv bench (schematic): 1.38-1.56 V at tt, 1.30-1.48 V at ss_hot, 1.46-1.63 V at
+* ff_cold, 1.31-1.48 V at ss 1.71 V -40 C, 1.45-1.64 V at ff 1.89 V 125 C; the switches'
+* oxide 1.927 V at ff_cold, 1.923 V at ff 1.89 V 125 C. Cost: ~0.7 mA from vdd.
+* top: res_high_po 2 x 2.76 um, 448 ohm + 2 x 160 ohm heads = ~768 ohm, m=2: ~384 ohm
+XRdl vdd vddl vss sky130_fd_pr__res_high_po W=2 L=2.76 m=2
+* bottom: res_high_po 2 x 11.42 um, 1856 ohm + 2 x 160 ohm heads = ~2.18 kohm
+XRbl vddl vss vss sky130_fd_pr__res_high_po W=2 L=11.42
 * decoupling: 10 x 30x30 um MIM = 18 pF; one bl turn-on (140 um, ~0.33 pC) dips vddl by ~18 mV
 XCdl vddl vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=10
 *
