@@ -313,19 +313,96 @@ shorter half. The driver in the tree is the one before it: it stops at ss_cold a
 three runs, and at ff_hot_hv its bl switches see 1.978 V (a scratch copy of the txdrv deck at
 ff, 1.89 V, 125 C; not a run of ``make crossed``).
 
+Fifth run: the driver's second repair (vddl a divider), the clock lane at ss_cold
+----------------------------------------------------------------------------------
+
+On 2026-12-21 from 01:25 to 03:00 UTC, on branch wt-drv: the earlier driver at commit d17e79a
+("before") and grs_predrv as kept at commit adb8c70 ("after": vddl a divider at 0.85 vdd, bl's
+last pfet 62 um; doc/failures.rst, attempt 2), each bench by ``signoff sim CONFIG BENCH
+--corner C`` with its own ``--out`` (signoff/tobra.toml for the locked corners,
+benches/crossed/crossed.toml for ss_cold and ff_hot_hv); schematic, rx_term and rx_ls
+extracted where txdrv loads them. Before-figures at ss_hot for the model bench come from a run
+of the earlier driver on this machine (the file checked out for that run alone); txrl before
+at tt and ss_hot is the README's CI run of a37e80f, at ff_cold a rerun of the after-deck with
+the earlier grs_predrv.
+
+===================================  ================  ================  ================  ==============  ==============
+bench txdrv (rows)                   tt before/after   ss_hot b/a        ff_cold b/a       ss_cold after   ff_hot_hv after
+===================================  ================  ================  ================  ==============  ==============
+signoff sim exit                     0 / 0             0 / 0             0 / 0             0 (1 before)    0
+vgox_max_v (gate_oxide, <= 1.95)     1.85694/1.85695   1.76355/1.76356   1.94563/1.94563   1.77332         1.93974
+vgox_thick_max_v (gate_oxide_thick)  1.952 / 1.952     1.846 / 1.847     2.061 / 2.062     1.855           2.042
+vgox_switch_max_v                    1.837 / 1.837     1.746 / 1.746     1.927 / 1.927     1.751           1.923
+launch_mid_mv                        149.3 / 149.9     125.5 / 125.0     165.2 / 165.7     143.8           146.7
+launch0_mv                           146.9 / 147.7     105.7 / 102.8     166.1 / 166.5     140.6           --
+notch_mv                             139.0 / 135.6     95.6 / 91.2       136.3 / 129.9     134.5           --
+droop_mv                             5.3 / 5.7         4.6 / 4.6         9.8 / 9.9         2.2             --
+bbm_min_ps, bbm_max_ps               30.9-69.8 /       96.9-123.7 /      8.9-39.8 /        10.0-60.1       29.2-67.8
+                                     30.9-69.3         97.0-131.0        8.9-38.8
+energy_pj_per_bit                    10.06 / 10.59     8.30 / 8.65       13.67 / 14.49     10.03           12.34
+vddl_min_v, vddl_max_v               1.34-1.49 /       1.32-1.48 /       1.40-1.54 /       1.31-1.48       1.45-1.64
+                                     1.38-1.56         1.30-1.48         1.46-1.63
+===================================  ================  ================  ================  ==============  ==============
+
+After, at the other three crossings (exit 0 each): vgox_max_v 1.7605 / 1.7648 / 1.9440 V,
+launch_mid_mv 131.1 / 126.3 / 161.7, bbm 35.9-77.6 / 97.6-130.7 / 7.4-37.8 ps, vddl 1.32-1.48 /
+1.32-1.48 / 1.44-1.63 V at ff_hot_lv / ss_rclow / ff_rchigh.
+
+The earlier driver at ss_cold and ff_hot_hv: the bench stops ("break-before-make 3 of cap a not
+measured"), and 1.978 V (earlier runs above). bl's gate, scratch copies of the txdrv deck
+(ngspice with the compatibility mode signoff sets), edges in the run of 0s and the TX pad's duty in
+the 1010 part (the clock lane's pattern), after less before:
+
+=========================================  ==========  ==========  ==========  =========================
+figure                                     tt          ss_hot      ff_cold     ss_cold (before / after)
+=========================================  ==========  ==========  ==========  =========================
+gbl rise at vdd/2; at 0.45 V                -9.2; -5.6  +0.6; -0.5  -9.8; -4.4  none (peak 0.79 V) / 39 ps
+                                                                                after gtg
+gbl fall at vdd/2                           +0.4        -7.9        +1.1        --
+TX pad duty over 1010, points               -0.12       +0.25       -0.19       88.4% / 53.2%
+=========================================  ==========  ==========  ==========  =========================
+
+Other benches, after (before):
+
+- txrl, rows tx_return_loss_high / _low: 20.88 / 20.20 dB at tt (20.9 / 20.0), 12.15 / 11.53 at
+  ss_hot (12.2 / 11.5), 18.87 / 18.10 at ff_cold (18.87 / 18.30).
+- clkamp at ss_hot: duty error 0.38% (0.38), settle_min 20 ns (the bench does not load the driver).
+- ckpath (the clock lane alone) at ss_hot: ck1g_rx 49.34% (49.37), CKd 49.59% (49.61), CKd rise
+  to CKdb rise 511.3 ps (511.6), drift after SETTLE 0.73 points (0.69), vo step 56.4 mV (57.8);
+  every 10 ns window within 0.07 points of before.
+- model at ss_hot: every row as before (train 16.441 us, mask_trained 0, mask_skewed 1843 (1832),
+  offset time-outs 1, margin 0.844 UI), trim codes 28 / 28 and delay code 36 for bits 0 and 1 as
+  before; the characterisation's clock deck kept its one CKd pulse at code 63 (21.033-21.279 ns
+  against 21.035-21.273). The first divider (commit f5d102d, 0.806 vdd, ~195 ohm) lost it and
+  the bench stopped ("clock: no edge within 1000 ps after 20.493 ns"; doc/failures.rst).
+- ckpath at ss_cold: stops, "no clock edges in the window from 10 ns" (exit 1), the TX now
+  sending; the cause traced (below).
+- lane at ss_cold (``signoff sim benches/crossed/crossed.toml lane --corner ss_cold``, the lane
+  bench comes in through signoff/tobra.toml): the driver's characterisation passes, then the
+  front end's "threshold search at code 0 did not converge in 6 passes" stops it (exit 1): a
+  search sized on the three corners, which is being widened elsewhere; not run further here. Its
+  clock deck would next meet the clock stop below.
+
+The clock lane at ss_cold, traced (a scratch copy of ckpath at ss, 1.71 V, -40 C to 40 ns, SETTLE
+high to 30 ns): TX pad -122 / +136 mV, RX pad -49 / +81 mV, vo 1.21-1.64 V (0.43 V peak to peak),
+clk_amp's x 0.54-0.96 V, y1 0.57-1.10 V, y2 0.00-0.58 V, y3 and ck1g_rx never switch. The node
+that stops is y2, S2's output: S1 and S2, self-biased at ~0.79 V, draw 2.4 uA there against 23.7
+uA at ss_hot (Vtn + |Vtp| near vdd), and their gains at 1 GHz fall to 0.62-0.80 (S1) and 1.00
+(S2) from 2.1-2.8 and 2.45 (scratch .op and .ac of clk_amp at both corners). At ss_hot the same
+chain takes x's 0.45 V to 1.37 V at y1. Not the logic's deadlock: no edge with SETTLE high or after
+it falls. Not mended (doc/failures.rst).
+
 What failed
 -----------
 
-As of the fourth run (the designs of CI run 3a3e4ef; the driver's repair not kept):
+As of the fifth run (the designs of CI run 3a3e4ef with grs_predrv of adb8c70):
 
-- txdrv at ss_cold: the driver's send-0 path stops (cause found: the bl path's last pfet's
-  n-well on vdd while its source is on vddl); the repair moved the clock lane's duty at ss_hot
-  and broke the characterisation at code 63, so it was not kept (``crossed_txdrv_ss_cold``).
-- txdrv at ff_hot_hv (ff, 1.89 V, 125 C): the bl switches' gate oxide 1.978 V (scratch copy;
-  2.005 V with the repair) against 1.95, vddl near 1.8 V there (``crossed_txdrv_ff_hot_hv``).
-- The clock lane alone (``make ckpath CORNER=ss_cold``) gives no clk_amp edge after 10 ns; with
-  the repaired driver its TX sent, but ck1g_rx stayed at 0 V: a second stop in clk_rx, whose
-  clk_amp alone works there (bench clkamp); not traced further (``crossed_clock_ss_cold``).
+- txdrv: measures at every crossed corner, its rows met (it stopped at ss_cold before); the gate
+  oxide at ff_hot_hv is 1.93974 V (1.978 V before). Both by vddl as a divider at 0.85 vdd.
+- The clock lane alone at ss_cold gives no clock: its TX sends, but clk_amp's first two
+  inverters run in weak inversion there and y2 never reaches the third's threshold
+  (``crossed_clock_ss_cold``). The lane there stops earlier, in the front end's threshold
+  search.
 - slicer (second run; the slicer in the tree): decision missed at ss_cold (201.3 ps) and
   ff_hot_lv (206.6 ps), trim step at ss_cold (2.53 mV), no code-63 threshold at ff_rchigh
   (``crossed_slicer``). The resized slicer of 666ce28 (not kept) missed ff_hot_lv (314.4 ps)

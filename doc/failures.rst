@@ -474,11 +474,11 @@ The driver stopped sending 0s at ss, 1.71 V, -40 C (attempt 2 kept)
    Attempt 2 (this tree): the rail, not the pfet, is mended. In scratch copies of txdrv at
    ss_cold the well on vddl left bl opening 283 ps after tg (70 um) or 213 ps (141 um): vddl
    itself was too low. vddl is now a divider at 0.85 vdd (384 ohm over 2.18 kohm, res_high_po
-   of one width): 1.31-1.48 V at ss_cold, bl opens ~50 ps after tg there, and bench txdrv
+   of one width): 1.31-1.48 V at ss_cold, bl crosses vdd/2 ~40 ps after tg there, and bench txdrv
    measures (launch 143.8 mV, break-before-make 10-60 ps, gate oxide 1.773 V). The bl path's
    last pfet 62 um (70.5) and its second stage's nfet 6 um (6.5, its pfet kept at 17.2 um) hold
    bl's edges at the locked corners: bench txdrv keeps every row (gate oxide 1.85695 / 1.76356 /
-   1.94563 V at tt / ss_hot / ff_cold, the same device and value at ff_cold); the clock lane
+   1.94563 V at tt / ss_hot / ff_cold, the same values as before); the clock lane
    alone at ss_hot (ckpath) and the characterisation's clock deck are in doc/crossed_corners.rst
    (fifth run). Costs: ~0.7 mA from vdd (energy_pj_per_bit 10.59 / 8.65 / 14.49 against 10.06 /
    8.30 / 13.67), the hand-over notch 3-6 mV deeper (135.6 / 91.2 / 129.9 mV).
@@ -493,8 +493,9 @@ A divider with a stiff output lost the code-63 pulse in the characterisation
    stiff divider started at its loaded level), and the one CKd pulse that the diode rail left
    at code 63 (21.035-21.273 ns, the model bench at ss_hot on the earlier driver) was lost. Fix:
    the divider's Thevenin ~330 ohm from 0.85 vdd, which droops on start as the diode did: 45.05%
-   and a CKd pulse at 21.033-21.279 ns (scratch rerun of the deck). The deck's margin is one
-   pulse either way (listed as char_clock_accuracy).
+   and a CKd pulse at 21.033-21.279 ns (scratch rerun of the deck); the model bench at ss_hot
+   then passes with the earlier tree's rows and codes (doc/crossed_corners.rst, fifth run). The
+   deck's margin at code 63 stays one pulse (char_clock_accuracy).
 
 Gate oxide at ff, 1.89 V, 125 C (mended with the divider)
    vddl was a lvt diode drop under vdd; hot, that drop is smallest, and with the high supply
