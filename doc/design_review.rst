@@ -275,16 +275,18 @@ Review of the revised plan (E1-E5)
      - Two launch levels and the pad's data-mode and quiet-line levels in the model.
      - lane ``eye_centre_mv`` beside ``model_eye_centre_mv``.
 
-Changes to the plan made while building, not yet reviewed
----------------------------------------------------------
+Changes to the plan made while building
+---------------------------------------
 
-These changed the architecture during first light and have had no review of their own yet:
+These changed the architecture during first light; the review below (F1-F5, G1) read them:
 
 * Each data bit has its own TX divider pair beside its ser4 trees (the plan shared the TX
   dividers over the link); a shared 80 fF spine swapped the even and odd bits.
 * ``deser_ld`` has ``rst`` and ``align`` ports (case C1's fix).
-* ``grs_predrv`` makes the lowered gate rail ``vddl`` with a pfet_01v8_lvt diode drop, a bleed
-  and an 18 pF MIM decoupling cap; only the bottom-plate-to-line switches use it.
+* ``grs_predrv`` makes the lowered gate rail ``vddl`` for the bottom-plate-to-line switches alone:
+  first a pfet_01v8_lvt diode drop with a bleed, since the crossed corners a res_high_po divider
+  at 0.85 vdd (a lvt drop left 1.10-1.19 V at ss, 1.71 V, -40 C, and the bl switch sent no 0
+  there); both with an 18 pF MIM decoupling cap.
 * ``pad_esd`` clamps are gate-off thick-oxide (g5v0d10v5) MOS junctions instead of the kit's
   diode cells (pending row ``pad_esd_kit_diodes``).
 * DESKEW judges each code in two halves with both slicers' thresholds moved first above, then
@@ -310,11 +312,12 @@ Review of the changes made while building (F1-F5, G1)
 ------------------------------------------------------
 
 One reviewer with no part in them read the changes above, the RTL, the README, the pending list
-and the failure notes (F1-F5), and the logic bench's case logs of the last CI (G1). The rows of
-the logic's findings, with their fix and what covers it; figures from the logic bench (RTL around
-the model at the typical parameters of ``model/params_typ.txt``: model figures) of commit
-a76a002, and for the failing cases of the tree before it. Eye heights are at the RX pad, judged as the model bench judges the model's eye (typical
-eye 145.9 mV).
+and the failure notes (F1-F5), and the logic bench's case logs of the last CI (G1); the review's
+own runs found the characterisation's stop off the corners (the row "(run)"). Each row gives its
+fix and what covers it. The logic's figures come from the logic bench (RTL around the model at the
+typical parameters of ``model/params_typ.txt``: model figures) of commit a76a002, and for the
+failing cases from the tree before it; eye heights are at the RX pad, judged as the model bench
+judges the model's eye (typical eye 145.9 mV). The other rows name their benches.
 
 .. list-table::
    :header-rows: 1
@@ -389,3 +392,43 @@ eye 145.9 mV).
        the last CI's ``%Fatal`` line, fails; an ``%Error`` line likewise),
        ``tests/test_model_bench.py`` (a harness that prints ``%Fatal`` and exits 0 fails); the
        logic bench: no ``%Fatal`` in its 26 case logs, cover and plain counts equal.
+   * - F2
+     - The channel's loss is nearly flat (3.89 dB at DC, 4.00 at 1 GHz, 4.23 at 2 GHz): 4 dB in
+       12 mm needs a resistive fine line, so the budget's ISI line (30-35 mV) is never exercised.
+     - margin unproven on a steeper channel
+     - The lane keeps ``chan_12mm``. The model bench also fits ``spice/pkg/chan_stress.spice``
+       (the first ladder's split: 15 ohm of skin at 1 GHz, tan(delta) 0.2, R_dc the rest;
+       2.46 / 4.00 / 5.06 dB at DC / 1 / 2 GHz), trains the RTL on it and reads its RX pad eye
+       beside the lane channel's. Model bench (model, schematic parameters): trained at tt,
+       ss_hot and ff_cold; eye 145.5 / 140.4 / 139.6 mV and 0.990 / 0.989 / 0.990 UI against
+       143.9 / 139.1 / 140.0 mV and 1.000 UI on ``chan_12mm``. The steeper line adds 10-12 mV of
+       ISI (arithmetic on the fitted pad responses), not ~30, and its 1.4 dB less loss at DC gives
+       the main cursor 12-18 mV more.
+     - model bench rows ``stress_eye_height``, ``stress_eye_width``, ``stress_trained`` and
+       ``lane_channel_model_eye_height`` / ``_width`` (reported, no bound);
+       ``tests/test_channel.py`` (the deck's loss at 1 GHz and its rise to 2 GHz),
+       ``tests/test_model_bench.py`` (its parameters and figures; a missing figure fails)
+   * - F3
+     - Each TX divider pair left an asynchronous reset (div2 toggles on the first ck rise after
+       release): a release within ~30 ps of a ck1g rise starts some pairs a period late. Bench
+       ``txrst`` without ``rst_sync`` (a scratch run at tt): releases 760-784 ps after a ck1g rise
+       left the far bit's ck250 0.98 ns after the near bit's; 2 of 32 words out of place at the
+       770 ps step.
+     - blocks training or data on some resets
+     - ``rst_sync`` (``spice/tx/rst_sync.spice``): three flip-flops on the ck1g rise, reset at
+       once and released 2-3 ck1g periods later, so the release reaches every divider
+       0.24-0.40 ns after one rise. The logic's TX word clocks are bit 0's ck250 and a div2 of
+       it, with no divider pair of their own.
+     - bench ``txrst`` (two bits at either end of the reset line, tx_gear's words launched on
+       bit 0's ck250 fall, eight release phases across one ck1g period): rows
+       ``tx_reset_release`` (0 words out of place) and ``tx_reset_margin`` (release at least
+       150 ps from any ck1g rise, which an unsynchronised release misses at every corner)
+   * - (run)
+     - The characterisation stopped at an operating point inside the specification's ranges that
+       is none of the three corners ("tap: the sampling instant is outside the stepped span"):
+       its searches were sized on the three corners.
+     - blocks the model and lane benches off the corners
+     - The threshold, tap and clock-table searches widen until they bracket their answer, at
+       most 4 / 2 / 2 times (``THR_MAX_WIDEN``, ``TAP_MAX_WIDEN``, ``CK_MAX_WIDEN``), then fail.
+     - ``tests/test_characterise.py`` (a widening found; a search that never brackets fails);
+       the model bench at the five crossed corners (``doc/crossed_corners.rst``, fifth run)
