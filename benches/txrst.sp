@@ -12,19 +12,22 @@
 * clock to q 300 ps (tx_gear's register and its clock tree, estimate), so a word changes ~0.4 ns
 * after the ck250 fall. ev / od each drive the predriver's input (kit inverter n 2 / p 4 um).
 * One transient, N = 8 trials: rst_tx is raised 0.6 ns before release k and released at
-* 0.54 ns + 2 ns + 15.125 k ns, that is 20 + 125 k ps after a ck1g rise (the rise's 50% point):
-* eight steps across one ck1g period. A trial takes 15.125 ns: the release reaches the dividers
-* 2-3 ck1g periods later, and word 1's last slot comes ~9.75 ns after their first rise. The grid
+* 0.54 ns + 2 ns + 11.125 k ns, that is 20 + 125 k ps after a ck1g rise (the rise's 50% point):
+* eight steps across one ck1g period. A trial takes 11.125 ns: the release reaches the dividers
+* 2-3 ck1g periods later (the first ck250 rise 3.5-4.4 ns after it), and word 0's last slot
+* comes 5.75 ns after the ck1g rise that made that ck250 rise. The grid
 * starts 20 ps after a rise: with rst_tx buffered straight onto the reset line (no rst_sync),
 * its step at 770 ps lands at tt inside the ~30 ps window in which bit B starts a ck1g period
 * after bit A (doc/failures.rst); rst_margin_min_ps finds such a design wherever its window lies,
 * since one of eight steps puts the release within 62.5 ps of a rise.
 * In each trial, with R the ck1g rise that made bit A's first
-* ck250 rise, word m (m = 0, 1: counter states 0 and 1) must sit on each bit's line slots
-* d0..d7 = ev at R + (2 + 4m + j/2) ns + 250 ps (j even) and od 500 ps later (j odd): ser4's
-* latency, two ck1g periods from the capturing edge. Figures:
-*   words_out_of_place  : words (trial, bit, m) with any of their eight slots wrong (0 when right)
-*   words_compared      : 2 bits x 2 words x 8 trials = 32
+* ck250 rise, word 0 (counter state 0, held from the reset to the first ck250 fall) must sit on
+* each bit's line slots d0..d7 = ev at R + (2 + j/2) ns + 250 ps (j even) and od 500 ps later
+* (j odd): ser4's latency, two ck1g periods from the capturing edge. A pair that starts a ck1g
+* period off the other captures the same word and puts it two slots off, which neither bit's
+* word 0 survives (00011100 and 11000111 shifted by two slots either way). Figures:
+*   words_out_of_place  : words (trial, bit) with any of their eight slots wrong (0 when right)
+*   words_compared      : 2 bits x 1 word x 8 trials = 16
 *   ck250_skew_max_ps   : largest |first ck250 rise of B - that of A| over the trials
 *   rel_to_ck250_min_ns, rel_to_ck250_max_ns : rst_tx release to each bit's first ck250 rise
 *   rst_margin_min_ps   : rst at the far bit (B) crossing vdd/2 to the nearest ck1g rise
@@ -42,15 +45,15 @@ Rck ck_s ck1g 20
 Rckb ckb_s ck1gb 20
 
 * --- rst_tx: high from the start; trial k raised at tr_k - 0.6 ns, released at tr_k (50% point
-*     of a 40 ps edge), tr_k = 2.54 + 15.125 k ns; behind 1 kohm
+*     of a 40 ps edge), tr_k = 2.54 + 11.125 k ns; behind 1 kohm
 Vrst rst_s 0 PWL(0 {vdd} 2.52n {vdd} 2.56n 0
-+ 17.065n 0 17.105n {vdd} 17.645n {vdd} 17.685n 0
-+ 32.19n 0 32.23n {vdd} 32.77n {vdd} 32.81n 0
-+ 47.315n 0 47.355n {vdd} 47.895n {vdd} 47.935n 0
-+ 62.44n 0 62.48n {vdd} 63.02n {vdd} 63.06n 0
-+ 77.565n 0 77.605n {vdd} 78.145n {vdd} 78.185n 0
-+ 92.69n 0 92.73n {vdd} 93.27n {vdd} 93.31n 0
-+ 107.815n 0 107.855n {vdd} 108.395n {vdd} 108.435n 0)
++ 13.065n 0 13.105n {vdd} 13.645n {vdd} 13.685n 0
++ 24.19n 0 24.23n {vdd} 24.77n {vdd} 24.81n 0
++ 35.315n 0 35.355n {vdd} 35.895n {vdd} 35.935n 0
++ 46.44n 0 46.48n {vdd} 47.02n {vdd} 47.06n 0
++ 57.565n 0 57.605n {vdd} 58.145n {vdd} 58.185n 0
++ 68.69n 0 68.73n {vdd} 69.27n {vdd} 69.31n 0
++ 79.815n 0 79.855n {vdd} 80.395n {vdd} 80.435n 0)
 Rrst rst_s rst_tx 1k
 
 * --- the synchroniser and the reset line: A at its output, B at the far end
@@ -129,14 +132,15 @@ RB7 a_c0n dB7 500
 .control
 set num_threads=1
 option klu
-tran 50p 122.5n
+* bypass: a device whose terminal voltages moved less than the tolerances keeps its last
+* evaluation (fewer device evaluations a step on the idle halves of each divider and ser4)
+option bypass=1
+tran 50p 90.5n
 let vd = mean(v(vddt))
 let vm = 0.5*vd
-* words sent, line order d0..d7, states 0 and 1 (the two compared each trial)
+* word 0 as sent, line order d0..d7 (the word compared each trial)
 compose wa0 values 0 0 0 1 1 1 0 0
-compose wa1 values 1 0 1 0 1 0 1 0
 compose wb0 values 1 1 0 0 0 1 1 1
-compose wb1 values 0 0 0 1 1 1 0 0
 let ntr = 8
 let nbad = 0
 let ncmp = 0
@@ -146,7 +150,7 @@ let relmax = 0
 let margmin = 1
 let k = 0
 while k < ntr
-  let tr = 2.54e-9 + k*15.125e-9
+  let tr = 2.54e-9 + k*11.125e-9
   let ph = 20 + k*125
   * first ck250 rise of each bit after the release
   let ra = -1
@@ -207,55 +211,44 @@ while k < ntr
   if relb > relmax
     let relmax = relb
   end
-  * slots of words 0 and 1 of both bits
+  * slots of word 0 of both bits
   let badk = 0
-  let m = 0
-  while m < 2
-    let ea = 0
-    let eb = 0
-    let j = 0
-    while j < 8
-      let n = 2 + 4*m + floor(j/2)
-      let ts = rr + n*1e-9 + 250e-12 + 500e-12*(j - 2*floor(j/2))
-      let va = -100
-      let vb = -100
-      if j - 2*floor(j/2) = 0
-        meas tran va find v(evA) at=$&ts
-        meas tran vb find v(evB) at=$&ts
-      else
-        meas tran va find v(odA) at=$&ts
-        meas tran vb find v(odB) at=$&ts
-      end
-      if va < -50 or vb < -50
-        echo "error: trial $&k: slot sample failed"
-        quit 1
-      end
-      let ba = va gt vm
-      let bb = vb gt vm
-      if m = 0
-        let xa = wa0[j]
-        let xb = wb0[j]
-      else
-        let xa = wa1[j]
-        let xb = wb1[j]
-      end
-      if ba ne xa
-        let ea = ea + 1
-      end
-      if bb ne xb
-        let eb = eb + 1
-      end
-      let j = j + 1
+  let ea = 0
+  let eb = 0
+  let j = 0
+  while j < 8
+    let n = 2 + floor(j/2)
+    let ts = rr + n*1e-9 + 250e-12 + 500e-12*(j - 2*floor(j/2))
+    let va = -100
+    let vb = -100
+    if j - 2*floor(j/2) = 0
+      meas tran va find v(evA) at=$&ts
+      meas tran vb find v(evB) at=$&ts
+    else
+      meas tran va find v(odA) at=$&ts
+      meas tran vb find v(odB) at=$&ts
     end
-    if ea > 0
-      let badk = badk + 1
+    if va < -50 or vb < -50
+      echo "error: trial $&k: slot sample failed"
+      quit 1
     end
-    if eb > 0
-      let badk = badk + 1
+    let ba = va gt vm
+    let bb = vb gt vm
+    if ba ne wa0[j]
+      let ea = ea + 1
     end
-    let ncmp = ncmp + 2
-    let m = m + 1
+    if bb ne wb0[j]
+      let eb = eb + 1
+    end
+    let j = j + 1
   end
+  if ea > 0
+    let badk = badk + 1
+  end
+  if eb > 0
+    let badk = badk + 1
+  end
+  let ncmp = ncmp + 2
   let nbad = nbad + badk
   let rela_ns = rela*1e9
   let relb_ns = relb*1e9
@@ -263,8 +256,8 @@ while k < ntr
   echo "# trial $&k: release $&ph ps after a ck1g rise; to the first ck250 rise A $&rela_ns ns, B $&relb_ns ns; reset margin $&marg_ps ps; words out of place $&badk"
   let k = k + 1
 end
-if ncmp < 32
-  echo "error: words compared $&ncmp of 32"
+if ncmp < 16
+  echo "error: words compared $&ncmp of 16"
   quit 1
 end
 let ck250_skew_max_ps = skewmax*1e12
