@@ -173,6 +173,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* bypass: a device whose terminal voltages moved less than the tolerances keeps its last
+* evaluation (the operating points and transients take less CPU: doc/failures.rst)
+option bypass=1
 {options}
 {body}
 .endc
