@@ -129,6 +129,15 @@ Eight 125 ps release steps from the rise missed the window of an unsynchronised 
    tx_reset_margin holds the reset at least 150 ps from any rise, which one of eight steps breaks
    for any release that is not synchronised.
 
+Bench txrst took 200-265 CPU s a corner
+   Eight 15.125 ns trials with two words checked each. Word 0 alone shows a pair a ck1g period
+   off (both bits' word 0 differs from itself shifted two slots either way), so a trial checks
+   one word and lasts 11.125 ns (the word's last slot ~9.7 ns after the release at tt, 0.8 ns
+   before the next trial's reset), with device bypass: 251 -> 132 / 117 / 153 CPU s at tt / ss_hot / ff_cold (commit 288b459,
+   schematic; before, 200-265), 0 of 16 words out of place at each, the reset 306.2 / 399.2 /
+   235.8 ps from the nearest rise (305.9 / 399.2 / 235.6 before). The same deck with rst_tx buffered straight onto the line (two kit inverters, scratch copy,
+   tt): 10 of 16 words out of place, the reset 40.4 ps from a rise: both rows fail.
+
 
 Diode-connected nfet_01v8_lvt as the lowered gate rail
    It drops 0.58-0.74 V at 0.2-3 mA, not 0.25 V. Fix: a pfet_01v8_lvt diode with a bleed and a MIM
@@ -544,6 +553,20 @@ The characterisation's CPU is three times its budget (found, not mended)
    (steps and CPU unchanged). None kept. Splitting the clock deck (the clock lane alone, then
    data_rx driven by its recorded ck1g_rx and ck250) would save ~35-55 s by estimate, not
    enough alone; listed (signoff/pending, model_char_cpu).
+
+Device bypass in the characterisation's decks: the clock deck stopped at ff_cold
+   ``option bypass=1`` in every deck's control block (model bench, schematic, commit 4b5c432):
+   245.2 -> 161.3 CPU s at tt (driver 31.4 -> 17.7, front end 68.5 -> 47.6, clock deck 145 ->
+   96) with every model row the same (eyes within 0.04 mV) and the parameters within 2.3 ps
+   (dly_line's table), 0.19 mV (thresholds), 0.7 ps (spacing); 191.5 -> 196.6 at ss_hot, rows
+   the same (that run with the machine loaded to ~7 runs on 8 cores: the model's own Verilator
+   CPU a bit rose 19%, the clock deck 113 -> 129). At ff_cold the clock deck stopped: "first
+   CKd rise -31 ps after the first ck1g_rx rise" (a CKd edge before the clock reached the
+   line; not traced). Kept in the driver and front-end decks only (23f7763): at tt and ss_hot
+   their parameters moved by at most 0.19 mV, 0.1 ohm, 0.5% (droop) and 0.2 ps (tap); the
+   metastability window, an extrapolation, by 4.5% (tt). The budget is not met (signoff/pending,
+   model_char_cpu). Not tried for want of time: the driver's two loads in one session, the clock
+   deck split at data_rx, fewer threshold passes.
 
 Crossed corners (outside CI, doc/crossed_corners.rst)
 -----------------------------------------------------
