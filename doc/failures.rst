@@ -562,11 +562,12 @@ Device bypass in the characterisation's decks: the clock deck stopped at ff_cold
    the same (that run with the machine loaded to ~7 runs on 8 cores: the model's own Verilator
    CPU a bit rose 19%, the clock deck 113 -> 129). At ff_cold the clock deck stopped: "first
    CKd rise -31 ps after the first ck1g_rx rise" (a CKd edge before the clock reached the
-   line; not traced). Kept in the driver and front-end decks only (23f7763): at tt and ss_hot
-   their parameters moved by at most 0.19 mV, 0.1 ohm, 0.5% (droop) and 0.2 ps (tap); the
-   metastability window, an extrapolation, by 4.5% (tt). The budget is not met (signoff/pending,
-   model_char_cpu). Not tried for want of time: the driver's two loads in one session, the clock
-   deck split at data_rx, fewer threshold passes.
+   line; not traced). With bypass in the driver and front-end decks only (23f7763), at ff_cold
+   the driver's parameters moved: v1 -5.1 mV (-2.2%), R_out -2.2%, droop +4.6%, the quiet pad
+   level -3.0 mV, the eye on the lane's channel -0.69 mV, and no CPU saved with the machine
+   loaded (235.3 -> 256.4). Not kept: the decks are as before. The budget is not met
+   (signoff/pending, model_char_cpu). Not tried for want of time: the driver's two loads in one
+   session, the clock deck split at data_rx, fewer threshold passes.
 
 Crossed corners (outside CI, doc/crossed_corners.rst)
 -----------------------------------------------------

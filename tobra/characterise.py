@@ -179,11 +179,6 @@ option numdgt=12
 .end
 """
 
-# Decks 1 and 2: a device whose terminal voltages moved less than the tolerances keeps its last
-# evaluation (their CPU a third less; the parameters' change in doc/failures.rst). Not in the
-# clock deck: there it gave a CKd rise before the first ck1g_rx rise at ff_cold.
-BYPASS = "option bypass=1\n"
-
 # RX side of the data bit: the front end and its two slicers. Their q outputs carry deser4's
 # input as in lane.py's trim deck.
 RX_SLICERS = """\
@@ -249,7 +244,7 @@ Vckdb ckdb 0 {{vdd}}
 {code_sources("te", 32)}
 {code_sources("to", 32)}
 {RX_SLICERS}
-""" + CONTROL.format(options=BYPASS + "option klu method=gear", body="\n".join(body)))
+""" + CONTROL.format(options="option klu method=gear", body="\n".join(body)))
 
 
 def ui_windows(t, t_edge, n_ui, delay_s):
@@ -421,7 +416,7 @@ Xch pad_tx pad_rx 0 chan_12mm
 {code_sources("te", 0)}
 {code_sources("to", 63)}
 {RX_SLICERS}
-""" + CONTROL.format(options=BYPASS, body="echo loaded"))
+""" + CONTROL.format(options="", body="echo loaded"))
 
 
 def read_ac(path: Path, n: int | None) -> dict:
