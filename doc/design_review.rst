@@ -423,6 +423,21 @@ judges the model's eye (typical eye 145.9 mV). The other rows name their benches
        bit 0's ck250 fall, eight release phases across one ck1g period): rows
        ``tx_reset_release`` (0 words out of place) and ``tx_reset_margin`` (release at least
        150 ps from any ck1g rise, which an unsynchronised release misses at every corner)
+   * - F5
+     - CI used 140.4 of its 150 CPU-minutes before the logic's flow, the drawn slicer's
+       extracted runs and the last fault; the characterisation takes 245 / 192 / 235 CPU-s at
+       tt / ss_hot / ff_cold (model bench, commit a320c11) against the plan's 60 (review's ask:
+       90) and runs in both the model and the lane benches.
+     - CI budget
+     - Open. Tried, each by runs at the corners (doc/failures.rst): step limits, coarser
+       threshold passes, trims off the quiet line (attempt 1); ngspice's device bypass in the
+       characterisation's decks (attempt 2: 161 CPU-s at tt with every model row kept, but the
+       clock deck stopped at ff_cold and the driver's parameters moved 2% there): none kept.
+       Bench ``txrst`` cut to one word a release phase (132 / 117 / 153 CPU-s, the same checks,
+       still failing without ``rst_sync``). Next: the clock lane alone, then data_rx driven by
+       its recorded clocks; one driver session for both loads.
+     - ``.ci/run``'s ``times``; the model bench's ``char_cpu_*`` lines; ``signoff/pending``
+       ``model_char_cpu``
    * - (run)
      - The characterisation stopped at an operating point inside the specification's ranges that
        is none of the three corners ("tap: the sampling instant is outside the stepped span"):
