@@ -687,7 +687,7 @@ The slicer's second drawing's DRC and LVS slips (666ce28)
    now as tall as the tracks); the ladder ring 0.455 um from the resistor poly (rule 0.48; ring
    moved); the right ladder array 0.35 um off its mirror position (origin moved to 14.45 um).
 
-The slicer's third drawing stops the model bench's threshold search (not kept in the lane)
+The slicer's third drawing stopped the model bench's threshold search
    layout/slicer.tcl is now drawn in columns: each nfet under a pfet, the gates of both rows
    facing one channel, an inverter's two gates joined by one met1 line across it and its two
    drains by one met3 line on via stacks, sources leaving outwards; the output stage over the
@@ -713,9 +713,19 @@ The slicer's third drawing stops the model bench's threshold search (not kept in
    ones read 1 down to 91.6 mV, so its bracket never closed under 3 mV. The slicer alone
    (bench slicer's sources, code 0, four decisions at +-0.6 V before the probed one) showed no
    such memory at 5 mV resolution at its input, so it comes with the lane's rx_ls, the other
-   slicer or the clocks; not traced further. So the tree keeps the slicer on its schematic in
-   both configurations and the drawing is not signed off (signoff/pending,
-   layout_rx_frontend); the floorplan's vo / vr wires follow the drawing (22 / 14 fF).
+   slicer or the clocks. Cause (a scratch copy of the search's first pass at code 0, vo - vr
+   and both slicers' internal nodes saved): the search's deck set each pad level 250 ps before
+   its slicer's decision at the source, ~170 ps at the pad, and with both slicers' windows
+   alike the even slicer's level always followed the odd slicer's far one. vo - vr settles a
+   step with ~55 ps a time constant (tt, slicers extracted): at the even clock's rise it stood
+   at 209 of 247 mV after a 730 mV step, so the decision at 97.3 mV was a decision at about
+   80 mV; the odd slicer's level had stood 700 ps. Not the slicer: the front end's settling,
+   which the lane bench simulates in its bits and eye. Fix: the search sets each level
+   400 ps before its decision and holds it 100 ps past it (THR_LEAD_S); the first pass's even
+   and odd decisions then agree (98.5 / 98.7 mV both 1). And a lone decision against the step
+   fitting all the others is left out of the bracket once its level, probed again, agrees
+   (step_outliers; two are held, as before). The slicer's schematic now has the drawing's
+   sizes, and both configurations simulate the drawing.
 
 The characterisation stopped at ss_hot once rx_ls was extracted
    Two errors of clean-clone CI (commit f187f0b): the tap search found the sampling instant

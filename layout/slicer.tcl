@@ -29,18 +29,12 @@
 # offset: doc/failures.rst): in channel X, pp | pn, clk, xo, xr, clk.
 # Ports: vo, vr, t0..t5 on met3 at the bottom edge; clk on met3 at the axis in channel X, q and
 # qb on their met3 lines in channel Y; vss, vdd on the met4 buses.
-# Drawn wiring (pex of signoff/rx_fe.toml on a scratch copy that gives this cell its layout,
+# Drawn wiring (pex of signoff/rx_fe.toml,
 # capacitance only, each net's sum) is written beside each net's drawing below; clk carries
 # 16 um of gate (Mt 8, the four resets W 2), as spice/rx/slicer.spice's clk does.
 #
-# Not signed off (signoff/rx_fe.toml lists the slicer with layout = "", signoff/tobra.toml has
-# no layout key for it; signoff/pending, layout_rx_frontend): with its extraction in the lane,
-# the model bench's threshold search at code 0 does not converge at tt, while the same sizes on
-# a schematic do (doc/failures.rst). DRC clean in Magic's full rules and the kit's KLayout deck,
-# and LVS-equal to spice/rx/slicer.spice with these sizes (a variant, not the tree's schematic):
-#   XMt W 8 (12), XMp1 / XMp2 W 1 (2), XMr1 .. XMr4 W 2 (1), XB1 / XB2 wn 1 (0.42), XRla / XRlb
-#   res_high_po w 1.41 l 11.72 (w 1 l 8: the generator draws no w 1), XMtt W 3.93 (4), and
-# no Cw estimates; 3932 um2 (63.1 x 62.2 um).
+# DRC clean in Magic's full rules and the kit's KLayout deck and LVS-equal to
+# spice/rx/slicer.spice (signoff/rx_fe.toml); 3932 um2 (63.1 x 62.2 um).
 
 # no stale GDS survives a failed run
 set gdsout [expr {[info exists ::env(SLICER_GDS)] ? $::env(SLICER_GDS) : "build/layout/slicer.gds"}]

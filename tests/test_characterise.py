@@ -286,7 +286,9 @@ def test_params_missing_value_fails():
 
 def test_level_schedule_puts_each_level_at_its_decision():
     """Even decision n at CK_RISE0_S + n ns sees lv_e[n], the odd one half a period later lv_o[n]
-    (source = (pad - pad_dc) / H(0)), both orders of the two lists."""
+    (source = (pad - pad_dc) / H(0)), both orders of the two lists; each level stands from
+    THR_LEAD_S (less its 30 ps ramp) before its decision, 400 ps, to 100 ps after it."""
+    assert ch.THR_LEAD_S == pytest.approx(0.4e-9)
     lv_e, lv_o = [0.01, 0.03, -0.02], [0.05, -0.04, 0.0]
     for a, b in ((lv_e, lv_o), (lv_o, lv_e)):
         pts, t_end = ch.level_schedule(a, b, 0.5, 0.02, n_warm=0)
@@ -297,6 +299,9 @@ def test_level_schedule_puts_each_level_at_its_decision():
             te = ch.CK_RISE0_S + n * ch.TCK_S
             assert np.interp(te, t, x) == pytest.approx((a[n] - 0.02) / 0.5)
             assert np.interp(te + ch.TCK_S / 2, t, x) == pytest.approx((b[n] - 0.02) / 0.5)
+            for dt in (-ch.THR_LEAD_S + 31e-12, 99e-12):
+                assert np.interp(te + dt, t, x) == pytest.approx((a[n] - 0.02) / 0.5)
+                assert np.interp(te + ch.TCK_S / 2 + dt, t, x) == pytest.approx((b[n] - 0.02) / 0.5)
         assert t_end > ch.CK_RISE0_S + 2.5 * ch.TCK_S + 0.9e-9     # the last odd q is read
 
 
@@ -391,6 +396,101 @@ def test_threshold_that_never_brackets_fails_after_the_stated_widenings():
     with pytest.raises(ch.CharError, match=f"after {ch.THR_MAX_WIDEN} widenings"):
         ch.threshold_core(probe)
     assert calls == [0] * (ch.THR_MAX_WIDEN + 1)
+
+
+def test_step_outliers_lone_and_ambiguous():
+    lv = [0.00, 0.01, 0.02, 0.03, 0.04, 0.05]
+    # a lone 0 above the step: it alone is left out, in either order of the decisions
+    assert list(ch.step_outliers(lv, [0, 0, 1, 1, 0, 1])) == [False] * 4 + [True, False]
+    assert list(ch.step_outliers(lv[::-1], [1, 0, 1, 1, 0, 0])) == [False, True] + [False] * 4
+    # a lone 1 below it, likewise
+    assert list(ch.step_outliers(lv, [1, 0, 0, 1, 1, 1])) == [True] + [False] * 5
+    # two against the step (hysteresis or noise): none left out
+    assert not ch.step_outliers(lv, [1, 0, 0, 1, 0, 1]).any()
+    # two cuts fit equally with different decisions against them: ambiguous, none left out
+    assert not ch.step_outliers(lv, [0, 0, 1, 0, 1, 1]).any()
+    # one decision only, or every decision alike: nothing to fit
+    assert not ch.step_outliers([0.01], [1]).any()
+    assert not ch.step_outliers(lv, [0] * 6).any()
+
+
+def _one_wrong(true, level):
+    """_fake_slicer at thresholds ``true``, but in the first pass the even slicer reads 0 at its
+    first level above ``level`` (a decision after a far level, as the extracted slicer did)."""
+    base, _ = _fake_slicer(lambda code: true[code])
+    seen = []
+
+    def probe(code, lv_e, lv_o):
+        out = base(code, lv_e, lv_o)
+        seen.append(code)
+        if seen == [0]:
+            pad, q = out["e"]["pad"], out["e"]["q"].copy()
+            k = int(np.argmin(np.where(pad > level, pad, np.inf)))
+            assert q[k] == 1
+            q[k] = 0
+            out["e"] = {**out["e"], "q": q}
+        return out
+    return probe, seen
+
+
+def test_threshold_with_one_far_level_read_wrong_converges(monkeypatch):
+    """Code 0's threshold at +60 mV, the first pass's levels 27 mV apart: the even slicer reads
+    0 at +97.5 mV, above a 1 at +70.2 mV. That decision is left out, its level probed again
+    (1) and every threshold is found to within THR_DONE_V / 2; without the rule the bracket
+    holds 70..97 mV open and the search fails."""
+    true = {0: 0.060, 21: 0.020, 42: -0.020, 63: -0.060}
+    probe, seen = _one_wrong(true, 0.095)
+    thr, _ = ch.threshold_core(probe)
+    for code, v in true.items():
+        assert thr[code] == pytest.approx(v, abs=ch.THR_DONE_V / 2)
+    monkeypatch.setattr(ch, "step_outliers", lambda lv, q: np.zeros(len(lv), dtype=bool))
+    probe, seen = _one_wrong(true, 0.095)
+    with pytest.raises(ch.CharError, match="at code 0 did not converge"):
+        ch.threshold_core(probe)
+
+
+def test_threshold_with_a_wrong_level_read_wrong_again_fails():
+    """The same wrong 0 at +97.5 mV, read again when its level is probed again (a slicer whose
+    decision there is 0 every time): two decisions against the step, the bracket holds them
+    and the search fails."""
+    base, _ = _fake_slicer(lambda code: 0.060)
+
+    def probe(code, lv_e, lv_o):
+        out = base(code, lv_e, lv_o)
+        pad, q = out["e"]["pad"], out["e"]["q"].copy()
+        q[np.abs(pad - 0.0975) < 0.0005] = 0
+        out["e"] = {**out["e"], "q": q}
+        return out
+    with pytest.raises(ch.CharError, match="at code 0 did not converge"):
+        ch.threshold_core(probe)
+
+
+def _band_slicer(thr, band, seed=1):
+    """A probe for threshold_core: q = 1 above thr + band / 2, 0 below thr - band / 2, and
+    either, by a seeded draw, in between: a slicer whose decision there is set by a state the
+    levels do not set (hysteresis on an unseen history)."""
+    rng = np.random.default_rng(seed)
+
+    def probe(code, lv_e, lv_o):
+        out = {}
+        for sd, lv in (("e", lv_e), ("o", lv_o)):
+            pad = np.asarray(lv[ch.N_WARM:], dtype=float)
+            q = np.where(pad > thr + band / 2, 1,
+                         np.where(pad < thr - band / 2, 0, rng.integers(0, 2, len(pad))))
+            out[sd] = {"pad": pad, "q": q, "td": np.full(len(pad), 1.5e-10)}
+        return out
+    return probe
+
+
+def test_threshold_with_a_band_of_hysteresis_still_fails():
+    """Decisions that go either way over 8 mV (over THR_DONE_V): several disagree with any
+    step, the bracket holds them all and the search fails after THR_MAX_PASSES (as it did
+    before a lone decision could be left out); over 1 mV it converges, to within THR_DONE_V / 2
+    and the band's half width."""
+    with pytest.raises(ch.CharError, match="did not converge"):
+        ch.threshold_core(_band_slicer(0.02, 0.008))
+    thr, _ = ch.threshold_core(_band_slicer(0.02, 0.001))
+    assert thr[0] == pytest.approx(0.02, abs=ch.THR_DONE_V / 2 + 0.0005)
 
 
 def _fake_tap(instant_s, lag_s=70e-12, always=None):

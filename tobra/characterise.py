@@ -95,7 +95,19 @@ THR_MAX_WIDEN = 4              # widenings a slicer and code: each moves a windo
                                # middle code's 30 mV window 0.9 V out (0.3 V: 9 V), past any
                                # level the front end passes; a slicer that never flips there
                                # has no threshold
+THR_MAX_OUTLIERS = 1           # decisions a slicer and code may disagree with the step that
+                               # fits its decisions best and be left out of its bracket, once
+                               # its level is probed again and agrees: one level read wrong (a
+                               # decision after a far level) no longer holds the bracket open;
+                               # two or more are hysteresis or noise, and it holds them all
 THR_TSTEP_S = 10e-12           # transient step of a threshold pass
+THR_LEAD_S = 0.40e-9           # a level is set at the source this long before its decision and
+                               # held to the other slicer's decision TCK_S / 2 later (the hold
+                               # 100 ps at the source, ~170 ps at the pad, past the slicers'
+                               # sampling instant). The front end settles a step with ~55 ps a
+                               # time constant (vo - vr at tt, slicers extracted): with 250 ps
+                               # (~170 ps at the pad) the even slicer, whose level follows the
+                               # odd one's, decided a 730 mV step at its input 33 mV short
 TAP_STEP_V = 0.010             # pad step either side of the threshold for the tap search
 TAP_SPAN_S = (-250e-12, 100e-12)   # the first pass's span of the pad step against the clock:
                                      # at ss_hot with rx_ls extracted (3.1 GHz) the instant lies
@@ -494,15 +506,16 @@ def _pwl(points) -> str:
 def level_schedule(lv_e, lv_o, h_dc, pad_dc, n_warm=N_WARM):
     """Source PWL points that put the pad at lv_e[n] for the even slicer's decision n (at
     CK_RISE0_S + n ns) and at lv_o[n] for the odd one's (half a period later): each level is set
-    250 ps before its decision and held to 250 ps after. The first n_warm decisions of each see
-    their list's first level. Source = (pad - pad_dc) / H(0)."""
+    THR_LEAD_S before its decision and held to TCK_S / 2 - THR_LEAD_S after it, when the next
+    level is set. The first n_warm decisions of each see their list's first level. Source =
+    (pad - pad_dc) / H(0)."""
     n = len(lv_e)
     seq_e = [lv_e[0]] * n_warm + list(lv_e)
     seq_o = [lv_o[0]] * n_warm + list(lv_o)
     pts = []
     for k in range(n + n_warm):
         for j, lvl in ((0, seq_e[k]), (1, seq_o[k])):
-            ts = CK_RISE0_S + k * TCK_S + j * TCK_S / 2 - 0.25e-9
+            ts = CK_RISE0_S + k * TCK_S + j * TCK_S / 2 - THR_LEAD_S
             x = (lvl - pad_dc) / h_dc
             if not pts:
                 pts.append((0.0, x))
@@ -537,6 +550,26 @@ def bracket(levels, ones):
     if lo is not None and hi is not None and hi < lo:
         lo, hi = hi, lo
     return lo, hi
+
+
+def step_outliers(levels, ones, max_outliers=THR_MAX_OUTLIERS) -> np.ndarray:
+    """The decisions (pad level, q) that disagree with the step fitting them best, when there
+    are at most max_outliers of them; else none. The step is the cut between two adjacent
+    distinct levels (or beyond either end) with the fewest disagreeing decisions (a 1 below it,
+    a 0 above it); when two cuts with different disagreeing sets tie, the decisions are
+    ambiguous and none is returned. Returns a boolean mask over the decisions given."""
+    lv = np.asarray(levels, dtype=float)
+    q = np.asarray(ones, dtype=int)
+    none = np.zeros(len(lv), dtype=bool)
+    if len(lv) == 0 or q.min() == q.max():
+        return none
+    cuts = np.concatenate([[-np.inf], (np.unique(lv)[:-1] + np.unique(lv)[1:]) / 2, [np.inf]])
+    wrong = [((lv < x) & (q == 1)) | ((lv > x) & (q == 0)) for x in cuts]
+    counts = np.array([w.sum() for w in wrong])
+    best = [w for w, n in zip(wrong, counts) if n == counts.min()]
+    if counts.min() > max_outliers or any(not np.array_equal(w, best[0]) for w in best[1:]):
+        return none
+    return best[0]
 
 
 def decisions(c: Corner, w: dict, n: int, n_warm: int, tap_s: float) -> dict:
@@ -595,7 +628,13 @@ def threshold_core(probe, codes=SL_CODES) -> tuple[dict, list]:
     window (``alternate``); the probe returns, per slicer ("e", "o"), the measured pad level, q
     and decision time of each probed decision. Each slicer's bracket is taken over all its
     decisions at that code so far (``bracket``) and is its next window, until both are narrower
-    than THR_DONE_V; the threshold is the mean of the two brackets' centres (they differ by up
+    than THR_DONE_V. A decision that disagrees with the step fitting all of them best, when it
+    is the only one (``step_outliers``, THR_MAX_OUTLIERS), is left out of the bracket and its
+    level probed again in the next pass (in place of one of the window's levels); the search
+    does not end before that re-probe. A re-probe that agrees with the step leaves the one
+    decision out: a level read wrong once (after a far level) does not hold the bracket open. A
+    re-probe that disagrees again makes two, and the bracket holds every decision: hysteresis
+    keeps it open and the search fails. The threshold is the mean of the two brackets' centres (they differ by up
     to ~1 mV: kickback and history). Each next pass's targets are corrected by the median of
     (measured - target) of that slicer. Codes 0 and 63 start from a THR_SPAN0_V window about 0
     V, the others from THR_SPAN1_V about the line between them. A window whose levels all gave
@@ -619,10 +658,20 @@ def threshold_core(probe, codes=SL_CODES) -> tuple[dict, list]:
         offset = {"e": 0.0, "o": 0.0}
         widened = {"e": 0, "o": 0}
         br = {}
+        pending = {"e": None, "o": None}     # a left-out decision's (index, level) to probe again
+        reprobed = {"e": set(), "o": set()}
         refine = 0
         while refine < THR_MAX_PASSES:
-            lv = {sd: alternate(np.linspace(win[sd][0], win[sd][1], N_LEVELS) - offset[sd])
-                  for sd in ("e", "o")}
+            lv = {}
+            for sd in ("e", "o"):
+                if pending[sd] is None:
+                    tg = np.linspace(win[sd][0], win[sd][1], N_LEVELS)
+                else:
+                    tg = np.append(np.linspace(win[sd][0], win[sd][1], N_LEVELS - 1),
+                                   pending[sd][1])
+                    reprobed[sd].add(pending[sd][0])
+                    pending[sd] = None
+                lv[sd] = alternate(tg - offset[sd])
             mid = {sd: (win[sd][0] + win[sd][1]) / 2 - offset[sd] for sd in ("e", "o")}
             dec = probe(code, [mid["e"]] * N_WARM + lv["e"], [mid["o"]] * N_WARM + lv["o"])
             missed = False
@@ -638,7 +687,11 @@ def threshold_core(probe, codes=SL_CODES) -> tuple[dict, list]:
                 qs[sd] += list(d["q"])
                 offset[sd] += float(np.median(np.asarray(d["pad"])
                                               - (np.asarray(lv[sd]) + offset[sd])))
-                br[sd] = bracket(pads[sd], qs[sd])
+                out = step_outliers(pads[sd], qs[sd])
+                for k in np.nonzero(out)[0]:
+                    if k not in reprobed[sd]:
+                        pending[sd] = (int(k), pads[sd][k])
+                br[sd] = bracket(np.asarray(pads[sd])[~out], np.asarray(qs[sd])[~out])
                 lo, hi = br[sd]
                 span = win[sd][1] - win[sd][0]
                 if lo is None or hi is None:
@@ -657,7 +710,7 @@ def threshold_core(probe, codes=SL_CODES) -> tuple[dict, list]:
                 elif hi - lo >= THR_DONE_V:
                     win[sd] = [lo - 0.05 * (hi - lo), hi + 0.05 * (hi - lo)]
             if all(None not in br[sd] and br[sd][1] - br[sd][0] < THR_DONE_V
-                   for sd in ("e", "o")):
+                   and pending[sd] is None for sd in ("e", "o")):
                 thr[code] = float(np.mean([(lo + hi) / 2 for lo, hi in br.values()]))
                 break
             if not missed:

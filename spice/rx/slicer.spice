@@ -2,7 +2,7 @@
 * Nikolic SR latch behind two inverter stages.
 * Evaluates when clk rises; q = 1 when vo > vr. Inputs vo, vr from rx_ls at 1.1-1.5 V.
 * Why a preamp: the core decides from pp/pn, not from vo/vr, so its tail can be sized for speed
-* (W = 12) with its kick reaching rx_ls only through the preamp's pair (see the kick below),
+* with its kick reaching rx_ls only through the preamp's pair,
 * and the preamp's gain comes before the core's regeneration. Why the trim is in the preamp: a trim pair (Ma1, Ma2, gates vta/vtb from two
 * R-2R ladders) on its own tail adds its current difference to the input pair's on the same
 * load resistors, so nothing of the trim sits on the core's integrating nodes io/ir (review D2)
@@ -14,25 +14,15 @@
 * complement (63 - code). With the core's kick on the preamp's equal loads instead of on vo
 * (715 ohm) and vr (2.86 kohm, 450 fF), the code nearest zero offset is 32 at every corner
 * (slicer bench) without the centring resistors the previous design needed for that kick.
-* What the first two designs cost: the first (63 unit current drains and W = 3 reset devices on
-* each of io and ir, W = 1 tail, NOR latch) decided 1.5 mV at the pad in 475 / 658 / 349 ps at
-* tt / ss_hot / ff_cold; the second (trim pair on the core's own tail, vo/vr on the core,
-* W = 6 tail) in 173 / 220 / 122 ps: its pair could not grow for the kick it put on vo, nor
-* its tail for the gain it needed before the latch; here the preamp supplies that gain.
-* benches/slicer.sp, schematic (signoff sim slicer), tt / ss_hot / ff_cold: decision of 6 mV
-* at the slicer input (1.5 mV at the pad) 148.6 / 195.4 / 110.0 ps; trim range 55.6 / 47.5 /
-* 59.8 mV and largest step 2.18 / 1.84 / 2.44 mV at the pad, monotonic, code 32 nearest zero
-* at all three; 835 / 656 / 1075 fJ a decision, mostly the preamp's static current (0.34 mA
-* at tt with the ladders): about 0.5 pJ a bit more than the previous design's 316 / 263 /
-* 374 fJ. Kick and hysteresis (scratch deck with the bench's sources and loads, code 32, a
-* ramp of 0.5 mV a decision up, then down, through the threshold; schematic): vo moves 16.2 /
-* 11.4 mV and vr 0.7 / 0.6 mV peak to peak over a decision at tt / ss_hot (the previous
-* design in the same deck at tt: 120 and 7.9 mV); hysteresis 1.0 / 2.5 mV at the slicer input
-* (0.25 / 0.6 mV at the pad), to the ramp's 0.5 mV resolution.
+* Drawn in layout/slicer.tcl; the benches simulate its extraction (capacitance only). Bench
+* slicer, extracted, tt / ss_hot / ff_cold: decision of 6 mV at the slicer input (1.5 mV at
+* the pad) 233.1 / 307.6 / 177.3 ps (signoff/pending: slicer_decision); trim range 52.5 /
+* 46.1 / 51.1 mV and largest step 2.06 / 1.77 / 2.15 mV at the pad, monotonic, code 32
+* nearest zero at all three; 945 / 753 / 1196 fJ a decision, mostly the preamp's static current.
 .subckt slicer vo vr clk t0 t1 t2 t3 t4 t5 q qb vdd vss
 * --- preamp: resistor-biased tail, input pair, trim pair on its own tail, resistor loads ----
 * bias: ~20.9 kohm (60 squares of res_high_po plus its two heads) into a diode W = 1, L = 0.5,
-* 37 uA at tt (vbp 1.03 V, op, schematic); both tails are W = 4 copies of it. L = 0.5 for the
+* 37 uA at tt (vbp 1.03 V, op, schematic); both tails are W = 4 (3.93) copies of it. L = 0.5 for the
 * tails' output resistance: their drains sit at 0.2-0.5 V
 XRpb vdd vbp vss sky130_fd_pr__res_high_po w=0.35 l=21
 XMpb vbp vbp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,13 +35,15 @@ XMpt pt vbp vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.
 * tt (dc sweep, schematic). Drain pn falls when vo rises, so pp > pn when vo > vr
 XMp_a pn vo pt vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMp_b pp vr pt vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* trim pair's tail: the same W = 4, L = 0.5 as the input pair's, so its current tracks the
-* input pair's over corners. At tt (op, schematic) 116 uA at mid code (ptt 0.21 V: the long
+* trim pair's tail: W = 3.93, L = 0.5, a hair under the input pair's W = 4 so its current
+* tracks the input pair's over corners: with the drawn loads (1.41 x 11.72) and no wire
+* estimates W 4 gave a 2.56 mV step at ff_cold, W 3.93 2.40 mV and W 3.8 pulled the ff_cold
+* range to 48 mV (schematic). At tt (op, schematic) 116 uA at mid code (ptt 0.21 V: the long
 * trim pair needs more gate voltage) and 137 uA at codes 0 and 63 (ptt 0.31 V), under the
 * input pair's 150 uA (pt 0.51 V). That margin is what gives the end codes a threshold at
 * all: there the input pair must steer 137 of its 150 uA (a trim tail at or above the input
 * pair's current leaves them with none)
-XMtt ptt vbp vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtt ptt vbp vss vss sky130_fd_pr__nfet_01v8 W=3.93 L=0.5 nf=1 ad=1.14 as=1.14 pd=8.44 ps=8.44
 * trim pair: W = 0.95, L = 0.35: vta - vtb runs from -0.88 to +0.88 V (28 mV a code). At the
 * end codes the pair is fully switched (137 uA on one side, < 0.1 uA on the other, op at tt),
 * so the range is set by the tails (above), and W and L set how the 64 codes spread over it:
@@ -59,44 +51,43 @@ XMtt ptt vbp vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8
 * against the 2.5 mV limit
 XMa1 pn vta ptt vss sky130_fd_pr__nfet_01v8 W=0.95 L=0.35 nf=1 ad=0.276 as=0.276 pd=2.48 ps=2.48
 XMa2 pp vtb ptt vss sky130_fd_pr__nfet_01v8 W=0.95 L=0.35 nf=1 ad=0.276 as=0.276 pd=2.48 ps=2.48
-* loads: res_high_po w = 1, l = 8, ~3.2 kohm (8 squares and two heads): 0.40 V of drop at
+* loads: res_high_po w = 1.41, l = 11.72 (the kit's generator draws no w = 1; 8.3 squares and
+* two heads, ~3.0 kohm): 0.40 V of drop at
 * mid code and zero input (both tails' 266 uA over the two), pp/pn 1.40 V at tt (op,
 * schematic), about the 1.38 V common mode at which the core's input pair ran from rx_ls in
 * the previous design. Same material as the bias resistor, so the drop holds over res
 * corners
-XRla vdd pn vss sky130_fd_pr__res_high_po w=1 l=8
-XRlb vdd pp vss sky130_fd_pr__res_high_po w=1 l=8
+XRla vdd pn vss sky130_fd_pr__res_high_po w=1.41 l=11.72
+XRlb vdd pp vss sky130_fd_pr__res_high_po w=1.41 l=11.72
 * --- StrongARM core, driven by pp/pn -------------------------------------------------------
-* tail: W = 12 (twice the previous design's W = 6): the core's kick now lands on pp/pn, not
-* on rx_ls, so the tail is sized for the decision time alone
-XMt tail clk vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* tail: W = 8 (eight fingers of 1 drawn): with the four resets at W = 2 (below) clk carries
+* 16 um of gate, the load dly_line's CKd / CKdb drivers are sized for; the core's kick lands on
+* pp/pn, not on rx_ls
+XMt tail clk vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * input pair: W = 3, gates pp (io side) and pn (ir side): io falls faster when pp > pn, as vo
 * did in the previous design, so q keeps its polarity. W = 3 as there: its ~10.5 mV sigma
 * (5 mV.um / sqrt(0.45 um2) a device) is divided by the preamp's gain of 2.24 when referred to
 * vo - vr
 XMi1 io pp tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMi2 ir pn tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* cross-coupled latch: N lvt W = 3, P W = 2. The regeneration from the ~0.9 V metastable
+* cross-coupled latch: N lvt W = 3, P W = 1 (the pfets' gate and drain load on xo / xr is the
+* decision time's largest part once drawn wiring is on those nets: W 1 took a drawn slicer
+* from 262 to 219 ps at tt, scratch decks on its extraction). The regeneration from the ~0.9 V metastable
 * point sets most of the decision time: with standard-Vt nfets there the latch ran ~25 ps a
 * time constant at tt; lvt gave 245 -> 221 ps at ss_hot (previous design, scratch runs,
 * schematic)
 XMn1 xo xr io vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMn2 xr xo ir vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMp1 xo xr vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp2 xr xo vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* reset: W = 1 on each of xo, xr, io, ir: nothing else on io/ir, so they are back at vdd well
-* inside the 500 ps low half of clk
-XMr1 xo clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr2 xr clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr3 io clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr4 ir clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wires inside the core, estimates until the block is drawn
-Cw_xo xo vss 0.8f $ ~5 um of met1 from the latch to the reset device and the first inverter
-Cw_xr xr vss 0.8f $ ~5 um of met1, as xo
-Cw_io io vss 0.5f $ ~3 um of met1 between the pair's drains and the latch's source
-Cw_ir ir vss 0.5f $ ~3 um of met1, as io
-Cw_pp pp vss 0.8f $ ~5 um of met1 from the preamp's load to the core's input gate
-Cw_pn pn vss 0.8f $ ~5 um of met1, as pp
+XMp1 xo xr vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp2 xr xo vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reset: W = 2 on each of xo, xr, io, ir: with drawn wiring on xo / xr, W = 1 left them short
+* of vdd at the clock's rise (5.5 mV of hysteresis at the slicer input at ss_hot, code 32,
+* extracted; 1.5 mV with W 2)
+XMr1 xo clk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr2 xr clk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr3 io clk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr4 ir clk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* (no wire estimates: layout/slicer.tcl draws every net and the benches simulate its extraction)
 * --- offset trim: bit drivers, two R-2R ladders, bypass ------------------------------------
 * each bit through two inverters (N 1, P 2, a few kohm on, a few % of a 100 kohm 2R leg, the
 * same for every bit): tb drives the complement ladder, ta (= t) the code ladder
@@ -117,11 +108,12 @@ XCb vtb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * --- outputs: two inverter stages into a Nikolic SR latch -----------------------------------
 * xo and xr each drive one small inverter, never the latch: a load that depends on the stored
 * bit gives a threshold that depends on the previous decision (doc/failures.rst). The first
-* inverter is skewed (P 3, N 0.42, trip above vdd/2) so that so/sr start as soon as xo/xr
-* leave the ~0.9 V metastable point. P 3 (2 in the previous design) is S1's sizing from the
-* second attempt's scratch runs with the W = 12 tail; not measured apart here
-XB1 xo so vdd vss slicer_inv wn=0.42 wp=3
-XB2 xr sr vdd vss slicer_inv wn=0.42 wp=3
+* inverter is skewed (P 3, N 1, trip above vdd/2) so that so/sr start as soon as xo/xr
+* leave the ~0.9 V metastable point. N 1, not 0.42: with drawn wiring on so / sr, N 0.42 left
+* them short of 0 V at the clock's rise and the slicer had no threshold at code 2 at ss_hot
+* (extracted)
+XB1 xo so vdd vss slicer_inv wn=1 wp=3
+XB2 xr sr vdd vss slicer_inv wn=1 wp=3
 * second inverter, skewed the other way (lvt N 1.5, P 0.42): sob/srb fall fast, rise in reset
 XB3 so sob vdd vss slicer_invl wn=1.5 wp=0.42
 XB4 sr srb vdd vss slicer_invl wn=1.5 wp=0.42
