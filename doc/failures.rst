@@ -727,6 +727,15 @@ The slicer's third drawing stopped the model bench's threshold search
    (step_outliers; two are held, as before). The slicer's schematic now has the drawing's
    sizes, and both configurations simulate the drawing.
 
+The drawn slicer's clock wiring made the lane's CKd-to-CKdb spacing worse
+   With the slicer extracted in both configurations (16 um of gate on clk as before, plus
+   8.9 fF of drawn clk wiring a slicer), the lane at tt puts CKdb's rise 537.1 ps after CKd's
+   on average, worst error 39.7 ps (28.2 with the slicer on its schematic): dly_line's outb
+   driver (B2, p 1.8 um) charges the odd slicer's clk slower, CKd's (p 6 um) hardly. Not
+   mended: bench deskew loads outb with gate widths alone (n 3.3 / p 6.7 and 5 fF), and there
+   codes 56-63 already put CKdb early (484 ps at ss_hot), so a stronger B2 alone would make
+   dly_spacing worse; the bench's outb load must first follow the drawn slicer.
+
 The characterisation stopped at ss_hot once rx_ls was extracted
    Two errors of clean-clone CI (commit f187f0b): the tap search found the sampling instant
    outside its first span (the front end at 3.1 GHz puts it before -120 ps; span now -250 to
