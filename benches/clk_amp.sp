@@ -8,6 +8,10 @@
 * down with the first edge, so the coupling capacitor starts 70 mV off its running level, as in
 * the lane.
 * The offset (+-24 mV at the pad times rx_ls gain 4) is on vo alone.
+* The clock lane's own swing (run 4): at ss, 1.71 V, -40 C the clock lane gives vo 1.21-1.64 V,
+* 0.43 V peak to peak (ckpath there, schematic, the driver of adb8c70), half the trapezoid's; the
+* channel and rx_ls leave little but the 1 GHz tone, so a sine of 0.43 V peak to peak on the same
+* mean and start step stands for it (lane = 1 swaps it in for the trapezoid).
 * settle (the logic's SETTLE, active high) is high from the start to tset, then falls (40 ps edge,
 * 1 kohm).
 * Loads of clk: ~400 um spine (Cw_spine), 8 delay-line input inverters (Wn=0.5/Wp=1 each, one
@@ -30,15 +34,19 @@
 *  3. Offset +96 mV and -96 mV (+-24 mV at the pad), tset = 80 ns, duty at 120 ns:
 *     duty_pos_pct, duty_neg_pct, duty_err_pct (worse |duty - 50|, row clk_duty), delay_ps (vo's
 *     mean crossing to clk's rise), skew_clkb_ps, power_uw (at +96 mV).
+*  4. The clock lane's own swing (a 0.43 V peak-to-peak sine at vo), offset 0, tset = 20 ns, to
+*     45 ns: clk must run while settle is high and after it falls (the bench stops otherwise);
+*     duty_lane_settle_pct (15-18 ns) and duty_lane_pct (40 ns on), reported.
 
-.param off=0 tset=80n
+.param off=0 tset=80n lane=0
 Vdd vdd 0 {vdd}
 Vamp vamp 0 {vdd}
 Vcm  n1 0 {1.42+off}
 Vst  n1s n1 PULSE(0 -0.07 1n 150p 150p 10u 20u)
-Vsa  n2 n1s PULSE(0 0.4 1n 150p 150p 350p 1n)
-Vsb  n3 n2 PULSE(0 -0.4 1.5n 150p 150p 350p 1n)
-Rso  n3 vo 1k
+Vsa  n2 n1s PULSE(0 {0.4*(1-lane)} 1n 150p 150p 350p 1n)
+Vsb  n3 n2 PULSE(0 {-0.4*(1-lane)} 1.5n 150p 150p 350p 1n)
+Vsl  n4 n3 SIN(0 {0.215*lane} 1G 1n)
+Rso  n4 vo 1k
 Vcr  nr 0 1.35
 Rsr  nr vr 1k
 Vset settle_s 0 PWL(0 {vdd} {tset} {vdd} {tset+40p} 0)
@@ -205,5 +213,36 @@ foreach o 0.096 -0.096
   end
   destroy all
 end
+* ---- run 4: the clock lane's own swing at vo, tset = 20 ns
+alterparam off = 0
+alterparam lane = 1
+alterparam tset = 20n
+reset
+tran 5p 45n
+let vh = v(vdd)[0]/2
+let r1 = -1
+let f1 = -1
+let r2 = -1
+meas tran r1 when v(clk)=$&vh rise=1 td=15n
+meas tran f1 when v(clk)=$&vh fall=1 td=$&r1
+meas tran r2 when v(clk)=$&vh rise=1 td=$&f1
+if r1 < 15e-9 | f1 < r1 | r2 < f1 | r2 > 18e-9
+  echo "ERROR: clk does not run at the clock lane's swing while settle is high"
+  quit 1
+end
+let dls = (f1 - r1)/(r2 - r1)*100
+let r1 = -1
+let f1 = -1
+let r2 = -1
+meas tran r1 when v(clk)=$&vh rise=1 td=40n
+meas tran f1 when v(clk)=$&vh fall=1 td=$&r1
+meas tran r2 when v(clk)=$&vh rise=1 td=$&f1
+if r1 < 40e-9 | f1 < r1 | r2 < f1 | r2 > 43e-9
+  echo "ERROR: clk does not run at the clock lane's swing after settle falls"
+  quit 1
+end
+let dl = (f1 - r1)/(r2 - r1)*100
+echo "duty_lane_settle_pct = $&dls"
+echo "duty_lane_pct = $&dl"
 .endc
 .end
