@@ -52,11 +52,12 @@ XRr yr xr vss sky130_fd_pr__res_high_po W=0.35 L=480.0 mult=1
 XSRn yr xr vss vss sky130_fd_pr__nfet_01v8_lvt W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSRp yr xr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.0 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * S2: lvt as S1, so that its switching point sits at y1's mean (S1's self-bias); its output
-* reaches 0.01-1.67 V at ss_cold. Wp=2.2: the duty of clk moves ~6-8 points an um of S2's pfet
-* (2.0 um gave 48.5% at ss_hot, 2.6 gave 53.6%, scratch runs at the clock lane's swing); 2.2 puts it
-* at 50.4 / 50.9 / 50.8 / 51.1% at ss_hot / tt / ss_cold / ff_cold there
+* reaches 0.01-1.66 V at ss_cold. Wp=2.1: the duty of clk moves ~6-8 points an um of S2's pfet
+* (2.0 um gave 48.5% at ss_hot, 2.6 gave 53.6%; scratch runs at the clock lane's swing), and the
+* lane's CKd-to-CKdb spacing follows it (~10 ps a point at code 0, ckpath at tt); 2.1 puts clk at
+* 49.5 / 50.3 / 50.1 / 50.7% at ss_hot / tt / ss_cold / ff_cold there
 XS2n y2 y1 vss vss sky130_fd_pr__nfet_01v8_lvt W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2p y2 y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.2 L=0.35 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XS2p y2 y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.1 L=0.35 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * S3: Wn=2.0, fan-out 3 to S4
 XS3n y3 y2 vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS3p y3 y2 vdd vdd sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
