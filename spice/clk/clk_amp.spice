@@ -17,8 +17,10 @@
 * while settle is high the switch below brings x near its running level within 20 ns.
 * vr drives an identical coupling capacitor and self-biased inverter (output unloaded), so rx_ls sees
 * the same load on vo and vr and its replica leg stays matched; the clock itself is taken from vo.
-* S1 and S2 are lvt (their lvt pfets at L 0.35) and S3, S4 standard: S1 self-biases at 0.84-0.88 V
-* over the corners (op), near S3's switching point with its P/N width ratio of 2 (0.87 V at tt).
+* Figures (schematic): clkamp bench settle_min 20 / 20 / 20 ns at tt / ss_hot / ff_cold, duty step
+* when settle falls 0.15 / 1.10 / 0.20 points, clk running at 49-50% while settle is high; in the clock
+* lane (ckpath, SETTLE 30 ns) CKd 50.5% and CKd-to-CKdb 509 ps at tt 50-60 ns after settle falls.
+* P/N width ratio 2 in S1..S4 puts each switching point near S1's self-bias (0.87 V at tt, op).
 .subckt clk_amp vo vr settle clk clkb vdd vss
 * coupling capacitor: 11.2 um x 11.2 um MIM, 0.25 pF; 1 GHz divides by ~10-15% onto x's ~30-45 fF
 * (S1's gate with its Miller part, Rf's body, the switch; estimates)
@@ -40,24 +42,17 @@ XSWp xs settleb y1 vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58
 * settle inverter for the pfet's gate: a ~2 fF load on the logic's settle net
 XSIn settleb settle vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSIp settleb settle vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* first inverter: lvt devices, so that it biases itself in strong inversion at ss, 1.71 V, -40 C,
-* where the standard devices' Vtn + |Vtp| nears vdd (2.4 uA and a gain under 1 at 1 GHz there);
-* lvt n 1.0 / p 2.0 um (the lvt pfet's shortest L is 0.35): ~24 / 60 / 42 / 93 uA at ss_cold / tt /
-* ss_hot / ff_cold (op), and y1 swings 0.38-1.31 V at ss_cold for the clock lane's 0.43 V at vo
-XS1n y1 x vss vss sky130_fd_pr__nfet_01v8_lvt W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1p y1 x vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.0 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first inverter: Wn=1.0: gain 4.1 at 1 GHz into S2 (ac at tt), so +-0.35 V in swings y1 nearly rail to rail; ~100 uA bias
+XS1n y1 x vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1p y1 x vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vr side: the same capacitor, resistor and inverter, for equal loads on vo and vr
 XCr vr xr sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2 mult=1
 XRr yr xr vss sky130_fd_pr__res_high_po W=0.35 L=480.0 mult=1
-XSRn yr xr vss vss sky130_fd_pr__nfet_01v8_lvt W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRp yr xr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.0 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* S2: lvt as S1, so that its switching point sits at y1's mean (S1's self-bias); its output
-* reaches 0.01-1.66 V at ss_cold. Wp=2.1: the duty of clk moves ~6-8 points an um of S2's pfet
-* (2.0 um gave 48.5% at ss_hot, 2.6 gave 53.6%; scratch runs at the clock lane's swing), and the
-* lane's CKd-to-CKdb spacing follows it (~10 ps a point at code 0, ckpath at tt); 2.1 puts clk at
-* 49.5 / 50.3 / 50.1 / 50.7% at ss_hot / tt / ss_cold / ff_cold there
-XS2n y2 y1 vss vss sky130_fd_pr__nfet_01v8_lvt W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2p y2 y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.1 L=0.35 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XSRn yr xr vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRp yr xr vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* S2: Wn=1.0, restores the edges of S1
+XS2n y2 y1 vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2p y2 y1 vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * S3: Wn=2.0, fan-out 3 to S4
 XS3n y3 y2 vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS3p y3 y2 vdd vdd sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
