@@ -432,6 +432,44 @@ uA at ss_hot (Vtn + |Vtp| near vdd), and their gains at 1 GHz fall to 0.62-0.80 
 chain takes x's 0.45 V to 1.37 V at y1. Not the logic's deadlock: no edge with SETTLE high or after
 it falls. Not mended (doc/failures.rst).
 
+Seventh run: clk_amp's first inverters on lvt (not kept), the clock lane at ss_cold
+-----------------------------------------------------------------------------------
+
+On 2026-12-21 from 03:07 to 04:05 UTC: clk_amp with S1, its vr twin and S2 on lvt devices, S2's
+pfet at 2.2 um (commit ed85ccb) and at 2.1 um (4da33e9), against the tree at 2b1704e ("before";
+a copy of that tree with this tree's drawn front end, and for the new bench that copy with
+benches/clk_amp.sp of this branch). Each run by ``signoff sim CONFIG BENCH --corner C`` with its
+own ``--out`` (``make ckpath CORNER=C`` for ckpath); schematic, rx_term and rx_ls extracted where
+the benches load them. Neither design kept: the tree keeps the standard-device clk_amp.
+
+====================================  ===============  ===============  ===============
+ckpath (code 0, last window)          before           2.2 um           2.1 um
+====================================  ===============  ===============  ===============
+tt: ck1g_rx / CKd duty, %             50.27 / 50.35    50.89 / 50.92    50.38 / 50.42
+tt: CKd rise to CKdb rise, ps         519.82           525.51           520.42
+ss_hot: ck1g_rx / CKd duty, %         49.34 / 49.59    49.00 / 49.21    48.15 / 48.37
+ss_hot: CKd rise to CKdb rise, ps     511.3            507.39           498.96
+ss_cold: ck1g_rx / CKd duty, %        no clock         49.37 / 47.90    48.68 / 47.19
+ss_cold: CKd rise to CKdb rise, ps    no clock         502.89           495.61
+====================================  ===============  ===============  ===============
+
+ss_hot before is the sixth run's (adb8c70's driver, the same clk_amp). Bench clkamp (rows
+clk_duty and settle_min), 2.1 um: duty error 0.56 / 0.32 / 0.65% at tt / ss_hot / ff_cold
+(0.73 / 0.38 / 0.56 before), settle_min 20 ns at each, power 836.8 / 738.5 / 978.9 uW (744.7 /
+688.0 / 826.2); at the crossed corners duty error 0.66 / 0.05 / 0.385 / 0.68 / 0.395% and
+settle_min 80 / 20 / 10 / 40 / 20 ns at ss_cold / ff_hot_lv / ss_rclow / ff_rchigh / ff_hot_hv
+(with 2.2 um: 1.19 / 0.43 / 0.28 / 1.01 / 0.82%, 10 / 20 / 20 / 40 / 20 ns; 20 ns at every
+crossing before). Run 4 (the clock lane's 0.43 V peak to peak at vo): clk at 50.29 / 49.47 /
+50.72 / 50.12% at tt / ss_hot / ff_cold / ss_cold with 2.1 um; the standard-device clk_amp stops
+there at ss_cold ("clk does not run at the clock lane's swing while settle is high").
+
+The model bench at ss_hot: with 2.2 um every row met (train 20.065 us as before, mask_skewed
+1695 (1445), margin 0.844 UI), the characterisation's code-63 CKd pulse 21.007-21.298 ns
+(21.040-21.288 before); with 2.1 um it stops: "clock: no edge within 1000 ps after 20.473 ns",
+the code-63 pulse lost.
+
+Not run: ckpath at ff_cold, the lane bench at any corner.
+
 What failed
 -----------
 
@@ -440,8 +478,9 @@ As of the fifth run (the designs of CI run 3a3e4ef with grs_predrv of adb8c70):
 - txdrv: measures at every crossed corner, its rows met (it stopped at ss_cold before); the gate
   oxide at ff_hot_hv is 1.93974 V (1.978 V before). Both by vddl as a divider at 0.85 vdd.
 - The clock lane alone at ss_cold gives no clock: its TX sends, but clk_amp's first two
-  inverters run in weak inversion there and y2 never reaches the third's threshold
-  (``crossed_clock_ss_cold``). The lane there stops earlier, in the front end's threshold
+  inverters run in weak inversion there and y2 never reaches the third's threshold; bench
+  clkamp's run 4 at the lane's swing fails there (seventh run; lvt stages ran the lane but were
+  not kept: ``crossed_clock_ss_cold``). The lane there stops earlier, in the front end's threshold
   search.
 - slicer (second run; the slicer in the tree): decision missed at ss_cold (201.3 ps) and
   ff_hot_lv (206.6 ps), trim step at ss_cold (2.53 mV), no code-63 threshold at ff_rchigh
@@ -453,7 +492,8 @@ As of the fifth run (the designs of CI run 3a3e4ef with grs_predrv of adb8c70):
   locked row; ``crossed_rx_ls_gain``), extracted as on the schematic.
 - gate_oxide is met at every crossed corner where it could be measured (1.944 V at ff_rchigh,
   6 mV of margin).
-- Met everywhere: ser, deser, chan, rxrl, clkamp (third run).
+- Met everywhere: ser, deser, chan, rxrl (third run); clkamp too before its run 4 at the clock
+  lane's swing, which the tree's clk_amp fails at ss_cold (seventh run).
 - model (fifth run): the characterisation stops at ss_cold (the driver, as above) and at
   ff_rchigh (the slicer's threshold at code 63); every model row met at the other three
   (``crossed_model_ss_cold``, ``crossed_model_ff_rchigh``).

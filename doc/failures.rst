@@ -594,19 +594,28 @@ Gate oxide at ff, 1.89 V, 125 C (mended with the divider)
    (1.45-1.64 V there) the thin-oxide figure is 1.93974 V at ff_hot_hv (bench txdrv, crossed
    corner), the switches' 1.923 V.
 
-The clock lane stops at ss, 1.71 V, -40 C (cause traced, not mended)
+The clock lane stops at ss, 1.71 V, -40 C (clk_amp's first inverters in weak inversion; not mended)
    With the driver sending (TX pad -122 / +136 mV, RX pad -49 / +81 mV, vo 1.21-1.64 V), clk_amp
-   gives no edge: x swings 0.54-0.96 V, its first inverter's output y1 only 0.57-1.10 V, the
-   second's (y2) 0.00-0.58 V, and the third never switches (scratch copy of ckpath at ss,
-   1.71 V, -40 C, 40 ns, SETTLE high to 30 ns; bench ckpath stops there). Cause: the
-   self-biased inverters sit at their switching point with Vtn + |Vtp| close to vdd: S1 draws
-   2.4 uA there (23.7 uA at ss_hot), and its gain at 1 GHz is 0.62 with settle high and 0.80 with
-   it low, S2's 1.00 (2.09, 2.80 and 2.45 at ss_hot; scratch .op and .ac of clk_amp). Bench
-   clkamp passes there, likely because its trapezoid (+-0.4 V on vo, ~0.8 V peak to peak) drives
-   S1 twice as hard as the clock lane's vo (0.43 V); not shown by a run. The stop is in the
-   transistors whatever the logic does: no edge with SETTLE high, none in the 5 ns after it
-   falls, and a gain under 1 either way. Not mended: the likely mend is S1 and S2 on devices of lower threshold (lvt) with the
-   clkamp bench's stimulus at the clock lane's own swing; listed.
+   gives no edge: x swings 0.54-0.96 V, y1 0.57-1.10 V, y2 0.00-0.58 V, and S3 never switches
+   (scratch copy of ckpath at ss, 1.71 V, -40 C; bench ckpath stops there). Cause: the
+   self-biased inverters sit at their switching point, and with standard devices Vtn + |Vtp|
+   nears vdd there: S1 draws 2.4 uA (23.7 at ss_hot), its gain at 1 GHz 0.62-0.80 and S2's 1.00
+   (2.1-2.8 and 2.45 at ss_hot; scratch .op and .ac). Bench clkamp passed there because its
+   +-0.4 V trapezoid drives S1 twice as hard as the lane's 0.43 V peak to peak at vo: its run 4
+   now drives vo with a 0.43 V peak-to-peak sine, and this clk_amp fails it at ss_cold ("clk does
+   not run at the clock lane's swing while settle is high").
+   Attempt 1: S1, its vr twin and S2 on lvt devices (n 1.0 um at L 0.15, p 2.0 um at L 0.35, the
+   lvt pfet's shortest; S1 ~24 uA at ss_cold), S2's pfet 2.2 um (commit ed85ccb): the clock lane
+   runs at ss_cold (ckpath: CKd 47.90%, spacing 502.9 ps), the model bench at ss_hot passes (its
+   code-63 CKd pulse 21.007-21.298 ns, 21.040-21.288 before), but at tt CKd runs 50.92% against
+   50.35 and its spacing 525.5 ps against 519.8 (ckpath, code 0), and clk_amp's power rises
+   7-18% (bench clkamp). Attempt 2: S2's pfet 2.1 um (4da33e9): tt 50.42%, 520.4 ps, ss_hot
+   498.96 ps (511.3 before), ss_cold CKd 47.19%, but the model bench at ss_hot loses its code-63
+   CKd pulse ("clock: no edge within 1000 ps after 20.473 ns"). Neither kept. S2's pfet sets
+   the duty (scratch, lane's swing: 2.0 um 48.5% at ss_hot, 2.6 um 53.6%); lvt n 0.42 / p 1.0
+   left clk at 33% at ss_cold, n 0.7 / p 1.5 at 47.6%, lvt n with a standard p at 43.7%.
+   Next: a duty set that does not follow the corner (S3 or the clk driver sized for it), or the
+   characterisation's clock deck given margin at code 63 (char_clock_accuracy).
 
 The slicer loses its code-63 threshold at ff with res/cap high
    The end codes have a threshold only while the trim pair's tail current stays under the
