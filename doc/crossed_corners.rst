@@ -461,7 +461,9 @@ settle_min 80 / 20 / 10 / 40 / 20 ns at ss_cold / ff_hot_lv / ss_rclow / ff_rchi
 (with 2.2 um: 1.19 / 0.43 / 0.28 / 1.01 / 0.82%, 10 / 20 / 20 / 40 / 20 ns; 20 ns at every
 crossing before). Run 4 (the clock lane's 0.43 V peak to peak at vo): clk at 50.29 / 49.47 /
 50.72 / 50.12% at tt / ss_hot / ff_cold / ss_cold with 2.1 um; the standard-device clk_amp stops
-there at ss_cold ("clk does not run at the clock lane's swing while settle is high").
+there at ss_cold ("clk does not run at the clock lane's swing while settle is high"), and runs
+at 50.49 / 50.85 / 49.94% at tt / ss_hot / ff_cold with its rows as before (0.73 / 0.38 / 0.56%,
+20 ns).
 
 The model bench at ss_hot: with 2.2 um every row met (train 20.065 us as before, mask_skewed
 1695 (1445), margin 0.844 UI), the characterisation's code-63 CKd pulse 21.007-21.298 ns
