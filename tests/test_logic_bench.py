@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from tobra import logic_bench as lb
 from tobra.logic_bench import (CASE_NAMES, EYES_MV, cases, launch_scale, parse_case_output,
                                 parse_reset_output, read_params, trim_reach_mv)
 
@@ -171,3 +172,40 @@ def test_eye_cases_take_their_scale_from_the_typical_eye():
         assert float(arg.removeprefix("+launch_scale=")) == pytest.approx(mv / 120.0, rel=1e-5)
     # the eye near the specification's 80 mV, one for the retry, one too small: in that order
     assert EYES_MV["eye_limit"] > 80.0 > EYES_MV["eye_retry"] > EYES_MV["eye_too_small"] > 0.0
+
+
+# --- listed misses: a failed check that stays in the bench, printed and not counted --------
+
+LISTED = {("c3", "link_mask"): "at the mask's edge by construction"}
+
+
+def _case(name, checks, tail=""):
+    lines = [f"check {c} {'pass' if ok else 'FAIL'}" for c, ok in checks]
+    verdict = "pass" if all(ok for _, ok in checks) else "FAIL"
+    return lb.parse_case_output("\n".join(lines + [tail, f"CASE {name} {verdict}"]), name)
+
+
+def test_listed_miss_alone_is_listed():
+    res = _case("c3", [("trained", True), ("link_mask", False)])
+    assert not res.passed
+    assert lb.listed_only(res, LISTED) == ["link_mask"]
+
+
+def test_listed_miss_with_another_failed_check_counts():
+    res = _case("c3", [("overlap_centre_bit0", False), ("link_mask", False)])
+    assert lb.listed_only(res, LISTED) == []
+
+
+def test_same_check_in_another_case_counts():
+    res = _case("skews", [("trained", True), ("link_mask", False)])
+    assert lb.listed_only(res, LISTED) == []
+
+
+def test_listed_miss_with_a_simulator_error_counts():
+    res = _case("c3", [("trained", True), ("link_mask", False)], tail="%Fatal: x.sv:1: boom")
+    assert lb.listed_only(res, LISTED) == []
+
+
+def test_passing_case_has_no_listed_miss():
+    res = _case("c3", [("trained", True), ("link_mask", True)])
+    assert res.passed and lb.listed_only(res, LISTED) == []

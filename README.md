@@ -13,11 +13,12 @@ The lane trains itself. The logic (`rtl/`: gearboxes, PRBS generators and sixtee
 training sequencer, registers) trains the link on an event-driven real-number model of the analog
 (`model/`), whose parameters come from short transistor runs of the lane's own blocks at the
 corner; the transistor lane then carries PRBS7 through pads and channel on the trim and delay codes
-that the logic found, at every corner. The receiver front end is being drawn: the termination and
-the level shifter (`layout/`, Magic Tcl on the kit's device generators) pass DRC and LVS and every
-bench simulates them extracted; the slicer's first drawing is not signed off. The residual offset
-over 30 mismatch seeds is taken after the logic's trim search. The logic's OpenROAD flow and the
-datasheet are not built yet; see `signoff/pending`.
+that the logic found, at every corner. The receiver front end is drawn: the termination, the
+level shifter with its replica and the slicer with its trim (`layout/`, Magic Tcl on the kit's
+device generators) pass DRC and LVS, and every bench simulates all three extracted (the slicer
+twice in each bit). The residual offset over 30 mismatch seeds is taken after the logic's trim
+search, on the extracted front end. The logic's OpenROAD flow and the datasheet are not built yet;
+see `signoff/pending`.
 
 ## Block diagram
 
@@ -28,6 +29,7 @@ datasheet are not built yet; see `signoff/pending`.
                                    +-> grs_predrv -> grs_driver -> pad_esd -> chan_12mm ->      |
  d1 d3 d5 d7 -> ser4 (4:1) -> od --+   (2:1 mux)   (2 MIM caps,   pad_esd -> rx_term, rx_ls ---+
  ck1g -> div2 -> ck500 -> div2 -> ck250           ping-pong, Rs)      (CG + replica) vo, vr    |
+ rst_tx -> rst_sync (3 flops on ck1g) -> every bit's div2 pair; bit 0's ck250 clocks tx_gear
                                                                     +-> slicer_o (CKdb rise) -> deser4 -+
                   slicer: static preamp with the 6-bit trim, StrongARM, SR latch
                                                                     deser_ld: one load per 4 CKd  -> 8 bits
@@ -36,8 +38,10 @@ datasheet are not built yet; see `signoff/pending`.
    -> clk_amp (AC-coupled, self-biased, fast-settle on SETTLE) -> spine -> dly_line (6-bit MOS-cap
       loads) -> CKd, CKdb;  -> clk_div (/2 /4 /8) -> ck500, ck250 (RX word side), ck125
  RTL (tobra_logic): prbs_gen, tx_sched, tx_gear | rx_gear, prbs_chk x16, train_seq, regs
-   training: SETTLE -> OFFSET (both trim ends, then binary) -> DESKEW (all bits, both slicers)
+   training: SETTLE -> OFFSET (both trim ends, then binary) -> DESKEW (all bits, both slicers,
+             thresholds moved +-24 mV at the pad; a second sweep at half the move)
              -> ALIGN -> SLIP -> MARKER -> TRAINED; each phase with its time-out
+   registers, TX start and the clock watchdog on the local TX ck125; no forwarded clock -> NO_CLOCK
 ```
 
 Block ports and timing: `doc/interfaces.rst`. Plan and budgets: the specification and architecture
@@ -97,53 +101,57 @@ estimate with the noise and jitter it states.
 | rx_term, rx_ls: DRC (Magic, KLayout), LVS; area | clean, match; 398 / 3333 um2 | | | signoff/rx_fe.toml |
 | the front end's input return loss to 2 GHz, no pad (project row of rx_fe, >= 14 dB) | 35.1 dB | 20.4 dB | 21.0 dB | bench ferl, slicers on their schematic (pending) |
 
-The logic's twenty cases: training; an offset beyond the trim range on each side (OFFSET_TIMEOUT);
-data on the line during OFFSET (LINE_ERROR); eight skews across one UI; slip; a marker a word
-apart (C2); MARKER, SLIP and DESKEW time-outs; even and odd windows that disagree (C3); start skew
-at +S and -S (C4, S = 512 ns); the RX reset released with CKd high and low (R1); eight RX divider
-phases; PRBS7 and PRBS15 with an injected error counted; the register block. The model runs about
-5e-5 CPU s a simulated bit against about 1 CPU s a bit for the transistor lane (2e4 times faster);
-its characterisation takes 270 / 250 / 339 CPU s at tt / ss_hot / ff_cold (over the plan's 60: see
-`signoff/pending`). At tt the RX pad eye is `doc/img/eye_rx_pad_tt.png`, the channel's loss
-`doc/img/channel_loss.png` and its fit `doc/img/channel_fit_tt.png`.
+The logic's twenty-six cases: training; an offset beyond the trim range on each side
+(OFFSET_TIMEOUT); data on the line during OFFSET (LINE_ERROR); eight skews across one UI; slip; a
+marker a word apart (C2); MARKER, SLIP and DESKEW time-outs; even and odd windows that disagree
+(C3); start skew at +S and -S (C4, S = 512 ns); the RX reset released with CKd high and low (R1);
+eight RX divider phases; PRBS7 and PRBS15 with an injected error counted; the register block; an
+85 mV eye that trains with no mask violation, a 30 mV eye that trains on DESKEW's second sweep, a
+14 mV eye and a DESKEW move of 0 that end in DESKEW_TIMEOUT (F1); no forwarded clock (NO_CLOCK, the
+registers read and written) and a forwarded clock that stops during DESKEW (NO_CLOCK, never
+TRAINED) (F4). Every case checks the model's own cross-checks before `$finish`, and a `%Fatal` or
+`%Error` line in a run fails it (G1). Case c3's mask count is a listed miss (`signoff/pending`
+`logic_c3_mask`). The model runs about 5e-5 CPU s a simulated bit against about 1 CPU s a bit for
+the transistor lane (2e4 times faster); its characterisation takes @@CHAR@@ CPU s at tt / ss_hot /
+ff_cold (over the plan's 60 and the review's 90: `signoff/pending` `model_char_cpu`). The model
+bench also trains on a stress channel (`spice/pkg/chan_stress.spice`: 4.0 dB at 1 GHz like the
+lane's, but 2.46 dB at DC and 5.06 dB at 2 GHz), reported with no bound (review F2). At tt the RX pad
+eye is `doc/img/eye_rx_pad_tt.png`, the channel's loss `doc/img/channel_loss.png` (the stress
+channel's beside it, `doc/img/channel_stress_loss.png`) and its fit `doc/img/channel_fit_tt.png`.
 
-The drawn front end so far (`layout/`, plot `doc/img/rx_fe_layout.png`, drawn by `make layout-png`
-from the GDS that these scripts write): rx_term (eight res_high_po segments, 398 um2) and rx_ls (a
-7 x 6 array of unit devices with the replica's five units at its centre and inner diagonals, common
+The drawn front end (`layout/`, plot `doc/img/rx_fe_layout.png`, drawn by `make layout-png` from
+the GDS that these scripts write): rx_term (eight res_high_po segments, 398 um2), rx_ls (a 7 x 6
+array of unit devices with the replica's five units at its centre and inner diagonals, common
 centroid with the input's twenty; one array of unit resistors with RL among the replica's loads;
-the two MIM caps; 3333 um2) pass DRC in Magic's full rules and the kit's KLayout deck and match
-their schematics (LVS, netgen), and the planted layout fault (one via of rx_ls's vo track left out)
-fails LVS (`signoff/rx_fe.toml`). What the drawing moved (the extracted netlists and the wire
-estimates they replaced), against the schematic run of 8b4bc63: rx_ls's -3 dB point falls from 12.2
-(its schematic, bench rxls) to 3.8 GHz at tt with the ~26 fF that its drawn vo carries and the ~18 fF of wiring to the slicers
-that rx_fe.tcl draws (3.1 / 4.7 GHz at ss_hot / ff_cold, bench rxls on this tree), still over the
-2.5 GHz target; the pad's return loss to 2 GHz by 0.4-0.8 dB; the pad eye by under 0.3 mV (the
-front end loads the pad, the eye is read there); the model's margin at 1e-12 from 0.922 / 0.906 /
-0.938 to 0.875 / 0.844 / 0.891 UI (model; the slower front end is the likely cause, not separated by a run); the model's
-agreement with the lane by under 0.3 points. The slicer's first drawing (`layout/slicer.tcl`, 9272 um2, DRC and LVS clean against a variant
-of its schematic) is not signed off: its drawn wiring (~12 fF on each latch node where the
-schematic estimated 0.8 fF) leaves +-16 mV of hysteresis with the W 1 resets. A second attempt
-(commit 666ce28: the slicer resized for drawn wiring and drawn compactly, 3951 um2, DRC and LVS
-clean) decided 228.7 / 303.6 / 171.4 ps extracted at tt / ss_hot / ff_cold against 200, and was
-not kept: its larger clock load (30 um of gate on clk against 16) moved the lane's CKd-to-CKdb
-spacing from 28 to 52-59 ps (its clean-clone CI run), for a drawing that still misses. So the
-slicer stays on its schematic here and the front end's row in `signoff/rx_fe.toml` stays open
-(`signoff/pending`, with four attempts; `doc/failures.rst`). The
-offset over 30 mismatch seeds is on rx_term and rx_ls extracted: the schematic writes their units
-as one instance with m = N, which the kit draws as one unit's mismatch (sqrt(N) too large: 14.3 mV
-sigma before trim on the schematic, a `signoff sim` of bench offset over the same 30 seeds; 6.4-6.6
-mV extracted, this run).
+the two MIM caps; 3333 um2) and the slicer (3932 um2: the StrongARM core in columns, each nfet
+under its pfet, three rings about the cluster; the preamp beside it, the trim ladders on the far
+side) pass DRC in Magic's full rules and the kit's KLayout deck and match their schematics (LVS,
+netgen); the planted layout fault (one via of rx_ls's vo track left out) fails LVS
+(`signoff/rx_fe.toml`). The slicer's drawn wiring, extracted: xo 5.75, xr 5.74, so 5.71, sr 5.59,
+q 4.42, qb 4.56 fF (aimed at 4), clk 8.94 fF; its clock load stays 16 um of gate. Its decision for
+1.5 mV at the pad misses the project's 200 ps at tt and ss_hot extracted (`signoff/pending`
+`slicer_decision`, ten attempts in `doc/failures.rst`); the drawn clk wiring moved the lane's
+CKd-to-CKdb spacing error at tt from 28.2 to @@SPACING_TT@@ ps. What the drawing of rx_ls moved, against the
+schematic run of 8b4bc63: its -3 dB point falls from 12.2 (its schematic, bench rxls) to 3.8 GHz
+at tt with the ~26 fF that its drawn vo carries and the wiring to the slicers that rx_fe.tcl draws
+(3.1 / 4.7 GHz at ss_hot / ff_cold), still over the 2.5 GHz target; the model's margin at 1e-12
+from 0.922 / 0.906 / 0.938 to 0.875 / 0.844 / 0.891 UI (model; the slower front end is the likely
+cause, not separated by a run). The offset over 30 mismatch seeds is on the extracted front end:
+the schematic writes units as one instance with m = N, which the kit draws as one unit's mismatch
+(sqrt(N) too large: 14.3 mV sigma before trim on the schematic).
 
-Open, each in `signoff/pending` with its reason: the CKd-to-CKdb spacing (review E4: no corrector
-yet), the characterisation's CPU, the deserialiser's change window during the deskew sweep (model),
-the crossed-corner findings (`doc/crossed_corners.rst`: the driver's send-0 path at ss, 1.71 V,
--40 C, cause found and a repair not kept; the clock lane there; the gate oxide at ff, 1.89 V,
-125 C, 1.978 V; the delay line's spacing and the slicer at some crossings), the kit's pad diodes, the slicer's drawing
-and the front end's row, the clock deck's accuracy, and what later work builds (the logic's flow, the
-datasheet, the second circuit fault). Figures before this work (first light): 39 or more of 152
-bits wrong at ss_hot with CKd at 34.2% (cause found: clk_amp's self-bias settling over ~300 ns
-after the clock starts, see `doc/failures.rst`), slicer decision 475 / 658 / 349 ps, gate oxide
-2.03 V at ff_cold.
+Open, each in `signoff/pending` with its reason and attempts: the CKd-to-CKdb spacing (review E4:
+no corrector yet), the slicer's decision time drawn, the characterisation's CPU (review F5, two
+attempts), the deserialiser's change window during the deskew sweep (model), case c3's mask count
+in the logic bench, the crossed-corner findings (`doc/crossed_corners.rst`: the clock lane gives no
+clock at ss, 1.71 V, -40 C, where clk_amp's self-biased first inverters run in weak inversion, two
+attempts; the model bench's characterisation at two crossings; the delay line's spacing, rx_ls's
+gain and the slicer at some crossings), the kit's pad diodes, the clock deck's accuracy, and what
+later work builds (the logic's flow, the datasheet, the second circuit fault). The driver's send-0
+path at ss, 1.71 V, -40 C and the gate oxide at ff, 1.89 V, 125 C are mended (vddl a divider at
+0.85 vdd, `doc/failures.rst`). Figures before this work (first light): 39 or more of 152 bits wrong
+at ss_hot with CKd at 34.2% (cause found: clk_amp's self-bias settling over ~300 ns after the clock
+starts, see `doc/failures.rst`), slicer decision 475 / 658 / 349 ps, gate oxide 2.03 V at ff_cold.
 
 CI (`.ci/run`) prints the wall time of each part and, at its end, the CPU time of the whole
 (`times`). On 8 cores, in a clean clone of commit a37e80f (HOME empty, CI=true, nothing else
