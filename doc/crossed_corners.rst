@@ -203,21 +203,21 @@ dly_line, the slicer with its preamp and trim, grs_predrv with its logic rail), 
 ``make -j4 crossed CROSSED_BENCHES="slicer clkamp deskew txdrv"``; each figure below is from that
 run's log in ``build/crossed/``, schematic. It ran beside a CI run of the same commit.
 
-=================================================  ========  ==========  ===========  ============
-figure (row)                                       ss_cold   ff_hot_lv   ss_rclow     ff_rchigh
-=================================================  ========  ==========  ===========  ============
-slicer tdec_ps (slicer_decision, <= 200)           201.3 m   206.6 m     194.8        no value (*)
-slicer trim_range_mv (trim_range, >= 40)           52.5      50.8        42.5         no value (*)
-slicer trim_step_max_mv (trim_step, <= 2.5)        2.53 m    1.96        1.65         no value (*)
-clkamp settle_min_ns                               20        20          20           20
-clkamp duty_err_pct (clk_duty, <= 3)               0.41      0.19        0.38         0.54
-deskew range_ps / step_max_ps (>= 500 / <= 30)     1259 / 21.4  989 / 17.4  1214 / 23.8  908 / 16.2
-deskew spacing_err_max_ps (dly_spacing, <= 15)     4.0       19.7 m      15.5 m       12.5
-deskew duty_err_max_pct                            2.59      1.72        2.36         0.56
-txdrv vgox_max_v (gate_oxide, <= 1.95)             no value  1.797       1.766        1.945
-txdrv launch_mid_mv                                24.6 (**) 132.5       126.5        161.3
-txdrv bbm_min_ps, bbm_max_ps                       no value  33.3, 65.1  97.5, 126.4  7.3, 37.6
-=================================================  ========  ==========  ===========  ============
+==============================================  ===============  ==========  ===========  ============
+figure (row)                                    ss_cold          ff_hot_lv   ss_rclow     ff_rchigh
+==============================================  ===============  ==========  ===========  ============
+slicer tdec_ps (slicer_decision, <= 200)        201.3 m          206.6 m     194.8        no value (*)
+slicer trim_range_mv (trim_range, >= 40)        52.5             50.8        42.5         no value (*)
+slicer trim_step_max_mv (trim_step, <= 2.5)     2.53 m           1.96        1.65         no value (*)
+clkamp settle_min_ns                            20               20          20           20
+clkamp duty_err_pct (clk_duty, <= 3)            0.41             0.19        0.38         0.54
+deskew range_ps / step_max_ps (>= 500 / <= 30)  1259 / 21.4      989 / 17.4  1214 / 23.8  908 / 16.2
+deskew spacing_err_max_ps (dly_spacing, <= 15)  4.0              19.7 m      15.5 m       12.5
+deskew duty_err_max_pct                         2.59             1.72        2.36         0.56
+txdrv vgox_max_v (gate_oxide, <= 1.95)          no value         1.797       1.766        1.945
+txdrv launch_mid_mv                             24.6 (**)        132.5       126.5        161.3
+txdrv bbm_min_ps, bbm_max_ps                    no value         33.3, 65.1  97.5, 126.4  7.3, 37.6
+==============================================  ===============  ==========  ===========  ============
 
 m: the row is missed there. (*) The bench found no threshold at code 63 in three windows: at
 ff with res/cap high the trim pair's tail current reaches the preamp's input tail, so code 63
@@ -393,14 +393,14 @@ measured"), and 1.978 V (earlier runs above). bl's gate, scratch copies of the t
 (ngspice with the compatibility mode signoff sets), edges in the run of 0s and the TX pad's duty in
 the 1010 part (the clock lane's pattern), after less before:
 
-=========================================  ==========  ==========  ==========  =========================
-figure                                     tt          ss_hot      ff_cold     ss_cold (before / after)
-=========================================  ==========  ==========  ==========  =========================
+==========================================  ==========  ==========  ==========  =========================
+figure                                      tt          ss_hot      ff_cold     ss_cold (before / after)
+==========================================  ==========  ==========  ==========  =========================
 gbl rise at vdd/2; at 0.45 V                -9.2; -5.6  +0.6; -0.5  -9.8; -4.4  none (peak 0.79 V) / 39 ps
                                                                                 after gtg
 gbl fall at vdd/2                           +0.4        -7.9        +1.1        --
 TX pad duty over 1010, points               -0.12       +0.25       -0.19       88.4% / 53.2%
-=========================================  ==========  ==========  ==========  =========================
+==========================================  ==========  ==========  ==========  =========================
 
 Other benches, after (before):
 

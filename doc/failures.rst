@@ -475,7 +475,7 @@ Bits a word apart could not be made by a CKd skew
 
 A channel fit with a free direct term jumped at t = 0+
    A scratch fit with a free constant term (d = 5-26) made the model's step response jump to d
-   at once. Fix: the fit has no constant term, and |H| above the band is checked.
+   at once. Fix: the fit has no constant term, and ``|H|`` above the band is checked.
 
 Verilator's $sscanf returns -1 when a trailing conversion finds nothing
    Every good parameter line read as garbled. Fix: the reader splits a line into tokens and
@@ -622,7 +622,7 @@ The clock lane stops at ss, 1.71 V, -40 C (clk_amp's first inverters in weak inv
    With the driver sending (TX pad -122 / +136 mV, RX pad -49 / +81 mV, vo 1.21-1.64 V), clk_amp
    gives no edge: x swings 0.54-0.96 V, y1 0.57-1.10 V, y2 0.00-0.58 V, and S3 never switches
    (scratch copy of ckpath at ss, 1.71 V, -40 C; bench ckpath stops there). Cause: the
-   self-biased inverters sit at their switching point, and with standard devices Vtn + |Vtp|
+   self-biased inverters sit at their switching point, and with standard devices Vtn + ``|Vtp|``
    nears vdd there: S1 draws 2.4 uA (23.7 at ss_hot), its gain at 1 GHz 0.62-0.80 and S2's 1.00
    (2.1-2.8 and 2.45 at ss_hot; scratch .op and .ac). Bench clkamp passed there because its
    +-0.4 V trapezoid drives S1 twice as hard as the lane's 0.43 V peak to peak at vo: its run 4
