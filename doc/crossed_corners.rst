@@ -427,7 +427,7 @@ The clock lane at ss_cold, traced (a scratch copy of ckpath at ss, 1.71 V, -40 C
 high to 30 ns): TX pad -122 / +136 mV, RX pad -49 / +81 mV, vo 1.21-1.64 V (0.43 V peak to peak),
 clk_amp's x 0.54-0.96 V, y1 0.57-1.10 V, y2 0.00-0.58 V, y3 and ck1g_rx never switch. The node
 that stops is y2, S2's output: S1 and S2, self-biased at ~0.79 V, draw 2.4 uA there against 23.7
-uA at ss_hot (Vtn + |Vtp| near vdd), and their gains at 1 GHz fall to 0.62-0.80 (S1) and 1.00
+uA at ss_hot (Vtn + ``|Vtp|`` near vdd), and their gains at 1 GHz fall to 0.62-0.80 (S1) and 1.00
 (S2) from 2.1-2.8 and 2.45 (scratch .op and .ac of clk_amp at both corners). At ss_hot the same
 chain takes x's 0.45 V to 1.37 V at y1. Not the logic's deadlock: no edge with SETTLE high or after
 it falls. Not mended (doc/failures.rst).
