@@ -174,15 +174,11 @@ class Ladder:
         return self.r_dc + 1j * w[:, 0] * self.l_ext + zr, 1j * w[:, 0] * self.c_ext + yd
 
 
-def ladder_from_trace(width_m, tan_d_1g=TAN_D_1G, delay_s=DELAY_S, z0=Z0_OHM):
-    """Ladder of the stated trace at width width_m: R_dc and the slab rungs of the conductor,
-    dielectric rungs for G(1 GHz) = tan_d w1 C, C = T / Z0.
-
-    L_ext = Z0 T - Im(Z_rungs(1 GHz)) / w1 and C_ext = T / Z0 - Im(Y_rungs(1 GHz)) / w1, so that
-    sqrt(L/C) = Z0 and sqrt(L C) = T at 1 GHz.
-    """
-    r_dc = trace_r_dc_ohm(width_m)
-    r_k, l_k, _ = slab_rungs(r_dc)
+def _close_ladder(r_k, l_k, tan_d_1g, delay_s, z0, what):
+    """The dielectric rungs for tan(delta) at 1 GHz, and the external L and C that leave
+    sqrt(L/C) = Z0 and sqrt(L C) = T at 1 GHz beside the skin rungs (r_k, l_k):
+    L_ext = Z0 T - Im(Z_rungs(1 GHz)) / w1, C_ext = T / Z0 - Im(Y_rungs(1 GHz)) / w1.
+    Returns (l_ext, c_ext, g_k, c_k); ChannelError when either is not positive."""
     gd, fd, _ = fit_rungs(1.0)
     g_k = tan_d_1g * 2 * np.pi * 1e9 * delay_s / z0 * gd
     c_k = g_k / (2 * np.pi * fd)
@@ -192,7 +188,20 @@ def ladder_from_trace(width_m, tan_d_1g=TAN_D_1G, delay_s=DELAY_S, z0=Z0_OHM):
     l_ext = z0 * delay_s - zr1.imag / w1
     c_ext = delay_s / z0 - yd1.imag / w1
     if l_ext <= 0 or c_ext <= 0:
-        raise ChannelError(f"trace leaves no external L or C: {l_ext:.3g} H, {c_ext:.3g} F")
+        raise ChannelError(f"{what} leaves no external L or C: {l_ext:.3g} H, {c_ext:.3g} F")
+    return l_ext, c_ext, g_k, c_k
+
+
+def ladder_from_trace(width_m, tan_d_1g=TAN_D_1G, delay_s=DELAY_S, z0=Z0_OHM):
+    """Ladder of the stated trace at width width_m: R_dc and the slab rungs of the conductor,
+    dielectric rungs for G(1 GHz) = tan_d w1 C, C = T / Z0.
+
+    L_ext = Z0 T - Im(Z_rungs(1 GHz)) / w1 and C_ext = T / Z0 - Im(Y_rungs(1 GHz)) / w1, so that
+    sqrt(L/C) = Z0 and sqrt(L C) = T at 1 GHz.
+    """
+    r_dc = trace_r_dc_ohm(width_m)
+    r_k, l_k, _ = slab_rungs(r_dc)
+    l_ext, c_ext, g_k, c_k = _close_ladder(r_k, l_k, tan_d_1g, delay_s, z0, "trace")
     return Ladder(r_dc, l_ext, r_k, l_k, c_ext, g_k, c_k, float(width_m))
 
 
@@ -288,18 +297,9 @@ def ladder_from_split(r_dc, r_skin_1g, tan_d_1g, delay_s=DELAY_S, z0=Z0_OHM):
     ChannelError.
     """
     gs, fs, _ = fit_rungs(0.5)
-    gd, fd, _ = fit_rungs(1.0)
     r_k = r_skin_1g * gs
     l_k = r_k / (2 * np.pi * fs)
-    g_k = tan_d_1g * 2 * np.pi * 1e9 * delay_s / z0 * gd
-    c_k = g_k / (2 * np.pi * fd)
-    w1 = 2 * np.pi * 1e9
-    zr1 = (r_k * 1j * w1 * l_k / (r_k + 1j * w1 * l_k)).sum()
-    yd1 = (1 / (1 / g_k + 1 / (1j * w1 * c_k))).sum()
-    l_ext = z0 * delay_s - zr1.imag / w1
-    c_ext = delay_s / z0 - yd1.imag / w1
-    if l_ext <= 0 or c_ext <= 0:
-        raise ChannelError(f"loss split leaves no external L or C: {l_ext:.3g} H, {c_ext:.3g} F")
+    l_ext, c_ext, g_k, c_k = _close_ladder(r_k, l_k, tan_d_1g, delay_s, z0, "loss split")
     return Ladder(float(r_dc), l_ext, r_k, l_k, c_ext, g_k, c_k)
 
 
