@@ -156,6 +156,9 @@ Cw_ckdb ckdb 0 5f $ ~25 um of met1 from dly_line to the odd slicer
 .control
 set num_threads=1
 option noinit
+* device bypass (a device whose terminal voltages moved less than the tolerances keeps its last
+* evaluation): ~a third of the CPU; the trim codes found and the residual offsets as without it
+option bypass=1
 * every state vector lives in one plot; each transient's plot is read, then destroyed
 setplot new
 set sp = $curplot

@@ -569,6 +569,19 @@ Device bypass in the characterisation's decks: the clock deck stopped at ff_cold
    (signoff/pending, model_char_cpu). Not tried for want of time: the driver's two loads in one
    session, the clock deck split at data_rx, fewer threshold passes.
 
+CI over its 150 CPU-minutes with the slicer drawn (152.9 CPU-minutes)
+   The clean-clone CI of 4aabeea took 151 min 24 s user and 1 min 32 s system (another run on
+   the machine beside it). Cause: the extracted slicers made the characterisation's front-end
+   deck cost 138-148 CPU s a corner (68-76 on the schematic), the offset bench ~31 s a seed (10.7)
+   and the lane ~900 s a corner of transient; bench txrst (F3) added 132-153 a corner. Fix, each
+   against that run's figures: device bypass (``option bypass=1``) for the characterisation's
+   threshold and tap transients only, after its op, ac and noise (front end 148 -> 98 CPU s at
+   tt, 138 -> 99 at ff_cold; thresholds within 0.05 mV, the tap 2.3 ps, every model row the same;
+   the driver and clock decks keep every evaluation, see the entry above); the same in bench
+   offset (one seed 19.2 -> 15.1 CPU s with the same codes and residuals within 0.001 mV); the
+   lane's PRBS7 run 18 words for 19 (128 bits compared, 127 asked). Tried and not kept: bypass
+   in bench deser (138 -> 142 CPU s at tt, no saving).
+
 Crossed corners (outside CI, doc/crossed_corners.rst)
 -----------------------------------------------------
 

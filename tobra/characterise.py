@@ -848,7 +848,11 @@ def front_end(c: Corner, r_out: float) -> dict:
     try:
         ac = front_end_ac(c, ng)
         noise_v = front_end_noise(c, ng, ac["fe_gain"])
-        ng.cmd("option klu method=gear")
+        # the threshold and tap transients with ngspice's device bypass (a device whose terminal
+        # voltages moved less than the tolerances keeps its last evaluation): 15-20 CPU s less
+        # a corner, thresholds within 0.1 mV of the runs without it (model bench at tt and
+        # ff_cold, doc/failures.rst); the driver and clock decks keep every evaluation
+        ng.cmd("option klu method=gear bypass=1")
         band = ac["f"] <= FIT_BAND_HZ
         fit = vfit.fit_transfer(ac["f"][band], ac["h"][band])
         ac["td_s"] = fit.td_s

@@ -378,10 +378,10 @@ def launch_mv(t: np.ndarray, v: np.ndarray, t_first: float) -> float:
 
 def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int) -> dict:
     """Step 2: the transistor lane at these codes; returns its figures (see the module doc)."""
-    # 19 words from the end of the lead: 17 of them (136 bits at every corner, clean-clone CI of
-    # 3a3e4ef) reach the RTL gear's compare after the RX latency and the gear's first words;
-    # prbs_bits asks for 127
-    n_words = 19
+    # 18 words from the end of the lead: 16 of them (128 bits; 17 and 136 bits with 19 words at
+    # every corner in the clean-clone CI of 3a3e4ef) reach the RTL gear's compare after the RX
+    # latency and the gear's first words; prbs_bits asks for 127
+    n_words = 18
     t_end = T_LEAD_S + n_words * TWORD_S
     run_ngspice(lane_deck(c, trim_e, trim_o, code, n_words + int(T_LEAD_S / TWORD_S) + 2, t_end,
                           "lane.txt"), c.workdir / "lane.sp")
