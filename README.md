@@ -50,56 +50,58 @@ Design failures met, with cause and fix: `doc/failures.rst`.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit a37e80f recorded below
-(2026-12-20; `signoff run` of `signoff/tobra.toml` and of `signoff/rx_fe.toml`): "lane" from the
+Every figure below comes from the clean-clone CI run of commit e4a0fb5 recorded below
+(2026-12-21; `signoff run` of `signoff/tobra.toml` and of `signoff/rx_fe.toml`): "lane" from the
 bench `lane` (`tobra/lane.py`), "model" from the bench `model` (`tobra/model_bench.py`: the RTL on
 the real-number model, its parameters characterised from the transistors at that corner), "logic"
-from the bench `logic`, the others from the block benches named. rx_term and rx_ls are simulated
-from their drawn layouts, extracted (capacitance only), in every bench; every other block,
-the slicer among them, is on its schematic with the kit's models and estimated wire loads, so
-signoff tags such figures "schematic" and the table says "schematic, front end extracted"
-where rx_term and rx_ls are in the bench. ngspice's
-devices are silent in transient, so a bit count proves no error rate; the model's margin is an
-estimate with the noise and jitter it states.
+from the bench `logic`, the others from the block benches named. The front end (rx_term, rx_ls and
+both slicers) is simulated from its drawn layouts, extracted (capacitance only), in every bench;
+every other block is on its schematic with the kit's models and estimated wire loads, so signoff
+tags such figures "schematic" and the table says "schematic, front end extracted" where the front
+end is in the bench. ngspice's devices are silent in transient, so a bit count proves no error
+rate; the model's margin is an estimate with the noise and jitter it states.
 
 | row (limit) | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| PRBS7 bit errors on the logic's codes (0) | **0 of 136** | **0 of 136** | **0 of 136** | lane, schematic, front end extracted |
-| eye height at the RX pad (>= 80 mV) | 137.9 mV | 132.0 mV | 130.9 mV | lane, schematic, front end extracted |
-| eye width at the RX pad (>= 0.55 UI) | 0.974 UI | 0.969 UI | 0.985 UI | lane, schematic, front end extracted |
-| width of an 80 mV mask at the RX pad (project figure, D6) | 0.885 UI | 0.848 UI | 0.881 UI | lane, schematic, front end extracted |
-| eye centre against the quiet line (D5) | +1.7 mV | +2.3 mV | +1.3 mV | lane, schematic, front end extracted |
-| the same, model (E5) | +0.6 mV | +0.9 mV | +0.3 mV | lane, model |
-| model against transistors, eye height (<= 20%) | 4.4% | 5.4% | 7.0% | lane, model and transistors |
-| model against transistors, eye width (<= 20%) | 2.7% | 3.2% | 1.5% | lane, model and transistors |
-| data-bit energy, TX + RX, vgrs at 1.8 V (<= 20 pJ/bit at tt) | **12.0 pJ/bit** | 9.9 pJ/bit | 14.8 pJ/bit | lane, schematic, front end extracted |
-| clock-lane power (reported) | 21.7 mW | 17.6 mW | 28.1 mW | lane, schematic, front end extracted |
-| CKd duty at the slicers (project row, 50 +-3%) | 50.9% | 49.8% | 51.1% | lane, schematic, front end extracted |
-| CKd rise to CKdb rise, worst (project row, 500 +-15 ps, E4) | 28.2 ps off (unmet) | 16.5 ps off (unmet) | 32.7 ps off (unmet) | lane, schematic, front end extracted |
-| trim codes even / odd, delay code (bit 0, from the logic) | 29 / 29, 35 | 28 / 28, 36 | 28 / 28, 25 | lane, model |
-| reset to trained (<= 40 us) | 16.44 us | 16.44 us | 16.44 us | model |
+| PRBS7 bit errors on the logic's codes (0) | **0 of 128** | **0 of 128** | **0 of 128** | lane, schematic, front end extracted |
+| eye height at the RX pad (>= 80 mV) | 137.3 mV | 132.4 mV | 129.9 mV | lane, schematic, front end extracted |
+| eye width at the RX pad (>= 0.55 UI) | 0.979 UI | 0.963 UI | 0.988 UI | lane, schematic, front end extracted |
+| width of an 80 mV mask at the RX pad (project figure, D6) | 0.889 UI | 0.844 UI | 0.883 UI | lane, schematic, front end extracted |
+| eye centre against the quiet line (D5) | +1.9 mV | +2.5 mV | +1.6 mV | lane, schematic, front end extracted |
+| the same, model (E5) | +0.6 mV | +0.9 mV | +0.4 mV | lane, model |
+| model against transistors, eye height (<= 20%) | 4.7% | 5.2% | 7.4% | lane, model and transistors |
+| model against transistors, eye width (<= 20%) | 2.1% | 3.9% | 1.2% | lane, model and transistors |
+| data-bit energy, TX + RX, vgrs at 1.8 V (<= 20 pJ/bit at tt) | **12.7 pJ/bit** | 10.4 pJ/bit | 15.7 pJ/bit | lane, schematic, front end extracted |
+| clock-lane power (reported) | 22.9 mW | 18.3 mW | 29.8 mW | lane, schematic, front end extracted |
+| CKd duty at the slicers (project row, 50 +-3%) | 50.4% | 49.9% | 50.6% | lane, schematic, front end extracted |
+| CKd rise to CKdb rise, worst (project row, 500 +-15 ps, E4) | 39.9 ps off (unmet) | 37.4 ps off (unmet) | 42.2 ps off (unmet) | lane, schematic, front end extracted |
+| trim codes even / odd, delay code (bit 0, from the logic) | 29 / 29, 34 | 28 / 28, 35 | 29 / 29, 24 | lane, model |
+| reset to trained (<= 40 us) | 20.07 us | 20.07 us | 20.07 us | model |
 | mask violations after deskew (0; mask +-20 mV, +-0.15 UI) | 0 | 0 | 0 | model |
-| mask violations at injected skews before deskew (>= 1) | 2639 | 1832 | 2294 | model |
+| mask violations at injected skews before deskew (>= 1) | 2398 | 2028 | 1659 | model |
 | offset beyond trim range ends in OFFSET_TIMEOUT (>= 1) | 1 | 1 | 1 | model |
-| timing margin at 1e-12 (stretch, >= 0.2 UI) | 0.875 UI | 0.844 UI | 0.891 UI | model (0.16 / 0.20 / 0.13 mV noise, 2 ps jitter) |
-| RX pad return loss to 2 GHz (>= 14 dB) | 21.7 dB | 17.8 dB | 18.8 dB | bench rxrl, schematic, front end extracted |
-| RX pad return loss to 3 GHz (stretch, >= 14 dB) | 18.4 dB | 15.8 dB | 17.0 dB | bench rxrl, schematic, front end extracted |
-| driver return loss to 1 GHz, running, high / low (>= 10 dB) | 20.9 / 20.0 dB | 12.2 / 11.5 dB | 18.9 / 18.3 dB | bench txrl, schematic |
+| timing margin at 1e-12 (stretch, >= 0.2 UI) | 0.859 UI | 0.828 UI | 0.891 UI | model (0.15 / 0.18 / 0.12 mV noise, 2 ps jitter) |
+| stress channel (4.0 dB at 1 GHz, loss rising): eye height / width, trained (reported, F2) | 145.6 mV / 0.990 UI, yes | 141.1 mV / 0.989 UI, yes | 139.3 mV / 0.990 UI, yes | model |
+| the lane's channel in the same eye case (reported) | 143.8 mV / 1.000 UI | 139.3 mV / 1.000 UI | 139.5 mV / 1.000 UI | model |
+| RX pad return loss to 2 GHz (>= 14 dB) | 21.5 dB | 17.8 dB | 18.6 dB | bench rxrl, schematic, front end extracted |
+| RX pad return loss to 3 GHz (stretch, >= 14 dB) | 18.3 dB | 15.8 dB | 16.8 dB | bench rxrl, schematic, front end extracted |
+| driver return loss to 1 GHz, running, high / low (>= 10 dB) | 20.9 / 20.2 dB | 12.1 / 11.5 dB | 18.9 / 18.1 dB | bench txrl, schematic |
 | deskew range, code 0 to 63 (>= 500 ps) | 1045 ps | 1213 ps | 906 ps | bench deskew, schematic |
 | deskew step, largest (<= 30 ps) | 18.0 ps | 23.9 ps | 16.4 ps | bench deskew, schematic |
 | CKd rise to CKdb rise over 64 codes, worst (project row, 500 +-15 ps) | 12.7 ps off | 15.4 ps off (unmet) | 12.6 ps off | bench deskew, schematic |
 | largest thin-oxide voltage, TX and RX pad paths (project row, <= 1.95 V) | 1.857 V | 1.764 V | 1.946 V | bench txdrv, schematic, front end extracted |
 | pad clamps, thick oxide (project row, <= 5.0 V) | 1.95 V | 1.85 V | 2.06 V | bench txdrv, schematic, front end extracted |
-| TX launch mid-UI / droop, driver into the line (D7) | 149.3 / 5.3 mV | 125.5 / 4.5 mV | 165.2 / 9.8 mV | bench txdrv, schematic |
+| TX launch mid-UI / droop, driver into the line (D7) | 149.9 / 5.7 mV | 125.0 / 4.6 mV | 165.7 / 9.9 mV | bench txdrv, schematic |
+| TX reset release at 8 phases of ck1g: words out of place (project row, 0); release to the nearest ck1g rise (project row, >= 150 ps) (F3) | 0; 306 ps | 0; 399 ps | 0; 236 ps | bench txrst, schematic |
 | clk_amp: shortest safe SETTLE; duty error at +-24 mV (project row, <= 3%) | 20 ns; 0.73% | 20 ns; 0.38% | 20 ns; 0.56% | bench clkamp, schematic |
-| slicer decision, 1.5 mV at the pad (project row, <= 200 ps) | 148.6 ps | 195.4 ps | 110.0 ps | bench slicer, schematic |
-| slicer trim range / largest step, pad-referred (project rows, >= 40 / <= 2.5 mV) | 55.6 / 2.18 mV | 47.5 / 1.84 mV | 59.8 / 2.44 mV | bench slicer, schematic |
+| slicer decision, 1.5 mV at the pad (project row, <= 200 ps) | 233.1 ps (unmet) | 307.6 ps (unmet) | 177.3 ps | bench slicer, extracted |
+| slicer trim range / largest step, pad-referred (project rows, >= 40 / <= 2.5 mV) | 52.5 / 2.06 mV | 46.1 / 1.77 mV | 51.1 / 2.15 mV | bench slicer, extracted |
 | deser4 + deser_ld pairing, reset in either half of CKd; words moved by drift (project rows, 0) | 0, 0; 0 | 0, 0; 0 | 0, 0; 0 | bench deser, schematic |
-| logic bench: failures (0), cases (>= 6), unknown bits after reset (0) | 0, 20, 0 | | | logic (RTL around the model, typical parameters; reset test in Icarus) |
-| residual offset at the pad after the trim search, worse slicer, 30 seeds (<= 15 mV) | 2.57 mV | | | bench offset, schematic, front end extracted (slicers on their schematic) |
-| offset before trim at code 32, sigma over 30 seeds, even / odd slicer (budget 6 / 8 mV) | 6.6 / 6.4 mV | | | bench offset, as above |
-| rx_term, rx_ls: DRC (Magic, KLayout), LVS; area | clean, match; 398 / 3333 um2 | | | signoff/rx_fe.toml |
-| the front end's input return loss to 2 GHz, no pad (project row of rx_fe, >= 14 dB) | 35.1 dB | 20.4 dB | 21.0 dB | bench ferl, slicers on their schematic (pending) |
+| logic bench: failures (0), cases (>= 6), unknown bits after reset (0) | 0, 26, 0 (c3's mask count a listed miss) | | | logic (RTL around the model, typical parameters; reset test in Icarus) |
+| residual offset at the pad after the trim search, worse slicer, 30 seeds (<= 15 mV) | 2.01 mV | | | bench offset, extracted front end |
+| offset before trim at code 32, sigma over 30 seeds, even / odd slicer (budget 6 / 8 mV) | 6.8 / 6.6 mV | | | bench offset, as above |
+| rx_term, rx_ls, slicer: DRC (Magic, KLayout), LVS; area | clean, match; 398 / 3333 / 3932 um2 | | | signoff/rx_fe.toml (SIGNOFF PASS) |
+| the front end's input return loss to 2 GHz, no pad (project row of rx_fe, >= 14 dB) | 34.4 dB | 20.5 dB | 21.0 dB | bench ferl, extracted |
 
 The logic's twenty-six cases: training; an offset beyond the trim range on each side
 (OFFSET_TIMEOUT); data on the line during OFFSET (LINE_ERROR); eight skews across one UI; slip; a
@@ -112,7 +114,7 @@ registers read and written) and a forwarded clock that stops during DESKEW (NO_C
 TRAINED) (F4). Every case checks the model's own cross-checks before `$finish`, and a `%Fatal` or
 `%Error` line in a run fails it (G1). Case c3's mask count is a listed miss (`signoff/pending`
 `logic_c3_mask`). The model runs about 5e-5 CPU s a simulated bit against about 1 CPU s a bit for
-the transistor lane (2e4 times faster); its characterisation takes @@CHAR@@ CPU s at tt / ss_hot /
+the transistor lane (2e4 times faster); its characterisation takes 226 / 230 / 271 CPU s at tt / ss_hot /
 ff_cold (over the plan's 60 and the review's 90: `signoff/pending` `model_char_cpu`). The model
 bench also trains on a stress channel (`spice/pkg/chan_stress.spice`: 4.0 dB at 1 GHz like the
 lane's, but 2.46 dB at DC and 5.06 dB at 2 GHz), reported with no bound (review F2). At tt the RX pad
@@ -131,7 +133,7 @@ netgen); the planted layout fault (one via of rx_ls's vo track left out) fails L
 q 4.42, qb 4.56 fF (aimed at 4), clk 8.94 fF; its clock load stays 16 um of gate. Its decision for
 1.5 mV at the pad misses the project's 200 ps at tt and ss_hot extracted (`signoff/pending`
 `slicer_decision`, ten attempts in `doc/failures.rst`); the drawn clk wiring moved the lane's
-CKd-to-CKdb spacing error at tt from 28.2 to @@SPACING_TT@@ ps. What the drawing of rx_ls moved, against the
+CKd-to-CKdb spacing error at tt from 28.2 to 39.9 ps. What the drawing of rx_ls moved, against the
 schematic run of 8b4bc63: its -3 dB point falls from 12.2 (its schematic, bench rxls) to 3.8 GHz
 at tt with the ~26 fF that its drawn vo carries and the wiring to the slicers that rx_fe.tcl draws
 (3.1 / 4.7 GHz at ss_hot / ff_cold), still over the 2.5 GHz target; the model's margin at 1e-12
@@ -154,23 +156,20 @@ at ss_hot with CKd at 34.2% (cause found: clk_amp's self-bias settling over ~300
 starts, see `doc/failures.rst`), slicer decision 475 / 658 / 349 ps, gate oxide 2.03 V at ff_cold.
 
 CI (`.ci/run`) prints the wall time of each part and, at its end, the CPU time of the whole
-(`times`). On 8 cores, in a clean clone of commit a37e80f (HOME empty, CI=true, nothing else
-running): 1887 s (31.5 minutes) in all, of which `signoff run` 1640 s on `signoff/tobra.toml`
+(`times`). On 8 cores, in a clean clone of commit e4a0fb5 (HOME empty, CI=true, nothing else
+running): 1866 s (31.1 minutes) in all, of which `signoff run` 1671 s on `signoff/tobra.toml`
 (the three lanes are the longest, characterisation and model included) and 17 s on
-`signoff/rx_fe.toml`, the build of the model's and the logic's benches and the GDS 151 s, the
-tests 22 s; both verdicts SIGNOFF OPEN, every failed item on the pending list; the layout
-fault, the logic fault and the model fault caught. CPU: 138 min 36 s user and 1 min 46 s
-system, 140.4 CPU-minutes against the 150 budget. Its designs are those of commit 3a3e4ef,
-whose clean-clone run (141.4 CPU-minutes, another worker on the machine) gave the same figures;
-the two commits tried between them and not kept (a resized and redrawn slicer, a repair of the
-driver for ss, 1.71 V, -40 C) are in `doc/failures.rst`. The run of a81e9ab took 158.2: what
-brought it down (each change checked by a run, `doc/failures.rst`): the lane's SETTLE lead at
-clk_amp's settle_min (20 ns for 30) and 19 words for 21 (136 bits compared for 144); one decision
-a step for the offset search's later trials (10.7 CPU s a seed for 17.1); bench deser at 20 ps
-steps and txrl at 10 ps; the model fault aimed at its row at tt alone (`offset_timeout_tt`),
-where it had run the model bench at three corners. A 2-core run has not been timed yet. The eye
-plot at tt comes from the run of 8b4bc63; its flat trace near 21 mV is the quiet line during the
-SETTLE lead, where the trim's level is read.
+`signoff/rx_fe.toml`, the build of the model's and the logic's benches and the GDS 110 s, the
+tests 20 s, the Python packages 48 s; `signoff/rx_fe.toml` SIGNOFF PASS, `signoff/tobra.toml` SIGNOFF OPEN with every
+failed item on the pending list; the layout fault, the logic fault and the model fault (now in the
+slicer's drawing) caught. CPU: 144 min 11 s user and 1 min 32 s system, 145.7 CPU-minutes against
+the 150 budget, over the 130 that would leave room for the logic's flow (`signoff/pending`
+`model_char_cpu`). The run of 4aabeea before it (the same designs, another run on the machine)
+took 152.9: the extracted slicers had doubled the characterisation's front-end deck and tripled
+the offset bench's seeds; device bypass in those transients and the lane's 18 words brought it
+back (`doc/failures.rst`, "CI over its 150 CPU-minutes"). A 2-core run has not been timed yet.
+The eye plot at tt comes from the run of 8b4bc63; its flat trace near 21 mV is the quiet line
+during the SETTLE lead, where the trim's level is read.
 
 ## Using it
 
@@ -183,8 +182,8 @@ under `$PDK_ROOT` come with it; Python packages go into `build/venv`):
 Both build what they need first (`make build`: the model's Verilator harness `build/model/`, the
 logic's Verilator bench and Icarus reset test `build/logic/`, the drawn blocks' GDS
 `build/layout/`). `make sim BENCH=txdrv
-CORNER=ff_cold` runs one bench at one corner; `make crossed` runs the block benches at the crossed
-corners and `make ckpath CORNER=...` the clock lane alone, both outside CI (results in
+CORNER=ff_cold` runs one bench at one corner; `make crossed` runs the block benches and the model bench at the
+crossed corners and `make ckpath CORNER=...` the clock lane alone, both outside CI (results in
 `doc/crossed_corners.rst`); `make budget LANE_LOG=...` prints the link budget beside the driver
 bench and a lane run; `make params-typ` rewrites `model/params_typ.txt` (the logic bench's stated
 typical parameters) from the model bench's characterisation at tt; `make layout-png` redraws
@@ -205,7 +204,7 @@ the spine and dly_line) give the model's parameters, the channel is a vector fit
 its pads (`tobra/vfit.py`), and the RTL (`rtl/tobra_logic.sv`, two instances around
 `model/lane_model.sv`) trains all eight bits. Bit 0's trim codes and delay code are then set on the
 transistor lane, which starts as the product does: the clock lane running with clk_amp's
-fast-settle on for a 20 ns SETTLE lead (the clkamp bench's settle_min at every corner) and the data driver idle, then 19 words of PRBS7. The bench prints where
+fast-settle on for a 20 ns SETTLE lead (the clkamp bench's settle_min at every corner) and the data driver idle, then 18 words of PRBS7. The bench prints where
 its codes came from, and the model's eye at the RX pad beside the transistors'.
 
 ## Layout of the tree
