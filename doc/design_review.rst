@@ -177,11 +177,10 @@ blocks. Figures below are schematic unless marked model; each names the bench th
      - The trim moved off the integrating nodes; tail and latch sized for speed; see
        doc/failures.rst for the attempts.
      - bench ``slicer`` (``tdec_ps``, ``trim_range_mv``, ``trim_step_max_mv``) at every corner,
-       on the schematic. Reopened by the slicer's drawing (not signed off): a second drawing,
-       with the slicer resized for it (commit 666ce28, not kept), decided in 228.7 / 303.6 /
-       171.4 ps extracted at tt / ss_hot / ff_cold: its wiring is 2-4 times the estimates, and
-       its clock load doubled the lane's CKd-to-CKdb spacing error (pending
-       ``layout_rx_frontend``, four attempts).
+       now on the drawn slicer, extracted. Reopened by the drawing: it decides in 233.1 /
+       307.6 / 177.3 ps extracted at tt / ss_hot / ff_cold (clean-clone CI of e4a0fb5) with
+       5.6-5.8 fF of drawn wiring on xo, xr, so and sr against the 0.8 fF estimated, its clock
+       load held at 16 um of gate; open (pending ``slicer_decision``, ten attempts).
    * - D3
      - Gate oxide 2.03 V at ff_cold in grs_predrv; the pad clamp pfet outside the figure.
      - reliability
