@@ -25,6 +25,7 @@ Transmitter (one data bit)
 block          ports                                                      file
 =============  =========================================================  ======================
 div2           ``ck ckb rst q qb vdd vss``                                spice/tx/div2.spice
+rst_sync       ``ck1g ck1gb rst rst_d vdd vss`` (one for the link)        spice/tx/rst_sync.spice
 ser4           ``d0 d1 d2 d3 ck250 ck500 ck1g q vdd vss``                 spice/tx/ser4.spice
 grs_predrv     ``ev od ck1g ck1gb en <switch gates> vdd vss``             spice/tx/grs_predrv.spice
 grs_driver     ``<switch gates> vgrs pad vss``                            spice/tx/grs_driver.spice
@@ -34,9 +35,18 @@ grs_driver     ``<switch gates> vgrs pad vss``                            spice/
   ``ck250 = div2(ck500)``; each data bit has its own divider pair beside its ser4 trees, since
   ser4 needs ck500 and ck250 one div2 delay (~0.2 ns) after ck1g and a spine shared by nine lanes
   (80 fF) made it 0.42 ns and swapped the even and odd bits (doc/failures.rst).
+* ``rst_tx`` goes only to ``rst_sync``: ``rst_d`` rises with ``rst_tx`` and falls 2-3 ck1g periods
+  after ``rst_tx`` falls, launched on a ck1g rise so that it reaches every div2 0.24-0.40 ns
+  after one rise; every divider pair leaves reset on that edge and first toggles on the next ck1g
+  rise. ck250 first rises 3.4-4.6 ns after ``rst_tx`` falls (bench txrst).
+* The logic's TX clocks: ``tx_ck250_i`` is bit 0's ck250 after a two-inverter buffer and
+  ``tx_ck125_i`` a div2 of it reset by ``rst_d``; both are held low while ``rst_d`` is high, so the
+  TX logic sees no edge in reset and ``tx_rst_ni`` may be released any time before ``rst_d``
+  falls. The first word that ser4 captures is what tx_gear holds on d during reset; after that
+  each word launched on a ck250 fall is captured on the next rise.
 * ``ser4`` captures ``d0..d3`` on the rising edge of ``ck250`` and sends them in the order
   d0, d1, d2, d3, one a ck1g period. The word must change about 2 ns away from that edge: tx_gear
-  (not built yet) is to launch it on the falling edge of ck250. The even tree takes d0 d2 d4 d6 with ``ck1g`` on its ck1g
+  launches it on the falling edge of ck250. The even tree takes d0 d2 d4 d6 with ``ck1g`` on its ck1g
   port; the odd tree takes d1 d3 d5 d7 with ``ck1gb`` there.
 * ``ev`` changes only while ck1g is low and is settled >= 150 ps before ck1g rises; ``od``
   likewise against ck1gb. The driver sends ev while ck1g is high and od while ck1g is low, so
