@@ -248,6 +248,29 @@ def ladder_design(loss_1g_db=LOSS_1G_DB, tan_d_1g=TAN_D_1G):
     return ladder_from_trace(brentq(err, 0.7e-6, 50e-6, xtol=1e-12), tan_d_1g)
 
 
+def _print_sections(lad, n, fs, fd, whole_diel):
+    """Print a ladder's per-section values (n sections; skin and dielectric rung corners fs, fd)
+    and its loss and return loss at 1, 2, 5 and 10 GHz and DC. Returns the ladder."""
+    print(f"per section (n = {n}):")
+    print(f"  R_dc  = {lad.r_dc/n:.5g} ohm")
+    print(f"  L_ext = {lad.l_ext/n*1e12:.5g} pH")
+    for r, l, fk in zip(lad.r_skin, lad.l_skin, fs):
+        print(f"  skin rung  R = {r/n:.5g} ohm  L = {l/n*1e12:.5g} pH  (corner {fk/1e9:.4g} GHz)")
+    print(f"  C_ext = {lad.c_ext/n*1e15:.5g} fF  (half-sections: {lad.c_ext/n/2*1e15:.5g} fF)")
+    for g, c, fk in zip(lad.g_diel, lad.c_diel, fd):
+        whole = f"R = {n/g:.5g} ohm  C = {c/n*1e15:.5g} fF  " if whole_diel else ""
+        print(f"  diel rung  {whole}half: R = {2*n/g:.5g} ohm C = {c/n/2*1e15:.5g} fF  "
+              f"(corner {fk/1e9:.4g} GHz)")
+    for f in (1e9, 2e9, 5e9, 10e9):
+        s11, s21 = ladder_sparams(lad, f)
+        _, s21p = ladder_sparams(lad, f, c_pad_f=200e-15)
+        print(f"  {f/1e9:4.1f} GHz: loss {-20*np.log10(abs(s21[0])):.3f} dB, RL {-20*np.log10(abs(s11[0])):.2f} dB,"
+              f" with 200 fF pads {-20*np.log10(abs(s21p[0])):.3f} dB")
+    s11, s21 = ladder_sparams(lad, 1e3)
+    print(f"  DC: loss {-20*np.log10(abs(s21[0])):.3f} dB")
+    return lad
+
+
 def print_design(n_sections=N_SECTIONS):
     """Print the trace and the per-section element values typed into spice/pkg/chan_12mm.spice."""
     lad = ladder_design()
@@ -268,23 +291,7 @@ def print_design(n_sections=N_SECTIONS):
     print(f"G(1 GHz) = {g1*1e6:.2f} uS, tan_d(1 GHz) = {g1/(w1*DELAY_S/Z0_OHM):.4f}")
     print(f"totals: R_dc = {lad.r_dc:.4g} ohm, L_ext = {lad.l_ext*1e9:.4g} nH, C_ext = {lad.c_ext*1e12:.4g} pF,"
           f" internal L at 1 GHz = {Z0_OHM*DELAY_S*1e9 - lad.l_ext*1e9:.4g} nH")
-    print(f"per section (n = {n}):")
-    print(f"  R_dc  = {lad.r_dc/n:.5g} ohm")
-    print(f"  L_ext = {lad.l_ext/n*1e12:.5g} pH")
-    for r, l, fk in zip(lad.r_skin, lad.l_skin, fs):
-        print(f"  skin rung  R = {r/n:.5g} ohm  L = {l/n*1e12:.5g} pH  (corner {fk/1e9:.4g} GHz)")
-    print(f"  C_ext = {lad.c_ext/n*1e15:.5g} fF  (half-sections: {lad.c_ext/n/2*1e15:.5g} fF)")
-    for g, c, fk in zip(lad.g_diel, lad.c_diel, fd):
-        print(f"  diel rung  R = {n/g:.5g} ohm  C = {c/n*1e15:.5g} fF  half: R = {2*n/g:.5g} ohm C = "
-              f"{c/n/2*1e15:.5g} fF  (corner {fk/1e9:.4g} GHz)")
-    for f in (1e9, 2e9, 5e9, 10e9):
-        s11, s21 = ladder_sparams(lad, f)
-        _, s21p = ladder_sparams(lad, f, c_pad_f=200e-15)
-        print(f"  {f/1e9:4.1f} GHz: loss {-20*np.log10(abs(s21[0])):.3f} dB, RL {-20*np.log10(abs(s11[0])):.2f} dB,"
-              f" with 200 fF pads {-20*np.log10(abs(s21p[0])):.3f} dB")
-    s11, s21 = ladder_sparams(lad, 1e3)
-    print(f"  DC: loss {-20*np.log10(abs(s21[0])):.3f} dB")
-    return lad
+    return _print_sections(lad, n, fs, fd, whole_diel=True)
 
 
 def ladder_from_split(r_dc, r_skin_1g, tan_d_1g, delay_s=DELAY_S, z0=Z0_OHM):
@@ -335,22 +342,7 @@ def print_stress_design(n_sections=N_SECTIONS):
           f" G = {g1*1e3:.4g} mS")
     print(f"totals: R_dc = {lad.r_dc:.4g} ohm, L_ext = {lad.l_ext*1e9:.4g} nH, C_ext = "
           f"{lad.c_ext*1e12:.4g} pF, skin rungs' L at 1 GHz = {zr1.imag/w1*1e9:.4g} nH")
-    print(f"per section (n = {n}):")
-    print(f"  R_dc  = {lad.r_dc/n:.5g} ohm")
-    print(f"  L_ext = {lad.l_ext/n*1e12:.5g} pH")
-    for r, l, fk in zip(lad.r_skin, lad.l_skin, fs):
-        print(f"  skin rung  R = {r/n:.5g} ohm  L = {l/n*1e12:.5g} pH  (corner {fk/1e9:.4g} GHz)")
-    print(f"  C_ext = {lad.c_ext/n*1e15:.5g} fF  (half-sections: {lad.c_ext/n/2*1e15:.5g} fF)")
-    for g, c, fk in zip(lad.g_diel, lad.c_diel, fd):
-        print(f"  diel rung  half: R = {2*n/g:.5g} ohm C = {c/n/2*1e15:.5g} fF  (corner {fk/1e9:.4g} GHz)")
-    for f in (1e9, 2e9, 5e9, 10e9):
-        s11, s21 = ladder_sparams(lad, f)
-        _, s21p = ladder_sparams(lad, f, c_pad_f=200e-15)
-        print(f"  {f/1e9:4.1f} GHz: loss {-20*np.log10(abs(s21[0])):.3f} dB, RL {-20*np.log10(abs(s11[0])):.2f} dB,"
-              f" with 200 fF pads {-20*np.log10(abs(s21p[0])):.3f} dB")
-    s11, s21 = ladder_sparams(lad, 1e3)
-    print(f"  DC: loss {-20*np.log10(abs(s21[0])):.3f} dB")
-    return lad
+    return _print_sections(lad, n, fs, fd, whole_diel=False)
 
 
 # --------------------------------------------------------------------------------------------
