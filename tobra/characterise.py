@@ -167,7 +167,7 @@ class SlotError(CharError):
     """A delay code's answer came after its slot of the clock deck ended: the slots widen."""
 
 
-def _cpu_s() -> float:
+def cpu_s() -> float:
     """CPU seconds so far of this process and its finished children (the ngspice runs)."""
     return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_CHILDREN),
                                                  resource.getrusage(resource.RUSAGE_SELF)))
@@ -841,9 +841,22 @@ def tap_core(probe, lead_s: float, span_s=TAP_SPAN_S) -> float:
         offs = np.linspace(lo, hi, N_LEVELS) - lag
 
 
-def front_end(c: Corner, r_out: float) -> dict:
+def channel_fit(ac: dict):
+    """The vector fit of the pad-to-pad response H(f) of ``front_end_ac`` to FIT_BAND_HZ and its
+    pulse check against the FFT of the samples (``vfit.pulse_check``): (fit, check). A pulse
+    that differs by more than PULSE_MAX of its peak raises CharError."""
     from tobra import vfit
 
+    band = ac["f"] <= FIT_BAND_HZ
+    fit = vfit.fit_transfer(ac["f"][band], ac["h"][band])
+    chk = vfit.pulse_check(fit, ac["f"], ac["h"], ac["h_dc"])
+    if chk["max_diff_rel"] > PULSE_MAX:
+        raise CharError(f"channel fit: its pulse differs from the FFT's by "
+                        f"{chk['max_diff_rel']:.3f} of the peak (> {PULSE_MAX})")
+    return fit, chk
+
+
+def front_end(c: Corner, r_out: float) -> dict:
     ng = Session(fe_deck(c, r_out), c.workdir / "char_fe.sp")
     try:
         ac = front_end_ac(c, ng)
@@ -853,8 +866,7 @@ def front_end(c: Corner, r_out: float) -> dict:
         # a corner, thresholds within 0.1 mV of the runs without it (model bench at tt and
         # ff_cold, doc/failures.rst); the driver and clock decks keep every evaluation
         ng.cmd("option klu method=gear bypass=1")
-        band = ac["f"] <= FIT_BAND_HZ
-        fit = vfit.fit_transfer(ac["f"][band], ac["h"][band])
+        fit, chk = channel_fit(ac)
         ac["td_s"] = fit.td_s
         thr, records = threshold_search(c, ng, ac)
         tap = tap_search(c, ng, ac, thr[SL_CODES[1]], SL_CODES[1])
@@ -862,10 +874,6 @@ def front_end(c: Corner, r_out: float) -> dict:
         ng.close()
     # each decision's overdrive against the threshold found for its code
     meta_v, tau_r = meta_fit([{"dv": r["pad"] - thr[r["code"]], "td": r["td"]} for r in records])
-    chk = vfit.pulse_check(fit, ac["f"], ac["h"], ac["h_dc"])
-    if chk["max_diff_rel"] > PULSE_MAX:
-        raise CharError(f"channel fit: its pulse differs from the FFT's by "
-                        f"{chk['max_diff_rel']:.3f} of the peak (> {PULSE_MAX})")
     return {"ac": ac, "fit": fit, "noise_v": noise_v, "thr": thr, "tap": tap, "meta_v": meta_v,
             "tau_regen": tau_r, "pulse": chk}
 
@@ -1096,13 +1104,13 @@ def characterise(c: Corner, out: Path | None = None, echo=print) -> dict:
     """Run the three decks at corner c, write the parameter file (default
     $SIGNOFF_DIR/params_<corner>.txt) and print the main parameters and the checks as
     `name = number`. Returns the parameters."""
-    cpu0, wall0 = _cpu_s(), time.time()
+    cpu0, wall0 = cpu_s(), time.time()
     drv = driver(c)
-    cpu1 = _cpu_s()
+    cpu1 = cpu_s()
     fe = front_end(c, drv["r_out"])
-    cpu2 = _cpu_s()
+    cpu2 = cpu_s()
     ck = clock_path(c)
-    cpu3 = _cpu_s()
+    cpu3 = cpu_s()
     p = params_from(drv, fe, ck)
     out = Path(out) if out else c.workdir / f"params_{c.name}.txt"
     write_params(out, p, c.name)

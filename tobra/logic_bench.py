@@ -31,6 +31,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from tobra.model_bench import SIM_ERROR
+
 ROOT = Path(__file__).resolve().parent.parent
 VTB = ROOT / "build" / "logic" / "Vtb_logic"
 RESET_VVP = ROOT / "build" / "logic" / "tb_reset.vvp"
@@ -163,7 +165,6 @@ LISTED_MISSES = {("c3", "link_mask"): "c3's 150 ps puts each slicer at the mask'
 _CHECK = re.compile(r"^check (\S+) (pass|FAIL)$")
 _CASE = re.compile(r"^CASE (\S+) (pass|FAIL)$")
 _RESET = re.compile(r"^reset_unknown_bits = (\d+)$")
-_SIM_ERROR = re.compile(r"%(Fatal|Error)\b")
 
 
 @dataclass
@@ -173,13 +174,14 @@ class CaseResult:
     checks: list[tuple[str, bool]] = field(default_factory=list)
     why: str = ""
     listed: list[str] = field(default_factory=list)
+    sim_error: str = ""
 
 
 def listed_only(res: CaseResult, listed=None) -> list[str]:
     """The listed misses of a failed case whose every other check passed and whose run printed
-    no simulator error (its why names only failed checks); [] otherwise."""
+    no simulator error (sim_error empty); [] otherwise."""
     listed = LISTED_MISSES if listed is None else listed
-    if res.passed or not res.checks or "printed" in res.why:
+    if res.passed or not res.checks or res.sim_error:
         return []
     failed = [c for c, ok in res.checks if not ok]
     if failed and all((res.name, c) in listed for c in failed):
@@ -199,7 +201,7 @@ def parse_case_output(text: str, name: str) -> CaseResult:
     sim_errors: list[str] = []
     for line in text.splitlines():
         line = line.strip()
-        if _SIM_ERROR.search(line):
+        if SIM_ERROR.search(line):
             sim_errors.append(line)
         if line.startswith("check "):
             m = _CHECK.match(line)
@@ -225,7 +227,7 @@ def parse_case_output(text: str, name: str) -> CaseResult:
     why = "failed: " + " ".join(failed) if failed else ""
     if sim_errors:
         why = (why + "; " if why else "") + f"the run printed {sim_errors[0]!r}"
-        return CaseResult(name, False, checks, why)
+        return CaseResult(name, False, checks, why, sim_error=sim_errors[0])
     return CaseResult(name, vpass, checks, why)
 
 
@@ -250,7 +252,7 @@ def model_eye_mv(scale: float, out_dir: Path) -> float:
            f"+launch_scale={scale:.6f}"]
     p = subprocess.run(cmd, cwd=out_dir, capture_output=True, text=True, timeout=120)
     out = (p.stdout + p.stderr).strip()
-    if p.returncode != 0 or _SIM_ERROR.search(out):
+    if p.returncode != 0 or SIM_ERROR.search(out):
         last = out.splitlines()[-1] if out else "no output"
         raise ValueError(f"{' '.join(cmd)}: exit {p.returncode}, {last}")
     prm = read_params(PARAMS.read_text())

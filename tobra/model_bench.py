@@ -31,6 +31,7 @@ reported with no limit. A stress fit or run that fails ends the bench non-zero; 
 """
 from __future__ import annotations
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -76,6 +77,9 @@ class TrainingFailed(BenchError):
         self.figures = figs
 
 
+# a simulator's error line: Verilator's %Fatal (also from a final block after $finish, with exit
+# status 0) or %Error; the model and the logic benches fail a run that prints one
+SIM_ERROR = re.compile(r"%(Fatal|Error)\b")
 TRAINING_FAILED = ("tb_link: training ended in state", "tb_link: training did not end within")
 
 
@@ -108,7 +112,7 @@ def run_case(params: Path, case: str, workdir: Path, extra=(), harness: Path = H
                                  figures(text))
         raise BenchError(f"model case {case} exited with {proc.returncode}:\n{tail}")
     # Verilator prints a $fatal of a final block (after $finish) as %Fatal and still exits 0
-    sim_errors = [ln for ln in text.splitlines() if "%Fatal" in ln or "%Error" in ln]
+    sim_errors = [ln for ln in text.splitlines() if SIM_ERROR.search(ln)]
     if sim_errors:
         raise BenchError(f"model case {case} exited 0 but printed: {sim_errors[0].strip()}")
     return parse_case(text, case)
@@ -243,10 +247,10 @@ def stress_channel(c: Corner, params: Path, p: dict) -> dict:
     at the codes found); print and return its figures. Works in $SIGNOFF_DIR/stress."""
     import dataclasses
 
-    from tobra import characterise, vfit
+    from tobra import characterise
     from tobra.lane import Session
 
-    cpu0 = _stress_cpu_s()
+    cpu0 = characterise.cpu_s()
     wd = c.workdir / "stress"
     wd.mkdir(parents=True, exist_ok=True)
     cs = dataclasses.replace(c, workdir=wd)
@@ -255,12 +259,10 @@ def stress_channel(c: Corner, params: Path, p: dict) -> dict:
         ac = characterise.front_end_ac(cs, ng)
     finally:
         ng.close()
-    band = ac["f"] <= characterise.FIT_BAND_HZ
-    fit = vfit.fit_transfer(ac["f"][band], ac["h"][band])
-    chk = vfit.pulse_check(fit, ac["f"], ac["h"], ac["h_dc"])
-    if chk["max_diff_rel"] > characterise.PULSE_MAX:
-        raise BenchError(f"stress: the fit's pulse differs from the FFT's by "
-                         f"{chk['max_diff_rel']:.3f} of the peak (> {characterise.PULSE_MAX})")
+    try:
+        fit, chk = characterise.channel_fit(ac)
+    except characterise.CharError as exc:
+        raise BenchError(f"stress: {exc}") from exc
     sp = wd / f"params_stress_{c.name}.txt"
     sp.write_text(stress_params(Path(params).read_text(), fit.params(), ac["pad_dc"]))
     say("stress_ch_dc_gain", float(ac["h_dc"]))
@@ -270,16 +272,8 @@ def stress_channel(c: Corner, params: Path, p: dict) -> dict:
     say("stress_ch_pulse_err", float(chk["max_diff_rel"]))
     say("stress_pad_dc_mv", float(ac["pad_dc"]) * 1e3)
     figs = stress_run(sp, params, wd, p["pad_quiet_v"])
-    say("stress_cpu_s", _stress_cpu_s() - cpu0)
+    say("stress_cpu_s", characterise.cpu_s() - cpu0)
     return figs
-
-
-def _stress_cpu_s() -> float:
-    """CPU seconds so far of this process and its finished children (ngspice, the harness)."""
-    import resource
-
-    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_CHILDREN),
-                                                 resource.getrusage(resource.RUSAGE_SELF)))
 
 
 def stress_run(stress_params_file: Path, params: Path, wd: Path, pad_quiet_v: float,
