@@ -26,6 +26,9 @@
 //   margin        as eye, then margin_ui_1e12: the width of the phases where the estimated bit
 //                 error rate of bit 0's even slicer is below 1e-12, with its Gaussian noise
 //                 (margin_noise_mv) and jitter (margin_jitter_ps) printed beside it (stretch)
+// The train case also prints a trace of the training, one line whenever train_seq's state or
+// bit 0's codes change: `trace <us from the RX reset release> <state> <trim_e> <trim_o> <dly>`
+// (not a figure: doc/datasheet.rst's training plot reads it, python -m tobra.datasheet).
 // Every case prints cpu_s_per_bit (model CPU s per simulated bit) and sim_bits. A run that can't
 // finish (no end of training within the count of words, a bad plusarg, a missing file, a model
 // counter that disagrees with its cross-check) exits non-zero through $fatal.
@@ -223,12 +226,31 @@ module tb_link;
     dly_seen_set = 1;
   end
 
+  // ---- the training trace (train case): read on the RX word clock's fall, after train_seq's
+  // flops have moved on its rise -----------------------------------------------------------------
+  bit trace_on = 0, traced = 0;
+  logic [3:0] tr_state;
+  logic [5:0] tr_e, tr_o, tr_d;
+  always @(negedge rx_ck125) begin
+    if (trace_on && (!traced || b_state != tr_state || b_trim_e[0] != tr_e ||
+                     b_trim_o[0] != tr_o || b_dly[0] != tr_d)) begin
+      $display("trace %.4f %0d %0d %0d %0d", ($realtime - t_release) * 1e-6, b_state,
+               b_trim_e[0], b_trim_o[0], b_dly[0]);
+      tr_state = b_state;
+      tr_e = b_trim_e[0];
+      tr_o = b_trim_o[0];
+      tr_d = b_dly[0];
+      traced = 1;
+    end
+  end
+
   task automatic train_and_judge(input bit skewed);
     int words, judge_words;
     real t_trained;
     longint v0, d0, h0;
     if (!$value$plusargs("judge_words=%d", judge_words)) judge_words = 256;
     reset_and_start();
+    trace_on = !skewed;
     words = 0;
     while (!(b_state == StTrained || b_state >= StOffsetTimeout)) begin
       @(posedge rx_ck125);
