@@ -37,6 +37,16 @@ budget: setup
 	signoff sim $(CONFIG) txdrv --corner tt
 	$(PY) -m tobra.budget --txdrv-log build/signoff/tobra.sim.txdrv/spec/txdrv/tt/run.log $(if $(LANE_LOG),--lane-log $(LANE_LOG))
 
+# The datasheet's plots (doc/img/ds_*.png) and its generated tables (doc/datasheet.rst, between
+# its ".. generated:" markers) from one signoff run folder, named in every caption by LABEL:
+#   make datasheet RUN=build/signoff/tobra LABEL="clean-clone CI of <commit>"
+# TRACE_RUN (and TRACE_LABEL) name another run whose model bench at tt holds the training trace.
+.PHONY: datasheet
+datasheet: setup
+	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo "datasheet: give RUN=<signoff run folder> and LABEL=<its name>"; exit 1; }
+	$(PY) -m tobra.datasheet --run $(RUN) --label "$(LABEL)" --out doc/img --doc doc/datasheet.rst \
+	  $(if $(TRACE_RUN),--trace-run $(TRACE_RUN) --trace-label "$(or $(TRACE_LABEL),$(LABEL))")
+
 pending:
 	@echo "== signoff/pending: what is not met yet =="
 	@cat signoff/pending
