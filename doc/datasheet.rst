@@ -102,7 +102,7 @@ condition                   range                         corners simulated
 ==========================  ============================  ====================================
 ``vdd``                     1.8 V +-5% (1.71 to 1.89 V)   tt 1.80 V, ss_hot 1.71 V, ff_cold 1.89 V
 ``vgrs``                    0.25 V +-5%, with the supply  0.25, 0.2375, 0.2625 V
-junction temperature        -40 to 125 C                  27, 125, -40 C
+temperature                 -40 to 125 C                  27, 125, -40 C
 process                     SKY130 tt, ss, ff             ss_hot and ff_cold with res/cap high
                                                           and low respectively
 bit rate                    2 Gb/s a bit, NRZ; 1 GHz      UI = 500 ps
@@ -128,7 +128,7 @@ Link budget closed against simulation
 Line by line: the budget (typical, and a worst case with every item at its own worst at once)
 beside what the benches measured at each corner. The budget's eye is a peak-distortion estimate
 of the ladder with the pads and the plan's driver; the lane's eye is the transistors' with PRBS7
-(128 bits at each corner). The launch is larger on transistors than in the budget because the
+(132 UI at each corner). The launch is larger on transistors than in the budget because the
 line is about 83 ohm at low frequency (R_dc 32.8 ohm), not the 50 ohm the budget's launch assumes
 (review D7). The channel is nearly flat in loss (3.89 dB at DC, 4.23 at 2 GHz; review F2), so ISI is
 small; the plan's ISI line (30 / 35 mV) was set for a line whose loss rises with frequency, which
@@ -282,8 +282,7 @@ trim code), with Gaussian slicer noise (the slicer's .noise, pad-referred) and G
 jitter of 2 ps (an assumption of the estimate, not a measurement). The width at 1e-12 is the
 stretch row (at least 0.2 UI). The plotted curve is computed by ``tobra/datasheet.py`` from the
 model's record (506 of its 508 bits: the first 2 UI start the pole): cut at 4 sigma of jitter, as
-the model's own estimate takes it (``lane_pkg::bathtub_ui``), it gives the row's width at every
-corner; with the jitter's Gaussian tail taken to 8 sigma, as the plot does, it can be a grid step
+the model's own estimate takes it (``lane_pkg::bathtub_ui``), it is the row's estimate; with the jitter's Gaussian tail taken to 8 sigma, as the plot does, it can be a grid step
 (1/64 UI) narrower: the table gives both. Both are estimates from a deterministic model with stated
 Gaussian tails, not measured error rates.
 
@@ -346,7 +345,7 @@ TRAINED       then                               data; the checkers count errors
 ============  =================================  =============================================
 
 Reset values: SETTLE 125 words (1 us, the most bench clkamp may ask; it shows 20 ns enough at
-every corner), TX IDLE 280, TX PRBS7 2008 (two sweeps and the window search, with guards), TX
+every corner in the clean-clone CI of e4a0fb5), TX IDLE 280, TX PRBS7 2008 (two sweeps and the window search, with guards), TX
 training word 208, guard 68 words (S = 64 words = 512 ns of start skew, and 4 words of
 synchroniser and pipeline), MARKER wait 8. From train_start to TRAINED the schedule takes about
 17.4 us + 5 S (the model's figure is in the table below), one S more when the receiver starts
@@ -355,8 +354,8 @@ bench trains at +S and -S.
 
 The trace below is bit 0's trim codes (even and odd slicer) and delay code against time as
 train_seq drives them, from the model harness's train case: the OFFSET search (codes 0, 63, then
-the binary steps), the DESKEW sweep with the thresholds moved 12 codes each way about the trims,
-and the final codes held from ALIGN on (the move: 24 mV at 1906 uV a code, 12 codes).
+the binary steps), the DESKEW sweep with both thresholds moved up and down about the trims (24 mV at 1906 uV a
+code: 12 codes), and the final codes held from ALIGN on.
 
 .. image:: img/ds_training_trace.png
 
@@ -511,7 +510,7 @@ router violations, area) are **not run yet**: the OpenROAD flow script is built 
 
 .. generated: logic
 
-Bench logic, clean-clone CI of e4a0fb5 (the RTL around the model with stated typical parameters; the reset test in Icarus): 0 failures in 26 cases, 1 listed miss(es), unknown output bits after reset 0.
+Bench logic, clean-clone CI of e4a0fb5 (the RTL around the model with stated typical parameters; the reset test in Icarus): 0 failures in 26 cases, listed misses 1, unknown output bits after reset 0.
 
 .. end generated: logic
 

@@ -844,7 +844,7 @@ def tables(r, trace, label, tlabel) -> dict:
     lg = r["logic"]
     logic_t = (f"Bench logic, {label} (the RTL around the model with stated typical parameters; "
                f"the reset test in Icarus): {lg['failures']:.0f} failures in {lg['cases']:.0f} "
-               f"cases, {lg['listed_misses']:.0f} listed miss(es), "
+               f"cases, listed misses {lg['listed_misses']:.0f}, "
                f"unknown output bits after reset {lg['reset_unknown_bits']:.0f}.")
     return {"logic": logic_t, "budget": budget_t, "eyes": eyes_t, "return-loss": rl_t,
             "energy": energy_t, "bathtub": tub_t, "training": train_t}
