@@ -884,3 +884,10 @@ A dead line gave a latency
    Raw error counts compared across different overlaps favour latencies that compare few bits.
    Fix: score each latency class on its member with the most bits; a best result with more than a
    quarter of its bits wrong fails.
+
+The model's bathtub cut its jitter at 4 sigma
+   lane_pkg::bathtub_ui weighed the jitter over -4..4 sigma, where the tail is 3e-5: the jitter
+   alone could never bring a phase to 1e-12 (found from the datasheet's own bathtub, clean-clone
+   CI of e4a0fb5: 0.859 UI at tt with the cut, 0.844 with the tail to 8 sigma). Fix: -8..8 sigma
+   in half-sigma steps; a known answer in the model's self-test (a triangle eye, 1 uV noise,
+   1 point of jitter: 49/64 UI; 55/64 with the old cut) fails the old code.

@@ -170,7 +170,8 @@ package lane_pkg;
   // Timing margin at a bit error ratio of 1e-12 from an eye on a grid: v[i nph + m] is the
   // distance of UI i from the threshold at phase m / nph (V), sig_n the noise sigma (V), sig_j the
   // jitter sigma in grid points. At each phase
-  //     BER(m) = 1/N sum_i E_j[ Q(s_i v_i(m + j) / sig_n) ],   j ~ N(0, sig_j), -4..4 sigma,
+  //     BER(m) = 1/N sum_i E_j[ Q(s_i v_i(m + j) / sig_n) ],   j ~ N(0, sig_j), -8..8 sigma
+  //     in steps of sig_j / 2 (the tail to 8 sigma: 1e-12 lies at 7 sigma),
   // s_i the sign of UI i at the best phase (the largest smallest |v|), v interpolated linearly
   // between grid points. The margin is the width, in UI, of the run of phases about the best one
   // where BER <= 1e-12 (0 if the best phase exceeds it). h_best: the smallest |v| at the best phase.
@@ -198,7 +199,7 @@ package lane_pkg;
       real acc, wsum;
       acc = 0.0;
       wsum = 0.0;
-      for (int jj = -8; jj <= 8; jj++) begin
+      for (int jj = -16; jj <= 16; jj++) begin
         real ph, fr, w;
         int m0;
         w = $exp(-0.5 * (real'(jj) / 2.0) ** 2);

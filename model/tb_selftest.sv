@@ -192,6 +192,11 @@ module tb_selftest;
             eyev.push_back(((i % 2) ? -a : a) * (1.0 - (ph > 0.5 ? 2.0 * ph - 1.0 : 1.0 - 2.0 * ph)));
           end
         if (pass == 0) kat_check("bathtub, equal UIs", lane_pkg::bathtub_ui(eyev, 4, 64, 1e-3, 0.0, h), 59.0 / 64.0, 1e-9);
+        // jitter tail: noise 1 uV, jitter 1 point; a phase fails when the jitter's weight past
+        // the UI's edge (x 3/4: UI 0 has nothing before it, UI 3 nothing after) exceeds 1e-12:
+        // at 7 points it is 0.75 (0.5 w(7) + w(7.5) + w(8)) / W = 1.8e-12 (W = sum of the 33
+        // weights, ~5.013), at 8 points 1e-15: open 8..56, 49/64 UI (55/64 if cut at 4 sigma)
+        if (pass == 0) kat_check("bathtub, jitter tail", lane_pkg::bathtub_ui(eyev, 4, 64, 1e-6, 1.0, h), 49.0 / 64.0, 1e-9);
         if (pass == 1) kat_check("bathtub, small UI first", lane_pkg::bathtub_ui(eyev, 4, 64, 1e-3, 0.0, h), 55.0 / 64.0, 1e-9);
         if (pass == 2) kat_check("bathtub, small UI last", lane_pkg::bathtub_ui(eyev, 4, 64, 1e-3, 0.0, h), 55.0 / 64.0, 1e-9);
         if (pass == 3) begin

@@ -27,8 +27,8 @@ def test_known_answers():
     r = run(f"+params={CASES / 'model_kat_params.txt'}", "+case=kat")
     assert r.returncode == 0, r.stdout + r.stderr
     assert "kat_failures = 0" in r.stdout
-    # every check was made: four Q(x) points, five of the bathtub and the two nets
-    assert r.stdout.count(" ok") == 11, r.stdout
+    # every check was made: four Q(x) points, six of the bathtub and the two nets
+    assert r.stdout.count(" ok") == 12, r.stdout
 
 
 def test_missing_file_fails():
