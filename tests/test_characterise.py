@@ -379,7 +379,7 @@ def _fake_slicer(thr_of_code, flips=True):
 
 
 def test_threshold_widens_to_a_threshold_outside_the_first_window():
-    """Code 0's threshold at +240 mV, outside the first +-150 mV window: the window widens
+    """Code 0's threshold at +240 mV, outside the first +-130 mV window: the window widens
     upwards and finds it; code 63's at -220 mV the other way; the middle codes from the line
     between them in one pass each. Each threshold to within THR_DONE_V / 2."""
     true = {0: 0.240, 21: 0.090, 42: -0.060, 63: -0.220}
@@ -434,23 +434,23 @@ def _one_wrong(true, level):
 
 
 def test_threshold_with_one_far_level_read_wrong_converges(monkeypatch):
-    """Code 0's threshold at +60 mV, the first pass's levels 27 mV apart: the even slicer reads
-    0 at +97.5 mV, above a 1 at +70.2 mV. That decision is left out, its level probed again
-    (1) and every threshold is found to within THR_DONE_V / 2; without the rule the bracket
-    holds 70..97 mV open and the search fails."""
+    """Code 0's threshold at +60 mV, the first pass's levels 23.6 mV apart: the even slicer
+    reads 0 at +84.7 mV, above a 1 at +61.1 mV. That decision is left out, its level probed
+    again (1) and every threshold is found to within THR_DONE_V / 2; without the rule the
+    bracket holds 61..85 mV open and the search fails."""
     true = {0: 0.060, 21: 0.020, 42: -0.020, 63: -0.060}
-    probe, seen = _one_wrong(true, 0.095)
+    probe, seen = _one_wrong(true, 0.070)
     thr, _ = ch.threshold_core(probe)
     for code, v in true.items():
         assert thr[code] == pytest.approx(v, abs=ch.THR_DONE_V / 2)
     monkeypatch.setattr(ch, "step_outliers", lambda lv, q: np.zeros(len(lv), dtype=bool))
-    probe, seen = _one_wrong(true, 0.095)
+    probe, seen = _one_wrong(true, 0.070)
     with pytest.raises(ch.CharError, match="at code 0 did not converge"):
         ch.threshold_core(probe)
 
 
 def test_threshold_with_a_wrong_level_read_wrong_again_fails():
-    """The same wrong 0 at +97.5 mV, read again when its level is probed again (a slicer whose
+    """The same wrong 0 at +84.7 mV, read again when its level is probed again (a slicer whose
     decision there is 0 every time): two decisions against the step, the bracket holds them
     and the search fails."""
     base, _ = _fake_slicer(lambda code: 0.060)
@@ -458,7 +458,7 @@ def test_threshold_with_a_wrong_level_read_wrong_again_fails():
     def probe(code, lv_e, lv_o):
         out = base(code, lv_e, lv_o)
         pad, q = out["e"]["pad"], out["e"]["q"].copy()
-        q[np.abs(pad - 0.0975) < 0.0005] = 0
+        q[np.abs(pad - 0.0847) < 0.0005] = 0
         out["e"] = {**out["e"], "q": q}
         return out
     with pytest.raises(ch.CharError, match="at code 0 did not converge"):
@@ -527,3 +527,76 @@ def test_tap_that_never_brackets_fails_after_the_stated_widenings(always):
     with pytest.raises(ch.CharError, match="outside the stepped span|beyond the pad-time limit"):
         ch.tap_core(probe, lead_s=60e-12)
     assert len(calls) <= ch.TAP_MAX_WIDEN + 1
+
+
+def test_replay_start_in_the_spines_low_phase():
+    """The data bit's run starts 200 ps after the spine's first fall after T_DATA_FROM_S (its
+    rises at x.05 ns, high 450 ps: falls at x.50 ns), and at T_DATA_FROM_S itself with no fall
+    there; a rising edge in place of the fall would start it 450 ps earlier."""
+    t, tx, rx, c250, ckd, ckdb, sched = clock_waves()
+    t0 = ch.replay_start(t, rx, VDD)
+    assert t0 == pytest.approx(5.5e-9 + 0.2e-9, abs=1e-12)
+    assert rx[np.searchsorted(t, t0)] == 0.0
+    assert ch.replay_start(t, np.zeros_like(t), VDD) == ch.T_DATA_FROM_S
+
+
+def _runs_of(t_from, dt_a=3e-12, dt_b=7e-12, d0=1.25e-9, step=17e-12, spacing=0.49e-9):
+    """clock_waves sampled as the two clock decks write them: the lane's run on one grid from
+    0, the data bit's on another from t_from (its time from 0), its delay line answering only
+    the spine's rises after t_from (it starts from its operating point)."""
+    full = clock_waves(d0=d0, step=step, spacing=spacing)
+    t, tx, rx, c250, _, _, sched = full
+    rises = ch.wave.crossings(t, rx, VDD / 2, rising=True)
+    rises = rises[rises > t_from]
+    code = [([0] + [cd for t0, _, cd in sched if r >= t0])[-1] for r in rises]
+    d_rise = rises + d0 + step * np.array(code)
+    ckd, ckdb = square(t, d_rise, 0.47e-9), square(t, d_rise + spacing, 0.51e-9)
+    ta = np.arange(0, t[-1], dt_a)
+    tb = np.arange(0, t[-1] - t_from, dt_b)
+    a = {"time": ta, "v(ck1g)": np.interp(ta, t, tx), "v(ck1g_rx)": np.interp(ta, t, rx),
+         "v(ck250)": np.interp(ta, t, c250)}
+    b = {"time": tb, "v(ckd)": np.interp(tb + t_from, t, ckd),
+         "v(ckdb)": np.interp(tb + t_from, t, ckdb)}
+    return a, b, full
+
+
+def test_merged_clock_runs_keep_every_crossing():
+    """The two runs on their own grids (3 and 7 ps, the second 5.2 ns late) merge onto one grid
+    whose crossings are each run's own, and clock_params reads the known answers from it."""
+    t_from = 5.2e-9
+    a, b, full = _runs_of(t_from)
+    w = ch.merge_clock_runs(a, b, t_from)
+    assert w["time"][0] >= t_from and np.all(np.diff(w["time"]) > 0)
+    for k, src_t, src in (("v(ck1g_rx)", a["time"], a["v(ck1g_rx)"]),
+                          ("v(ckd)", b["time"] + t_from, b["v(ckd)"])):
+        got = ch.wave.crossings(w["time"], w[k], VDD / 2, rising=True)
+        ref = ch.wave.crossings(src_t, src, VDD / 2, rising=True)
+        ref = ref[ref > w["time"][0]]
+        assert np.allclose(got, ref, atol=1e-15)
+    _, _, _, _, _, _, sched = full
+    r = ch.clock_params(w["time"], w["v(ck1g)"], w["v(ck1g_rx)"], w["v(ck250)"], w["v(ckd)"],
+                        w["v(ckdb)"], VDD, sched)
+    assert r["ck_amp"] == pytest.approx(0.55e-9, abs=1e-12)
+    assert r["d0"] == pytest.approx(1.25e-9, abs=1e-12)
+    assert r["spacing"] == pytest.approx(0.49e-9, abs=1e-12)
+    for code, d in r["table"]:
+        assert d == pytest.approx(17e-12 * code, abs=1e-12)
+
+
+def test_merged_clock_runs_fail_when_the_lane_run_is_short():
+    a, b, _ = _runs_of(5.2e-9)
+    short = {k: v[: len(v) // 2] for k, v in a.items()}
+    with pytest.raises(ch.CharError, match="ends before"):
+        ch.merge_clock_runs(short, b, 5.2e-9)
+
+
+def test_delay_code_sources_shifted():
+    """The code schedule's first change (code 21 at the second slot, bit 0 rising) lands at its
+    lane time less t_from; a run that starts after the first slot fails."""
+    sched = ch.code_schedule()
+    txt = ch.delay_code_sources(sched, 5.0e-9)
+    first = txt.splitlines()[0]
+    t1 = sched[1][0] - 5.0e-9
+    assert f"{t1:.5e} 0 {t1 + ch.EDGE_S:.5e} {{vdd}}" in first
+    with pytest.raises(ch.CharError, match="after the first code slot"):
+        ch.delay_code_sources(sched, sched[0][0])

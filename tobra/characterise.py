@@ -29,13 +29,15 @@ simulates. Three decks, each on transistors (schematic) at the corner:
    levels set from the source (``threshold_search``); the sampling instant against the clock edge
    in pad time (``sl_tap_s``); the decision time against the overdrive, extrapolated to the
    metastability window ``sl_meta_v``.
-3. ``ck``: one run of the clock lane as the product starts it: grs_tx with ev high and od low,
-   chan_12mm, grs_rx, clk_rx (clk_amp, the spine with the other seven bits' loads, clk_div), and
-   one data bit's data_rx (dly_line with its two slicers, two deser4 and deser_ld), its front end
-   (grs_rx) on a quiet pad. SETTLE is high for T_SETTLE_S, then low (in the first runs clk_amp
-   gave no clock at tt while it was high, so nothing is measured then). Then the delay code
-   steps through CK_CODES, one slot each, for dly_line's table (``ck_dly_K``, rising edges,
-   against code 0), and returns to code 0 for a final slot: ``ck_amp_s`` (TX ck1g rise to the
+3. ``ck``: the clock lane as the product starts it, in two runs. 3a: grs_tx with ev high and od
+   low, chan_12mm, grs_rx, clk_rx (clk_amp, the spine with the other seven bits' loads,
+   clk_div), and the data bit's first stages on the spine and on ck250 as its loads. 3b: one
+   data bit's data_rx (dly_line with its two slicers, two deser4 and deser_ld), its front end
+   (grs_rx) on a quiet pad, from a low phase of the spine before the first code slot on, its
+   spine and ck250 played back from 3a. SETTLE is high for T_SETTLE_S, then low (in the first
+   runs clk_amp gave no clock at tt while it was high, so nothing is measured then). Then the
+   delay code steps through CK_CODES, one slot each, for dly_line's table (``ck_dly_K``, rising
+   edges, against code 0), and returns to code 0 for a final slot: ``ck_amp_s`` (TX ck1g rise to the
    next rise of clk_amp's clk: modulo the 1 ns period), ``ck_div_s`` (that rise to the RX ck250
    rise after it), ``ck_path_s`` (ck_amp_s plus dly_line's code-0 delay, which may exceed a
    period), ``ck_spacing_s`` (CKd rise to CKdb rise), each with how far it moved since the
@@ -83,16 +85,18 @@ AC_N = 1600                    # 25 MHz .. 40 GHz, a uniform grid for the FFT ch
 SL_CODES = (0, 21, 42, 63)     # trim codes tabled (the model interpolates between them)
 N_WARM = 2                     # decisions per slicer before the probed ones (kickback settles)
 N_LEVELS = 12                  # pad levels probed per slicer per pass: a window shrinks ~12x
-THR_SPAN0_V = 0.30             # first window for codes 0 and 63, about 0 V at the pad
+THR_SPAN0_V = 0.26             # first window for codes 0 and 63, about 0 V at the pad: the pads
+                               # land ~7% wider than their targets, so from 300 mV the second
+                               # pass's bracket came out 3.1 mV at tt and took a third pass
 THR_SPAN1_V = 0.03             # first window for the middle codes, about their interpolation
                                # (code 21 lay 10 mV off the line at tt in the first run)
 THR_DONE_V = 3e-3              # each slicer's bracket narrower than this ends the search: the
                                # threshold to +-1.5 mV, under a trim step (~2 mV at the pad);
-                               # 12 levels take a 300 mV window there in two passes
+                               # 12 levels take a 260 mV window there in two passes
 THR_MAX_PASSES = 6             # passes that bracket, per code
 THR_MAX_WIDEN = 4              # widenings a slicer and code: each moves a window that gave one
                                # decision past its edge at twice its width, so four take a
-                               # middle code's 30 mV window 0.9 V out (0.3 V: 9 V), past any
+                               # middle code's 30 mV window 0.9 V out (0.26 V: 7.9 V), past any
                                # level the front end passes; a slicer that never flips there
                                # has no threshold
 THR_MAX_OUTLIERS = 1           # decisions a slicer and code may disagree with the step that
@@ -120,7 +124,9 @@ TAP_MAX_WIDEN = 2              # widenings of the tap span: each moves it past t
                                # limits of TAP_LIMIT_S; an instant beyond them is not a slicer's
 TAP_MAX_PASSES = 3             # passes that bracket; each narrows the bracket ~10x
 TAP_DONE_S = 4e-12             # a bracket narrower than this ends the tap search
-TAP_TSTEP_S = 5e-12            # transient step of a tap pass
+TAP_TSTEP_S = 10e-12           # transient step of a tap pass, as the threshold passes': at tt
+                               # sl_tap_s came 0.5 ps from its value at 5 ps (a bracket of
+                               # TAP_DONE_S) in 62% of the CPU
 T_META_S = 450e-12             # an odd decision must be in q 450 ps after CKdb's rise (the next
                                # CKd rise, less deser4's setup): the metastability deadline
 NOISE_BAND_HZ = (1e6, 40e9)
@@ -153,6 +159,9 @@ CK_MAX_WIDEN = 2               # two add 8 ns to the 25.5 ns deck (its CPU with 
                                # line ~80% slower than ss_hot's: a line slower still is not the
                                # dly_line this table stands for (range <= 1.3 ns at 63 codes)
 CK_WIN_S = 1.0e-9              # the figures: edges in the last window of the final code-0 slot
+T_DATA_FROM_S = 4.6e-9         # the data bit's run (deck 3b) starts at the spine's first low
+                               # phase after this, so before the RX reset's release and a
+                               # code-0 delay or more before the first slot's input
 CK_JITTER_S = 2e-12            # assumed, not measured: ~20 CMOS stages from clk_amp through
                                # dly_line at ~0.4 ps rms each, added in quadrature
 
@@ -895,52 +904,122 @@ def code_schedule(widen: int = 0) -> list[tuple[float, float, int]]:
     return out
 
 
-def delay_code_sources(sched) -> str:
+def delay_code_sources(sched, t_from: float = 0.0) -> str:
     """dc0..dc5 as PWL levels behind 1 kohm following the code schedule (code 0 before the
-    first slot); each change a 40 ps edge."""
+    first slot); each change a 40 ps edge. t_from: the lane's time at the deck's t = 0 (every
+    code change comes after it)."""
+    if t_from >= sched[0][0]:
+        raise CharError("clock: the data bit's run starts after the first code slot")
     lines = []
     for b in range(6):
         pts = [(0.0, 0)]
         for t0, _, code in sched:
             lvl = (code >> b) & 1
             if lvl != pts[-1][1]:
-                pts += [(t0, pts[-1][1]), (t0 + EDGE_S, lvl)]
+                pts += [(t0 - t_from, pts[-1][1]), (t0 - t_from + EDGE_S, lvl)]
         txt = " ".join(f"{t:.5e} {'{vdd}' if v else '0'}" for t, v in pts)
         lines.append(f"Vdc{b} dc{b}_s 0 PWL({txt})\nRdc{b} dc{b}_s dc{b} 1k")
     return "\n".join(lines)
 
 
-def clock_deck(c: Corner, sched) -> str:
-    body = [f"tran 10p {sched[-1][1]:.4e}",
-            "wrdata ck.txt v(ck1g) v(ck1g_rx) v(ck250) v(ckd) v(ckdb)"]
+def _fall(net: str, t: float) -> str:
+    """A control held high from the deck's start and released at t: 40 ps edge behind 1 kohm."""
+    return (f"V{net} {net}_s 0 PWL(0 {{vdd}} {t:.4e} {{vdd}} {t + EDGE_S:.4e} 0)\n"
+            f"R{net} {net}_s {net} 1k")
 
-    def fall(net, t):
-        return (f"V{net} {net}_s 0 PWL(0 {{vdd}} {t:.4e} {{vdd}} {t + EDGE_S:.4e} 0)\n"
-                f"R{net} {net}_s {net} 1k")
-    return (_header(c, "characterise 3: the clock lane after its SETTLE lead, dly_line's table")
+
+# The data bit's loads on the clock lane, for the clock lane's own run (deck 3a): the first two
+# stages that data_rx hangs on the spine (dly_line's input inverter into its first loaded stage)
+# and on ck250 (deser_ld's first long-channel delay inverter into its second), at their sizes
+# in spice/clk/dly_line.spice and spice/rx/deser_ld.spice
+DATA_RX_LOADS = """\
+XSIn sp0 ck1g_rx 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSIp sp0 ck1g_rx vdd_rxd vdd_rxd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSL1 sp0 sp1 vdd_rxd 0 dly_stage
+XSDn sc25a ck250 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSDp sc25a ck250 vdd_rxd vdd_rxd sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSD2n sc25b sc25a 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSD2p sc25b sc25a vdd_rxd vdd_rxd sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"""
+
+
+def clock_deck(c: Corner, sched) -> str:
+    """Deck 3a: the clock lane alone as lane.spice wires it, with the data bit's loads on the
+    spine and on ck250 (DATA_RX_LOADS), SETTLE and the RX reset as the logic drives them."""
+    body = [f"tran 10p {sched[-1][1]:.4e}", "wrdata ck_lane.txt v(ck1g) v(ck1g_rx) v(ck250)"]
+    return (_header(c, "characterise 3a: the clock lane after its SETTLE lead")
             + f"""
 {supplies(("vdd_clk", "vdd_rxd", "vesd"))}
 {vgrs_rail("vgrs_c")}
 {clock_pair("ck1g", TCK_S, CK_RISE0_S)}
-* the RX logic's controls: SETTLE high for the lead, the RX reset released inside it, align
-* (deser_ld takes its phase) released after it
-{fall("settle", T_SETTLE_S)}
-{fall("rst", T_RST_RX_S)}
-{fall("align", T_SETTLE_S + 2.25e-9)}
-{delay_code_sources(sched)}
-{code_sources("te", 32)}
-{code_sources("to", 32)}
+* the RX logic's controls: SETTLE high for the lead, the RX reset released inside it
+{_fall("settle", T_SETTLE_S)}
+{_fall("rst", T_RST_RX_S)}
 * the clock lane as lane.spice wires it (its driver enabled, ev high, od low)
 Xgtx vdd_clk 0 ck1g ck1gb vdd_clk pad_tx vgrs_c vdd_clk vesd 0 grs_tx
 Xch pad_tx pad_rx 0 chan_12mm
 Xgrx pad_rx vo vr vdd_clk vesd 0 grs_rx
 Xclk vo vr settle rst ck1g_rx ck500 ck250 ck125 vdd_clk vesd 0 clk_rx
+* the data bit's loads on the spine and on ck250 (its data_rx runs in deck 3b)
+{DATA_RX_LOADS}
+""" + CONTROL.format(options="option klu method=gear", body="\n".join(body)))
+
+
+def data_clock_deck(c: Corner, sched, t_from: float, replay: Path) -> str:
+    """Deck 3b: one data bit's receiver clocking (data_rx: dly_line, its two slicers, two
+    deser4 and deser_ld) with its front end on a quiet pad, from the lane's time t_from on: the
+    spine (ck1g_rx) and ck250 are deck 3a's, played back from the file replay (time from
+    t_from, both voltages) by an XSPICE file source, which sets no breakpoints; the RX reset,
+    align and the delay code as deck 3a's run has them, shifted by t_from."""
+    body = [f"tran 10p {sched[-1][1] - t_from:.4e}", "wrdata ck_data.txt v(ckd) v(ckdb)"]
+    if t_from >= T_RST_RX_S:
+        raise CharError("clock: the data bit's run starts after the RX reset's release")
+    return (_header(c, "characterise 3b: one data bit's clocking on the clock lane's spine, "
+                       "dly_line's table")
+            + f"""
+{supplies(("vdd_rxd", "vesd"))}
+* the spine and ck250 as the clock lane's run (deck 3a) gave them, from {t_from * 1e9:.4f} ns on
+Aspine %vd([ck1g_rx 0 ck250 0]) spine_rec
+.model spine_rec filesource (file="{replay}" amploffset=[0 0] amplscale=[1 1] timeoffset=0
++ timescale=1 timerelative=false amplstep=false)
+* the RX logic's controls: the RX reset released, then align (deser_ld takes its phase)
+{_fall("rst", T_RST_RX_S - t_from)}
+{_fall("align", T_SETTLE_S + 2.25e-9 - t_from)}
+{delay_code_sources(sched, t_from)}
+{code_sources("te", 32)}
+{code_sources("to", 32)}
 * one data bit's receiver clocking (data_rx holds its wires to the RTL gear), its front end
 * on a quiet pad (rx_term alone)
 Xgrxd padd vod vrd vdd_rxd vesd 0 grs_rx
 Xrx vod vrd ck1g_rx dc0 dc1 dc2 dc3 dc4 dc5 te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5
 + ck250 rst align e0 o0 e1 o1 e2 o2 e3 o3 ckd ckdb qe qo vdd_rxd 0 data_rx
 """ + CONTROL.format(options="option klu method=gear", body="\n".join(body)))
+
+
+def replay_start(t, ck1g_rx, vdd, t_after=T_DATA_FROM_S) -> float:
+    """The lane's time at which deck 3b starts: 200 ps after the first fall of ck1g_rx after
+    t_after (the spine low, so the run's first input is a whole rise), or t_after itself when
+    the spine does not fall within the next 1.2 ns."""
+    f = wave.crossings(t, ck1g_rx, vdd / 2, rising=False)
+    f = f[(f > t_after) & (f <= t_after + 1.2e-9)]
+    return float(f[0] + 0.2e-9) if len(f) else float(t_after)
+
+
+def merge_clock_runs(a: dict, b: dict, t_from: float) -> dict:
+    """The clock lane's run a (time, v(ck1g), v(ck1g_rx), v(ck250)) and the data bit's run b
+    (time from t_from, v(ckd), v(ckdb)) on one grid: the union of both runs' time points from
+    t_from on, each wave linear between its own run's points (a point added on a straight
+    segment moves no crossing). Returns the waves that clock_params reads."""
+    tb = np.asarray(b["time"], dtype=float) + t_from
+    ta = np.asarray(a["time"], dtype=float)
+    if ta[-1] < tb[-1] - 1e-12:
+        raise CharError("clock: the clock lane's run ends before the data bit's")
+    t = np.union1d(ta[ta >= t_from], tb)
+    out = {"time": t}
+    for k in ("v(ck1g)", "v(ck1g_rx)", "v(ck250)"):
+        out[k] = np.interp(t, ta, np.asarray(a[k], dtype=float))
+    for k in ("v(ckd)", "v(ckdb)"):
+        out[k] = np.interp(t, tb, np.asarray(b[k], dtype=float))
+    return out
 
 
 def next_after(x: np.ndarray, t: float, within: float) -> float:
@@ -1030,14 +1109,25 @@ def clock_params(t, ck1g, ck1g_rx, ck250, ckd, ckdb, vdd, sched=None, t_end=T_CK
 
 
 def clock_path(c: Corner, simulate=None) -> dict:
-    """The clock deck at corner c and its figures (``clock_params``). A code whose answer
+    """The clock decks at corner c and their figures (``clock_params``). A code whose answer
     comes after its slot ends (a slower line than the slots were sized for) widens every
-    code's slot by CK_WIDEN_S and runs the deck again, at most CK_MAX_WIDEN times, after
+    code's slot by CK_WIDEN_S and runs the decks again, at most CK_MAX_WIDEN times, after
     which the run fails. simulate(sched) -> waves (time, v(ck1g), v(ck1g_rx), v(ck250),
-    v(ckd), v(ckdb)) runs the deck; the default is ngspice at corner c."""
+    v(ckd), v(ckdb)) runs them; the default is ngspice at corner c: deck 3a, then deck 3b from
+    ``replay_start`` on its spine and ck250, the two on one grid (``merge_clock_runs``)."""
     def run(sched):
         run_ngspice(clock_deck(c, sched), c.workdir / "char_ck.sp")
-        return wave.read_wrdata(c.workdir / "ck.txt")
+        a = wave.read_wrdata(c.workdir / "ck_lane.txt")
+        t_from = replay_start(a["time"], a["v(ck1g_rx)"], c.vdd)
+        ta = np.asarray(a["time"], dtype=float)
+        keep = ta > t_from
+        rec = np.column_stack([np.concatenate([[0.0], ta[keep] - t_from])]
+                              + [np.concatenate([[np.interp(t_from, ta, a[k])], a[k][keep]])
+                                 for k in ("v(ck1g_rx)", "v(ck250)")])
+        replay = c.workdir / "ck_spine.txt"
+        np.savetxt(replay, rec, fmt="%.12e")
+        run_ngspice(data_clock_deck(c, sched, t_from, replay), c.workdir / "char_ck_data.sp")
+        return merge_clock_runs(a, wave.read_wrdata(c.workdir / "ck_data.txt"), t_from)
     simulate = simulate or run
     for widen in range(CK_MAX_WIDEN + 1):
         sched = code_schedule(widen)
