@@ -582,6 +582,36 @@ CI over its 150 CPU-minutes with the slicer drawn (152.9 CPU-minutes)
    lane's PRBS7 run 18 words for 19 (128 bits compared, 127 asked). Tried and not kept: bypass
    in bench deser (138 -> 142 CPU s at tt, no saving).
 
+The characterisation's CPU, second round (review F5, not met)
+   Where it goes (scratch copies of the decks at tt, ngspice alone, ``rusage``): ngspice keeps
+   only the bin of the kit's binned models that fits a device when its W and L are plain
+   numbers on the X line; a size written as an expression (``W={wn}`` in deser4, deser_ld,
+   grs_predrv, rst_sync) keeps all 48 bins of sky130_fd_pr__nfet_01v8 in every instance. The
+   clock deck expanded in 26.1 s, 4.5 s with those four cells' sizes turned to numbers in a
+   scratch copy (the same transient: 3082 time points, 12047 iterations, dly_line's table
+   within 0.6 ps); the driver deck 5.7 -> 2.3 s. The operating point is not slow (94
+   iterations, 1.0 s in the whole clock deck); the transient is device evaluation (108 of 146 s
+   in the clock deck: ~6.8 us a device and iteration, 3.9 iterations a point, 121 points a ns).
+   Kept (5db3d50): the clock deck in two runs, the clock lane with data_rx's first stages on
+   the spine and on ck250 as its loads (ck1g_rx within 0.07 ps and ck250 0.1 ps of the whole
+   deck's), then data_rx on a quiet pad from a low phase of the spine ~1.5 ns before the first
+   slot, its spine and ck250 played back by an XSPICE filesource (a PWL source sets a
+   breakpoint at every point, and the step after each); tap passes at 10 ps (sl_tap_s 0.5 ps
+   from 5 ps at tt); the first threshold window of codes 0 and 63 at 260 mV: the pads land ~7%
+   wider than their targets, and from 300 mV code 0's second bracket came out 3.1 mV (a third
+   pass at tt, ss_hot and ff_cold). Model bench, schematic (front end extracted), 120d7ee ->
+   5db3d50, the machine loaded (load average 6-8 on 8 cores): tt 351.7 -> 279.9 CPU s
+   (driver 39.0 -> 39.1, front end 134 -> 94.7, clock 178 -> 146), ss_hot 396.3 -> 257.0
+   (38.4 -> 37.5, 160 -> 96.6, 198 -> 123), ff_cold 397.7 -> 330.2 (42.5 -> 44.5, 133 -> 103,
+   222 -> 182). Every model row the same (mask_violations_skewed 2028 -> 2015 at ss_hot);
+   largest moves: thresholds 1.9 mV (code 63, ff_cold), sl_tap_s 5.1 ps, dly_line's table
+   6.2 ps (code 42, ff_cold), ck_path 4.6 ps, ck_spacing 2.1 ps, the driver none; the
+   clock's drift no larger except ck_spacing at tt (0.99 -> 1.11 ps). Tried, not kept: 13
+   levels a pass (one pass less, +1 ns each; thresholds as far as with 260 mV); device bypass
+   in the data bit's run (ff_cold: CKd within 2 ps, but 946 of 3646 time points rejected,
+   ~15% of that run saved). Not built: the four cells' sizes as numbers (circuits, listed in
+   signoff/pending, model_char_cpu); at 90 CPU s the budget is not met.
+
 Crossed corners (outside CI, doc/crossed_corners.rst)
 -----------------------------------------------------
 
