@@ -30,6 +30,13 @@ SKY130 subcircuit expansion grows as the square of the instance count
    subcircuit expansion for 6 ns of transient (300 kit devices expand in 2 s, 1200 in 39 s).
    Fix: one instance, the code changed by ``alter`` between short transients; the trim search keeps
    one ngspice process in pipe mode and alters the trim codes between runs.
+   Cause found later: a device whose W or L is an expression (``W={wn}`` in a sized local cell)
+   keeps every model bin of the kit through expansion; with numbers, ngspice keeps the one that
+   fits. deser4, deser_ld and rst_sync wrote their local inverters and gates that way. Fix: one
+   local cell for each size, the sizes as numbers (the same devices): bench deser's deck reads
+   and solves its operating point in 2.3 CPU-s against 6.7, the lane's deck in 14.6 against 39.6
+   (the clean-clone CI's lane deck at tt); benches deser and txrst at tt print the same figures
+   to the last digit. grs_predrv still writes its sizes as expressions (its deck reads in ~1.7 s).
 
 CI over its CPU budget once the front end was drawn
    The clean-clone CI of a81e9ab took 158.2 CPU-minutes against 150: bench offset's 30 seeds

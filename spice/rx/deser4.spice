@@ -15,35 +15,62 @@
 .subckt deser4 q ck ld d0 d1 d2 d3 vdd vss
 
 * --- cells of this block (local to deser4) ---------------------------------------------------
-* inverter, n wn / p wp
-.subckt d4_inv i o vdd vss wn=0.5 wp=1
-XMn o i vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* Sizes are numbers on the device lines (ngspice then keeps only the kit's matching model bin)
+* inverters: unit n 0.5 / p 1; keeper 0.42 / 0.84; clock 1 / 2; output 0.75 / 1.5
+.subckt d4_inv i o vdd vss
+XMn o i vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends d4_inv
-* transmission gate a-b, on while gn is high (gp its complement); n wn / p wp
-.subckt d4_tg a b gn gp vdd vss wn=0.5 wp=0.5
-XMn a gn b vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMp a gp b vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.subckt d4_invk i o vdd vss
+XMn o i vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends d4_invk
+.subckt d4_invc i o vdd vss
+XMn o i vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends d4_invc
+.subckt d4_invo i o vdd vss
+XMn o i vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends d4_invo
+* transmission gate a-b, on while gn is high (gp its complement): unit n 0.5 / p 0.5; keeper
+* 0.42 / 0.42
+.subckt d4_tg a b gn gp vdd vss
+XMn a gn b vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp a gp b vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends d4_tg
+.subckt d4_tgk a b gn gp vdd vss
+XMn a gn b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp a gp b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends d4_tgk
 * master-slave flop on the rise of ck (ckb its complement), non-inverting: the master TG is open
-* while ck is low, the slave TG while ck is high; each stage has a minimum keeper (inverter
-* 0.42 / 0.84 and TG 0.42 / 0.42) that closes its loop while its input TG is off.
-* Output inverter n wqn / p wqp.
-.subckt d4_dff d q ck ckb vdd vss wqn=0.5 wqp=1
+* while ck is low, the slave TG while ck is high; each stage has a minimum keeper that closes its
+* loop while its input TG is off. d4_dff: unit output inverter; d4_dffo: the output size.
+.subckt d4_dff d q ck ckb vdd vss
 Xm1 d m ckb ck vdd vss d4_tg
 Xm2 m mi vdd vss d4_inv
-Xm3 mi mk vdd vss d4_inv wn=0.42 wp=0.84
-Xm4 mk m ck ckb vdd vss d4_tg wn=0.42 wp=0.42
+Xm3 mi mk vdd vss d4_invk
+Xm4 mk m ck ckb vdd vss d4_tgk
 Xs1 mi s ck ckb vdd vss d4_tg
-Xs2 s q vdd vss d4_inv wn={wqn} wp={wqp}
-Xs3 q sk vdd vss d4_inv wn=0.42 wp=0.84
-Xs4 sk s ckb ck vdd vss d4_tg wn=0.42 wp=0.42
+Xs2 s q vdd vss d4_inv
+Xs3 q sk vdd vss d4_invk
+Xs4 sk s ckb ck vdd vss d4_tgk
 .ends d4_dff
+.subckt d4_dffo d q ck ckb vdd vss
+Xm1 d m ckb ck vdd vss d4_tg
+Xm2 m mi vdd vss d4_inv
+Xm3 mi mk vdd vss d4_invk
+Xm4 mk m ck ckb vdd vss d4_tgk
+Xs1 mi s ck ckb vdd vss d4_tg
+Xs2 s q vdd vss d4_invo
+Xs3 q sk vdd vss d4_invk
+Xs4 sk s ckb ck vdd vss d4_tgk
+.ends d4_dffo
 
 * --- local clock: the TGs take ck itself and ckb = NOT(ck), one 2x unit inverter for 16 TG
 *     gates (~12 fF), ~25 ps at tt: one stage of clock insertion, not two, so the flops close
 *     well inside the slicer's clock-to-q (hold) at every corner
-XCK1 ck ckb vdd vss d4_inv wn=1 wp=2
+XCK1 ck ckb vdd vss d4_invc
 * --- ldb = NOT(ld) for the load muxes (4 TG pairs, ~4 fF): unit size
 XLD1 ld ldb vdd vss d4_inv
 
@@ -58,18 +85,18 @@ XS3 s2 s3 ck ckb vdd vss d4_dff
 *     unit, the hold TG (output fed back) minimum. Output inverters n 0.75 / p 1.5 for the gear.
 * d0: load s3 (oldest bit of the four)
 XP0l s3 p0d ld ldb vdd vss d4_tg
-XP0h d0 p0d ldb ld vdd vss d4_tg wn=0.42 wp=0.42
-XP0 p0d d0 ck ckb vdd vss d4_dff wqn=0.75 wqp=1.5
+XP0h d0 p0d ldb ld vdd vss d4_tgk
+XP0 p0d d0 ck ckb vdd vss d4_dffo
 * d1: load s2 (second)
 XP1l s2 p1d ld ldb vdd vss d4_tg
-XP1h d1 p1d ldb ld vdd vss d4_tg wn=0.42 wp=0.42
-XP1 p1d d1 ck ckb vdd vss d4_dff wqn=0.75 wqp=1.5
+XP1h d1 p1d ldb ld vdd vss d4_tgk
+XP1 p1d d1 ck ckb vdd vss d4_dffo
 * d2: load s1 (third)
 XP2l s1 p2d ld ldb vdd vss d4_tg
-XP2h d2 p2d ldb ld vdd vss d4_tg wn=0.42 wp=0.42
-XP2 p2d d2 ck ckb vdd vss d4_dff wqn=0.75 wqp=1.5
+XP2h d2 p2d ldb ld vdd vss d4_tgk
+XP2 p2d d2 ck ckb vdd vss d4_dffo
 * d3: load s0 (newest)
 XP3l s0 p3d ld ldb vdd vss d4_tg
-XP3h d3 p3d ldb ld vdd vss d4_tg wn=0.42 wp=0.42
-XP3 p3d d3 ck ckb vdd vss d4_dff wqn=0.75 wqp=1.5
+XP3h d3 p3d ldb ld vdd vss d4_tgk
+XP3 p3d d3 ck ckb vdd vss d4_dffo
 .ends deser4

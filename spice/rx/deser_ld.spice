@@ -23,16 +23,39 @@
 .subckt deser_ld ck ck250 rst align ld vdd vss
 
 * --- cells of this block (local to deser_ld) -------------------------------------------------
-* inverter, n wn / p wp, channel length l
-.subckt dl_inv i o vdd vss wn=0.5 wp=1 l=0.15
-XMn o i vss vss sky130_fd_pr__nfet_01v8 W={wn} L={l} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L={l} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* Sizes are numbers on the device lines (ngspice then keeps only the kit's matching model bin)
+* inverters: unit n 0.5 / p 1; keeper 0.42 / 0.84; clock 1 / 2; delay 0.42 / 0.84 at L 0.4;
+* ld driver 1.5 / 3
+.subckt dl_inv i o vdd vss
+XMn o i vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dl_inv
-* transmission gate a-b, on while gn is high (gp its complement); n wn / p wp
-.subckt dl_tg a b gn gp vdd vss wn=0.5 wp=0.5
-XMn a gn b vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMp a gp b vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.subckt dl_invk i o vdd vss
+XMn o i vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends dl_invk
+.subckt dl_invc i o vdd vss
+XMn o i vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends dl_invc
+.subckt dl_invd i o vdd vss
+XMn o i vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.4 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends dl_invd
+.subckt dl_invo i o vdd vss
+XMn o i vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends dl_invo
+* transmission gate a-b, on while gn is high (gp its complement): unit n 0.5 / p 0.5; keeper
+* 0.42 / 0.42
+.subckt dl_tg a b gn gp vdd vss
+XMn a gn b vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp a gp b vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends dl_tg
+.subckt dl_tgk a b gn gp vdd vss
+XMn a gn b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp a gp b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends dl_tgk
 * NAND2 o = !(a b): series nfets 2x unit (1.0 um, a next to the output), pfets 1.0 um
 .subckt dl_nand2 a b o vdd vss
 XMna o a x vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,24 +87,24 @@ XMpb x b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58
 .subckt dl_rdff d q ck ckb rst rstb vdd vss
 Xm1 d m ckb ck vdd vss dl_tg
 Xm2 m rstb mb vdd vss dl_nand2
-Xm3 mb mk vdd vss dl_inv wn=0.42 wp=0.84
-Xm4 mk m ck ckb vdd vss dl_tg wn=0.42 wp=0.42
+Xm3 mb mk vdd vss dl_invk
+Xm4 mk m ck ckb vdd vss dl_tgk
 Xs1 mb s ck ckb vdd vss dl_tg
 Xs2 s rst q vdd vss dl_nor2
-Xs3 q sk vdd vss dl_inv wn=0.42 wp=0.84
-Xs4 sk s ckb ck vdd vss dl_tg wn=0.42 wp=0.42
+Xs3 q sk vdd vss dl_invk
+Xs4 sk s ckb ck vdd vss dl_tgk
 .ends dl_rdff
 
 * --- local clock: ckb = NOT(ck), ckt = NOT(ckb); 6 flops, ~24 TG gates (~15 fF): 2x unit
-XCK1 ck ckb vdd vss dl_inv wn=1 wp=2
-XCK2 ckb ckt vdd vss dl_inv wn=1 wp=2
+XCK1 ck ckb vdd vss dl_invc
+XCK2 ckb ckt vdd vss dl_invc
 * --- rstb = NOT(rst): static, unit size
 XR1 rst rstb vdd vss dl_inv
 * --- ck250 delay: two long-channel inverters (n 0.42 / p 0.84, L 0.4 um, ~120 ps each at tt)
 *     then two unit inverters that square the edge for f1 (a 170 ps slew at ss_hot gave f1 a
 *     > 140 ps setup); ~0.3 ns in all at tt. The first is this bit's ck250 spine load (~4.3 fF)
-XD1 ck250 c25a vdd vss dl_inv wn=0.42 wp=0.84 l=0.4
-XD2 c25a c25b vdd vss dl_inv wn=0.42 wp=0.84 l=0.4
+XD1 ck250 c25a vdd vss dl_invd
+XD2 c25a c25b vdd vss dl_invd
 XD3 c25b c25c vdd vss dl_inv
 XD4 c25c c25d vdd vss dl_inv
 
@@ -109,5 +132,5 @@ XG1f g1n g1 ckt ckb rst rstb vdd vss dl_rdff
 XL1 g1 g0b ldn vdd vss dl_nor2
 XL0 ldn ldq ckt ckb rst rstb vdd vss dl_rdff
 XL2 ldq ldi vdd vss dl_inv
-XL3 ldi ld vdd vss dl_inv wn=1.5 wp=3
+XL3 ldi ld vdd vss dl_invo
 .ends deser_ld

@@ -27,16 +27,34 @@
 .subckt rst_sync ck1g ck1gb rst rst_d vdd vss
 
 * --- cells of this block (local to rst_sync) ---------------------------------------------------
-* inverter, n wn / p wp
-.subckt rs_inv i o vdd vss wn=0.5 wp=1
-XMn o i vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* Sizes are numbers on the device lines (ngspice then keeps only the kit's matching model bin)
+* inverters: unit n 0.5 / p 1; keeper 0.42 / 0.84; driver stages 1.5 / 3 and 5 / 10
+.subckt rs_inv i o vdd vss
+XMn o i vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends rs_inv
-* transmission gate a-b, on while gn is high (gp its complement); n wn / p wp
-.subckt rs_tg a b gn gp vdd vss wn=0.5 wp=0.5
-XMn a gn b vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMp a gp b vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.subckt rs_invk i o vdd vss
+XMn o i vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends rs_invk
+.subckt rs_inv3 i o vdd vss
+XMn o i vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends rs_inv3
+.subckt rs_inv10 i o vdd vss
+XMn o i vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMp o i vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends rs_inv10
+* transmission gate a-b, on while gn is high (gp its complement): unit n 0.5 / p 0.5; keeper
+* 0.42 / 0.42
+.subckt rs_tg a b gn gp vdd vss
+XMn a gn b vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp a gp b vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends rs_tg
+.subckt rs_tgk a b gn gp vdd vss
+XMn a gn b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp a gp b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends rs_tgk
 * NAND2 o = !(a b): series nfets 2x unit (1.0 um, a next to the output), pfets 1.0 um
 .subckt rs_nand2 a b o vdd vss
 XMna o a x vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,12 +75,12 @@ XMpb x b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58
 .subckt rs_rdff d q ck ckb rst rstb vdd vss
 Xm1 d m ckb ck vdd vss rs_tg
 Xm2 m rstb mb vdd vss rs_nand2
-Xm3 mb mk vdd vss rs_inv wn=0.42 wp=0.84
-Xm4 mk m ck ckb vdd vss rs_tg wn=0.42 wp=0.42
+Xm3 mb mk vdd vss rs_invk
+Xm4 mk m ck ckb vdd vss rs_tgk
 Xs1 mb s ck ckb vdd vss rs_tg
 Xs2 s rst q vdd vss rs_nor2
-Xs3 q sk vdd vss rs_inv wn=0.42 wp=0.84
-Xs4 sk s ckb ck vdd vss rs_tg wn=0.42 wp=0.42
+Xs3 q sk vdd vss rs_invk
+Xs4 sk s ckb ck vdd vss rs_tgk
 .ends rs_rdff
 
 * --- rstb = NOT(rst) for the three master NANDs (~6 um of gate, ~10 fF): unit, reset is static
@@ -77,6 +95,6 @@ XF3 q2 q3 ck1g ck1gb rst rstb vdd vss rs_rdff
 *     n 5 / p 10 um (~27 fF of gate): its nfet pulls rst_d down, the release edge; f3's edge to
 *     rst_d at vdd/2 ~0.25 ns at tt (scratch run)
 XD1 q3 d1 vdd vss rs_inv
-XD2 d1 d2 vdd vss rs_inv wn=1.5 wp=3
-XD3 d2 rst_d vdd vss rs_inv wn=5 wp=10
+XD2 d1 d2 vdd vss rs_inv3
+XD3 d2 rst_d vdd vss rs_inv10
 .ends rst_sync
