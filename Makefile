@@ -2,6 +2,7 @@
 #   make lane    set up, then run the transistor lane at the typical corner (signoff sim)
 #   make check   set up, run the tests and the whole sign-off (what .ci/run calls)
 #   make crossed the block benches at the crossed corners, outside CI (doc/crossed_corners.rst)
+#   make flow    the logic through the stock ORFS flow (flow/run.sh), and its figures
 # ngspice, signoff and the SKY130 kit ($PDK_ROOT) come with the machine.
 
 VENV   := build/venv
@@ -173,3 +174,15 @@ build/layout/rx_fe.gds: $(foreach c,$(LAYOUT_CELLS),build/layout/$(c).gds)
 
 layout-png: build/layout/rx_fe.gds
 	$(PYTHON_EXE) tools/render_gds.py build/layout/rx_fe.gds doc/img/rx_fe_layout.png 900
+
+# --- The logic through the stock ORFS flow ($(FLOW_HOME), sky130hd; flow/config.mk,
+# flow/constraint.sdc): synthesis to detailed routing, the slow and fast corners' slack, the
+# router's violations, and cells, area and power at tt (doc/flow.rst). The bench `flow` runs the
+# same script in build/flow/bench (make check runs it through signoff); this target is for
+# designing, in build/flow/run.
+.PHONY: flow
+flow: setup
+	@command -v yosys >/dev/null || { echo "flow: yosys is missing"; exit 1; }
+	@command -v openroad >/dev/null || { echo "flow: openroad is missing"; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "flow: FLOW_HOME has no ORFS Makefile"; exit 1; }
+	$(PY) -m tobra.flow_report --run build/flow/run

@@ -1,0 +1,38 @@
+# config.mk -- the lane logic (tobra_logic, rtl/) through the stock ORFS flow on sky130hd.
+# Run by flow/run.sh (make -C $FLOW_HOME DESIGN_CONFIG=<this file>); the working folders are the
+# caller's WORK_HOME under build/flow/.
+TOBRA := $(abspath $(dir $(DESIGN_CONFIG))..)
+
+export DESIGN_NAME     = tobra_logic
+export DESIGN_NICKNAME = tobra_logic
+export PLATFORM        = sky130hd
+
+# The package first, then the modules: read_slang reads them all at once (SystemVerilog)
+export VERILOG_FILES      = $(TOBRA)/rtl/tobra_pkg.sv \
+                            $(filter-out $(TOBRA)/rtl/tobra_pkg.sv,$(sort $(wildcard $(TOBRA)/rtl/*.sv)))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(TOBRA)/flow/constraint.sdc
+# ABC's delay target (ps, at the typical Liberty it maps with): the ck250 period. ORFS reads it
+# from the SDC only where the period is a literal
+export ABC_CLOCK_PERIOD_IN_PS = 4000
+
+# Slow and fast corners, each past the specification's supply range (1.71-1.89 V): the kit's
+# ss at 1.60 V, 100 C and ff at 1.95 V, -40 C; the flow repairs setup and hold at both
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ~27k cells, 0.28 mm2 before buffering: a square core at 40%, placed at 55% (at 45% and 60%
+# global placement ran routability passes against ~1.1 congestion: 490 CPU s)
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY    = 0.55
+
+# Repair to a margin, so that the routed design keeps positive slack after extraction
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN  = 0.1
+# every repair starts from the worst path; past it, 5% of the violating endpoints
+export TNS_END_PERCENT    = 5
+
+# The final report's session also writes each corner's worst setup and hold slack (corners.tcl)
+export POST_FINAL_REPORT_TCL = $(TOBRA)/flow/corners.tcl
