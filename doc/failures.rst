@@ -582,6 +582,21 @@ CI over its 150 CPU-minutes with the slicer drawn (152.9 CPU-minutes)
    lane's PRBS7 run 18 words for 19 (128 bits compared, 127 asked). Tried and not kept: bypass
    in bench deser (138 -> 142 CPU s at tt, no saving).
 
+The logic misses its 8 ns word at the flow's slow corner (bench flow)
+   Run through the stock ORFS flow (doc/flow.rst; the kit's ss at 1.60 V, 100 C, 5% derate), the
+   synthesised logic's worst setup path with ideal clocks and no wires is 14.8 ns on rx_ck125
+   (train_seq: the schedule lengths of rx_cfg through ``b2 = b1 + prbs``, ``dsk_dead = b2 - g`` and
+   ``cnt_q >= dsk_dead`` into the state and every register that the state enables) and 14.6 ns on
+   tx_ck125 (tx_sched: ``b3 = b2 + train``, ``cnt_q + 1 < b3``); about 2,500 endpoints fail, in
+   train_seq, the checkers' run-length and saturating counts and the register block. Cause: 18-bit
+   sums and compares of registers that change only at a start, evaluated every word, as ripple
+   chains of fa / ha and maj3 cells (~0.9 ns a bit at that corner). Tried in the flow alone: no
+   adder map with ABC's delay target of 4000 ps (the same 14.8 ns: ABC keeps the ripple
+   structure); the flow's wrapped operators (Han-Carlson prefix adders), not run to its end (over
+   7 minutes in Yosys's extract_fa, against 3.5 for the whole synthesis without it). Not fixed: the RTL change it needs (the schedule's boundaries and the
+   checkers' counts registered a word ahead) changes the logic's cycle timing and must be rerun on
+   the logic bench. The routed figures are in signoff/pending (flow_setup_slack).
+
 Crossed corners (outside CI, doc/crossed_corners.rst)
 -----------------------------------------------------
 

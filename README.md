@@ -17,8 +17,8 @@ that the logic found, at every corner. The receiver front end is drawn: the term
 level shifter with its replica and the slicer with its trim (`layout/`, Magic Tcl on the kit's
 device generators) pass DRC and LVS, and every bench simulates all three extracted (the slicer
 twice in each bit). The residual offset over 30 mismatch seeds is taken after the logic's trim
-search, on the extracted front end. The logic's OpenROAD flow and the datasheet are not built yet;
-see `signoff/pending`.
+search, on the extracted front end. The logic goes through the stock OpenROAD flow but misses its
+setup slack at the slow corner, and the datasheet is not built yet; see `signoff/pending`.
 
 ## Block diagram
 
@@ -189,6 +189,7 @@ bench and a lane run; `make params-typ` rewrites `model/params_typ.txt` (the log
 typical parameters) from the model bench's characterisation at tt; `make layout-png` redraws
 `doc/img/rx_fe_layout.png` from the GDS (KLayout's Python module, `$PYTHON_EXE`). The offset bench
 runs its 30 seeds on every core unless told: `signoff sim signoff/tobra.toml offset --corner tt -j 2`.
+`make flow` runs the logic through the stock ORFS flow (`flow/`: Yosys and OpenROAD from `$FLOW_HOME`, sky130hd, two threads) into `build/flow/run` and prints its slack at the slow and fast corners, the router's violations, and cells, area and power at tt (`doc/flow.rst`); the bench `flow` runs the same in `signoff run`.
 
 `signoff` is a tool the project needs: it is the project's sign-off, installed on the machine, and
 the project writes no check of its own for what it judges. `make check` runs `signoff run` whole
