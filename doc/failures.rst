@@ -595,7 +595,10 @@ The logic misses its 8 ns word at the flow's slow corner (bench flow)
    structure); the flow's wrapped operators (Han-Carlson prefix adders), not run to its end (over
    7 minutes in Yosys's extract_fa, against 3.5 for the whole synthesis without it). Not fixed: the RTL change it needs (the schedule's boundaries and the
    checkers' counts registered a word ahead) changes the logic's cycle timing and must be rerun on
-   the logic bench. The routed figures are in signoff/pending (flow_setup_slack).
+   the logic bench. After the clock tree the worst path is -12.56 ns (train_seq's ``time_o``), and
+   rx_gear's half-period paths (``ph_q`` on the ck250 fall enabling ``pair_q`` on the next rise,
+   2 ns) miss by 2.04 ns: rx_ck125's tree is ~3.7 ns at the slow corner and rx_ck250's ~1.9 ns.
+   Figures and attempts: signoff/pending (flow_setup_slack).
 
 Crossed corners (outside CI, doc/crossed_corners.rst)
 -----------------------------------------------------

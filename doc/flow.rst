@@ -62,3 +62,19 @@ after the rx_ck250 rise (review E1). The codes, settle and align to the analog b
 status and register bus to and from the chiplet's logic are given half a word (4 ns) on their
 ck125. The resets are timed as released by the chiplet's reset synchroniser 0-0.5 ns after a
 ck125 rise. Inputs are driven by a buf_4 and outputs load 10 fF.
+
+OpenSTA warns that each generated ck125 has no path from its ck250 (STA-1062): the divider is
+outside the logic, so the ck125 edges are ck250's divided by two with the stated source latency.
+
+Cost
+----
+
+One run at 9b11a4a (``flow/run.sh`` outside signoff, two threads, the machine shared), CPU
+seconds (user + system) by step: synthesis 170, floorplan 60, placement 780 (global placement
+533, in routability passes against ~1.05-1.18 congestion), clock tree with its timing repair 564,
+global routing with its pin access and repair 2,159 and still repairing when the run was ended
+(58 minutes of wall, ~3,730 CPU s in all); detailed routing and the final report were not
+reached. The repair steps (274 s of repair_timing in the clock tree's step alone) work against
+~2,500 setup endpoints that miss by up to 12.9 ns at the slow corner (``doc/failures.rst``); the
+worst hold endpoints after the clock tree were inputs (``tx_word_i``), whose hold counts from the
+ideal port clock against ~3 ns of tree latency.
