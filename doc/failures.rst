@@ -616,8 +616,26 @@ The characterisation's CPU, second round (review F5, not met)
    clock's drift no larger except ck_spacing at tt (0.99 -> 1.11 ps). Tried, not kept: 13
    levels a pass (one pass less, +1 ns each; thresholds as far as with 260 mV); device bypass
    in the data bit's run (ff_cold: CKd within 2 ps, but 946 of 3646 time points rejected,
-   ~15% of that run saved). Not built: the four cells' sizes as numbers (circuits, listed in
-   signoff/pending, model_char_cpu); at 90 CPU s the budget is not met.
+   ~15% of that run saved). deser4, deser_ld and rst_sync then took their sizes as numbers (the entry on subcircuit
+   expansion above); at 90 CPU s the budget is not met.
+
+The logic misses its 8 ns word at the flow's slow corner (bench flow)
+   Run through the stock ORFS flow (doc/flow.rst; the kit's ss at 1.60 V, 100 C, 5% derate), the
+   synthesised logic's worst setup path with ideal clocks and no wires is 14.8 ns on rx_ck125
+   (train_seq: the schedule lengths of rx_cfg through ``b2 = b1 + prbs``, ``dsk_dead = b2 - g`` and
+   ``cnt_q >= dsk_dead`` into the state and every register that the state enables) and 14.6 ns on
+   tx_ck125 (tx_sched: ``b3 = b2 + train``, ``cnt_q + 1 < b3``); about 2,500 endpoints fail, in
+   train_seq, the checkers' run-length and saturating counts and the register block. Cause: 18-bit
+   sums and compares of registers that change only at a start, evaluated every word, as ripple
+   chains of fa / ha and maj3 cells (~0.9 ns a bit at that corner). Tried in the flow alone: no
+   adder map with ABC's delay target of 4000 ps (the same 14.8 ns: ABC keeps the ripple
+   structure); the flow's wrapped operators (Han-Carlson prefix adders), not run to its end (over
+   7 minutes in Yosys's extract_fa, against 3.5 for the whole synthesis without it). Not fixed: the RTL change it needs (the schedule's boundaries and the
+   checkers' counts registered a word ahead) changes the logic's cycle timing and must be rerun on
+   the logic bench. After the clock tree the worst path is -12.56 ns (train_seq's ``time_o``), and
+   rx_gear's half-period paths (``ph_q`` on the ck250 fall enabling ``pair_q`` on the next rise,
+   2 ns) miss by 2.04 ns: rx_ck125's tree is ~3.7 ns at the slow corner and rx_ck250's ~1.9 ns.
+   Figures and attempts: signoff/pending (flow_setup_slack).
 
 Crossed corners (outside CI, doc/crossed_corners.rst)
 -----------------------------------------------------
