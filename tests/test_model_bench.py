@@ -273,7 +273,8 @@ def test_stress_deck_swaps_the_channel(tmp_path, monkeypatch):
     from tobra import characterise
     from tobra.lane import Corner
 
-    c = Corner("tt", 1.8, 0.25, "h.spice", "n.spice", tmp_path)
+    (tmp_path / "n.spice").write_text("* The cells of bench model\n")
+    c = Corner("tt", 1.8, 0.25, "h.spice", str(tmp_path / "n.spice"), tmp_path)
     d = mb.stress_fe_deck(c, 45.0)
     assert "Xch pad_tx pad_rx 0 chan_stress" in d
     assert "chan_stress.spice" in d

@@ -62,7 +62,7 @@ import numpy as np
 from tobra import bits as tbits
 from tobra import wave
 from tobra.lane import (LANE_INCLUDES, BenchError, Corner, Session, alter_code, clock_pair,
-                        code_sources, figures, run_ngspice, supplies, vgrs_rail)
+                        code_sources, figures, netlist_views, run_ngspice, supplies, vgrs_rail)
 
 UI_S = 500e-12
 TCK_S = 1e-9
@@ -184,7 +184,8 @@ def cpu_s() -> float:
 
 def _header(c: Corner, title: str) -> str:
     return (f"* {title}\n* written by tobra/characterise.py at corner {c.name}; transistors "
-            f"(schematic) with estimated wire loads\n.include {c.header}\n.include {c.netlist}\n"
+            f"({netlist_views(c.netlist)}) with estimated wire loads\n.include {c.header}\n"
+            f".include {c.netlist}\n"
             + LANE_INCLUDES)
 
 
@@ -1204,7 +1205,8 @@ def characterise(c: Corner, out: Path | None = None, echo=print) -> dict:
     p = params_from(drv, fe, ck)
     out = Path(out) if out else c.workdir / f"params_{c.name}.txt"
     write_params(out, p, c.name)
-    echo(f"# model parameters at {c.name} written to {out} (transistor runs, schematic)")
+    echo(f"# model parameters at {c.name} written to {out} (transistor runs, "
+         f"{netlist_views(c.netlist)})")
     for k in MAIN:
         echo(f"{k} = {p[k]:.6g}")
     for k in range(len(SL_CODES)):

@@ -77,6 +77,18 @@ class Corner:
                    os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]))
 
 
+def netlist_views(path) -> str:
+    """How the bench's netlist holds its cells, for the decks' and figures' tags: "schematic",
+    or "schematic; A, B extracted" for the cells that signoff's netlist marks "* NAME, extracted
+    by ...". A missing netlist raises BenchError."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise BenchError(f"lane: the netlist {path} can't be read ({exc})") from exc
+    ext = re.findall(r"^\* (\w+), extracted by ", text, flags=re.M)
+    return "schematic; " + ", ".join(ext) + " extracted" if ext else "schematic"
+
+
 def say(name: str, value) -> None:
     """One figure a line, as signoff reads it."""
     if isinstance(value, float):
@@ -168,7 +180,7 @@ def vgrs_rail(net: str) -> str:
 
 PREAMBLE = """\
 * {title}
-* written by tobra/lane.py at corner {corner}; transistors (schematic) with estimated wire loads
+* written by tobra/lane.py at corner {corner}; transistors ({views}) with estimated wire loads
 .include {header}
 .include {netlist}
 """
@@ -342,7 +354,7 @@ def lane_deck(c: Corner, trim_e: int, trim_o: int, code: int, n_words: int, t_en
         meas.append(f"meas tran i_{src} avg i(v{src}) from={t_a:.4e} to={t_b:.4e}")
         meas.append(f'echo "i_{src} = $&i_{src}"')
     return (PREAMBLE.format(title="lane: PRBS7 through the transistor lane", corner=c.name,
-                            header=c.header, netlist=c.netlist)
+                            header=c.header, netlist=c.netlist, views=netlist_views(c.netlist))
             + lane_netlist(trim_e, trim_o, code, words) + CONTROL.format(body="\n".join(meas)))
 
 
@@ -466,7 +478,8 @@ def main(argv=None) -> int:
                     "and skip the model (a design aid; signoff runs the bench without it)")
     args = ap.parse_args(argv)
     c = Corner.from_env()
-    note(f"transistor lane at {c.name}: vdd {c.vdd} V, vgrs {c.vgrs} V (schematic, estimated wire loads)")
+    note(f"transistor lane at {c.name}: vdd {c.vdd} V, vgrs {c.vgrs} V ({netlist_views(c.netlist)}, "
+         "estimated wire loads)")
 
     model = None
     if args.codes:
@@ -497,7 +510,7 @@ def main(argv=None) -> int:
         from tobra import plots
         plots.eye_png(tr["_t"], tr["_pad"], tr["_t0"], UI_S,
                       str(c.workdir / f"eye_rx_pad_{c.name}.png"),
-                      f"RX pad eye, PRBS7, transistor lane (schematic) at {c.name}")
+                      f"RX pad eye, PRBS7, transistor lane ({netlist_views(c.netlist)}) at {c.name}")
     except Exception as exc:  # the plot is for the datasheet; the figures above stand without it
         note(f"eye plot not written: {exc}")
     return 0
