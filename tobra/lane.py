@@ -187,9 +187,6 @@ set wr_vecnames
 option numdgt=12
 * KLU and Gear: the faster of the settings that ran the lane through (doc/failures.rst)
 option klu method=gear
-* device bypass: a device whose terminal voltages moved within the tolerances since its last
-* evaluation keeps it; the lane's figures the same at the three corners (doc/failures.rst)
-option bypass=1
 {body}
 .endc
 .end
