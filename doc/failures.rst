@@ -46,6 +46,28 @@ A failed ``meas`` expression in a control block
    ``val={vdd/2}`` is not valid in a .control ``meas``; the delay table printed nothing. Fix: the
    bench writes the number. The bench reads only figures it printed and fails on a missing one.
 
+The lane's PRBS7 transient is the largest CPU item of CI (found, not mended)
+   Where it goes at tt (the bench's lane.sp from 120d7ee run again alone with ``rusage all``,
+   schematic with the front end extracted, machine loaded to 6-8 runs on 8 cores): 957 CPU s,
+   of which reading and expanding the deck ~34 s, the operating point ~1 s (56 iterations),
+   the transient 922 s: 10,711 equations, 11,767 time points (700 rejected), the step held at
+   its 10 ps limit, 4.0 Newton iterations a point; device evaluation 674 s, factoring 87, LTE
+   37. ss_hot 804 and ff_cold 895 CPU s alone. Tried, each against the unchanged deck at the
+   same codes (tolerances: eye 1 mV / 0.01 UI, CKd duty 0.1 point, spacing 1 ps, energy 1%):
+   ``option bypass=1`` (459f596, whole bench at ss_hot and ff_cold, its deck alone at tt):
+   tt 957 -> 788 CPU s with every figure within 0.3 ps / 0.05 point / 0.03 mV at the pad, ss_hot
+   within 0.31 ps / 0.04 point / 0.05 mV (bench 1079 CPU s); at ff_cold the operating point differs
+   (the RX pad 66.9 mV for 22.2, ck1g_rx 0.84 V for 1.68), the clock lane's first edge comes at
+   8.2 ns for 2.3, the quiet pad is 18.9 mV for 22.2 at 19 ns, and CKd duty 50.65 -> 49.37%,
+   spacing error 42.2 -> 34.7 ps, its drift -0.27 -> +3.9 ps, eye centre 1.6 -> 6.0 mV: not
+   kept (bypass broke the characterisation at ff_cold too: entry below). A 20 ps step limit at tt:
+   836 CPU s, 10,403 points with 1,900 rejected, spacing -1.9 ps and duty -0.17 point: not
+   kept. Not tried: a shorter lead (SETTLE's 20 ns is the clkamp bench's settle_min, the
+   shortest the product runs); an earlier end (the 16th compared ck250 rise is at 90.99 ns of
+   92 at tt: ~1% saved, and that word lost wherever the RX clock comes ~1 ns later). Next:
+   bypass in the transient alone, after an operating point solved without it, run at the three
+   corners.
+
 Package
 -------
 
