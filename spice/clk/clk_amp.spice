@@ -15,12 +15,16 @@
 * Now Cc = 0.25 pF (a ~15 MHz corner, still 65x below the clock; nothing but the 1 GHz tone
 * comes down this lane), so the loop alone takes ~25-50 ns (ckpath after settle falls; clkamp), and
 * while settle is high the switch below brings x near its running level within 20 ns.
-* vr drives an identical coupling capacitor and self-biased inverter (output unloaded), so rx_ls sees
-* the same load on vo and vr and its replica leg stays matched; the clock itself is taken from vo.
-* Figures (schematic): clkamp bench settle_min 20 / 20 / 20 ns at tt / ss_hot / ff_cold, duty step
-* when settle falls 0.15 / 1.10 / 0.20 points, clk running at 49-50% while settle is high; in the clock
-* lane (ckpath, SETTLE 30 ns) CKd 50.5% and CKd-to-CKdb 509 ps at tt 50-60 ns after settle falls.
-* P/N width ratio 2 in S1..S4 puts each switching point near S1's self-bias (0.87 V at tt, op).
+* vr drives the same coupling capacitor and resistor and a self-biased inverter (output unloaded) of
+* nearly S1's input capacitance, so rx_ls sees nearly the same load on vo and vr and its replica leg
+* stays matched; the clock itself is taken from vo.
+* Low supply and cold (1.71 V, -40 C, slow devices): standard devices self-biased at their switching
+* point carry ~2.5 uA there (Vtn + |Vtp| nears vdd) and give no gain at 1 GHz, so S1 is on lvt devices,
+* sized so that its self-bias point tracks S2's switching point over the locked corners (15-17 mV
+* above it at tt, ss_hot and ff_cold, op), and S2 has a small lvt inverter beside its standard one,
+* which carries S2 where the standard pair is in weak inversion and takes its switching point
+* towards S1's there (74 mV under S1's self-bias with the standard pair alone, 26 mV with both).
+* P/N width ratio 2 in the standard S2..S4 puts each switching point near S1's self-bias.
 .subckt clk_amp vo vr settle clk clkb vdd vss
 * coupling capacitor: 11.2 um x 11.2 um MIM, 0.25 pF; 1 GHz divides by ~10-15% onto x's ~30-45 fF
 * (S1's gate with its Miller part, Rf's body, the switch; estimates)
@@ -42,10 +46,15 @@ XSWp xs settleb y1 vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58
 * settle inverter for the pfet's gate: a ~2 fF load on the logic's settle net
 XSIn settleb settle vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSIp settleb settle vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* first inverter: Wn=1.0: gain 4.1 at 1 GHz into S2 (ac at tt), so +-0.35 V in swings y1 nearly rail to rail; ~100 uA bias
-XS1n y1 x vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1p y1 x vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vr side: the same capacitor, resistor and inverter, for equal loads on vo and vr
+* first inverter, lvt: 55 uA at its self-bias at tt, 22 uA at ss, 1.71 V, -40 C (2.5 uA for the
+* standard pair; op), so the lane's 0.43 V peak to peak at vo swings y1 0.31-1.36 V there; the pfet at
+* the lvt pfet's shortest L 0.35, 2.0 um against the nfet's 0.8: a self-bias 16 mV over S2's switching
+* point keeps clk's duty at the lane's swing at or under the standard pair's at the locked corners
+XS1n y1 x vss vss sky130_fd_pr__nfet_01v8_lvt W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XS1p y1 x vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.0 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vr side: the same capacitor and resistor, and a standard inverter whose input capacitance is
+* within a few fF of S1's; vr carries no clock, so its load is matched and its gain is not: the
+* standard pair draws 25 uA at tt where an lvt twin would draw 55 (clk_amp's power +11% at tt)
 XCr vr xr sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2 mult=1
 XRr yr xr vss sky130_fd_pr__res_high_po W=0.35 L=480.0 mult=1
 XSRn yr xr vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -53,6 +62,12 @@ XSRp yr xr vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=
 * S2: Wn=1.0, restores the edges of S1
 XS2n y2 y1 vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2p y2 y1 vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* S2's lvt part: at 1.71 V, -40 C the standard pair's switching point (0.79 V) sits 74 mV under S1's
+* self-bias, and clk ran at ~43% there with S1 on lvt alone (bench clkamp, the lane's swing); this
+* pair, the lvt nfet's narrowest and a 0.9 um pfet, carries 9 uA there against the standard pair's
+* 2.5 and lifts the switching point to 0.83 V; at the locked corners it doubles S2's current (op)
+XS2ln y2 y1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2lp y2 y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.9 L=0.35 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
 * S3: Wn=2.0, fan-out 3 to S4
 XS3n y3 y2 vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS3p y3 y2 vdd vdd sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
