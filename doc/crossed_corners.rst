@@ -472,6 +472,75 @@ the code-63 pulse lost.
 
 Not run: ckpath at ff_cold, the lane bench at any corner.
 
+Eighth run: clk_amp with S1 on lvt and an lvt pair beside S2 (kept)
+-------------------------------------------------------------------
+
+On 2026-12-21 from 05:50 to 07:10 UTC, on branch wt-ckamp: clk_amp of commit ad06e2c (S1 on lvt, n
+0.8 um, p 2.0 um at L 0.35; an lvt pair, n 0.42, p 0.9 um at L 0.35, beside S2's standard pair;
+the vr twin on its standard devices) against the tree at 120d7ee ("before"). Bench clkamp:
+``signoff sim`` at each corner (ad06e2c's design at the locked corners as committed in a2943dd;
+scratch copies of the deck with signoff's corner header gave the same figures at tt and within
+0.07 points and 17 uW at ss_hot and ff_cold). ckpath by ``signoff sim benches/crossed/crossed.toml ckpath --corner C`` with its own
+``--out``, before and ad06e2c each run on this tree; the model bench by ``signoff sim
+signoff/tobra.toml model --corner ss_hot``. All schematic, rx_term, rx_ls and the slicer
+extracted where the benches load them.
+
+====================================  ==================  ==================  ==================  ===============
+bench clkamp, before / ad06e2c        tt                  ss_hot              ff_cold             ss_cold
+====================================  ==================  ==================  ==================  ===============
+duty_err_pct (clk_duty, <= 3)         0.73 / 0.07         0.38 / 0.93         0.56 / 0.42         stops / 0.98
+settle_min_ns (settle_min)            20 / 20             20 / 20             20 / 20             stops / 20
+power_uw                              744.7 / 771.8       688.0 / 706.0       826.2 / 866.5       -- / 633.1
+skew_clkb_ps                          12.4 / 13.5         22.9 / 24.3         9.3 / 11.8          -- / 14.0
+run 4, clk at the lane's swing, %     50.49 / 49.82       50.85 / 50.81       49.94 / 49.26       stops / 46.31
+====================================  ==================  ==================  ==================  ===============
+
+At ss_cold, run 4 with settle high: clk at 37.5% (ad06e2c). ckpath, code 0, the last window
+(SETTLE 30 ns, 50-60 ns after it falls):
+
+====================================  ===============  ===============
+ckpath                                before           ad06e2c
+====================================  ===============  ===============
+tt: ck1g_rx / CKd duty, %             50.27 / 50.04    49.51 / 49.26
+tt: CKd rise to CKdb rise, ps         534.20           526.45
+ss_hot: ck1g_rx / CKd duty, %         49.34 / 49.41    49.42 / 49.47
+ss_hot: CKd rise to CKdb rise, ps     529.04           529.66
+ff_cold: ck1g_rx / CKd duty, %        50.55 / 50.64    49.23 / 49.32
+ff_cold: CKd rise to CKdb rise, ps    540.69           527.45
+ss_cold: ck1g_rx / CKd duty, %        no clock         45.10 / 42.86
+ss_cold: CKd rise to CKdb rise, ps    no clock         479.29
+====================================  ===============  ===============
+
+CKd's duty drifts 0.51 / 0.73 / 0.07 points over the windows after SETTLE falls at tt / ss_hot /
+ff_cold before, 0.94 / 0.97 / 0.63 with ad06e2c, 0.29 at ss_cold. In every window the spacing is
+CKd's high time plus CKdb's rise 33.7 / 34.7 / 34.1 ps (tt / ss_hot / ff_cold) behind CKd's fall,
+the same in both designs (50.5 ps at ss_cold): the spacing follows CKd's duty. The seventh run's
+before-figures (519.82 / 511.3 ps) came before the drawn slicer's clock wiring, with CKdb ~16 ps
+behind CKd's fall; compared with them first, ad06e2c was reverted (34e7b86), then kept on these
+runs.
+
+The model bench at ss_hot with ad06e2c: every row met (train 20.065 us, mask_trained 0,
+mask_skewed 1445, offset time-outs 1, margin 0.828 UI), the characterisation's clock deck through
+code 63 (ck_dly_63 1237 ps, ck_spacing 493.8 ps).
+
+Op of the inverters (each self-biased alone): S1's self-bias 0.889 / 0.892 / 0.901 / 0.861 V at
+tt / ss_hot / ff_cold / ss_cold against S2's standard pair's 0.872 / 0.877 / 0.883 / 0.787 V
+(0.875 / 0.883 / 0.883 / 0.834 V with its lvt pair); S1's current 55.3 / 37.9 / 86.0 / 22.0 uA
+against 25.5 / 24.0 / 36.9 / 2.5 for the standard pair.
+
+The lane at ss_cold with ad06e2c (``signoff sim benches/crossed/crossed.toml lane --corner
+ss_cold``, clk_amp as committed in a2943dd): it runs through. The characterisation passes (327.7
+CPU s; the front end's threshold search, which stopped at code 0 before, converges: its slicers
+are clocked from the clock lane, which gave no clock there), the RTL trains on the model (20.07 us;
+trim codes 31 / 31, delay code 33 for bit 0), and the transistor lane gives 0 bit errors in 128
+compared, eye 128.1 mV and 0.926 UI at the RX pad (mask width 0.799 UI), model against
+transistors 9.6% on height and 8.0% on width, 11.30 pJ/bit, clock lane 21.4 mW. Missed there:
+CKd's duty 42.70% (lane_ckd_duty, 50 +-3%) and CKd-to-CKdb 24.1 ps off (lane_ckd_spacing, 15;
+477.6 ps), as in ckpath (42.86%, 479.3 ps).
+
+Not run: bench clkamp at the crossed corners other than ss_cold, ckpath at the other crossings,
+the lane and the model bench at tt and ff_cold with ad06e2c (CI runs them).
+
 What failed
 -----------
 
@@ -479,11 +548,10 @@ As of the fifth run (the designs of CI run 3a3e4ef with grs_predrv of adb8c70):
 
 - txdrv: measures at every crossed corner, its rows met (it stopped at ss_cold before); the gate
   oxide at ff_hot_hv is 1.93974 V (1.978 V before). Both by vddl as a divider at 0.85 vdd.
-- The clock lane alone at ss_cold gives no clock: its TX sends, but clk_amp's first two
-  inverters run in weak inversion there and y2 never reaches the third's threshold; bench
-  clkamp's run 4 at the lane's swing fails there (seventh run; lvt stages ran the lane but were
-  not kept: ``crossed_clock_ss_cold``). The lane there stops earlier, in the front end's threshold
-  search.
+- The clock lane at ss_cold gave no clock (clk_amp's first two inverters in weak inversion
+  there). With S1 on lvt and an lvt pair beside S2 (eighth run, kept) it runs: the lane there
+  gives 0 bit errors in 128, but CKd runs at 42.7% and 24.1 ps off in its spacing to CKdb
+  (``crossed_clock_ss_cold``).
 - slicer (second run; the slicer in the tree): decision missed at ss_cold (201.3 ps) and
   ff_hot_lv (206.6 ps), trim step at ss_cold (2.53 mV), no code-63 threshold at ff_rchigh
   (``crossed_slicer``). The resized slicer of 666ce28 (not kept) missed ff_hot_lv (314.4 ps)

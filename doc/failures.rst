@@ -631,7 +631,7 @@ Gate oxide at ff, 1.89 V, 125 C (mended with the divider)
    (1.45-1.64 V there) the thin-oxide figure is 1.93974 V at ff_hot_hv (bench txdrv, crossed
    corner), the switches' 1.923 V.
 
-The clock lane stops at ss, 1.71 V, -40 C (clk_amp's first inverters in weak inversion; not mended)
+The clock lane stopped at ss, 1.71 V, -40 C (clk_amp's first inverters in weak inversion; mended)
    With the driver sending (TX pad -122 / +136 mV, RX pad -49 / +81 mV, vo 1.21-1.64 V), clk_amp
    gives no edge: x swings 0.54-0.96 V, y1 0.57-1.10 V, y2 0.00-0.58 V, and S3 never switches
    (scratch copy of ckpath at ss, 1.71 V, -40 C; bench ckpath stops there). Cause: the
@@ -651,8 +651,24 @@ The clock lane stops at ss, 1.71 V, -40 C (clk_amp's first inverters in weak inv
    CKd pulse ("clock: no edge within 1000 ps after 20.473 ns"). Neither kept. S2's pfet sets
    the duty (scratch, lane's swing: 2.0 um 48.5% at ss_hot, 2.6 um 53.6%); lvt n 0.42 / p 1.0
    left clk at 33% at ss_cold, n 0.7 / p 1.5 at 47.6%, lvt n with a standard p at 43.7%.
-   Next: a duty set that does not follow the corner (S3 or the clk driver sized for it), or the
-   characterisation's clock deck given margin at code 63 (char_clock_accuracy).
+   Attempt 3 (kept): S1 alone on lvt (n 0.8 um, p 2.0 um at L 0.35: 55 uA at its self-bias at tt,
+   22 uA at ss_cold against 2.5, op), its self-bias 15-17 mV over S2's switching point at the three
+   locked corners; beside S2's standard pair an lvt pair (n 0.42, p 0.9 at L 0.35), which lifts
+   S2's switching point at ss_cold from 0.79 to 0.83 V; the vr twin on its standard devices (an lvt
+   twin cost +10.8 / +14.1% power at tt / ff_cold). Bench clkamp runs at ss_cold and keeps its rows
+   at the locked corners (power +3.6 / +2.6 / +4.9% at tt / ss_hot / ff_cold); the clock lane runs
+   at ss_cold (ckpath: CKd 42.9%, spacing 479.3 ps), and at the locked corners CKd's duty and its
+   spacing to CKdb are lower or within 0.6 ps of the tree's (doc/crossed_corners.rst, eighth run);
+   the model bench at ss_hot keeps its rows. ckpath's spacing is CKd's high time plus CKdb's
+   33.7-34.7 ps behind CKd's fall (dly_line's CKdb path with the drawn slicer's clock load), so any
+   CKd duty over ~46.6% adds to the spacing error. First compared with the seventh run's
+   before-figures (519.8 / 511.3 ps, taken before the drawn slicer, when CKdb was ~16 ps behind
+   CKd's fall), the design was reverted (34e7b86); against the tree's own ckpath runs it is kept.
+   On the way (scratch, bench clkamp's run 4): S1 alone on lvt left clk at 37-43% at ss_cold and no
+   full-swing clk while settle is high (S1's self-bias 60-70 mV over S2's switching point there);
+   S1 and S2 both on lvt at n 0.8 / p 1.7 moved clk's duty at ss_hot by -2.7 points; each 0.15 um
+   on S1's pfet moves tt by ~0.5 and ss_hot by ~0.9 points.
+   Left: CKd at 42.9% at ss_cold (50 +-3% asked), and the lane there (crossed_clock_ss_cold).
 
 The slicer loses its code-63 threshold at ff with res/cap high
    The end codes have a threshold only while the trim pair's tail current stays under the

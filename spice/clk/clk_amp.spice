@@ -65,7 +65,8 @@ XS2p y2 y1 vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=
 * S2's lvt part: at 1.71 V, -40 C the standard pair's switching point (0.79 V) sits 74 mV under S1's
 * self-bias, and clk ran at ~43% there with S1 on lvt alone (bench clkamp, the lane's swing); this
 * pair, the lvt nfet's narrowest and a 0.9 um pfet, carries 9 uA there against the standard pair's
-* 2.5 and lifts the switching point to 0.83 V; at the locked corners it doubles S2's current (op)
+* 2.5 and lifts the switching point to 0.83 V; at the locked corners S2 carries 1.7-2.1 times the
+* standard pair's current (op)
 XS2ln y2 y1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS2lp y2 y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.9 L=0.35 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
 * S3: Wn=2.0, fan-out 3 to S4
