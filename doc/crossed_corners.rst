@@ -538,6 +538,11 @@ transistors 9.6% on height and 8.0% on width, 11.30 pJ/bit, clock lane 21.4 mW. 
 CKd's duty 42.70% (lane_ckd_duty, 50 +-3%) and CKd-to-CKdb 24.1 ps off (lane_ckd_spacing, 15;
 477.6 ps), as in ckpath (42.86%, 479.3 ps).
 
+The model bench at ss_cold (``signoff sim benches/crossed/crossed.toml model --corner ss_cold``,
+a2943dd), which stopped in the characterisation's driver deck in the fifth run: every model row
+met (train 20.065 us, mask_trained 0, mask_skewed 1722, offset time-outs 1, margin 0.844 UI; the
+stress channel trained, 142.3 mV / 0.990 UI). ``crossed_model_ss_cold`` is removed.
+
 Not run: bench clkamp at the crossed corners other than ss_cold, ckpath at the other crossings,
 the lane and the model bench at tt and ff_cold with ad06e2c (CI runs them).
 
@@ -562,8 +567,8 @@ As of the fifth run (the designs of CI run 3a3e4ef with grs_predrv of adb8c70):
   locked row; ``crossed_rx_ls_gain``), extracted as on the schematic.
 - gate_oxide is met at every crossed corner where it could be measured (1.944 V at ff_rchigh,
   6 mV of margin).
-- Met everywhere: ser, deser, chan, rxrl (third run); clkamp too before its run 4 at the clock
-  lane's swing, which the tree's clk_amp fails at ss_cold (seventh run).
-- model (fifth run): the characterisation stops at ss_cold (the driver, as above) and at
+- Met everywhere: ser, deser, chan, rxrl (third run); clkamp at ss_cold with the clk_amp of
+  the eighth run (its other crossings not rerun since the seventh).
+- model (fifth run): the characterisation stopped at ss_cold (the driver, as above) and stops at
   ff_rchigh (the slicer's threshold at code 63); every model row met at the other three
-  (``crossed_model_ss_cold``, ``crossed_model_ff_rchigh``).
+  (``crossed_model_ff_rchigh``), and at ss_cold in the eighth run.
