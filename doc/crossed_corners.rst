@@ -475,7 +475,7 @@ Not run: ckpath at ff_cold, the lane bench at any corner.
 Eighth run: clk_amp with S1 on lvt and an lvt pair beside S2 (kept)
 -------------------------------------------------------------------
 
-On 2026-12-21 from 05:50 to 07:10 UTC, on branch wt-ckamp: clk_amp of commit ad06e2c (S1 on lvt, n
+On 2026-12-21 from 05:50 to 07:30 UTC, on branch wt-ckamp: clk_amp of commit ad06e2c (S1 on lvt, n
 0.8 um, p 2.0 um at L 0.35; an lvt pair, n 0.42, p 0.9 um at L 0.35, beside S2's standard pair;
 the vr twin on its standard devices) against the tree at 120d7ee ("before"). Bench clkamp:
 ``signoff sim`` at each corner (ad06e2c's design at the locked corners as committed in a2943dd;
