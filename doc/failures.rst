@@ -49,6 +49,14 @@ CI over its CPU budget once the front end was drawn
    bench deser at 20 ps steps and txrl at 10 ps (figures within 3.2 ps and 0.003 dB); the
    model fault aimed at the row at tt alone (offset_timeout_tt).
 
+The model and lane benches simulated the same characterisation twice a corner
+   Both benches call tobra.characterise at their corner on the same cells, header and code:
+   250-350 CPU s a corner twice over. Fix: the first to ask simulates under a lock keyed by a
+   hash of every input (corner, header, netlist without its bench-name line, spice/ and
+   tobra/), stores the parameters and its printed lines in build/char/, and the other reads them
+   and says whose they are. Tests: one simulation for two benches, other inputs simulate
+   again, a failed run stores nothing, a garbled entry fails.
+
 A failed ``meas`` expression in a control block
    ``val={vdd/2}`` is not valid in a .control ``meas``; the delay table printed nothing. Fix: the
    bench writes the number. The bench reads only figures it printed and fails on a missing one.
@@ -71,9 +79,13 @@ The lane's PRBS7 transient is the largest CPU item of CI (found, not mended)
    836 CPU s, 10,403 points with 1,900 rejected, spacing -1.9 ps and duty -0.17 point: not
    kept. Not tried: a shorter lead (SETTLE's 20 ns is the clkamp bench's settle_min, the
    shortest the product runs); an earlier end (the 16th compared ck250 rise is at 90.99 ns of
-   92 at tt: ~1% saved, and that word lost wherever the RX clock comes ~1 ns later). Next:
-   bypass in the transient alone, after an operating point solved without it, run at the three
-   corners.
+   92 at tt: ~1% saved, and that word lost wherever the RX clock comes ~1 ns later). Bypass
+   set after an operating point solved without it (``stop when time > 0.1n``, then ``option
+   bypass=1`` and ``resume``, the deck of the clean-clone CI of e4a0fb5 at tt): every figure the
+   same to the last digit and no CPU saved (787 CPU s): ngspice takes its options when an
+   analysis starts, not on resume. Not kept.
+   What was done instead: the lane bench no longer simulates the characterisation that the model
+   bench at the same corner has simulated (the entry below on the shared characterisation).
 
 Package
 -------

@@ -600,3 +600,78 @@ def test_delay_code_sources_shifted():
     assert f"{t1:.5e} 0 {t1 + ch.EDGE_S:.5e} {{vdd}}" in first
     with pytest.raises(ch.CharError, match="after the first code slot"):
         ch.delay_code_sources(sched, sched[0][0])
+
+
+# --- the characterisation shared between the benches of one run --------------------------------
+
+def _shared_corner(tmp_path, name="bench_a", cells="* The cells of bench lane\n.subckt x a\n.ends x\n"):
+    from tobra.lane import Corner
+    wd = tmp_path / name
+    wd.mkdir()
+    (tmp_path / "h.spice").write_text(".temp 27\n")
+    (wd / "cells.spice").write_text(cells)
+    return Corner("tt", 1.8, 0.25, str(tmp_path / "h.spice"), str(wd / "cells.spice"), wd)
+
+
+def _fake_run(calls, fail=False):
+    def run(c, out, echo=print):
+        calls.append(c.workdir)
+        if fail:
+            raise ch.CharError("no threshold bracketed")
+        echo(f"# model parameters at {c.name} written to {out} (transistor runs)")
+        echo("drv_v1_v = 0.123")
+        p = {"drv_v1_v": 0.123456789012345, "sl_ncodes": 4, "ch_n": np.int64(3)}
+        ch.write_params(out, p, c.name)
+        return p
+    return run
+
+
+def test_shared_second_bench_reads_the_first(tmp_path):
+    calls, said = [], []
+    a = _shared_corner(tmp_path, "a")
+    b = _shared_corner(tmp_path, "b", "* The cells of bench model\n.subckt x a\n.ends x\n")
+    pa = ch.characterise(a, echo=said.append, shared=tmp_path / "char", run=_fake_run(calls))
+    pb = ch.characterise(b, echo=said.append, shared=tmp_path / "char", run=_fake_run(calls))
+    assert calls == [a.workdir]                    # simulated once
+    assert pb["drv_v1_v"] == pa["drv_v1_v"] == 0.123456789012345
+    assert pb["ch_n"] == 3 and isinstance(pb["ch_n"], int)
+    assert (b.workdir / "params_tt.txt").read_text() == (a.workdir / "params_tt.txt").read_text()
+    assert "drv_v1_v = 0.123" in said[-1]         # the same lines, after a note naming the run
+    assert "not simulated again" in said[-2] and str(a.workdir) in said[-2]
+
+
+def test_shared_other_inputs_simulate_again(tmp_path):
+    calls = []
+    a = _shared_corner(tmp_path, "a")
+    b = _shared_corner(tmp_path, "b", "* The cells of bench lane\n.subckt x a b\n.ends x\n")
+    c = _shared_corner(tmp_path, "c")
+    c.vdd = 1.71
+    for k in (a, b, c):
+        ch.characterise(k, echo=lambda s: None, shared=tmp_path / "char", run=_fake_run(calls))
+    assert calls == [a.workdir, b.workdir, c.workdir]
+    assert len({ch.inputs_key(k) for k in (a, b, c)}) == 3
+
+
+def test_shared_failed_run_stores_nothing(tmp_path):
+    calls = []
+    a = _shared_corner(tmp_path, "a")
+    with pytest.raises(ch.CharError):
+        ch.characterise(a, echo=lambda s: None, shared=tmp_path / "char",
+                        run=_fake_run(calls, fail=True))
+    ch.characterise(a, echo=lambda s: None, shared=tmp_path / "char", run=_fake_run(calls))
+    assert calls == [a.workdir, a.workdir]
+
+
+def test_shared_garbled_entry_fails(tmp_path):
+    a = _shared_corner(tmp_path, "a")
+    ch.characterise(a, echo=lambda s: None, shared=tmp_path / "char", run=_fake_run([]))
+    (tmp_path / "char" / ch.inputs_key(a) / "params.json").write_text("{garbled")
+    with pytest.raises(ch.CharError):
+        ch.characterise(a, echo=lambda s: None, shared=tmp_path / "char", run=_fake_run([]))
+
+
+def test_inputs_key_missing_netlist_fails(tmp_path):
+    a = _shared_corner(tmp_path, "a")
+    a.netlist = str(tmp_path / "none.spice")
+    with pytest.raises(ch.CharError):
+        ch.inputs_key(a)

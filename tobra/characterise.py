@@ -2,8 +2,10 @@
 
 Run inside the ``model`` and ``lane`` benches (signoff sets the corner: every deck includes
 ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, as tobra/lane.py does, and the lane's top level
-spice/lane/lane.spice, so the model sees the lane's own wiring and loads). No cache: every call
-simulates. Three decks, each on transistors (schematic) at the corner:
+spice/lane/lane.spice, so the model sees the lane's own wiring and loads). Both benches ask the same
+question at a corner, so the first to ask simulates and leaves its answer in build/char/, under a
+hash of every input (``inputs_key``); the other, waiting on its lock, reads it and says so. Three
+decks, each on transistors (schematic) at the corner:
 
 1. ``drv``: the data bit's grs_tx (pre-driver, flying-capacitor driver, TX pad) into chan_12mm and
    the RX front end (grs_rx, two slicers as loads), ck1g running. The driver is idle (en = 0, line
@@ -52,6 +54,10 @@ Usage (signoff sets the environment): ``python -m tobra.characterise [--out FILE
 from __future__ import annotations
 
 import argparse
+import fcntl
+import hashlib
+import json
+import os
 import resource
 import sys
 import time
@@ -61,8 +67,9 @@ import numpy as np
 
 from tobra import bits as tbits
 from tobra import wave
-from tobra.lane import (LANE_INCLUDES, BenchError, Corner, Session, alter_code, clock_pair,
-                        code_sources, figures, netlist_views, run_ngspice, supplies, vgrs_rail)
+from tobra.lane import (LANE_INCLUDES, ROOT, BenchError, Corner, Session, alter_code,
+                        clock_pair, code_sources, figures, netlist_views, run_ngspice, supplies,
+                        vgrs_rail)
 
 UI_S = 500e-12
 TCK_S = 1e-9
@@ -1191,7 +1198,70 @@ MAIN = ("drv_v1_v", "drv_v0_v", "drv_tau_s", "drv_rout_ohm", "drv_delay_s", "ch_
         "sl_tap_s", "ck_path_s", "ck_amp_s", "ck_div_s", "ck_spacing_s", "ck_jitter_s")
 
 
-def characterise(c: Corner, out: Path | None = None, echo=print) -> dict:
+SHARED_DIR = ROOT / "build" / "char"
+
+
+def inputs_key(c: Corner, root: Path = ROOT) -> str:
+    """sha256 over all that the characterisation reads: the corner (name, supplies), its header
+    (models, options, temperature), its netlist (the first line, which names the bench, left
+    out: the model and lane benches get the same cells), and every file under spice/ and
+    tobra/. A missing header or netlist raises CharError."""
+    h = hashlib.sha256(f"{c.name} {c.vdd!r} {c.vgrs!r}\n".encode())
+    try:
+        h.update(Path(c.header).read_bytes())
+        net = Path(c.netlist).read_text()
+    except OSError as exc:
+        raise CharError(f"inputs: {exc}") from exc
+    first, _, rest = net.partition("\n")
+    h.update((rest if first.startswith("* The cells of bench") else net).encode())
+    for f in sorted(root.glob("spice/**/*.spice")) + sorted(root.glob("tobra/*.py")):
+        h.update(str(f.relative_to(root)).encode() + b"\0" + f.read_bytes())
+    return h.hexdigest()
+
+
+def characterise(c: Corner, out: Path | None = None, echo=print, shared: Path = SHARED_DIR,
+                 run=None) -> dict:
+    """The parameters at corner c (``simulate``), shared between the benches of one run: under
+    a lock on ``inputs_key``, the first caller simulates and stores the parameters and its
+    printed lines in shared/<key>/; a later caller with the same inputs copies them, writes the
+    parameter file and prints the same lines after a note that says whose they are. A failed
+    run stores nothing (the next caller simulates again); a stored entry that can't be read
+    fails. run: the simulation (default ``simulate``), for tests."""
+    run = run or simulate
+    out = Path(out) if out else c.workdir / f"params_{c.name}.txt"
+    key = inputs_key(c)
+    store = Path(shared) / key
+    store.parent.mkdir(parents=True, exist_ok=True)
+    with open(store.parent / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if store.is_dir():
+            try:
+                p = json.loads((store / "params.json").read_text())
+                lines = (store / "lines.txt").read_text().splitlines()
+                done_by = (store / "by.txt").read_text().strip()
+            except (OSError, ValueError) as exc:
+                raise CharError(f"the stored characterisation {store} can't be read ({exc})") from exc
+            write_params(out, p, c.name)
+            echo(f"# model parameters at {c.name} written to {out}: the characterisation of "
+                 f"the run in {done_by}, on the same inputs (build/char/{key[:12]}, "
+                 "inputs_key), not simulated again; its lines:")
+            for ln in lines:
+                echo(ln)
+            return p
+        lines = []
+        p = run(c, out, echo=lambda s: (lines.append(s), echo(s)))
+        tmp = Path(shared) / f".{key}.{os.getpid()}"
+        tmp.mkdir()
+        (tmp / "params.json").write_text(json.dumps(
+            {k: int(v) if isinstance(v, (int, np.integer)) else float(v) for k, v in p.items()}))
+        (tmp / "lines.txt").write_text("\n".join(
+            ln for ln in lines if not ln.startswith("# model parameters at")) + "\n")
+        (tmp / "by.txt").write_text(f"{c.workdir}\n")
+        tmp.rename(store)
+        return p
+
+
+def simulate(c: Corner, out: Path | None = None, echo=print) -> dict:
     """Run the three decks at corner c, write the parameter file (default
     $SIGNOFF_DIR/params_<corner>.txt) and print the main parameters and the checks as
     `name = number`. Returns the parameters."""
