@@ -25,11 +25,6 @@
 *   t_amp_to_ck250_ps, the ck1g_rx rise to the RX ck250 rise it causes; t_amp_to_ckd_ps, the
 *   ck1g_rx rise to the CKd rise it causes at the code given (dly_line with the spine's loads),
 *   through the line's nodes d5 and d11.
-* Figures (schematic, tset 30 ns, code 0; tt / ss_hot / ff_cold): CKd duty 50.5 / 50.0 / 51.0%,
-* CKd rise to CKdb rise 509 / 504 / 517 ps in the last window; the duty moves 0.5 / 1.8 / 0.2
-* points over the windows after settle falls (ss_hot: 521 ps of spacing 10-20 ns after it, 504 at
-* 50-60 ns); vo's start step 64 / 62 / 64 mV. The first cut (2 pF coupling, no settle switch),
-* 200 ns at tt / ss_hot: CKd 41.1-44.7% / 33.4-41.2% from 10 to 190 ns, spacing 405-441 / 312-391 ps.
 * tset and tstop are set in the control block
 .param tset=30n b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 .include $ROOT/spice/clk/clk_div.spice
