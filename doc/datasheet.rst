@@ -136,14 +136,14 @@ the model runs as its stress channel (section "Eyes at the RX pad").
 
 .. generated: budget
 
-Budget: ``tobra/budget.py`` (``make budget``), the plan's figures and the ladder's .ac; simulated: clean-clone CI of e4a0fb5.
+Budget: ``tobra/budget.py`` (``make budget``), the plan's figures and the ladder's .ac; simulated: clean-clone CI of 95526c2.
 
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
 | line                                                                       | budget typ      | budget worst    | tt    | ss_hot | ff_cold | simulated by                                                                  |
 +============================================================================+=================+=================+=======+========+=========+===============================================================================+
 | launch at the TX pad, mid-UI (mV)                                          | 114.6           | 97.2            | 149.9 | 125.0  | 165.7   | txdrv, transistors, schematic, front end extracted; into the lane's line (D7) |
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| the same in the lane (mV)                                                  |                 |                 | 148.5 | 132.8  | 152.3   | lane, transistors, schematic, front end extracted                             |
+| the same in the lane (mV)                                                  |                 |                 | 148.5 | 132.8  | 152.4   | lane, transistors, schematic, front end extracted                             |
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
 | droop at the TX pad from 50 to 450 ps into the UI (mV)                     | 16.7 (cap 41.7) | 14.2 (cap 39.7) | 5.7   | 4.6    | 9.9     | txdrv, larger of the 1s and the 0s                                            |
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
@@ -163,9 +163,9 @@ Budget: ``tobra/budget.py`` (``make budget``), the plan's figures and the ladder
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
 | deskew range, code 0 to 63 (ps; limit 500; skew to win back +-150 / +-250) | 1100            | >= 850          | 1045  | 1213   | 906     | deskew                                                                        |
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| CKd duty cycle at the slicers (%; 50 +-1.5 / +-3)                          | 50 +-1.5        | 50 +-3          | 50.4  | 49.9   | 50.6    | lane                                                                          |
+| CKd duty cycle at the slicers (%; 50 +-1.5 / +-3)                          | 50 +-1.5        | 50 +-3          | 49.9  | 49.7   | 49.5    | lane                                                                          |
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| CKd rise to CKdb rise, worst off 500 ps (ps; project row 15)               |                 | 15              | 39.9  | 37.4   | 42.2    | lane (unmet, signoff/pending)                                                 |
+| CKd rise to CKdb rise, worst off 500 ps (ps; project row 15)               |                 | 15              | 36.6  | 35.8   | 32.0    | lane (unmet, signoff/pending)                                                 |
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
 | slicer decision for 1.5 mV at the pad (ps)                                 | 150             | 200             | 233   | 308    | 177     | slicer, transistors, extracted (unmet at tt and ss_hot)                       |
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
@@ -197,7 +197,7 @@ printed too and labelled so: it is not the running driver's figure.
 
 .. generated: return-loss
 
-Benches txrl (transistors, schematic) and rxrl (transistors, schematic, front end extracted), clean-clone CI of e4a0fb5.
+Benches txrl (transistors, schematic) and rxrl (transistors, schematic, front end extracted), clean-clone CI of 95526c2.
 
 +----------------------------------------------------------------------------------------+-------------+-------------+-------------+
 | figure                                                                                 | tt          | ss_hot      | ff_cold     |
@@ -238,7 +238,7 @@ end (132 UI); the model's on four periods of its own PRBS7 (508 bits) less the f
 
 .. generated: eyes
 
-Bench lane, clean-clone CI of e4a0fb5; the transistor rows schematic, front end extracted, the model rows the real-number model at the same codes; the stress-channel rows from bench model (its eye case at the codes trained on that channel).
+Bench lane, clean-clone CI of 95526c2; the transistor rows schematic, front end extracted, the model rows the real-number model at the same codes; the stress-channel rows from bench model (its eye case at the codes trained on that channel).
 
 +---------------------------------------------------------------------+------------------+------------------+------------------+
 | figure                                                              | tt               | ss_hot           | ff_cold          |
@@ -265,7 +265,7 @@ Bench lane, clean-clone CI of e4a0fb5; the transistor rows schematic, front end 
 +---------------------------------------------------------------------+------------------+------------------+------------------+
 | PRBS7 bits compared / in error                                      | 128 / 0          | 128 / 0          | 128 / 0          |
 +---------------------------------------------------------------------+------------------+------------------+------------------+
-| codes: trim even / odd, delay (bit 0, from the logic on the model)  | 29 / 29, 34      | 28 / 28, 35      | 29 / 29, 24      |
+| codes: trim even / odd, delay (bit 0, from the logic on the model)  | 29 / 29, 35      | 28 / 28, 36      | 29 / 29, 26      |
 +---------------------------------------------------------------------+------------------+------------------+------------------+
 
 .. end generated: eyes
@@ -281,32 +281,31 @@ front-end output (the RX pad through the front end's pole, less the slicer's thr
 trim code), with Gaussian slicer noise (the slicer's .noise, pad-referred) and Gaussian clock
 jitter of 2 ps (an assumption of the estimate, not a measurement). The width at 1e-12 is the
 stretch row (at least 0.2 UI). The plotted curve is computed by ``tobra/datasheet.py`` from the
-model's record (506 of its 508 bits: the first 2 UI start the pole): cut at 4 sigma of jitter, as
-the model's own estimate takes it (``lane_pkg::bathtub_ui``), it is the row's estimate; with the jitter's Gaussian tail taken to 8 sigma, as the plot does, it can be a grid step
-(1/64 UI) narrower: the table gives both. Both are estimates from a deterministic model with stated
+model's record (506 of its 508 bits: the first 2 UI start the pole), with the jitter's Gaussian
+tail taken to 8 sigma as the model's own estimate takes it (``lane_pkg::bathtub_ui``); the row
+comes from the model's margin case, the plot from the lane bench's model eye record, so the two
+can differ by a grid step (1/64 UI). Both are estimates from a deterministic model with stated
 Gaussian tails, not measured error rates.
 
 .. image:: img/ds_bathtub.png
 
 .. generated: bathtub
 
-Model, clean-clone CI of e4a0fb5: the row from bench model (case margin); the plot from bench lane's model eye record at the same codes, through the front end's pole.
+Model, clean-clone CI of 95526c2: the row from bench model (case margin); the plot from bench lane's model eye record at the same codes, through the front end's pole.
 
-+----------------------------------------------------------------------------------+-------+--------+---------+
-| figure                                                                           | tt    | ss_hot | ff_cold |
-+==================================================================================+=======+========+=========+
-| timing margin at 1e-12 (UI; stretch 0.2), the model's own row                    | 0.859 | 0.828  | 0.891   |
-+----------------------------------------------------------------------------------+-------+--------+---------+
-| the same from the model's record, its jitter cut at 4 sigma as the row's is (UI) | 0.859 | 0.828  | 0.891   |
-+----------------------------------------------------------------------------------+-------+--------+---------+
-| width at 1e-12 of the plotted bathtub, Gaussian jitter to 8 sigma (UI)           | 0.844 | 0.828  | 0.875   |
-+----------------------------------------------------------------------------------+-------+--------+---------+
-| noise sigma, pad-referred (mV)                                                   | 0.147 | 0.184  | 0.118   |
-+----------------------------------------------------------------------------------+-------+--------+---------+
-| jitter sigma (ps)                                                                | 2.0   | 2.0    | 2.0     |
-+----------------------------------------------------------------------------------+-------+--------+---------+
-| bits in the record                                                               | 508   | 508    | 508     |
-+----------------------------------------------------------------------------------+-------+--------+---------+
++------------------------------------------------------------------------+-------+--------+---------+
+| figure                                                                 | tt    | ss_hot | ff_cold |
++========================================================================+=======+========+=========+
+| timing margin at 1e-12 (UI; stretch 0.2), the model's own row          | 0.859 | 0.828  | 0.875   |
++------------------------------------------------------------------------+-------+--------+---------+
+| width at 1e-12 of the plotted bathtub, Gaussian jitter to 8 sigma (UI) | 0.844 | 0.828  | 0.875   |
++------------------------------------------------------------------------+-------+--------+---------+
+| noise sigma, pad-referred (mV)                                         | 0.147 | 0.184  | 0.118   |
++------------------------------------------------------------------------+-------+--------+---------+
+| jitter sigma (ps)                                                      | 2.0   | 2.0    | 2.0     |
++------------------------------------------------------------------------+-------+--------+---------+
+| bits in the record                                                     | 508   | 508    | 508     |
++------------------------------------------------------------------------+-------+--------+---------+
 
 .. end generated: bathtub
 
@@ -361,7 +360,7 @@ code: 12 codes), and the final codes held from ALIGN on.
 
 .. generated: training
 
-Trace: bench model at tt, case train (model with the logic's RTL), signoff sim of 15cb4e5.
+Trace: bench model at tt, case train (model with the logic's RTL), clean-clone CI of 95526c2.
 
 +---------+-------------------------------------------+
 | state   | entered at (us from the RX reset release) |
@@ -383,7 +382,7 @@ Trace: bench model at tt, case train (model with the logic's RTL), signoff sim o
 | TRAINED | 20.06                                     |
 +---------+-------------------------------------------+
 
-Bench model, clean-clone CI of e4a0fb5:
+Bench model, clean-clone CI of 95526c2:
 
 +--------------------------------------------------------+-------------+-------------+-------------+
 | figure                                                 | tt          | ss_hot      | ff_cold     |
@@ -392,11 +391,11 @@ Bench model, clean-clone CI of e4a0fb5:
 +--------------------------------------------------------+-------------+-------------+-------------+
 | mask violations after deskew (0)                       | 0           | 0           | 0           |
 +--------------------------------------------------------+-------------+-------------+-------------+
-| mask violations at injected skews before deskew (>= 1) | 2398        | 2028        | 1659        |
+| mask violations at injected skews before deskew (>= 1) | 2612        | 1445        | 1979        |
 +--------------------------------------------------------+-------------+-------------+-------------+
 | offset beyond trim ends in OFFSET_TIMEOUT (1)          | 1           | 1           | 1           |
 +--------------------------------------------------------+-------------+-------------+-------------+
-| trim reach on the quiet line, + / - (mV, pad)          | 54.3 / 57.6 | 54.6 / 50.6 | 52.8 / 52.5 |
+| trim reach on the quiet line, + / - (mV, pad)          | 55.3 / 58.7 | 55.3 / 51.0 | 50.9 / 52.3 |
 +--------------------------------------------------------+-------------+-------------+-------------+
 
 .. end generated: training
@@ -440,7 +439,7 @@ Energy and power
 
 .. generated: energy
 
-Bench lane, PRBS7, transistors, schematic, front end extracted, clean-clone CI of e4a0fb5: mean supply currents over the PRBS7 stretch, E = P / 2 Gb/s (pJ/bit).
+Bench lane, PRBS7, transistors, schematic, front end extracted, clean-clone CI of 95526c2: mean supply currents over the PRBS7 stretch, E = P / 2 Gb/s (pJ/bit).
 
 +-------------------------------------------------------------+-------+--------+---------+
 | pJ/bit, PRBS7                                               | tt    | ss_hot | ff_cold |
@@ -449,19 +448,19 @@ Bench lane, PRBS7, transistors, schematic, front end extracted, clean-clone CI o
 +-------------------------------------------------------------+-------+--------+---------+
 | TX: the 0.25 V charge rail, counted at 1.8 V                | 2.15  | 1.44   | 3.33    |
 +-------------------------------------------------------------+-------+--------+---------+
-| RX: front end, delay line, two slicers, deserialisers (vdd) | 2.55  | 2.20   | 2.96    |
+| RX: front end, delay line, two slicers, deserialisers (vdd) | 2.56  | 2.21   | 2.98    |
 +-------------------------------------------------------------+-------+--------+---------+
-| data bit, TX + RX (limit 20 at tt)                          | 12.67 | 10.41  | 15.72   |
+| data bit, TX + RX (limit 20 at tt)                          | 12.68 | 10.42  | 15.73   |
 +-------------------------------------------------------------+-------+--------+---------+
-| clock lane shared over 8 bits                               | 1.43  | 1.14   | 1.86    |
+| clock lane shared over 8 bits                               | 1.44  | 1.14   | 1.87    |
 +-------------------------------------------------------------+-------+--------+---------+
-| a bit of the link, data and its share of the clock lane     | 14.11 | 11.56  | 17.58   |
+| a bit of the link, data and its share of the clock lane     | 14.12 | 11.56  | 17.60   |
 +-------------------------------------------------------------+-------+--------+---------+
 
 +-------------------------------------------------+------+--------+---------+
 | clock lane, PRBS7 run                           | tt   | ss_hot | ff_cold |
 +=================================================+======+========+=========+
-| clock lane power (mW; reported)                 | 22.9 | 18.3   | 29.8    |
+| clock lane power (mW; reported)                 | 23.0 | 18.3   | 29.9    |
 +-------------------------------------------------+------+--------+---------+
 | of which the 0.25 V rail, counted at 1.8 V (mW) | 5.2  | 3.2    | 8.8     |
 +-------------------------------------------------+------+--------+---------+
@@ -475,7 +474,7 @@ Block benches (their own stimuli, not the lane's), for the split inside the doma
 +------------------------------------------------------------------------+---------------+-------------+---------------+
 | dly_line at code 0 / 63 (uW; bench deskew, schematic)                  | 924 / 1881    | 866 / 1694  | 997 / 2062    |
 +------------------------------------------------------------------------+---------------+-------------+---------------+
-| clk_amp (uW; bench clkamp, schematic)                                  | 745           | 688         | 826           |
+| clk_amp (uW; bench clkamp, schematic)                                  | 772           | 706         | 867           |
 +------------------------------------------------------------------------+---------------+-------------+---------------+
 | driver and pre-driver into the line, PRBS / 1010 (pJ/bit; bench txdrv) | 10.59 / 10.59 | 8.65 / 8.28 | 13.20 / 14.49 |
 +------------------------------------------------------------------------+---------------+-------------+---------------+
@@ -503,21 +502,23 @@ The logic's implementation
 --------------------------
 
 The routed logic's figures (setup and hold slack at the slow and fast corners with a 5% derate,
-router violations, area) are **not run yet**: the OpenROAD flow script is built separately
-(``signoff/pending`` ``flow_setup_slack``, ``flow_hold_slack``, ``flow_route_violations`` and
-``datasheet_flow``). The logic's self-checking bench (its listed miss: case c3's mask count,
+router violations, area) are **not measured yet**: the stock ORFS flow (``make flow``,
+``doc/flow.rst``) runs outside CI, and its one run (at 9b11a4a, stopped in global routing) missed
+setup by 12.56 ns at the slow corner after the clock tree, with 26,903 cells and 281,750 um2 after
+synthesis (``signoff/pending`` ``flow_setup_slack``, ``flow_hold_slack``, ``flow_route_violations``
+and ``datasheet_flow``). The logic's self-checking bench (its listed miss: case c3's mask count,
 ``signoff/pending`` ``logic_c3_mask``):
 
 .. generated: logic
 
-Bench logic, clean-clone CI of e4a0fb5 (the RTL around the model with stated typical parameters; the reset test in Icarus): 0 failures in 26 cases, listed misses 1, unknown output bits after reset 0.
+Bench logic, clean-clone CI of 95526c2 (the RTL around the model with stated typical parameters; the reset test in Icarus): 0 failures in 26 cases, listed misses 1, unknown output bits after reset 0.
 
 .. end generated: logic
 
 What was run and what was not
 -----------------------------
 
-Run: the whole ``signoff run`` of both configurations in the clean-clone CI of e4a0fb5 (every
-figure above but the training trace), and the model bench at tt for the trace (named beside it).
+Run: the whole ``signoff run`` of both configurations in the clean-clone CI of 95526c2 (every
+figure above, the training trace too).
 Not run for this page: the lane with another data pattern (energy), the logic's flow, any crossed
 corner beyond ``doc/crossed_corners.rst``, and any long run that could show an error rate.

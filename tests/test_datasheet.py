@@ -97,8 +97,7 @@ def test_bathtub_jitter_known_answer():
     w = ds.bathtub(v, 64, 1e-5, 0.02)["width_ui"]
     assert w == pytest.approx(1 - 2 * 7.13 * 0.02, abs=2 / 64)              # 0.715
     assert ds.bathtub(v, 64, 1e-5, 0.01)["width_ui"] > w + 0.1
-    # cut at 4 sigma (as the model's margin is) the jitter's tail stops at 3e-5: the walls
-    # stand only 4 sigma in
+    # cut at 4 sigma the jitter's tail stops at 3e-5: the walls stand only 4 sigma in
     assert ds.bathtub(v, 64, 1e-5, 0.02, 4.0, 17)["width_ui"] == \
         pytest.approx(1 - 2 * 4 * 0.02, abs=2 / 64)
 

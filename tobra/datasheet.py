@@ -278,8 +278,7 @@ def bathtub(v, nph, sigma_n_v, sigma_j_ui, jit_sigmas=8.0, n_jit=65) -> dict:
     nph - 1]) about a threshold at 0, with Gaussian noise sigma_n_v and jitter sigma_j_ui:
     BER(phi) = (1 / N) sum_k E_J[Q(s_k v_k(phi + J) / sigma_n)], J over +-jit_sigmas sigma_j in
     n_jit points (Gaussian weights; the tail past 8 sigma is under 1e-15, so 1e-12 is reached
-    by the jitter alone; lane_pkg::bathtub_ui, the model's margin, stops at 4 sigma, where the
-    tail is 3e-5), v linear between grid points; s_k the sign of bit k at the best
+    by the jitter alone, as lane_pkg::bathtub_ui, the model's margin, takes it too), v linear between grid points; s_k the sign of bit k at the best
     phase (the phase of the largest smallest |v| over the bits). Bits whose shifted sample
     leaves the record are left out. Returns log10_ber (nph), best_phase_ui, width_ui (the grid
     phases around the best phase with BER <= 1e-12, taken round the UI, over nph; 0 if the best
@@ -343,8 +342,6 @@ def model_bathtub(eye_file, params_file, trim_code, jit_sigmas=8.0) -> dict:
     n = (len(y) // nph) * nph
     rec = (y - thr)[2 * nph:n]
     out = bathtub(rec, nph, p["sl_noise_v"], p["ck_jitter_s"] / UI_S, jit_sigmas)
-    out["width_4sigma_ui"] = bathtub(rec, nph, p["sl_noise_v"], p["ck_jitter_s"] / UI_S, 4.0,
-                                     17)["width_ui"]
     out.update(noise_mv=p["sl_noise_v"] * 1e3, jitter_ps=p["ck_jitter_s"] * 1e12,
                bits=len(rec) // nph, threshold_mv=thr * 1e3)
     return out
@@ -809,8 +806,6 @@ def tables(r, trace, label, tlabel) -> dict:
 
     tub = [["timing margin at 1e-12 (UI; stretch 0.2), the model's own row",
             *_per_corner({c: r["model"][c]["margin_ui_1e12"] for c in CORNERS}, "{:.3f}")],
-           ["the same from the model's record, its jitter cut at 4 sigma as the row's is (UI)",
-            *_per_corner({c: r["tub"][c]["width_4sigma_ui"] for c in CORNERS}, "{:.3f}")],
            ["width at 1e-12 of the plotted bathtub, Gaussian jitter to 8 sigma (UI)",
             *_per_corner({c: r["tub"][c]["width_ui"] for c in CORNERS}, "{:.3f}")],
            ["noise sigma, pad-referred (mV)",
