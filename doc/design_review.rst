@@ -428,15 +428,17 @@ judges the model's eye (typical eye 145.9 mV). The other rows name their benches
        tt / ss_hot / ff_cold (model bench, commit a320c11) against the plan's 60 (review's ask:
        90) and runs in both the model and the lane benches.
      - CI budget
-     - Open. Tried, each by runs at the corners (doc/failures.rst): step limits, coarser
-       threshold passes, trims off the quiet line (attempt 1); ngspice's device bypass in the
-       characterisation's decks (attempt 2: 161 CPU-s at tt with every model row kept, but the
-       clock deck stopped at ff_cold and the driver's parameters moved 2% there): none kept.
-       Bench ``txrst`` cut to one word a release phase (132 / 117 / 153 CPU-s, the same checks,
-       still failing without ``rst_sync``). Next: the clock lane alone, then data_rx driven by
-       its recorded clocks; one driver session for both loads.
-     - ``.ci/run``'s ``times``; the model bench's ``char_cpu_*`` lines; ``signoff/pending``
-       ``model_char_cpu``
+     - Partly met. The characterisation runs once a corner: the model bench reads what the lane
+       bench simulated on the same inputs (build/char/, keyed by a hash of every input). The
+       clock deck runs in two parts (the clock lane, then data_rx on its played-back spine),
+       tap passes at 10 ps, one threshold pass less, and deser4, deser_ld and rst_sync write
+       their sizes as numbers (ngspice then keeps one model bin a device): 290.4 / 220.4 /
+       232.5 CPU-s at tt / ss_hot / ff_cold, every model row kept. Not met: 90 CPU-s a corner
+       (five attempts, ``signoff/pending`` ``model_char_cpu``). Bench ``txrst`` one word a
+       release phase (132 / 117 / 153 CPU-s, still failing without ``rst_sync``).
+     - ``.ci/run``'s ``times``; the model bench's ``char_cpu_*`` lines; tests of the shared
+       characterisation (one simulation for two benches, other inputs simulate again, a failed
+       run stores nothing, a garbled entry fails); ``signoff/pending`` ``model_char_cpu``
    * - (run)
      - The characterisation stopped at an operating point inside the specification's ranges that
        is none of the three corners ("tap: the sampling instant is outside the stepped span"):

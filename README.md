@@ -53,7 +53,7 @@ Design failures met, with cause and fix: `doc/failures.rst`.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit e4a0fb5 recorded below
+Every figure below comes from the clean-clone CI run of commit 95526c2 recorded below
 (2026-12-21; `signoff run` of `signoff/tobra.toml` and of `signoff/rx_fe.toml`): "lane" from the
 bench `lane` (`tobra/lane.py`), "model" from the bench `model` (`tobra/model_bench.py`: the RTL on
 the real-number model, its parameters characterised from the transistors at that corner), "logic"
@@ -75,15 +75,15 @@ rate; the model's margin is an estimate with the noise and jitter it states.
 | model against transistors, eye height (<= 20%) | 4.7% | 5.2% | 7.4% | lane, model and transistors |
 | model against transistors, eye width (<= 20%) | 2.1% | 3.9% | 1.2% | lane, model and transistors |
 | data-bit energy, TX + RX, vgrs at 1.8 V (<= 20 pJ/bit at tt) | **12.7 pJ/bit** | 10.4 pJ/bit | 15.7 pJ/bit | lane, schematic, front end extracted |
-| clock-lane power (reported) | 22.9 mW | 18.3 mW | 29.8 mW | lane, schematic, front end extracted |
-| CKd duty at the slicers (project row, 50 +-3%) | 50.4% | 49.9% | 50.6% | lane, schematic, front end extracted |
-| CKd rise to CKdb rise, worst (project row, 500 +-15 ps, E4) | 39.9 ps off (unmet) | 37.4 ps off (unmet) | 42.2 ps off (unmet) | lane, schematic, front end extracted |
-| trim codes even / odd, delay code (bit 0, from the logic) | 29 / 29, 34 | 28 / 28, 35 | 29 / 29, 24 | lane, model |
+| clock-lane power (reported) | 23.0 mW | 18.3 mW | 29.9 mW | lane, schematic, front end extracted |
+| CKd duty at the slicers (project row, 50 +-3%) | 49.9% | 49.7% | 49.5% | lane, schematic, front end extracted |
+| CKd rise to CKdb rise, worst (project row, 500 +-15 ps, E4) | 36.6 ps off (unmet) | 35.8 ps off (unmet) | 32.0 ps off (unmet) | lane, schematic, front end extracted |
+| trim codes even / odd, delay code (bit 0, from the logic) | 29 / 29, 35 | 28 / 28, 36 | 29 / 29, 26 | lane, model |
 | reset to trained (<= 40 us) | 20.07 us | 20.07 us | 20.07 us | model |
 | mask violations after deskew (0; mask +-20 mV, +-0.15 UI) | 0 | 0 | 0 | model |
-| mask violations at injected skews before deskew (>= 1) | 2398 | 2028 | 1659 | model |
+| mask violations at injected skews before deskew (>= 1) | 2612 | 1445 | 1979 | model |
 | offset beyond trim range ends in OFFSET_TIMEOUT (>= 1) | 1 | 1 | 1 | model |
-| timing margin at 1e-12 (stretch, >= 0.2 UI) | 0.859 UI | 0.828 UI | 0.891 UI | model (0.15 / 0.18 / 0.12 mV noise, 2 ps jitter) |
+| timing margin at 1e-12 (stretch, >= 0.2 UI) | 0.859 UI | 0.828 UI | 0.875 UI | model (0.15 / 0.18 / 0.12 mV noise, 2 ps jitter to 8 sigma) |
 | stress channel (4.0 dB at 1 GHz, loss rising): eye height / width, trained (reported, F2) | 145.6 mV / 0.990 UI, yes | 141.1 mV / 0.989 UI, yes | 139.3 mV / 0.990 UI, yes | model |
 | the lane's channel in the same eye case (reported) | 143.8 mV / 1.000 UI | 139.3 mV / 1.000 UI | 139.5 mV / 1.000 UI | model |
 | RX pad return loss to 2 GHz (>= 14 dB) | 21.5 dB | 17.8 dB | 18.6 dB | bench rxrl, schematic, front end extracted |
@@ -95,8 +95,8 @@ rate; the model's margin is an estimate with the noise and jitter it states.
 | largest thin-oxide voltage, TX and RX pad paths (project row, <= 1.95 V) | 1.857 V | 1.764 V | 1.946 V | bench txdrv, schematic, front end extracted |
 | pad clamps, thick oxide (project row, <= 5.0 V) | 1.95 V | 1.85 V | 2.06 V | bench txdrv, schematic, front end extracted |
 | TX launch mid-UI / droop, driver into the line (D7) | 149.9 / 5.7 mV | 125.0 / 4.6 mV | 165.7 / 9.9 mV | bench txdrv, schematic |
-| TX reset release at 8 phases of ck1g: words out of place (project row, 0); release to the nearest ck1g rise (project row, >= 150 ps) (F3) | 0; 306 ps | 0; 399 ps | 0; 236 ps | bench txrst, schematic |
-| clk_amp: shortest safe SETTLE; duty error at +-24 mV (project row, <= 3%) | 20 ns; 0.73% | 20 ns; 0.38% | 20 ns; 0.56% | bench clkamp, schematic |
+| TX reset release at 8 phases of ck1g: words out of place (project row, 0); release to the nearest ck1g rise (project row, >= 150 ps) (F3) | 0; 306 ps | 0; 399 ps | 0; 235 ps | bench txrst, schematic |
+| clk_amp: shortest safe SETTLE; duty error at +-24 mV (project row, <= 3%) | 20 ns; 0.07% | 20 ns; 0.93% | 20 ns; 0.42% | bench clkamp, schematic |
 | slicer decision, 1.5 mV at the pad (project row, <= 200 ps) | 233.1 ps (unmet) | 307.6 ps (unmet) | 177.3 ps | bench slicer, extracted |
 | slicer trim range / largest step, pad-referred (project rows, >= 40 / <= 2.5 mV) | 52.5 / 2.06 mV | 46.1 / 1.77 mV | 51.1 / 2.15 mV | bench slicer, extracted |
 | deser4 + deser_ld pairing, reset in either half of CKd; words moved by drift (project rows, 0) | 0, 0; 0 | 0, 0; 0 | 0, 0; 0 | bench deser, schematic |
@@ -117,8 +117,9 @@ registers read and written) and a forwarded clock that stops during DESKEW (NO_C
 TRAINED) (F4). Every case checks the model's own cross-checks before `$finish`, and a `%Fatal` or
 `%Error` line in a run fails it (G1). Case c3's mask count is a listed miss (`signoff/pending`
 `logic_c3_mask`). The model runs about 5e-5 CPU s a simulated bit against about 1 CPU s a bit for
-the transistor lane (2e4 times faster); its characterisation takes 226 / 230 / 271 CPU s at tt / ss_hot /
-ff_cold (over the plan's 60 and the review's 90: `signoff/pending` `model_char_cpu`). The model
+the transistor lane (2e4 times faster); its characterisation takes 290 / 220 / 233 CPU s at tt / ss_hot /
+ff_cold, once a corner: the lane bench simulates it and the model bench reads it (over the plan's 60
+and the review's 90: `signoff/pending` `model_char_cpu`). The model
 bench also trains on a stress channel (`spice/pkg/chan_stress.spice`: 4.0 dB at 1 GHz like the
 lane's, but 2.46 dB at DC and 5.06 dB at 2 GHz), reported with no bound (review F2). At tt the RX pad
 eye is `doc/img/eye_rx_pad_tt.png`, the channel's loss `doc/img/channel_loss.png` (the stress
@@ -146,18 +147,20 @@ the schematic writes units as one instance with m = N, which the kit draws as on
 (sqrt(N) too large: 14.3 mV sigma before trim on the schematic).
 
 Open, each in `signoff/pending` with its reason and attempts: the CKd-to-CKdb spacing (review E4:
-no corrector yet), the slicer's decision time drawn, the characterisation's CPU (review F5, two
+no corrector yet), the slicer's decision time drawn, the characterisation's CPU (review F5, five
 attempts), the deserialiser's change window during the deskew sweep (model), case c3's mask count
-in the logic bench, the crossed-corner findings (`doc/crossed_corners.rst`: the clock lane gives no
-clock at ss, 1.71 V, -40 C, where clk_amp's self-biased first inverters run in weak inversion, two
-attempts; the model bench's characterisation at two crossings; the delay line's spacing, rx_ls's
-gain and the slicer at some crossings), the kit's pad diodes, the clock deck's accuracy, and what
-later work builds (the logic's flow, the datasheet's costliest-pattern energy and flow figures,
-the second circuit fault). The driver's send-0
-path at ss, 1.71 V, -40 C and the gate oxide at ff, 1.89 V, 125 C are mended (vddl a divider at
-0.85 vdd, `doc/failures.rst`). Figures before this work (first light): 39 or more of 152 bits wrong
-at ss_hot with CKd at 34.2% (cause found: clk_amp's self-bias settling over ~300 ns after the clock
-starts, see `doc/failures.rst`), slicer decision 475 / 658 / 349 ps, gate oxide 2.03 V at ff_cold.
+in the logic bench, the logic's flow (`make flow`, outside CI: setup missed by 12.6 ns at the slow
+corner, the logic's 18-bit schedule sums and compares evaluated every word; one run over 62
+CPU-minutes), the crossed-corner findings (`doc/crossed_corners.rst`: at ss, 1.71 V, -40 C the
+lane now runs with 0 of 128 bits wrong since clk_amp's first inverter went on lvt devices, but CKd
+runs at 42.7%; the delay line's spacing, rx_ls's gain and the slicer at some crossings; the model
+bench at ff with res/cap high), the kit's pad diodes, the clock deck's accuracy, the datasheet's
+costliest-pattern energy, and the second circuit fault (aimed at the lane's PRBS row: it reruns
+the lane at tt, ~21 CPU-minutes). The driver's send-0 path at ss, 1.71 V, -40 C and the gate
+oxide at ff, 1.89 V, 125 C are mended (vddl a divider at 0.85 vdd, `doc/failures.rst`). Figures
+before this work (first light): 39 or more of 152 bits wrong at ss_hot with CKd at 34.2% (cause
+found: clk_amp's self-bias settling over ~300 ns after the clock starts, see `doc/failures.rst`),
+slicer decision 475 / 658 / 349 ps, gate oxide 2.03 V at ff_cold.
 
 CI (`.ci/run`) prints the wall time of each part and, at its end, the CPU time of the whole
 (`times`). On 8 cores, in a clean clone of commit e4a0fb5 (HOME empty, CI=true, nothing else
