@@ -197,7 +197,7 @@ def eye_peak_distortion(t_s, v, ui_s=UI_S, n_post=40, n_pre=2):
 
 # --- measured inputs ----------------------------------------------------------------------
 
-def _parse_number(name, text):
+def parse_number(name, text):
     try:
         x = float(text)
     except ValueError as exc:
@@ -219,7 +219,7 @@ def read_figures(path, names, what):
     for line in p.read_text(errors="replace").splitlines():
         m = pat.match(line)
         if m:
-            found[m.group(1)] = _parse_number(m.group(1), m.group(2))
+            found[m.group(1)] = parse_number(m.group(1), m.group(2))
     for name in names:
         if name not in found:
             raise BudgetError(f"{p}: no '{name} = ...' line")
@@ -332,8 +332,8 @@ def main(argv=None):
         elif args.meas_droop_mv is not None or args.meas_launch_mv is not None:
             if args.meas_droop_mv is None or args.meas_launch_mv is None:
                 raise BudgetError("--meas-droop-mv and --meas-launch-mv go together")
-            meas = {"droop_mv": _parse_number("droop_mv", repr(args.meas_droop_mv)),
-                    "launch_mid_mv": _parse_number("launch_mid_mv", repr(args.meas_launch_mv))}
+            meas = {"droop_mv": parse_number("droop_mv", repr(args.meas_droop_mv)),
+                    "launch_mid_mv": parse_number("launch_mid_mv", repr(args.meas_launch_mv))}
         elif not args.no_meas:
             raise BudgetError("no driver bench figures: give --txdrv-log, the --meas-* options "
                               "or --no-meas")

@@ -81,12 +81,9 @@ def figures(path, names) -> dict:
 
 def _number(text, where):
     try:
-        x = float(text)
-    except ValueError as exc:
-        raise DatasheetError(f"{where}: {text!r} is not a number") from exc
-    if not math.isfinite(x):
-        raise DatasheetError(f"{where}: {text!r} is not finite")
-    return x
+        return budget.parse_number(where, text)
+    except BudgetError as exc:
+        raise DatasheetError(str(exc)) from exc
 
 
 def _curve(f, y, where, n_min=10):
@@ -98,22 +95,29 @@ def _curve(f, y, where, n_min=10):
     return f, y
 
 
+def _tagged_lines(p: Path, tag: str, n_fields: int, what: str):
+    """(where, fields) of each line of file p that starts with the word tag; a line with other
+    than n_fields fields, or a missing file, raises DatasheetError."""
+    if not p.is_file():
+        raise DatasheetError(f"{what} {p} not found")
+    for n, ln in enumerate(p.read_text(errors="replace").splitlines(), 1):
+        if not ln.startswith(tag + " "):
+            continue
+        parts = ln.split()
+        if len(parts) != n_fields:
+            raise DatasheetError(f"{p}:{n}: garbled {tag} line {ln[:60]!r}")
+        yield f"{p}:{n}", parts
+
+
 def txrl_curves(path) -> dict:
     """Bench txrl's ``curve <state> <Hz> <dB>`` lines: {state: (f_hz, rl_db)} for the four
     states running_high, running_low (the driver running, data held at 1 / 0) and
     frozen_high, frozen_low (.ac with the switches frozen, review R6)."""
     p = Path(path)
-    if not p.is_file():
-        raise DatasheetError(f"txrl log {p} not found")
     rows: dict[str, list] = {}
-    for n, ln in enumerate(p.read_text(errors="replace").splitlines(), 1):
-        if not ln.startswith("curve "):
-            continue
-        parts = ln.split()
-        if len(parts) != 4:
-            raise DatasheetError(f"{p}:{n}: garbled curve line {ln[:60]!r}")
-        rows.setdefault(parts[1], []).append((_number(parts[2], f"{p}:{n}"),
-                                              _number(parts[3], f"{p}:{n}")))
+    for where, parts in _tagged_lines(p, "curve", 4, "txrl log"):
+        rows.setdefault(parts[1], []).append((_number(parts[2], where),
+                                              _number(parts[3], where)))
     out = {}
     for s in ("running_high", "running_low", "frozen_high", "frozen_low"):
         if s not in rows:
@@ -147,22 +151,16 @@ def training_trace(path) -> dict:
     arrays t_us, state, trim_e, trim_o, dly. Needs two lines or more, time not falling, states
     0..13 and codes 0..63."""
     p = Path(path)
-    if not p.is_file():
-        raise DatasheetError(f"model train log {p} not found")
     rows = []
-    for n, ln in enumerate(p.read_text(errors="replace").splitlines(), 1):
-        if not ln.startswith("trace "):
-            continue
-        parts = ln.split()
-        if len(parts) != 6:
-            raise DatasheetError(f"{p}:{n}: garbled trace line {ln[:60]!r}")
-        t = _number(parts[1], f"{p}:{n}")
+    for where, parts in _tagged_lines(p, "trace", 6, "model train log"):
+        t = _number(parts[1], where)
         try:
             st, te, to, dl = (int(x) for x in parts[2:])
         except ValueError as exc:
-            raise DatasheetError(f"{p}:{n}: garbled trace line {ln[:60]!r}") from exc
+            raise DatasheetError(f"{where}: garbled trace line {' '.join(parts)[:60]!r}") from exc
         if not 0 <= st < len(STATES) or not all(0 <= c <= 63 for c in (te, to, dl)):
-            raise DatasheetError(f"{p}:{n}: state or code out of range in {ln[:60]!r}")
+            raise DatasheetError(f"{where}: state or code out of range in "
+                                 f"{' '.join(parts)[:60]!r}")
         rows.append((t, st, te, to, dl))
     if len(rows) < 2:
         raise DatasheetError(f"{p}: {len(rows)} trace lines (a harness that prints them: "
