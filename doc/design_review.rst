@@ -432,9 +432,10 @@ judges the model's eye (typical eye 145.9 mV). The other rows name their benches
        bench simulated on the same inputs (build/char/, keyed by a hash of every input). The
        clock deck runs in two parts (the clock lane, then data_rx on its played-back spine),
        tap passes at 10 ps, one threshold pass less, and deser4, deser_ld and rst_sync write
-       their sizes as numbers (ngspice then keeps one model bin a device): 290.4 / 220.4 /
-       232.5 CPU-s at tt / ss_hot / ff_cold, every model row kept. Not met: 90 CPU-s a corner
-       (five attempts, ``signoff/pending`` ``model_char_cpu``). Bench ``txrst`` one word a
+       their sizes as numbers (ngspice then keeps one model bin a device): 294.9 / 229.2 /
+       241.0 CPU-s at tt / ss_hot / ff_cold (clean-clone CI of 2eac7a2), every model row kept;
+       CI 142.7 CPU-minutes on 8 cores, 136.1 on 2. Not met: 90 CPU-s a corner and CI under
+       130 CPU-minutes (five attempts, ``signoff/pending`` ``model_char_cpu``). Bench ``txrst`` one word a
        release phase (132 / 117 / 153 CPU-s, still failing without ``rst_sync``).
      - ``.ci/run``'s ``times``; the model bench's ``char_cpu_*`` lines; tests of the shared
        characterisation (one simulation for two benches, other inputs simulate again, a failed

@@ -117,8 +117,8 @@ registers read and written) and a forwarded clock that stops during DESKEW (NO_C
 TRAINED) (F4). Every case checks the model's own cross-checks before `$finish`, and a `%Fatal` or
 `%Error` line in a run fails it (G1). Case c3's mask count is a listed miss (`signoff/pending`
 `logic_c3_mask`). The model runs about 5e-5 CPU s a simulated bit against about 1 CPU s a bit for
-the transistor lane (2e4 times faster); its characterisation takes 290 / 220 / 233 CPU s at tt / ss_hot /
-ff_cold, once a corner: the lane bench simulates it and the model bench reads it (over the plan's 60
+the transistor lane (2e4 times faster); its characterisation takes 295 / 229 / 241 CPU s at tt / ss_hot /
+ff_cold (clean-clone CI of 2eac7a2 on 8 cores), once a corner: the lane bench simulates it and the model bench reads it (over the plan's 60
 and the review's 90: `signoff/pending` `model_char_cpu`). The model
 bench also trains on a stress channel (`spice/pkg/chan_stress.spice`: 4.0 dB at 1 GHz like the
 lane's, but 2.46 dB at DC and 5.06 dB at 2 GHz), reported with no bound (review F2). At tt the RX pad
@@ -163,18 +163,24 @@ found: clk_amp's self-bias settling over ~300 ns after the clock starts, see `do
 slicer decision 475 / 658 / 349 ps, gate oxide 2.03 V at ff_cold.
 
 CI (`.ci/run`) prints the wall time of each part and, at its end, the CPU time of the whole
-(`times`). On 8 cores, in a clean clone of commit e4a0fb5 (HOME empty, CI=true, nothing else
-running): 1866 s (31.1 minutes) in all, of which `signoff run` 1671 s on `signoff/tobra.toml`
-(the three lanes are the longest, characterisation and model included) and 17 s on
-`signoff/rx_fe.toml`, the build of the model's and the logic's benches and the GDS 110 s, the
-tests 20 s, the Python packages 48 s; `signoff/rx_fe.toml` SIGNOFF PASS, `signoff/tobra.toml` SIGNOFF OPEN with every
-failed item on the pending list; the layout fault, the logic fault and the model fault (now in the
-slicer's drawing) caught. CPU: 144 min 11 s user and 1 min 32 s system, 145.7 CPU-minutes against
-the 150 budget, over the 130 that would leave room for the logic's flow (`signoff/pending`
-`model_char_cpu`). The run of 4aabeea before it (the same designs, another run on the machine)
-took 152.9: the extracted slicers had doubled the characterisation's front-end deck and tripled
-the offset bench's seeds; device bypass in those transients and the lane's 18 words brought it
-back (`doc/failures.rst`, "CI over its 150 CPU-minutes"). A 2-core run has not been timed yet.
+(`times`). Two clean clones, HOME empty, CI=true, `signoff/rx_fe.toml` SIGNOFF PASS and
+`signoff/tobra.toml` SIGNOFF OPEN with every failed item on the pending list, the layout, logic
+and model faults caught, the same figures in both:
+
+| run | cores | wall | of which `signoff run` tobra / rx_fe | CPU (user + system) |
+|---|---|---|---|---|
+| clean clone of 2eac7a2, nothing else running | 8 | 1834 s (30.6 min) | 1594 / 17 s | 141 min 7 s + 1 min 35 s = 142.7 CPU-minutes |
+| clean clone of 95526c2, `taskset -c 0,1` | 2 | 4234 s (70.6 min) | 3977 / 22 s | 134 min 34 s + 1 min 34 s = 136.1 CPU-minutes |
+
+(95526c2 and 2eac7a2 differ in docs, the datasheet's code and a bench header outside CI; the
+2-core run had a 6-core CI of 95526c2 beside it for its first 32 minutes.) The rest of each run:
+the Python packages 56-61 s, the build of the model's and the logic's benches and the GDS 142-146
+s, the tests 25-28 s. The 2-core run is within CI's 120-minute limit; the CPU is within the 150
+budget but over the 130 that was asked to leave room for the logic's flow and the last fault
+(`signoff/pending` `model_char_cpu`): against the run of e4a0fb5 (145.7 CPU-minutes on 8 cores)
+the characterisation now runs once a corner and three cells read faster, and an 8-core run costs
+more CPU than a 2-core one (all cores busy). The logic's flow (over 62 CPU-minutes a run) is not
+in CI.
 The eye plot at tt comes from the run of 8b4bc63; its flat trace near 21 mV is the quiet line
 during the SETTLE lead, where the trim's level is read.
 
