@@ -127,19 +127,30 @@ def txrl_curves(path) -> dict:
     return out
 
 
-def rxrl_curve(path) -> tuple:
-    """Bench rxrl's rxrl_curve.txt (ngspice wrdata of rl = -20 log10 |Gamma|): (f_hz, rl_db)."""
-    p = Path(path)
+def _pairs(p: Path, what: str) -> tuple[list, list]:
+    """The two-number lines of file p and its '#' lines: (rows, notes). Blank lines are skipped;
+    a line of other than two fields, a missing file or a value that is not a finite number
+    raises DatasheetError."""
     if not p.is_file():
-        raise DatasheetError(f"rxrl curve {p} not found")
-    rows = []
+        raise DatasheetError(f"{what} {p} not found")
+    rows, notes = [], []
     for n, ln in enumerate(p.read_text(errors="replace").splitlines(), 1):
+        if ln.lstrip().startswith("#"):
+            notes.append(ln)
+            continue
         if not ln.strip():
             continue
         parts = ln.split()
         if len(parts) != 2:
-            raise DatasheetError(f"{p}:{n}: {len(parts)} fields, expected frequency and dB")
+            raise DatasheetError(f"{p}:{n}: {len(parts)} fields, expected two: {ln[:60]!r}")
         rows.append((_number(parts[0], f"{p}:{n}"), _number(parts[1], f"{p}:{n}")))
+    return rows, notes
+
+
+def rxrl_curve(path) -> tuple:
+    """Bench rxrl's rxrl_curve.txt (ngspice wrdata of rl = -20 log10 |Gamma|): (f_hz, rl_db)."""
+    p = Path(path)
+    rows, _ = _pairs(p, "rxrl curve")
     if not rows:
         raise DatasheetError(f"{p}: empty")
     a = np.array(rows)
@@ -203,21 +214,12 @@ def model_eye_record(path) -> tuple:
     """The model harness's eye file (``t_s v_V`` lines, ``# ... N points a UI`` header):
     (t_s, v_V, points a UI)."""
     p = Path(path)
-    if not p.is_file():
-        raise DatasheetError(f"model eye file {p} not found")
-    nph, rows = None, []
-    for n, ln in enumerate(p.read_text(errors="replace").splitlines(), 1):
-        if ln.lstrip().startswith("#"):
-            m = re.search(r"(\d+) points a UI", ln)
-            if m:
-                nph = int(m.group(1))
-            continue
-        if not ln.strip():
-            continue
-        parts = ln.split()
-        if len(parts) != 2:
-            raise DatasheetError(f"{p}:{n}: garbled line {ln[:60]!r}")
-        rows.append((_number(parts[0], f"{p}:{n}"), _number(parts[1], f"{p}:{n}")))
+    rows, notes = _pairs(p, "model eye file")
+    nph = None
+    for ln in notes:
+        m = re.search(r"(\d+) points a UI", ln)
+        if m:
+            nph = int(m.group(1))
     if nph is None or nph < 8:
         raise DatasheetError(f"{p}: no '# ... N points a UI' header")
     if len(rows) < 16 * nph:
