@@ -68,8 +68,8 @@ import numpy as np
 from tobra import bits as tbits
 from tobra import wave
 from tobra.lane import (LANE_INCLUDES, ROOT, BenchError, Corner, Session, alter_code,
-                        clock_pair, code_sources, figures, netlist_views, run_ngspice, supplies,
-                        vgrs_rail)
+                        clock_pair, code_sources, figures, netlist_views, release, run_ngspice,
+                        supplies, vgrs_rail)
 
 UI_S = 500e-12
 TCK_S = 1e-9
@@ -930,12 +930,6 @@ def delay_code_sources(sched, t_from: float = 0.0) -> str:
     return "\n".join(lines)
 
 
-def _fall(net: str, t: float) -> str:
-    """A control held high from the deck's start and released at t: 40 ps edge behind 1 kohm."""
-    return (f"V{net} {net}_s 0 PWL(0 {{vdd}} {t:.4e} {{vdd}} {t + EDGE_S:.4e} 0)\n"
-            f"R{net} {net}_s {net} 1k")
-
-
 # The data bit's loads on the clock lane, for the clock lane's own run (deck 3a): the first two
 # stages that data_rx hangs on the spine (dly_line's input inverter into its first loaded stage)
 # and on ck250 (deser_ld's first long-channel delay inverter into its second), at their sizes
@@ -960,8 +954,8 @@ def clock_deck(c: Corner, sched) -> str:
 {vgrs_rail("vgrs_c")}
 {clock_pair("ck1g", TCK_S, CK_RISE0_S)}
 * the RX logic's controls: SETTLE high for the lead, the RX reset released inside it
-{_fall("settle", T_SETTLE_S)}
-{_fall("rst", T_RST_RX_S)}
+{release("settle", T_SETTLE_S)}
+{release("rst", T_RST_RX_S)}
 * the clock lane as lane.spice wires it (its driver enabled, ev high, od low)
 Xgtx vdd_clk 0 ck1g ck1gb vdd_clk pad_tx vgrs_c vdd_clk vesd 0 grs_tx
 Xch pad_tx pad_rx 0 chan_12mm
@@ -990,8 +984,8 @@ Aspine %vd([ck1g_rx 0 ck250 0]) spine_rec
 .model spine_rec filesource (file="{replay}" amploffset=[0 0] amplscale=[1 1] timeoffset=0
 + timescale=1 timerelative=false amplstep=false)
 * the RX logic's controls: the RX reset released, then align (deser_ld takes its phase)
-{_fall("rst", T_RST_RX_S - t_from)}
-{_fall("align", T_SETTLE_S + 2.25e-9 - t_from)}
+{release("rst", T_RST_RX_S - t_from)}
+{release("align", T_SETTLE_S + 2.25e-9 - t_from)}
 {delay_code_sources(sched, t_from)}
 {code_sources("te", 32)}
 {code_sources("to", 32)}
@@ -1202,10 +1196,12 @@ SHARED_DIR = ROOT / "build" / "char"
 
 
 def inputs_key(c: Corner, root: Path = ROOT) -> str:
-    """sha256 over all that the characterisation reads: the corner (name, supplies), its header
-    (models, options, temperature), its netlist (the first line, which names the bench, left
-    out: the model and lane benches get the same cells), and every file under spice/ and
-    tobra/. A missing header or netlist raises CharError."""
+    """sha256 over the project's inputs to the characterisation: the corner (name, supplies),
+    its header (the kit's model files by path, options, temperature), its netlist (the first
+    line, which names the bench, left out: the model and lane benches get the same cells), and
+    every file under spice/ and tobra/. The kit's model files and ngspice itself are not hashed:
+    a change of kit or simulator does not void an entry in build/char/ (CI's clean clone starts
+    with none). A missing header or netlist raises CharError."""
     h = hashlib.sha256(f"{c.name} {c.vdd!r} {c.vgrs!r}\n".encode())
     try:
         h.update(Path(c.header).read_bytes())
