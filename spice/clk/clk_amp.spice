@@ -7,23 +7,20 @@
 * front end moves its crossing. The first inverter is biased at its own switching point by a
 * res_high_po from output to input; no DC current flows in that resistor, so the mean of the output
 * equals the mean of the input, which holds the output's duty near 50% whatever the input's level.
-* Settling (D1): when the clock lane starts, rx_ls rectifies the swing and vo's mean drops 62-64 mV
-* (benches/ckpath.sp, ss_hot and tt, schematic); the coupling capacitor carries that step onto x,
-* and the self-bias loop takes it out with a time constant of ~Rf Cc / (1 + A), A the first
-* inverter's large-signal gain for the mean. With the first cut's 2 pF that was ~240 ns at ss_hot
-* and ~400 ns at tt, and CKd ran at 33-41% at ss_hot for the first 190 ns (ckpath, schematic).
-* Now Cc = 0.25 pF (a ~15 MHz corner, still 65x below the clock; nothing but the 1 GHz tone
-* comes down this lane), so the loop alone takes ~25-50 ns (ckpath after settle falls; clkamp), and
-* while settle is high the switch below brings x near its running level within 20 ns.
+* Settling (D1): when the clock lane starts, rx_ls rectifies the swing and vo's mean drops by tens
+* of mV; the coupling capacitor carries that step onto x, and the self-bias loop takes it out with
+* a time constant of ~Rf Cc / (1 + A), A the first inverter's large-signal gain for the mean.
+* Cc = 0.25 pF (a ~15 MHz corner, 65x below the clock; nothing but the 1 GHz tone comes down this
+* lane) keeps that loop to tens of ns, and while settle is high the switch below brings x near its
+* running level within 20 ns.
 * vr drives the same coupling capacitor and resistor and a self-biased inverter (output unloaded) of
 * nearly S1's input capacitance, so rx_ls sees nearly the same load on vo and vr and its replica leg
 * stays matched; the clock itself is taken from vo.
 * Low supply and cold (1.71 V, -40 C, slow devices): standard devices self-biased at their switching
 * point carry ~2.5 uA there (Vtn + |Vtp| nears vdd) and give no gain at 1 GHz, so S1 is on lvt devices,
-* sized so that its self-bias point tracks S2's switching point over the locked corners (15-17 mV
-* above it at tt, ss_hot and ff_cold, op), and S2 has a small lvt inverter beside its standard one,
-* which carries S2 where the standard pair is in weak inversion and takes its switching point
-* towards S1's there (74 mV under S1's self-bias with the standard pair alone, 26 mV with both).
+* sized so that its self-bias point tracks S2's switching point over the locked corners (a few tens
+* of mV above it), and S2 has a small lvt inverter beside its standard one, which carries S2 where
+* the standard pair is in weak inversion and takes its switching point towards S1's there.
 * P/N width ratio 2 in the standard S2..S4 puts each switching point near S1's self-bias.
 .subckt clk_amp vo vr settle clk clkb vdd vss
 * coupling capacitor: 11.2 um x 11.2 um MIM, 0.25 pF; 1 GHz divides by ~10-15% onto x's ~30-45 fF

@@ -12,9 +12,7 @@
 * (d, d + 1 ns], d the delay of ck250 to f1 plus f1's setup, the outputs change at
 * T + (1 + d + t_cq, 2 + d + t_cq], t_cq ~0.15 ns (local ck to deser4 output) at tt. ck250 is
 * delayed ~0.3 ns at tt (below) to centre that window in 1.0-3.2 ns with room for a +-150 ps
-* drift of CKd after training at every corner. Bench deser (three phases and the drift),
-* schematic: 1.76-2.52 ns at tt, 1.65-2.68 ns at ss_hot, 1.34-2.39 ns at ff_cold (the +-150 ps
-* is the skew to win back a bit, architecture.md).
+* drift of CKd after training (the skew to win back a bit) at every corner.
 * rst (active high, asynchronous) clears every flop: g = 00, ld = 0, f1..f3 = 0.
 * Flops: TG master-slave, master open while ck low; the master output is a NAND with rstb and
 * the slave output a NOR with rst. Unit n 0.5 / p 1.0 um (p:n 2:1), series devices 2x, TGs
