@@ -23,3 +23,19 @@ def test_views_schematic_only(tmp_path):
 def test_views_missing_netlist_fails(tmp_path):
     with pytest.raises(BenchError):
         netlist_views(tmp_path / "none.spice")
+
+
+def test_model_err_both_sides_of_the_lane():
+    from tobra.lane import model_err_pct
+    assert model_err_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert model_err_pct(90.0, 100.0) == pytest.approx(10.0)
+    # the lane's figure is the reference: model 100 against lane 50 is 100 %, not 50 %
+    assert model_err_pct(100.0, 50.0) == pytest.approx(100.0)
+    assert model_err_pct(50.0, 100.0) == pytest.approx(50.0)
+
+
+def test_model_err_shut_eye_has_no_value():
+    from tobra.lane import model_err_pct
+    assert model_err_pct(143.7, -142.5) is None   # a shut eye: negative height
+    assert model_err_pct(0.99, 0.0) is None       # and zero width
+    assert model_err_pct(0.99, float("nan")) is None

@@ -471,6 +471,15 @@ def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int) -> dict:
     return out
 
 
+def model_err_pct(model: float, transistor: float) -> float | None:
+    """The model's error against the transistor lane, |model - transistor| / transistor in %,
+    or None where the transistor eye is shut (height or width <= 0): there is no reference, and
+    the row that reads the figure then has no value (a failure, never a pass)."""
+    if not transistor > 0:
+        return None
+    return abs(model - transistor) / transistor * 100
+
+
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -504,8 +513,13 @@ def main(argv=None) -> int:
         say("model_eye_height_mv", h_m)
         say("model_eye_width_ui", w_m)
         say("model_eye_centre_mv", model["eye_centre_mv"])
-        say("model_height_err_pct", abs(h_m - tr["eye_height_mv"]) / tr["eye_height_mv"] * 100)
-        say("model_width_err_pct", abs(w_m - tr["eye_width_ui"]) / tr["eye_width_ui"] * 100)
+        for name, m, t in (("model_height_err_pct", h_m, tr["eye_height_mv"]),
+                           ("model_width_err_pct", w_m, tr["eye_width_ui"])):
+            err = model_err_pct(m, t)
+            if err is None:
+                note(f"{name}: not printed, the transistor eye is shut ({t:.4g}): no reference")
+            else:
+                say(name, err)
     try:
         from tobra import plots
         plots.eye_png(tr["_t"], tr["_pad"], tr["_t0"], UI_S,
