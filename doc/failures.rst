@@ -61,6 +61,17 @@ A failed ``meas`` expression in a control block
    ``val={vdd/2}`` is not valid in a .control ``meas``; the delay table printed nothing. Fix: the
    bench writes the number. The bench reads only figures it printed and fails on a missing one.
 
+The lane bench crashed on a shut eye
+   A trial of a planted TX wiring slip (two inputs of the data bit's even ser4 tree crossed; the
+   lane at tt in a scratch copy of a2f8f59) gave 16 bits wrong in 128 and a shut pad eye (height
+   -142.5 mV, width 0), and then stopped on a division by zero in the model-agreement figures:
+   signoff read no value from the run at all, so the bit-error row was "not measured" rather than
+   missed, and a fault aimed at it could not be caught. The height's error also came out
+   negative (-200.8%) against a negative height. Cause: the relative error was divided by the
+   transistor eye's figure with no test that the eye is open. Fix (d794304): ``model_err_pct``
+   leaves the figure out with a note when the transistor eye is shut, so that row has no value
+   and fails, and the bench's other figures stand; tests in tests/test_lane.py.
+
 The lane's PRBS7 transient is the largest CPU item of CI (found, not mended)
    Where it goes at tt (the bench's lane.sp from 120d7ee run again alone with ``rusage all``,
    schematic with the front end extracted, machine loaded to 6-8 runs on 8 cores): 957 CPU s,
