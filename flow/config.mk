@@ -14,7 +14,11 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(TOBRA)/flow/constraint.sdc
 # ABC's delay target (ps, at the typical Liberty it maps with): the ck250 period. ORFS reads it
 # from the SDC only where the period is a literal
-export ABC_CLOCK_PERIOD_IN_PS = 4000
+export ABC_CLOCK_PERIOD_IN_PS = 2500
+# No adder map: the platform's maps every adder and counter to ripple chains of fa_1 / ha_1
+# (~0.9 / ~0.45 ns a bit at the slow corner); without it Yosys builds them as Brent-Kung
+# prefix adders that ABC maps for delay
+export ADDER_MAP_FILE =
 
 # Slow and fast corners, each past the specification's supply range (1.71-1.89 V): the kit's
 # ss at 1.60 V, 100 C and ff at 1.95 V, -40 C; the flow repairs setup and hold at both

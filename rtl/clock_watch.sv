@@ -8,7 +8,9 @@
 //   - after that, LostWords words with no change (the clock stopped) is NO_CLOCK too.
 // no_clock_o holds until the next start_i or reset, with time_o the words from start_i to it.
 // train_seq's own time-outs count the forwarded clock, so without this nothing would end a
-// training whose clock is missing.
+// training whose clock is missing. The end of SETTLE is three flags, k + 1 >= PresenceWords,
+// settle and guard at word k, each set once reached and held (past || hit), so the count
+// (cnt1_q, one word ahead of the words counted) is only compared for equality.
 module clock_watch
   import tobra_pkg::*;
 (
@@ -24,7 +26,9 @@ module clock_watch
 
   logic        presence, presence_q, change;
   logic        run_q, judged_q;
-  logic [17:0] cnt_q, t_judge;
+  logic [17:0] cnt1_q;                // words since start_i, plus one
+  logic        p_min_q, p_set_q, p_grd_q;
+  logic        f_min, f_set, f_grd;
   logic [3:0]  seen_q;                // changes since start_i, saturating
   logic [3:0]  quiet_q;               // words since the last change, saturating
 
@@ -32,18 +36,19 @@ module clock_watch
 
   assign change = presence ^ presence_q;
 
-  always_comb begin
-    t_judge = 18'(PresenceWords);
-    if ({2'b0, settle_len_i} > t_judge) t_judge = {2'b0, settle_len_i};
-    if ({2'b0, guard_i} > t_judge)      t_judge = {2'b0, guard_i};
-  end
+  assign f_min = p_min_q || (cnt1_q == 18'(PresenceWords));
+  assign f_set = p_set_q || (cnt1_q == {2'b0, settle_len_i});
+  assign f_grd = p_grd_q || (cnt1_q == {2'b0, guard_i});
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       presence_q <= 1'b0;
       run_q      <= 1'b0;
       judged_q   <= 1'b0;
-      cnt_q      <= '0;
+      cnt1_q     <= 18'd1;
+      p_min_q    <= 1'b0;
+      p_set_q    <= 1'b0;
+      p_grd_q    <= 1'b0;
       seen_q     <= '0;
       quiet_q    <= '0;
       no_clock_o <= 1'b0;
@@ -55,25 +60,31 @@ module clock_watch
       if (start_i) begin
         run_q      <= 1'b1;
         judged_q   <= 1'b0;
-        cnt_q      <= '0;
+        cnt1_q     <= 18'd1;
+        p_min_q    <= 1'b0;
+        p_set_q    <= (settle_len_i == '0);
+        p_grd_q    <= (guard_i == '0);
         seen_q     <= '0;
         quiet_q    <= '0;
         no_clock_o <= 1'b0;
         time_o     <= '0;
       end else if (run_q && !no_clock_o) begin
-        if (cnt_q != '1) cnt_q <= cnt_q + 18'd1;
+        if (cnt1_q != '1) cnt1_q <= cnt1_q + 18'd1;
+        p_min_q <= f_min;
+        p_set_q <= f_set;
+        p_grd_q <= f_grd;
         if (change && seen_q != '1) seen_q <= seen_q + 4'd1;
         if (!judged_q) begin
-          if (cnt_q + 18'd1 >= t_judge) begin
+          if (f_min && f_set && f_grd) begin
             judged_q <= 1'b1;
             if (seen_q < 4'(PresenceMin) || quiet_q >= 4'(LostWords)) begin
               no_clock_o <= 1'b1;
-              time_o     <= cnt_q + 18'd1;
+              time_o     <= cnt1_q;
             end
           end
         end else if (quiet_q >= 4'(LostWords)) begin
           no_clock_o <= 1'b1;
-          time_o     <= cnt_q + 18'd1;
+          time_o     <= cnt1_q;
         end
       end
     end

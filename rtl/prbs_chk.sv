@@ -6,8 +6,10 @@
 //   p[n] = r[n-6] ^ r[n-7] (PRBS7) or r[n-14] ^ r[n-15] (PRBS15)
 // from the bits r it has received, and counts r[n] != p[n]. One flipped bit counts 3 times
 // (itself and the two predictions it feeds). A run of zeros longer than the sequence allows
-// (6 for PRBS7, 14 for PRBS15) counts too, so that a dead or idle stream never passes.
-// Errors are not counted for two words after reset or a change of mode (the history refills).
+// (6 for PRBS7, 14 for PRBS15) counts too, so that a dead or idle stream never passes: bit n
+// errs when it ends 7 (15) zeros in a row, read from the history. Errors are not counted for
+// two words after reset or a change of mode (the history refills: 16 bits cover the 15 read).
+// count_o adds errors_o a word after it is given (clr_i drops the word in that register too).
 module prbs_chk (
   input  logic        clk_i,      // RX ck125
   input  logic        rst_ni,
@@ -19,38 +21,37 @@ module prbs_chk (
 );
 
   logic [14:0] hist_q;            // the last 15 bits received, index 14 the newest
-  logic [4:0]  run_q;             // zeros received in a row, saturating at 31
   logic [1:0]  prime_q;           // words left before errors count
   logic        mode_q;
+  logic        clr_q;             // errors_o holds a word taken before a clear
   logic [22:0] ext;
-  logic [4:0]  run_d;
+  logic [7:0]  err_bit;
   logic [3:0]  err_d;
 
   always_comb begin
-    ext   = {bits_i, hist_q};
-    run_d = run_q;
-    err_d = '0;
+    ext = {bits_i, hist_q};
     for (int j = 0; j < 8; j++) begin
-      logic p;
-      p = mode_i ? (ext[15 + j - 14] ^ ext[15 + j - 15]) : (ext[15 + j - 6] ^ ext[15 + j - 7]);
-      if (bits_i[j]) run_d = '0;
-      else if (run_d != 5'd31) run_d = run_d + 5'd1;
-      if ((bits_i[j] != p) || (run_d > (mode_i ? 5'd14 : 5'd6))) err_d = err_d + 4'd1;
+      logic p, zeros;
+      p     = mode_i ? (ext[15 + j - 14] ^ ext[15 + j - 15]) : (ext[15 + j - 6] ^ ext[15 + j - 7]);
+      zeros = mode_i ? (ext[15 + j -: 15] == '0) : (ext[15 + j -: 7] == '0);
+      err_bit[j] = (bits_i[j] != p) || zeros;
     end
+    err_d = '0;
+    for (int j = 0; j < 8; j++) err_d += {3'b0, err_bit[j]};
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       hist_q   <= '0;
-      run_q    <= '0;
       prime_q  <= 2'd2;
       mode_q   <= 1'b0;
+      clr_q    <= 1'b0;
       errors_o <= '0;
       count_o  <= '0;
     end else begin
       hist_q <= ext[22:8];
-      run_q  <= run_d;
       mode_q <= mode_i;
+      clr_q  <= clr_i;
       if (mode_i != mode_q) begin
         prime_q  <= 2'd2;
         errors_o <= '0;
@@ -61,9 +62,9 @@ module prbs_chk (
         errors_o <= err_d;
       end
       if (clr_i) count_o <= '0;
-      else if (prime_q == 2'd0 && mode_i == mode_q) begin
-        if ({1'b0, count_o} + {13'b0, err_d} > 17'hFFFF) count_o <= 16'hFFFF;
-        else count_o <= count_o + {12'b0, err_d};
+      else if (!clr_q) begin
+        if ({1'b0, count_o} + {13'b0, errors_o} > 17'hFFFF) count_o <= 16'hFFFF;
+        else count_o <= count_o + {12'b0, errors_o};
       end
     end
   end

@@ -4,12 +4,20 @@
 // next rise takes it, with 0.8 ns setup and 1.0 ns hold (E1). Two successive captures make a raw
 // word (the older one in bits [7:0]); the pair is formed on the ck250 rise in the middle of a
 // ck125 period, so that it is steady for 4 ns around the ck125 rise that takes it. ck125 is read
-// as a level on the ck250 fall, half a period from its edges.
+// as a level on the ck250 fall, half a period from its edges (ph_q). It toggles on every ck250
+// rise, so a fall with ck125 low comes a period before a middle rise: mid_q takes !ph_q on each
+// rise for the next, and the pair's enable has a whole ck250 period from a rising-edge flop.
+// After reset, or a gap of an odd number of periods in the forwarded clock, the first pair may
+// be taken a period off; every later one is right.
 // Slip: the word is taken from the stream of the last two raw words, {raw, raw_prev}, starting
 // at bit slip_i (0 = raw_prev as it is, 15 = its last bit and 15 bits of raw): a shift across
 // two words, not a rotation of one (a rotation never reproduces a single marker word).
 // wdelay_i: the bit's word is delayed one word, for bits whose marker arrives a word early (C2).
-module rx_gear #(
+// ones_o: each slicer's ones in raw_o (the even slicer's at even indices), counted from the pair
+// in the 4 ns before the ck125 rise that takes it, so it is registered with raw_o.
+module rx_gear
+  import tobra_pkg::*;
+#(
   parameter int unsigned NB = 8
 ) (
   input  logic                 clk_i,      // RX ck250
@@ -19,6 +27,7 @@ module rx_gear #(
   input  logic [NB-1:0][3:0]   slip_i,     // ck125 domain
   input  logic [NB-1:0]        wdelay_i,   // ck125 domain
   output logic [NB-1:0][15:0]  raw_o,      // ck125 domain: the raw word, for checkers and counts
+  output logic [2*NB-1:0][3:0] ones_o,     // ck125 domain: ones in raw_o, slicer 2b even, 2b + 1 odd
   output logic [NB-1:0][15:0]  slipped_o,  // ck125 domain: the word after slip, before wdelay
   output logic [NB-1:0][15:0]  word_o      // ck125 domain: the word after slip and wdelay
 );
@@ -27,6 +36,7 @@ module rx_gear #(
   logic [NB-1:0][15:0] pair_q, raw_prev_q;
   logic [NB-1:0][15:0] slipped_prev_q;
   logic                ph_q;   // ck125 level at the last ck250 fall
+  logic                mid_q;  // this rise is the middle of a ck125 period
 
   always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) ph_q <= 1'b0;
@@ -37,15 +47,31 @@ module rx_gear #(
     if (!rst_ni) begin
       q_q    <= '0;
       half_q <= '0;
+      mid_q  <= 1'b0;
       pair_q <= '0;
     end else begin
       q_q    <= q_i;
       half_q <= q_q;
-      // ph_q high: this rise is the middle of a ck125 period
-      if (ph_q) begin
+      mid_q  <= !ph_q;
+      if (mid_q) begin
         for (int b = 0; b < NB; b++) pair_q[b] <= {q_q[b], half_q[b]};
       end
     end
+  end
+
+  // each slicer's ones in the pair
+  logic [2*NB-1:0][3:0] ones_d;
+  logic [NB*16-1:0]     pair_f;     // flat view: bit b's pair at [16 b +: 16]
+  logic [2*NB*8-1:0]    sl_f;       // slicer s's bits at [8 s +: 8]
+  assign pair_f = pair_q;
+  always_comb begin
+    for (int b = 0; b < NB; b++) begin
+      for (int i = 0; i < 8; i++) begin
+        sl_f[16*b + i]     = pair_f[16*b + 2*i];
+        sl_f[16*b + 8 + i] = pair_f[16*b + 2*i + 1];
+      end
+    end
+    for (int s = 0; s < 2 * NB; s++) ones_d[s] = popcount8(sl_f[8*s +: 8]);
   end
 
   // the word at slip: bits slip .. slip + 15 of the stream {raw, raw_prev}
@@ -57,12 +83,14 @@ module rx_gear #(
   always_ff @(posedge ck125_i or negedge rst_ni) begin
     if (!rst_ni) begin
       raw_o          <= '0;
+      ones_o         <= '0;
       raw_prev_q     <= '0;
       slipped_o      <= '0;
       slipped_prev_q <= '0;
       word_o         <= '0;
     end else begin
       raw_o      <= pair_q;
+      ones_o     <= ones_d;
       raw_prev_q <= raw_o;
       for (int b = 0; b < NB; b++) begin
         slipped_o[b] <= slipped_d[b];

@@ -335,6 +335,7 @@ module tobra_logic
   sync_bit u_abort_sync (.clk_i(rx_ck125_i), .rst_ni(rx_rst_ni), .d_i(no_clock), .q_o(abort));
 
   logic [NB-1:0][15:0] raw, slipped;
+  logic [NS-1:0][3:0]  ones, errs;
 
   rx_gear #(.NB(NB)) u_rx_gear (
     .clk_i     (rx_ck250_i),
@@ -344,13 +345,14 @@ module tobra_logic
     .slip_i    (slip),
     .wdelay_i  (wdelay),
     .raw_o     (raw),
+    .ones_o    (ones),
     .slipped_o (slipped),
     .word_o    (rx_word_o)
   );
 
-  // each slicer's 8 bits of the raw word: the even slicer's at even indices (e0 o0 e1 o1 ...)
+  // each slicer's 8 bits of the raw word: the even slicer's at even indices (e0 o0 e1 o1 ...);
+  // their ones come from rx_gear, registered with the word
   logic [NS-1:0][7:0] sl_bits;
-  logic [NS-1:0][3:0] ones, errs;
   logic               chk_mode;
 
   logic [NB*16-1:0] raw_f;      // flat views: bit b's raw word at [16 b +: 16],
@@ -364,7 +366,6 @@ module tobra_logic
         sl_f[16*b + 8 + i] = raw_f[16*b + 2*i + 1];
       end
     end
-    for (int s = 0; s < NS; s++) ones[s] = popcount8(sl_bits[s]);
   end
 
   // PRBS7 while training; once trained, the mode of the data phase

@@ -24,14 +24,15 @@
 // with every slicer's threshold moved above, then below, the trim OFFSET found (each half: the
 // move, 2 words dropped, 4 checked). The move is asked in pad mV (dsk_mv_i, at most DskMvMax)
 // and turned into trim codes with the trim's step (trim_step_i, pad uV a code) while SETTLE
-// runs: codes = floor(move / step), by repeated addition. A self-synchronising checker accepts
+// and OFFSET run: codes = floor(move / step), by repeated addition. A self-synchronising checker accepts
 // any sampling instant whose decisions are consistent, even one just past a crossing, so on a
 // clean eye it would pass every code; with the thresholds moved, decisions near a crossing
 // disagree with the data (a rise is seen late, a fall early), and the error-free codes are those
 // where the eye is open by the move. The checker errors of a word are charged to the code that
 // made them, PipeWords words after the move, so the sweep itself is not slowed by the pipeline.
 // A code passes for a bit only if both of its slicers' checkers saw no error in its 8 words.
-// Then the centre of the widest whole window of passing codes ((len - 1) / 2 above its start),
+// The window search runs as the codes are judged (in order, a word after each judgement), and
+// takes the centre of the widest whole window of passing codes ((len - 1) / 2 above its start),
 // a run of more than MaxWindow codes being no window (it spans a crossing: tobra_pkg); a window
 // cut by code 0 or 63 only when no whole one exists (cut_o set). Bits with no window at all are
 // swept once more, all bits together, at half the codes (half_o set for a bit whose window
@@ -84,28 +85,107 @@ module train_seq
   localparam int unsigned NS      = 2 * NB;
 
   // ---- schedule ------------------------------------------------------------------------------
-  logic [17:0] cnt_q;
-  logic [17:0] b1, b2, b3, g, t_off, off_dead, t_dsk, dsk_dead, t_slip, slip_dead, mark_dead;
-
-  assign b1        = {2'b0, idle_len_i};
-  assign b2        = b1 + {2'b0, prbs_len_i};
-  assign b3        = b2 + {2'b0, train_len_i};
-  assign g         = {2'b0, guard_i};
-  assign t_off     = (settle_len_i > guard_i) ? {2'b0, settle_len_i} : g;
-  assign off_dead  = b1 - g;
-  assign t_dsk     = b1 + g;
-  assign dsk_dead  = b2 - g;
-  assign t_slip    = b2 + g;
-  assign slip_dead = b3 - g;
-  assign mark_dead = b3 + g + {2'b0, mark_wait_i};
-
+  // Each boundary is a flag per word k, set once the count reaches it and held (past || hit),
+  // so that the count is only ever compared for equality. cnt_q counts words from start_i,
+  // cnt1_q runs one word ahead and kg_q is the count plus the guard (all saturate).
+  //   SETTLE and OFFSET's start: k + 1 >= settle, k + 1 >= guard (t_off is the later of the two),
+  //   OFFSET's end: k >= b1 - g, that is k + g >= b1 (never when g > b1),
+  // each from the lengths as they come with the start. The later boundaries are sums, made in
+  // two-stage adders (sum_pipe) from the start's lengths, all in place by word 8; their flags
+  // take the boundaries once, at word 15 (k >= X for every X < 16), and hit from then on. The
+  // first word that reads them is DESKEW's (word 81 at the earliest: OFFSET takes 8 steps).
   train_state_e state_q;
+  logic [17:0] cnt_q, cnt1_q, kg_q;
+  logic [3:0]  age_q;                                   // words from start_i, saturating at 15
+  logic [17:0] b1, g;
+  logic [17:0] b2, b3, t_dsk, dsk_dead, t_slip, slip_dead, b3g, mark_dead;
+  logic        halt;                                    // abort_i ends the phase: no count
+
+  assign b1   = {2'b0, idle_len_i};
+  assign g    = {2'b0, guard_i};
+  assign halt = abort_i && state_q >= StOffset && state_q <= StTrained;
+
+  sum_pipe #(.SUB(0)) u_b2        (.clk_i, .rst_ni, .a_i(b1),  .b_i({2'b0, prbs_len_i}),  .y_o(b2));
+  sum_pipe #(.SUB(0)) u_t_dsk     (.clk_i, .rst_ni, .a_i(b1),  .b_i(g),                   .y_o(t_dsk));
+  sum_pipe #(.SUB(1)) u_dsk_dead  (.clk_i, .rst_ni, .a_i(b2),  .b_i(g),                   .y_o(dsk_dead));
+  sum_pipe #(.SUB(0)) u_t_slip    (.clk_i, .rst_ni, .a_i(b2),  .b_i(g),                   .y_o(t_slip));
+  sum_pipe #(.SUB(0)) u_b3        (.clk_i, .rst_ni, .a_i(b2),  .b_i({2'b0, train_len_i}), .y_o(b3));
+  sum_pipe #(.SUB(1)) u_slip_dead (.clk_i, .rst_ni, .a_i(b3),  .b_i(g),                   .y_o(slip_dead));
+  sum_pipe #(.SUB(0)) u_b3g       (.clk_i, .rst_ni, .a_i(b3),  .b_i(g),                   .y_o(b3g));
+  sum_pipe #(.SUB(0)) u_mark_dead (.clk_i, .rst_ni, .a_i(b3g), .b_i({2'b0, mark_wait_i}), .y_o(mark_dead));
+
+  // the flags at this word: past (the words before) or hit (this word)
+  logic p_set_q, p_grd_q, p_offd_q, p_dsk_q, p_dskd_q, p_slip_q, p_slipd_q, p_markd_q;
+  logic f_set, f_grd, f_off, f_offd, f_dsk, f_dskd, f_slip, f_slipd, f_markd;
+  assign f_set   = p_set_q   || (cnt1_q == {2'b0, settle_len_i});   // k + 1 >= settle
+  assign f_grd   = p_grd_q   || (cnt1_q == g);                      // k + 1 >= guard
+  assign f_off   = f_set && f_grd;                                  // k + 1 >= t_off
+  assign f_offd  = p_offd_q  || (kg_q == b1);                       // k >= b1 - g
+  assign f_dsk   = p_dsk_q   || (cnt1_q == t_dsk);                  // k + 1 >= b1 + g
+  assign f_dskd  = p_dskd_q  || (cnt_q == dsk_dead);                // k >= b2 - g
+  assign f_slip  = p_slip_q  || (cnt1_q == t_slip);                 // k + 1 >= b2 + g
+  assign f_slipd = p_slipd_q || (cnt_q == slip_dead);               // k >= b3 - g
+  assign f_markd = p_markd_q || (cnt_q == mark_dead);               // k >= b3 + g + mark_wait
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      cnt_q     <= '0;
+      cnt1_q    <= 18'd1;
+      kg_q      <= '0;
+      age_q     <= '0;
+      p_set_q   <= 1'b0;
+      p_grd_q   <= 1'b0;
+      p_offd_q  <= 1'b0;
+      p_dsk_q   <= 1'b0;
+      p_dskd_q  <= 1'b0;
+      p_slip_q  <= 1'b0;
+      p_slipd_q <= 1'b0;
+      p_markd_q <= 1'b0;
+    end else if (start_i) begin
+      cnt_q     <= '0;
+      cnt1_q    <= 18'd1;
+      kg_q      <= g;
+      age_q     <= '0;
+      p_set_q   <= (settle_len_i == 16'd0);
+      p_grd_q   <= (guard_i == 16'd0);
+      p_offd_q  <= 1'b0;
+      p_dsk_q   <= 1'b0;
+      p_dskd_q  <= 1'b0;
+      p_slip_q  <= 1'b0;
+      p_slipd_q <= 1'b0;
+      p_markd_q <= 1'b0;
+    end else if (!halt) begin
+      if (cnt_q  != '1) cnt_q  <= cnt_q  + 18'd1;
+      if (cnt1_q != '1) cnt1_q <= cnt1_q + 18'd1;
+      if (kg_q   != '1) kg_q   <= kg_q   + 18'd1;
+      if (age_q  != '1) age_q  <= age_q  + 4'd1;
+      p_set_q  <= f_set;
+      p_grd_q  <= f_grd;
+      p_offd_q <= f_offd;
+      if (age_q == 4'd14) begin
+        // word 15 next, every later boundary in place: past is k + 1 >= X or k >= X at k <= 14
+        p_dsk_q   <= (t_dsk     <= 18'd15);
+        p_dskd_q  <= (dsk_dead  <= 18'd14);
+        p_slip_q  <= (t_slip    <= 18'd15);
+        p_slipd_q <= (slip_dead <= 18'd14);
+        p_markd_q <= (mark_dead <= 18'd14);
+      end else begin
+        p_dsk_q   <= f_dsk;
+        p_dskd_q  <= f_dskd;
+        p_slip_q  <= f_slip;
+        p_slipd_q <= f_slipd;
+        p_markd_q <= f_markd;
+      end
+    end
+  end
 
   // ---- OFFSET --------------------------------------------------------------------------------
   logic [3:0]           ostep_q;          // 0: code 0, 1: code 63, 2..7: search bits 5..0
   logic [4:0]           ok_q;             // word within the step
-  logic [NS-1:0][5:0]   oacc_q;           // ones counted in this step (0..32)
-  logic [NS-1:0][5:0]   n0_q;             // ones at code 0
+  logic [NS-1:0][5:0]   oacc_q;           // ones counted in this step before this word (0..24)
+  logic [NS-1:0]        az_q, af_q;       // oacc_q is 0, is 24
+  logic [NS-1:0][4:0]   need_q;           // ones this word needs for a majority: 16 - oacc_q, or 0
+  logic [NS-1:0]        n0z_q, n0f_q;     // at code 0: no ones, all 32 ones
   logic [NS-1:0]        dir_q;            // 1: code 63 gives ones
   logic [NS-1:0][5:0]   code_q;           // search result so far
   logic [NS-1:0][5:0]   trim_q;           // trims driven now
@@ -118,9 +198,13 @@ module train_seq
   logic [PipeWords-1:0] p_acc_q, p_last_q;
   logic [PipeWords-1:0][5:0] p_code_q;
   logic [NB-1:0]        derr_q;           // an error seen at this code (either slicer, C3)
-  logic [NB*64-1:0]     pass_q;           // code c passed for bit b: pass_q[64 b + c]
+  logic                 jv_q;             // a code judged last word: the search takes it
+  logic [5:0]           jc_q;             // its code
+  logic [NB-1:0]        jp_q;             // and whether it passed, each bit
   logic                 dswept_q;         // all 64 codes judged
-  logic [6:0]           wi_q;             // window search index
+  logic [6:0]           wi_q;             // words since the last code was judged, to 64
+  logic [NB-1:0]        rhave_q, rcut_q;  // a window, cut by code 0 or 63
+  logic [NB-1:0][5:0]   rsel_q;           // its centre
   logic [NB-1:0][5:0]   rs_q;             // current run start
   logic [NB-1:0][6:0]   rl_q;             // current run length
   logic [NB-1:0][5:0]   ws_q, cs_q;       // widest whole / cut window start
@@ -131,16 +215,32 @@ module train_seq
   logic [NB-1:0][5:0]   sel_q;            // and its code
   logic [NB-1:0]        half_q;           // found by the sweep at half the move
 
-  // ---- the move in codes: floor(move / step), one addition a word -----------------------------
+  // ---- the move in codes: min(floor(move / step), 63), by restoring division ------------------
+  // The move in uV comes in two stages from the start's values. From word 3 the remainder starts
+  // at the move; trial 6 asks move >= 64 step (63 codes then), trials 5..0 each take a bit of
+  // the quotient, two words a trial (a two-stage subtraction): done by word 18, before DESKEW.
   logic [5:0]           mvk_q;            // codes of the move
-  logic [16:0]          macc_q;           // mvk_q steps, uV
   logic                 mdone_q;
-  logic [14:0]          move_uv;          // the move asked, at most DskMvMax mV, in uV
-  logic [16:0]          macc_next;
+  logic [4:0]           mv_q;             // the move asked, at most DskMvMax mV
+  logic [14:0]          move_q;           // in uV
+  logic [2:0]           dtrial_q;         // the trial: 6 .. 0
+  logic                 dhalf_q;          // its second word
+  logic [17:0]          dsub_q;           // step << trial
+  logic [17:0]          drem_q;           // the remainder
+  logic [9:0]           dlo_q;            // the trial difference's low 9 bits, and their carry
+  logic [9:0]           dhi;              // its high 9 bits, and the carry out (no borrow)
   logic [5:0]           dsk_ofs;          // the move of this sweep, codes
-  assign move_uv   = 15'((dsk_mv_i > 5'(DskMvMax)) ? DskMvMax : int'(dsk_mv_i)) * 15'd1000;
-  assign macc_next = macc_q + {5'b0, trim_step_i};
-  assign dsk_ofs   = dretry_q ? (mvk_q >> 1) : mvk_q;
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      mv_q   <= '0;
+      move_q <= '0;
+    end else begin
+      mv_q   <= (dsk_mv_i > 5'(DskMvMax)) ? 5'(DskMvMax) : dsk_mv_i;
+      move_q <= 15'(mv_q) * 15'd1000;
+    end
+  end
+  assign dhi     = {1'b0, drem_q[17:9]} + {1'b0, ~dsub_q[17:9]} + {9'b0, dlo_q[9]};
+  assign dsk_ofs = dretry_q ? (mvk_q >> 1) : mvk_q;
 
   // ---- ALIGN, SLIP, MARKER -------------------------------------------------------------------
   logic [2:0]           ak_q;
@@ -155,20 +255,20 @@ module train_seq
   logic                 settle_q, align_q;
   logic [17:0]          time_q;
 
-  // majority of 32 decisions
-  function automatic logic maj32(input logic [5:0] n);
-    return n >= 6'd16;
-  endfunction
-
-  // OFFSET step result, combinational on the last counted word
-  logic [NS-1:0][5:0] ocnt;               // this step's count including this word
-  logic [NS-1:0]      sat0, sat63, beyond, unquiet;
+  // OFFSET step result on the last counted word, from flags of the words before it: the count
+  // oacc_q + ones is 0 or 32 only with oacc_q 0 or 24 and 0 or 8 ones, and 16 or more (the
+  // majority of 32 decisions) with need_q ones or more. ocnt is the count, for oacc_q.
+  logic [NS-1:0][5:0] ocnt;
+  logic [NS-1:0]      oz, of32, omaj, sat0, sat63, beyond, unquiet;
   always_comb begin
     for (int s = 0; s < NS; s++) begin
       ocnt[s]    = oacc_q[s] + {2'b0, ones_i[s]};
-      sat0[s]    = (n0_q[s] == 6'd0) || (n0_q[s] == 6'd32);
-      sat63[s]   = (ocnt[s] == 6'd0) || (ocnt[s] == 6'd32);
-      beyond[s]  = sat0[s] && sat63[s] && (n0_q[s] == ocnt[s]);
+      oz[s]      = az_q[s] && (ones_i[s] == 4'd0);
+      of32[s]    = af_q[s] && (ones_i[s] == 4'd8);
+      omaj[s]    = ({1'b0, ones_i[s]} >= need_q[s]);
+      sat0[s]    = n0z_q[s] || n0f_q[s];
+      sat63[s]   = oz[s] || of32[s];
+      beyond[s]  = (n0z_q[s] && oz[s]) || (n0f_q[s] && of32[s]);
       unquiet[s] = !sat0[s] && !sat63[s];
     end
   end
@@ -176,7 +276,7 @@ module train_seq
   // search step: the trial code (trim_q) is kept while its majority is the code-0 side's
   logic [NS-1:0][5:0] kept;
   always_comb begin
-    for (int s = 0; s < NS; s++) kept[s] = (maj32(ocnt[s]) != dir_q[s]) ? trim_q[s] : code_q[s];
+    for (int s = 0; s < NS; s++) kept[s] = (omaj[s] != dir_q[s]) ? trim_q[s] : code_q[s];
   end
 
   // DESKEW's thresholds: the found trims moved dsk_ofs codes up or down, held within 0..63
@@ -195,22 +295,27 @@ module train_seq
       derr[b] = derr_q[b] || (err_i[2*b] != 4'd0) || (err_i[2*b+1] != 4'd0);
   end
 
-  // DESKEW window search, one code a word for every bit
-  logic [NB-1:0]      wpass, wend, wcut;
+  // DESKEW window search: the code judged last word (jc_q, in order 0..63), every bit at once
+  logic [NB-1:0]      wpass, wend, wcut, wlong, wgt_w, wgt_c;
   logic [NB-1:0][5:0] wrs;
   logic [NB-1:0][6:0] wrl;
   always_comb begin
     for (int b = 0; b < NB; b++) begin
-      wpass[b] = pass_q[64*b + int'(wi_q[5:0])];
-      wrs[b]   = (wpass[b] && rl_q[b] == 7'd0) ? wi_q[5:0] : rs_q[b];
+      wpass[b] = jp_q[b];
+      wrs[b]   = (wpass[b] && rl_q[b] == 7'd0) ? jc_q : rs_q[b];
       wrl[b]   = wpass[b] ? rl_q[b] + 7'd1 : rl_q[b];
       // a run ends here: at a failing code after it, or at code 63
-      wend[b]  = (!wpass[b] && rl_q[b] != 7'd0) || (wpass[b] && wi_q[5:0] == 6'd63);
-      wcut[b]  = (wrs[b] == 6'd0) || (wpass[b] && wi_q[5:0] == 6'd63);
+      wend[b]  = (!wpass[b] && rl_q[b] != 7'd0) || (wpass[b] && jc_q == 6'd63);
+      wcut[b]  = (wrs[b] == 6'd0) || (wpass[b] && jc_q == 6'd63);
+      // wrl against MaxWindow and the widest runs, compared on rl_q (no increment in the path)
+      wlong[b] = wpass[b] ? (rl_q[b] >= 7'(MaxWindow)) : (rl_q[b] > 7'(MaxWindow));
+      wgt_w[b] = wpass[b] ? (rl_q[b] >= wl_q[b]) : (rl_q[b] > wl_q[b]);
+      wgt_c[b] = wpass[b] ? (rl_q[b] >= cl_q[b]) : (rl_q[b] > cl_q[b]);
     end
   end
 
-  // the sweep's result for each bit: a window (whole, or cut when no whole one), its centre
+  // the sweep's result for each bit: a window (whole, or cut when no whole one), its centre;
+  // registered (rhave_q, rcut_q, rsel_q) before it is taken
   logic [NB-1:0]      whave, wiscut;
   logic [NB-1:0][5:0] wsel;
   always_comb begin
@@ -243,11 +348,14 @@ module train_seq
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q   <= StIdle;
-      cnt_q     <= '0;
       ostep_q   <= '0;
       ok_q      <= '0;
       oacc_q    <= '0;
-      n0_q      <= '0;
+      az_q      <= '1;
+      af_q      <= '0;
+      need_q    <= {NS{5'd16}};
+      n0z_q     <= '0;
+      n0f_q     <= '0;
       dir_q     <= '0;
       code_q    <= '0;
       trim_q    <= {NS{6'd32}};
@@ -259,9 +367,14 @@ module train_seq
       p_last_q  <= '0;
       p_code_q  <= '0;
       derr_q    <= '0;
-      pass_q    <= '0;
+      jv_q      <= 1'b0;
+      jc_q      <= '0;
+      jp_q      <= '0;
       dswept_q  <= 1'b0;
       wi_q      <= '0;
+      rhave_q   <= '0;
+      rcut_q    <= '0;
+      rsel_q    <= '0;
       rs_q      <= '0;
       rl_q      <= '0;
       ws_q      <= '0;
@@ -274,8 +387,12 @@ module train_seq
       sel_q     <= '0;
       half_q    <= '0;
       mvk_q     <= '0;
-      macc_q    <= '0;
       mdone_q   <= 1'b0;
+      dtrial_q  <= '0;
+      dhalf_q   <= 1'b0;
+      dsub_q    <= '0;
+      drem_q    <= '0;
+      dlo_q     <= '0;
       ak_q      <= '0;
       sk_q      <= '0;
       sm_q      <= '0;
@@ -293,7 +410,6 @@ module train_seq
       time_q    <= '0;
     end else if (start_i) begin
       state_q   <= StSettle;
-      cnt_q     <= '0;
       trim_q    <= {NS{6'd32}};
       dly_q     <= '0;
       slip_q    <= '0;
@@ -301,25 +417,37 @@ module train_seq
       cut_q     <= '0;
       half_q    <= '0;
       mvk_q     <= '0;
-      macc_q    <= '0;
       mdone_q   <= 1'b0;
       settle_q  <= 1'b1;
       align_q   <= 1'b1;
       time_q    <= '0;
-    end else if (abort_i && state_q >= StOffset && state_q <= StTrained) begin
+    end else if (halt) begin
       state_q   <= StNoClock;
       time_q    <= cnt_q;
       settle_q  <= 1'b0;
       align_q   <= 1'b0;
     end else begin
-      if (cnt_q != '1) cnt_q <= cnt_q + 18'd1;
-      // the move in codes, while SETTLE and OFFSET run (64 words at most)
-      if (!mdone_q) begin
-        if (macc_next <= {2'b0, move_uv} && mvk_q != 6'd63) begin
-          macc_q <= macc_next;
-          mvk_q  <= mvk_q + 6'd1;
+      // the move in codes: the division's remainder set at word 2, its trials from word 3
+      if (age_q == 4'd2) begin
+        drem_q   <= {3'b0, move_q};
+        dsub_q   <= {trim_step_i, 6'b0};
+        dtrial_q <= 3'd6;
+        dhalf_q  <= 1'b0;
+      end else if (age_q >= 4'd3 && !mdone_q) begin
+        if (!dhalf_q) begin
+          dlo_q   <= {1'b0, drem_q[8:0]} + {1'b0, ~dsub_q[8:0]} + 10'd1;
+          dhalf_q <= 1'b1;
         end else begin
-          mdone_q <= 1'b1;
+          dhalf_q  <= 1'b0;
+          dsub_q   <= dsub_q >> 1;
+          dtrial_q <= dtrial_q - 3'd1;
+          if (dhi[9]) begin
+            // the remainder holds step << trial
+            drem_q <= {dhi[8:0], dlo_q[8:0]};
+            if (dtrial_q == 3'd6) mvk_q <= 6'd63;
+            else                  mvk_q[dtrial_q] <= 1'b1;
+          end
+          if (dtrial_q == 3'd0 || (dtrial_q == 3'd6 && dhi[9])) mdone_q <= 1'b1;
         end
       end
       unique case (state_q)
@@ -329,13 +457,16 @@ module train_seq
         end
 
         StSettle: begin
-          settle_q <= (cnt_q + 18'd1 < {2'b0, settle_len_i});
+          settle_q <= !f_set;
           align_q  <= 1'b1;
-          if (cnt_q + 18'd1 >= t_off) begin
+          if (f_off) begin
             state_q <= StOffset;
             ostep_q <= '0;
             ok_q    <= '0;
             oacc_q  <= '0;
+            az_q    <= '1;
+            af_q    <= '0;
+            need_q  <= {NS{5'd16}};
             code_q  <= '0;
             trim_q  <= '0;                        // step 0: every slicer at code 0
           end
@@ -344,16 +475,22 @@ module train_seq
         StOffset: begin
           settle_q <= 1'b0;
           align_q  <= 1'b1;
-          if (cnt_q >= off_dead) begin
+          if (f_offd) begin
             state_q <= StOffsetTimeout;          // the schedule gave OFFSET too little time
             time_q  <= cnt_q;
           end else if (ok_q == 5'(OffStep - 1)) begin
             // last counted word of the step
             ok_q   <= '0;
             oacc_q <= '0;
+            az_q   <= '1;
+            af_q   <= '0;
+            need_q <= {NS{5'd16}};
             ostep_q <= ostep_q + 4'd1;
             if (ostep_q == 4'd0) begin
-              n0_q   <= ocnt;
+              for (int s = 0; s < NS; s++) begin
+                n0z_q[s] <= oz[s];
+                n0f_q[s] <= of32[s];
+              end
               trim_q <= {NS{6'd63}};
             end else if (ostep_q == 4'd1) begin
               if (|unquiet) begin
@@ -364,7 +501,7 @@ module train_seq
                 time_q  <= cnt_q;
               end else begin
                 for (int s = 0; s < NS; s++) begin
-                  dir_q[s]  <= sat0[s] ? (n0_q[s] == 6'd0) : (ocnt[s] == 6'd32);
+                  dir_q[s]  <= sat0[s] ? n0z_q[s] : of32[s];
                   code_q[s] <= '0;
                   trim_q[s] <= 6'd32;               // first trial: bit 5
                 end
@@ -386,25 +523,61 @@ module train_seq
                 p_acc_q   <= '0;
                 p_last_q  <= '0;
                 derr_q    <= '0;
-                pass_q    <= '0;
-                wi_q      <= '0;
+                jv_q      <= 1'b0;
+                rs_q      <= '0;
+                rl_q      <= '0;
+                ws_q      <= '0;
+                wl_q      <= '0;
+                cs_q      <= '0;
+                cl_q      <= '0;
                 dretry_q  <= 1'b0;
                 found_q   <= '0;
               end
             end
           end else begin
             ok_q <= ok_q + 5'd1;
-            if (ok_q >= 5'(OffDrop + PipeWords)) oacc_q <= ocnt;
+            if (ok_q >= 5'(OffDrop + PipeWords)) begin
+              oacc_q <= ocnt;
+              for (int s = 0; s < NS; s++) begin
+                az_q[s]   <= (ocnt[s] == 6'd0);
+                af_q[s]   <= (ocnt[s] == 6'd24);
+                need_q[s] <= (ocnt[s] >= 6'd16) ? 5'd0 : 5'(6'd16 - ocnt[s]);
+              end
+            end
           end
         end
 
         StDeskew: begin
           settle_q <= 1'b0;
+          jv_q     <= 1'b0;
+          // the window search takes the code judged last word, every bit at once
+          if (jv_q) begin
+            for (int b = 0; b < NB; b++) begin
+              if (wend[b]) begin
+                // the run [wrs, wrs + wrl) has ended
+                if (wlong[b]) begin
+                  // longer than a UI: it spans a crossing (tobra_pkg), not a window
+                end else if (wcut[b]) begin
+                  if (wgt_c[b]) begin
+                    cl_q[b] <= wrl[b];
+                    cs_q[b] <= wrs[b];
+                  end
+                end else if (wgt_w[b]) begin
+                  wl_q[b] <= wrl[b];
+                  ws_q[b] <= wrs[b];
+                end
+                rl_q[b] <= '0;
+              end else begin
+                rl_q[b] <= wrl[b];
+                rs_q[b] <= wrs[b];
+              end
+            end
+          end
           if (!dstart_q) begin
             // waiting for the TX PRBS7 phase (with its guard); align stays high until then
             align_q <= 1'b1;
             dly_q   <= '0;
-            if (cnt_q + 18'd1 >= t_dsk && mdone_q) begin
+            if (f_dsk && mdone_q) begin
               dstart_q  <= 1'b1;
               dlaunch_q <= 1'b1;
               dcode_q   <= '0;
@@ -435,82 +608,70 @@ module train_seq
             if (p_acc_q[PipeWords-1]) begin
               for (int b = 0; b < NB; b++) begin
                 if (p_last_q[PipeWords-1]) begin
-                  pass_q[64*b + int'(p_code_q[PipeWords-1])] <= !derr[b];
+                  jp_q[b]   <= !derr[b];
                   derr_q[b] <= 1'b0;
                 end else begin
                   derr_q[b] <= derr[b];
                 end
               end
+              if (p_last_q[PipeWords-1]) begin
+                jv_q <= 1'b1;
+                jc_q <= p_code_q[PipeWords-1];
+              end
               if (p_last_q[PipeWords-1] && p_code_q[PipeWords-1] == 6'd63) begin
                 dswept_q <= 1'b1;
-                trim_q   <= code_q;                      // back to the trims OFFSET found
                 wi_q     <= '0;
-                rs_q     <= '0;
-                rl_q     <= '0;
-                ws_q     <= '0;
-                wl_q     <= '0;
-                cs_q     <= '0;
-                cl_q     <= '0;
+                trim_q   <= code_q;                      // back to the trims OFFSET found
               end
             end
-            if (cnt_q >= dsk_dead) begin
+            if (f_dskd) begin
               state_q <= StDeskewTimeout;        // the schedule gave the sweep too little time
               time_q  <= cnt_q;
             end
-          end else begin
-            // window search over the 64 codes, one a word, all bits at once
+          end else if (wi_q != 7'd64) begin
+            // the search takes code 63 (word 0) and its result is registered (word 1); the
+            // result is taken at word 64, the 66 words DefPrbs holds for the search
             align_q <= 1'b0;
-            if (wi_q != 7'd64) begin
-              wi_q <= wi_q + 7'd1;
-              for (int b = 0; b < NB; b++) begin
-                if (wend[b]) begin
-                  // the run [wrs, wrs + wrl) has ended
-                  if (wrl[b] > 7'(MaxWindow)) begin
-                    // longer than a UI: it spans a crossing (tobra_pkg), not a window
-                  end else if (wcut[b]) begin
-                    if (wrl[b] > cl_q[b]) begin
-                      cl_q[b] <= wrl[b];
-                      cs_q[b] <= wrs[b];
-                    end
-                  end else if (wrl[b] > wl_q[b]) begin
-                    wl_q[b] <= wrl[b];
-                    ws_q[b] <= wrs[b];
-                  end
-                  rl_q[b] <= '0;
-                end else begin
-                  rl_q[b] <= wrl[b];
-                  rs_q[b] <= wrs[b];
-                end
+            wi_q    <= wi_q + 7'd1;
+            if (wi_q == 7'd1) begin
+              rhave_q <= whave;
+              rcut_q  <= wiscut;
+              rsel_q  <= wsel;
+            end
+          end else begin
+            align_q <= 1'b0;
+            // bits with no window yet take this sweep's, if it has one
+            for (int b = 0; b < NB; b++) begin
+              if (!found_q[b] && rhave_q[b]) begin
+                found_q[b] <= 1'b1;
+                sel_q[b]   <= rsel_q[b];
+                cut_q[b]   <= rcut_q[b];
+                half_q[b]  <= dretry_q;
               end
+            end
+            if (&(found_q | rhave_q)) begin
+              for (int b = 0; b < NB; b++) dly_q[b] <= found_q[b] ? sel_q[b] : rsel_q[b];
+              state_q <= StAlign;
+              ak_q    <= '0;
+            end else if (!dretry_q) begin
+              // no window for some bit: every bit sweeps once more at half the move
+              dretry_q  <= 1'b1;
+              dswept_q  <= 1'b0;
+              dlaunch_q <= 1'b1;
+              dcode_q   <= '0;
+              dk_q      <= '0;
+              p_acc_q   <= '0;
+              p_last_q  <= '0;
+              derr_q    <= '0;
+              rs_q      <= '0;
+              rl_q      <= '0;
+              ws_q      <= '0;
+              wl_q      <= '0;
+              cs_q      <= '0;
+              cl_q      <= '0;
             end else begin
-              // bits with no window yet take this sweep's, if it has one
-              for (int b = 0; b < NB; b++) begin
-                if (!found_q[b] && whave[b]) begin
-                  found_q[b] <= 1'b1;
-                  sel_q[b]   <= wsel[b];
-                  cut_q[b]   <= wiscut[b];
-                  half_q[b]  <= dretry_q;
-                end
-              end
-              if (&(found_q | whave)) begin
-                for (int b = 0; b < NB; b++) dly_q[b] <= found_q[b] ? sel_q[b] : wsel[b];
-                state_q <= StAlign;
-                ak_q    <= '0;
-              end else if (!dretry_q) begin
-                // no window for some bit: every bit sweeps once more at half the move
-                dretry_q  <= 1'b1;
-                dswept_q  <= 1'b0;
-                dlaunch_q <= 1'b1;
-                dcode_q   <= '0;
-                dk_q      <= '0;
-                p_acc_q   <= '0;
-                p_last_q  <= '0;
-                derr_q    <= '0;
-                pass_q    <= '0;
-              end else begin
-                state_q <= StDeskewTimeout;
-                time_q  <= cnt_q;
-              end
+              state_q <= StDeskewTimeout;
+              time_q  <= cnt_q;
             end
           end
         end
@@ -519,7 +680,7 @@ module train_seq
           // align pulsed once at the final codes (C1), then held low
           if (ak_q != 3'd7) ak_q <= ak_q + 3'd1;
           align_q <= (ak_q >= 3'd1) && (ak_q <= 3'd4);  // one word for the codes, then 4 words
-          if (ak_q == 3'd7 && cnt_q + 18'd1 >= t_slip) begin
+          if (ak_q == 3'd7 && f_slip) begin
             state_q <= StSlip;
             sk_q    <= '0;
             slip_q  <= '0;
@@ -553,7 +714,7 @@ module train_seq
               end
             end
           end
-          if (cnt_q >= slip_dead) begin
+          if (f_slipd) begin
             state_q <= StSlipTimeout;
             time_q  <= cnt_q;
           end
@@ -565,7 +726,7 @@ module train_seq
             if (|mk) begin
               mfound_q <= 1'b1;
               mfirst_q <= mk;
-            end else if (cnt_q >= mark_dead) begin
+            end else if (f_markd) begin
               state_q <= StMarkerTimeout;
               time_q  <= cnt_q;
             end

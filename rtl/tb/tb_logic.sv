@@ -146,12 +146,21 @@ module tb_logic;
   assign link_trained = u_b.status_trained;
   always @(link_state) $display("%0.3f us: B link state %0d", $realtime * 1.0e-6, link_state);
 
-  // B's training, state by state
+  // B's training, state by state, with the last DESKEW sweep's passing codes as its window
+  // search takes them (a sweep starts again at code 0)
+  logic [NB-1:0][63:0] pass_map = '0;
+  always @(posedge rx_ck125) begin
+    if (u_b.u_train_seq.jv_q) begin
+      if (u_b.u_train_seq.jc_q == 6'd0) pass_map = '0;
+      for (int b = 0; b < NB; b++)
+        pass_map[b][u_b.u_train_seq.jc_q] = u_b.u_train_seq.jp_q[b];
+    end
+  end
   always @(b_state) begin
     $display("%0.3f us: B state %0d", $realtime * 1.0e-6, b_state);
     if (b_state == StAlign || b_state == StDeskewTimeout)
       for (int b = 0; b < NB; b++)
-        $display("deskew bit %0d: passing codes %016h (bit c = code c)", b, u_b.u_train_seq.pass_q[64*b +: 64]);
+        $display("deskew bit %0d: passing codes %016h (bit c = code c)", b, pass_map[b]);
   end
 
   // Words from the edge where OFFSET moves every trim from code 0 to code 63 to the first edge at
@@ -166,7 +175,7 @@ module tb_logic;
       pipe_k++;
       all_new = 1'b1;
       for (int sl = 0; sl < 2 * NB; sl++)
-        if (u_b.ones[sl] != ((u_b.u_train_seq.n0_q[sl] == 6'd0) ? 4'd8 : 4'd0)) all_new = 1'b0;
+        if (u_b.ones[sl] != (u_b.u_train_seq.n0z_q[sl] ? 4'd8 : 4'd0)) all_new = 1'b0;
       if (all_new && pipe_words < 0) pipe_words = pipe_k;
     end
   end
