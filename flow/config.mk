@@ -14,10 +14,10 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(TOBRA)/flow/constraint.sdc
 # ABC's delay target (ps, at the typical Liberty it maps with): the ck250 period. ORFS reads it
 # from the SDC only where the period is a literal
-export ABC_CLOCK_PERIOD_IN_PS = 2500
+export ABC_CLOCK_PERIOD_IN_PS = 4000
 # No adder map: the platform's maps every adder and counter to ripple chains of fa_1 / ha_1
-# (~0.9 / ~0.45 ns a bit at the slow corner); without it Yosys builds them as Brent-Kung
-# prefix adders that ABC maps for delay
+# cells (~0.9 / ~0.45 ns a bit at the slow corner), which ABC can't restructure; without it the
+# adders reach ABC as logic
 export ADDER_MAP_FILE =
 
 # Slow and fast corners, each past the specification's supply range (1.71-1.89 V): the kit's
@@ -26,11 +26,18 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# ~27k cells, 0.28 mm2 before buffering: a square core at 40%, placed at 55% (at 45% and 60%
+# ~24k cells, 0.26 mm2 at synthesis: a square core at 40%, placed at 55% (at 45% and 60%
 # global placement ran routability passes against ~1.1 congestion: 490 CPU s)
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY    = 0.55
+# Global placement neither timing- nor routability-driven: 67 CPU s against 258 (doc/flow.rst);
+# the timing is repaired after the clock tree and after global routing
+export GPL_TIMING_DRIVEN      = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+# The detailed router takes the pin access that global routing computed and stored (~24
+# CPU-minutes at this size) instead of computing it again; the rest are the flow's defaults
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -drc_report_iter_step 5 -verbose 1
 
 # Repair to a margin, so that the routed design keeps positive slack after extraction
 export SETUP_SLACK_MARGIN = 0.1

@@ -84,7 +84,7 @@ module train_seq
   localparam int unsigned DskStep = 2 * DskHalf;                      // words a code (14)
   localparam int unsigned NS      = 2 * NB;
 
-  // ---- schedule ------------------------------------------------------------------------------
+  // ---- SCHEDULE ------------------------------------------------------------------------------
   // Each boundary is a flag per word k, set once the count reaches it and held (past || hit),
   // so that the count is only ever compared for equality. cnt_q counts words from start_i,
   // cnt1_q runs one word ahead and kg_q is the count plus the guard (all saturate).
@@ -215,10 +215,10 @@ module train_seq
   logic [NB-1:0][5:0]   sel_q;            // and its code
   logic [NB-1:0]        half_q;           // found by the sweep at half the move
 
-  // ---- the move in codes: min(floor(move / step), 63), by restoring division ------------------
-  // The move in uV comes in two stages from the start's values. From word 3 the remainder starts
-  // at the move; trial 6 asks move >= 64 step (63 codes then), trials 5..0 each take a bit of
-  // the quotient, two words a trial (a two-stage subtraction): done by word 18, before DESKEW.
+  // ---- THE MOVE IN CODES: min(floor(move / step), 63), by restoring division ------------------
+  // The move in uV comes in two stages from the start's values and is the remainder at word 2.
+  // From word 3, two words a trial (a two-stage subtraction): trial 6 asks move >= 64 step (63
+  // codes then), trials 5..0 each take a bit of the quotient. Done at word 16, before DESKEW.
   logic [5:0]           mvk_q;            // codes of the move
   logic                 mdone_q;
   logic [4:0]           mv_q;             // the move asked, at most DskMvMax mV
@@ -629,8 +629,8 @@ module train_seq
               time_q  <= cnt_q;
             end
           end else if (wi_q != 7'd64) begin
-            // the search takes code 63 (word 0) and its result is registered (word 1); the
-            // result is taken at word 64, the 66 words DefPrbs holds for the search
+            // the search takes code 63 (word 0) and its result is registered (word 1); it is
+            // taken at word 64, in the words the schedule holds for the search (tobra_pkg)
             align_q <= 1'b0;
             wi_q    <= wi_q + 7'd1;
             if (wi_q == 7'd1) begin
