@@ -655,21 +655,46 @@ The characterisation's CPU, second round (review F5, not met)
 
 The logic misses its 8 ns word at the flow's slow corner (bench flow)
    Run through the stock ORFS flow (doc/flow.rst; the kit's ss at 1.60 V, 100 C, 5% derate), the
-   synthesised logic's worst setup path with ideal clocks and no wires is 14.8 ns on rx_ck125
+   synthesised logic's worst setup path with ideal clocks and no wires was 14.8 ns on rx_ck125
    (train_seq: the schedule lengths of rx_cfg through ``b2 = b1 + prbs``, ``dsk_dead = b2 - g`` and
    ``cnt_q >= dsk_dead`` into the state and every register that the state enables) and 14.6 ns on
-   tx_ck125 (tx_sched: ``b3 = b2 + train``, ``cnt_q + 1 < b3``); about 2,500 endpoints fail, in
+   tx_ck125 (tx_sched: ``b3 = b2 + train``, ``cnt_q + 1 < b3``); about 2,500 endpoints failed, in
    train_seq, the checkers' run-length and saturating counts and the register block. Cause: 18-bit
    sums and compares of registers that change only at a start, evaluated every word, as ripple
    chains of fa / ha and maj3 cells (~0.9 ns a bit at that corner). Tried in the flow alone: no
    adder map with ABC's delay target of 4000 ps (the same 14.8 ns: ABC keeps the ripple
    structure); the flow's wrapped operators (Han-Carlson prefix adders), not run to its end (over
-   7 minutes in Yosys's extract_fa, against 3.5 for the whole synthesis without it). Not fixed: the RTL change it needs (the schedule's boundaries and the
-   checkers' counts registered a word ahead) changes the logic's cycle timing and must be rerun on
-   the logic bench. After the clock tree the worst path is -12.56 ns (train_seq's ``time_o``), and
-   rx_gear's half-period paths (``ph_q`` on the ck250 fall enabling ``pair_q`` on the next rise,
-   2 ns) miss by 2.04 ns: rx_ck125's tree is ~3.7 ns at the slow corner and rx_ck250's ~1.9 ns.
-   Figures and attempts: signoff/pending (flow_setup_slack).
+   7 minutes in Yosys's extract_fa). Fix (cd8f4ec): every boundary is a flag held once the count
+   reaches it by equality (past or hit), the later sums are made in two-stage 9-bit adders
+   (sum_pipe) before the first word that reads them, tx_sched counts the words since each boundary
+   instead of summing the lengths, the OFFSET step's result comes from flags of the words before
+   its last, the move in codes is a restoring division two words a trial, the checkers' counts
+   add their registered errors, the DESKEW window search takes each code as it is judged (the
+   512-bit map gone, the result taken at the same word as before), and rx_gear's pair enable
+   comes from a rising-edge flop a period ahead; with no adder map. With ideal clocks and no wires
+   every register-to-register path then meets the slow corner but tx_gear's ck125 level (-0.16
+   ns, unbuffered); the logic bench prints the same in all 26 cases, and the model bench at tt the
+   same figures (train time 20.065 us, delay codes 35). After placement and the clock tree the
+   logic still misses (the next entry).
+
+The routed logic misses its port budgets and half-period crossings (bench flow)
+   After the clock tree (cd8f4ec, placement parasitics): setup -3.65 ns at the slow corner, hold
+   -0.31 ns at the fast. Causes (doc/flow.rst, "Where the routed logic misses"): the ports are
+   timed from the ideal port clocks while rx_ck125's tree is 3.1-3.9 ns at that corner, so the
+   codes' 4 ns miss by up to 3.65 ns; ``tx_d_o``'s 0.9 ns after the ck250 fall leaves 0.05 ns
+   beside a flop driving its port, for a tree of 0.7-0.8 ns; the ck125 and ck250 trees are built
+   apart, 2.2 ns apart on the TX side, which tx_gear's 2 ns crossing can't take; the RX reset's
+   recovery; train_seq's start and phase flags, each enabling hundreds of registers, through
+   their buffer trees and the state machine's depth (up to -3.3 ns). Cost: pin access alone
+   takes 24 CPU-minutes at this size. Not fixed: the port budgets and the corner are the
+   interface's; what it would take is in signoff/pending (flow_setup_slack).
+
+tx_sched's saturated count sent the line back to IDLE
+   The word count saturates at 2^18 - 1, and ``cnt_q + 1 < b1`` is taken in 18 bits: from then
+   on (2.1 ms after the start) cnt_q + 1 is 0 and every word's mode is IDLE with the driver off.
+   Found comparing the old and the new tx_sched in Icarus over 400 random schedules (lengths 0-6,
+   equal everywhere else) and one run of 2^18 + 7 words. Fix (cd8f4ec): the flags are held once
+   set and the counts saturate, so DATA holds.
 
 Crossed corners (outside CI, doc/crossed_corners.rst)
 -----------------------------------------------------

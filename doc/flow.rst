@@ -8,9 +8,16 @@ placement, clock tree, global and detailed routing, and the final report with Op
 ``flow/corners.tcl`` (run inside the flow's final report) writes each corner's worst setup and
 hold slack, and ``flow/typical.tcl`` (a session of its own after the flow) the cells, their area
 and the power at the typical corner. ``make flow`` runs it in ``build/flow/run`` and ``tobra/flow_report.py`` prints the figures.
-The bench ``flow`` (the same command) is not in ``signoff/tobra.toml`` yet: one run takes over
-62 CPU-minutes and the logic misses setup (``signoff/pending``), so CI runs neither. The
-flow runs with two threads (``NUM_CORES=2``).
+The bench ``flow`` (the same command) is not in ``signoff/tobra.toml`` yet: the routed logic
+misses setup and hold at the flow's corners and one run costs well over an hour of CPU (the
+sections below, ``signoff/pending``), so CI runs neither. The flow runs with two threads
+(``NUM_CORES=2``).
+
+Synthesis maps without the platform's adder map (``ADDER_MAP_FILE`` empty): that map turns every
+adder and counter into ripple chains of fa_1 and ha_1 cells, ~0.9 and ~0.45 ns a bit at the slow
+corner, which ABC cannot restructure. Global placement is neither timing- nor routability-driven,
+and the detailed router takes the pin access that global routing stored (``DETAILED_ROUTE_ARGS``
+with ``-no_pin_access``) instead of computing it again.
 
 Corners
 -------
@@ -70,12 +77,49 @@ outside the logic, so the ck125 edges are ck250's divided by two with the stated
 Cost
 ----
 
-One run at 9b11a4a (``flow/run.sh`` outside signoff, two threads, the machine shared), CPU
-seconds (user + system) by step: synthesis 170, floorplan 60, placement 780 (global placement
-533, in routability passes against ~1.05-1.18 congestion), clock tree with its timing repair 564,
-global routing with its pin access and repair 2,159 and still repairing when the run was ended
-(58 minutes of wall, ~3,730 CPU s in all); detailed routing and the final report were not
-reached. The repair steps (274 s of repair_timing in the clock tree's step alone) work against
-~2,500 setup endpoints that miss by up to 12.9 ns at the slow corner (``doc/failures.rst``); the
-worst hold endpoints after the clock tree were inputs (``tx_word_i``), whose hold counts from the
-ideal port clock against ~3 ns of tree latency.
+One run of the logic at cd8f4ec (its configuration with global placement neither timing- nor
+routability-driven, the abc buffers removed at the floorplan, no last-gasp repair and no repair
+after global routing; ``build/flow/try2``, two threads, the machine shared), CPU seconds (user +
+system) by step: synthesis 112, floorplan 56, placement 278 (global placement 91, its
+repair_design 118, detailed placement 67), clock tree with its timing repair 963 (repair_timing
+406 s of wall at two threads, against 1,898 setup and 3,279 hold endpoints), global routing
+1,918, of which 1,445 (24 CPU-minutes) in ``pin_access``: ~3,330 CPU s to the end of global
+routing. The run was ended in the detailed router's own pin access. On that layout the detailed
+router with ``-no_pin_access`` started routing at once and was stopped 30% into its first
+iteration, after 4 min 45 s of wall at two threads. Global placement timing- and
+routability-driven took 258 CPU s (cd8f4ec, ``build/flow/try1``). At ~24k cells after synthesis
+(~27k placed with buffers, ~34k instances with the tap cells), pin access alone is twice the 12
+CPU-minutes asked of a run in CI.
+
+Where the routed logic misses
+-----------------------------
+
+Timing of that run after the clock tree and its repair, placement parasitics (not extracted),
+both corners in one session: worst setup slack -3.65 ns at the slow corner (-0.20 at the fast),
+worst hold slack -0.31 ns at the fast corner (-0.47 at the slow). With ideal clocks, no wires
+and no buffering (OpenSTA on the synthesised netlist of cd8f4ec), every register-to-register path
+meets the slow corner but tx_gear's (ck125 read as a level by 64 unbuffered muxes, -0.16 ns);
+what misses comes with the clock trees, the buffering and the ports' budgets (slow corner unless
+named):
+
+* The ports are timed from the ideal port clocks, and the logic's trees are long: rx_ck125
+  reaches its registers 3.1-3.9 ns after its port, tx_ck125 2.3-3.2 ns, rx_ck250 1.5-1.8 ns and
+  tx_ck250 0.7-0.8 ns (run at cd8f4ec, ``build/flow/try1``). The codes, settle and align, given 4
+  ns after the rx_ck125 rise, miss by up to 3.65 ns (``dly_o``, through the override's mux);
+  ``rx_state_o``, ``rx_trained_o``, ``rx_word_o`` and ``reg_rdata_o`` by 2.18, 2.15, 1.21 and
+  0.92 ns (try2).
+* ``tx_d_o`` has 0.9 ns at this corner, launched on the ck250 fall (2 ns less the 1.0 ns before
+  the rise and 0.1 ns of uncertainty), for the tree, the flop, the wire and the port: a dfrtn_1
+  driving the 10 fF port alone with an ideal clock takes 0.85 ns with the 5% derate (0.98 ns
+  through a buf_4), which leaves 0.05 ns for the tree (0.7-0.8 ns here) and the wire. In the
+  runs: -1.11 ns (try1), -1.54 ns (try2).
+* The ck125 and ck250 trees are built apart and differ by ~2.2 ns on the TX side: tx_gear takes
+  the ck125 word on the ck250 fall 2 ns after it is launched, and misses by 2.2-2.7 ns.
+* The RX reset, timed from the port 0-0.5 ns after a ck125 rise, reaches the ck250 registers
+  after the hold repair's buffers: recovery misses by 1.5-2.5 ns.
+* In train_seq, the start and the phase flags enable hundreds of registers each: after
+  placement their buffer trees and the state machine's depth miss by up to 3.3 ns (``ws_q``,
+  ``oacc_q``, ``code_q``).
+* Hold at the fast corner: the register block's inputs (``reg_wdata_i``, min 0 ns from the port
+  clock against ~1 ns of tree), -0.31 ns after the repair; at the slow corner ``rx_q_i`` into
+  ``rx_gear``'s capture, -0.47 ns.
