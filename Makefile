@@ -3,6 +3,7 @@
 #   make check   set up, run the tests and the whole sign-off (what .ci/run calls)
 #   make crossed the block benches at the crossed corners, outside CI (doc/crossed_corners.rst)
 #   make flow    the logic through the stock ORFS flow (flow/run.sh), and its figures
+#   make energy-pattern  the lane with the PRBS15 stretch at one corner, outside CI
 # ngspice, signoff and the SKY130 kit ($PDK_ROOT) come with the machine.
 
 VENV   := build/venv
@@ -111,6 +112,24 @@ crossed-force:
 .PHONY: ckpath
 ckpath: setup
 	signoff sim $(CROSSED_CONFIG) ckpath --corner $(CORNER) --out build/ckpath/$(CORNER)
+
+# The energy of the costliest data pattern, outside CI (doc/datasheet.rst, its energy section):
+# the transistor lane with the PRBS15 stretch (bench lane_prbs15, ~20 CPU-min a corner), the PRBS7
+# lane of the same commit beside it, and the datasheet's table of both from build/energy/:
+#   make energy-pattern CORNER=ss_hot
+#   make energy-prbs7 CORNER=ss_hot
+#   make datasheet-energy LABEL="runs of <commit>"     (after both at tt, ss_hot and ff_cold)
+.PHONY: energy-pattern energy-prbs7 datasheet-energy
+energy-pattern: build
+	signoff sim $(CROSSED_CONFIG) lane_prbs15 --corner $(CORNER) --out build/energy/$(CORNER)
+
+energy-prbs7: build
+	signoff sim $(CONFIG) lane --corner $(CORNER) --out build/energy/prbs7_$(CORNER)
+
+datasheet-energy: setup
+	@test -n "$(LABEL)" || { echo "datasheet-energy: give LABEL=<the runs' name>"; exit 1; }
+	$(PY) -m tobra.datasheet --pattern-run build/energy --pattern-label "$(LABEL)" \
+	  --doc doc/datasheet.rst
 
 # --- The logic's bench (bench `logic`, tobra/logic_bench.py runs what this builds): the RTL
 # linted, the Verilator bench of two tobra_logic around lane_model (build/logic/Vtb_logic), and

@@ -4,7 +4,8 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from tobra.bits import compare_words, find_latency, prbs7, self_period, to_logic, worst
+from tobra.bits import (compare_words, find_latency, longest_runs, prbs7, prbs15, self_period,
+                        to_logic, worst)
 
 
 # ------------------------------------------------------------------------------------------
@@ -41,6 +42,43 @@ def test_prbs7_bad_args():
     with pytest.raises(ValueError):
         prbs7(-1)
     assert prbs7(0).size == 0
+
+
+# ------------------------------------------------------------------------------------------
+# prbs15, longest_runs
+
+def test_prbs15_period_weight_and_polynomial():
+    p = prbs15(32767 + 400).astype(int)
+    assert np.array_equal(p[:400], p[32767:])
+    assert int(p[:32767].sum()) == 16384  # 16384 ones, 16383 zeros
+    # x^15 + x^14 + 1: b[k] = b[k-15] xor b[k-14] (rtl/prbs_gen.sv)
+    k = np.arange(15, len(p))
+    assert np.array_equal(p[k], p[k - 15] ^ p[k - 14])
+    # no period of 127 (a PRBS7 would have one) nor any short one
+    for d in (1, 2, 7, 127, 255):
+        assert not np.array_equal(p[d:d + 400], p[:400]), d
+
+
+def test_prbs15_runs_from_the_reset_state():
+    p = prbs15(32767)
+    # from the state all ones: 14 zeros, then 1 (state 100...0 shifts in a 1 after 14 steps)
+    assert p[:16].tolist() == [0] * 14 + [1, 0]
+    # the period's last 15 bits are the run of 15 ones (the state all ones), the only one
+    assert p[-16:].tolist() == [0] + [1] * 15
+    assert longest_runs(p) == (15, 14)
+    assert longest_runs(prbs7(127 + 7)) == (7, 6)
+    with pytest.raises(ValueError):
+        prbs15(10, seed=0)
+    with pytest.raises(ValueError):
+        prbs15(10, seed=0x8000)
+
+
+def test_longest_runs_known_answers():
+    assert longest_runs([1, 1, 0, 1, 1, 1, 0, 0]) == (3, 2)
+    assert longest_runs([0, 0, 0]) == (0, 3)
+    assert longest_runs([]) == (0, 0)
+    with pytest.raises(ValueError):
+        longest_runs([0, 2, 1])
 
 
 # ------------------------------------------------------------------------------------------

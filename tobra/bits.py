@@ -1,4 +1,5 @@
-"""Bits: the PRBS7 pattern, logic levels, and the compare of received bits with sent ones.
+"""Bits: the PRBS7 and PRBS15 patterns, logic levels, and the compare of received bits with sent
+ones.
 
 Latency convention throughout: received[k] carries sent[k + latency] (latency in bits).
 """
@@ -9,6 +10,7 @@ import math
 import numpy as np
 
 PRBS7_PERIOD = 127
+PRBS15_PERIOD = 32767
 
 
 def prbs7(n, seed=0x7F) -> np.ndarray:
@@ -30,6 +32,43 @@ def prbs7(n, seed=0x7F) -> np.ndarray:
         s = ((s << 1) | b) & 0x7F
         out[k] = b
     return out
+
+
+def prbs15(n, seed=0x7FFF) -> np.ndarray:
+    """The first n bits of PRBS15, polynomial x^15 + x^14 + 1 (ITU-T O.150), period 32767.
+
+    Fibonacci register s (15 bits, nonzero): b = s[14] xor s[13]; s = (s << 1 | b) & 0x7FFF;
+    each step emits b: b[k] = b[k-15] xor b[k-14], as rtl/prbs_gen.sv sends it from its reset
+    state 0x7FFF. One period holds 16384 ones and 16383 zeros; its longest runs are 15 ones
+    (the state all ones, the last 15 bits of a period from seed 0x7FFF) and 14 zeros (the first
+    14 bits).
+    """
+    n = int(n)
+    seed = int(seed)
+    if n < 0:
+        raise ValueError("n must be >= 0")
+    if not 0 < seed <= 0x7FFF:
+        raise ValueError("seed must be a nonzero 15-bit value")
+    out = np.empty(n, dtype=np.uint8)
+    s = seed
+    for k in range(n):
+        b = ((s >> 14) ^ (s >> 13)) & 1
+        s = ((s << 1) | b) & 0x7FFF
+        out[k] = b
+    return out
+
+
+def longest_runs(bits) -> tuple[int, int]:
+    """(longest run of ones, longest run of zeros) in a 1-D sequence of 0 and 1 (0 for a value
+    that does not occur). Raises ValueError on other values."""
+    b = _bits_array(bits, "bits", allow_unknown=False)
+    best = {0: 0, 1: 0}
+    run, prev = 0, None
+    for x in b:
+        run = run + 1 if x == prev else 1
+        prev = x
+        best[int(x)] = max(best[int(x)], run)
+    return best[1], best[0]
 
 
 def to_logic(v, vdd) -> np.ndarray:

@@ -24,6 +24,15 @@ Steps:
 3. Model against transistors: eye height and width at the RX pad (limit 20%), and the eye centre
    against the quiet level on both (review E5).
 
+``--pattern prbs15`` sends a fixed stretch of PRBS15 in place of PRBS7 (outside CI: bench
+lane_prbs15 of benches/crossed/crossed.toml, ``make energy-pattern``), for the energy of the
+costliest data pattern: the stretch puts PRBS15's longest runs, 15 ones and 14 zeros, inside the
+window of the energy measurement (see PRBS15_START). Lead, codes, compare and eye are the PRBS7
+run's; the bench also prints which bits of the stretch the window holds and fails if they are not
+the runs claimed. The model's eye case is PRBS7, so this run prints the model's eye figures but no
+model-against-transistors error. The PRBS7 run's deck is the same text with or without this option
+(tests/test_lane.py).
+
 No figure is printed from a step that failed: any ngspice error, failed measurement or missing
 waveform ends the bench with a non-zero exit.
 """
@@ -300,8 +309,87 @@ T_RST_RX_S = 10.25e-9     # RX reset released once clk_amp gives edges, inside t
 T_ALIGN_S = T_LEAD_S + 2.25e-9   # align low after the lead: deser_ld holds its phase (C1)
 T_EN_S = T_LEAD_S         # the data lane's driver leaves idle at the end of the lead
 MASK_V = 0.080            # the pad eye's 80 mV mask (review D6)
+N_WORDS = 18              # TX words sent after the lead (see transistor_lane)
 T_CK_SETTLED_S = 30e-9    # after SETTLE falls, before CKd's duty and spacing are read: the
                           # clkamp bench's step when settle falls decays within 20-30 ns
+
+
+# --------------------------------------------------------------------------------------------
+# DATA PATTERNS: PRBS7 repeated (the signed-off run) or a fixed stretch of PRBS15
+
+# The PRBS15 stretch: rtl/prbs_gen.sv's PRBS15 from its reset state (tobra.bits.prbs15, seed
+# 0x7FFF), bits PRBS15_START on. Its run of 15 ones (bits 32752-32766 of the period) starts
+# PRBS15_ONES_AT bits into the stretch, and the run of 14 zeros follows at once (the next period's
+# first bits). Bit 0 of the stretch reaches the RX pad ~5 ns into the run, so the energy window
+# (energy_window: 38.25 to 82.25 ns) holds bits ~66 to ~154 of the stretch: the runs, ~30 bits of
+# 1010 and 1100 before them and the sparse ones after (10 followed by 13 zeros, 110 and 12 zeros,
+# ...), ~30 bits clear of either end. The bench prints the bits the window holds and fails
+# unless both runs are among them.
+PRBS15_START = 32656
+PRBS15_ONES_AT = 96
+PRBS15_BITS = 8 * (N_WORDS + int(T_LEAD_S / TWORD_S) + 2)   # every word the deck sends
+
+
+@dataclass(frozen=True)
+class Pattern:
+    """The data on the TX words: PRBS7 repeated (stretch None) or a stretch of bits sent once,
+    word k carrying bits 8k .. 8k+7 (it must hold every bit the deck sends)."""
+    name: str
+    title: str                      # the deck's first line
+    label: str                      # in notes and plot titles
+    stretch: np.ndarray | None = None
+
+
+PRBS7 = Pattern("prbs7", "lane: PRBS7 through the transistor lane", "PRBS7")
+
+
+def prbs15_stretch() -> np.ndarray:
+    """The PRBS15 stretch (PRBS15_BITS bits from PRBS15_START)."""
+    return tbits.prbs15(PRBS15_START + PRBS15_BITS)[PRBS15_START:]
+
+
+def pattern(name: str) -> Pattern:
+    """The pattern called name: prbs7 or prbs15. Another name raises BenchError."""
+    if name == "prbs7":
+        return PRBS7
+    if name == "prbs15":
+        return Pattern("prbs15", f"lane: a PRBS15 stretch (bits {PRBS15_START} to "
+                       f"{PRBS15_START + PRBS15_BITS - 1}) through the transistor lane",
+                       "PRBS15 stretch", prbs15_stretch())
+    raise BenchError(f"lane: no data pattern {name!r} (prbs7, prbs15)")
+
+
+def pattern_words(p: Pattern, n_words: int) -> list[list[int]]:
+    """The TX words of pattern p (tx_words); a stretch shorter than n_words words raises
+    BenchError (it would wrap)."""
+    if p.stretch is None:
+        return tx_words(tbits.prbs7(127), n_words)
+    if len(p.stretch) < 8 * n_words:
+        raise BenchError(f"pattern {p.name}: {len(p.stretch)} bits, the deck sends {8 * n_words}")
+    return tx_words(p.stretch, n_words)
+
+
+def energy_window(t_end: float) -> tuple[float, float]:
+    """(t_a, t_b): the supplies' mean currents are taken from four words after align falls to
+    whole words before the run's end, at least two words clear of it."""
+    t_a = T_ALIGN_S + 4 * TWORD_S
+    return t_a, t_a + int((t_end - t_a - 2 * TWORD_S) / TWORD_S) * TWORD_S
+
+
+def window_bits(bits: np.ndarray, t0: float, t_a: float, t_b: float) -> dict:
+    """The bits of a stretch whose UI at the RX pad, bit k at [t0 + k UI, t0 + (k+1) UI), lies
+    inside [t_a, t_b]: first and last index, count, ones, transitions between them, longest runs
+    of ones and zeros. A window outside the stretch raises BenchError."""
+    first = int(np.ceil((t_a - t0) / UI_S - 1e-9))
+    last = int(np.floor((t_b - t0) / UI_S + 1e-9)) - 1
+    if first < 0 or last >= len(bits) or last - first < 1:
+        raise BenchError(f"energy window: bits {first} to {last} are not inside the "
+                         f"{len(bits)}-bit stretch")
+    w = np.asarray(bits[first:last + 1], dtype=int)
+    ones, zeros = tbits.longest_runs(w)
+    return {"window_first_bit": first, "window_last_bit": last, "window_bits": len(w),
+            "window_ones": int(w.sum()), "window_transitions": int(np.count_nonzero(np.diff(w))),
+            "window_longest_ones": ones, "window_longest_zeros": zeros}
 
 
 def lane_netlist(trim_e: int, trim_o: int, code: int, words) -> str:
@@ -344,59 +432,71 @@ PROBES = {"pad_rxd": "v(xlane.pad_rxd)", "pad_txd": "v(xlane.pad_txd)",
 
 
 def lane_deck(c: Corner, trim_e: int, trim_o: int, code: int, n_words: int, t_end: float,
-              out: str) -> str:
-    prbs = tbits.prbs7(127)
-    words = tx_words(prbs, n_words)
-    t_a = T_ALIGN_S + 4 * TWORD_S
-    t_b = t_a + int((t_end - t_a - 2 * TWORD_S) / TWORD_S) * TWORD_S
+              out: str, pat: Pattern = PRBS7) -> str:
+    words = pattern_words(pat, n_words)
+    t_a, t_b = energy_window(t_end)
     meas = [f"tran 10p {t_end:.4e}", f"wrdata {out} " + " ".join(PROBES.values())]
     for src in ("vdd_txd", "vdd_rxd", "vdd_clk", "vgrs_d", "vgrs_c"):
         meas.append(f"meas tran i_{src} avg i(v{src}) from={t_a:.4e} to={t_b:.4e}")
         meas.append(f'echo "i_{src} = $&i_{src}"')
-    return (PREAMBLE.format(title="lane: PRBS7 through the transistor lane", corner=c.name,
+    return (PREAMBLE.format(title=pat.title, corner=c.name,
                             header=c.header, netlist=c.netlist, views=netlist_views(c.netlist))
             + lane_netlist(trim_e, trim_o, code, words) + CONTROL.format(body="\n".join(meas)))
 
 
-def sent_bits(n_words: int) -> np.ndarray:
-    return np.array(sum(tx_words(tbits.prbs7(127), n_words), []), dtype=np.uint8)
+def sent_bits(n_words: int, pat: Pattern = PRBS7) -> np.ndarray:
+    return np.array(sum(pattern_words(pat, n_words), []), dtype=np.uint8)
 
 
-def eye_of(t: np.ndarray, v: np.ndarray, t_first: float) -> tuple[float, dict]:
+def eye_of(t: np.ndarray, v: np.ndarray, t_first: float,
+           stretch: np.ndarray | None = None) -> tuple[float, dict]:
     """Eye of a PRBS7 waveform after t_first: (t0 of bit 0, tobra.eye.eye's figures).
 
     The TX stream is PRBS7 repeated (word k carries bits 8k .. 8k+7 mod 127), so the start of
     bit 0 is found modulo 127 UI by tobra.eye.align and the eye is judged on the bits wholly
-    inside [t_first, end]."""
+    inside [t_first, end]. With a stretch (sent once from bit 0, not periodic) the stretch is
+    aligned whole: tobra.eye.align takes it as periodic with its length and returns the latest
+    start at or before t_first, which is the true one while the stretch is longer than the
+    waveform from its bit 0 (the stretch must then cover every bit to the waveform's end, else
+    ValueError)."""
     m = t >= t_first
     tt, vv = t[m], v[m]
+    if stretch is not None:
+        t0 = teye.align(tt, vv, stretch, UI_S, tt[0], tt[-1])
+        if (tt[-1] - t0) / UI_S > len(stretch):
+            raise ValueError(f"the waveform runs {(tt[-1] - t0) / UI_S:.0f} UI from bit 0, past "
+                             f"the {len(stretch)}-bit stretch")
+        return t0, teye.eye(tt, vv, stretch, t0, UI_S, skip_bits=0, mask_v=MASK_V)
     prbs = tbits.prbs7(127)
     t0 = teye.align(tt, vv, prbs, UI_S, tt[0], tt[-1])
     reps = int(np.ceil((tt[-1] - t0) / UI_S / 127)) + 1
     return t0, teye.eye(tt, vv, np.tile(prbs, reps), t0, UI_S, skip_bits=0, mask_v=MASK_V)
 
 
-def launch_mv(t: np.ndarray, v: np.ndarray, t_first: float) -> float:
+def launch_mv(t: np.ndarray, v: np.ndarray, t_first: float,
+              stretch: np.ndarray | None = None) -> float:
     """Launch amplitude at the TX pad: half the difference of the median 1 and median 0 at the
-    eye's best phase (mid-UI for a GRS launch with droop)."""
-    t0, e = eye_of(t, v, t_first)
+    eye's best phase (mid-UI for a GRS launch with droop). PRBS7, or a stretch as in eye_of."""
+    t0, e = eye_of(t, v, t_first, stretch)
     m = t >= t_first
     k = np.arange(int(np.ceil((t_first - t0) / UI_S)), int((t[-1] - t0) / UI_S) - 1)
     ts = t0 + (k + e["best_phase_ui"]) * UI_S
     vs = wave.sample(t[m], v[m], ts)
-    b = tbits.prbs7(127)[k % 127]
+    b = tbits.prbs7(127)[k % 127] if stretch is None else stretch[k]
     return float((np.median(vs[b == 1]) - np.median(vs[b == 0])) / 2 * 1e3)
 
 
-def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int) -> dict:
+def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int,
+                    pat: Pattern = PRBS7) -> dict:
     """Step 2: the transistor lane at these codes; returns its figures (see the module doc)."""
     # 18 words from the end of the lead: 16 of them (128 bits; 17 and 136 bits with 19 words at
     # every corner in the clean-clone CI of 3a3e4ef) reach the RTL gear's compare after the RX
     # latency and the gear's first words; prbs_bits asks for 127
-    n_words = 18
+    n_words = N_WORDS
     t_end = T_LEAD_S + n_words * TWORD_S
+    st = pat.stretch
     run_ngspice(lane_deck(c, trim_e, trim_o, code, n_words + int(T_LEAD_S / TWORD_S) + 2, t_end,
-                          "lane.txt"), c.workdir / "lane.sp")
+                          "lane.txt", pat), c.workdir / "lane.sp")
     figs = figures((c.workdir / "lane.log").read_text())
     raw = wave.read_wrdata(c.workdir / "lane.txt")
     try:
@@ -410,13 +510,16 @@ def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int) -> dict:
     quiet = (t > T_LEAD_S - 10e-9) & (t < T_LEAD_S - 1e-9)
     out["pad_quiet_mv"] = float(np.mean(w["pad_rxd"][quiet]) * 1e3)
     t_first = T_EN_S + 6e-9
-    t0, e_pad = eye_of(t, w["pad_rxd"], t_first)
+    try:
+        t0, e_pad = eye_of(t, w["pad_rxd"], t_first, st)
+    except ValueError as exc:
+        raise BenchError(f"RX pad eye: {exc}") from exc
     out["eye_height_mv"] = e_pad["eye_height_v"] * 1e3
     out["eye_width_ui"] = e_pad["eye_width_ui"]
     out["eye_mask_width_ui"] = e_pad["mask_width_ui"]
     out["eye_centre_mv"] = e_pad["threshold_v"] * 1e3 - out["pad_quiet_mv"]
-    out["tx_launch_mv"] = launch_mv(t, w["pad_txd"], t_first)
-    _, e_sl = eye_of(t, w["vo_d"] - w["vr_d"], t_first)
+    out["tx_launch_mv"] = launch_mv(t, w["pad_txd"], t_first, st)
+    _, e_sl = eye_of(t, w["vo_d"] - w["vr_d"], t_first, st)
     out["slicer_eye_height_mv"] = e_sl["eye_height_v"] * 1e3
     out["_t0"], out["_t"], out["_pad"] = t0, t, w["pad_rxd"]
 
@@ -427,7 +530,7 @@ def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int) -> dict:
     words = [list(tbits.to_logic(np.array([wave.sample(t, w[n], [tc])[0] for n in order]), c.vdd))
              for tc in ck250]
     # the bits sent: data words from time 0, the driver idle until T_EN_S
-    sent = sent_bits(n_words + int(T_LEAD_S / TWORD_S) + 2)
+    sent = sent_bits(n_words + int(T_LEAD_S / TWORD_S) + 2, pat)
     try:
         cmp = tbits.compare_words(sent, words, min_bits=127)
     except ValueError as exc:
@@ -468,6 +571,17 @@ def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int) -> dict:
     p_clk = -figs["i_vdd_clk"] * c.vdd - figs["i_vgrs_c"] * 1.8
     out["data_pj_per_bit"] = float(p_data / 2e9 * 1e12)
     out["clock_lane_mw"] = float(p_clk * 1e3)
+
+    # a stretch: the bits the energy window holds at the RX pad (the TX draws for a bit a few
+    # hundred ps before it reaches the pad, the RX after: the runs sit ~30 bits clear of the ends)
+    if st is not None:
+        win = window_bits(st, t0, *energy_window(t_end))
+        if win["window_longest_ones"] < 15 or win["window_longest_zeros"] < 14:
+            raise BenchError(f"energy window: bits {win['window_first_bit']} to "
+                             f"{win['window_last_bit']} of the stretch hold runs of "
+                             f"{win['window_longest_ones']} ones and {win['window_longest_zeros']} "
+                             "zeros, not the runs of 15 and 14 claimed")
+        out.update(win)
     return out
 
 
@@ -476,7 +590,11 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--codes", help="TRIM_E,TRIM_O,DELAY: run the transistor lane at these codes "
                     "and skip the model (a design aid; signoff runs the bench without it)")
+    ap.add_argument("--pattern", choices=("prbs7", "prbs15"), default="prbs7",
+                    help="the data: PRBS7 repeated (the signed-off run), or the PRBS15 stretch "
+                    "for the energy of the costliest pattern (bench lane_prbs15, outside CI)")
     args = ap.parse_args(argv)
+    pat = pattern(args.pattern)
     c = Corner.from_env()
     note(f"transistor lane at {c.name}: vdd {c.vdd} V, vgrs {c.vgrs} V ({netlist_views(c.netlist)}, "
          "estimated wire loads)")
@@ -495,7 +613,11 @@ def main(argv=None) -> int:
     say("trim_odd_code", trim_o)
     say("delay_code", code)
 
-    tr = transistor_lane(c, trim_e, trim_o, code)
+    if pat.stretch is not None:
+        note(f"data: {pat.title[len('lane: '):]}, from prbs_gen's reset state; its run of 15 "
+             f"ones starts at bit {PRBS15_ONES_AT}")
+        say("pattern_first_bit", PRBS15_START)
+    tr = transistor_lane(c, trim_e, trim_o, code, pat)
     for k, v in tr.items():
         if not k.startswith("_"):
             say(k, v)
@@ -504,13 +626,19 @@ def main(argv=None) -> int:
         say("model_eye_height_mv", h_m)
         say("model_eye_width_ui", w_m)
         say("model_eye_centre_mv", model["eye_centre_mv"])
-        say("model_height_err_pct", abs(h_m - tr["eye_height_mv"]) / tr["eye_height_mv"] * 100)
-        say("model_width_err_pct", abs(w_m - tr["eye_width_ui"]) / tr["eye_width_ui"] * 100)
+        if pat.stretch is None:
+            say("model_height_err_pct", abs(h_m - tr["eye_height_mv"]) / tr["eye_height_mv"] * 100)
+            say("model_width_err_pct", abs(w_m - tr["eye_width_ui"]) / tr["eye_width_ui"] * 100)
+        else:
+            note("the model's eye figures are its PRBS7 eye case: no model-against-transistors "
+                 f"error is printed for the {pat.label}")
     try:
         from tobra import plots
+        tag = "" if pat.stretch is None else f"{pat.name}_"
         plots.eye_png(tr["_t"], tr["_pad"], tr["_t0"], UI_S,
-                      str(c.workdir / f"eye_rx_pad_{c.name}.png"),
-                      f"RX pad eye, PRBS7, transistor lane ({netlist_views(c.netlist)}) at {c.name}")
+                      str(c.workdir / f"eye_rx_pad_{tag}{c.name}.png"),
+                      f"RX pad eye, {pat.label}, transistor lane ({netlist_views(c.netlist)}) at "
+                      f"{c.name}")
     except Exception as exc:  # the plot is for the datasheet; the figures above stand without it
         note(f"eye plot not written: {exc}")
     return 0
