@@ -2,6 +2,8 @@
 
     python -m tobra.datasheet --run RUN --label "clean-clone CI of e4a0fb5" \\
         --out doc/img --doc doc/datasheet.rst [--trace-run RUN2 --trace-label "..."]
+    python -m tobra.datasheet --pattern-run build/energy --pattern-label "runs of <commit>" \\
+        --doc doc/datasheet.rst
 
 RUN is a signoff output folder (``build/signoff/tobra``, or its ``spec`` folder) holding
 ``<bench>/<corner>/``: the lane, model, txrl, rxrl, txdrv, deskew, slicer, clkamp and offset
@@ -10,6 +12,11 @@ text between each ``.. generated: NAME`` and ``.. end generated: NAME`` pair in 
 plot title and table names --label, the bench and its tag (model, schematic or extracted).
 The training trace (``trace`` lines of the model harness's train case) is read from
 --trace-run when given, else from RUN. Anything missing or garbled ends the run with exit 2.
+
+The energy of the costliest data pattern (section ``energy-pattern``) comes from runs outside CI,
+written only when --pattern-run is given (with or without --run): PATTERN_RUN/<corner>/ holds
+bench lane_prbs15 (``make energy-pattern``) and PATTERN_RUN/prbs7_<corner>/ the PRBS7 lane of
+the same commit (``make energy-prbs7``), at tt, ss_hot and ff_cold.
 
 What this module measures (each function's docstring has its equation):
 
@@ -22,6 +29,9 @@ What this module measures (each function's docstring has its equation):
   s_k the sign of bit k at the best phase (largest smallest |v|); the width at 1e-12 counts the
   grid phases around the best phase with BER <= 1e-12, as the model's margin does
 * energy by supply domain of the lane: E = P / 2 Gb/s, the 0.25 V rails' current at 1.8 V
+* the bits of a PRBS7 run inside its energy window: bit k at the RX pad on [t0 + k UI,
+  t0 + (k+1) UI), t0 from the pad's eye (tobra.lane.eye_of), the window's bits those whose UI
+  lies in the window (tobra.lane.window_bits)
 """
 from __future__ import annotations
 
@@ -37,6 +47,7 @@ from tobra import budget
 from tobra.budget import BudgetError
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
+PATTERN_BENCH = "lane_prbs15"     # benches/crossed/crossed.toml: the lane with the PRBS15 stretch
 UI_S = 500e-12
 BIT_RATE = 2e9
 N_BITS_LINK = 8
@@ -374,6 +385,125 @@ def energy_split(lane_log_figs: dict, vdd_v: float) -> dict:
     return out
 
 
+def lane_energy(ld: Path) -> dict:
+    """energy_split of one lane run folder (<bench>/<corner>/): the currents of its lane.log at
+    the vdd that its command.log's first note states, checked against the data_pj_per_bit it
+    printed (1%)."""
+    pj = figures(ld / "command.log", ("data_pj_per_bit",))["data_pj_per_bit"]
+    m = re.search(r"vdd ([0-9.]+) V", (ld / "command.log").read_text(errors="replace"))
+    if not m:
+        raise DatasheetError(f"{ld / 'command.log'}: no 'vdd X V' line")
+    en = energy_split(figures(ld / "lane.log", ("i_vdd_txd", "i_vdd_rxd", "i_vdd_clk", "i_vgrs_d",
+                                                "i_vgrs_c")), float(m.group(1)))
+    if abs(en["data_pj"] - pj) > 0.01 * pj:
+        raise DatasheetError(f"{ld}: the supply split ({en['data_pj']:.3f}) does not add up to "
+                             f"the lane's data_pj_per_bit ({pj:.3f})")
+    return en
+
+
+def prbs7_window(ld: Path) -> dict:
+    """The bits of a PRBS7 lane run inside its energy window (tobra.lane.window_bits), placed by
+    the RX pad's eye in its lane.txt as the bench places them."""
+    from tobra import bits as tbits
+    from tobra import lane, wave
+
+    try:
+        raw = wave.read_wrdata(ld / "lane.txt")
+    except (OSError, ValueError) as exc:
+        raise DatasheetError(f"{ld / 'lane.txt'}: {exc}") from exc
+    if "v(xlane.pad_rxd)" not in raw:
+        raise DatasheetError(f"{ld / 'lane.txt'}: no v(xlane.pad_rxd)")
+    t = raw["time"]
+    try:
+        t0, _ = lane.eye_of(t, raw["v(xlane.pad_rxd)"], lane.T_EN_S + 6e-9)
+        # t0 is the latest start at or before the eye's first bit; three periods on cover the run
+        return lane.window_bits(np.tile(tbits.prbs7(127), 4), t0, *lane.energy_window(t[-1]))
+    except (ValueError, lane.BenchError) as exc:
+        raise DatasheetError(f"{ld / 'lane.txt'}: {exc}") from exc
+
+
+WINDOW_FIGS = ("window_first_bit", "window_last_bit", "window_bits", "window_ones",
+               "window_transitions", "window_longest_ones", "window_longest_zeros")
+
+
+def collect_pattern(run) -> dict:
+    """{corner: {"stretch": ..., "prbs7": ...}} from a folder of pattern runs (see the module
+    doc): each the lane's figures, its energy split (lane_energy) and its window's bits."""
+    run = Path(run)
+    out = {}
+    for c in CORNERS:
+        sd = spec_dir(run / c, PATTERN_BENCH) / PATTERN_BENCH / c
+        pd = spec_dir(run / f"prbs7_{c}", "lane") / "lane" / c
+        st = figures(sd / "command.log", ("data_pj_per_bit", "clock_lane_mw", "bit_errors",
+                                          "bits_compared", "eye_height_mv", "eye_width_ui",
+                                          "pattern_first_bit", *WINDOW_FIGS))
+        pr = figures(pd / "command.log", ("data_pj_per_bit", "clock_lane_mw", "bit_errors",
+                                          "bits_compared", "eye_height_mv", "eye_width_ui"))
+        out[c] = {"stretch": {**st, **lane_energy(sd)},
+                  "prbs7": {**pr, **lane_energy(pd), **prbs7_window(pd)}}
+    return out
+
+
+def pattern_table(r: dict, label: str) -> str:
+    """The section energy-pattern: the PRBS15 stretch beside PRBS7 at each corner, and which of
+    the two draws more."""
+    def both(key, fmt):
+        return [f"{fmt.format(r[c]['stretch'][key])} / {fmt.format(r[c]['prbs7'][key])}"
+                for c in CORNERS]
+
+    def pair(fmt):
+        return [f"{fmt(r[c]['stretch'])} / {fmt(r[c]['prbs7'])}" for c in CORNERS]
+    rows = [["data bit, TX + RX (pJ/bit; limit 20 at tt)", *both("data_pj", "{:.2f}")],
+            ["stretch against PRBS7 (%)",
+             *[f"{(r[c]['stretch']['data_pj'] / r[c]['prbs7']['data_pj'] - 1) * 100:+.1f}"
+               for c in CORNERS]],
+            ["TX: dividers, ser4, pre-driver, switches (vdd)", *both("tx_vdd_pj", "{:.2f}")],
+            ["TX: the 0.25 V charge rail, counted at 1.8 V", *both("tx_rail_pj", "{:.2f}")],
+            ["RX: front end, delay line, two slicers, deserialisers (vdd)",
+             *both("rx_vdd_pj", "{:.2f}")],
+            ["clock lane power (mW; reported)", *both("clk_mw", "{:.1f}")],
+            ["a bit of the link, data and its share of the clock lane",
+             *pair(lambda x: f"{x['data_pj'] + x['clk_pj_link_bit']:.2f}")],
+            ["the energy window's bits at the RX pad: the stretch's",
+             *[f"{r[c]['stretch']['window_first_bit']:.0f}-"
+               f"{r[c]['stretch']['window_last_bit']:.0f}" for c in CORNERS]],
+            ["bits in the window, of them ones (count)",
+             *pair(lambda x: f"{x['window_bits']:.0f}, {x['window_ones']:.0f}")],
+            ["transitions in the window (count)", *both("window_transitions", "{:.0f}")],
+            ["longest runs in the window, ones and zeros (bits)",
+             *pair(lambda x: f"{x['window_longest_ones']:.0f}, {x['window_longest_zeros']:.0f}")],
+            ["bits compared, in error (count)",
+             *pair(lambda x: f"{x['bits_compared']:.0f}, {x['bit_errors']:.0f}")],
+            ["eye height at the RX pad (mV)", *both("eye_height_mv", "{:.1f}")],
+            ["eye width at the RX pad (UI)", *both("eye_width_ui", "{:.3f}")]]
+    first = {int(r[c]["stretch"]["pattern_first_bit"]) for c in CORNERS}
+    if len(first) != 1:
+        raise DatasheetError(f"the corners' stretches start at different bits ({sorted(first)})")
+    more = [c for c in CORNERS if r[c]["stretch"]["data_pj"] > r[c]["prbs7"]["data_pj"]]
+    less = [c for c in CORNERS if c not in more]
+    verdict = ("The stretch draws more than PRBS7 at every corner."
+               if not less else
+               "The stretch draws less than PRBS7 at " + ", ".join(less)
+               + (" (more at " + ", ".join(more) + ")" if more else "") + ".")
+    worst_c, worst_pj = worst({c: max(r[c]["stretch"]["data_pj"], r[c]["prbs7"]["data_pj"])
+                               for c in CORNERS}, max)
+    return (f"Benches {PATTERN_BENCH} (``benches/crossed/crossed.toml``, outside CI: the lane "
+            f"with PRBS15 from prbs_gen's reset state, bits {first.pop()} on, in place of PRBS7) "
+            f"and lane (PRBS7), {TAG_LANE}, {label}: the same lead, codes and energy window; "
+            "each cell the stretch / PRBS7 (pJ/bit unless named).\n\n"
+            + rst_table(["stretch / PRBS7", *CORNERS], rows) + "\n\n"
+            + verdict + f" The most a data bit draws in these runs: {worst_pj:.2f} pJ/bit at "
+            f"{worst_c}.")
+
+
+def write_pattern(args) -> None:
+    doc = Path(args.doc)
+    if not doc.is_file():
+        raise DatasheetError(f"{doc} not found")
+    body = pattern_table(collect_pattern(args.pattern_run), args.pattern_label)
+    doc.write_text(replace_generated(doc.read_text(), "energy-pattern", body))
+
+
 def worst(values: dict, pick=min) -> tuple:
     """(corner, value) of the worst of {corner: value} by ``pick`` (min or max)."""
     if not values:
@@ -533,17 +663,7 @@ def collect(spec: Path) -> dict:
             "ckd_spacing_err_max_ps", "data_pj_per_bit", "clock_lane_mw", "model_eye_height_mv",
             "model_eye_width_ui", "model_eye_centre_mv", "model_height_err_pct",
             "model_width_err_pct", "trim_even_code", "trim_odd_code", "delay_code"))
-        head = (ld / "command.log").read_text(errors="replace")
-        m = re.search(r"vdd ([0-9.]+) V", head)
-        if not m:
-            raise DatasheetError(f"{ld / 'command.log'}: no 'vdd X V' line")
-        r["energy"][c] = energy_split(
-            figures(ld / "lane.log", ("i_vdd_txd", "i_vdd_rxd", "i_vdd_clk", "i_vgrs_d",
-                                      "i_vgrs_c")), float(m.group(1)))
-        if abs(r["energy"][c]["data_pj"] - r["lane"][c]["data_pj_per_bit"]) > 0.01 * \
-                r["lane"][c]["data_pj_per_bit"]:
-            raise DatasheetError(f"{c}: the supply split ({r['energy'][c]['data_pj']:.3f}) does "
-                                 f"not add up to the lane's data_pj_per_bit")
+        r["energy"][c] = lane_energy(ld)
         # the eyes: the transistors' RX pad (lane.txt) and the model's (model_eye.txt)
         try:
             raw = wave.read_wrdata(ld / "lane.txt")
@@ -600,8 +720,8 @@ def collect(spec: Path) -> dict:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m tobra.datasheet",
                                  description=__doc__.split("\n")[0])
-    ap.add_argument("--run", required=True, help="signoff output folder (or its spec folder)")
-    ap.add_argument("--label", required=True, help="the run's name in captions, e.g. "
+    ap.add_argument("--run", help="signoff output folder (or its spec folder)")
+    ap.add_argument("--label", help="the run's name in captions, e.g. "
                     "'clean-clone CI of e4a0fb5'")
     ap.add_argument("--out", default="doc/img", help="folder for the PNGs")
     ap.add_argument("--doc", default="doc/datasheet.rst", help="the datasheet whose generated "
@@ -609,9 +729,22 @@ def main(argv=None) -> int:
     ap.add_argument("--trace-run", help="run folder with the model bench at tt whose train log "
                     "holds the training trace (default: --run)")
     ap.add_argument("--trace-label", help="that run's name (default: --label)")
+    ap.add_argument("--pattern-run", help="folder of the pattern runs (build/energy: <corner>/ "
+                    "bench lane_prbs15, prbs7_<corner>/ bench lane): writes section "
+                    "energy-pattern")
+    ap.add_argument("--pattern-label", help="those runs' name in the section")
     args = ap.parse_args(argv)
+    if not (args.run or args.pattern_run):
+        ap.error("give --run (the datasheet) or --pattern-run (its energy-pattern section), or both")
+    if args.run and not args.label:
+        ap.error("--run needs --label")
+    if args.pattern_run and not args.pattern_label:
+        ap.error("--pattern-run needs --pattern-label")
     try:
-        write(args)
+        if args.run:
+            write(args)
+        if args.pattern_run:
+            write_pattern(args)
     except DatasheetError as exc:
         print(f"datasheet: {exc}", file=sys.stderr)
         return 2
