@@ -3,7 +3,7 @@
 #   make check   set up, run the tests and the whole sign-off (what .ci/run calls)
 #   make crossed the block benches at the crossed corners, outside CI (doc/crossed_corners.rst)
 #   make flow    the logic through the stock ORFS flow (flow/run.sh), and its figures
-#   make energy-pattern  the lane with the PRBS15 stretch at one corner, outside CI
+#   make energy-pattern  the lane with another data pattern at one corner, outside CI
 # ngspice, signoff and the SKY130 kit ($PDK_ROOT) come with the machine.
 
 VENV   := build/venv
@@ -114,17 +114,17 @@ ckpath: setup
 	signoff sim $(CROSSED_CONFIG) ckpath --corner $(CORNER) --out build/ckpath/$(CORNER)
 
 # The energy of the costliest data pattern, outside CI (doc/datasheet.rst, its energy section):
-# the transistor lane with the PRBS15 stretch (bench lane_prbs15, ~20 CPU-min a corner), the PRBS7
-# lane of the same commit beside it, and the datasheet's table of both from build/energy/:
-#   make energy-pattern CORNER=ss_hot
-#   make energy-prbs7 CORNER=ss_hot
-#   make datasheet-energy LABEL="runs of <commit>"     (after both at tt, ss_hot and ff_cold)
-.PHONY: energy-pattern energy-prbs7 datasheet-energy
+# the transistor lane with PATTERN's data (prbs15, clock or sparse: bench lane_PATTERN of
+# benches/crossed/crossed.toml; prbs7: the CI bench lane) at one corner, ~15-20 CPU-min, into
+# build/energy/PATTERN_CORNER; then the datasheet's table from build/energy/ (every pattern at
+# tt, ss_hot and ff_cold):
+#   make energy-pattern PATTERN=prbs15 CORNER=ss_hot
+#   make datasheet-energy LABEL="runs of <commit>"
+PATTERN ?= prbs15
+.PHONY: energy-pattern datasheet-energy
 energy-pattern: build
-	signoff sim $(CROSSED_CONFIG) lane_prbs15 --corner $(CORNER) --out build/energy/$(CORNER)
-
-energy-prbs7: build
-	signoff sim $(CONFIG) lane --corner $(CORNER) --out build/energy/prbs7_$(CORNER)
+	signoff sim $(if $(filter prbs7,$(PATTERN)),$(CONFIG) lane,$(CROSSED_CONFIG) lane_$(PATTERN)) \
+	  --corner $(CORNER) --out build/energy/$(PATTERN)_$(CORNER)
 
 datasheet-energy: setup
 	@test -n "$(LABEL)" || { echo "datasheet-energy: give LABEL=<the runs' name>"; exit 1; }

@@ -330,48 +330,73 @@ def _lane_run(d, vdd, ma, figs, pad_wave=None):
             f"{a:.12e} {b:.6e}\n" for a, b in zip(t, v)))
 
 
-def _pattern_runs(root, tx_stretch=(9.0, 7.0, 11.0)):
-    """build/energy as the make targets leave it: PRBS7 TX 8 mA at every corner, the stretch's
-    TX current per corner from tx_stretch; rail 2 mA, RX 3 mA, clock lane 10 + 3 mA."""
+def _pattern_runs(root, tx=None):
+    """build/energy as make energy-pattern leaves it: the PRBS7 lane (TX 8 mA at every corner)
+    and the patterns of tx, {pattern: TX mA at each corner}; rail 2 mA, RX 3 mA, clock lane
+    10 + 3 mA."""
     from tobra import lane
+    tx = tx or {"prbs15": (9.0, 7.0, 11.0)}
     t = np.arange(0.0, 92e-9, 10e-12)
     k = np.floor((t - 5e-9) / 500e-12).astype(int)
     v = 0.1 * (2.0 * np.tile(tbits.prbs7(127), 4)[k % 127] - 1)
     common = {"bit_errors": 0, "bits_compared": 128, "eye_height_mv": 150.0, "eye_width_ui": 0.8}
-    for c, vdd, tx in zip(ds.CORNERS, (1.8, 1.71, 1.89), tx_stretch):
-        _lane_run(root / c / "spec" / "lane_prbs15" / c, vdd, (tx, 3.0, 10.0, 2.0, 3.0),
-                  {**common, "pattern_first_bit": lane.PRBS15_START, "window_first_bit": 67,
-                   "window_last_bit": 153, "window_bits": 87, "window_ones": 33,
-                   "window_transitions": 28, "window_longest_ones": 15,
-                   "window_longest_zeros": 14})
+    for i, (c, vdd) in enumerate(zip(ds.CORNERS, (1.8, 1.71, 1.89))):
         _lane_run(root / f"prbs7_{c}" / "spec" / "lane" / c, vdd, (8.0, 3.0, 10.0, 2.0, 3.0),
                   common, (t, v))
+        for name, ma in tx.items():
+            bench = ds.PATTERNS[name][0]
+            _lane_run(root / f"{name}_{c}" / "spec" / bench / c, vdd, (ma[i], 3.0, 10.0, 2.0, 3.0),
+                      {**common, "pattern_first_bit": lane.PRBS15_START, "window_first_bit": 67,
+                       "window_last_bit": 153, "window_bits": 87, "window_ones": 33,
+                       "window_transitions": 28, "window_longest_ones": 15,
+                       "window_longest_zeros": 14})
 
 
 def test_pattern_energy_known_answer(tmp_path):
     _pattern_runs(tmp_path)
     r = ds.collect_pattern(tmp_path)
+    assert list(r) == ["prbs7", "prbs15"]
     # tt: PRBS7 (8 + 3) mA x 1.8 V + 2 mA x 1.8 V = 23.4 mW = 11.70 pJ/bit; the stretch's TX 9 mA
     # adds 0.9 pJ/bit: 12.60 (+7.7%)
-    assert r["tt"]["prbs7"]["data_pj"] == pytest.approx(11.70, abs=1e-6)
-    assert r["tt"]["stretch"]["data_pj"] == pytest.approx(12.60, abs=1e-6)
-    assert r["tt"]["stretch"]["clk_mw"] == pytest.approx(10 * 1.8 + 3 * 1.8, abs=1e-6)
+    assert r["prbs7"]["tt"]["data_pj"] == pytest.approx(11.70, abs=1e-6)
+    assert r["prbs15"]["tt"]["data_pj"] == pytest.approx(12.60, abs=1e-6)
+    assert r["prbs15"]["tt"]["clk_mw"] == pytest.approx(10 * 1.8 + 3 * 1.8, abs=1e-6)
     # the PRBS7 window placed from its eye: bit 0 at 5 ns, bits 67 to 153
-    w = r["tt"]["prbs7"]
+    w = r["prbs7"]["tt"]
     b = np.tile(tbits.prbs7(127), 2)[67:154].astype(int)
     assert (w["window_first_bit"], w["window_last_bit"]) == (67, 153)
     assert w["window_ones"] == b.sum() and w["window_transitions"] == np.count_nonzero(np.diff(b))
     text = ds.pattern_table(r, "test runs")
-    assert "| 12.60 / 11.70" in text and "+7.7" in text and "| 87, 33 / 87, 44" in text
-    # ss_hot's stretch at 7 mA draws less: said plainly; the most is ff_cold's 11 mA
-    assert "The stretch draws less than PRBS7 at ss_hot (more at tt, ff_cold)." in text
+    assert "| 12.60 (+7.7%)" in text and "| 11.70 " in text
+    assert "| 7.20 / 1.80 / 2.70 " in text and "| 8.10 / 1.80 / 2.70 " in text
+    assert f"| 87, 33, 28, 15 / 14 " in text
+    assert f"| 87, {b.sum()}, {np.count_nonzero(np.diff(b))}, " in text
+    # ss_hot's stretch at 7 mA draws less: said plainly; the most at ff_cold is its 11 mA
+    assert "The PRBS15 stretch draws no more than PRBS7 at ss_hot." in text
     pj_ff = ((11.0 + 3.0) * 1.89 + 2.0 * 1.8) / 1e3 / 2e9 * 1e12
-    assert f"{pj_ff:.2f} pJ/bit at ff_cold" in text
+    assert f"PRBS15 stretch at ff_cold ({pj_ff:.2f} pJ/bit)" in text
+    assert "PRBS7 at ss_hot" in text
     assert "bits 32656 on" in text and "test runs" in text
 
 
+def test_pattern_energy_more_patterns_and_the_costliest(tmp_path):
+    _pattern_runs(tmp_path, {"prbs15": (9.0, 9.0, 9.0), "clock": (8.5, 9.5, 12.0),
+                             "sparse": (10.0, 9.2, 8.0)})
+    r = ds.collect_pattern(tmp_path)
+    assert list(r) == ["prbs7", "prbs15", "clock", "sparse"]
+    text = ds.pattern_table(r, "t")
+    assert "The PRBS15 stretch draws more than PRBS7 at every corner." in text
+    assert "a 1, 15 zeros at tt" in text and "1010 repeated at ss_hot" in text
+    assert "1010 repeated at ff_cold" in text
+    # a pattern at some corners only can't be tabled
+    import shutil
+    shutil.rmtree(tmp_path / "clock_ss_hot")
+    with pytest.raises(ds.DatasheetError):
+        ds.collect_pattern(tmp_path)
+
+
 def test_pattern_energy_writes_its_section_only(tmp_path):
-    _pattern_runs(tmp_path / "energy", tx_stretch=(9.0, 9.0, 9.0))
+    _pattern_runs(tmp_path / "energy", {"prbs15": (9.0, 9.0, 9.0)})
     doc = tmp_path / "d.rst"
     doc.write_text("A\n\n.. generated: energy\n\nkeep\n\n.. end generated: energy\n\n"
                    ".. generated: energy-pattern\n\nOLD TEXT\n\n.. end generated: energy-pattern\n")
@@ -379,7 +404,7 @@ def test_pattern_energy_writes_its_section_only(tmp_path):
                     "--doc", str(doc)]) == 0
     text = doc.read_text()
     assert "keep" in text and "OLD TEXT" not in text
-    assert "The stretch draws more than PRBS7 at every corner." in text
+    assert "The PRBS15 stretch draws more than PRBS7 at every corner." in text
 
 
 def test_pattern_energy_fails_on_missing_or_wrong_runs(tmp_path, capsys):
@@ -388,7 +413,7 @@ def test_pattern_energy_fails_on_missing_or_wrong_runs(tmp_path, capsys):
     with pytest.raises(ds.DatasheetError):
         ds.collect_pattern(tmp_path)
     _pattern_runs(tmp_path / "b")
-    log = tmp_path / "b" / "ff_cold" / "spec" / "lane_prbs15" / "ff_cold" / "command.log"
+    log = tmp_path / "b" / "prbs15_ff_cold" / "spec" / "lane_prbs15" / "ff_cold" / "command.log"
     log.write_text(log.read_text().replace("data_pj_per_bit = ", "data_pj_per_bit = 2"))
     with pytest.raises(ds.DatasheetError):          # the split does not add up
         ds.collect_pattern(tmp_path / "b")

@@ -65,7 +65,7 @@ def test_prbs15_deck_differs_in_title_and_data_only(tmp_path):
 
 
 def test_prbs15_stretch_holds_the_runs_claimed():
-    s = lane.pattern("prbs15").stretch
+    s = lane.pattern("prbs15").bits
     assert len(s) == lane.PRBS15_BITS == 200
     assert np.array_equal(s, tbits.prbs15(lane.PRBS15_START + 200)[lane.PRBS15_START:])
     k = lane.PRBS15_ONES_AT
@@ -85,12 +85,15 @@ def test_prbs15_stretch_holds_the_runs_claimed():
 def test_prbs15_words_send_the_stretch_once():
     p = lane.pattern("prbs15")
     n = lane.PRBS15_BITS // 8
-    assert np.array_equal(lane.sent_bits(n, p), p.stretch)
-    assert lane.pattern_words(p, n)[12] == p.stretch[96:104].tolist()
+    assert np.array_equal(lane.sent_bits(n, p), p.bits)
+    assert lane.pattern_words(p, n)[12] == p.bits[96:104].tolist()
     with pytest.raises(BenchError):
         lane.pattern_words(p, n + 1)           # it would wrap
     with pytest.raises(BenchError):
         lane.pattern("prbs31")
+    # the periodic patterns wrap, as PRBS7 does
+    assert lane.sent_bits(2, lane.pattern("clock")).tolist() == [1, 0] * 8
+    assert lane.sent_bits(4, lane.pattern("sparse")).tolist() == ([1] + [0] * 15) * 2
 
 
 def test_energy_window_and_its_bits_known_answer():
@@ -124,22 +127,24 @@ def _nrz(bits, t0, amp=0.1, offset=0.0, tau=60e-12, t_end=92e-9, dt=5e-12):
 
 
 def test_stretch_eye_align_and_launch_known_answer():
-    s = lane.pattern("prbs15").stretch
+    s = lane.pattern("prbs15").bits
     t0 = 5.123e-9
     t, v = _nrz(s, t0, amp=0.125, offset=0.02)
     t_first = lane.T_EN_S + 6e-9
-    got, e = lane.eye_of(t, v, t_first, s)
+    p = lane.pattern("prbs15")
+    got, e = lane.eye_of(t, v, t_first, p)
     # the one-pole eye opens late in its UI, so align centres the open part: within 0.2 UI
     assert abs(got - t0) < 0.2 * lane.UI_S
     assert e["eye_height_v"] == pytest.approx(0.25, rel=0.05)
     assert e["threshold_v"] == pytest.approx(0.02, abs=0.005)
-    assert lane.launch_mv(t, v, t_first, s) == pytest.approx(125, rel=0.02)
+    assert lane.launch_mv(t, v, t_first, p) == pytest.approx(125, rel=0.02)
     # a misaligned stretch (the same bits one UI later) is found one UI later
-    got2, _ = lane.eye_of(*_nrz(s, t0 + lane.UI_S, amp=0.125), t_first, s)
+    got2, _ = lane.eye_of(*_nrz(s, t0 + lane.UI_S, amp=0.125), t_first, p)
     assert got2 - got == pytest.approx(lane.UI_S, abs=0.05 * lane.UI_S)
     # a stretch that ends before the waveform does is refused
+    short = lane.Pattern("short", "", "", s[:150], periodic=False)
     with pytest.raises(ValueError):
-        lane.eye_of(t, v, t_first, s[:150])
+        lane.eye_of(t, v, t_first, short)
 
 
 def test_stretch_compare_finds_latency_and_errors():
@@ -153,3 +158,28 @@ def test_stretch_compare_finds_latency_and_errors():
     words[9][3] ^= 1
     r = tbits.compare_words(sent, words, min_bits=127)
     assert (r["errors"], r["latency_bits"]) == (1, lat)
+
+
+def test_periodic_patterns_eye_window_and_compare():
+    # the clock and sparse patterns through the same one-pole line: aligned modulo their period,
+    # their eye judged, the window's bits counted, the latency found modulo the period
+    t_end = lane.T_LEAD_S + lane.N_WORDS * lane.TWORD_S
+    for name, ones, trans in (("clock", (43, 44), (86,)), ("sparse", (5, 6), (10, 11, 12))):
+        p = lane.pattern(name)
+        t0 = 5.123e-9
+        bits = lane.pattern_at(p, np.arange(400))
+        t, v = _nrz(bits, t0, amp=0.125)
+        got, e = lane.eye_of(t, v, lane.T_EN_S + 6e-9, p)
+        n = len(p.bits)
+        # t0 modulo the period, within 0.2 UI
+        d = ((got - t0) / lane.UI_S + n / 2) % n - n / 2
+        assert abs(d) < 0.2, name
+        assert e["eye_height_v"] > 0.1, name
+        assert lane.launch_mv(t, v, lane.T_EN_S + 6e-9, p) == pytest.approx(125, rel=0.05)
+        w = lane.window_bits(lane.pattern_at(p, np.arange(600)), got, *lane.energy_window(t_end))
+        assert w["window_bits"] == 87
+        assert w["window_ones"] in ones and w["window_transitions"] in trans, (name, w)
+        sent = lane.sent_bits(25, p)
+        rx = sent[21:21 + 128].astype(int)
+        r = tbits.compare_words(sent, [rx[8 * m:8 * m + 8].tolist() for m in range(16)], 127)
+        assert r["errors"] == 0 and (r["latency_bits"] - 21) % n == 0, name

@@ -14,9 +14,9 @@ The training trace (``trace`` lines of the model harness's train case) is read f
 --trace-run when given, else from RUN. Anything missing or garbled ends the run with exit 2.
 
 The energy of the costliest data pattern (section ``energy-pattern``) comes from runs outside CI,
-written only when --pattern-run is given (with or without --run): PATTERN_RUN/<corner>/ holds
-bench lane_prbs15 (``make energy-pattern``) and PATTERN_RUN/prbs7_<corner>/ the PRBS7 lane of
-the same commit (``make energy-prbs7``), at tt, ss_hot and ff_cold.
+written only when --pattern-run is given (with or without --run): PATTERN_RUN/<pattern>_<corner>/
+holds the lane with that pattern (``make energy-pattern PATTERN=... CORNER=...``): prbs7 and
+prbs15 at tt, ss_hot and ff_cold, and clock and sparse at all three or none.
 
 What this module measures (each function's docstring has its equation):
 
@@ -47,7 +47,10 @@ from tobra import budget
 from tobra.budget import BudgetError
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
-PATTERN_BENCH = "lane_prbs15"     # benches/crossed/crossed.toml: the lane with the PRBS15 stretch
+# the data patterns of the energy-pattern section (tobra.lane.pattern): the bench of each (prbs7
+# the CI bench, the others in benches/crossed/crossed.toml) and its name in the tables
+PATTERNS = {"prbs7": ("lane", "PRBS7"), "prbs15": ("lane_prbs15", "PRBS15 stretch"),
+            "clock": ("lane_clock", "1010 repeated"), "sparse": ("lane_sparse", "a 1, 15 zeros")}
 UI_S = 500e-12
 BIT_RATE = 2e9
 N_BITS_LINK = 8
@@ -427,73 +430,75 @@ WINDOW_FIGS = ("window_first_bit", "window_last_bit", "window_bits", "window_one
 
 
 def collect_pattern(run) -> dict:
-    """{corner: {"stretch": ..., "prbs7": ...}} from a folder of pattern runs (see the module
-    doc): each the lane's figures, its energy split (lane_energy) and its window's bits."""
+    """{pattern: {corner: figures}} from a folder of pattern runs (see the module doc): each the
+    lane's figures, its energy split (lane_energy) and its energy window's bits. prbs7 and prbs15
+    must be there at every corner; another pattern at every corner or none."""
     run = Path(run)
     out = {}
-    for c in CORNERS:
-        sd = spec_dir(run / c, PATTERN_BENCH) / PATTERN_BENCH / c
-        pd = spec_dir(run / f"prbs7_{c}", "lane") / "lane" / c
-        st = figures(sd / "command.log", ("data_pj_per_bit", "clock_lane_mw", "bit_errors",
-                                          "bits_compared", "eye_height_mv", "eye_width_ui",
-                                          "pattern_first_bit", *WINDOW_FIGS))
-        pr = figures(pd / "command.log", ("data_pj_per_bit", "clock_lane_mw", "bit_errors",
-                                          "bits_compared", "eye_height_mv", "eye_width_ui"))
-        out[c] = {"stretch": {**st, **lane_energy(sd)},
-                  "prbs7": {**pr, **lane_energy(pd), **prbs7_window(pd)}}
+    for name, (bench, _) in PATTERNS.items():
+        found = [c for c in CORNERS if (run / f"{name}_{c}").is_dir()]
+        if not found and name not in ("prbs7", "prbs15"):
+            continue
+        if len(found) != len(CORNERS):
+            raise DatasheetError(f"{run}: pattern {name} at {', '.join(found) or 'no corner'}; "
+                                 f"it needs {', '.join(CORNERS)}")
+        out[name] = {}
+        for c in CORNERS:
+            ld = spec_dir(run / f"{name}_{c}", bench) / bench / c
+            f = figures(ld / "command.log", ("data_pj_per_bit", "clock_lane_mw", "bit_errors",
+                                             "bits_compared", "eye_height_mv", "eye_width_ui",
+                                             *(WINDOW_FIGS if name != "prbs7" else ())))
+            if name == "prbs15":
+                f.update(figures(ld / "command.log", ("pattern_first_bit",)))
+            win = prbs7_window(ld) if name == "prbs7" else {}
+            out[name][c] = {**f, **lane_energy(ld), **win}
     return out
 
 
 def pattern_table(r: dict, label: str) -> str:
-    """The section energy-pattern: the PRBS15 stretch beside PRBS7 at each corner, and which of
-    the two draws more."""
-    def both(key, fmt):
-        return [f"{fmt.format(r[c]['stretch'][key])} / {fmt.format(r[c]['prbs7'][key])}"
-                for c in CORNERS]
+    """The section energy-pattern: each pattern's data-bit energy, its split by supply, the
+    clock lane, the bits in the energy window, the compare and the eye, at each corner; which
+    pattern draws most, and whether the PRBS15 stretch draws more than PRBS7."""
+    names = list(r)
+    lab = {n: PATTERNS[n][1] for n in names}
+    p7 = r["prbs7"]
 
-    def pair(fmt):
-        return [f"{fmt(r[c]['stretch'])} / {fmt(r[c]['prbs7'])}" for c in CORNERS]
-    rows = [["data bit, TX + RX (pJ/bit; limit 20 at tt)", *both("data_pj", "{:.2f}")],
-            ["stretch against PRBS7 (%)",
-             *[f"{(r[c]['stretch']['data_pj'] / r[c]['prbs7']['data_pj'] - 1) * 100:+.1f}"
-               for c in CORNERS]],
-            ["TX: dividers, ser4, pre-driver, switches (vdd)", *both("tx_vdd_pj", "{:.2f}")],
-            ["TX: the 0.25 V charge rail, counted at 1.8 V", *both("tx_rail_pj", "{:.2f}")],
-            ["RX: front end, delay line, two slicers, deserialisers (vdd)",
-             *both("rx_vdd_pj", "{:.2f}")],
-            ["clock lane power (mW; reported)", *both("clk_mw", "{:.1f}")],
-            ["a bit of the link, data and its share of the clock lane",
-             *pair(lambda x: f"{x['data_pj'] + x['clk_pj_link_bit']:.2f}")],
-            ["the energy window's bits at the RX pad: the stretch's",
-             *[f"{r[c]['stretch']['window_first_bit']:.0f}-"
-               f"{r[c]['stretch']['window_last_bit']:.0f}" for c in CORNERS]],
-            ["bits in the window, of them ones (count)",
-             *pair(lambda x: f"{x['window_bits']:.0f}, {x['window_ones']:.0f}")],
-            ["transitions in the window (count)", *both("window_transitions", "{:.0f}")],
-            ["longest runs in the window, ones and zeros (bits)",
-             *pair(lambda x: f"{x['window_longest_ones']:.0f}, {x['window_longest_zeros']:.0f}")],
-            ["bits compared, in error (count)",
-             *pair(lambda x: f"{x['bits_compared']:.0f}, {x['bit_errors']:.0f}")],
-            ["eye height at the RX pad (mV)", *both("eye_height_mv", "{:.1f}")],
-            ["eye width at the RX pad (UI)", *both("eye_width_ui", "{:.3f}")]]
-    first = {int(r[c]["stretch"]["pattern_first_bit"]) for c in CORNERS}
+    def table(head, cell):
+        return rst_table([head, *CORNERS], [[lab[n], *[cell(r[n][c], p7[c]) for c in CORNERS]]
+                                            for n in names])
+    energy = table("data bit, TX + RX (pJ/bit; limit 20 at tt)",
+                   lambda x, ref: f"{x['data_pj']:.2f}" + (
+                       "" if x is ref else f" ({(x['data_pj'] / ref['data_pj'] - 1) * 100:+.1f}%)"))
+    split = table("TX vdd / TX 0.25 V rail at 1.8 V / RX vdd (pJ/bit)",
+                  lambda x, _: f"{x['tx_vdd_pj']:.2f} / {x['tx_rail_pj']:.2f} / "
+                               f"{x['rx_vdd_pj']:.2f}")
+    clk = table("clock lane power (mW; reported)", lambda x, _: f"{x['clk_mw']:.1f}")
+    window = table("energy window at the RX pad: bits, ones, transitions, runs of 1 / 0",
+                   lambda x, _: f"{x['window_bits']:.0f}, {x['window_ones']:.0f}, "
+                                f"{x['window_transitions']:.0f}, {x['window_longest_ones']:.0f} / "
+                                f"{x['window_longest_zeros']:.0f}")
+    checks = table("bits compared, in error; eye height (mV) / width (UI) at the RX pad",
+                   lambda x, _: f"{x['bits_compared']:.0f}, {x['bit_errors']:.0f}; "
+                                f"{x['eye_height_mv']:.1f} / {x['eye_width_ui']:.3f}")
+    first = {int(r["prbs15"][c]["pattern_first_bit"]) for c in CORNERS}
     if len(first) != 1:
         raise DatasheetError(f"the corners' stretches start at different bits ({sorted(first)})")
-    more = [c for c in CORNERS if r[c]["stretch"]["data_pj"] > r[c]["prbs7"]["data_pj"]]
-    less = [c for c in CORNERS if c not in more]
-    verdict = ("The stretch draws more than PRBS7 at every corner."
+    less = [c for c in CORNERS if not r["prbs15"][c]["data_pj"] > p7[c]["data_pj"]]
+    verdict = ("The PRBS15 stretch draws more than PRBS7 at every corner."
                if not less else
-               "The stretch draws less than PRBS7 at " + ", ".join(less)
-               + (" (more at " + ", ".join(more) + ")" if more else "") + ".")
-    worst_c, worst_pj = worst({c: max(r[c]["stretch"]["data_pj"], r[c]["prbs7"]["data_pj"])
-                               for c in CORNERS}, max)
-    return (f"Benches {PATTERN_BENCH} (``benches/crossed/crossed.toml``, outside CI: the lane "
-            f"with PRBS15 from prbs_gen's reset state, bits {first.pop()} on, in place of PRBS7) "
-            f"and lane (PRBS7), {TAG_LANE}, {label}: the same lead, codes and energy window; "
-            "each cell the stretch / PRBS7 (pJ/bit unless named).\n\n"
-            + rst_table(["stretch / PRBS7", *CORNERS], rows) + "\n\n"
-            + verdict + f" The most a data bit draws in these runs: {worst_pj:.2f} pJ/bit at "
-            f"{worst_c}.")
+               "The PRBS15 stretch draws no more than PRBS7 at " + ", ".join(less) + ".")
+    most = []
+    for c in CORNERS:
+        n = max(names, key=lambda k: r[k][c]["data_pj"])
+        most.append(f"{lab[n]} at {c} ({r[n][c]['data_pj']:.2f} pJ/bit)")
+    return (f"Bench lane with each pattern in place of PRBS7 (``tobra/lane.py --pattern``; PRBS7 "
+            f"the CI bench, the others benches lane_PATTERN of ``benches/crossed/crossed.toml``, "
+            f"outside CI), {TAG_LANE}, {label}: the same lead, codes and energy window (38.25 to "
+            f"82.25 ns). The PRBS15 stretch is prbs_gen's PRBS15 from its reset state, bits "
+            f"{first.pop()} on, its runs of 15 ones and 14 zeros inside the window. In brackets: "
+            "against PRBS7 at the same corner.\n\n"
+            + energy + "\n\n" + split + "\n\n" + clk + "\n\n" + window + "\n\n" + checks
+            + "\n\n" + verdict + " The costliest pattern run: " + "; ".join(most) + ".")
 
 
 def write_pattern(args) -> None:

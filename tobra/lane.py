@@ -24,14 +24,16 @@ Steps:
 3. Model against transistors: eye height and width at the RX pad (limit 20%), and the eye centre
    against the quiet level on both (review E5).
 
-``--pattern prbs15`` sends a fixed stretch of PRBS15 in place of PRBS7 (outside CI: bench
-lane_prbs15 of benches/crossed/crossed.toml, ``make energy-pattern``), for the energy of the
-costliest data pattern: the stretch puts PRBS15's longest runs, 15 ones and 14 zeros, inside the
-window of the energy measurement (see PRBS15_START). Lead, codes, compare and eye are the PRBS7
-run's; the bench also prints which bits of the stretch the window holds and fails if they are not
-the runs claimed. The model's eye case is PRBS7, so this run prints the model's eye figures but no
-model-against-transistors error. The PRBS7 run's deck is the same text with or without this option
-(tests/test_lane.py).
+``--pattern`` sends other data in place of PRBS7, for the energy of the costliest data pattern
+(outside CI: benches lane_prbs15, lane_clock and lane_sparse of benches/crossed/crossed.toml,
+``make energy-pattern``): ``prbs15``, a fixed stretch of PRBS15 that puts its longest runs, 15
+ones and 14 zeros, inside the window of the energy measurement (see PRBS15_START); ``clock``,
+1010 repeated (a transition every bit); ``sparse``, a 1 and 15 zeros repeated (the zeros' share
+near its most while the eye can still be aligned). Lead, codes, compare and eye are the PRBS7
+run's; the bench also prints which bits the energy window holds (and for the stretch fails if they
+are not the runs claimed). The model's eye case is PRBS7, so these runs print the model's eye
+figures but no model-against-transistors error. The PRBS7 run's deck is the same text with or
+without this option (tests/test_lane.py).
 
 No figure is printed from a step that failed: any ngspice error, failed measurement or missing
 waveform ends the bench with a non-zero exit.
@@ -315,7 +317,7 @@ T_CK_SETTLED_S = 30e-9    # after SETTLE falls, before CKd's duty and spacing ar
 
 
 # --------------------------------------------------------------------------------------------
-# DATA PATTERNS: PRBS7 repeated (the signed-off run) or a fixed stretch of PRBS15
+# DATA PATTERNS: PRBS7 repeated (the signed-off run), or others for the costliest's energy
 
 # The PRBS15 stretch: rtl/prbs_gen.sv's PRBS15 from its reset state (tobra.bits.prbs15, seed
 # 0x7FFF), bits PRBS15_START on. Its run of 15 ones (bits 32752-32766 of the period) starts
@@ -332,15 +334,18 @@ PRBS15_BITS = 8 * (N_WORDS + int(T_LEAD_S / TWORD_S) + 2)   # every word the dec
 
 @dataclass(frozen=True)
 class Pattern:
-    """The data on the TX words: PRBS7 repeated (stretch None) or a stretch of bits sent once,
-    word k carrying bits 8k .. 8k+7 (it must hold every bit the deck sends)."""
+    """The data on the TX words, word k carrying bits 8k .. 8k+7: ``bits`` repeated (periodic:
+    PRBS7's 127 bits, or a short pattern), or a stretch sent once (it must hold every bit the
+    deck sends). runs: the longest runs of ones and zeros the energy window must hold."""
     name: str
     title: str                      # the deck's first line
     label: str                      # in notes and plot titles
-    stretch: np.ndarray | None = None
+    bits: np.ndarray
+    periodic: bool = True
+    runs: tuple[int, int] | None = None
 
 
-PRBS7 = Pattern("prbs7", "lane: PRBS7 through the transistor lane", "PRBS7")
+PRBS7 = Pattern("prbs7", "lane: PRBS7 through the transistor lane", "PRBS7", tbits.prbs7(127))
 
 
 def prbs15_stretch() -> np.ndarray:
@@ -348,25 +353,32 @@ def prbs15_stretch() -> np.ndarray:
     return tbits.prbs15(PRBS15_START + PRBS15_BITS)[PRBS15_START:]
 
 
+PATTERN_NAMES = ("prbs7", "prbs15", "clock", "sparse")
+
+
 def pattern(name: str) -> Pattern:
-    """The pattern called name: prbs7 or prbs15. Another name raises BenchError."""
+    """The pattern called name (PATTERN_NAMES). Another name raises BenchError."""
     if name == "prbs7":
         return PRBS7
     if name == "prbs15":
         return Pattern("prbs15", f"lane: a PRBS15 stretch (bits {PRBS15_START} to "
                        f"{PRBS15_START + PRBS15_BITS - 1}) through the transistor lane",
-                       "PRBS15 stretch", prbs15_stretch())
-    raise BenchError(f"lane: no data pattern {name!r} (prbs7, prbs15)")
+                       "PRBS15 stretch", prbs15_stretch(), periodic=False, runs=(15, 14))
+    if name == "clock":
+        return Pattern("clock", "lane: 1010 repeated (clock pattern) through the transistor lane",
+                       "1010 clock pattern", np.array([1, 0], dtype=np.uint8))
+    if name == "sparse":
+        return Pattern("sparse", "lane: a 1 and 15 zeros repeated through the transistor lane",
+                       "a 1 and 15 zeros", np.array([1] + [0] * 15, dtype=np.uint8))
+    raise BenchError(f"lane: no data pattern {name!r} ({', '.join(PATTERN_NAMES)})")
 
 
 def pattern_words(p: Pattern, n_words: int) -> list[list[int]]:
     """The TX words of pattern p (tx_words); a stretch shorter than n_words words raises
     BenchError (it would wrap)."""
-    if p.stretch is None:
-        return tx_words(tbits.prbs7(127), n_words)
-    if len(p.stretch) < 8 * n_words:
-        raise BenchError(f"pattern {p.name}: {len(p.stretch)} bits, the deck sends {8 * n_words}")
-    return tx_words(p.stretch, n_words)
+    if not p.periodic and len(p.bits) < 8 * n_words:
+        raise BenchError(f"pattern {p.name}: {len(p.bits)} bits, the deck sends {8 * n_words}")
+    return tx_words(p.bits, n_words)
 
 
 def energy_window(t_end: float) -> tuple[float, float]:
@@ -377,14 +389,15 @@ def energy_window(t_end: float) -> tuple[float, float]:
 
 
 def window_bits(bits: np.ndarray, t0: float, t_a: float, t_b: float) -> dict:
-    """The bits of a stretch whose UI at the RX pad, bit k at [t0 + k UI, t0 + (k+1) UI), lies
-    inside [t_a, t_b]: first and last index, count, ones, transitions between them, longest runs
-    of ones and zeros. A window outside the stretch raises BenchError."""
+    """The bits of a sequence (a stretch, or a periodic pattern laid out from eye_of's bit 0)
+    whose UI at the RX pad, bit k at [t0 + k UI, t0 + (k+1) UI), lies inside [t_a, t_b]: first
+    and last index, count, ones, transitions between them, longest runs of ones and zeros. A
+    window outside the sequence raises BenchError."""
     first = int(np.ceil((t_a - t0) / UI_S - 1e-9))
     last = int(np.floor((t_b - t0) / UI_S + 1e-9)) - 1
     if first < 0 or last >= len(bits) or last - first < 1:
         raise BenchError(f"energy window: bits {first} to {last} are not inside the "
-                         f"{len(bits)}-bit stretch")
+                         f"{len(bits)}-bit sequence")
     w = np.asarray(bits[first:last + 1], dtype=int)
     ones, zeros = tbits.longest_runs(w)
     return {"window_first_bit": first, "window_last_bit": last, "window_bits": len(w),
@@ -449,40 +462,44 @@ def sent_bits(n_words: int, pat: Pattern = PRBS7) -> np.ndarray:
 
 
 def eye_of(t: np.ndarray, v: np.ndarray, t_first: float,
-           stretch: np.ndarray | None = None) -> tuple[float, dict]:
-    """Eye of a PRBS7 waveform after t_first: (t0 of bit 0, tobra.eye.eye's figures).
+           pat: Pattern = PRBS7) -> tuple[float, dict]:
+    """Eye of a waveform after t_first carrying pattern pat (PRBS7 unless given): (t0 of bit 0,
+    tobra.eye.eye's figures).
 
-    The TX stream is PRBS7 repeated (word k carries bits 8k .. 8k+7 mod 127), so the start of
-    bit 0 is found modulo 127 UI by tobra.eye.align and the eye is judged on the bits wholly
-    inside [t_first, end]. With a stretch (sent once from bit 0, not periodic) the stretch is
-    aligned whole: tobra.eye.align takes it as periodic with its length and returns the latest
-    start at or before t_first, which is the true one while the stretch is longer than the
-    waveform from its bit 0 (the stretch must then cover every bit to the waveform's end, else
-    ValueError)."""
+    A periodic pattern of N bits (PRBS7: word k carries bits 8k .. 8k+7 mod 127) gives the start
+    of bit 0 modulo N UI by tobra.eye.align, and the eye is judged on the bits wholly inside
+    [t_first, end]. A stretch (sent once from bit 0) is aligned whole: tobra.eye.align takes it
+    as periodic with its length and returns the latest start at or before t_first, which is the
+    true one while the stretch is longer than the waveform from its bit 0 (the stretch must then
+    cover every bit to the waveform's end, else ValueError)."""
     m = t >= t_first
     tt, vv = t[m], v[m]
-    if stretch is not None:
-        t0 = teye.align(tt, vv, stretch, UI_S, tt[0], tt[-1])
-        if (tt[-1] - t0) / UI_S > len(stretch):
+    bits = pat.bits
+    t0 = teye.align(tt, vv, bits, UI_S, tt[0], tt[-1])
+    if not pat.periodic:
+        if (tt[-1] - t0) / UI_S > len(bits):
             raise ValueError(f"the waveform runs {(tt[-1] - t0) / UI_S:.0f} UI from bit 0, past "
-                             f"the {len(stretch)}-bit stretch")
-        return t0, teye.eye(tt, vv, stretch, t0, UI_S, skip_bits=0, mask_v=MASK_V)
-    prbs = tbits.prbs7(127)
-    t0 = teye.align(tt, vv, prbs, UI_S, tt[0], tt[-1])
-    reps = int(np.ceil((tt[-1] - t0) / UI_S / 127)) + 1
-    return t0, teye.eye(tt, vv, np.tile(prbs, reps), t0, UI_S, skip_bits=0, mask_v=MASK_V)
+                             f"the {len(bits)}-bit stretch")
+        return t0, teye.eye(tt, vv, bits, t0, UI_S, skip_bits=0, mask_v=MASK_V)
+    reps = int(np.ceil((tt[-1] - t0) / UI_S / len(bits))) + 1
+    return t0, teye.eye(tt, vv, np.tile(bits, reps), t0, UI_S, skip_bits=0, mask_v=MASK_V)
 
 
-def launch_mv(t: np.ndarray, v: np.ndarray, t_first: float,
-              stretch: np.ndarray | None = None) -> float:
+def pattern_at(pat: Pattern, k: np.ndarray) -> np.ndarray:
+    """Bits k of pattern pat counted from the bit 0 that eye_of's t0 starts (modulo its period
+    for a periodic pattern)."""
+    return pat.bits[k % len(pat.bits)] if pat.periodic else pat.bits[k]
+
+
+def launch_mv(t: np.ndarray, v: np.ndarray, t_first: float, pat: Pattern = PRBS7) -> float:
     """Launch amplitude at the TX pad: half the difference of the median 1 and median 0 at the
-    eye's best phase (mid-UI for a GRS launch with droop). PRBS7, or a stretch as in eye_of."""
-    t0, e = eye_of(t, v, t_first, stretch)
+    eye's best phase (mid-UI for a GRS launch with droop)."""
+    t0, e = eye_of(t, v, t_first, pat)
     m = t >= t_first
     k = np.arange(int(np.ceil((t_first - t0) / UI_S)), int((t[-1] - t0) / UI_S) - 1)
     ts = t0 + (k + e["best_phase_ui"]) * UI_S
     vs = wave.sample(t[m], v[m], ts)
-    b = tbits.prbs7(127)[k % 127] if stretch is None else stretch[k]
+    b = pattern_at(pat, k)
     return float((np.median(vs[b == 1]) - np.median(vs[b == 0])) / 2 * 1e3)
 
 
@@ -494,7 +511,6 @@ def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int,
     # latency and the gear's first words; prbs_bits asks for 127
     n_words = N_WORDS
     t_end = T_LEAD_S + n_words * TWORD_S
-    st = pat.stretch
     run_ngspice(lane_deck(c, trim_e, trim_o, code, n_words + int(T_LEAD_S / TWORD_S) + 2, t_end,
                           "lane.txt", pat), c.workdir / "lane.sp")
     figs = figures((c.workdir / "lane.log").read_text())
@@ -511,15 +527,15 @@ def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int,
     out["pad_quiet_mv"] = float(np.mean(w["pad_rxd"][quiet]) * 1e3)
     t_first = T_EN_S + 6e-9
     try:
-        t0, e_pad = eye_of(t, w["pad_rxd"], t_first, st)
+        t0, e_pad = eye_of(t, w["pad_rxd"], t_first, pat)
     except ValueError as exc:
         raise BenchError(f"RX pad eye: {exc}") from exc
     out["eye_height_mv"] = e_pad["eye_height_v"] * 1e3
     out["eye_width_ui"] = e_pad["eye_width_ui"]
     out["eye_mask_width_ui"] = e_pad["mask_width_ui"]
     out["eye_centre_mv"] = e_pad["threshold_v"] * 1e3 - out["pad_quiet_mv"]
-    out["tx_launch_mv"] = launch_mv(t, w["pad_txd"], t_first, st)
-    _, e_sl = eye_of(t, w["vo_d"] - w["vr_d"], t_first, st)
+    out["tx_launch_mv"] = launch_mv(t, w["pad_txd"], t_first, pat)
+    _, e_sl = eye_of(t, w["vo_d"] - w["vr_d"], t_first, pat)
     out["slicer_eye_height_mv"] = e_sl["eye_height_v"] * 1e3
     out["_t0"], out["_t"], out["_pad"] = t0, t, w["pad_rxd"]
 
@@ -572,15 +588,19 @@ def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int,
     out["data_pj_per_bit"] = float(p_data / 2e9 * 1e12)
     out["clock_lane_mw"] = float(p_clk * 1e3)
 
-    # a stretch: the bits the energy window holds at the RX pad (the TX draws for a bit a few
-    # hundred ps before it reaches the pad, the RX after: the runs sit ~30 bits clear of the ends)
-    if st is not None:
-        win = window_bits(st, t0, *energy_window(t_end))
-        if win["window_longest_ones"] < 15 or win["window_longest_zeros"] < 14:
+    # another pattern than PRBS7: the bits the energy window holds at the RX pad (the TX draws
+    # for a bit a few hundred ps before it reaches the pad, the RX after: the stretch's runs sit
+    # ~30 bits clear of the ends)
+    if pat is not PRBS7:
+        # a periodic pattern laid out from t0's bit 0 (at most one period before t_first)
+        seq = pattern_at(pat, np.arange(len(sent) + len(pat.bits))) if pat.periodic else pat.bits
+        win = window_bits(seq, t0, *energy_window(t_end))
+        if pat.runs and (win["window_longest_ones"] < pat.runs[0]
+                         or win["window_longest_zeros"] < pat.runs[1]):
             raise BenchError(f"energy window: bits {win['window_first_bit']} to "
-                             f"{win['window_last_bit']} of the stretch hold runs of "
+                             f"{win['window_last_bit']} of the {pat.label} hold runs of "
                              f"{win['window_longest_ones']} ones and {win['window_longest_zeros']} "
-                             "zeros, not the runs of 15 and 14 claimed")
+                             f"zeros, not the runs of {pat.runs[0]} and {pat.runs[1]} claimed")
         out.update(win)
     return out
 
@@ -590,9 +610,9 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--codes", help="TRIM_E,TRIM_O,DELAY: run the transistor lane at these codes "
                     "and skip the model (a design aid; signoff runs the bench without it)")
-    ap.add_argument("--pattern", choices=("prbs7", "prbs15"), default="prbs7",
-                    help="the data: PRBS7 repeated (the signed-off run), or the PRBS15 stretch "
-                    "for the energy of the costliest pattern (bench lane_prbs15, outside CI)")
+    ap.add_argument("--pattern", choices=PATTERN_NAMES, default="prbs7",
+                    help="the data: PRBS7 repeated (the signed-off run), or another pattern for "
+                    "the energy of the costliest (benches lane_PATTERN, outside CI)")
     args = ap.parse_args(argv)
     pat = pattern(args.pattern)
     c = Corner.from_env()
@@ -613,10 +633,12 @@ def main(argv=None) -> int:
     say("trim_odd_code", trim_o)
     say("delay_code", code)
 
-    if pat.stretch is not None:
+    if pat.name == "prbs15":
         note(f"data: {pat.title[len('lane: '):]}, from prbs_gen's reset state; its run of 15 "
              f"ones starts at bit {PRBS15_ONES_AT}")
         say("pattern_first_bit", PRBS15_START)
+    elif pat is not PRBS7:
+        note(f"data: {pat.title[len('lane: '):-len(' through the transistor lane')]}")
     tr = transistor_lane(c, trim_e, trim_o, code, pat)
     for k, v in tr.items():
         if not k.startswith("_"):
@@ -626,7 +648,7 @@ def main(argv=None) -> int:
         say("model_eye_height_mv", h_m)
         say("model_eye_width_ui", w_m)
         say("model_eye_centre_mv", model["eye_centre_mv"])
-        if pat.stretch is None:
+        if pat is PRBS7:
             say("model_height_err_pct", abs(h_m - tr["eye_height_mv"]) / tr["eye_height_mv"] * 100)
             say("model_width_err_pct", abs(w_m - tr["eye_width_ui"]) / tr["eye_width_ui"] * 100)
         else:
@@ -634,7 +656,7 @@ def main(argv=None) -> int:
                  f"error is printed for the {pat.label}")
     try:
         from tobra import plots
-        tag = "" if pat.stretch is None else f"{pat.name}_"
+        tag = "" if pat is PRBS7 else f"{pat.name}_"
         plots.eye_png(tr["_t"], tr["_pad"], tr["_t0"], UI_S,
                       str(c.workdir / f"eye_rx_pad_{tag}{c.name}.png"),
                       f"RX pad eye, {pat.label}, transistor lane ({netlist_views(c.netlist)}) at "
