@@ -26,12 +26,14 @@ one command from a signoff run folder::
     make datasheet RUN=build/signoff/tobra LABEL="clean-clone CI of <commit>"
 
 (``python -m tobra.datasheet``; ``TRACE_RUN=`` and ``TRACE_LABEL=`` name another run for the
-training trace). The run this page shows is the clean-clone CI of e4a0fb5 (``signoff run`` of
-``signoff/tobra.toml`` and ``signoff/rx_fe.toml``), except the training trace, whose run is named
-beside it. Offsets are after trim throughout. ngspice's devices are silent in transient: a
-transistor run's bit count proves no error rate, and every error rate here is a model estimate
-with the noise and jitter it states. Unmet rows are listed in ``signoff/pending`` and said so
-beside their figures.
+training trace). The energy of data patterns other than PRBS7 (the ``energy-pattern`` table) comes
+from lane runs outside CI, written by ``make datasheet-energy LABEL=...`` from ``build/energy/``
+after ``make energy-pattern PATTERN=... CORNER=...``. The run this page shows is the clean-clone
+CI of e4a0fb5 (``signoff run`` of ``signoff/tobra.toml`` and ``signoff/rx_fe.toml``), except the
+training trace and the energy-pattern table, whose runs are named beside them. Offsets are after
+trim throughout. ngspice's devices are silent in transient: a transistor run's bit count proves no
+error rate, and every error rate here is a model estimate with the noise and jitter it states.
+Unmet rows are listed in ``signoff/pending`` and said so beside their figures.
 
 Overview
 --------

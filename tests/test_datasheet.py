@@ -367,7 +367,7 @@ def test_pattern_energy_known_answer(tmp_path):
     assert (w["window_first_bit"], w["window_last_bit"]) == (67, 153)
     assert w["window_ones"] == b.sum() and w["window_transitions"] == np.count_nonzero(np.diff(b))
     text = ds.pattern_table(r, "test runs")
-    assert "| 12.60 (+7.7%)" in text and "| 11.70 " in text
+    assert "| 12.60 (+0.90, +7.7%)" in text and "| 11.70 " in text
     assert "| 7.20 / 1.80 / 2.70 " in text and "| 8.10 / 1.80 / 2.70 " in text
     assert f"| 87, 33, 28, 15 / 14 " in text
     assert f"| 87, {b.sum()}, {np.count_nonzero(np.diff(b))}, " in text

@@ -468,7 +468,8 @@ def pattern_table(r: dict, label: str) -> str:
                                             for n in names])
     energy = table("data bit, TX + RX (pJ/bit; limit 20 at tt)",
                    lambda x, ref: f"{x['data_pj']:.2f}" + (
-                       "" if x is ref else f" ({(x['data_pj'] / ref['data_pj'] - 1) * 100:+.1f}%)"))
+                       "" if x is ref else f" ({x['data_pj'] - ref['data_pj']:+.2f}, "
+                                           f"{(x['data_pj'] / ref['data_pj'] - 1) * 100:+.1f}%)"))
     split = table("TX vdd / TX 0.25 V rail at 1.8 V / RX vdd (pJ/bit)",
                   lambda x, _: f"{x['tx_vdd_pj']:.2f} / {x['tx_rail_pj']:.2f} / "
                                f"{x['rx_vdd_pj']:.2f}")
@@ -496,7 +497,7 @@ def pattern_table(r: dict, label: str) -> str:
             f"outside CI), {TAG_LANE}, {label}: the same lead, codes and energy window (38.25 to "
             f"82.25 ns). The PRBS15 stretch is prbs_gen's PRBS15 from its reset state, bits "
             f"{first.pop()} on, its runs of 15 ones and 14 zeros inside the window. In brackets: "
-            "against PRBS7 at the same corner.\n\n"
+            "against PRBS7 at the same corner (pJ/bit, %).\n\n"
             + energy + "\n\n" + split + "\n\n" + clk + "\n\n" + window + "\n\n" + checks
             + "\n\n" + verdict + " The costliest pattern run: " + "; ".join(most) + ".")
 
