@@ -483,10 +483,90 @@ Block benches (their own stimuli, not the lane's), for the split inside the doma
 
 .. end generated: energy
 
-The most costly data pattern is **not run yet**: a transistor lane run with a PRBS15 stretch with
-long runs is needed, and the lane bench's pattern is PRBS7 (``signoff/pending``
-``datasheet_energy_pattern``). The driver bench's PRBS and 1010 figures (last
-row above) show how the driver alone moves with the pattern.
+**The costliest data pattern.** A data bit's energy depends on its data. The table below runs the
+transistor lane with other data in place of PRBS7, at the codes and over the energy window of the
+PRBS7 run: a stretch of PRBS15 that holds its longest runs (15 ones, 14 zeros), 1010 repeated (a
+transition every bit), and a 1 with 15 zeros repeated (the zeros' share near its most while the eye
+can still be aligned).
+
+.. generated: energy-pattern
+
+Bench lane with each pattern in place of PRBS7 (``tobra/lane.py --pattern``; PRBS7 the CI bench, the others benches lane_PATTERN of ``benches/crossed/crossed.toml``, outside CI), transistors, schematic, front end extracted, runs of c16be37 (PRBS15 stretch), 0c998de (PRBS7), 89077f4 (1010) and dd20db2 (a 1 and 15 zeros) on branch wt-energy, whose decks and figures the lane bench of dd20db2 re-derives unchanged from their waveforms: the same lead, codes and energy window (38.25 to 82.25 ns). The PRBS15 stretch is prbs_gen's PRBS15 from its reset state, bits 32656 on, its runs of 15 ones and 14 zeros inside the window. In brackets: against PRBS7 at the same corner (pJ/bit, %).
+
++--------------------------------------------+-----------------------+-----------------------+----------------------+
+| data bit, TX + RX (pJ/bit; limit 20 at tt) | tt                    | ss_hot                | ff_cold              |
++============================================+=======================+=======================+======================+
+| PRBS7                                      | 12.68                 | 10.42                 | 15.73                |
++--------------------------------------------+-----------------------+-----------------------+----------------------+
+| PRBS15 stretch                             | 12.87 (+0.19, +1.5%)  | 10.66 (+0.24, +2.3%)  | 15.74 (+0.01, +0.0%) |
++--------------------------------------------+-----------------------+-----------------------+----------------------+
+| 1010 repeated                              | 12.97 (+0.29, +2.3%)  | 10.41 (-0.01, -0.1%)  | 16.64 (+0.90, +5.7%) |
++--------------------------------------------+-----------------------+-----------------------+----------------------+
+| a 1, 15 zeros                              | 14.10 (+1.42, +11.2%) | 11.83 (+1.41, +13.6%) | 16.94 (+1.20, +7.7%) |
++--------------------------------------------+-----------------------+-----------------------+----------------------+
+
++----------------------------------------------------+--------------------+--------------------+---------------------+
+| TX vdd / TX 0.25 V rail at 1.8 V / RX vdd (pJ/bit) | tt                 | ss_hot             | ff_cold             |
++====================================================+====================+====================+=====================+
+| PRBS7                                              | 7.97 / 2.15 / 2.56 | 6.77 / 1.44 / 2.21 | 9.42 / 3.33 / 2.98  |
++----------------------------------------------------+--------------------+--------------------+---------------------+
+| PRBS15 stretch                                     | 8.32 / 1.96 / 2.60 | 7.04 / 1.39 / 2.23 | 9.82 / 2.88 / 3.04  |
++----------------------------------------------------+--------------------+--------------------+---------------------+
+| 1010 repeated                                      | 7.92 / 2.61 / 2.44 | 6.70 / 1.62 / 2.10 | 9.37 / 4.41 / 2.86  |
++----------------------------------------------------+--------------------+--------------------+---------------------+
+| a 1, 15 zeros                                      | 9.42 / 1.90 / 2.79 | 8.00 / 1.48 / 2.35 | 11.04 / 2.59 / 3.30 |
++----------------------------------------------------+--------------------+--------------------+---------------------+
+
++---------------------------------+------+--------+---------+
+| clock lane power (mW; reported) | tt   | ss_hot | ff_cold |
++=================================+======+========+=========+
+| PRBS7                           | 23.0 | 18.3   | 29.9    |
++---------------------------------+------+--------+---------+
+| PRBS15 stretch                  | 23.0 | 18.3   | 29.9    |
++---------------------------------+------+--------+---------+
+| 1010 repeated                   | 23.0 | 18.3   | 29.9    |
++---------------------------------+------+--------+---------+
+| a 1, 15 zeros                   | 23.0 | 18.3   | 29.8    |
++---------------------------------+------+--------+---------+
+
++---------------------------------------------------------------------+---------------------+---------------------+---------------------+
+| energy window at the RX pad: bits, ones, transitions, runs of 1 / 0 | tt                  | ss_hot              | ff_cold             |
++=====================================================================+=====================+=====================+=====================+
+| PRBS7                                                               | 87, 44, 43, 7 / 6   | 87, 44, 43, 7 / 6   | 87, 44, 43, 7 / 6   |
++---------------------------------------------------------------------+---------------------+---------------------+---------------------+
+| PRBS15 stretch                                                      | 87, 33, 28, 15 / 14 | 87, 33, 28, 15 / 14 | 87, 33, 28, 15 / 14 |
++---------------------------------------------------------------------+---------------------+---------------------+---------------------+
+| 1010 repeated                                                       | 87, 43, 86, 1 / 1   | 87, 43, 86, 1 / 1   | 87, 43, 86, 1 / 1   |
++---------------------------------------------------------------------+---------------------+---------------------+---------------------+
+| a 1, 15 zeros                                                       | 87, 5, 10, 1 / 15   | 87, 5, 10, 1 / 15   | 87, 5, 10, 1 / 15   |
++---------------------------------------------------------------------+---------------------+---------------------+---------------------+
+
++---------------------------------------------------------------------+-----------------------+-----------------------+-----------------------+
+| bits compared, in error; eye height (mV) / width (UI) at the RX pad | tt                    | ss_hot                | ff_cold               |
++=====================================================================+=======================+=======================+=======================+
+| PRBS7                                                               | 128, 0; 137.3 / 0.979 | 128, 0; 132.4 / 0.963 | 128, 0; 129.9 / 0.988 |
++---------------------------------------------------------------------+-----------------------+-----------------------+-----------------------+
+| PRBS15 stretch                                                      | 128, 0; 137.2 / 0.974 | 128, 0; 132.0 / 0.955 | 128, 0; 129.9 / 0.987 |
++---------------------------------------------------------------------+-----------------------+-----------------------+-----------------------+
+| 1010 repeated                                                       | 128, 0; 138.1 / 0.989 | 128, 0; 134.3 / 0.979 | 128, 0; 132.0 / 0.994 |
++---------------------------------------------------------------------+-----------------------+-----------------------+-----------------------+
+| a 1, 15 zeros                                                       | 128, 0; 139.9 / 0.980 | 128, 0; 134.7 / 0.966 | 128, 0; 131.7 / 0.993 |
++---------------------------------------------------------------------+-----------------------+-----------------------+-----------------------+
+
+The PRBS15 stretch draws more than PRBS7 at every corner. The costliest pattern run: a 1, 15 zeros at tt (14.10 pJ/bit); a 1, 15 zeros at ss_hot (11.83 pJ/bit); a 1, 15 zeros at ff_cold (16.94 pJ/bit).
+
+.. end generated: energy-pattern
+
+The split by supply shows two costs that pull apart. Zeros cost vdd: with 82 zeros of the window's
+87 bits in place of PRBS7's 43, the TX's vdd draws 1.44 / 1.24 / 1.62 pJ/bit more at tt / ss_hot /
+ff_cold and the RX's 0.23 / 0.14 / 0.32 more; the drive of a 0 switches grs_driver's bg, tg and bl
+(640 um of gate), that of a 1 only tl (110 um). Transitions cost the 0.25 V rail: 1010's 86 in
+place of 43 add 0.46 / 0.18 / 1.08 pJ/bit there, with the TX's vdd 0.06-0.07 under PRBS7's. The
+PRBS15 stretch has more zeros than PRBS7 (54) but fewer transitions (28), so it draws only 0.19 /
+0.24 / 0.01 pJ/bit more. The costliest pattern run is the 1 with 15 zeros, at every corner:
+**14.10 / 11.83 / 16.94 pJ/bit** (limit 20 at tt), its clock lane 23.0 / 18.3 / 29.8 mW, 0 bits
+in error of 128 and an eye of 139.9 / 134.7 / 131.7 mV at the RX pad. A line held at 0 throughout
+was not run (with no edge, the bench can't align its eye or compare its bits).
 
 The drawn front end
 -------------------
@@ -521,6 +601,7 @@ What was run and what was not
 -----------------------------
 
 Run: the whole ``signoff run`` of both configurations in the clean-clone CI of 95526c2 (every
-figure above, the training trace too).
-Not run for this page: the lane with another data pattern (energy), the logic's flow, any crossed
-corner beyond ``doc/crossed_corners.rst``, and any long run that could show an error rate.
+figure above, the training trace too), and the lane with four data patterns at tt, ss_hot and
+ff_cold outside CI (the energy-pattern table, its runs named there).
+Not run for this page: the logic's flow, any crossed corner beyond ``doc/crossed_corners.rst``,
+and any long run that could show an error rate.
