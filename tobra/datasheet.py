@@ -2,6 +2,8 @@
 
     python -m tobra.datasheet --run RUN --label "clean-clone CI of e4a0fb5" \\
         --out doc/img --doc doc/datasheet.rst [--trace-run RUN2 --trace-label "..."]
+    python -m tobra.datasheet --pattern-run build/energy --pattern-label "runs of <commit>" \\
+        --doc doc/datasheet.rst
 
 RUN is a signoff output folder (``build/signoff/tobra``, or its ``spec`` folder) holding
 ``<bench>/<corner>/``: the lane, model, txrl, rxrl, txdrv, deskew, slicer, clkamp and offset
@@ -10,6 +12,11 @@ text between each ``.. generated: NAME`` and ``.. end generated: NAME`` pair in 
 plot title and table names --label, the bench and its tag (model, schematic or extracted).
 The training trace (``trace`` lines of the model harness's train case) is read from
 --trace-run when given, else from RUN. Anything missing or garbled ends the run with exit 2.
+
+The energy of the costliest data pattern (section ``energy-pattern``) comes from runs outside CI,
+written only when --pattern-run is given (with or without --run): PATTERN_RUN/<pattern>_<corner>/
+holds the lane with that pattern (``make energy-pattern PATTERN=... CORNER=...``): prbs7 and
+prbs15 at tt, ss_hot and ff_cold, and clock and sparse at all three or none.
 
 What this module measures (each function's docstring has its equation):
 
@@ -22,6 +29,9 @@ What this module measures (each function's docstring has its equation):
   s_k the sign of bit k at the best phase (largest smallest |v|); the width at 1e-12 counts the
   grid phases around the best phase with BER <= 1e-12, as the model's margin does
 * energy by supply domain of the lane: E = P / 2 Gb/s, the 0.25 V rails' current at 1.8 V
+* the bits of a PRBS7 run inside its energy window: bit k at the RX pad on [t0 + k UI,
+  t0 + (k+1) UI), t0 from the pad's eye (tobra.lane.eye_of), the window's bits those whose UI
+  lies in the window (tobra.lane.window_bits)
 """
 from __future__ import annotations
 
@@ -37,6 +47,10 @@ from tobra import budget
 from tobra.budget import BudgetError
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
+# the data patterns of the energy-pattern section (tobra.lane.pattern): the bench of each (prbs7
+# the CI bench, the others in benches/crossed/crossed.toml) and its name in the tables
+PATTERNS = {"prbs7": ("lane", "PRBS7"), "prbs15": ("lane_prbs15", "PRBS15 stretch"),
+            "clock": ("lane_clock", "1010 repeated"), "sparse": ("lane_sparse", "a 1, 15 zeros")}
 UI_S = 500e-12
 BIT_RATE = 2e9
 N_BITS_LINK = 8
@@ -374,6 +388,128 @@ def energy_split(lane_log_figs: dict, vdd_v: float) -> dict:
     return out
 
 
+def lane_energy(ld: Path) -> dict:
+    """energy_split of one lane run folder (<bench>/<corner>/): the currents of its lane.log at
+    the vdd that its command.log's first note states, checked against the data_pj_per_bit it
+    printed (1%)."""
+    pj = figures(ld / "command.log", ("data_pj_per_bit",))["data_pj_per_bit"]
+    m = re.search(r"vdd ([0-9.]+) V", (ld / "command.log").read_text(errors="replace"))
+    if not m:
+        raise DatasheetError(f"{ld / 'command.log'}: no 'vdd X V' line")
+    en = energy_split(figures(ld / "lane.log", ("i_vdd_txd", "i_vdd_rxd", "i_vdd_clk", "i_vgrs_d",
+                                                "i_vgrs_c")), float(m.group(1)))
+    if abs(en["data_pj"] - pj) > 0.01 * pj:
+        raise DatasheetError(f"{ld}: the supply split ({en['data_pj']:.3f}) does not add up to "
+                             f"the lane's data_pj_per_bit ({pj:.3f})")
+    return en
+
+
+def prbs7_window(ld: Path) -> dict:
+    """The bits of a PRBS7 lane run inside its energy window (tobra.lane.window_bits), placed by
+    the RX pad's eye in its lane.txt as the bench places them."""
+    from tobra import bits as tbits
+    from tobra import lane, wave
+
+    try:
+        raw = wave.read_wrdata(ld / "lane.txt")
+    except (OSError, ValueError) as exc:
+        raise DatasheetError(f"{ld / 'lane.txt'}: {exc}") from exc
+    if "v(xlane.pad_rxd)" not in raw:
+        raise DatasheetError(f"{ld / 'lane.txt'}: no v(xlane.pad_rxd)")
+    t = raw["time"]
+    try:
+        t0, _ = lane.eye_of(t, raw["v(xlane.pad_rxd)"], lane.T_EN_S + 6e-9)
+        # t0 is the latest start at or before the eye's first bit; three periods on cover the run
+        return lane.window_bits(np.tile(tbits.prbs7(127), 4), t0, *lane.energy_window(t[-1]))
+    except (ValueError, lane.BenchError) as exc:
+        raise DatasheetError(f"{ld / 'lane.txt'}: {exc}") from exc
+
+
+WINDOW_FIGS = ("window_first_bit", "window_last_bit", "window_bits", "window_ones",
+               "window_transitions", "window_longest_ones", "window_longest_zeros")
+
+
+def collect_pattern(run) -> dict:
+    """{pattern: {corner: figures}} from a folder of pattern runs (see the module doc): each the
+    lane's figures, its energy split (lane_energy) and its energy window's bits. prbs7 and prbs15
+    must be there at every corner; another pattern at every corner or none."""
+    run = Path(run)
+    out = {}
+    for name, (bench, _) in PATTERNS.items():
+        found = [c for c in CORNERS if (run / f"{name}_{c}").is_dir()]
+        if not found and name not in ("prbs7", "prbs15"):
+            continue
+        if len(found) != len(CORNERS):
+            raise DatasheetError(f"{run}: pattern {name} at {', '.join(found) or 'no corner'}; "
+                                 f"it needs {', '.join(CORNERS)}")
+        out[name] = {}
+        for c in CORNERS:
+            ld = spec_dir(run / f"{name}_{c}", bench) / bench / c
+            f = figures(ld / "command.log", ("data_pj_per_bit", "clock_lane_mw", "bit_errors",
+                                             "bits_compared", "eye_height_mv", "eye_width_ui",
+                                             *(WINDOW_FIGS if name != "prbs7" else ())))
+            if name == "prbs15":
+                f.update(figures(ld / "command.log", ("pattern_first_bit",)))
+            win = prbs7_window(ld) if name == "prbs7" else {}
+            out[name][c] = {**f, **lane_energy(ld), **win}
+    return out
+
+
+def pattern_table(r: dict, label: str) -> str:
+    """The section energy-pattern: each pattern's data-bit energy, its split by supply, the
+    clock lane, the bits in the energy window, the compare and the eye, at each corner; which
+    pattern draws most, and whether the PRBS15 stretch draws more than PRBS7."""
+    names = list(r)
+    lab = {n: PATTERNS[n][1] for n in names}
+    p7 = r["prbs7"]
+
+    def table(head, cell):
+        return rst_table([head, *CORNERS], [[lab[n], *[cell(r[n][c], p7[c]) for c in CORNERS]]
+                                            for n in names])
+    energy = table("data bit, TX + RX (pJ/bit; limit 20 at tt)",
+                   lambda x, ref: f"{x['data_pj']:.2f}" + (
+                       "" if x is ref else f" ({x['data_pj'] - ref['data_pj']:+.2f}, "
+                                           f"{(x['data_pj'] / ref['data_pj'] - 1) * 100:+.1f}%)"))
+    split = table("TX vdd / TX 0.25 V rail at 1.8 V / RX vdd (pJ/bit)",
+                  lambda x, _: f"{x['tx_vdd_pj']:.2f} / {x['tx_rail_pj']:.2f} / "
+                               f"{x['rx_vdd_pj']:.2f}")
+    clk = table("clock lane power (mW; reported)", lambda x, _: f"{x['clk_mw']:.1f}")
+    window = table("energy window at the RX pad: bits, ones, transitions, runs of 1 / 0",
+                   lambda x, _: f"{x['window_bits']:.0f}, {x['window_ones']:.0f}, "
+                                f"{x['window_transitions']:.0f}, {x['window_longest_ones']:.0f} / "
+                                f"{x['window_longest_zeros']:.0f}")
+    checks = table("bits compared, in error; eye height (mV) / width (UI) at the RX pad",
+                   lambda x, _: f"{x['bits_compared']:.0f}, {x['bit_errors']:.0f}; "
+                                f"{x['eye_height_mv']:.1f} / {x['eye_width_ui']:.3f}")
+    first = {int(r["prbs15"][c]["pattern_first_bit"]) for c in CORNERS}
+    if len(first) != 1:
+        raise DatasheetError(f"the corners' stretches start at different bits ({sorted(first)})")
+    less = [c for c in CORNERS if not r["prbs15"][c]["data_pj"] > p7[c]["data_pj"]]
+    verdict = ("The PRBS15 stretch draws more than PRBS7 at every corner."
+               if not less else
+               "The PRBS15 stretch draws no more than PRBS7 at " + ", ".join(less) + ".")
+    most = []
+    for c in CORNERS:
+        n = max(names, key=lambda k: r[k][c]["data_pj"])
+        most.append(f"{lab[n]} at {c} ({r[n][c]['data_pj']:.2f} pJ/bit)")
+    return (f"Bench lane with each pattern in place of PRBS7 (``tobra/lane.py --pattern``; PRBS7 "
+            f"the CI bench, the others benches lane_PATTERN of ``benches/crossed/crossed.toml``, "
+            f"outside CI), {TAG_LANE}, {label}: the same lead, codes and energy window (38.25 to "
+            f"82.25 ns). The PRBS15 stretch is prbs_gen's PRBS15 from its reset state, bits "
+            f"{first.pop()} on, its runs of 15 ones and 14 zeros inside the window. In brackets: "
+            "against PRBS7 at the same corner (pJ/bit, %).\n\n"
+            + energy + "\n\n" + split + "\n\n" + clk + "\n\n" + window + "\n\n" + checks
+            + "\n\n" + verdict + " The costliest pattern run: " + "; ".join(most) + ".")
+
+
+def write_pattern(args) -> None:
+    doc = Path(args.doc)
+    if not doc.is_file():
+        raise DatasheetError(f"{doc} not found")
+    body = pattern_table(collect_pattern(args.pattern_run), args.pattern_label)
+    doc.write_text(replace_generated(doc.read_text(), "energy-pattern", body))
+
+
 def worst(values: dict, pick=min) -> tuple:
     """(corner, value) of the worst of {corner: value} by ``pick`` (min or max)."""
     if not values:
@@ -533,17 +669,7 @@ def collect(spec: Path) -> dict:
             "ckd_spacing_err_max_ps", "data_pj_per_bit", "clock_lane_mw", "model_eye_height_mv",
             "model_eye_width_ui", "model_eye_centre_mv", "model_height_err_pct",
             "model_width_err_pct", "trim_even_code", "trim_odd_code", "delay_code"))
-        head = (ld / "command.log").read_text(errors="replace")
-        m = re.search(r"vdd ([0-9.]+) V", head)
-        if not m:
-            raise DatasheetError(f"{ld / 'command.log'}: no 'vdd X V' line")
-        r["energy"][c] = energy_split(
-            figures(ld / "lane.log", ("i_vdd_txd", "i_vdd_rxd", "i_vdd_clk", "i_vgrs_d",
-                                      "i_vgrs_c")), float(m.group(1)))
-        if abs(r["energy"][c]["data_pj"] - r["lane"][c]["data_pj_per_bit"]) > 0.01 * \
-                r["lane"][c]["data_pj_per_bit"]:
-            raise DatasheetError(f"{c}: the supply split ({r['energy'][c]['data_pj']:.3f}) does "
-                                 f"not add up to the lane's data_pj_per_bit")
+        r["energy"][c] = lane_energy(ld)
         # the eyes: the transistors' RX pad (lane.txt) and the model's (model_eye.txt)
         try:
             raw = wave.read_wrdata(ld / "lane.txt")
@@ -600,8 +726,8 @@ def collect(spec: Path) -> dict:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m tobra.datasheet",
                                  description=__doc__.split("\n")[0])
-    ap.add_argument("--run", required=True, help="signoff output folder (or its spec folder)")
-    ap.add_argument("--label", required=True, help="the run's name in captions, e.g. "
+    ap.add_argument("--run", help="signoff output folder (or its spec folder)")
+    ap.add_argument("--label", help="the run's name in captions, e.g. "
                     "'clean-clone CI of e4a0fb5'")
     ap.add_argument("--out", default="doc/img", help="folder for the PNGs")
     ap.add_argument("--doc", default="doc/datasheet.rst", help="the datasheet whose generated "
@@ -609,9 +735,22 @@ def main(argv=None) -> int:
     ap.add_argument("--trace-run", help="run folder with the model bench at tt whose train log "
                     "holds the training trace (default: --run)")
     ap.add_argument("--trace-label", help="that run's name (default: --label)")
+    ap.add_argument("--pattern-run", help="folder of the pattern runs (build/energy: <corner>/ "
+                    "bench lane_prbs15, prbs7_<corner>/ bench lane): writes section "
+                    "energy-pattern")
+    ap.add_argument("--pattern-label", help="those runs' name in the section")
     args = ap.parse_args(argv)
+    if not (args.run or args.pattern_run):
+        ap.error("give --run (the datasheet) or --pattern-run (its energy-pattern section), or both")
+    if args.run and not args.label:
+        ap.error("--run needs --label")
+    if args.pattern_run and not args.pattern_label:
+        ap.error("--pattern-run needs --pattern-label")
     try:
-        write(args)
+        if args.run:
+            write(args)
+        if args.pattern_run:
+            write_pattern(args)
     except DatasheetError as exc:
         print(f"datasheet: {exc}", file=sys.stderr)
         return 2

@@ -24,6 +24,17 @@ Steps:
 3. Model against transistors: eye height and width at the RX pad (limit 20%), and the eye centre
    against the quiet level on both (review E5).
 
+``--pattern`` sends other data in place of PRBS7, for the energy of the costliest data pattern
+(outside CI: benches lane_prbs15, lane_clock and lane_sparse of benches/crossed/crossed.toml,
+``make energy-pattern``): ``prbs15``, a fixed stretch of PRBS15 that puts its longest runs, 15
+ones and 14 zeros, inside the window of the energy measurement (see PRBS15_START); ``clock``,
+1010 repeated (a transition every bit); ``sparse``, a 1 and 15 zeros repeated (the zeros' share
+near its most while the eye can still be aligned). Lead, codes, compare and eye are the PRBS7
+run's; the bench also prints which bits the energy window holds (and for the stretch fails if they
+are not the runs claimed). The model's eye case is PRBS7, so these runs print the model's eye
+figures but no model-against-transistors error. The PRBS7 run's deck is the same text with or
+without this option (tests/test_lane.py).
+
 No figure is printed from a step that failed: any ngspice error, failed measurement or missing
 waveform ends the bench with a non-zero exit.
 """
@@ -300,8 +311,98 @@ T_RST_RX_S = 10.25e-9     # RX reset released once clk_amp gives edges, inside t
 T_ALIGN_S = T_LEAD_S + 2.25e-9   # align low after the lead: deser_ld holds its phase (C1)
 T_EN_S = T_LEAD_S         # the data lane's driver leaves idle at the end of the lead
 MASK_V = 0.080            # the pad eye's 80 mV mask (review D6)
+N_WORDS = 18              # TX words sent after the lead (see transistor_lane)
 T_CK_SETTLED_S = 30e-9    # after SETTLE falls, before CKd's duty and spacing are read: the
                           # clkamp bench's step when settle falls decays within 20-30 ns
+
+
+# --------------------------------------------------------------------------------------------
+# DATA PATTERNS: PRBS7 repeated (the signed-off run), or others for the costliest's energy
+
+# The PRBS15 stretch: rtl/prbs_gen.sv's PRBS15 from its reset state (tobra.bits.prbs15, seed
+# 0x7FFF), bits PRBS15_START on. Its run of 15 ones (bits 32752-32766 of the period) starts
+# PRBS15_ONES_AT bits into the stretch, and the run of 14 zeros follows at once (the next period's
+# first bits). Bit 0 of the stretch reaches the RX pad ~5 ns into the run, so the energy window
+# (energy_window: 38.25 to 82.25 ns) holds bits ~66 to ~154 of the stretch: the runs, ~30 bits of
+# 1010 and 1100 before them and the sparse ones after (10 followed by 13 zeros, 110 and 12 zeros,
+# ...), ~30 bits clear of either end. The bench prints the bits the window holds and fails
+# unless both runs are among them.
+PRBS15_START = 32656
+PRBS15_ONES_AT = 96
+PRBS15_BITS = 8 * (N_WORDS + int(T_LEAD_S / TWORD_S) + 2)   # every word the deck sends
+
+
+@dataclass(frozen=True)
+class Pattern:
+    """The data on the TX words, word k carrying bits 8k .. 8k+7: ``bits`` repeated (periodic:
+    PRBS7's 127 bits, or a short pattern), or a stretch sent once (it must hold every bit the
+    deck sends). runs: the longest runs of ones and zeros the energy window must hold."""
+    name: str
+    title: str                      # the deck's first line
+    label: str                      # in notes and plot titles
+    bits: np.ndarray
+    periodic: bool = True
+    runs: tuple[int, int] | None = None
+
+
+PRBS7 = Pattern("prbs7", "lane: PRBS7 through the transistor lane", "PRBS7", tbits.prbs7(127))
+
+
+def prbs15_stretch() -> np.ndarray:
+    """The PRBS15 stretch (PRBS15_BITS bits from PRBS15_START)."""
+    return tbits.prbs15(PRBS15_START + PRBS15_BITS)[PRBS15_START:]
+
+
+PATTERN_NAMES = ("prbs7", "prbs15", "clock", "sparse")
+
+
+def pattern(name: str) -> Pattern:
+    """The pattern called name (PATTERN_NAMES). Another name raises BenchError."""
+    if name == "prbs7":
+        return PRBS7
+    if name == "prbs15":
+        return Pattern("prbs15", f"lane: a PRBS15 stretch (bits {PRBS15_START} to "
+                       f"{PRBS15_START + PRBS15_BITS - 1}) through the transistor lane",
+                       "PRBS15 stretch", prbs15_stretch(), periodic=False, runs=(15, 14))
+    if name == "clock":
+        return Pattern("clock", "lane: 1010 repeated (clock pattern) through the transistor lane",
+                       "1010 clock pattern", np.array([1, 0], dtype=np.uint8))
+    if name == "sparse":
+        return Pattern("sparse", "lane: a 1 and 15 zeros repeated through the transistor lane",
+                       "a 1 and 15 zeros", np.array([1] + [0] * 15, dtype=np.uint8))
+    raise BenchError(f"lane: no data pattern {name!r} ({', '.join(PATTERN_NAMES)})")
+
+
+def pattern_words(p: Pattern, n_words: int) -> list[list[int]]:
+    """The TX words of pattern p (tx_words); a stretch shorter than n_words words raises
+    BenchError (it would wrap)."""
+    if not p.periodic and len(p.bits) < 8 * n_words:
+        raise BenchError(f"pattern {p.name}: {len(p.bits)} bits, the deck sends {8 * n_words}")
+    return tx_words(p.bits, n_words)
+
+
+def energy_window(t_end: float) -> tuple[float, float]:
+    """(t_a, t_b): the supplies' mean currents are taken from four words after align falls to
+    whole words before the run's end, at least two words clear of it."""
+    t_a = T_ALIGN_S + 4 * TWORD_S
+    return t_a, t_a + int((t_end - t_a - 2 * TWORD_S) / TWORD_S) * TWORD_S
+
+
+def window_bits(bits: np.ndarray, t0: float, t_a: float, t_b: float) -> dict:
+    """The bits of a sequence (a stretch, or a periodic pattern laid out from eye_of's bit 0)
+    whose UI at the RX pad, bit k at [t0 + k UI, t0 + (k+1) UI), lies inside [t_a, t_b]: first
+    and last index, count, ones, transitions between them, longest runs of ones and zeros. A
+    window outside the sequence raises BenchError."""
+    first = int(np.ceil((t_a - t0) / UI_S - 1e-9))
+    last = int(np.floor((t_b - t0) / UI_S + 1e-9)) - 1
+    if first < 0 or last >= len(bits) or last - first < 1:
+        raise BenchError(f"energy window: bits {first} to {last} are not inside the "
+                         f"{len(bits)}-bit sequence")
+    w = np.asarray(bits[first:last + 1], dtype=int)
+    ones, zeros = tbits.longest_runs(w)
+    return {"window_first_bit": first, "window_last_bit": last, "window_bits": len(w),
+            "window_ones": int(w.sum()), "window_transitions": int(np.count_nonzero(np.diff(w))),
+            "window_longest_ones": ones, "window_longest_zeros": zeros}
 
 
 def lane_netlist(trim_e: int, trim_o: int, code: int, words) -> str:
@@ -344,59 +445,74 @@ PROBES = {"pad_rxd": "v(xlane.pad_rxd)", "pad_txd": "v(xlane.pad_txd)",
 
 
 def lane_deck(c: Corner, trim_e: int, trim_o: int, code: int, n_words: int, t_end: float,
-              out: str) -> str:
-    prbs = tbits.prbs7(127)
-    words = tx_words(prbs, n_words)
-    t_a = T_ALIGN_S + 4 * TWORD_S
-    t_b = t_a + int((t_end - t_a - 2 * TWORD_S) / TWORD_S) * TWORD_S
+              out: str, pat: Pattern = PRBS7) -> str:
+    words = pattern_words(pat, n_words)
+    t_a, t_b = energy_window(t_end)
     meas = [f"tran 10p {t_end:.4e}", f"wrdata {out} " + " ".join(PROBES.values())]
     for src in ("vdd_txd", "vdd_rxd", "vdd_clk", "vgrs_d", "vgrs_c"):
         meas.append(f"meas tran i_{src} avg i(v{src}) from={t_a:.4e} to={t_b:.4e}")
         meas.append(f'echo "i_{src} = $&i_{src}"')
-    return (PREAMBLE.format(title="lane: PRBS7 through the transistor lane", corner=c.name,
+    return (PREAMBLE.format(title=pat.title, corner=c.name,
                             header=c.header, netlist=c.netlist, views=netlist_views(c.netlist))
             + lane_netlist(trim_e, trim_o, code, words) + CONTROL.format(body="\n".join(meas)))
 
 
-def sent_bits(n_words: int) -> np.ndarray:
-    return np.array(sum(tx_words(tbits.prbs7(127), n_words), []), dtype=np.uint8)
+def sent_bits(n_words: int, pat: Pattern = PRBS7) -> np.ndarray:
+    return np.array(sum(pattern_words(pat, n_words), []), dtype=np.uint8)
 
 
-def eye_of(t: np.ndarray, v: np.ndarray, t_first: float) -> tuple[float, dict]:
-    """Eye of a PRBS7 waveform after t_first: (t0 of bit 0, tobra.eye.eye's figures).
+def eye_of(t: np.ndarray, v: np.ndarray, t_first: float,
+           pat: Pattern = PRBS7) -> tuple[float, dict]:
+    """Eye of a waveform after t_first carrying pattern pat (PRBS7 unless given): (t0 of bit 0,
+    tobra.eye.eye's figures).
 
-    The TX stream is PRBS7 repeated (word k carries bits 8k .. 8k+7 mod 127), so the start of
-    bit 0 is found modulo 127 UI by tobra.eye.align and the eye is judged on the bits wholly
-    inside [t_first, end]."""
+    A periodic pattern of N bits (PRBS7: word k carries bits 8k .. 8k+7 mod 127) gives the start
+    of bit 0 modulo N UI by tobra.eye.align, and the eye is judged on the bits wholly inside
+    [t_first, end]. A stretch (sent once from bit 0) is aligned whole: tobra.eye.align takes it
+    as periodic with its length and returns the latest start at or before t_first, which is the
+    true one while the stretch is longer than the waveform from its bit 0 (the stretch must then
+    cover every bit to the waveform's end, else ValueError)."""
     m = t >= t_first
     tt, vv = t[m], v[m]
-    prbs = tbits.prbs7(127)
-    t0 = teye.align(tt, vv, prbs, UI_S, tt[0], tt[-1])
-    reps = int(np.ceil((tt[-1] - t0) / UI_S / 127)) + 1
-    return t0, teye.eye(tt, vv, np.tile(prbs, reps), t0, UI_S, skip_bits=0, mask_v=MASK_V)
+    bits = pat.bits
+    t0 = teye.align(tt, vv, bits, UI_S, tt[0], tt[-1])
+    if not pat.periodic:
+        if (tt[-1] - t0) / UI_S > len(bits):
+            raise ValueError(f"the waveform runs {(tt[-1] - t0) / UI_S:.0f} UI from bit 0, past "
+                             f"the {len(bits)}-bit stretch")
+        return t0, teye.eye(tt, vv, bits, t0, UI_S, skip_bits=0, mask_v=MASK_V)
+    reps = int(np.ceil((tt[-1] - t0) / UI_S / len(bits))) + 1
+    return t0, teye.eye(tt, vv, np.tile(bits, reps), t0, UI_S, skip_bits=0, mask_v=MASK_V)
 
 
-def launch_mv(t: np.ndarray, v: np.ndarray, t_first: float) -> float:
+def pattern_at(pat: Pattern, k: np.ndarray) -> np.ndarray:
+    """Bits k of pattern pat counted from the bit 0 that eye_of's t0 starts (modulo its period
+    for a periodic pattern)."""
+    return pat.bits[k % len(pat.bits)] if pat.periodic else pat.bits[k]
+
+
+def launch_mv(t: np.ndarray, v: np.ndarray, t_first: float, pat: Pattern = PRBS7) -> float:
     """Launch amplitude at the TX pad: half the difference of the median 1 and median 0 at the
     eye's best phase (mid-UI for a GRS launch with droop)."""
-    t0, e = eye_of(t, v, t_first)
+    t0, e = eye_of(t, v, t_first, pat)
     m = t >= t_first
     k = np.arange(int(np.ceil((t_first - t0) / UI_S)), int((t[-1] - t0) / UI_S) - 1)
     ts = t0 + (k + e["best_phase_ui"]) * UI_S
     vs = wave.sample(t[m], v[m], ts)
-    b = tbits.prbs7(127)[k % 127]
+    b = pattern_at(pat, k)
     return float((np.median(vs[b == 1]) - np.median(vs[b == 0])) / 2 * 1e3)
 
 
-def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int) -> dict:
+def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int,
+                    pat: Pattern = PRBS7) -> dict:
     """Step 2: the transistor lane at these codes; returns its figures (see the module doc)."""
     # 18 words from the end of the lead: 16 of them (128 bits; 17 and 136 bits with 19 words at
     # every corner in the clean-clone CI of 3a3e4ef) reach the RTL gear's compare after the RX
     # latency and the gear's first words; prbs_bits asks for 127
-    n_words = 18
+    n_words = N_WORDS
     t_end = T_LEAD_S + n_words * TWORD_S
     run_ngspice(lane_deck(c, trim_e, trim_o, code, n_words + int(T_LEAD_S / TWORD_S) + 2, t_end,
-                          "lane.txt"), c.workdir / "lane.sp")
+                          "lane.txt", pat), c.workdir / "lane.sp")
     figs = figures((c.workdir / "lane.log").read_text())
     raw = wave.read_wrdata(c.workdir / "lane.txt")
     try:
@@ -410,13 +526,16 @@ def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int) -> dict:
     quiet = (t > T_LEAD_S - 10e-9) & (t < T_LEAD_S - 1e-9)
     out["pad_quiet_mv"] = float(np.mean(w["pad_rxd"][quiet]) * 1e3)
     t_first = T_EN_S + 6e-9
-    t0, e_pad = eye_of(t, w["pad_rxd"], t_first)
+    try:
+        t0, e_pad = eye_of(t, w["pad_rxd"], t_first, pat)
+    except ValueError as exc:
+        raise BenchError(f"RX pad eye: {exc}") from exc
     out["eye_height_mv"] = e_pad["eye_height_v"] * 1e3
     out["eye_width_ui"] = e_pad["eye_width_ui"]
     out["eye_mask_width_ui"] = e_pad["mask_width_ui"]
     out["eye_centre_mv"] = e_pad["threshold_v"] * 1e3 - out["pad_quiet_mv"]
-    out["tx_launch_mv"] = launch_mv(t, w["pad_txd"], t_first)
-    _, e_sl = eye_of(t, w["vo_d"] - w["vr_d"], t_first)
+    out["tx_launch_mv"] = launch_mv(t, w["pad_txd"], t_first, pat)
+    _, e_sl = eye_of(t, w["vo_d"] - w["vr_d"], t_first, pat)
     out["slicer_eye_height_mv"] = e_sl["eye_height_v"] * 1e3
     out["_t0"], out["_t"], out["_pad"] = t0, t, w["pad_rxd"]
 
@@ -427,7 +546,7 @@ def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int) -> dict:
     words = [list(tbits.to_logic(np.array([wave.sample(t, w[n], [tc])[0] for n in order]), c.vdd))
              for tc in ck250]
     # the bits sent: data words from time 0, the driver idle until T_EN_S
-    sent = sent_bits(n_words + int(T_LEAD_S / TWORD_S) + 2)
+    sent = sent_bits(n_words + int(T_LEAD_S / TWORD_S) + 2, pat)
     try:
         cmp = tbits.compare_words(sent, words, min_bits=127)
     except ValueError as exc:
@@ -468,6 +587,21 @@ def transistor_lane(c: Corner, trim_e: int, trim_o: int, code: int) -> dict:
     p_clk = -figs["i_vdd_clk"] * c.vdd - figs["i_vgrs_c"] * 1.8
     out["data_pj_per_bit"] = float(p_data / 2e9 * 1e12)
     out["clock_lane_mw"] = float(p_clk * 1e3)
+
+    # another pattern than PRBS7: the bits the energy window holds at the RX pad (the TX draws
+    # for a bit a few hundred ps before it reaches the pad, the RX after: the stretch's runs sit
+    # ~30 bits clear of the ends)
+    if pat is not PRBS7:
+        # a periodic pattern laid out from t0's bit 0 (at most one period before t_first)
+        seq = pattern_at(pat, np.arange(len(sent) + len(pat.bits))) if pat.periodic else pat.bits
+        win = window_bits(seq, t0, *energy_window(t_end))
+        if pat.runs and (win["window_longest_ones"] < pat.runs[0]
+                         or win["window_longest_zeros"] < pat.runs[1]):
+            raise BenchError(f"energy window: bits {win['window_first_bit']} to "
+                             f"{win['window_last_bit']} of the {pat.label} hold runs of "
+                             f"{win['window_longest_ones']} ones and {win['window_longest_zeros']} "
+                             f"zeros, not the runs of {pat.runs[0]} and {pat.runs[1]} claimed")
+        out.update(win)
     return out
 
 
@@ -485,7 +619,11 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--codes", help="TRIM_E,TRIM_O,DELAY: run the transistor lane at these codes "
                     "and skip the model (a design aid; signoff runs the bench without it)")
+    ap.add_argument("--pattern", choices=PATTERN_NAMES, default="prbs7",
+                    help="the data: PRBS7 repeated (the signed-off run), or another pattern for "
+                    "the energy of the costliest (benches lane_PATTERN, outside CI)")
     args = ap.parse_args(argv)
+    pat = pattern(args.pattern)
     c = Corner.from_env()
     note(f"transistor lane at {c.name}: vdd {c.vdd} V, vgrs {c.vgrs} V ({netlist_views(c.netlist)}, "
          "estimated wire loads)")
@@ -504,7 +642,13 @@ def main(argv=None) -> int:
     say("trim_odd_code", trim_o)
     say("delay_code", code)
 
-    tr = transistor_lane(c, trim_e, trim_o, code)
+    if pat.name == "prbs15":
+        note(f"data: {pat.title[len('lane: '):]}, from prbs_gen's reset state; its run of 15 "
+             f"ones starts at bit {PRBS15_ONES_AT}")
+        say("pattern_first_bit", PRBS15_START)
+    elif pat is not PRBS7:
+        note(f"data: {pat.title[len('lane: '):-len(' through the transistor lane')]}")
+    tr = transistor_lane(c, trim_e, trim_o, code, pat)
     for k, v in tr.items():
         if not k.startswith("_"):
             say(k, v)
@@ -513,18 +657,25 @@ def main(argv=None) -> int:
         say("model_eye_height_mv", h_m)
         say("model_eye_width_ui", w_m)
         say("model_eye_centre_mv", model["eye_centre_mv"])
-        for name, m, t in (("model_height_err_pct", h_m, tr["eye_height_mv"]),
-                           ("model_width_err_pct", w_m, tr["eye_width_ui"])):
-            err = model_err_pct(m, t)
-            if err is None:
-                note(f"{name}: not printed, the transistor eye is shut ({t:.4g}): no reference")
-            else:
-                say(name, err)
+        if pat is PRBS7:
+            for name, m, t in (("model_height_err_pct", h_m, tr["eye_height_mv"]),
+                               ("model_width_err_pct", w_m, tr["eye_width_ui"])):
+                err = model_err_pct(m, t)
+                if err is None:
+                    note(f"{name}: not printed, the transistor eye is shut ({t:.4g}): no "
+                         "reference")
+                else:
+                    say(name, err)
+        else:
+            note("the model's eye figures are its PRBS7 eye case: no model-against-transistors "
+                 f"error is printed for the {pat.label}")
     try:
         from tobra import plots
+        tag = "" if pat is PRBS7 else f"{pat.name}_"
         plots.eye_png(tr["_t"], tr["_pad"], tr["_t0"], UI_S,
-                      str(c.workdir / f"eye_rx_pad_{c.name}.png"),
-                      f"RX pad eye, PRBS7, transistor lane ({netlist_views(c.netlist)}) at {c.name}")
+                      str(c.workdir / f"eye_rx_pad_{tag}{c.name}.png"),
+                      f"RX pad eye, {pat.label}, transistor lane ({netlist_views(c.netlist)}) at "
+                      f"{c.name}")
     except Exception as exc:  # the plot is for the datasheet; the figures above stand without it
         note(f"eye plot not written: {exc}")
     return 0
