@@ -216,6 +216,80 @@ def test_clock_path_no_clock_fails():
         ch.clock_params(t, tx, rx, np.zeros_like(t), ckd, ckdb, VDD, sched)
 
 
+def _settled(t, rx, d_late, spacing, t0):
+    """Waves of a settled run from t0 on: CKd d_late after each ck1g_rx rise (code 0), CKdb
+    spacing after it, with the highs of clock_waves."""
+    m = t >= t0
+    rises = np.array([r for r in 0.5e-9 + 1e-9 * np.arange(40) + 0.55e-9]) + d_late
+    return {"time": t[m], "v(ckd)": square(t[m], rises, 0.47e-9),
+            "v(ckdb)": square(t[m], rises + spacing, 0.51e-9)}
+
+
+def test_clock_path_settled_run_gives_the_loaded_delay_and_spacing():
+    """The table's line unloaded (code-0 delay 1.25 ns, spacing 490 ps) and the settled run of
+    the loaded line 36 ps slower with a 521 ps spacing: d0, spacing and ck_path follow the
+    settled run, the table and the drifts the table's line."""
+    t, tx, rx, c250, ckd, ckdb, sched = clock_waves()
+    t_end = sched[-1][1]
+    st = _settled(t, rx, 1.25e-9 + 36e-12, 0.521e-9, ch.settled_from(t, rx, VDD, t_end))
+    r = ch.clock_params(t, tx, rx, c250, ckd, ckdb, VDD, sched, settled=st)
+    assert r["d0"] == pytest.approx(1.286e-9, abs=1e-12)
+    assert r["spacing"] == pytest.approx(0.521e-9, abs=1e-12)
+    assert r["ck_path"] == pytest.approx(0.55e-9 + 1.286e-9, abs=2e-12)
+    assert r["ck_amp"] == pytest.approx(0.55e-9, abs=1e-12)
+    for code, d in r["table"]:
+        assert d == pytest.approx(17e-12 * code, abs=1e-12)
+    assert r["drift_d0"] < 1e-12 and r["drift_spacing"] < 1e-12
+    # the same with its CKd and CKdb swapped misses both by far more than a ps
+    sw = {"time": st["time"], "v(ckd)": st["v(ckdb)"], "v(ckdb)": st["v(ckd)"]}
+    r2 = ch.clock_params(t, tx, rx, c250, ckd, ckdb, VDD, sched, settled=sw)
+    assert abs(r2["d0"] - 1.286e-9) > 100e-12 and abs(r2["spacing"] - 0.521e-9) > 20e-12
+
+
+def test_clock_path_settled_run_short_or_dead_fails():
+    t, tx, rx, c250, ckd, ckdb, sched = clock_waves()
+    t_end = sched[-1][1]
+    late = _settled(t, rx, 1.25e-9, 0.49e-9, t_end - 1.5e-9)      # starts inside the window
+    with pytest.raises(ch.CharError, match="settled run spans"):
+        ch.clock_params(t, tx, rx, c250, ckd, ckdb, VDD, sched, settled=late)
+    st = _settled(t, rx, 1.25e-9, 0.49e-9, ch.settled_from(t, rx, VDD, t_end))
+    short = {k: v[st["time"] < t_end - 0.5e-9] for k, v in st.items()}   # ends before t_end
+    with pytest.raises(ch.CharError, match="settled run spans"):
+        ch.clock_params(t, tx, rx, c250, ckd, ckdb, VDD, sched, settled=short)
+    dead = {**st, "v(ckdb)": np.zeros_like(st["time"])}
+    with pytest.raises(ch.CharError):
+        ch.clock_params(t, tx, rx, c250, ckd, ckdb, VDD, sched, settled=dead)
+
+
+def test_settled_run_starts_in_a_low_phase_before_the_window():
+    """Deck 3c starts 200 ps after the spine's last fall 1.2 ns or more before the settled
+    window: with rises at x.05 ns (falls at x.50) and the schedule's end at 25.5 ns (window
+    23.4 .. 24.4 ns) the fall at 21.5 ns, so 21.7 ns, 1.7 ns before the window; a spine with no
+    fall there fails; a rising edge in place of the fall would start it 450 ps earlier."""
+    t, tx, rx, c250, ckd, ckdb, sched = clock_waves()
+    t_end = sched[-1][1]
+    assert t_end == pytest.approx(25.5e-9)
+    t0 = ch.settled_from(t, rx, VDD, t_end)
+    assert t0 == pytest.approx(21.7e-9, abs=1e-12)
+    assert rx[np.searchsorted(t, t0)] == 0.0
+    with pytest.raises(ch.CharError, match="does not fall"):
+        ch.settled_from(t, np.zeros_like(t), VDD, t_end)
+
+
+def test_clock_decks_hold_their_circuits(tmp_path):
+    """Deck 3b holds dly_line alone (no data_rx, no slicer), its code stepped; deck 3c the whole
+    data_rx at code 0 with its front end, over t_from .. t_end."""
+    c = _shared_corner(tmp_path)
+    sched = ch.code_schedule()
+    tb = ch.table_deck(c, sched, 5.1e-9, tmp_path / "r.txt")
+    assert "dly_line" in tb and "data_rx" not in tb and "slicer" not in tb
+    assert "Vdc5 dc5_s 0 PWL(" in tb and f"tran 10p {sched[-1][1] - 5.1e-9:.4e}" in tb
+    st = ch.settled_deck(c, sched[-1][1], 22.7e-9, tmp_path / "r.txt")
+    assert " data_rx" in st and "grs_rx" in st and "PWL(" not in st.split("Vrst")[0]
+    assert all(f"Vdc{b} dc{b}_s 0 0" in st for b in range(6))
+    assert f"tran 10p {sched[-1][1] - 22.7e-9:.4e}" in st
+
+
 # --------------------------------------------------------------------------------------------
 # slicer
 
@@ -388,7 +462,62 @@ def test_threshold_widens_to_a_threshold_outside_the_first_window():
     for code, v in true.items():
         assert thr[code] == pytest.approx(v, abs=ch.THR_DONE_V / 2)
     assert calls.count(0) >= 2 and calls.count(63) >= 2
-    assert records and all(len(r["q"]) == ch.N_LEVELS for r in records)
+    # a middle code's 30 mV window in one pass of 14 levels, 7 a slicer
+    assert calls.count(21) == 1 and calls.count(42) == 1
+    assert [len(r["q"]) for r in records if r["code"] == 21] == [7, 7]
+    # the first pass of an end code: THR_LEVELS_MAX levels, half a slicer, interleaved (the odd
+    # slicer's targets between the even slicer's), and every pass's slicers the same number
+    first = [r for r in records if r["code"] == 0][:2]
+    assert [len(r["q"]) for r in first] == [ch.THR_LEVELS_MAX // 2] * 2
+    e, o = np.sort(first[0]["pad"]), np.sort(first[1]["pad"])
+    assert np.all(e[:-1] < o[:-1]) and np.all(o[:-1] < e[1:])
+
+
+def _swing_slicer(thr, k_v_per_v=0.04):
+    """A probe for threshold_core: both slicers at threshold thr, each decision's level taken
+    against the level the pad held half a period before (the other slicer's, the even slicer's
+    first against its own warm-up), short by k_v_per_v of the swing: a front end that has not
+    settled from a large step (a 156 mV swing leaves 6.2 mV). Records the levels in time order."""
+    seen = []
+
+    def probe(code, lv_e, lv_o):
+        order = [x for pair in zip(lv_e, lv_o) for x in pair]
+        seen.append(order)
+        prev = [order[0]] + order[:-1]
+        q = [int(x - k_v_per_v * (x - p) > thr) for x, p in zip(order, prev)]
+        out = {}
+        for j, sd in enumerate(("e", "o")):
+            pad = np.asarray(order[j::2][ch.N_WARM:], dtype=float)
+            out[sd] = {"pad": pad, "q": np.asarray(q[j::2][ch.N_WARM:]),
+                       "td": 1.2e-10 - 1.5e-11 * np.log(np.abs(pad - thr) + 1e-6)}
+        return out
+    return probe, seen
+
+
+def test_threshold_wide_window_as_a_staircase():
+    """A front end that carries 4% of each swing into the next decision: the first pass's
+    levels rise one target a decision over both slicers (no swing over one level, 17 mV), so
+    the threshold (+74.5 mV, as code 0 at ff_cold) is found to within THR_DONE_V / 2 plus the
+    bias of that one level (0.7 mV); the narrower passes after it take alternate order."""
+    probe, seen = _swing_slicer(0.0745)
+    thr, _ = ch.threshold_core(probe, codes=(0, 63))
+    assert thr[0] == pytest.approx(0.0745, abs=ch.THR_DONE_V / 2 + 0.0007)
+    first = seen[0][2 * ch.N_WARM:]
+    assert np.all(np.diff(first) > 0) and np.max(np.diff(first)) < 0.018
+    fine = seen[1][2 * ch.N_WARM:]
+    assert not np.all(np.diff(fine) > 0)
+
+
+def test_pass_levels_known_answers():
+    """A pass's levels over both slicers: 16 for a 260 mV window (capped), 14 for 30 mV (2.3 mV
+    apart), 10 for the ~20 mV window after a 16-level pass, 4 at least."""
+    assert ch.pass_levels(0.26) == 16
+    assert ch.pass_levels(0.03) == 14
+    assert ch.pass_levels(0.0204) == 10
+    assert ch.pass_levels(0.001) == 4
+    for span in (0.26, 0.03, 0.0204):
+        n = ch.pass_levels(span)
+        assert n % 2 == 0 and (span / (n - 1) <= ch.THR_STEP_V or n == ch.THR_LEVELS_MAX)
 
 
 def test_threshold_that_never_brackets_fails_after_the_stated_widenings():
@@ -434,10 +563,10 @@ def _one_wrong(true, level):
 
 
 def test_threshold_with_one_far_level_read_wrong_converges(monkeypatch):
-    """Code 0's threshold at +60 mV, the first pass's levels 23.6 mV apart: the even slicer
-    reads 0 at +84.7 mV, above a 1 at +61.1 mV. That decision is left out, its level probed
-    again (1) and every threshold is found to within THR_DONE_V / 2; without the rule the
-    bracket holds 61..85 mV open and the search fails."""
+    """Code 0's threshold at +60 mV, the first pass's levels 17.3 mV apart over both slicers:
+    the even slicer reads 0 at +80.0 mV, above the odd slicer's 1 at +62.7 mV. That decision is
+    left out, its level probed again (1) and every threshold is found to within THR_DONE_V / 2;
+    without the rule the bracket holds 63..80 mV open and the search fails."""
     true = {0: 0.060, 21: 0.020, 42: -0.020, 63: -0.060}
     probe, seen = _one_wrong(true, 0.070)
     thr, _ = ch.threshold_core(probe)
@@ -450,15 +579,18 @@ def test_threshold_with_one_far_level_read_wrong_converges(monkeypatch):
 
 
 def test_threshold_with_a_wrong_level_read_wrong_again_fails():
-    """The same wrong 0 at +84.7 mV, read again when its level is probed again (a slicer whose
-    decision there is 0 every time): two decisions against the step, the bracket holds them
-    and the search fails."""
+    """The same wrong 0 at the even slicer's first level above +70 mV, read again when its
+    level is probed again (a slicer whose decision there is 0 every time): two decisions
+    against the step, the bracket holds them and the search fails."""
     base, _ = _fake_slicer(lambda code: 0.060)
+    wrong = []
 
     def probe(code, lv_e, lv_o):
         out = base(code, lv_e, lv_o)
         pad, q = out["e"]["pad"], out["e"]["q"].copy()
-        q[np.abs(pad - 0.0847) < 0.0005] = 0
+        if not wrong:
+            wrong.append(float(np.min(pad[pad > 0.070])))
+        q[np.abs(pad - wrong[0]) < 0.0005] = 0
         out["e"] = {**out["e"], "q": q}
         return out
     with pytest.raises(ch.CharError, match="at code 0 did not converge"):

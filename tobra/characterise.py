@@ -8,7 +8,7 @@ hash of every input (``inputs_key``); the other, waiting on its lock, reads it a
 decks, each on transistors (schematic) at the corner:
 
 1. ``drv``: the data bit's grs_tx (pre-driver, flying-capacitor driver, TX pad) into chan_12mm and
-   the RX front end (grs_rx, two slicers as loads), ck1g running. The driver is idle (en = 0, line
+   the RX front end (grs_rx and the wires to its slicers), ck1g running. The driver is idle (en = 0, line
    quiet) for the first ns: the RX pad's mean there is ``pad_quiet_v``. Then 20 UI of a fixed
    pattern (runs of 1 to 4 of both levels) on ev/od, into this load and, from a second grs_tx
    with the same inputs, into a kit resistor.
@@ -31,19 +31,22 @@ decks, each on transistors (schematic) at the corner:
    levels set from the source (``threshold_search``); the sampling instant against the clock edge
    in pad time (``sl_tap_s``); the decision time against the overdrive, extrapolated to the
    metastability window ``sl_meta_v``.
-3. ``ck``: the clock lane as the product starts it, in two runs. 3a: grs_tx with ev high and od
-   low, chan_12mm, grs_rx, clk_rx (clk_amp, the spine with the other seven bits' loads,
-   clk_div), and the data bit's first stages on the spine and on ck250 as its loads. 3b: one
-   data bit's data_rx (dly_line with its two slicers, two deser4 and deser_ld), its front end
-   (grs_rx) on a quiet pad, from a low phase of the spine before the first code slot on, its
-   spine and ck250 played back from 3a. SETTLE is high for T_SETTLE_S, then low (in the first
-   runs clk_amp gave no clock at tt while it was high, so nothing is measured then). Then the
-   delay code steps through CK_CODES, one slot each, for dly_line's table (``ck_dly_K``, rising
-   edges, against code 0), and returns to code 0 for a final slot: ``ck_amp_s`` (TX ck1g rise to the
-   next rise of clk_amp's clk: modulo the 1 ns period), ``ck_div_s`` (that rise to the RX ck250
-   rise after it), ``ck_path_s`` (ck_amp_s plus dly_line's code-0 delay, which may exceed a
-   period), ``ck_spacing_s`` (CKd rise to CKdb rise), each with how far it moved since the
-   first slot.
+3. ``ck``: the clock lane as the product starts it, in three runs. 3a: grs_tx with ev high and
+   od low, chan_12mm, grs_rx, clk_rx (clk_amp, the spine with the other seven bits' loads,
+   clk_div), and the data bit's first stages on the spine and on ck250 as its loads. SETTLE is
+   high for T_SETTLE_S, then low (in the first runs clk_amp gave no clock at tt while it was
+   high, so nothing is measured then). Then the delay code steps through CK_CODES, one slot
+   each, and returns to code 0 for a final slot. 3b: dly_line alone on 3a's spine, played back
+   from a low phase of the spine before the first slot on, its code stepped as in 3a: dly_line's
+   table (``ck_dly_K``, rising edges, against code 0; a load on its outputs delays every code
+   alike). 3c: one data bit's data_rx (dly_line with its two slicers, two deser4 and deser_ld)
+   at code 0, its front end (grs_rx) on a quiet pad, on 3a's spine and ck250 over the final
+   slot's last CK_FIN_LEAD_S + CK_WIN_S + 1.1 ns: the settled figures. ``ck_amp_s`` (TX ck1g
+   rise to the next rise of clk_amp's clk: modulo the 1 ns period), ``ck_div_s`` (that rise to
+   the RX ck250 rise after it), ``ck_path_s`` (ck_amp_s plus dly_line's code-0 delay with its
+   loads, which may exceed a period), ``ck_spacing_s`` (CKd rise to CKdb rise), each but the
+   last two with how far it moved since the first slot (the code-0 delay and the spacing on the
+   bare line of 3b).
 
 ``ck_jitter_s`` is a stated assumption (CK_JITTER_S), not a measurement: ngspice's devices are
 silent in transient.
@@ -90,16 +93,31 @@ FIT_END_S = 80e-12             # and closes this long before the next (break-bef
 AC_DF_HZ = 25e6
 AC_N = 1600                    # 25 MHz .. 40 GHz, a uniform grid for the FFT check
 SL_CODES = (0, 21, 42, 63)     # trim codes tabled (the model interpolates between them)
-N_WARM = 2                     # decisions per slicer before the probed ones (kickback settles)
-N_LEVELS = 12                  # pad levels probed per slicer per pass: a window shrinks ~12x
+N_WARM = 1                     # decisions per slicer before the probed ones (kickback settles;
+                               # with 2 the thresholds came within 0.003 mV and the tap 0.03 ps
+                               # of these at tt, doc/failures.rst)
+N_LEVELS = 12                  # step times of a tap pass
 THR_SPAN0_V = 0.26             # first window for codes 0 and 63, about 0 V at the pad: the pads
-                               # land ~7% wider than their targets, so from 300 mV the second
-                               # pass's bracket came out 3.1 mV at tt and took a third pass
+                               # land ~7% wider than their targets
 THR_SPAN1_V = 0.03             # first window for the middle codes, about their interpolation
-                               # (code 21 lay 10 mV off the line at tt in the first run)
-THR_DONE_V = 3e-3              # each slicer's bracket narrower than this ends the search: the
-                               # threshold to +-1.5 mV, under a trim step (~2 mV at the pad);
-                               # 12 levels take a 260 mV window there in two passes
+                               # (code 21 lay 10 mV off the line at tt in the first run; 2.6 to
+                               # 8.0 mV at the locked corners since)
+THR_DONE_V = 3e-3              # the bracket of both slicers' decisions narrower than this ends
+                               # the search: the threshold to +-1.5 mV, under a trim step (~2 mV
+                               # at the pad)
+THR_LEVELS_MAX = 16            # levels of a threshold pass over both slicers, at most: 16 take a
+                               # 260 mV window to ~19 mV, and the next pass (10 levels) under
+                               # THR_DONE_V: 15 decisions a slicer for codes 0 and 63 (12 + 4
+                               # with 24, 7 + 6 with 14)
+THR_STEP_V = 0.8 * THR_DONE_V  # a pass's levels this far apart when its window allows (the pads
+                               # land up to ~7% wider than their targets)
+THR_STAIR_V = 0.06             # a window wider than this is probed as a staircase from its low
+                               # end, each decision one level above the one before: after a swing
+                               # of ~160 mV the front end had not settled in the 400 ps lead (the
+                               # even slicer at ff_cold decided 0 at +79.9 mV, 5 mV over its
+                               # threshold, right after the odd slicer's -76 mV); narrower ones
+                               # take alternate order (swings within the window, q toggling for
+                               # the decision times)
 THR_MAX_PASSES = 6             # passes that bracket, per code
 THR_MAX_WIDEN = 4              # widenings a slicer and code: each moves a window that gave one
                                # decision past its edge at twice its width, so four take a
@@ -166,9 +184,15 @@ CK_MAX_WIDEN = 2               # two add 8 ns to the 25.5 ns deck (its CPU with 
                                # line ~80% slower than ss_hot's: a line slower still is not the
                                # dly_line this table stands for (range <= 1.3 ns at 63 codes)
 CK_WIN_S = 1.0e-9              # the figures: edges in the last window of the final code-0 slot
-T_DATA_FROM_S = 4.6e-9         # the data bit's run (deck 3b) starts at the spine's first low
-                               # phase after this, so before the RX reset's release and a
-                               # code-0 delay or more before the first slot's input
+T_DATA_FROM_S = 4.6e-9         # the table's run (deck 3b) starts at the spine's first low
+                               # phase after this, a code-0 delay or more before the first
+                               # slot's input
+CK_FIN_LEAD_S = 1.2e-9         # deck 3c starts 200 ps after the spine's last fall this long or
+                               # more before the settled window, so that the line has run a
+                               # whole period before the window's first input: at tt runs from
+                               # 1.3, 2.3 and 4.3 ns before the window gave the settled code-0
+                               # delay and spacing within 1 ps of each other and of the whole
+                               # final slot's (scratch runs, doc/failures.rst)
 CK_JITTER_S = 2e-12            # assumed, not measured: ~20 CMOS stages from clk_amp through
                                # dly_line at ~0.4 ps rms each, added in quadrature
 
@@ -208,14 +232,15 @@ option numdgt=12
 .end
 """
 
-# RX side of the data bit: the front end and its two slicers. Their q outputs carry deser4's
-# input as in lane.py's trim deck.
-RX_SLICERS = """\
+# RX side of the data bit: the front end and the wires to its two slicers; RX_SLICERS adds the
+# slicers, their q outputs carrying deser4's input as in lane.py's trim deck.
+RX_FRONT = """\
 Xgrx pad_rx vo vr vdd_rx vesd 0 grs_rx
+Cw_vo vo 0 22f $ ~109 um of met2, rx_ls to both slicers (rx_fe.tcl: trunk 18.7, branches 44.9 / 45.8 um; data_rx in lane.spice)
+Cw_vr vr 0 14f $ ~72 um of met2, rx_ls to both slicers (rx_fe.tcl: trunk 18.8, branches 27.2 / 26.3 um; data_rx in lane.spice)"""
+RX_SLICERS = RX_FRONT + """
 Xsl_e vo vr ckd te0 te1 te2 te3 te4 te5 qe qeb vdd_rx 0 slicer
 Xsl_o vo vr ckdb to0 to1 to2 to3 to4 to5 qo qob vdd_rx 0 slicer
-Cw_vo vo 0 22f $ ~109 um of met2, rx_ls to both slicers (rx_fe.tcl: trunk 18.7, branches 44.9 / 45.8 um; data_rx in lane.spice)
-Cw_vr vr 0 14f $ ~72 um of met2, rx_ls to both slicers (rx_fe.tcl: trunk 18.8, branches 27.2 / 26.3 um; data_rx in lane.spice)
 Cw_qe qe 0 6f $ deser4 input and ~20 um of met1
 Cw_qo qo 0 6f $ deser4 input and ~20 um of met1"""
 
@@ -267,12 +292,10 @@ Xch pad_l pad_rx 0 chan_12mm
 XgtxB ev od ck1g ck1gb en padb vgrs vdd_tx vesd 0 grs_tx
 VitB padb padb_l 0
 XRlb padb_l 0 0 sky130_fd_pr__res_high_po W=5.73 L=3.2 m=3
-* the RX side as loads: slicer clocks held (even in reset, odd evaluating), trims mid-scale
-Vckd ckd 0 0
-Vckdb ckdb 0 {{vdd}}
-{code_sources("te", 32)}
-{code_sources("to", 32)}
-{RX_SLICERS}
+* the RX side: the front end and its slicer wires (the two slicers, clocks held, were static
+* loads there: without them v1, v0 and R_out within 0.05%, tau 0.2%, the quiet pad 0.003 mV
+* at tt, and a third less CPU; doc/failures.rst)
+{RX_FRONT}
 """ + CONTROL.format(options="option klu method=gear", body="\n".join(body)))
 
 
@@ -638,100 +661,112 @@ def threshold_search(c: Corner, ng: Session, ac: dict) -> tuple[dict, list]:
     return threshold_core(probe)
 
 
+def pass_levels(span_v: float) -> int:
+    """Levels of a threshold pass over both slicers for a window span_v wide: THR_STEP_V apart
+    or closer, an even number from 4 to THR_LEVELS_MAX."""
+    n = int(np.ceil(span_v / THR_STEP_V - 1e-9)) + 1
+    n += n % 2
+    return int(min(max(n, 4), THR_LEVELS_MAX))
+
+
 def threshold_core(probe, codes=SL_CODES) -> tuple[dict, list]:
     """The threshold search, apart from the simulator. Both slicers (the same cell) take the
-    same code, each with its own window: a pass asks ``probe(code, levels_e, levels_o)`` for
-    N_WARM decisions at the windows' middles and then N_LEVELS pad levels across each slicer's
-    window (``alternate``); the probe returns, per slicer ("e", "o"), the measured pad level, q
-    and decision time of each probed decision. Each slicer's bracket is taken over all its
-    decisions at that code so far (``bracket``) and is its next window, until both are narrower
-    than THR_DONE_V. A decision that disagrees with the step fitting all of them best, when it
-    is the only one (``step_outliers``, THR_MAX_OUTLIERS), is left out of the bracket and its
-    level probed again in the next pass (in place of one of the window's levels); the search
-    does not end before that re-probe. A re-probe that agrees with the step leaves the one
-    decision out: a level read wrong once (after a far level) does not hold the bracket open. A
+    same code and one window: a pass asks ``probe(code, levels_e, levels_o)`` for N_WARM
+    decisions and then ``pass_levels`` targets across the window, the even slicer taking every
+    other one and the odd slicer the rest. A window wider than THR_STAIR_V is probed as a
+    staircase (both slicers' levels rising one target a decision, the warm-up decisions at each
+    slicer's first level), a narrower one in ``alternate`` order with the warm-up decisions at
+    its middle (q toggles, for the decision times); the probe returns, per slicer ("e", "o"),
+    the measured pad level, q and decision time of each probed decision. The bracket is taken over
+    both slicers' decisions at that code so far (``bracket``; their brackets taken apart
+    differed by 0.15 mV or less at the locked corners, where each had the same levels) and is
+    the next window, until it is narrower than THR_DONE_V. A decision that disagrees with the
+    step fitting all of them best, when it is the only one (``step_outliers``,
+    THR_MAX_OUTLIERS), is left out of the bracket and its level probed again by its slicer in
+    the next pass (the other slicer then probes the window's middle once more); the search does
+    not end before that re-probe. A re-probe that agrees with the step leaves the one decision
+    out: a level read wrong once (after a far level) does not hold the bracket open. A
     re-probe that disagrees again makes two, and the bracket holds every decision: hysteresis
-    keeps it open and the search fails. The threshold is the mean of the two brackets' centres (they differ by up
-    to ~1 mV: kickback and history). Each next pass's targets are corrected by the median of
-    (measured - target) of that slicer. Codes 0 and 63 start from a THR_SPAN0_V window about 0
-    V, the others from THR_SPAN1_V about the line between them. A window whose levels all gave
-    the same decision does not bracket: it is widened (moved past its edge, twice as wide), at
-    most THR_MAX_WIDEN times a slicer and code, after which the search fails; THR_MAX_PASSES
-    passes that bracket must bring both slicers under THR_DONE_V. Returns {code: threshold (V)}
-    and the decision records (code, pad level, q, decision time) for the metastability fit."""
+    keeps it open and the search fails. The threshold is the bracket's centre. Each next pass's
+    targets are corrected, per slicer, by the median of (measured - target) of that slicer.
+    Codes 0 and 63 start from a THR_SPAN0_V window about 0 V, the others from THR_SPAN1_V about
+    the line between them. A window whose levels all gave the same decision does not bracket:
+    it is widened (moved past its edge, twice as wide), at most THR_MAX_WIDEN times a code,
+    after which the search fails; THR_MAX_PASSES passes that bracket must bring it under
+    THR_DONE_V. Returns {code: threshold (V)} and the decision records (code, pad level, q,
+    decision time) for the metastability fit."""
     codes = list(codes)
     order = [codes[0], codes[-1]] + codes[1:-1]
     thr, records = {}, []
     for code in order:
         if code in (codes[0], codes[-1]):
-            w0 = [-THR_SPAN0_V / 2, THR_SPAN0_V / 2]
+            win = [-THR_SPAN0_V / 2, THR_SPAN0_V / 2]
         else:
             x0, x1 = thr[codes[0]], thr[codes[-1]]
             p = x0 + (x1 - x0) * (code - codes[0]) / (codes[-1] - codes[0])
-            w0 = [p - THR_SPAN1_V / 2, p + THR_SPAN1_V / 2]
-        win = {"e": list(w0), "o": list(w0)}
-        pads = {"e": [], "o": []}
-        qs = {"e": [], "o": []}
+            win = [p - THR_SPAN1_V / 2, p + THR_SPAN1_V / 2]
+        pads, qs, who = [], [], []            # both slicers' decisions at this code, pooled
         offset = {"e": 0.0, "o": 0.0}
-        widened = {"e": 0, "o": 0}
-        br = {}
-        pending = {"e": None, "o": None}     # a left-out decision's (index, level) to probe again
-        reprobed = {"e": set(), "o": set()}
+        widened = 0
+        br = (None, None)
+        pending = None                        # a left-out decision's (index, slicer, level)
+        reprobed = set()
         refine = 0
         while refine < THR_MAX_PASSES:
-            lv = {}
-            for sd in ("e", "o"):
-                if pending[sd] is None:
-                    tg = np.linspace(win[sd][0], win[sd][1], N_LEVELS)
-                else:
-                    tg = np.append(np.linspace(win[sd][0], win[sd][1], N_LEVELS - 1),
-                                   pending[sd][1])
-                    reprobed[sd].add(pending[sd][0])
-                    pending[sd] = None
-                lv[sd] = alternate(tg - offset[sd])
-            mid = {sd: (win[sd][0] + win[sd][1]) / 2 - offset[sd] for sd in ("e", "o")}
-            dec = probe(code, [mid["e"]] * N_WARM + lv["e"], [mid["o"]] * N_WARM + lv["o"])
-            missed = False
+            tg = np.linspace(win[0], win[1], pass_levels(win[1] - win[0]))
+            tgs = {"e": list(tg[0::2]), "o": list(tg[1::2])}
+            if pending is not None:
+                k, sd, lvl = pending
+                tgs[sd].append(lvl)
+                tgs["o" if sd == "e" else "e"].append((win[0] + win[1]) / 2)
+                reprobed.add(k)
+                pending = None
+            if win[1] - win[0] > THR_STAIR_V:
+                lv = {sd: list(np.asarray(tgs[sd]) - offset[sd]) for sd in ("e", "o")}
+                warm = {sd: lv[sd][0] for sd in ("e", "o")}
+            else:
+                lv = {sd: alternate(np.asarray(tgs[sd]) - offset[sd]) for sd in ("e", "o")}
+                warm = {sd: (win[0] + win[1]) / 2 - offset[sd] for sd in ("e", "o")}
+            dec = probe(code, [warm["e"]] * N_WARM + lv["e"], [warm["o"]] * N_WARM + lv["o"])
             for sd in ("e", "o"):
                 d = dec[sd]
-                if len(d["q"]) != N_LEVELS:
-                    raise CharError(f"fe: {len(d['q'])} decisions of a pass, expected {N_LEVELS}")
+                if len(d["q"]) != len(lv[sd]):
+                    raise CharError(f"fe: {len(d['q'])} decisions of a pass, expected "
+                                    f"{len(lv[sd])}")
                 if np.any(np.asarray(d["q"]) < 0):
                     raise CharError(f"fe: a slicer output was between the logic levels "
                                     f"(code {code})")
                 records.append({"code": code, **d})
-                pads[sd] += list(d["pad"])
-                qs[sd] += list(d["q"])
+                pads += list(d["pad"])
+                qs += list(d["q"])
+                who += [sd] * len(d["q"])
                 offset[sd] += float(np.median(np.asarray(d["pad"])
                                               - (np.asarray(lv[sd]) + offset[sd])))
-                out = step_outliers(pads[sd], qs[sd])
-                for k in np.nonzero(out)[0]:
-                    if k not in reprobed[sd]:
-                        pending[sd] = (int(k), pads[sd][k])
-                br[sd] = bracket(np.asarray(pads[sd])[~out], np.asarray(qs[sd])[~out])
-                lo, hi = br[sd]
-                span = win[sd][1] - win[sd][0]
-                if lo is None or hi is None:
-                    if widened[sd] == THR_MAX_WIDEN:
-                        raise CharError(
-                            f"fe: slicer {sd} at code {code} gave only {'ones' if lo is None else 'zeros'}"
-                            f" over {min(pads[sd]) * 1e3:.1f} .. "
-                            f"{max(pads[sd]) * 1e3:.1f} mV at the pad after {THR_MAX_WIDEN} "
-                            "widenings: no threshold bracketed")
-                    widened[sd] += 1
-                    missed = True
-                    if lo is None:            # all ones: the threshold lies below the window
-                        win[sd] = [win[sd][0] - 2 * span, win[sd][0]]
-                    else:                     # all zeros: above it
-                        win[sd] = [win[sd][1], win[sd][1] + 2 * span]
-                elif hi - lo >= THR_DONE_V:
-                    win[sd] = [lo - 0.05 * (hi - lo), hi + 0.05 * (hi - lo)]
-            if all(None not in br[sd] and br[sd][1] - br[sd][0] < THR_DONE_V
-                   and pending[sd] is None for sd in ("e", "o")):
-                thr[code] = float(np.mean([(lo + hi) / 2 for lo, hi in br.values()]))
+            out = step_outliers(pads, qs)
+            for k in np.nonzero(out)[0]:
+                if k not in reprobed:
+                    pending = (int(k), who[k], pads[k])
+            br = bracket(np.asarray(pads)[~out], np.asarray(qs)[~out])
+            lo, hi = br
+            span = win[1] - win[0]
+            if lo is None or hi is None:
+                if widened == THR_MAX_WIDEN:
+                    raise CharError(
+                        f"fe: the slicers at code {code} gave only {'ones' if lo is None else 'zeros'}"
+                        f" over {min(pads) * 1e3:.1f} .. {max(pads) * 1e3:.1f} mV at the pad "
+                        f"after {THR_MAX_WIDEN} widenings: no threshold bracketed")
+                widened += 1
+                if lo is None:                # all ones: the threshold lies below the window
+                    win = [win[0] - 2 * span, win[0]]
+                else:                         # all zeros: above it
+                    win = [win[1], win[1] + 2 * span]
+                continue
+            if hi - lo < THR_DONE_V and pending is None:
+                thr[code] = float((lo + hi) / 2)
                 break
-            if not missed:
-                refine += 1
+            if hi - lo >= THR_DONE_V:
+                win = [lo - 0.05 * (hi - lo), hi + 0.05 * (hi - lo)]
+            refine += 1
         if code not in thr:
             raise CharError(f"fe: threshold search at code {code} did not converge in "
                             f"{THR_MAX_PASSES} passes")
@@ -966,27 +1001,45 @@ Xclk vo vr settle rst ck1g_rx ck500 ck250 ck125 vdd_clk vesd 0 clk_rx
 """ + CONTROL.format(options="option klu method=gear", body="\n".join(body)))
 
 
-def data_clock_deck(c: Corner, sched, t_from: float, replay: Path) -> str:
-    """Deck 3b: one data bit's receiver clocking (data_rx: dly_line, its two slicers, two
-    deser4 and deser_ld) with its front end on a quiet pad, from the lane's time t_from on: the
-    spine (ck1g_rx) and ck250 are deck 3a's, played back from the file replay (time from
-    t_from, both voltages) by an XSPICE file source, which sets no breakpoints; the RX reset,
-    align and the delay code as deck 3a's run has them, shifted by t_from."""
-    body = [f"tran 10p {sched[-1][1] - t_from:.4e}", "wrdata ck_data.txt v(ckd) v(ckdb)"]
-    if t_from >= T_RST_RX_S:
-        raise CharError("clock: the data bit's run starts after the RX reset's release")
-    return (_header(c, "characterise 3b: one data bit's clocking on the clock lane's spine, "
-                       "dly_line's table")
+def table_deck(c: Corner, sched, t_from: float, replay: Path) -> str:
+    """Deck 3b: dly_line alone, from the lane's time t_from on, on deck 3a's spine played back
+    from the file replay (time from t_from, the spine and ck250) by an XSPICE file source,
+    which sets no breakpoints; the delay code as deck 3a's run has it, shifted by t_from. Its
+    outputs carry no load: a load delays every code by the same (the table's delays against
+    code 0 within 0.5 ps at tt and 2 ps at ff_cold of those with data_rx's loads, scratch
+    runs), and deck 3c measures the loaded code-0 delay."""
+    body = [f"tran 10p {sched[-1][1] - t_from:.4e}", "wrdata ck_table.txt v(ckd) v(ckdb)"]
+    return (_header(c, "characterise 3b: dly_line on the clock lane's spine, its table")
+            + f"""
+{supplies(("vdd_rxd",))}
+* the spine and ck250 as the clock lane's run (deck 3a) gave them, from {t_from * 1e9:.4f} ns on
+Aspine %vd([ck1g_rx 0 ck250 0]) spine_rec
+.model spine_rec filesource (file="{replay}" amploffset=[0 0] amplscale=[1 1] timeoffset=0
++ timescale=1 timerelative=false amplstep=false)
+{delay_code_sources(sched, t_from)}
+* the data bit's delay line, its outputs open
+Xdly ck1g_rx dc0 dc1 dc2 dc3 dc4 dc5 ckd ckdb vdd_rxd 0 dly_line
+""" + CONTROL.format(options="option klu method=gear", body="\n".join(body)))
+
+
+def settled_deck(c: Corner, t_end: float, t_from: float, replay: Path) -> str:
+    """Deck 3c: one data bit's receiver clocking (data_rx: dly_line, its two slicers, two
+    deser4 and deser_ld) at delay code 0, its front end on a quiet pad, from the lane's time
+    t_from to t_end on deck 3a's spine and ck250 played back from the file replay; the RX reset
+    released 250 ps in, align low (deser_ld's counter runs free, as after training)."""
+    body = [f"tran 10p {t_end - t_from:.4e}", "wrdata ck_data.txt v(ckd) v(ckdb)"]
+    return (_header(c, "characterise 3c: one data bit's clocking on the clock lane's spine, "
+                       "the settled code-0 delay and spacing")
             + f"""
 {supplies(("vdd_rxd", "vesd"))}
 * the spine and ck250 as the clock lane's run (deck 3a) gave them, from {t_from * 1e9:.4f} ns on
 Aspine %vd([ck1g_rx 0 ck250 0]) spine_rec
 .model spine_rec filesource (file="{replay}" amploffset=[0 0] amplscale=[1 1] timeoffset=0
 + timescale=1 timerelative=false amplstep=false)
-* the RX logic's controls: the RX reset released, then align (deser_ld takes its phase)
-{release("rst", T_RST_RX_S - t_from)}
-{release("align", T_SETTLE_S + 2.25e-9 - t_from)}
-{delay_code_sources(sched, t_from)}
+* the RX logic's controls: the RX reset released, align low
+{release("rst", 0.25e-9)}
+Valign align 0 0
+{code_sources("dc", 0)}
 {code_sources("te", 32)}
 {code_sources("to", 32)}
 * one data bit's receiver clocking (data_rx holds its wires to the RTL gear), its front end
@@ -995,6 +1048,29 @@ Xgrxd padd vod vrd vdd_rxd vesd 0 grs_rx
 Xrx vod vrd ck1g_rx dc0 dc1 dc2 dc3 dc4 dc5 te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5
 + ck250 rst align e0 o0 e1 o1 e2 o2 e3 o3 ckd ckdb qe qo vdd_rxd 0 data_rx
 """ + CONTROL.format(options="option klu method=gear", body="\n".join(body)))
+
+
+def write_replay(a: dict, t_from: float, path: Path) -> None:
+    """Deck 3a's spine and ck250 from t_from on, as the file source reads them (time from
+    t_from, both voltages; the first row interpolated at t_from)."""
+    ta = np.asarray(a["time"], dtype=float)
+    keep = ta > t_from
+    rec = np.column_stack([np.concatenate([[0.0], ta[keep] - t_from])]
+                          + [np.concatenate([[np.interp(t_from, ta, a[k])], a[k][keep]])
+                             for k in ("v(ck1g_rx)", "v(ck250)")])
+    np.savetxt(path, rec, fmt="%.12e")
+
+
+def settled_from(t, ck1g_rx, vdd, t_end: float) -> float:
+    """The lane's time at which deck 3c starts: 200 ps after the spine's last fall at or before
+    CK_FIN_LEAD_S ahead of the settled window (which ends 1.1 ns before t_end), so 1.0 to
+    2.2 ns before the window. CharError when the spine does not fall in the 1.2 ns before that."""
+    lim = t_end - 1.1e-9 - CK_WIN_S - CK_FIN_LEAD_S
+    f = wave.crossings(t, ck1g_rx, vdd / 2, rising=False)
+    f = f[(f <= lim) & (f > lim - 1.2e-9)]
+    if not len(f):
+        raise CharError(f"clock: the spine does not fall in the 1.2 ns before {lim * 1e9:.3f} ns")
+    return float(f[-1] + 0.2e-9)
 
 
 def replay_start(t, ck1g_rx, vdd, t_after=T_DATA_FROM_S) -> float:
@@ -1031,7 +1107,8 @@ def next_after(x: np.ndarray, t: float, within: float) -> float:
     return float(m[0])
 
 
-def clock_params(t, ck1g, ck1g_rx, ck250, ckd, ckdb, vdd, sched=None, t_end=T_CK_END_S) -> dict:
+def clock_params(t, ck1g, ck1g_rx, ck250, ckd, ckdb, vdd, sched=None, t_end=T_CK_END_S,
+                 settled=None) -> dict:
     """The clock path's figures from one clock-lane transient (waveforms on the time grid t).
 
     dly_line table: in each code slot, the first ck1g_rx rise whose fall before it comes 100 ps
@@ -1046,6 +1123,9 @@ def clock_params(t, ck1g, ck1g_rx, ck250, ckd, ckdb, vdd, sched=None, t_end=T_CK
     rise from 500 ps before the table's code-0 delay on), spacing (CKd rise to the next CKdb
     rise); ck_div (ck1g_rx rise to the ck250 rise after it) over the final slot; and how far
     ck_amp, d0 and spacing moved since the first slot (code 0 too, four slots earlier).
+    settled: waves (time, v(ckd), v(ckdb)) of a run of the line with its loads over the settled
+    window (deck 3c), on the spine of ck1g_rx: d0, spacing and ck_path from them in that window
+    (the drifts stay those of ckd and ckdb).
     """
     sched = sched or code_schedule()
     h = vdd / 2
@@ -1077,14 +1157,14 @@ def clock_params(t, ck1g, ck1g_rx, ck250, ckd, ckdb, vdd, sched=None, t_end=T_CK
     if np.any(np.diff(ds) <= 0):
         raise CharError(f"clock: dly_line delays not rising with code: {ds * 1e12} ps")
 
-    def window(ta, tb, d_ref):
+    def window(ta, tb, d_ref, rd, rdb):
         amp, d0, spc = [], [], []
         for a in r_tx[(r_tx >= ta) & (r_tx < tb)]:
             amp.append(next_after(r_in, a, 1.0e-9) - a)
         for a in r_in[(r_in >= ta) & (r_in < tb)]:
-            d0.append(next_after(r_d, a + d_ref - 0.5e-9, 1.0e-9) - a)
-        for a in r_d[(r_d >= ta) & (r_d < tb)]:
-            spc.append(next_after(r_db, a, 1.0e-9) - a)
+            d0.append(next_after(rd, a + d_ref - 0.5e-9, 1.0e-9) - a)
+        for a in rd[(rd >= ta) & (rd < tb)]:
+            spc.append(next_after(rdb, a, 1.0e-9) - a)
         if not (amp and d0 and spc):
             raise CharError(f"clock: no edges between {ta * 1e9:.2f} and {tb * 1e9:.2f} ns")
         return {"amp": float(np.mean(amp)), "d0": float(np.mean(d0)),
@@ -1093,9 +1173,20 @@ def clock_params(t, ck1g, ck1g_rx, ck250, ckd, ckdb, vdd, sched=None, t_end=T_CK
     # settled: the last window of the final code-0 slot whose answers lie inside the run;
     # against the first slot (code 0 too), 4 slots earlier
     t_b = t_end - 1.1e-9
-    w_end = window(t_b - CK_WIN_S, t_b, ds[0])
+    w_end = window(t_b - CK_WIN_S, t_b, ds[0], r_d, r_db)
     s0 = sched[0]
-    w_first = window(s0[0] + 0.1e-9, s0[1] - ds[0] - 0.1e-9, ds[0])
+    w_first = window(s0[0] + 0.1e-9, s0[1] - ds[0] - 0.1e-9, ds[0], r_d, r_db)
+    w_set = w_end
+    if settled is not None:
+        ts = np.asarray(settled["time"], dtype=float)
+        if ts[0] > t_b - CK_WIN_S - 1e-9 or ts[-1] < t_end - 20e-12:
+            raise CharError(f"clock: the settled run spans {ts[0] * 1e9:.3f} .. "
+                            f"{ts[-1] * 1e9:.3f} ns, not the settled window's inputs and answers")
+        s_d = wave.crossings(ts, settled["v(ckd)"], h, rising=True)
+        s_db = wave.crossings(ts, settled["v(ckdb)"], h, rising=True)
+        if len(s_d) < 2 or len(s_db) < 2:
+            raise CharError("clock: the settled run gave no CKd or CKdb clock")
+        w_set = window(t_b - CK_WIN_S, t_b, ds[0], s_d, s_db)
     divs = [a - r_in[r_in < a][-1] for a in r_250[r_250 > sched[-1][0]]]
     if not divs:
         raise CharError("clock: no RX ck250 rise in the final slot")
@@ -1103,8 +1194,8 @@ def clock_params(t, ck1g, ck1g_rx, ck250, ckd, ckdb, vdd, sched=None, t_end=T_CK
     if not 0 < div < 1e-9:
         raise CharError(f"clock: ck250 rises {div * 1e12:.0f} ps after ck1g_rx")
     return {"table": [(code, d - ds[0]) for code, d in table], "table_abs": table,
-            "ck_amp": w_end["amp"], "d0": w_end["d0"], "spacing": w_end["spacing"],
-            "ck_div": div, "ck_path": w_end["amp"] + w_end["d0"],
+            "ck_amp": w_end["amp"], "d0": w_set["d0"], "spacing": w_set["spacing"],
+            "ck_div": div, "ck_path": w_end["amp"] + w_set["d0"],
             "drift_amp": abs(w_end["amp"] - w_first["amp"]),
             "drift_d0": abs(w_end["d0"] - w_first["d0"]),
             "drift_spacing": abs(w_end["spacing"] - w_first["spacing"])}
@@ -1115,28 +1206,33 @@ def clock_path(c: Corner, simulate=None) -> dict:
     comes after its slot ends (a slower line than the slots were sized for) widens every
     code's slot by CK_WIDEN_S and runs the decks again, at most CK_MAX_WIDEN times, after
     which the run fails. simulate(sched) -> waves (time, v(ck1g), v(ck1g_rx), v(ck250),
-    v(ckd), v(ckdb)) runs them; the default is ngspice at corner c: deck 3a, then deck 3b from
-    ``replay_start`` on its spine and ck250, the two on one grid (``merge_clock_runs``)."""
+    v(ckd), v(ckdb), and optionally "settled": the settled run's time, v(ckd), v(ckdb)) runs
+    them; the default is ngspice at corner c: deck 3a, then deck 3b from ``replay_start`` and
+    deck 3c from ``settled_from`` on its spine and ck250, each on one grid with 3a's
+    (``merge_clock_runs``)."""
     def run(sched):
         run_ngspice(clock_deck(c, sched), c.workdir / "char_ck.sp")
         a = wave.read_wrdata(c.workdir / "ck_lane.txt")
+        t_end = sched[-1][1]
         t_from = replay_start(a["time"], a["v(ck1g_rx)"], c.vdd)
-        ta = np.asarray(a["time"], dtype=float)
-        keep = ta > t_from
-        rec = np.column_stack([np.concatenate([[0.0], ta[keep] - t_from])]
-                              + [np.concatenate([[np.interp(t_from, ta, a[k])], a[k][keep]])
-                                 for k in ("v(ck1g_rx)", "v(ck250)")])
-        replay = c.workdir / "ck_spine.txt"
-        np.savetxt(replay, rec, fmt="%.12e")
-        run_ngspice(data_clock_deck(c, sched, t_from, replay), c.workdir / "char_ck_data.sp")
-        return merge_clock_runs(a, wave.read_wrdata(c.workdir / "ck_data.txt"), t_from)
+        write_replay(a, t_from, c.workdir / "ck_spine.txt")
+        run_ngspice(table_deck(c, sched, t_from, c.workdir / "ck_spine.txt"),
+                    c.workdir / "char_ck_table.sp")
+        t_fin = settled_from(a["time"], a["v(ck1g_rx)"], c.vdd, t_end)
+        write_replay(a, t_fin, c.workdir / "ck_spine_fin.txt")
+        run_ngspice(settled_deck(c, t_end, t_fin, c.workdir / "ck_spine_fin.txt"),
+                    c.workdir / "char_ck_data.sp")
+        w = merge_clock_runs(a, wave.read_wrdata(c.workdir / "ck_table.txt"), t_from)
+        w["settled"] = merge_clock_runs(a, wave.read_wrdata(c.workdir / "ck_data.txt"), t_fin)
+        return w
     simulate = simulate or run
     for widen in range(CK_MAX_WIDEN + 1):
         sched = code_schedule(widen)
         w = simulate(sched)
         try:
             r = clock_params(w["time"], w["v(ck1g)"], w["v(ck1g_rx)"], w["v(ck250)"],
-                             w["v(ckd)"], w["v(ckdb)"], c.vdd, sched, t_end=sched[-1][1])
+                             w["v(ckd)"], w["v(ckdb)"], c.vdd, sched, t_end=sched[-1][1],
+                             settled=w.get("settled"))
         except SlotError as exc:
             if widen == CK_MAX_WIDEN:
                 raise CharError(f"{exc} (after {CK_MAX_WIDEN} widenings of the slots)") from exc
