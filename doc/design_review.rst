@@ -434,8 +434,13 @@ judges the model's eye (typical eye 145.9 mV). The other rows name their benches
        tap passes at 10 ps, one threshold pass less, and deser4, deser_ld and rst_sync write
        their sizes as numbers (ngspice then keeps one model bin a device): 294.9 / 229.2 /
        241.0 CPU-s at tt / ss_hot / ff_cold (clean-clone CI of 2eac7a2), every model row kept;
-       CI 142.7 CPU-minutes on 8 cores, 136.1 on 2. Not met: 90 CPU-s a corner and CI under
-       130 CPU-minutes (five attempts, ``signoff/pending`` ``model_char_cpu``). Bench ``txrst`` one word a
+       CI 142.7 CPU-minutes on 8 cores, 136.1 on 2. Since (e736291): dly_line's table on the
+       bare line and the loaded code-0 delay and spacing from data_rx over the final slot's last
+       few ns, the driver deck without its static slicers, both slicers' threshold levels
+       pooled at one code: 158.9 / 128.8 / 166.0 CPU-s beside a run of a2f8f59 that printed
+       249.9 / 193.0 / 282.4 (model bench, load average 7-8 on 8 cores), every model row kept.
+       Not met: 90 CPU-s a corner and CI under 130 CPU-minutes (six attempts,
+       ``signoff/pending`` ``model_char_cpu``). Bench ``txrst`` one word a
        release phase (132 / 117 / 153 CPU-s, still failing without ``rst_sync``).
      - ``.ci/run``'s ``times``; the model bench's ``char_cpu_*`` lines; tests of the shared
        characterisation (one simulation for two benches, other inputs simulate again, a failed

@@ -653,6 +653,57 @@ The characterisation's CPU, second round (review F5, not met)
    ~15% of that run saved). deser4, deser_ld and rst_sync then took their sizes as numbers (the entry on subcircuit
    expansion above); at 90 CPU s the budget is not met.
 
+The characterisation's CPU, third round (review F5, attempt 6, not met)
+   Where it went (the decks of a2f8f59 at tt, scratch copies, ngspice alone with ``rusage``,
+   load average 4-7 on 8 cores): driver deck 20.0 s (3515 equations, 1502 time points, device
+   evaluation 11.8 s); front end ~66 s, of which eight transient passes of 6.9-9.3 s (15 ns
+   each, ~1900 points, 3.2 iterations a point, device bypass on) and 1.9 s of op, ac and noise;
+   clock lane (3a) 19.5 s (3080 points); the data bit's run (3b) 52.5 s (4665 equations, 2445
+   points, device evaluation 36.8 s), 78.6 s at ff_cold (936 of 3640 points rejected). In 3b
+   the two deser4 and deser_ld are 458 of data_rx's 768 devices: without them 21.2 s, dly_line's
+   table against code 0 within 0.5 ps, its code-0 delay 36 ps shorter and the spacing 21 ps
+   longer, so they are the line's output load and a load delays every code alike.
+   Kept (e736291): (1) 3b in two runs: dly_line alone on 3a's played-back spine through the code
+   slots, the table (6.7 s at tt; within 0.5 ps at tt and 2.0 ps at ff_cold of the loaded
+   line's), then the whole data_rx at code 0 over the final slot's last 3.3-4.5 ns, the settled
+   code-0 delay and spacing (12.8 s at tt; runs from 1.3, 2.3 and 4.3 ns before the window gave
+   them within 1 ps of each other and of the whole final slot's). (2) The driver deck without its
+   two slicers, static loads there (15.4 s for 20.0; v1, v0 and R_out within 0.05%, tau 0.25%,
+   the quiet pad 0.015 mV). (3) The threshold search with both slicers at one code on one window,
+   their levels interleaved and their decisions pooled (their brackets taken apart had differed
+   by 0.4 mV or less at the locked corners but ss_hot's code 63, below), as many levels as the window needs at 2.4 mV
+   apart (16 at most), a window wider than 60 mV as a staircase, one warm-up decision for two
+   (with two, at tt the thresholds within 0.003 mV and the tap 0.03 ps): the threshold passes
+   take 52 ns of transient at tt for 88. Model bench, schematic (front end extracted), e736291
+   beside a2f8f59 at the same corner (load average 7-8 on 8 cores): tt 249.9 -> 158.9 CPU s
+   (driver 33.4 -> 22.3, front end 97.0 -> 64.9, clock 119 -> 71.7), ss_hot 193.0 -> 128.8
+   (28.3 -> 20.5, 78.7 -> 54.9, 86.0 -> 53.3), ff_cold 282.4 -> 166.0 (42.2 -> 28.7, 83.7 ->
+   59.6, 156 -> 77.7); tt alone at load 5: 96.6 (18.6, 39.2, 38.8). Every model row the same
+   (mask_violations_skewed 2612 -> 2403, 1445 -> 1744, 1979 -> 1719; the eye on the lane's
+   channel within 0.004 mV); largest moves: thresholds 2.1 mV (code 63 at ss_hot, below), the tap
+   -9.1 / +13.2 / -13.1 ps, dly_line's table 2.0 ps (code 42, ff_cold), ck_path and
+   ck_spacing 0.4 ps, the driver's tau 0.25%; bit 0's codes from the logic 29 / 29, 36 at tt
+   (35 before), 29 / 29, 35 at ss_hot (28 / 28, 36), 28 / 28, 27 at ff_cold (29 / 29, 26). The
+   lane bench on those codes (e736291, reading the model bench's characterisation): at tt 0 of
+   128 bits wrong, eye 137.306 mV / 0.97885 UI, model against transistors 4.70% / 2.13% (a2f8f59
+   at code 35: the same eye to 0.001 mV, 4.70% / 2.13%), CKd duty 49.73% (49.94%), spacing 34.7
+   ps off (36.6); at ff_cold 0 of 128, eye 129.898 mV / 0.98786 UI, 7.42% / 1.21%, duty 49.54%,
+   spacing 32.9 ps off.
+   Found on the way: the tap follows the code-21 threshold it steps about, ~7 ps a mV (the
+   front end's ~55 ps settling of a 20 mV step), and that threshold moved -1.1 / +1.3 / -1.7 mV
+   within its 3 mV bracket; a decision right after a swing of ~160 mV at the pad is off by 5 mV
+   or more (the front end has not settled in the 400 ps lead): the first interleaved search, in
+   alternate order over 260 mV, ended 4.8 mV high at ff_cold code 0 (the even slicer's 0 at
+   +79.9 mV after the odd slicer's -76.0 mV), hence the staircase; a2f8f59's code-63 threshold
+   at ss_hot (-32.41 mV) held one such decision of the even slicer (a 1 at -34.4 mV after +59.6
+   mV), where the odd slicer alone gave -30.74 mV and the staircase -30.32 mV. Tried, not kept:
+   3a at a 20 ps step (2607 points for 3080; ck1g_rx 3.0-3.4 ps and ck250 5.3-6.8 ps later);
+   the table's dly_line on 3a's spine in place of its input stages (+21 s against a separate
+   run's 6.7); the driver deck at 20 ps (tau +3.4%, the flying capacitance -3.5%); a shorter
+   driver pattern (the fit over the first 16 of the 20 UIs: v1 +1.1%, tau -6%); 3c without its
+   front end (4% less CPU, the spacing 0.7 ps off). At 90 CPU s beside another run the budget is
+   not met (signoff/pending, model_char_cpu).
+
 The logic misses its 8 ns word at the flow's slow corner (bench flow)
    Run through the stock ORFS flow (doc/flow.rst; the kit's ss at 1.60 V, 100 C, 5% derate), the
    synthesised logic's worst setup path with ideal clocks and no wires is 14.8 ns on rx_ck125

@@ -41,7 +41,7 @@ decks, each on transistors (schematic) at the corner:
    table (``ck_dly_K``, rising edges, against code 0; a load on its outputs delays every code
    alike). 3c: one data bit's data_rx (dly_line with its two slicers, two deser4 and deser_ld)
    at code 0, its front end (grs_rx) on a quiet pad, on 3a's spine and ck250 over the final
-   slot's last CK_FIN_LEAD_S + CK_WIN_S + 1.1 ns: the settled figures. ``ck_amp_s`` (TX ck1g
+   slot's last 3.3 to 4.5 ns (``settled_from``): the settled figures. ``ck_amp_s`` (TX ck1g
    rise to the next rise of clk_amp's clk: modulo the 1 ns period), ``ck_div_s`` (that rise to
    the RX ck250 rise after it), ``ck_path_s`` (ck_amp_s plus dly_line's code-0 delay with its
    loads, which may exceed a period), ``ck_spacing_s`` (CKd rise to CKdb rise), each but the
@@ -119,13 +119,13 @@ THR_STAIR_V = 0.06             # a window wider than this is probed as a stairca
                                # take alternate order (swings within the window, q toggling for
                                # the decision times)
 THR_MAX_PASSES = 6             # passes that bracket, per code
-THR_MAX_WIDEN = 4              # widenings a slicer and code: each moves a window that gave one
+THR_MAX_WIDEN = 4              # widenings a code: each moves a window that gave one
                                # decision past its edge at twice its width, so four take a
                                # middle code's 30 mV window 0.9 V out (0.26 V: 7.9 V), past any
                                # level the front end passes; a slicer that never flips there
                                # has no threshold
-THR_MAX_OUTLIERS = 1           # decisions a slicer and code may disagree with the step that
-                               # fits its decisions best and be left out of its bracket, once
+THR_MAX_OUTLIERS = 1           # decisions at a code (both slicers) that may disagree with the
+                               # step fitting them best and be left out of the bracket, once
                                # its level is probed again and agrees: one level read wrong (a
                                # decision after a far level) no longer holds the bracket open;
                                # two or more are hysteresis or noise, and it holds them all
@@ -677,11 +677,12 @@ def threshold_core(probe, codes=SL_CODES) -> tuple[dict, list]:
     staircase (both slicers' levels rising one target a decision, the warm-up decisions at each
     slicer's first level), a narrower one in ``alternate`` order with the warm-up decisions at
     its middle (q toggles, for the decision times); the probe returns, per slicer ("e", "o"),
-    the measured pad level, q and decision time of each probed decision. The bracket is taken over
-    both slicers' decisions at that code so far (``bracket``; their brackets taken apart
-    differed by 0.15 mV or less at the locked corners, where each had the same levels) and is
-    the next window, until it is narrower than THR_DONE_V. A decision that disagrees with the
-    step fitting all of them best, when it is the only one (``step_outliers``,
+    the measured pad level, q and decision time of each probed decision. The bracket is taken
+    over both slicers' decisions at that code so far (``bracket``; their brackets taken apart,
+    each slicer with the same levels, differed by 0.4 mV or less at the locked corners, and by
+    3.4 mV where one decision followed a far level, doc/failures.rst) and is the next window,
+    until it is narrower than THR_DONE_V. A decision that disagrees with the step fitting all
+    of them best, when it is the only one (``step_outliers``,
     THR_MAX_OUTLIERS), is left out of the bracket and its level probed again by its slicer in
     the next pass (the other slicer then probes the window's middle once more); the search does
     not end before that re-probe. A re-probe that agrees with the step leaves the one decision

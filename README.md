@@ -147,7 +147,7 @@ the schematic writes units as one instance with m = N, which the kit draws as on
 (sqrt(N) too large: 14.3 mV sigma before trim on the schematic).
 
 Open, each in `signoff/pending` with its reason and attempts: the CKd-to-CKdb spacing (review E4:
-no corrector yet), the slicer's decision time drawn, the characterisation's CPU (review F5, five
+no corrector yet), the slicer's decision time drawn, the characterisation's CPU (review F5, six
 attempts), the deserialiser's change window during the deskew sweep (model), case c3's mask count
 in the logic bench, the logic's flow (`make flow`, outside CI: setup missed by 12.6 ns at the slow
 corner, the logic's 18-bit schedule sums and compares evaluated every word; one run over 62
