@@ -508,6 +508,28 @@ def test_threshold_wide_window_as_a_staircase():
     assert not np.all(np.diff(fine) > 0)
 
 
+def test_threshold_probe_short_or_garbled_fails():
+    """A probe that returns one decision fewer than it was given levels, or a q between the
+    logic levels (-1), ends the search."""
+    base, _ = _fake_slicer(lambda code: 0.02)
+
+    def short(code, lv_e, lv_o):
+        out = base(code, lv_e, lv_o)
+        out["o"] = {k: v[:-1] for k, v in out["o"].items()}
+        return out
+    with pytest.raises(ch.CharError, match="decisions of a pass"):
+        ch.threshold_core(short)
+
+    def mid(code, lv_e, lv_o):
+        out = base(code, lv_e, lv_o)
+        q = out["e"]["q"].copy()
+        q[0] = -1
+        out["e"] = {**out["e"], "q": q}
+        return out
+    with pytest.raises(ch.CharError, match="between the logic levels"):
+        ch.threshold_core(mid)
+
+
 def test_pass_levels_known_answers():
     """A pass's levels over both slicers: 16 for a 260 mV window (capped), 14 for 30 mV (2.3 mV
     apart), 10 for the ~20 mV window after a 16-level pass, 4 at least."""
