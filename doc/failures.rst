@@ -678,7 +678,9 @@ The characterisation's CPU, third round (review F5, attempt 6, not met)
    beside a2f8f59 at the same corner (load average 7-8 on 8 cores): tt 249.9 -> 158.9 CPU s
    (driver 33.4 -> 22.3, front end 97.0 -> 64.9, clock 119 -> 71.7), ss_hot 193.0 -> 128.8
    (28.3 -> 20.5, 78.7 -> 54.9, 86.0 -> 53.3), ff_cold 282.4 -> 166.0 (42.2 -> 28.7, 83.7 ->
-   59.6, 156 -> 77.7); tt alone at load 5: 96.6 (18.6, 39.2, 38.8). Every model row the same
+   59.6, 156 -> 77.7); tt alone at load 5: 96.6 (18.6, 39.2, 38.8); 2cf2209 (comments since)
+   138.4 / 131.4 / 161.1 beside another run (at ff_cold a2f8f59's, 266.9), the same
+   parameters to the last digit. Every model row the same
    (mask_violations_skewed 2612 -> 2403, 1445 -> 1744, 1979 -> 1719; the eye on the lane's
    channel within 0.004 mV); largest moves: thresholds 2.1 mV (code 63 at ss_hot, below), the tap
    -9.1 / +13.2 / -13.1 ps, dly_line's table 2.0 ps (code 42, ff_cold), ck_path and
