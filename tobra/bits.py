@@ -13,25 +13,32 @@ PRBS7_PERIOD = 127
 PRBS15_PERIOD = 32767
 
 
+def _fibonacci(n, seed, order: int) -> np.ndarray:
+    """n bits of the Fibonacci register of x^order + x^(order-1) + 1 from a nonzero seed:
+    b = s[order-1] xor s[order-2]; s = (s << 1 | b) masked to order bits; each step emits b."""
+    n = int(n)
+    seed = int(seed)
+    mask = (1 << order) - 1
+    if n < 0:
+        raise ValueError("n must be >= 0")
+    if not 0 < seed <= mask:
+        raise ValueError(f"seed must be a nonzero {order}-bit value")
+    out = np.empty(n, dtype=np.uint8)
+    s = seed
+    for k in range(n):
+        b = ((s >> (order - 1)) ^ (s >> (order - 2))) & 1
+        s = ((s << 1) | b) & mask
+        out[k] = b
+    return out
+
+
 def prbs7(n, seed=0x7F) -> np.ndarray:
     """The first n bits of PRBS7, polynomial x^7 + x^6 + 1 (ITU-T O.150), period 127.
 
     Fibonacci register s (7 bits, nonzero): b = s[6] xor s[5]; s = (s << 1 | b) & 0x7F; each
     step emits b. One period holds 64 ones and 63 zeros (all 7-bit words but 0000000 appear).
     """
-    n = int(n)
-    seed = int(seed)
-    if n < 0:
-        raise ValueError("n must be >= 0")
-    if not 0 < seed <= 0x7F:
-        raise ValueError("seed must be a nonzero 7-bit value")
-    out = np.empty(n, dtype=np.uint8)
-    s = seed
-    for k in range(n):
-        b = ((s >> 6) ^ (s >> 5)) & 1
-        s = ((s << 1) | b) & 0x7F
-        out[k] = b
-    return out
+    return _fibonacci(n, seed, 7)
 
 
 def prbs15(n, seed=0x7FFF) -> np.ndarray:
@@ -43,19 +50,7 @@ def prbs15(n, seed=0x7FFF) -> np.ndarray:
     (the state all ones, the last 15 bits of a period from seed 0x7FFF) and 14 zeros (the first
     14 bits).
     """
-    n = int(n)
-    seed = int(seed)
-    if n < 0:
-        raise ValueError("n must be >= 0")
-    if not 0 < seed <= 0x7FFF:
-        raise ValueError("seed must be a nonzero 15-bit value")
-    out = np.empty(n, dtype=np.uint8)
-    s = seed
-    for k in range(n):
-        b = ((s >> 14) ^ (s >> 13)) & 1
-        s = ((s << 1) | b) & 0x7FFF
-        out[k] = b
-    return out
+    return _fibonacci(n, seed, 15)
 
 
 def longest_runs(bits) -> tuple[int, int]:
