@@ -45,5 +45,12 @@ export HOLD_SLACK_MARGIN  = 0.1
 # every repair starts from the worst path; past it, 5% of the violating endpoints
 export TNS_END_PERCENT    = 5
 
+# The port budgets that count from the mean clock arrival (constraint.sdc) follow the trees only
+# once the SDC is read again after them: the clock tree step's own timing repair is skipped, and
+# post_cts.tcl reads the SDC (TOBRA_SDC: SDC_FILE is unset by then), repairs and places
+export TOBRA_SDC              = $(TOBRA)/flow/constraint.sdc
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(TOBRA)/flow/post_cts.tcl
+
 # The final report's session also writes each corner's worst setup and hold slack (corners.tcl)
 export POST_FINAL_REPORT_TCL = $(TOBRA)/flow/corners.tcl

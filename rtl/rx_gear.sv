@@ -38,13 +38,25 @@ module rx_gear
   logic                ph_q;   // ck125 level at the last ck250 fall
   logic                mid_q;  // this rise is the middle of a ck125 period
 
-  always_ff @(negedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) ph_q <= 1'b0;
+  // ---- CK250 RESET ---------------------------------------------------------------------------
+  // rst_ni is released on the word clock; the ck250 registers take it through two ck250 flops
+  // of their own (set with rst_ni, released on the second ck250 rise after it), so that only
+  // these two see the port's release and the rest recover from a ck250 register
+  logic [1:0]          rst250_q;
+  logic                rst250_n;
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) rst250_q <= '0;
+    else         rst250_q <= {rst250_q[0], 1'b1};
+  end
+  assign rst250_n = rst250_q[1];
+
+  always_ff @(negedge clk_i or negedge rst250_n) begin
+    if (!rst250_n) ph_q <= 1'b0;
     else         ph_q <= ck125_i;
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk_i or negedge rst250_n) begin
+    if (!rst250_n) begin
       q_q    <= '0;
       half_q <= '0;
       mid_q  <= 1'b0;

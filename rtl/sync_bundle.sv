@@ -19,7 +19,9 @@ module sync_bundle #(
   input  logic         dst_clk_i,
   input  logic         dst_rst_ni,
   output logic [W-1:0] data_o,
-  output logic         valid_o       // one destination clock: data_o has just been taken
+  output logic         valid_o,      // one destination clock: data_o has just been taken
+  output logic         valid_next_o, // high in the destination clock before valid_o
+  output logic [W-1:0] data_next_o   // what data_o takes with valid_next_o (a held crossing too)
 );
 
   // ---- source domain -------------------------------------------------------------------------
@@ -47,6 +49,8 @@ module sync_bundle #(
   logic req_dst;
 
   sync_bit u_req_sync (.clk_i(dst_clk_i), .rst_ni(dst_rst_ni), .d_i(req_q), .q_o(req_dst));
+  assign valid_next_o = (req_dst != ack_q);
+  assign data_next_o  = hold_q;
 
   always_ff @(posedge dst_clk_i or negedge dst_rst_ni) begin
     if (!dst_rst_ni) begin
@@ -55,7 +59,7 @@ module sync_bundle #(
       valid_o <= 1'b0;
     end else begin
       valid_o <= 1'b0;
-      if (req_dst != ack_q) begin
+      if (valid_next_o) begin
         data_o  <= hold_q;
         ack_q   <= req_dst;
         valid_o <= 1'b1;

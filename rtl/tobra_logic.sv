@@ -88,8 +88,8 @@ module tobra_logic
     logic [2*NB-1:0][15:0]  err_cnt;
     logic [17:0]            time_words;
   } rx_status_t;
-  rx_status_t rx_status, tx_status;
-  logic       tx_status_valid;
+  rx_status_t rx_status, tx_status, tx_status_held;
+  logic       tx_status_valid, tx_status_next;
 
   regs #(.NB(NB)) u_regs (
     .clk_i          (tx_ck125_i),
@@ -177,8 +177,8 @@ module tobra_logic
     logic [4:0]    dsk_mv;
     logic [11:0]   trim_step;
   } start_cfg_t;
-  start_cfg_t tx_cfg, rx_cfg;
-  logic       rx_cfg_valid;
+  start_cfg_t tx_cfg, rx_cfg, rx_cfg_held;
+  logic       rx_cfg_valid, rx_cfg_next;
 
   always_comb begin
     tx_cfg.go         = 1'b1;
@@ -200,8 +200,10 @@ module tobra_logic
     .data_i     (tx_cfg),
     .dst_clk_i  (rx_ck125_i),
     .dst_rst_ni (rx_rst_ni),
-    .data_o     (rx_cfg),
-    .valid_o    (rx_cfg_valid)
+    .data_o       (rx_cfg),
+    .valid_o      (rx_cfg_valid),
+    .valid_next_o (rx_cfg_next),
+    .data_next_o  (rx_cfg_held)
   );
 
   typedef struct packed {
@@ -214,8 +216,8 @@ module tobra_logic
     logic [NB-1:0][3:0]  slip;
     logic [NB-1:0]       wdelay;
   } rx_control_t;
-  rx_control_t tx_ctl, rx_ctl;
-  logic        clr_tog_q, rx_ctl_valid;
+  rx_control_t tx_ctl, rx_ctl, rx_ctl_held;
+  logic        clr_tog_q, rx_ctl_valid, rx_ctl_next;
 
   always_ff @(posedge tx_ck125_i or negedge tx_rst_ni) begin
     if (!tx_rst_ni) clr_tog_q <= 1'b0;
@@ -240,8 +242,10 @@ module tobra_logic
     .data_i     (tx_ctl),
     .dst_clk_i  (rx_ck125_i),
     .dst_rst_ni (rx_rst_ni),
-    .data_o     (rx_ctl),
-    .valid_o    (rx_ctl_valid)
+    .data_o       (rx_ctl),
+    .valid_o      (rx_ctl_valid),
+    .valid_next_o (rx_ctl_next),
+    .data_next_o  (rx_ctl_held)
   );
 
   // ---- TX side -------------------------------------------------------------------------------
@@ -315,8 +319,11 @@ module tobra_logic
   logic                   rx_start, rx_clr, clr_seen_q, start_echo_q, abort;
   logic [1:0]             presence_q;
 
-  // a start from the TX side, with its schedule held in rx_cfg until the next
-  assign rx_start = rx_cfg_valid && rx_cfg.go;
+  // a start from the TX side, with its schedule held in rx_cfg until the next; train_seq
+  // registers it itself from the word before (the wide enable from a register of its own)
+  logic rx_start_next;
+  assign rx_start      = rx_cfg_valid && rx_cfg.go;
+  assign rx_start_next = rx_cfg_next && rx_cfg_held.go;
 
   always_ff @(posedge rx_ck125_i or negedge rx_rst_ni) begin
     if (!rx_rst_ni) begin
@@ -386,7 +393,7 @@ module tobra_logic
   train_seq #(.NB(NB)) u_train_seq (
     .clk_i        (rx_ck125_i),
     .rst_ni       (rx_rst_ni),
-    .start_i      (rx_start),
+    .start_ahead_i (rx_start_next),
     .settle_len_i (rx_cfg.settle_len),
     .idle_len_i   (rx_cfg.idle_len),
     .prbs_len_i   (rx_cfg.prbs_len),
@@ -447,8 +454,10 @@ module tobra_logic
     .data_i     (rx_status),
     .dst_clk_i  (tx_ck125_i),
     .dst_rst_ni (tx_rst_ni),
-    .data_o     (tx_status),
-    .valid_o    (tx_status_valid)
+    .data_o       (tx_status),
+    .valid_o      (tx_status_valid),
+    .valid_next_o (tx_status_next),
+    .data_next_o  (tx_status_held)
   );
 
 endmodule

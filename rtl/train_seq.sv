@@ -1,6 +1,6 @@
 // train_seq.sv -- the receiver's training sequencer, RX ck125 (one word a clock).
 //
-// No back channel: from start_i (train_start of this chiplet's register block) it follows the
+// No back channel: from a start (train_start of this chiplet's register block) it follows the
 // schedule that both chiplets are given, counting words. With b1 = idle, b2 = b1 + prbs,
 // b3 = b2 + train (the TX phase boundaries) and g = guard (S + pipeline, C4):
 //   SETTLE   [0, settle)           settle_o and align_o high
@@ -11,8 +11,8 @@
 //   MARKER   the marker expected near b3; time-out at b3 + g + mark_wait
 // so that each RX phase lies inside its TX phase with the guard at both ends for a start skew
 // up to S either way. Each phase ends in its own error state if it can't finish; an error state
-// holds (error_o, never trained_o) until start_i or reset. Reset returns to IDLE, whose outputs
-// are SETTLE's; the next start_i runs from SETTLE.
+// holds (error_o, never trained_o) until a start or reset. Reset returns to IDLE, whose outputs
+// are SETTLE's; the next start runs from SETTLE.
 //
 // OFFSET (R2), all 16 slicers at once: 32 decisions at code 0, 32 at code 63. Both ends all-ones
 // or both all-zeros: the offset is beyond the trim range -> OFFSET_TIMEOUT. Neither end
@@ -52,7 +52,7 @@ module train_seq
 ) (
   input  logic                    clk_i,        // RX ck125
   input  logic                    rst_ni,
-  input  logic                    start_i,      // one-word pulse
+  input  logic                    start_ahead_i, // one-word pulse, the word before a start
   input  logic [15:0]             settle_len_i,
   input  logic [15:0]             idle_len_i,
   input  logic [15:0]             prbs_len_i,
@@ -77,16 +77,27 @@ module train_seq
   output train_state_e            state_o,
   output logic                    error_o,
   output logic                    trained_o,
-  output logic [17:0]             time_o        // words from start_i to TRAINED or the error
+  output logic [17:0]             time_o        // words from the start to TRAINED or the error
 );
 
   localparam int unsigned OffStep = OffDrop + PipeWords + OffCount;   // words a search step
   localparam int unsigned DskStep = 2 * DskHalf;                      // words a code (14)
   localparam int unsigned NS      = 2 * NB;
 
+  // ---- ENABLES -------------------------------------------------------------------------------
+  // The start and the phase flag enable hundreds of registers each, so each is a register of its
+  // own, set a word ahead: start_q is the start (start_ahead_i registered), and run_q is high
+  // exactly while state_q is in OFFSET .. TRAINED (set wherever state_q is), the phases that
+  // abort_i ends; halt is then one gate from two registers.
+  logic start_q, run_q;
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) start_q <= 1'b0;
+    else         start_q <= start_ahead_i;
+  end
+
   // ---- SCHEDULE ------------------------------------------------------------------------------
   // Each boundary is a flag per word k, set once the count reaches it and held (past || hit),
-  // so that the count is only ever compared for equality. cnt_q counts words from start_i,
+  // so that the count is only ever compared for equality. cnt_q counts words from the start,
   // cnt1_q runs one word ahead and kg_q is the count plus the guard (all saturate).
   //   SETTLE and OFFSET's start: k + 1 >= settle, k + 1 >= guard (t_off is the later of the two),
   //   OFFSET's end: k >= b1 - g, that is k + g >= b1 (never when g > b1),
@@ -96,14 +107,14 @@ module train_seq
   // first word that reads them is DESKEW's (word 81 at the earliest: OFFSET takes 8 steps).
   train_state_e state_q;
   logic [17:0] cnt_q, cnt1_q, kg_q;
-  logic [3:0]  age_q;                                   // words from start_i, saturating at 15
+  logic [3:0]  age_q;                                   // words from the start, saturating at 15
   logic [17:0] b1, g;
   logic [17:0] b2, b3, t_dsk, dsk_dead, t_slip, slip_dead, b3g, mark_dead;
   logic        halt;                                    // abort_i ends the phase: no count
 
   assign b1   = {2'b0, idle_len_i};
   assign g    = {2'b0, guard_i};
-  assign halt = abort_i && state_q >= StOffset && state_q <= StTrained;
+  assign halt = abort_i && run_q;
 
   sum_pipe #(.SUB(0)) u_b2        (.clk_i, .rst_ni, .a_i(b1),  .b_i({2'b0, prbs_len_i}),  .y_o(b2));
   sum_pipe #(.SUB(0)) u_t_dsk     (.clk_i, .rst_ni, .a_i(b1),  .b_i(g),                   .y_o(t_dsk));
@@ -141,7 +152,7 @@ module train_seq
       p_slip_q  <= 1'b0;
       p_slipd_q <= 1'b0;
       p_markd_q <= 1'b0;
-    end else if (start_i) begin
+    end else if (start_q) begin
       cnt_q     <= '0;
       cnt1_q    <= 18'd1;
       kg_q      <= g;
@@ -348,6 +359,7 @@ module train_seq
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q   <= StIdle;
+      run_q     <= 1'b0;
       ostep_q   <= '0;
       ok_q      <= '0;
       oacc_q    <= '0;
@@ -408,8 +420,9 @@ module train_seq
       settle_q  <= 1'b1;
       align_q   <= 1'b1;
       time_q    <= '0;
-    end else if (start_i) begin
+    end else if (start_q) begin
       state_q   <= StSettle;
+      run_q     <= 1'b0;
       trim_q    <= {NS{6'd32}};
       dly_q     <= '0;
       slip_q    <= '0;
@@ -423,6 +436,7 @@ module train_seq
       time_q    <= '0;
     end else if (halt) begin
       state_q   <= StNoClock;
+      run_q     <= 1'b0;
       time_q    <= cnt_q;
       settle_q  <= 1'b0;
       align_q   <= 1'b0;
@@ -461,6 +475,7 @@ module train_seq
           align_q  <= 1'b1;
           if (f_off) begin
             state_q <= StOffset;
+            run_q   <= 1'b1;
             ostep_q <= '0;
             ok_q    <= '0;
             oacc_q  <= '0;
@@ -477,6 +492,7 @@ module train_seq
           align_q  <= 1'b1;
           if (f_offd) begin
             state_q <= StOffsetTimeout;          // the schedule gave OFFSET too little time
+            run_q   <= 1'b0;
             time_q  <= cnt_q;
           end else if (ok_q == 5'(OffStep - 1)) begin
             // last counted word of the step
@@ -495,9 +511,11 @@ module train_seq
             end else if (ostep_q == 4'd1) begin
               if (|unquiet) begin
                 state_q <= StLineError;
+                run_q   <= 1'b0;
                 time_q  <= cnt_q;
               end else if (|beyond) begin
                 state_q <= StOffsetTimeout;
+                run_q   <= 1'b0;
                 time_q  <= cnt_q;
               end else begin
                 for (int s = 0; s < NS; s++) begin
@@ -626,6 +644,7 @@ module train_seq
             end
             if (f_dskd) begin
               state_q <= StDeskewTimeout;        // the schedule gave the sweep too little time
+              run_q   <= 1'b0;
               time_q  <= cnt_q;
             end
           end else if (wi_q != 7'd64) begin
@@ -671,6 +690,7 @@ module train_seq
               cl_q      <= '0;
             end else begin
               state_q <= StDeskewTimeout;
+              run_q   <= 1'b0;
               time_q  <= cnt_q;
             end
           end
@@ -704,6 +724,7 @@ module train_seq
             if (&(sdone | sfail)) begin
               if (|sfail) begin
                 state_q <= StSlipTimeout;
+                run_q   <= 1'b0;
                 time_q  <= cnt_q;
               end else begin
                 state_q   <= StMarker;
@@ -716,6 +737,7 @@ module train_seq
           end
           if (f_slipd) begin
             state_q <= StSlipTimeout;
+            run_q   <= 1'b0;
             time_q  <= cnt_q;
           end
         end
@@ -728,6 +750,7 @@ module train_seq
               mfirst_q <= mk;
             end else if (f_markd) begin
               state_q <= StMarkerTimeout;
+              run_q   <= 1'b0;
               time_q  <= cnt_q;
             end
           end else if (!mlate_q) begin
@@ -740,6 +763,7 @@ module train_seq
               time_q   <= cnt_q;
             end else begin
               state_q <= StMarkerTimeout;
+              run_q   <= 1'b0;
               time_q  <= cnt_q;
             end
           end
@@ -751,7 +775,7 @@ module train_seq
         end
 
         default: begin
-          // error states hold their codes until start_i or reset
+          // error states hold their codes until a start or reset
           settle_q <= 1'b0;
           align_q  <= 1'b0;
         end
