@@ -700,6 +700,22 @@ The routed logic misses its port budgets and half-period crossings (bench flow)
    takes 24 CPU-minutes at this size. Not fixed: the port budgets and the corner are the
    interface's; what it would take is in signoff/pending (flow_setup_slack).
 
+Budgets from the mean clock arrival leave the half-period crossings and a multicycle hold (bench flow)
+   Attempt 4 (f51cea4, doc/flow.rst "Attempt 4"): the ports that face the chiplet's logic
+   counted from the mean arrival of their word clock (at_mean_arrival, the SDC read again after
+   the trees), train_seq's start and run flag as registers set a word ahead, rx_gear's ck250
+   registers released through two ck250 flops. After the clock tree: setup -2.18 ns at the slow
+   corner (-3.65 before), hold -0.72 ns at the slow and -0.62 at the fast (-0.47, -0.31). Causes
+   left: rx_gear's pair, held two ck250 periods, is checked for hold against the ck125 rise that
+   is also a ck250 rise (no multicycle in the SDC), so the hold repair put delay buffers in it
+   that then miss setup; tx_gear's 2 ns crossing between trees built apart; the register
+   block's read mux behind 4 ns of input budget; the RX reset's recovery at the two ck250 reset
+   flops, a synchroniser timed as a synchronous path; mid_q's weak buffer chain; OFFSET's start
+   flag in train_seq; tx_d_o, which no launch the logic can make meets at ss 1.60 V 100 C (a
+   finding for the interface). The logic bench printed the same in all 26 cases and the model
+   bench at tt the same figures. Not fixed: signoff/pending (flow_setup_slack) lists the next
+   steps.
+
 tx_sched's saturated count sent the line back to IDLE
    The word count saturates at 2^18 - 1, and ``cnt_q + 1 < b1`` is taken in 18 bits: from then
    on (2.1 ms after the start) cnt_q + 1 is 0 and every word's mode is IDLE with the driver off.
