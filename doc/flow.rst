@@ -139,15 +139,15 @@ named):
   at all (a scratch OpenSTA session at the slow corner with the SDC's derate and uncertainty, not
   a committed bench), slack against the 0.9 ns:
 
-  ==============================  ========  ========  =========
-  launch                          1 cell    8 cells   64 cells
-  ==============================  ========  ========  =========
-  dfrtn_1                         +0.020    -0.031    -0.297
-  clkinv_16 and dfxtp_4           +0.007    -0.010    -0.124
-  clkinv_16 and dfrtp_1           -0.096    -0.114    -0.231
-  dfrtn_1 and a buf_4 to the port                     -0.422
-  dfbbn_2                                             -0.698
-  ==============================  ========  ========  =========
+  ================================  ========  ========  =========
+  launch                            1 cell    8 cells   64 cells
+  ================================  ========  ========  =========
+  dfrtn_1                           +0.020    -0.031    -0.297
+  clkinv_16 and dfxtp_4             +0.007    -0.010    -0.124
+  clkinv_16 and dfrtp_1             -0.096    -0.114    -0.231
+  dfrtn_1 and a buf_4 to the port                       -0.422
+  dfbbn_2                                               -0.698
+  ================================  ========  ========  =========
 
   The 64 flops that ``tx_d_o`` needs load the port net alone past the budget (its slew slows
   every clock-to-output); with a wire to each of the 64 ports and a clock net across them the
@@ -227,6 +227,12 @@ the slow corner (1,734 endpoints, -1,281 ns in all; ``ones_o`` -2.11, tx_gear -2
 -1.83, ``mid_q`` to the pair -1.43, the ck250 reset flops' recovery -1.41), worst hold slack
 -0.38 ns at the fast corner (the pair to ``ones_o``; 93 endpoints) and -0.14 ns at the slow
 (``rx_q_i`` into rx_gear's capture); no global-routing overflow, no antenna violation left.
+
+The detailed router (``-no_pin_access``) took 16 min 58 s of wall and 2,018 CPU s for its
+first iteration and left 19,521 violations there (12,679 shorts, 10,806 of them on met1; 3,612
+metal spacing; 3,184 rechecks); the run was ended 30% into the next iteration (17,523 there)
+for want of time, so neither the converged count nor the extracted timing was reached. The
+whole run to there: 7,393 CPU s (123 CPU-minutes), 69 min of wall.
 
 Every ck125-to-ck125 path also carries 0.3 ns from the generated clocks' source latency, taken
 late (0.4 ns) at the launch and early (0.1 ns) at the capture of one edge: the SDC states the
