@@ -584,11 +584,15 @@ The logic's implementation
 --------------------------
 
 The routed logic's figures (setup and hold slack at the slow and fast corners with a 5% derate,
-router violations, area) are **not measured yet**: the stock ORFS flow (``make flow``,
-``doc/flow.rst``) runs outside CI, and its one run (at 9b11a4a, stopped in global routing) missed
-setup by 12.56 ns at the slow corner after the clock tree, with 26,903 cells and 281,750 um2 after
-synthesis (``signoff/pending`` ``flow_setup_slack``, ``flow_hold_slack``, ``flow_route_violations``
-and ``datasheet_flow``). The logic's self-checking bench (its listed miss: case c3's mask count,
+router violations, area and power at tt) are **not measured yet**: the stock ORFS flow (``make
+flow``, ``doc/flow.rst``) runs outside CI and has not closed. Its latest run (attempt 4, the logic
+of f51cea4, build/flow/try4, ended in detailed routing) had 23,707 cells after synthesis (35,041
+instances placed) and missed setup by 2.11 ns at the slow corner after global routing (hold -0.38
+ns at the fast), with 19,521 violations after the detailed router's first iteration; it took
+7,393 CPU s to where it was ended. ``tx_d_o``'s 0.9 ns from the ck250 fall to ser4 is not met by
+any launch the logic can make at ss 1.60 V 100 C (``doc/flow.rst``): a finding for the TX
+interface (``signoff/pending`` ``flow_setup_slack``, ``flow_hold_slack``,
+``flow_route_violations`` and ``datasheet_flow``). The logic's self-checking bench (its listed miss: case c3's mask count,
 ``signoff/pending`` ``logic_c3_mask``):
 
 .. generated: logic
