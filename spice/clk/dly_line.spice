@@ -5,8 +5,7 @@
 * ss_hot (~18 ps at tt), monotonic.
 * Structure: a small input inverter (one of 8 on the spine), 16 identical loaded inverters L1..L16
 * (nodes d1..d16, subcircuit dly_stage), an unloaded stage L17, then out (2 inverters, tapered) and
-* outb (a pass gate in place of one inverter, then 1 inverter), with weak cross-coupled inverters
-* on out/outb.
+* outb (3 inverters, tapered), with weak cross-coupled inverters on out/outb.
 * Unit cell (subcircuit dly_unit): an nfet switch (gate = code bit) from a chain node to the gate of
 * a pfet MOS capacitor whose source, drain and body sit at vdd. The nfet passes 0 to ~1.2 V, where
 * the pfet stays in inversion (Vgs -1.8 to -0.6 V), so the unit is near Cox*W*L over the swing it sees.
@@ -21,10 +20,10 @@
 * order, and b1's two cells are apart. Each node carries 4 cells (equal load per stage, no slew
 * build-up). The cells of b1..b5 are identical, so their binary weights hold in the schematic;
 * b0's half cells are sized to the mean step.
-* deskew bench (schematic, ss_hot / tt / ff_cold): range 1214 / 1046 / 908 ps, largest step 23.8 /
-* 18.1 / 16.2 ps, monotonic; CKd rise to CKdb rise 484-512 / 504-513 / 508-513 ps over the 64 codes
-* with a 50% input (the low end is ss_hot's codes 56-63, where every node is heavily loaded); power
-* with its loads 0.86 / 0.92 / 1.00 mW at code 0 and 1.69 / 1.88 / 2.06 mW at code 63.
+* deskew bench (schematic, ss_hot / tt / ff_cold): range 1206 / 1040 / 903 ps, largest step 24.9 /
+* 18.7 / 16.0 ps, monotonic; CKd rise to CKdb rise 488-513 / 498-511 / 495-502 ps over the 64 codes
+* with a 50% input (the low end is ss_hot's codes 60-63, where every node is heavily loaded); power
+* with its loads 0.93 / 0.99 / 1.06 mW at code 0 and 1.75 / 1.94 / 2.13 mW at code 63.
 
 * chain stage: Wn=1.0 Wp=2.0 (~2.5 kohm) so that a unit cell gives ~17 ps at tt (budget step ~18 ps)
 .subckt dly_stage a y vdd vss
@@ -145,18 +144,21 @@ XA1p a1 d17 vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd
 * 0/21/42), and through the cross-coupled pair moves CKdb's rise 5-7 ps later too
 XA2n out a1 vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XA2p out a1 vdd vdd sky130_fd_pr__pfet_01v8 W=6.0 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* outb path: an always-on pass gate in place of A1's inversion. The odd slicer samples on CKdb's
-* rise, the even one on CKd's rise, and the two must be 500 +-15 ps apart (E4). CKdb rises on d17's
-* fall (pass gate, B2), CKd falls on it through A1 and A2 with CKd's 5x heavier load, so a pass gate
-* of n 1 / p 2 um let CKdb rise 19-23 ps before CKd fell (tt, ss_hot), and CKd rise to CKdb rise was
-* 462-488 ps (deskew bench with the real loads' gate widths, codes 0/21/42/63). n 0.42 / p 0.84 um
-* at L = 0.3 slows it by ~15-35 ps (more at ss_hot, where the spacing was shortest); with A2 above,
-* the 64-code sweep gives the figures in the header
-XTGn d17 vdd b1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTGp d17 vss b1 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* outb driver: the odd slicer's clock (10 um of gate, ~15 fF) plus ~25 um of wire
-XB2n outb b1 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XB2p outb b1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* outb path: three inverters from d17, tapered, no pass gate. The odd slicer samples on CKdb's
+* rise, the even one on CKd's rise, 500 +-15 ps apart (E4): CKdb rises on d17's fall, CKd falls on
+* it through A1 and A2. B0 is the smallest inverter, so d17 carries next to nothing more than A1
+* (a pass gate into B2 here took ~0.7 duty points off CKd at tt as B2 grew, scratch runs)
+XB0n b0 d17 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB0p b0 d17 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* B1: fan-out ~4 to B2; with B0 it sets when CKdb rises against CKd's fall
+XB1n b1 b0 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XB1p b1 b0 vdd vdd sky130_fd_pr__pfet_01v8 W=1.6 L=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* outb driver: the odd slicer's clock, drawn: 16 um of gate and 8.9 fF of its own wiring. CKdb's
+* delay grows by this driver's resistance times whatever load the deskew bench's inverter load
+* leaves out, so it is sized up: with the drawn slicer in place of the bench's load CKdb rose
+* ~23 ps later at n 0.8 / p 1.8 and ~7 ps later at n 3.2 / p 7.2 (tt, scratch runs)
+XB2n outb b1 vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XB2p outb b1 vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=0.15 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
 * weak cross-coupled pair: pulls the out/outb crossings together
 XK1n outb out vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK1p outb out vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
