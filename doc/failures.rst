@@ -469,6 +469,37 @@ CKdb rose too early against CKd (review E4)
    (18 and 6 um of gate) stood for 48 and 10 um and hid the skew: sized from the netlists now.
    Still 15.5 ps at ss_hot at codes 56-63 (limit 15; pending).
 
+CKdb rose ~34 ps after CKd's fall in the lane (review E4), attempts 2 and 3
+   Cause: the deskew bench loads CKdb with an inverter of the odd slicer's earlier gate width
+   (n 3.3 / p 6.7 and 5 fF); the drawn slicer has 16 um of gate on clk and 8.9 fF of clk wiring
+   (extracted), and the CKdb driver (n 0.8 / p 1.8 behind the L 0.3 pass gate) charged it ~23 ps
+   slower. Scratch runs of dly_line at tt with a 50% input, codes 0 / 32 / 63: CKdb rose 10.5-10.9
+   ps after CKd's fall with the bench's loads and 33.6-34.0 ps with the lane's (two extracted
+   slicers, two deser4, deser_ld), as ckpath showed (33.7-34.7). The spine's duty out of clk_amp
+   (ck1g_rx 49.5% in ckpath) moves CKd's duty by under half a point: not the gap.
+   Attempt 2 (kept, 0db6710): CKdb from d17 through three tapered inverters (n 0.42 / p 0.84,
+   n 0.8 / p 1.6, n 3.2 / p 7.2), no pass gate. Bench deskew, 64 codes, tt / ss_hot / ff_cold:
+   spacing error 10.8 / 13.4 / 5.2 ps (12.7 / 15.4 / 12.6 before), range 1040 / 1206 / 903 ps
+   (1045 / 1213 / 906), largest step 18.7 / 24.9 / 16.0 ps (18.0 / 23.9 / 16.4), the line's power at
+   code 0 / 63 +6.6 / +3.3% at tt; crossed corners ff_hot_lv 12.2 ps (19.8) and ss_rclow 13.4
+   (15.4). ckpath at tt (code 0): 505.2 ps (526.5 at a2943dd), CKd 49.38%. Lane at tt (code 37):
+   spacing error 18.0 ps (36.6 in the clean-clone CI of 95526c2), mean 514.4 ps, CKd 50.23%, 0
+   bits wrong in 128, clock lane 22.97 mW. Tried on the way, not kept (scratch runs, a few codes a
+   corner): B2 scaled up behind the pass gate (d17's added load took 0.8-1.3 points off CKd's
+   duty); the CKdb path from d16 through its own inverter (d16's added load made CKd's duty follow
+   the code); B2 at 2x behind the pass gate at L 0.5 (CKdb 15-17 ps late at ss_hot, 2 ps early at
+   ff_cold); both halves of the cross-coupled pair at 2x (CKd's duty -0.7 points, 22 ps at ss_hot).
+   Attempt 3 (kept): K1, the half of the cross-coupled pair that CKd drives, at n 1.68 / p 3.36
+   (4x; K2 stays n 0.42 / p 0.84): it pulls CKdb up as CKd falls. Bench deskew: 10.5 / 13.3 / 4.2
+   ps (10.8 / 13.4 / 5.2 with attempt 2), range and steps within 0.2 ps of attempt 2's, the line's
+   power at tt +3.4 / +1.8% at code 0 / 63 over attempt 2. ckpath at tt: 504.5 ps (505.2), CKd
+   49.27% (49.38), 0.6-0.7 ps nearer 500 in every window from 40 ns on. Lane at tt: not run yet.
+   Left: with a 50% input CKd's duty moves with the code by 1.3 points at tt and 2.5 at ss_hot
+   (48.3-50.9%, bench deskew): at ss_hot that 25 ps of CKd's high time, not CKdb, bounds the
+   row, and it pins CKdb's delay, so CKdb still rises ~7 ps later in the lane than on the bench.
+   At ss_hot code 61 the chain's last loaded node d16 keeps code 0's duty, and L17 and A1, which
+   see its slow edges, take 0.65 and 0.57 points off CKd (scratch, node by node).
+
 Logic and model
 ---------------
 

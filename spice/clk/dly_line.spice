@@ -20,10 +20,10 @@
 * order, and b1's two cells are apart. Each node carries 4 cells (equal load per stage, no slew
 * build-up). The cells of b1..b5 are identical, so their binary weights hold in the schematic;
 * b0's half cells are sized to the mean step.
-* deskew bench (schematic, ss_hot / tt / ff_cold): range 1206 / 1040 / 903 ps, largest step 24.9 /
-* 18.7 / 16.0 ps, monotonic; CKd rise to CKdb rise 488-513 / 498-511 / 495-502 ps over the 64 codes
+* deskew bench (schematic, ss_hot / tt / ff_cold): range 1206 / 1040 / 903 ps, largest step 24.7 /
+* 18.8 / 16.0 ps, monotonic; CKd rise to CKdb rise 488-513 / 498-510 / 496-503 ps over the 64 codes
 * with a 50% input (the low end is ss_hot's codes 60-63, where every node is heavily loaded); power
-* with its loads 0.93 / 0.99 / 1.06 mW at code 0 and 1.75 / 1.94 / 2.13 mW at code 63.
+* with its loads 0.96 / 1.02 / 1.10 mW at code 0 and 1.78 / 1.98 / 2.17 mW at code 63.
 
 * chain stage: Wn=1.0 Wp=2.0 (~2.5 kohm) so that a unit cell gives ~17 ps at tt (budget step ~18 ps)
 .subckt dly_stage a y vdd vss
@@ -159,9 +159,12 @@ XB1p b1 b0 vdd vdd sky130_fd_pr__pfet_01v8 W=1.6 L=0.15 nf=1 ad=0.464 as=0.464 p
 * ~23 ps later at n 0.8 / p 1.8 and ~7 ps later at n 3.2 / p 7.2 (tt, scratch runs)
 XB2n outb b1 vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XB2p outb b1 vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=0.15 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
-* weak cross-coupled pair: pulls the out/outb crossings together
-XK1n outb out vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK1p outb out vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* cross-coupled pair. K1 (CKd in, CKdb out) pulls CKdb up as CKd falls, so CKdb's rise leans on
+* CKd's fall and less on its own load: at 4x K2 the deskew bench's worst spacing error is 0.2-1.0 ps
+* lower at each corner than with K1 at K2's size. K2 stays weak: at n 0.84 / p 1.68 it held CKd's
+* rise back and took ~0.6 points off CKd's duty (scratch runs)
+XK1n outb out vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XK1p outb out vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XK2n out outb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK2p out outb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends dly_line
