@@ -493,10 +493,17 @@ CKdb rose ~34 ps after CKd's fall in the lane (review E4), attempts 2 and 3
    (4x; K2 stays n 0.42 / p 0.84): it pulls CKdb up as CKd falls. Bench deskew: 10.5 / 13.3 / 4.2
    ps (10.8 / 13.4 / 5.2 with attempt 2), range and steps within 0.2 ps of attempt 2's, the line's
    power at tt +3.4 / +1.8% at code 0 / 63 over attempt 2. ckpath at tt: 504.5 ps (505.2), CKd
-   49.27% (49.38), 0.6-0.7 ps nearer 500 in every window from 40 ns on. Lane at tt: not run yet.
+   49.27% (49.38), 0.6-0.7 ps nearer 500 in every window from 40 ns on. Lane, tt / ss_hot / ff_cold
+   (codes 37 / 37 / 27): spacing error 17.3 / 20.7 / 7.3 ps (18.0 at tt with attempt 2; 36.6 /
+   35.8 / 32.0 before both), mean 513.7 / 516.8 / 504.2 ps, CKd 50.12 / 50.36 / 49.59%, 0 bits
+   wrong in 128 at each, data energy 12.75 / 10.47 / 15.80 pJ/bit (12.73 at tt with attempt 2),
+   clock lane 22.97 / 18.32 / 29.87 mW (dly_line is on the data bit's supply).
    Left: with a 50% input CKd's duty moves with the code by 1.3 points at tt and 2.5 at ss_hot
-   (48.3-50.9%, bench deskew): at ss_hot that 25 ps of CKd's high time, not CKdb, bounds the
+   (48.3-50.8%, bench deskew): at ss_hot that 25 ps of CKd's high time, not CKdb, bounds the
    row, and it pins CKdb's delay, so CKdb still rises ~7 ps later in the lane than on the bench.
+   With the lane's loads in place of the bench's (scratch, 50% input, seven codes from 0 to 63)
+   CKd's duty rises 0.5-0.9 points too, and CKd rise to CKdb rise reads 511-524 / 504-530 / 507-514
+   ps at tt / ss_hot / ff_cold.
    At ss_hot code 61 the chain's last loaded node d16 keeps code 0's duty, and L17 and A1, which
    see its slow edges, take 0.65 and 0.57 points off CKd (scratch, node by node).
 
