@@ -497,7 +497,10 @@ CKdb rose ~34 ps after CKd's fall in the lane (review E4), attempts 2 and 3
    (codes 37 / 37 / 27): spacing error 17.3 / 20.7 / 7.3 ps (18.0 at tt with attempt 2; 36.6 /
    35.8 / 32.0 before both), mean 513.7 / 516.8 / 504.2 ps, CKd 50.12 / 50.36 / 49.59%, 0 bits
    wrong in 128 at each, data energy 12.75 / 10.47 / 15.80 pJ/bit (12.73 at tt with attempt 2),
-   clock lane 22.97 / 18.32 / 29.87 mW (dly_line is on the data bit's supply).
+   clock lane 22.97 / 18.32 / 29.87 mW (dly_line is on the data bit's supply). The model bench at
+   ss_hot meets its rows. At the crossed corner ss_cold (clk_amp's clk at 45.1%) ckpath now reads
+   CKd 42.70% and 456.0 ps (479.3 before): with CKdb no longer ~34 ps behind CKd's fall, the
+   spacing there follows clk_amp's duty (crossed_clock_ss_cold).
    Left: with a 50% input CKd's duty moves with the code by 1.3 points at tt and 2.5 at ss_hot
    (48.3-50.8%, bench deskew): at ss_hot that 25 ps of CKd's high time, not CKdb, bounds the
    row, and it pins CKdb's delay, so CKdb still rises ~7 ps later in the lane than on the bench.
