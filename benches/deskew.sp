@@ -10,8 +10,8 @@
 * The delay can exceed the 1 ns period, so edges are not matched by count: the delay is taken
 * from the third rising edge of the spine (ck) through d5 and d11 of the line to out, each
 * piece shorter than a period, taking the first rising crossing after the previous one.
-* out/outb skew: outb's crossing next to each out crossing of that edge (by design outb trails by
-* ~15-40 ps, which sets the even/odd spacing below); duty of out from the same pulse (high time
+* out/outb skew: outb's crossing next to each out crossing of that edge (worst over the codes 5.6 /
+* 19.1 / 2.1 ps at tt / ss_hot / ff_cold, b6810f4); duty of out from the same pulse (high time
 * over period); both worst over the 64 codes.
 * Even/odd spacing (E4): the even slicer samples on out's (CKd's) rise, the odd one on outb's
 * (CKdb's) rise: the time from out's rise to the next rise of outb, against half the measured
