@@ -29,8 +29,8 @@ one command from a signoff run folder::
 training trace). The energy of data patterns other than PRBS7 (the ``energy-pattern`` table) comes
 from lane runs outside CI, written by ``make datasheet-energy LABEL=...`` from ``build/energy/``
 after ``make energy-pattern PATTERN=... CORNER=...``. The run this page shows is the clean-clone
-CI of e4a0fb5 (``signoff run`` of ``signoff/tobra.toml`` and ``signoff/rx_fe.toml``), except the
-training trace and the energy-pattern table, whose runs are named beside them. Offsets are after
+CI of fce047a (``signoff run`` of ``signoff/tobra.toml`` and ``signoff/rx_fe.toml``), except the
+energy-pattern table and the drawn front end's figures, whose runs are named beside them. Offsets are after
 trim throughout. ngspice's devices are silent in transient: a transistor run's bit count proves no
 error rate, and every error rate here is a model estimate with the noise and jitter it states.
 Unmet rows are listed in ``signoff/pending`` and said so beside their figures.
@@ -138,7 +138,7 @@ the model runs as its stress channel (section "Eyes at the RX pad").
 
 .. generated: budget
 
-Budget: ``tobra/budget.py`` (``make budget``), the plan's figures and the ladder's .ac; simulated: clean-clone CI of 95526c2.
+Budget: ``tobra/budget.py`` (``make budget``), the plan's figures and the ladder's .ac; simulated: clean-clone CI of fce047a.
 
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
 | line                                                                       | budget typ      | budget worst    | tt    | ss_hot | ff_cold | simulated by                                                                  |
@@ -161,13 +161,13 @@ Budget: ``tobra/budget.py`` (``make budget``), the plan's figures and the ladder
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
 | residual offset at the pad after trim, worse slicer (mV; limit 15)         | 2               | 4               | 2.01  |        |         | offset, 30 seeds at tt, transistors, extracted front end                      |
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| residual skew, half the largest deskew step (ps)                           | 9               | 14              | 9.0   | 11.9   | 8.2     | deskew, transistors, schematic                                                |
+| residual skew, half the largest deskew step (ps)                           | 9               | 14              | 9.4   | 12.4   | 8.0     | deskew, transistors, schematic                                                |
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| deskew range, code 0 to 63 (ps; limit 500; skew to win back +-150 / +-250) | 1100            | >= 850          | 1045  | 1213   | 906     | deskew                                                                        |
+| deskew range, code 0 to 63 (ps; limit 500; skew to win back +-150 / +-250) | 1100            | >= 850          | 1040  | 1206   | 903     | deskew                                                                        |
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| CKd duty cycle at the slicers (%; 50 +-1.5 / +-3)                          | 50 +-1.5        | 50 +-3          | 49.9  | 49.7   | 49.5    | lane                                                                          |
+| CKd duty cycle at the slicers (%; 50 +-1.5 / +-3)                          | 50 +-1.5        | 50 +-3          | 50.1  | 50.4   | 49.6    | lane                                                                          |
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| CKd rise to CKdb rise, worst off 500 ps (ps; project row 15)               |                 | 15              | 36.6  | 35.8   | 32.0    | lane (unmet, signoff/pending)                                                 |
+| CKd rise to CKdb rise, worst off 500 ps (ps; project row 15)               |                 | 15              | 17.3  | 20.7   | 7.0     | lane (unmet, signoff/pending)                                                 |
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
 | slicer decision for 1.5 mV at the pad (ps)                                 | 150             | 200             | 233   | 308    | 177     | slicer, transistors, extracted (unmet at tt and ss_hot)                       |
 +----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
@@ -199,7 +199,7 @@ printed too and labelled so: it is not the running driver's figure.
 
 .. generated: return-loss
 
-Benches txrl (transistors, schematic) and rxrl (transistors, schematic, front end extracted), clean-clone CI of 95526c2.
+Benches txrl (transistors, schematic) and rxrl (transistors, schematic, front end extracted), clean-clone CI of fce047a.
 
 +----------------------------------------------------------------------------------------+-------------+-------------+-------------+
 | figure                                                                                 | tt          | ss_hot      | ff_cold     |
@@ -240,7 +240,7 @@ end (132 UI); the model's on four periods of its own PRBS7 (508 bits) less the f
 
 .. generated: eyes
 
-Bench lane, clean-clone CI of 95526c2; the transistor rows schematic, front end extracted, the model rows the real-number model at the same codes; the stress-channel rows from bench model (its eye case at the codes trained on that channel).
+Bench lane, clean-clone CI of fce047a; the transistor rows schematic, front end extracted, the model rows the real-number model at the same codes; the stress-channel rows from bench model (its eye case at the codes trained on that channel).
 
 +---------------------------------------------------------------------+------------------+------------------+------------------+
 | figure                                                              | tt               | ss_hot           | ff_cold          |
@@ -261,13 +261,13 @@ Bench lane, clean-clone CI of 95526c2; the transistor rows schematic, front end 
 +---------------------------------------------------------------------+------------------+------------------+------------------+
 | the same, model (mV)                                                | +0.6             | +0.9             | +0.4             |
 +---------------------------------------------------------------------+------------------+------------------+------------------+
-| stress channel, model: eye height (mV) / width (UI), trained (1)    | 145.6 / 0.990, 1 | 141.1 / 0.989, 1 | 139.3 / 0.990, 1 |
+| stress channel, model: eye height (mV) / width (UI), trained (1)    | 145.7 / 0.990, 1 | 141.1 / 0.989, 1 | 139.4 / 0.990, 1 |
 +---------------------------------------------------------------------+------------------+------------------+------------------+
 | the lane's channel in the same model case: height (mV) / width (UI) | 143.8 / 1.000    | 139.3 / 1.000    | 139.5 / 1.000    |
 +---------------------------------------------------------------------+------------------+------------------+------------------+
 | PRBS7 bits compared / in error                                      | 128 / 0          | 128 / 0          | 128 / 0          |
 +---------------------------------------------------------------------+------------------+------------------+------------------+
-| codes: trim even / odd, delay (bit 0, from the logic on the model)  | 29 / 29, 35      | 28 / 28, 36      | 29 / 29, 26      |
+| codes: trim even / odd, delay (bit 0, from the logic on the model)  | 29 / 29, 37      | 29 / 29, 37      | 28 / 28, 28      |
 +---------------------------------------------------------------------+------------------+------------------+------------------+
 
 .. end generated: eyes
@@ -293,14 +293,14 @@ Gaussian tails, not measured error rates.
 
 .. generated: bathtub
 
-Model, clean-clone CI of 95526c2: the row from bench model (case margin); the plot from bench lane's model eye record at the same codes, through the front end's pole.
+Model, clean-clone CI of fce047a: the row from bench model (case margin); the plot from bench lane's model eye record at the same codes, through the front end's pole.
 
 +------------------------------------------------------------------------+-------+--------+---------+
 | figure                                                                 | tt    | ss_hot | ff_cold |
 +========================================================================+=======+========+=========+
 | timing margin at 1e-12 (UI; stretch 0.2), the model's own row          | 0.859 | 0.828  | 0.875   |
 +------------------------------------------------------------------------+-------+--------+---------+
-| width at 1e-12 of the plotted bathtub, Gaussian jitter to 8 sigma (UI) | 0.844 | 0.828  | 0.875   |
+| width at 1e-12 of the plotted bathtub, Gaussian jitter to 8 sigma (UI) | 0.844 | 0.812  | 0.875   |
 +------------------------------------------------------------------------+-------+--------+---------+
 | noise sigma, pad-referred (mV)                                         | 0.147 | 0.184  | 0.118   |
 +------------------------------------------------------------------------+-------+--------+---------+
@@ -362,7 +362,7 @@ code: 12 codes), and the final codes held from ALIGN on.
 
 .. generated: training
 
-Trace: bench model at tt, case train (model with the logic's RTL), clean-clone CI of 95526c2.
+Trace: bench model at tt, case train (model with the logic's RTL), clean-clone CI of fce047a.
 
 +---------+-------------------------------------------+
 | state   | entered at (us from the RX reset release) |
@@ -384,7 +384,7 @@ Trace: bench model at tt, case train (model with the logic's RTL), clean-clone C
 | TRAINED | 20.06                                     |
 +---------+-------------------------------------------+
 
-Bench model, clean-clone CI of 95526c2:
+Bench model, clean-clone CI of fce047a:
 
 +--------------------------------------------------------+-------------+-------------+-------------+
 | figure                                                 | tt          | ss_hot      | ff_cold     |
@@ -393,11 +393,11 @@ Bench model, clean-clone CI of 95526c2:
 +--------------------------------------------------------+-------------+-------------+-------------+
 | mask violations after deskew (0)                       | 0           | 0           | 0           |
 +--------------------------------------------------------+-------------+-------------+-------------+
-| mask violations at injected skews before deskew (>= 1) | 2612        | 1445        | 1979        |
+| mask violations at injected skews before deskew (>= 1) | 1518        | 1729        | 1478        |
 +--------------------------------------------------------+-------------+-------------+-------------+
 | offset beyond trim ends in OFFSET_TIMEOUT (1)          | 1           | 1           | 1           |
 +--------------------------------------------------------+-------------+-------------+-------------+
-| trim reach on the quiet line, + / - (mV, pad)          | 55.3 / 58.7 | 55.3 / 51.0 | 50.9 / 52.3 |
+| trim reach on the quiet line, + / - (mV, pad)          | 53.3 / 58.3 | 53.2 / 51.3 | 50.5 / 52.3 |
 +--------------------------------------------------------+-------------+-------------+-------------+
 
 .. end generated: training
@@ -441,7 +441,7 @@ Energy and power
 
 .. generated: energy
 
-Bench lane, PRBS7, transistors, schematic, front end extracted, clean-clone CI of 95526c2: mean supply currents over the PRBS7 stretch, E = P / 2 Gb/s (pJ/bit).
+Bench lane, PRBS7, transistors, schematic, front end extracted, clean-clone CI of fce047a: mean supply currents over the PRBS7 stretch, E = P / 2 Gb/s (pJ/bit).
 
 +-------------------------------------------------------------+-------+--------+---------+
 | pJ/bit, PRBS7                                               | tt    | ss_hot | ff_cold |
@@ -450,13 +450,13 @@ Bench lane, PRBS7, transistors, schematic, front end extracted, clean-clone CI o
 +-------------------------------------------------------------+-------+--------+---------+
 | TX: the 0.25 V charge rail, counted at 1.8 V                | 2.15  | 1.44   | 3.33    |
 +-------------------------------------------------------------+-------+--------+---------+
-| RX: front end, delay line, two slicers, deserialisers (vdd) | 2.56  | 2.21   | 2.98    |
+| RX: front end, delay line, two slicers, deserialisers (vdd) | 2.62  | 2.27   | 3.04    |
 +-------------------------------------------------------------+-------+--------+---------+
-| data bit, TX + RX (limit 20 at tt)                          | 12.68 | 10.42  | 15.73   |
+| data bit, TX + RX (limit 20 at tt)                          | 12.75 | 10.47  | 15.80   |
 +-------------------------------------------------------------+-------+--------+---------+
 | clock lane shared over 8 bits                               | 1.44  | 1.14   | 1.87    |
 +-------------------------------------------------------------+-------+--------+---------+
-| a bit of the link, data and its share of the clock lane     | 14.12 | 11.56  | 17.60   |
+| a bit of the link, data and its share of the clock lane     | 14.18 | 11.62  | 17.67   |
 +-------------------------------------------------------------+-------+--------+---------+
 
 +-------------------------------------------------+------+--------+---------+
@@ -474,7 +474,7 @@ Block benches (their own stimuli, not the lane's), for the split inside the doma
 +========================================================================+===============+=============+===============+
 | slicer, one decision (fJ; bench slicer, transistors, extracted)        | 945           | 753         | 1196          |
 +------------------------------------------------------------------------+---------------+-------------+---------------+
-| dly_line at code 0 / 63 (uW; bench deskew, schematic)                  | 924 / 1881    | 866 / 1694  | 997 / 2062    |
+| dly_line at code 0 / 63 (uW; bench deskew, schematic)                  | 1019 / 1977   | 957 / 1780  | 1104 / 2169   |
 +------------------------------------------------------------------------+---------------+-------------+---------------+
 | clk_amp (uW; bench clkamp, schematic)                                  | 772           | 706         | 867           |
 +------------------------------------------------------------------------+---------------+-------------+---------------+
@@ -597,15 +597,15 @@ interface (``signoff/pending`` ``flow_setup_slack``, ``flow_hold_slack``,
 
 .. generated: logic
 
-Bench logic, clean-clone CI of 95526c2 (the RTL around the model with stated typical parameters; the reset test in Icarus): 0 failures in 26 cases, listed misses 1, unknown output bits after reset 0.
+Bench logic, clean-clone CI of fce047a (the RTL around the model with stated typical parameters; the reset test in Icarus): 0 failures in 26 cases, listed misses 1, unknown output bits after reset 0.
 
 .. end generated: logic
 
 What was run and what was not
 -----------------------------
 
-Run: the whole ``signoff run`` of both configurations in the clean-clone CI of 95526c2 (every
+Run: the whole ``signoff run`` of both configurations in the clean-clone CI of fce047a (every
 figure above, the training trace too), and the lane with four data patterns at tt, ss_hot and
 ff_cold outside CI (the energy-pattern table, its runs named there).
-Not run for this page: the logic's flow, any crossed corner beyond ``doc/crossed_corners.rst``,
+Not run for this page: the logic's flow to its end (its attempt 4 is described above), any crossed corner beyond ``doc/crossed_corners.rst``,
 and any long run that could show an error rate.

@@ -17,8 +17,9 @@ that the logic found, at every corner. The receiver front end is drawn: the term
 level shifter with its replica and the slicer with its trim (`layout/`, Magic Tcl on the kit's
 device generators) pass DRC and LVS, and every bench simulates all three extracted (the slicer
 twice in each bit). The residual offset over 30 mismatch seeds is taken after the logic's trim
-search, on the extracted front end. The logic goes through the stock OpenROAD flow (`make flow`, outside CI) but misses its
-setup slack at the slow corner; see `signoff/pending`. What a system designer integrates from is the datasheet, `doc/datasheet.rst`
+search, on the extracted front end. The logic goes through the stock OpenROAD flow (`make flow`,
+outside CI) but has not closed: after global routing it misses setup by 2.1 ns at the slow corner,
+and one run costs over two CPU-hours; see `signoff/pending` and `doc/flow.rst`. What a system designer integrates from is the datasheet, `doc/datasheet.rst`
 (pins, conditions, the link budget against simulation, return loss, eyes, the model's bathtub,
 energy, registers and training; `make datasheet RUN=... LABEL=...` redraws its plots and tables
 from a signoff run folder).
@@ -53,8 +54,8 @@ Design failures met, with cause and fix: `doc/failures.rst`.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 95526c2 recorded below
-(2026-12-21; `signoff run` of `signoff/tobra.toml` and of `signoff/rx_fe.toml`): "lane" from the
+Every figure below comes from the clean-clone CI run of commit fce047a recorded below
+(2026-12-21, 6 cores; `signoff run` of `signoff/tobra.toml` and of `signoff/rx_fe.toml`): "lane" from the
 bench `lane` (`tobra/lane.py`), "model" from the bench `model` (`tobra/model_bench.py`: the RTL on
 the real-number model, its parameters characterised from the transistors at that corner), "logic"
 from the bench `logic`, the others from the block benches named. The front end (rx_term, rx_ls and
@@ -74,14 +75,15 @@ rate; the model's margin is an estimate with the noise and jitter it states.
 | the same, model (E5) | +0.6 mV | +0.9 mV | +0.4 mV | lane, model |
 | model against transistors, eye height (<= 20%) | 4.7% | 5.2% | 7.4% | lane, model and transistors |
 | model against transistors, eye width (<= 20%) | 2.1% | 3.9% | 1.2% | lane, model and transistors |
-| data-bit energy, TX + RX, vgrs at 1.8 V (<= 20 pJ/bit at tt) | **12.7 pJ/bit** | 10.4 pJ/bit | 15.7 pJ/bit | lane, schematic, front end extracted |
+| data-bit energy, TX + RX, vgrs at 1.8 V (<= 20 pJ/bit at tt) | **12.7 pJ/bit** | 10.5 pJ/bit | 15.8 pJ/bit | lane, schematic, front end extracted |
+| the same, costliest pattern found (a 1 and 15 zeros repeated; reported) | 14.1 pJ/bit | 11.8 pJ/bit | 16.9 pJ/bit | lane with that pattern, outside CI (commit dd20db2), schematic, front end extracted |
 | clock-lane power (reported) | 23.0 mW | 18.3 mW | 29.9 mW | lane, schematic, front end extracted |
-| CKd duty at the slicers (project row, 50 +-3%) | 49.9% | 49.7% | 49.5% | lane, schematic, front end extracted |
-| CKd rise to CKdb rise, worst (project row, 500 +-15 ps, E4) | 36.6 ps off (unmet) | 35.8 ps off (unmet) | 32.0 ps off (unmet) | lane, schematic, front end extracted |
-| trim codes even / odd, delay code (bit 0, from the logic) | 29 / 29, 35 | 28 / 28, 36 | 29 / 29, 26 | lane, model |
+| CKd duty at the slicers (project row, 50 +-3%) | 50.1% | 50.4% | 49.6% | lane, schematic, front end extracted |
+| CKd rise to CKdb rise, worst (project row, 500 +-15 ps, E4) | 17.3 ps off (unmet) | 20.7 ps off (unmet) | 7.0 ps off | lane, schematic, front end extracted |
+| trim codes even / odd, delay code (bit 0, from the logic) | 29 / 29, 37 | 29 / 29, 37 | 28 / 28, 28 | lane, model |
 | reset to trained (<= 40 us) | 20.07 us | 20.07 us | 20.07 us | model |
 | mask violations after deskew (0; mask +-20 mV, +-0.15 UI) | 0 | 0 | 0 | model |
-| mask violations at injected skews before deskew (>= 1) | 2612 | 1445 | 1979 | model |
+| mask violations at injected skews before deskew (>= 1) | 1518 | 1729 | 1478 | model |
 | offset beyond trim range ends in OFFSET_TIMEOUT (>= 1) | 1 | 1 | 1 | model |
 | timing margin at 1e-12 (stretch, >= 0.2 UI) | 0.859 UI | 0.828 UI | 0.875 UI | model (0.15 / 0.18 / 0.12 mV noise, 2 ps jitter to 8 sigma) |
 | stress channel (4.0 dB at 1 GHz, loss rising): eye height / width, trained (reported, F2) | 145.6 mV / 0.990 UI, yes | 141.1 mV / 0.989 UI, yes | 139.3 mV / 0.990 UI, yes | model |
@@ -89,9 +91,9 @@ rate; the model's margin is an estimate with the noise and jitter it states.
 | RX pad return loss to 2 GHz (>= 14 dB) | 21.5 dB | 17.8 dB | 18.6 dB | bench rxrl, schematic, front end extracted |
 | RX pad return loss to 3 GHz (stretch, >= 14 dB) | 18.3 dB | 15.8 dB | 16.8 dB | bench rxrl, schematic, front end extracted |
 | driver return loss to 1 GHz, running, high / low (>= 10 dB) | 20.9 / 20.2 dB | 12.1 / 11.5 dB | 18.9 / 18.1 dB | bench txrl, schematic |
-| deskew range, code 0 to 63 (>= 500 ps) | 1045 ps | 1213 ps | 906 ps | bench deskew, schematic |
-| deskew step, largest (<= 30 ps) | 18.0 ps | 23.9 ps | 16.4 ps | bench deskew, schematic |
-| CKd rise to CKdb rise over 64 codes, worst (project row, 500 +-15 ps) | 12.7 ps off | 15.4 ps off (unmet) | 12.6 ps off | bench deskew, schematic |
+| deskew range, code 0 to 63 (>= 500 ps) | 1040 ps | 1206 ps | 903 ps | bench deskew, schematic |
+| deskew step, largest (<= 30 ps) | 18.8 ps | 24.7 ps | 16.0 ps | bench deskew, schematic |
+| CKd rise to CKdb rise over 64 codes, worst (project row, 500 +-15 ps) | 10.5 ps off | 13.3 ps off | 4.2 ps off | bench deskew, schematic |
 | largest thin-oxide voltage, TX and RX pad paths (project row, <= 1.95 V) | 1.857 V | 1.764 V | 1.946 V | bench txdrv, schematic, front end extracted |
 | pad clamps, thick oxide (project row, <= 5.0 V) | 1.95 V | 1.85 V | 2.06 V | bench txdrv, schematic, front end extracted |
 | TX launch mid-UI / droop, driver into the line (D7) | 149.9 / 5.7 mV | 125.0 / 4.6 mV | 165.7 / 9.9 mV | bench txdrv, schematic |
@@ -117,9 +119,10 @@ registers read and written) and a forwarded clock that stops during DESKEW (NO_C
 TRAINED) (F4). Every case checks the model's own cross-checks before `$finish`, and a `%Fatal` or
 `%Error` line in a run fails it (G1). Case c3's mask count is a listed miss (`signoff/pending`
 `logic_c3_mask`). The model runs about 5e-5 CPU s a simulated bit against about 1 CPU s a bit for
-the transistor lane (2e4 times faster); its characterisation takes 295 / 229 / 241 CPU s at tt / ss_hot /
-ff_cold (clean-clone CI of 2eac7a2 on 8 cores), once a corner: the lane bench simulates it and the model bench reads it (over the plan's 60
-and the review's 90: `signoff/pending` `model_char_cpu`). The model
+the transistor lane (2e4 times faster); its characterisation takes 140.7 / 126.2 / 164.2 CPU s at
+tt / ss_hot / ff_cold (clean-clone CI of fce047a on 6 cores; 295 / 229 / 241 at 2eac7a2), once a
+corner: one of the lane and model benches simulates it and the other reads it (over the plan's 60
+and the review's 90: `signoff/pending` `model_char_cpu`, six attempts). The model
 bench also trains on a stress channel (`spice/pkg/chan_stress.spice`: 4.0 dB at 1 GHz like the
 lane's, but 2.46 dB at DC and 5.06 dB at 2 GHz), reported with no bound (review F2). At tt the RX pad
 eye is `doc/img/eye_rx_pad_tt.png`, the channel's loss `doc/img/channel_loss.png` (the stress
@@ -146,41 +149,49 @@ cause, not separated by a run). The offset over 30 mismatch seeds is on the extr
 the schematic writes units as one instance with m = N, which the kit draws as one unit's mismatch
 (sqrt(N) too large: 14.3 mV sigma before trim on the schematic).
 
-Open, each in `signoff/pending` with its reason and attempts: the CKd-to-CKdb spacing (review E4:
-no corrector yet), the slicer's decision time drawn, the characterisation's CPU (review F5, six
-attempts), the deserialiser's change window during the deskew sweep (model), case c3's mask count
-in the logic bench, the logic's flow (`make flow`, outside CI: setup missed by 12.6 ns at the slow
-corner, the logic's 18-bit schedule sums and compares evaluated every word; one run over 62
-CPU-minutes), the crossed-corner findings (`doc/crossed_corners.rst`: at ss, 1.71 V, -40 C the
-lane now runs with 0 of 128 bits wrong since clk_amp's first inverter went on lvt devices, but CKd
-runs at 42.7%; the delay line's spacing, rx_ls's gain and the slicer at some crossings; the model
-bench at ff with res/cap high), the kit's pad diodes, the clock deck's accuracy, the datasheet's
-costliest-pattern energy, and the second circuit fault (aimed at the lane's PRBS row: it reruns
-the lane at tt, ~21 CPU-minutes). The driver's send-0 path at ss, 1.71 V, -40 C and the gate
+Open, each in `signoff/pending` with its reason and attempts: the lane's CKd-to-CKdb spacing at
+tt and ss_hot (review E4, three attempts: dly_line's CKdb path resized and its cross-coupled pair
+strengthened took it from 36.6 / 35.8 / 32.0 to 17.3 / 20.7 / 7.0 ps and met the block bench's
+row; the corrector that compares the two rising edges is not built), the slicer's decision time
+drawn, the characterisation's CPU (review F5, six attempts: 140.7 / 126.2 / 164.2 CPU s against
+90), the deserialiser's change window during the deskew sweep (model), case c3's mask count in the
+logic bench, the logic's flow (`make flow`, outside CI, four attempts: the schedule's sums and
+compares retimed and the ports that face the chiplet's logic budgeted from the mean clock
+arrival, setup still missed by 2.1 ns at the slow corner after global routing; `tx_d_o`'s 0.9 ns
+to ser4 is met by no launch the logic can make at ss 1.60 V 100 C; a run costs over two
+CPU-hours), the crossed-corner findings (`doc/crossed_corners.rst`: at ss, 1.71 V, -40 C the lane
+runs with 0 of 128 bits wrong but CKd runs at 42.7%; rx_ls's gain and the slicer at some
+crossings; the model bench at ff with res/cap high), the kit's pad diodes and the clock deck's
+accuracy. The driver's send-0 path at ss, 1.71 V, -40 C and the gate
 oxide at ff, 1.89 V, 125 C are mended (vddl a divider at 0.85 vdd, `doc/failures.rst`). Figures
 before this work (first light): 39 or more of 152 bits wrong at ss_hot with CKd at 34.2% (cause
 found: clk_amp's self-bias settling over ~300 ns after the clock starts, see `doc/failures.rst`),
 slicer decision 475 / 658 / 349 ps, gate oxide 2.03 V at ff_cold.
 
 CI (`.ci/run`) prints the wall time of each part and, at its end, the CPU time of the whole
-(`times`). Two clean clones, HOME empty, CI=true, `signoff/rx_fe.toml` SIGNOFF PASS and
-`signoff/tobra.toml` SIGNOFF OPEN with every failed item on the pending list, the layout, logic
-and model faults caught, the same figures in both:
+(`times`). Two clean clones, HOME empty, CI=true, each with `signoff/rx_fe.toml` SIGNOFF PASS and
+`signoff/tobra.toml` SIGNOFF OPEN with every failed item on the pending list, and the four planted
+faults caught (the layout's in rx_fe; the logic's, the model's circuit fault and the lane's in
+tobra):
 
 | run | cores | wall | of which `signoff run` tobra / rx_fe | CPU (user + system) |
 |---|---|---|---|---|
-| clean clone of 2eac7a2, nothing else running | 8 | 1834 s (30.6 min) | 1594 / 17 s | 141 min 7 s + 1 min 35 s = 142.7 CPU-minutes |
-| clean clone of 95526c2, `taskset -c 0,1` | 2 | 4234 s (70.6 min) | 3977 / 22 s | 134 min 34 s + 1 min 34 s = 136.1 CPU-minutes |
+| clean clone of fce047a, `taskset -c 2-7` | 6 | 2358 s (39.3 min) | 2103 / 20 s | 140 min 48 s + 1 min 46 s = 142.6 CPU-minutes |
+| clean clone of 70e9021, `taskset -c 0,1` | 2 | 4626 s (77.1 min) | 4357 / 23 s | 133 min 16 s + 1 min 31 s = 134.8 CPU-minutes |
 
-(95526c2 and 2eac7a2 differ in docs, the datasheet's code and a bench header outside CI; the
-2-core run had a 6-core CI of 95526c2 beside it for its first 32 minutes.) The rest of each run:
-the Python packages 56-61 s, the build of the model's and the logic's benches and the GDS 142-146
-s, the tests 25-28 s. The 2-core run is within CI's 120-minute limit; the CPU is within the 150
-budget but over the 130 that was asked to leave room for the logic's flow and the last fault
-(`signoff/pending` `model_char_cpu`): against the run of e4a0fb5 (145.7 CPU-minutes on 8 cores)
-the characterisation now runs once a corner and three cells read faster, and an 8-core run costs
-more CPU than a 2-core one (all cores busy). The logic's flow (over 62 CPU-minutes a run) is not
-in CI.
+The two runs overlapped: the 6-core run started when the 2-core run was 65 minutes in, and other
+simulations used the other cores for most of the 2-core run. 70e9021 lacks fce047a's dly_line
+CKdb path, the flow's attempt 4 (RTL and constraints) and a refactor of the PRBS generators;
+its figures differ from the table's where dly_line's change reaches: the CKd rows, the deskew
+rows, bit 0's codes, the mask count at injected skews and the energy (12.69 against 12.75 pJ/bit
+at tt). The rest
+of each run: the Python packages 56-59 s, the build of the model's and the logic's benches and the
+GDS 146-156 s, the tests 31-32 s. The 2-core run is within CI's 120-minute limit and both within
+the 150 CPU-minute budget, but over the 130 asked to leave room for the logic's flow
+(`signoff/pending` `model_char_cpu`); the fourth fault (the lane at tt in a patched copy, ~13
+CPU-minutes) came in since the run of 2eac7a2 (142.7 CPU-minutes on 8 cores), the
+characterisation's attempt 6 paid for it. The logic's flow (over two CPU-hours a run) is not in
+CI.
 The eye plot at tt comes from the run of 8b4bc63; its flat trace near 21 mV is the quiet line
 during the SETTLE lead, where the trim's level is read.
 
@@ -202,7 +213,19 @@ bench and a lane run; `make params-typ` rewrites `model/params_typ.txt` (the log
 typical parameters) from the model bench's characterisation at tt; `make layout-png` redraws
 `doc/img/rx_fe_layout.png` from the GDS (KLayout's Python module, `$PYTHON_EXE`). The offset bench
 runs its 30 seeds on every core unless told: `signoff sim signoff/tobra.toml offset --corner tt -j 2`.
-`make flow` runs the logic through the stock ORFS flow (`flow/`: Yosys and OpenROAD from `$FLOW_HOME`, sky130hd, two threads) into `build/flow/run` and prints its slack at the slow and fast corners, the router's violations, and cells, area and power at tt (`doc/flow.rst`). Its bench `flow` (`python -m tobra.flow_report --run DIR`, the same script) is not yet in `signoff/tobra.toml`: the run takes over 62 CPU-minutes and the logic misses setup, so CI's budget can't hold it yet (`signoff/pending`).
+`make flow` runs the logic through the stock ORFS flow (`flow/`: Yosys and OpenROAD from
+`$FLOW_HOME`, sky130hd, two threads) into `build/flow/run` and prints its slack at the slow and
+fast corners, the router's violations, and cells, area and power at tt (`doc/flow.rst`). Its bench
+`flow` (`python -m tobra.flow_report --run DIR`, the same script) is not yet in
+`signoff/tobra.toml`: the logic misses setup and a run took 7,393 CPU s before it was ended in
+detailed routing (attempt 4), more than CI's budget can hold (`signoff/pending`).
+`make energy-pattern PATTERN=sparse CORNER=tt` runs the lane with another data pattern (`prbs15`,
+`clock`, `sparse`; benches in `benches/crossed/crossed.toml`, outside CI) for the datasheet's
+costliest-pattern energy.
+
+`make lane` ends with the rows it printed and a last line of `signoff sim`; make reports "Error 1"
+when one of those rows is missed (today `lane_ckd_spacing` at tt): a missed row, whose reason and
+attempts stand in `signoff/pending`, not a broken set-up.
 
 `signoff` is a tool the project needs: it is the project's sign-off, installed on the machine, and
 the project writes no check of its own for what it judges. `make check` runs `signoff run` whole
