@@ -73,17 +73,13 @@ module rx_gear
 
   // each slicer's ones in the pair
   logic [2*NB-1:0][3:0] ones_d;
-  logic [NB*16-1:0]     pair_f;     // flat view: bit b's pair at [16 b +: 16]
-  logic [2*NB*8-1:0]    sl_f;       // slicer s's bits at [8 s +: 8]
-  assign pair_f = pair_q;
   always_comb begin
+    logic [15:0] sl;                // a pair as {odd slicer's byte, even slicer's byte}
     for (int b = 0; b < NB; b++) begin
-      for (int i = 0; i < 8; i++) begin
-        sl_f[16*b + i]     = pair_f[16*b + 2*i];
-        sl_f[16*b + 8 + i] = pair_f[16*b + 2*i + 1];
-      end
+      sl              = by_slicer(pair_q[b]);
+      ones_d[2*b]     = popcount8(sl[7:0]);
+      ones_d[2*b + 1] = popcount8(sl[15:8]);
     end
-    for (int s = 0; s < 2 * NB; s++) ones_d[s] = popcount8(sl_f[8*s +: 8]);
   end
 
   // the word at slip: bits slip .. slip + 15 of the stream {raw, raw_prev}

@@ -362,17 +362,8 @@ module tobra_logic
   logic [NS-1:0][7:0] sl_bits;
   logic               chk_mode;
 
-  logic [NB*16-1:0] raw_f;      // flat views: bit b's raw word at [16 b +: 16],
-  logic [NS*8-1:0]  sl_f;       // slicer s's bits at [8 s +: 8]
-  assign raw_f   = raw;
-  assign sl_bits = sl_f;
   always_comb begin
-    for (int b = 0; b < NB; b++) begin
-      for (int i = 0; i < 8; i++) begin
-        sl_f[16*b + i]     = raw_f[16*b + 2*i];
-        sl_f[16*b + 8 + i] = raw_f[16*b + 2*i + 1];
-      end
-    end
+    for (int b = 0; b < NB; b++) {sl_bits[2*b + 1], sl_bits[2*b]} = by_slicer(raw[b]);
   end
 
   // PRBS7 while training; once trained, the mode of the data phase

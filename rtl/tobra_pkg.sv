@@ -135,4 +135,14 @@ package tobra_pkg;
     return n;
   endfunction
 
+  // a bit's 16-bit word (e0 o0 e1 o1 ...) as its two slicers' bytes: {odd's, even's}
+  function automatic logic [15:0] by_slicer(input logic [15:0] w);
+    logic [15:0] r;
+    for (int i = 0; i < 8; i++) begin
+      r[i]     = w[2*i];
+      r[8 + i] = w[2*i + 1];
+    end
+    return r;
+  endfunction
+
 endpackage
