@@ -140,43 +140,43 @@ the model runs as its stress channel (section "Eyes at the RX pad").
 
 Budget: ``tobra/budget.py`` (``make budget``), the plan's figures and the ladder's .ac; simulated: clean-clone CI of fce047a.
 
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| line                                                                       | budget typ      | budget worst    | tt    | ss_hot | ff_cold | simulated by                                                                  |
-+============================================================================+=================+=================+=======+========+=========+===============================================================================+
-| launch at the TX pad, mid-UI (mV)                                          | 114.6           | 97.2            | 149.9 | 125.0  | 165.7   | txdrv, transistors, schematic, front end extracted; into the lane's line (D7) |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| the same in the lane (mV)                                                  |                 |                 | 148.5 | 132.8  | 152.4   | lane, transistors, schematic, front end extracted                             |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| droop at the TX pad from 50 to 450 ps into the UI (mV)                     | 16.7 (cap 41.7) | 14.2 (cap 39.7) | 5.7   | 4.6    | 9.9     | txdrv, larger of the 1s and the 0s                                            |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| main cursor at the RX pad (mV)                                             | 75.0            | 57.9            | 72.8  | 69.6   | 70.8    | lane: (mean 1 - mean 0) / 2 at the best phase                                 |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| ISI of the line and reflections (mV)                                       | 1.0 (plan 30)   | 0.8 (plan 35)   | 4.2   | 3.4    | 5.8     | lane: main - eye height / 2                                                   |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| eye height at the RX pad (mV; limit 80)                                    | 147.9           | 114.1           | 137.3 | 132.4  | 129.9   | lane, transistors, schematic, front end extracted                             |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| eye width at the RX pad (UI; limit 0.55)                                   | 0.774           | 0.772           | 0.979 | 0.963  | 0.988   | lane                                                                          |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| send-1 / send-0 asymmetry: eye centre against the quiet line (mV)          | 10              | 15              | 1.9   | 2.5    | 1.6     | lane (D5)                                                                     |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| residual offset at the pad after trim, worse slicer (mV; limit 15)         | 2               | 4               | 2.01  |        |         | offset, 30 seeds at tt, transistors, extracted front end                      |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| residual skew, half the largest deskew step (ps)                           | 9               | 14              | 9.4   | 12.4   | 8.0     | deskew, transistors, schematic                                                |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| deskew range, code 0 to 63 (ps; limit 500; skew to win back +-150 / +-250) | 1100            | >= 850          | 1040  | 1206   | 903     | deskew                                                                        |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| CKd duty cycle at the slicers (%; 50 +-1.5 / +-3)                          | 50 +-1.5        | 50 +-3          | 50.1  | 50.4   | 49.6    | lane                                                                          |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| CKd rise to CKdb rise, worst off 500 ps (ps; project row 15)               |                 | 15              | 17.3  | 20.7   | 7.0     | lane (unmet, signoff/pending)                                                 |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| slicer decision for 1.5 mV at the pad (ps)                                 | 150             | 200             | 233   | 308    | 177     | slicer, transistors, extracted (unmet at tt and ss_hot)                       |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| slicer noise sigma, pad-referred (mV)                                      |                 |                 | 0.147 | 0.184  | 0.118   | model parameter from .noise                                                   |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| eye height less 2 x (offset + centre) (mV)                                 | 123.9           | 76.1            | 129.5 | 123.4  | 122.7   | lane, with the tt residual offset                                             |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
-| width of an 80 mV mask at the RX pad (UI)                                  |                 |                 | 0.889 | 0.844  | 0.883   | lane (D6)                                                                     |
-+----------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| line                                                                                        | budget typ      | budget worst    | tt    | ss_hot | ff_cold | simulated by                                                                  |
++=============================================================================================+=================+=================+=======+========+=========+===============================================================================+
+| launch at the TX pad, mid-UI (mV)                                                           | 114.6           | 97.2            | 149.9 | 125.0  | 165.7   | txdrv, transistors, schematic, front end extracted; into the lane's line (D7) |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| the same in the lane (mV)                                                                   |                 |                 | 148.5 | 132.8  | 152.4   | lane, transistors, schematic, front end extracted                             |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| droop at the TX pad from 50 to 450 ps into the UI (mV)                                      | 16.7 (cap 41.7) | 14.2 (cap 39.7) | 5.7   | 4.6    | 9.9     | txdrv, larger of the 1s and the 0s                                            |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| main cursor at the RX pad (mV)                                                              | 75.0            | 57.9            | 72.8  | 69.6   | 70.8    | lane: (mean 1 - mean 0) / 2 at the best phase                                 |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| ISI of the line and reflections (mV)                                                        | 1.0 (plan 30)   | 0.8 (plan 35)   | 4.2   | 3.4    | 5.8     | lane: main - eye height / 2                                                   |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| eye height at the RX pad (mV; limit 80)                                                     | 147.9           | 114.1           | 137.3 | 132.4  | 129.9   | lane, transistors, schematic, front end extracted                             |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| eye width at the RX pad (UI; limit 0.55)                                                    | 0.774           | 0.772           | 0.979 | 0.963  | 0.988   | lane                                                                          |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| send-1 / send-0 asymmetry: eye centre against the quiet line (mV)                           | 10              | 15              | 1.9   | 2.5    | 1.6     | lane (D5)                                                                     |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| residual offset at the pad after trim, worse slicer (mV; limit 15)                          | 2               | 4               | 2.01  |        |         | offset, 30 seeds at tt, transistors, extracted front end                      |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| residual skew, half the largest deskew step (ps)                                            | 9               | 14              | 9.4   | 12.4   | 8.0     | deskew, transistors, schematic                                                |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| deskew range, code 0 to 63 (ps; limit 500; skew to win back +-150 / +-250)                  | 1100            | >= 850          | 1040  | 1206   | 903     | deskew                                                                        |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| CKd duty cycle at the slicers (%; 50 +-1.5 / +-3)                                           | 50 +-1.5        | 50 +-3          | 50.1  | 50.4   | 49.6    | lane                                                                          |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| CKd rise to CKdb rise, worst off 500 ps (ps; project row 15)                                |                 | 15              | 17.3  | 20.7   | 7.0     | lane (unmet, signoff/pending)                                                 |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| slicer decision for 1.5 mV at the pad (ps)                                                  | 150             | 200             | 233   | 308    | 177     | slicer, transistors, extracted (unmet at tt and ss_hot)                       |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| front-end noise at the slicer input, pad-referred (mV; the slicer's own noise not included) |                 |                 | 0.147 | 0.184  | 0.118   | model parameter from .noise                                                   |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| eye height less 2 x (offset + centre) (mV)                                                  | 123.9           | 76.1            | 129.5 | 123.4  | 122.7   | lane, with the tt residual offset                                             |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
+| width of an 80 mV mask at the RX pad (UI)                                                   |                 |                 | 0.889 | 0.844  | 0.883   | lane (D6)                                                                     |
++---------------------------------------------------------------------------------------------+-----------------+-----------------+-------+--------+---------+-------------------------------------------------------------------------------+
 
 .. end generated: budget
 
@@ -280,8 +280,9 @@ Timing margin: the model's bathtub
 
 The estimated bit error rate of bit 0's even slicer against its sampling phase, from the model's
 front-end output (the RX pad through the front end's pole, less the slicer's threshold at its
-trim code), with Gaussian slicer noise (the slicer's .noise, pad-referred) and Gaussian clock
-jitter of 2 ps (an assumption of the estimate, not a measurement). The width at 1e-12 is the
+trim code), with Gaussian noise of the front end at the slicer input (.noise of vo - vr,
+pad-referred; the slicer's own noise, its preamp's included, is not in the estimate) and Gaussian
+clock jitter of 2 ps (an assumption of the estimate, not a measurement). The width at 1e-12 is the
 stretch row (at least 0.2 UI). The plotted curve is computed by ``tobra/datasheet.py`` from the
 model's record (506 of its 508 bits: the first 2 UI start the pole), with the jitter's Gaussian
 tail taken to 8 sigma as the model's own estimate takes it (``lane_pkg::bathtub_ui``); the row
@@ -295,19 +296,19 @@ Gaussian tails, not measured error rates.
 
 Model, clean-clone CI of fce047a: the row from bench model (case margin); the plot from bench lane's model eye record at the same codes, through the front end's pole.
 
-+------------------------------------------------------------------------+-------+--------+---------+
-| figure                                                                 | tt    | ss_hot | ff_cold |
-+========================================================================+=======+========+=========+
-| timing margin at 1e-12 (UI; stretch 0.2), the model's own row          | 0.859 | 0.828  | 0.875   |
-+------------------------------------------------------------------------+-------+--------+---------+
-| width at 1e-12 of the plotted bathtub, Gaussian jitter to 8 sigma (UI) | 0.844 | 0.812  | 0.875   |
-+------------------------------------------------------------------------+-------+--------+---------+
-| noise sigma, pad-referred (mV)                                         | 0.147 | 0.184  | 0.118   |
-+------------------------------------------------------------------------+-------+--------+---------+
-| jitter sigma (ps)                                                      | 2.0   | 2.0    | 2.0     |
-+------------------------------------------------------------------------+-------+--------+---------+
-| bits in the record                                                     | 508   | 508    | 508     |
-+------------------------------------------------------------------------+-------+--------+---------+
++---------------------------------------------------------------------------------------------+-------+--------+---------+
+| figure                                                                                      | tt    | ss_hot | ff_cold |
++=============================================================================================+=======+========+=========+
+| timing margin at 1e-12 (UI; stretch 0.2), the model's own row                               | 0.859 | 0.828  | 0.875   |
++---------------------------------------------------------------------------------------------+-------+--------+---------+
+| width at 1e-12 of the plotted bathtub, Gaussian jitter to 8 sigma (UI)                      | 0.844 | 0.812  | 0.875   |
++---------------------------------------------------------------------------------------------+-------+--------+---------+
+| front-end noise at the slicer input, pad-referred (mV; the slicer's own noise not included) | 0.147 | 0.184  | 0.118   |
++---------------------------------------------------------------------------------------------+-------+--------+---------+
+| jitter sigma (ps)                                                                           | 2.0   | 2.0    | 2.0     |
++---------------------------------------------------------------------------------------------+-------+--------+---------+
+| bits in the record                                                                          | 508   | 508    | 508     |
++---------------------------------------------------------------------------------------------+-------+--------+---------+
 
 .. end generated: bathtub
 

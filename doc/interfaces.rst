@@ -252,7 +252,8 @@ fe_gain             rx_ls gain, (vo - vr) / v(pad)
 fe_pole_hz          rx_ls pole (Hz)
 sl_ncodes           number of trim codes tabled; sl_code_K, sl_thr_K: code and pad-referred
                     threshold at that code (V), monotonic; the model interpolates between them
-sl_noise_v          slicer input-referred noise sigma, pad-referred (V), from .noise
+sl_noise_v          front-end noise at the slicer input, pad-referred (V), from .noise; the
+                    slicer's own noise not included
 sl_meta_v           metastability window, pad-referred (V)
 sl_tap_s            CKd edge to the instant the slicer samples, in pad time (s); the model reads
                     the front end's net 1/(2 pi fe_pole_hz) later

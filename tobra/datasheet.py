@@ -847,7 +847,8 @@ def tables(r, trace, label, tlabel) -> dict:
         lane_g("ckd_spacing_err_max_ps"), "{:.1f}", "lane (unmet, signoff/pending)")
     row("slicer decision for 1.5 mV at the pad (ps)", "150", "200", g("slicer", "tdec_ps"),
         "{:.0f}", f"slicer, {TAG['slicer']} (unmet at tt and ss_hot)")
-    row("slicer noise sigma, pad-referred (mV)", "", "",
+    row("front-end noise at the slicer input, pad-referred (mV; the slicer's own noise not "
+        "included)", "", "",
         {c: r["tub"][c]["noise_mv"] for c in CORNERS}, "{:.3f}", "model parameter from .noise")
     row("eye height less 2 x (offset + centre) (mV)", f"{bt['eye_height_slicer_mv']:.1f}",
         f"{bw['eye_height_slicer_mv']:.1f}",
@@ -947,7 +948,8 @@ def tables(r, trace, label, tlabel) -> dict:
             *_per_corner({c: r["model"][c]["margin_ui_1e12"] for c in CORNERS}, "{:.3f}")],
            ["width at 1e-12 of the plotted bathtub, Gaussian jitter to 8 sigma (UI)",
             *_per_corner({c: r["tub"][c]["width_ui"] for c in CORNERS}, "{:.3f}")],
-           ["noise sigma, pad-referred (mV)",
+           ["front-end noise at the slicer input, pad-referred (mV; the slicer's own noise not "
+            "included)",
             *_per_corner({c: r["model"][c]["margin_noise_mv"] for c in CORNERS}, "{:.3f}")],
            ["jitter sigma (ps)",
             *_per_corner({c: r["model"][c]["margin_jitter_ps"] for c in CORNERS}, "{:.1f}")],

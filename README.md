@@ -85,7 +85,7 @@ rate; the model's margin is an estimate with the noise and jitter it states.
 | mask violations after deskew (0; mask +-20 mV, +-0.15 UI) | 0 | 0 | 0 | model |
 | mask violations at injected skews before deskew (>= 1) | 1518 | 1729 | 1478 | model |
 | offset beyond trim range ends in OFFSET_TIMEOUT (>= 1) | 1 | 1 | 1 | model |
-| timing margin at 1e-12 (stretch, >= 0.2 UI) | 0.859 UI | 0.828 UI | 0.875 UI | model (0.15 / 0.18 / 0.12 mV noise, 2 ps jitter to 8 sigma) |
+| timing margin at 1e-12 (stretch, >= 0.2 UI) | 0.859 UI | 0.828 UI | 0.875 UI | model (0.15 / 0.18 / 0.12 mV front-end noise at the slicer input, 2 ps jitter to 8 sigma) |
 | stress channel (4.0 dB at 1 GHz, loss rising): eye height / width, trained (reported, F2) | 145.6 mV / 0.990 UI, yes | 141.1 mV / 0.989 UI, yes | 139.3 mV / 0.990 UI, yes | model |
 | the lane's channel in the same eye case (reported) | 143.8 mV / 1.000 UI | 139.3 mV / 1.000 UI | 139.5 mV / 1.000 UI | model |
 | RX pad return loss to 2 GHz (>= 14 dB) | 21.5 dB | 17.8 dB | 18.6 dB | bench rxrl, schematic, front end extracted |
