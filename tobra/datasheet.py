@@ -68,6 +68,9 @@ TAG = {"txrl": "transistors, schematic", "rxrl": "transistors, schematic, front 
        "txdrv": "transistors, schematic, front end extracted",
        "deskew": "transistors, schematic", "clkamp": "transistors, schematic",
        "slicer": "transistors, extracted", "offset": "transistors, extracted front end"}
+# the budget's and the bathtub's row for sl_noise_v (characterise: .noise of vo - vr)
+FE_NOISE_ROW = ("front-end noise at the slicer input, pad-referred (mV; the slicer's own noise "
+                "not included)")
 
 
 class DatasheetError(RuntimeError):
@@ -847,8 +850,7 @@ def tables(r, trace, label, tlabel) -> dict:
         lane_g("ckd_spacing_err_max_ps"), "{:.1f}", "lane (unmet, signoff/pending)")
     row("slicer decision for 1.5 mV at the pad (ps)", "150", "200", g("slicer", "tdec_ps"),
         "{:.0f}", f"slicer, {TAG['slicer']} (unmet at tt and ss_hot)")
-    row("front-end noise at the slicer input, pad-referred (mV; the slicer's own noise not "
-        "included)", "", "",
+    row(FE_NOISE_ROW, "", "",
         {c: r["tub"][c]["noise_mv"] for c in CORNERS}, "{:.3f}", "model parameter from .noise")
     row("eye height less 2 x (offset + centre) (mV)", f"{bt['eye_height_slicer_mv']:.1f}",
         f"{bw['eye_height_slicer_mv']:.1f}",
@@ -948,8 +950,7 @@ def tables(r, trace, label, tlabel) -> dict:
             *_per_corner({c: r["model"][c]["margin_ui_1e12"] for c in CORNERS}, "{:.3f}")],
            ["width at 1e-12 of the plotted bathtub, Gaussian jitter to 8 sigma (UI)",
             *_per_corner({c: r["tub"][c]["width_ui"] for c in CORNERS}, "{:.3f}")],
-           ["front-end noise at the slicer input, pad-referred (mV; the slicer's own noise not "
-            "included)",
+           [FE_NOISE_ROW,
             *_per_corner({c: r["model"][c]["margin_noise_mv"] for c in CORNERS}, "{:.3f}")],
            ["jitter sigma (ps)",
             *_per_corner({c: r["model"][c]["margin_jitter_ps"] for c in CORNERS}, "{:.1f}")],
